@@ -1,0 +1,11 @@
+from .model import Cell, CircuitError, Device, Row, SUPPLIES
+from . import celement
+
+CELLS = {cell.name: cell.check() for cell in celement.CELLS}
+
+
+def cell(name):
+    try:
+        return CELLS[name]
+    except KeyError:
+        raise CircuitError(f"no circuit description for {name}") from None

@@ -1,0 +1,155 @@
+import json
+import os
+import tomllib
+from pathlib import Path
+
+TABLE = Path(__file__).with_name("rules.toml")
+TECH = "ihp-sg13g2/libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"
+
+
+class RuleError(Exception):
+    pass
+
+
+def snap(value, grid=0.005):
+    return round(round(value / grid) * grid, 6)
+
+
+def kit_path():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuleError("PDK_ROOT is not set")
+    return Path(root) / TECH
+
+
+def read_kit(path=None):
+    path = Path(path) if path else kit_path()
+    try:
+        params = json.loads(path.read_text())["techParams"]
+    except (OSError, ValueError, KeyError) as error:
+        raise RuleError(f"cannot read the kit's rules from {path}: {error}") from None
+    return params
+
+
+def read_table(path=None):
+    path = Path(path) if path else TABLE
+    try:
+        return tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise RuleError(f"cannot read the rule table {path}: {error}") from None
+
+
+class Rules:
+    def __init__(self, table=None, kit=None):
+        self.table = read_table(table)
+        self.params = read_kit(kit)
+        self.grid = self.table["row"]["grid"]
+        self.bands = self._bands()
+
+    def __getitem__(self, name):
+        try:
+            value = self.params[name]
+        except KeyError:
+            raise RuleError(f"the kit has no rule {name}") from None
+        if not isinstance(value, (int, float)):
+            raise RuleError(f"the kit's rule {name} is not a number: {value!r}")
+        return float(value)
+
+    def number(self, *keys):
+        value = self.table
+        for key in keys:
+            try:
+                value = value[key]
+            except (KeyError, TypeError):
+                raise RuleError(f"the rule table has no {'.'.join(keys)}") from None
+        return value
+
+    def layer(self, name):
+        layer, datatype = self.number("layers", name)
+        return layer, datatype
+
+    # template
+
+    @property
+    def height(self):
+        return self.number("row", "height")
+
+    @property
+    def site(self):
+        return self.number("row", "site")
+
+    def _bands(self):
+        tie_low = self.number("tie", "substrate_activ")[1]
+        tie_high = self.number("tie", "well_activ")[0]
+        psd_low = self.number("tie", "substrate_psd_top")
+        psd_pmos = self.number("psd", "pmos_y")
+        nwell = self.number("nwell", "y")[0]
+        cap = self["Gat_d"] + self["Gat_c"]
+
+        # pSD.j keeps the tie's pSD 0.30 from an NFET gate, which the end cap rule alone misses
+        nmos = (
+            max(tie_low + self["Act_b"], tie_low + cap, psd_low + self["pSD_j"]),
+            min(nwell - self["NW_d"], psd_pmos[0] - self["pSD_j"]),
+        )
+        # pSD.i wants 0.30 of pSD around a PFET gate, and pSD stops 0.03 short of the well tie
+        pmos = (
+            max(nwell + self["NW_c"], psd_pmos[0] + self["pSD_i"]),
+            min(tie_high - self["Act_b"], tie_high - cap, psd_pmos[1] - self["pSD_i"],
+                psd_pmos[1] - self["pSD_c"]),
+        )
+        bands = {"nmos": tuple(snap(v, self.grid) for v in nmos),
+                 "pmos": tuple(snap(v, self.grid) for v in pmos)}
+        for kind, (low, high) in bands.items():
+            if high - low < self["Act_a"]:
+                raise RuleError(f"the {kind} band {low} to {high} is narrower than Act_a")
+        return bands
+
+    def band(self, kind):
+        return self.bands["pmos" if "pmos" in kind else "nmos"]
+
+    # pins
+
+    @property
+    def pin_width(self):
+        return self.number("pin", "landing", "width")
+
+    @property
+    def pin_least_length(self):
+        # two Via1 landings on centres one via pitch apart
+        drawn = self.number("pin", "via_pitch") + self.number("pin", "landing", "length")
+        return snap(max(drawn, self.number("pin", "least_length")), self.grid)
+
+    def pin_tracks(self, sites):
+        pitch = self.number("pin", "pitch")
+        return [snap(pitch * k, self.grid) for k in range(1, sites)]
+
+    def via_rows(self, low, high):
+        """Via1 centres on y = 0.42 j whose landing fits inside low..high."""
+        pitch = self.number("pin", "via_pitch")
+        half = self.number("pin", "landing", "length") / 2
+        rows = []
+        j = int(low // pitch) - 1
+        while pitch * j - half <= high:
+            y = snap(pitch * j, self.grid)
+            if y - half >= low - 1e-9 and y + half <= high + 1e-9:
+                rows.append(y)
+            j += 1
+        return rows
+
+    # device sizes
+
+    def least_contacted_width(self):
+        return snap(self["Cnt_a"] + 2 * self["Cnt_c"], self.grid)
+
+    def least_length(self, kind):
+        return self["Gat_a1"] if "nmos" in kind else self["Gat_a2"]
+
+
+_rules = None
+
+
+def rules():
+    global _rules
+    if _rules is None:
+        _rules = Rules()
+    return _rules
