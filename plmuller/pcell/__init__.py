@@ -1,0 +1,2 @@
+from .cells import DEFAULTS, PCELLS
+from .params import ParameterError
