@@ -13,7 +13,7 @@ from plmuller.rules import rules  # noqa: E402
 def build(name, out):
     layout = pya.Layout()
     layout.dbu = 0.001
-    layout.technology_name = rules().number("row", "technology")
+    layout.technology_name = rules().text("row", "technology")
     top = generate(layout, name)
     top.flatten(-1, True)
     options = pya.SaveLayoutOptions()

@@ -11,6 +11,10 @@ class RuleError(Exception):
     pass
 
 
+def numeric(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
+
+
 def snap(value, grid=0.005):
     return round(round(value / grid) * grid, 6)
 
@@ -43,7 +47,7 @@ class Rules:
     def __init__(self, table=None, kit=None):
         self.table = read_table(table)
         self.params = read_kit(kit)
-        self.grid = self.table["row"]["grid"]
+        self.grid = self.number("row", "grid")
         self.bands = self._bands()
 
     def __getitem__(self, name):
@@ -55,7 +59,7 @@ class Rules:
             raise RuleError(f"the kit's rule {name} is not a number: {value!r}")
         return float(value)
 
-    def number(self, *keys):
+    def entry(self, *keys):
         value = self.table
         for key in keys:
             try:
@@ -64,9 +68,28 @@ class Rules:
                 raise RuleError(f"the rule table has no {'.'.join(keys)}") from None
         return value
 
+    def number(self, *keys):
+        value = self.entry(*keys)
+        if isinstance(value, list):
+            if len(value) != 2 or not all(numeric(v) for v in value) or value[0] >= value[1]:
+                raise RuleError(f"the rule table's {'.'.join(keys)} is not a pair low, high: {value!r}")
+            return value
+        if not numeric(value):
+            raise RuleError(f"the rule table's {'.'.join(keys)} is not a number: {value!r}")
+        return value
+
+    def text(self, *keys):
+        value = self.entry(*keys)
+        if not isinstance(value, str):
+            raise RuleError(f"the rule table's {'.'.join(keys)} is not a name: {value!r}")
+        return value
+
     def layer(self, name):
-        layer, datatype = self.number("layers", name)
-        return layer, datatype
+        value = self.entry("layers", name)
+        if not (isinstance(value, list) and len(value) == 2
+                and all(isinstance(v, int) and not isinstance(v, bool) for v in value)):
+            raise RuleError(f"the rule table's layer {name} is not a layer and datatype: {value!r}")
+        return tuple(value)
 
     # template
 

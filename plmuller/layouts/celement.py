@@ -134,15 +134,15 @@ def generate(layout, name):
                                            "nets": f"{node},{inverse}"}, x_keeper, 0.0).anchors
     strap = snap(keeper["straps"][node] + x_keeper)
     stack_node = [x for net, x in n_stack["columns"] if net == node][0]
-    for stack_metal, keeper_metal in ((n_stack["metal"][stack_node], keeper["metal"]["nmos"]),
-                                      (p_stack["metal"][stack_node], keeper["metal"]["pmos"])):
-        low, high = keeper_metal[keeper["straps"][node]]
-        low, high = max(low, stack_metal[0]), min(high, stack_metal[1])
+    strap_low = keeper["metal"]["nmos"][keeper["straps"][node]][0]
+    strap_high = keeper["metal"]["pmos"][keeper["straps"][node]][1]
+    for low, high in (n_stack["metal"][stack_node], p_stack["metal"][stack_node]):
+        low, high = max(low, strap_low), min(high, strap_high)
         if high - low < r["M1_a"] - 1e-9:
-            raise GeneratorError("the stack and keeper contacts of the node do not overlap in height")
+            raise GeneratorError("the stack's node contacts lie beyond the keeper's strap")
         canvas.box("Metal1", stack_node - half, low, strap + half, high)
 
-    # output inverter with its drain on a pin track
+    # output inverter; its drain strap touches the output pin's track
     output = parts["output"]
     on = [d for d in output if d.kind.endswith("nmos")][0]
     op = [d for d in output if d.kind.endswith("pmos")][0]
@@ -151,7 +151,10 @@ def generate(layout, name):
     out = on.d
     keeper_right = snap(x_keeper + keeper["length"])
     drain = end + on.l + r["Cnt_f"] + half
-    x_output = snap(pitch * math.ceil((keeper_right + r["Act_b"] + drain) / pitch - 1e-9) - drain)
+    reach = half + r.pin_width / 2
+    x_output = snap(keeper_right + r["Act_b"])
+    track = math.ceil((x_output + drain - reach) / pitch - 1e-9)
+    x_output = snap(max(x_output, pitch * track - reach - drain))
     out_values = {"l": f"{on.l:g}", "n": "1", "gates": node, "mode": "series", "contacts": f"VSS,{out}"}
     n_out = shifted(place(layout, top, "mos_stack", dict(out_values, type="sg13_lv_nmos", w=f"{on.w:g}"),
                           x_output, n_band[0]).anchors, x_output, n_band[0])
@@ -168,12 +171,14 @@ def generate(layout, name):
         raise GeneratorError("the GatPoly bar to the output gate comes too near the output's diffusion")
     canvas.box("GatPoly", left + x_keeper, low, out_right, high)
 
-    # output pin on the drain column
+    # output pin beside or over the drain strap
     x_out = [x for net, x in n_out["columns"] if net == out][0]
     low = n_out["metal"][x_out][0]
     high = p_out["metal"][x_out][1]
-    place(layout, top, "rail", {"name": out, "track": str(round(x_out / pitch)),
-                                "span": f"{low:g},{high:g}"})
+    if abs(pitch * track - x_out) > reach + 1e-9:
+        raise GeneratorError(f"the output pin's track {track} does not reach the drain at x {x_out:g}")
+    canvas.box("Metal1", x_out - half, low, x_out + half, high)
+    place(layout, top, "rail", {"name": out, "track": str(track), "span": f"{low:g},{high:g}"})
 
     # supply straps
     rails = {"VSS": r.number("rail", "vss"), "VDD": r.number("rail", "vdd")}
@@ -192,8 +197,8 @@ def generate(layout, name):
 
     right = max(n_out["activ"][2], p_out["activ"][2]) + margin
     sites = math.ceil(right / r.site - 1e-9)
-    if round(x_out / pitch) > sites - 1:
-        sites += 1
+    if track > sites - 1:
+        sites = track + 1
     template(layout, top, sites)
     return top
 

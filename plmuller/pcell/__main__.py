@@ -51,7 +51,7 @@ def main(argv=None):
 
     layout = pya.Layout()
     layout.dbu = 0.001
-    layout.technology_name = rules().number("row", "technology")
+    layout.technology_name = rules().text("row", "technology")
     top = layout.create_cell(name)
     place(layout, top, name, values)
     top.flatten(True)

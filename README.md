@@ -1,0 +1,39 @@
+# plmuller
+
+plmuller is a library of Muller C-element cells and dual-edge flip-flops for IHP SG13G2 at
+1.2 V, drawn by its own KLayout PCells and sized for the least energy per transition. The
+cells sit in rows beside sg13g2_stdcell: they share its CoreSite (0.48 by 3.78 um), its
+Metal1 rails and its well and substrate ties, and put their pins on Metal1 bars at x = 0.48 k.
+
+| cell | ports | function |
+|---|---|---|
+| c2_1 | A B Q | two-input C-element: Q rises when A and B are high and falls when both are low |
+
+Each cell is described once, in plmuller/circuits, by its ports, devices and statetable.
+The CDL comes from that description alone, and the layout from generators that place the
+PCells of the KLayout library "plmuller" (mos_stack, keeper, gate_contact, tie and rail).
+Cells still to come are listed in signoff/pending.
+
+## Set-up and test
+
+The project needs IHP SG13G2 under $PDK_ROOT, KLayout, ngspice, Magic, Netgen and the
+`signoff` command on the PATH. `signoff` is the project's sign-off: only a run whose last line
+is SIGNOFF PASS is signed off, and a run that ends SIGNOFF OPEN still has the items of
+signoff/pending to do.
+
+    make          # creates .venv, builds every listed cell: GDS, CDL, LEF, extracted netlist
+    make check    # the test command: pytest, every cell rebuilt, signoff run, signoff/pending
+
+Both create .venv and install what the project imports (klayout, jinja2, liberty-parser,
+numpy, matplotlib, pytest); every one of these is served by PyPI. `make views` copies the
+views just built under build/views into the committed folders cdl/ and lef/.
+
+One cell or one PCell can be built on its own:
+
+    klayout -zz -r plmuller/lib.py -rd cell=c2_1 -rd out=build/c2_1.gds
+    python -m plmuller.pcell mos_stack --type 'sg13_lv_nmos' --w '0.42' --l '0.13' --n 3 --gates 'A,B,C'
+    python -m plmuller.views c2_1
+
+PCell parameters are strings with lengths in um. A parameter that does not parse, names an
+unknown device, lies below the kit's minimum or disagrees with another makes the command
+exit with status 2 and one line naming the parameter, and no file is written.
