@@ -8,6 +8,9 @@ STEP = @printf '%s %s\n' "step" "$(1)"; start=$$(date +%s); $(2); status=$$?; pr
 
 .PHONY: all cells views check test signoff pending clean
 
+# the GDS of each cell is kept, for sign-off
+.SECONDARY:
+
 all: cells
 
 $(VENV)/.installed: pyproject.toml
