@@ -14,9 +14,7 @@ STEP = @printf '%s %s\n' "step" "$(1)"; start=$$(date +%s); $(2); status=$$?; pr
 all: cells
 
 $(VENV)/.installed: pyproject.toml
-	python3 -m venv $(VENV)
-	$(PYTHON) -m pip install --quiet --upgrade pip
-	$(PYTHON) -m pip install --quiet -e .
+	$(call STEP,setup,python3 -m venv $(VENV) && $(PYTHON) -m pip install --quiet --upgrade pip && $(PYTHON) -m pip install --quiet -e .)
 	touch $@
 
 build/gds/%.gds: plmuller/lib.py plmuller/rules.py plmuller/rules.toml $(wildcard plmuller/pcell/*.py plmuller/layouts/*.py plmuller/circuits/*.py)

@@ -147,7 +147,7 @@ class Rules:
         return [snap(pitch * k, self.grid) for k in range(1, sites)]
 
     def via_rows(self, low, high):
-        """Via1 centres on y = 0.42 j whose landing fits inside low..high."""
+        # Via1 centres on y = 0.42 j whose landing fits inside low..high
         pitch = self.number("pin", "via_pitch")
         half = self.number("pin", "landing", "length") / 2
         rows = []

@@ -24,7 +24,7 @@ class GeneratorError(Exception):
 
 
 def chain(devices, supply):
-    """Nets and gates of a series chain, from its supply end."""
+    # nets and gates of a series chain, from its supply end
     nets, gates = [supply], []
     rest = list(devices)
     while rest:

@@ -3,7 +3,7 @@ from plmuller.rules import rules
 
 
 def template(layout, top, sites):
-    """Rails, ties, NWell, pSD and prBoundary of a cell of so many sites."""
+    # rails, ties, NWell, pSD and prBoundary of a cell of so many sites
     r = rules()
     width = round(sites * r.site, 3)
     values = {"width": f"{width:g}"}

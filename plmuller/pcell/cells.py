@@ -1,7 +1,7 @@
 from plmuller.rules import RuleError, rules, snap
 
 from . import params as p
-from .geometry import Drawn, contact_rows, gate_contact as draw_contact, pad_size, stack
+from .geometry import Drawn, between_length, contact_rows, gate_contact as draw_contact, pad_size, stack
 
 SUPPLY = {"sg13_lv_nmos": "VSS", "sg13_lv_pmos": "VDD"}
 
@@ -62,8 +62,10 @@ def parse_keeper(values):
         low, high = r.band(kind)
         if spec[key] > high - low + 1e-9:
             raise p.ParameterError(key, f"{spec[key]:g} is wider than the {kind} band ({high - low:g})")
-    if spec["l_feedback"] + spec["l_forward"] < 2 * r["Gat_b"] - r["Cnt_f"] * 2 + 1e-9:
-        raise p.ParameterError("l_feedback", "leaves the gate pads too close")
+    # each gate pad reaches across the shared diffusion towards the other finger
+    for key in ("l_feedback", "l_forward"):
+        if between_length(True) + spec[key] - pad_size() < r["Gat_b"] - 1e-9:
+            raise p.ParameterError(key, "brings its gate pad within Gat_b of the other finger")
     try:
         keeper_rows(spec)
     except RuleError as error:
@@ -72,7 +74,7 @@ def parse_keeper(values):
 
 
 def keeper_rows(spec):
-    """Heights of the two gate contacts between the strips."""
+    # heights of the two gate contacts between the strips
     r = rules()
     landing = r["Cnt_a"] / 2 + r["M1_c1"]
     pad = pad_size()

@@ -10,7 +10,7 @@ def um(value):
 
 
 class Canvas:
-    """Draws boxes in um into one cell, shifted by an origin."""
+    # draws boxes in um into one cell, shifted by an origin
 
     def __init__(self, layout, cell, x=0.0, y=0.0):
         self.layout = layout
@@ -56,7 +56,7 @@ class Drawn:
 
 
 def contact_rows(low, high):
-    """Cont centres in y across a diffusion from low to high."""
+    # Cont centres in y across a diffusion from low to high
     r = rules()
     inner = high - low - 2 * r["Cnt_c"]
     number = max(1, int((inner - r["Cnt_a"]) / (r["Cnt_a"] + r["Cnt_b"]) + 1e-9) + 1)
@@ -67,7 +67,7 @@ def contact_rows(low, high):
 
 
 def contact_column(canvas, x, low, high):
-    """A column of Cont over a diffusion, with its Metal1; returns the Metal1 extent in y."""
+    # a column of Cont over a diffusion, with its Metal1; returns the Metal1 extent in y
     r = rules()
     half = r["Cnt_a"] / 2
     rows = contact_rows(low, high)
@@ -85,7 +85,7 @@ def pad_size():
 
 
 def gate_contact(canvas, x, y):
-    """A GatPoly pad with one Cont at (x, y) and its Metal1 landing, ends capped in y."""
+    # a GatPoly pad with one Cont at (x, y) and its Metal1 landing, ends capped in y
     r = rules()
     half = r["Cnt_a"] / 2
     pad = pad_size() / 2
@@ -111,10 +111,8 @@ def between_length(contacted):
 
 
 def stack(canvas, kind, w, lengths, gates, nets, contacted, low=0.0):
-    """One Activ strip with straight fingers from x = 0, diffusion from y = low.
-
-    nets names the n + 1 diffusion regions; contacted says which carry Cont.
-    """
+    # one Activ strip with straight fingers from x = 0, its diffusion from y = low;
+    # nets names the n + 1 diffusion regions and contacted says which carry Cont
     r = rules()
     n = len(lengths)
     x = end_length(contacted[0])

@@ -55,7 +55,7 @@ def library():
 
 
 def place(layout, top, name, values, x=0.0, y=0.0):
-    """Instantiates one PCell variant at (x, y) um and returns what it drew."""
+    # instantiates one PCell variant at (x, y) um and returns what it drew
     parse, draw = PCELLS[name]
     spec = parse(values)
     library()
