@@ -43,7 +43,6 @@ pending:
 check: $(VENV)/.installed
 	$(MAKE) --no-print-directory test
 	rm -rf build/gds build/views build/extracted
-	$(MAKE) --no-print-directory cells
 	$(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 clean:

@@ -105,11 +105,11 @@ def generate(layout, name):
     y_pin = snap((mid_low + mid_high) / 2)
     check_contact_row(y_pin, n_stack["activ"][3], p_stack["activ"][1])
     fingers = n_stack["fingers"]
+    if len(fingers) != 2:
+        raise GeneratorError("the pin scheme serves stacks of two gates")
     pins = []
     for k, (gate, left, right) in enumerate(fingers):
         x = snap(right - pad / 2) if k == 0 else snap(left + pad / 2)
-        if k > 1:
-            raise GeneratorError("a stack of more than two gates needs another pin scheme")
         place(layout, top, "gate_contact", {"net": gate}, x, y_pin)
         pins.append((gate, x))
     for gate, x in pins:

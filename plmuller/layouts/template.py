@@ -1,3 +1,4 @@
+from plmuller.pcell.geometry import Canvas
 from plmuller.pcell.library import place
 from plmuller.rules import rules
 
@@ -12,7 +13,6 @@ def template(layout, top, sites):
     place(layout, top, "rail", dict(values, name="VSS"))
     place(layout, top, "rail", dict(values, name="VDD"))
 
-    from plmuller.pcell.geometry import Canvas
     canvas = Canvas(layout, top)
     low, high = r.number("nwell", "y")
     beyond = r.number("nwell", "beyond")

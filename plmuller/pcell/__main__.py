@@ -6,8 +6,6 @@ from plmuller.rules import RuleError, rules
 from .cells import PCELLS
 from .params import ParameterError
 
-USAGE = "usage: python -m plmuller.pcell NAME --PARAMETER VALUE ... [--out FILE]"
-
 
 def arguments(argv):
     if not argv or argv[0].startswith("-"):
@@ -47,7 +45,7 @@ def main(argv=None):
         return 2
 
     import pya
-    from .library import LIBRARY, place
+    from .library import place
 
     layout = pya.Layout()
     layout.dbu = 0.001

@@ -3,8 +3,6 @@ from plmuller.rules import RuleError, rules, snap
 from . import params as p
 from .geometry import Drawn, between_length, contact_rows, gate_contact as draw_contact, pad_size, stack
 
-SUPPLY = {"sg13_lv_nmos": "VSS", "sg13_lv_pmos": "VDD"}
-
 
 # mos_stack
 

@@ -50,10 +50,6 @@ class Drawn:
     devices: list = field(default_factory=list)
     anchors: dict = field(default_factory=dict)
 
-    def add(self, other):
-        self.devices.extend(other.devices)
-        return other
-
 
 def contact_rows(low, high):
     # Cont centres in y across a diffusion from low to high

@@ -4,7 +4,7 @@ import pya
 
 from . import COMMAND
 from ..circuits import SUPPLIES
-from ..rules import read_table, snap
+from ..rules import rules, snap
 
 SITE = "CoreSite"
 USES = {"VDD": "POWER", "VSS": "GROUND"}
@@ -22,7 +22,7 @@ def number(value):
 class Drawing:
     def __init__(self, name, gds, table):
         self.gds = Path(gds)
-        self.layers = table["layers"]
+        self.table = table
         self.layout = pya.Layout()
         try:
             self.layout.read(str(self.gds))
@@ -32,10 +32,10 @@ class Drawing:
         if self.top is None:
             raise LefError(f"{self.gds} has no cell {name}")
         self.dbu = self.layout.dbu
-        self.grid = table["row"]["grid"]
+        self.grid = table.grid
 
     def index(self, name):
-        return self.layout.find_layer(*self.layers[name])
+        return self.layout.find_layer(*self.table.layer(name))
 
     def region(self, name):
         index = self.index(name)
@@ -76,8 +76,8 @@ def boundary(drawing, table):
     if not region.is_box():
         raise LefError(f"the prBoundary of {drawing.top.name} is not one rectangle")
     box = region.bbox()
-    site = round(table["row"]["site"] / drawing.dbu)
-    height = round(table["row"]["height"] / drawing.dbu)
+    site = round(table.site / drawing.dbu)
+    height = round(table.height / drawing.dbu)
     if box.width() % site or box.height() != height:
         raise LefError(
             f"{drawing.top.name} is {number(box.width() * drawing.dbu)} by "
@@ -133,7 +133,7 @@ def rects(region, drawing, shift, indent):
 
 
 def render_lef(cell, gds):
-    table = read_table()
+    table = rules()
     drawing = Drawing(cell.name, gds, table)
     box = boundary(drawing, table)
     shift = pya.Vector(-box.left, -box.bottom)
