@@ -15,3 +15,13 @@ def home(tmp_path):
     folder = tmp_path / "home"
     folder.mkdir()
     return folder
+
+
+@pytest.fixture(autouse=True)
+def built_views(request):
+    # tests marked built run after `make` in a pass of their own, and fail rather than skip
+    if request.node.get_closest_marker("built"):
+        missing = [path for path in ("build/extracted/c2_1.spice", "build/char/c2_1", "build/views/lib")
+                   if not (ROOT / path).exists()]
+        if missing:
+            pytest.fail(f"{', '.join(missing)} not built; run `make` first")

@@ -45,6 +45,8 @@ class Cell:
     table: tuple
     functions: dict = field(default_factory=dict)
     about: str = ""
+    # inputs that clear or preset the node at one level, whatever the others
+    resets: tuple = ()
 
     @property
     def ports(self):

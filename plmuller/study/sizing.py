@@ -13,6 +13,8 @@ from pathlib import Path
 
 import numpy as np
 
+from ..report import table
+
 ROOT = Path(__file__).resolve().parents[2]
 BENCH = ROOT / "benches" / "c2_1_sizing.sp"
 BUILD = ROOT / "build" / "sizing" / "c2_1"
@@ -407,17 +409,6 @@ def hand_check(point, root, program="ngspice"):
         "pins": pins,
         "timing": timing,
     }
-
-
-def table(headers, rows):
-    cells = [list(headers)] + [[str(cell) for cell in row] for row in rows]
-    widths = [max(len(row[i]) for row in cells) for i in range(len(headers))]
-    rule = "  ".join("=" * width for width in widths)
-
-    def line(row):
-        return "  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip()
-
-    return "\n".join([rule, line(cells[0]), rule] + [line(row) for row in cells[1:]] + [rule])
 
 
 def prose(text):

@@ -1,0 +1,160 @@
+from dataclasses import dataclass, field
+
+from . import grid
+from .corners import CharError
+from ..circuits.function import Function
+
+NS = 1e-9
+PF = 1e-12
+
+# leakage: each state is held this long, so that floating stack nodes reach their level, and
+# its current is read over the last two tenths
+HOLD = 1e-3
+HOLD_STEP = 10e-6
+LEAK_LOAD = grid.LOADS[0]
+
+MEASURES = {
+    "arc": ("delay", "slew", "qvdd", "qin", "vbefore", "vafter", "inslew"),
+    "lone": ("qvdd", "qin", "vbefore", "vafter", "inslew"),
+    "leakage": ("ifirst", "isecond", "vafter"),
+    "calibration": ("settle", "slew", "vbefore", "vafter"),
+}
+
+
+@dataclass
+class Point:
+    kind: str
+    tag: int
+    key: tuple
+    waves: dict
+    load: float
+    output: str
+    slew: float = 0.0
+    pin: str = ""
+    edge: str = ""
+    out_edge: str = ""
+    tedge: float = 0.0
+    tstop: float = 0.0
+    tmax: float = 0.0
+    before: int = 0
+    after: int = 0
+    # input levels just before the edge
+    vector: tuple = ()
+
+    @property
+    def measures(self):
+        if self.kind == "leakage":
+            return MEASURES[self.kind] + tuple(f"iin_{pin.lower()}_" for pin in self.waves)
+        return MEASURES[self.kind]
+
+
+@dataclass
+class Run:
+    name: str
+    kind: str
+    points: list = field(default_factory=list)
+    # what the results hang on: an arc, a lone edge or nothing
+    subject: object = None
+    index_1: tuple = ()
+    index_2: tuple = ()
+
+
+def function_of(cell):
+    return Function(cell.inputs, cell.table, cell.name, cell.resets)
+
+
+def waves(inputs, vector, walk, vdd, gap):
+    # piecewise-linear levels of every input: the start vector, then one edge per walk step
+    levels = dict(zip(inputs, vector))
+    shapes = {pin: [(0.0, levels[pin] * vdd)] for pin in inputs}
+    rise = grid.ramp(grid.SETUP_SLEW) * NS
+    t = grid.FIRST_EDGE * NS
+    for pin in walk:
+        shapes[pin] += [(t, levels[pin] * vdd), (t + rise, (1 - levels[pin]) * vdd)]
+        levels[pin] = 1 - levels[pin]
+        t += gap
+    return shapes, levels, t
+
+
+def edge_point(kind, function, tag, key, start, pin, slew, load, vdd, output, settle, tmax, out_edge=""):
+    # one edge of pin from a settled state, reached from a forcing vector
+    vector, state = start
+    (first, _), walk = function.path(vector, state)
+    gap = (grid.ramp(grid.SETUP_SLEW) + settle) * NS
+    shapes, levels, tedge = waves(function.inputs, first, walk, vdd, gap)
+    if tuple(levels[name] for name in function.inputs) != tuple(vector):
+        raise CharError(f"{function.name}: the walk to {vector} ends elsewhere")
+    level = levels[pin]
+    shapes[pin] = shapes[pin] + [(tedge, level * vdd), (tedge + grid.ramp(slew) * NS, (1 - level) * vdd)]
+    after = state if not out_edge else int(out_edge == "rise")
+    return Point(
+        kind=kind, tag=tag, key=key, waves=shapes, load=load * PF, output=output, slew=slew * NS,
+        pin=pin, edge="rise" if level == 0 else "fall", out_edge=out_edge,
+        tedge=tedge, tstop=tedge + (grid.ramp(slew) + settle) * NS, tmax=tmax * NS,
+        before=state, after=after, vector=tuple(vector),
+    )
+
+
+def calibration_run(function, output, corner):
+    run = Run("calibration", "calibration")
+    chosen = {}
+    for arc in function.arcs():
+        chosen.setdefault(arc.output, arc)
+    if set(chosen) != {"rise", "fall"}:
+        raise CharError(f"{function.name}: the output does not both rise and fall")
+    tag = 0
+    for out_edge in ("rise", "fall"):
+        arc = chosen[out_edge]
+        for load in (grid.LOADS[0], grid.LOADS[-1]):
+            start = function.start(arc, arc.sides[0])
+            run.points.append(edge_point("calibration", function, tag, (out_edge, load), start, arc.pin,
+                                         grid.SLEWS[0], load, corner.vdd, output,
+                                         grid.CALIBRATION_WINDOW, grid.CALIBRATION_STEP, out_edge))
+            tag += 1
+    return run
+
+
+def arc_run(function, arc, output, corner, timing, pairs=None, name=None):
+    # pairs of (slew, load), ns and pF; the kit's whole grid by default
+    if pairs is None:
+        pairs = [(slew, load) for slew in grid.SLEWS for load in grid.LOADS]
+    run = Run(name or f"arc_{arc.pin}_{arc.edge}", "arc", subject=arc, index_1=grid.SLEWS, index_2=grid.LOADS)
+    tag = 0
+    for slew, load in pairs:
+        for s, side in enumerate(arc.sides):
+            run.points.append(edge_point("arc", function, tag, (slew, load, s), function.start(arc, side),
+                                         arc.pin, slew, load, corner.vdd, output, timing.settle(load),
+                                         timing.step(load), arc.output))
+            tag += 1
+    return run
+
+
+def lone_run(function, lone, output, corner, timing):
+    run = Run(f"lone_{lone.pin}_{lone.edge}", "lone", subject=lone, index_1=grid.SLEWS)
+    tag = 0
+    for s, side in enumerate(lone.sides):
+        for slew in grid.SLEWS:
+            run.points.append(edge_point("lone", function, tag, (slew, s), function.lone_start(lone, side),
+                                         lone.pin, slew, LEAK_LOAD, corner.vdd, output,
+                                         timing.settle(LEAK_LOAD), grid.LONE_STEP))
+            tag += 1
+    return run
+
+
+def leak_run(function, output, corner, timing):
+    run = Run("leakage", "leakage")
+    gap = (grid.ramp(grid.SETUP_SLEW) + timing.settle(LEAK_LOAD)) * NS
+    for tag, (vector, state) in enumerate(function.settled()):
+        (first, _), walk = function.path(vector, state)
+        shapes, _, _ = waves(function.inputs, first, walk, corner.vdd, gap)
+        run.points.append(Point(kind="leakage", tag=tag, key=(vector, state), waves=shapes,
+                                load=LEAK_LOAD * PF, output=output, tstop=HOLD, tmax=HOLD_STEP,
+                                before=state, after=state, vector=tuple(vector)))
+    return run
+
+
+def runs(function, output, corner, timing):
+    found = [arc_run(function, arc, output, corner, timing) for arc in function.arcs()]
+    found += [lone_run(function, lone, output, corner, timing) for lone in function.lones()]
+    found.append(leak_run(function, output, corner, timing))
+    return found

@@ -1,0 +1,120 @@
+from . import grid
+from .corners import CharError
+from .deck import END
+
+# an output is settled within this share of the supply of its rail
+RAIL_SHARE = 0.02
+# the measured input slew against the one asked for
+SLEW_MATCH = 0.02
+# leakage read in two windows must agree this closely
+LEAK_MATCH = 0.01
+
+
+def rail_check(where, name, value, level, vdd):
+    if abs(value - level * vdd) > RAIL_SHARE * vdd:
+        raise CharError(f"{where}: the output is at {value:.4f} V {name}, not within "
+                        f"{RAIL_SHARE:.0%} of {level * vdd:.3f} V; the window is too short")
+
+
+def edge(point, values, vdd, where, leaks):
+    # leaks: the static power of each settled state, which the window's energy leaves out
+    rail_check(where, "before the edge", values["vbefore"], point.before, vdd)
+    rail_check(where, "at the end", values["vafter"], point.after, vdd)
+    asked = point.slew
+    if abs(values["inslew"] - asked) > SLEW_MATCH * asked:
+        raise CharError(f"{where}: the input slew is {values['inslew'] * 1e12:.2f} ps, "
+                        f"not the {asked * 1e12:.2f} ps asked for")
+    span = point.tstop - point.tedge - END
+    moved = tuple(1 - level if name == point.pin else level
+                  for name, level in zip(point.waves, point.vector))
+    try:
+        leak = (leaks[(point.vector, point.before)]["vdd"] + leaks[(moved, point.after)]["vdd"]) / 2 * span
+    except (KeyError, TypeError):
+        raise CharError(f"{where}: no leakage for the states around the edge") from None
+    energy = -vdd * values["qvdd"] - leak
+    if point.out_edge == "rise":
+        # the charge that the load took in the window, which a window cut short leaves out
+        energy -= point.load * vdd * (values["vafter"] - values["vbefore"])
+    found = {
+        "energy": energy,
+        "capacitance": abs(values["qin"]) / vdd,
+    }
+    if point.out_edge:
+        for name in ("delay", "slew"):
+            if values[name] <= 0:
+                raise CharError(f"{where}: the {name} is {values[name]:.4g} s")
+        found.update(delay=values["delay"], slew=values["slew"])
+    return found
+
+
+def calibration(point, values, vdd, where):
+    rail_check(where, "before the edge", values["vbefore"], point.before, vdd)
+    rail_check(where, "at the end of the calibration window", values["vafter"], point.after, vdd)
+    settle = values["settle"] - point.tedge
+    if not 0 < settle < point.tstop - point.tedge:
+        raise CharError(f"{where}: the output settles {settle * 1e9:.3f} ns after the edge")
+    if not values["slew"] > 0:
+        raise CharError(f"{where}: the output slew is {values['slew']:.4g} s")
+    return {"settle": settle, "slew": values["slew"]}
+
+
+def timing(found):
+    # the calibration's four points, keyed (output edge, load), as window and step sizes in ns
+    loads = sorted({load for _, load in found})
+    if len(found) != 4 or len(loads) != 2:
+        raise CharError("the calibration needs both output edges at two loads")
+    low, high = loads
+    return grid.Timing(
+        settle_low=max(found[(edge, low)]["settle"] for edge in ("rise", "fall")) * 1e9,
+        settle_high=max(found[(edge, high)]["settle"] for edge in ("rise", "fall")) * 1e9,
+        slew_high=min(found[(edge, high)]["slew"] for edge in ("rise", "fall")) * 1e9,
+    )
+
+
+def leakage(point, values, vdd, where):
+    rail_check(where, "at the end of the hold", values["vafter"], point.after, vdd)
+    first, second = values["ifirst"], values["isecond"]
+    if abs(first - second) > LEAK_MATCH * abs(second):
+        raise CharError(f"{where}: the supply current moved from {first:.4g} A to {second:.4g} A "
+                        f"over the last fifth of the hold")
+    supply = -vdd * second
+    if not supply > 0:
+        raise CharError(f"{where}: the leakage power from VDD is {supply:.4g} W")
+    # inputs held high feed gate leakage, which the cell's leakage counts too
+    inputs = sum(-level * vdd * values[f"iin_{pin.lower()}_"] for pin, level in zip(point.waves, point.vector))
+    return {"total": supply + inputs, "vdd": supply}
+
+
+def arc_tables(run, measured, index_1, index_2):
+    # worst delay and slew over the side states, mean energy
+    sides = len(run.subject.sides)
+    found = {}
+    for (slew, load, s), values in measured.items():
+        found.setdefault((slew, load), {})[s] = values
+    table = {}
+    for name in ("delay", "slew", "energy"):
+        rows = []
+        for slew in index_1:
+            row = []
+            for load in index_2:
+                point = found.get((slew, load), {})
+                if len(point) != sides:
+                    raise CharError(f"{run.name}: no {name} at {slew} ns, {load} pF")
+                values = [point[s][name] for s in range(sides)]
+                row.append(sum(values) / sides if name == "energy" else max(values))
+            rows.append(row)
+        table[name] = rows
+    return table
+
+
+def lone_tables(run, measured):
+    sides = len(run.subject.sides)
+    table = []
+    for s in range(sides):
+        row = []
+        for slew in run.index_1:
+            if (slew, s) not in measured:
+                raise CharError(f"{run.name}: no energy at {slew} ns in side state {s}")
+            row.append(measured[(slew, s)]["energy"])
+        table.append(row)
+    return table

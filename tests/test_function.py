@@ -1,0 +1,109 @@
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from plmuller.circuits import CircuitError, Row, cell
+from plmuller.circuits.function import Function, expression, sdf_condition
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = tomllib.loads((ROOT / "tests" / "cases" / "arcs.toml").read_text())
+
+
+def rows(table):
+    found = []
+    for text in table:
+        inputs, state, after = (part.strip() for part in text.split(":"))
+        found.append(Row(inputs, state, after))
+    return found
+
+
+def function(name):
+    case = CASES[name]
+    return Function(case["inputs"], rows(case["table"]), name, case.get("resets", ()))
+
+
+@pytest.mark.parametrize("name", sorted(CASES))
+def test_arcs_match_the_expected_list(name):
+    found = function(name)
+    arcs = [
+        {"pin": arc.pin, "edge": arc.edge, "output": arc.output, "type": arc.kind, "sense": arc.sense,
+         "when": found.when(arc)}
+        for arc in found.arcs()
+    ]
+    assert arcs == CASES[name]["arcs"]
+
+
+@pytest.mark.parametrize("name", [name for name in sorted(CASES) if "lone" in CASES[name]])
+def test_lone_edges_match_the_expected_list(name):
+    found = function(name)
+    output = CASES[name].get("output", "Q")
+    lones = [{"pin": lone.pin, "edge": lone.edge, "states": [found.state_of(lone, side, output) for side in lone.sides]}
+             for lone in found.lones()]
+    assert lones == CASES[name]["lone"]
+
+
+def test_c2_1_description_gives_the_case_table():
+    description = cell("c2_1")
+    assert [f"{row.inputs} : {row.state} : {row.next}" for row in description.table] == CASES["c2_1"]["table"]
+
+
+def test_every_arc_starts_from_a_reachable_state():
+    for name in CASES:
+        found = function(name)
+        settled = set(found.settled())
+        for arc in found.arcs():
+            for side in arc.sides:
+                vector, state = found.start(arc, side)
+                assert (vector, state) in settled
+                (first, _), walk = found.path(vector, state)
+                assert found.forced(first) is not None
+                levels = dict(zip(found.inputs, first))
+                for pin in walk:
+                    levels[pin] = 1 - levels[pin]
+                assert tuple(levels[pin] for pin in found.inputs) == vector
+
+
+def test_disagreeing_rows_fail():
+    broken = Function(["A", "B"], rows(["L L : - : L", "L L : - : H", "H H : - : H", "L H : - : N",
+                                        "H L : - : N"]), "broken")
+    with pytest.raises(CircuitError, match="disagree"):
+        broken.arcs()
+
+
+def test_a_missing_row_fails():
+    broken = Function(["A", "B"], rows(["L L : - : L", "H H : - : H", "L H : - : N"]), "broken")
+    with pytest.raises(CircuitError, match="no statetable row"):
+        broken.arcs()
+
+
+@pytest.mark.parametrize("table", [["L Q : - : L"], ["L L : - : X"], ["L : - : L"], []])
+def test_garbled_tables_fail(table):
+    with pytest.raises(CircuitError):
+        Function(["A", "B"], rows(table), "broken")
+
+
+def test_a_reset_pin_must_be_an_input():
+    with pytest.raises(CircuitError, match="reset pin"):
+        Function(["A", "B"], rows(CASES["c2_1"]["table"]), "broken", ("nokit",))
+
+
+def test_no_forcing_vector_fails():
+    holding = Function(["A"], rows(["L : - : N", "H : - : N"]), "latchless")
+    with pytest.raises(CircuitError, match="sets the stored level"):
+        holding.settled()
+
+
+def test_expressions_and_free_states():
+    assert expression(["A", "B"], [(1, 1)]) == "A&B"
+    assert expression(["A"], [(0,), (1,)]) == ""
+    # an unreachable state may join a cube, and never stands alone
+    assert expression(["A", "B"], [(1, 1)], [(0, 1)]) == "B"
+    assert expression(["A", "B"], [(0, 0), (1, 1)]) == "(!A&!B) | (A&B)"
+
+
+def test_sdf_conditions():
+    assert sdf_condition("") == ""
+    assert sdf_condition("B") == "B == 1'b1"
+    assert sdf_condition("!B&RESET_B") == "B == 1'b0 && RESET_B == 1'b1"
+    assert sdf_condition("(!A&!B) | C") == "(A == 1'b0 && B == 1'b0) || C == 1'b1"
