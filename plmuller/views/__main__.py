@@ -1,9 +1,17 @@
 import argparse
 import sys
 
-from . import STEPS, LefError
+from . import STEPS, LefError, ViewError
+from .handcheck import HandCheckError
+from .liberty import LibertyError
+from .modelcheck import ModelCheckError
+from .verilog import VerilogError
+from ..char import CharError
 from ..circuits import CircuitError, cell
 from ..rules import RuleError
+
+ERRORS = (CircuitError, LefError, RuleError, ViewError, CharError, LibertyError, VerilogError, ModelCheckError,
+          HandCheckError, OSError)
 
 
 def main(argv=None):
@@ -24,12 +32,9 @@ def main(argv=None):
         for name, step in STEPS:
             if only and name not in only:
                 continue
-            path = step(description, name in only)
-            if path is None:
-                print(f"skipped {name}: its input for {args.cell} is not built")
-            else:
+            for path in step(description):
                 print(f"wrote {path}")
-    except (CircuitError, LefError, RuleError, OSError) as error:
+    except ERRORS as error:
         print(error, file=sys.stderr)
         return 2
     return 0

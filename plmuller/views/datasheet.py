@@ -1,0 +1,154 @@
+import json
+import subprocess
+from pathlib import Path
+
+from . import COMMAND, ViewError, environment
+from ..char import corners
+from ..char.grid import LOADS, SLEWS
+from ..report import table
+
+TEMPLATES = Path(__file__).with_name("templates")
+ROOT = Path(__file__).resolve().parents[2]
+
+# the point that the datasheet, the specify delays and the energy hand check quote
+POINT_SLEW = 0.0966
+POINT_LOAD = 0.0234
+
+
+class DatasheetError(ViewError):
+    pass
+
+
+ENVIRONMENT = environment(TEMPLATES, table=lambda rows, headers: table(headers, rows))
+
+
+def commit():
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=ROOT, capture_output=True,
+                              text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise DatasheetError(f"cannot read the commit: {error}") from None
+    return f"{head} with uncommitted changes" if dirty else head
+
+
+def at(arc, name, slew=POINT_SLEW, load=POINT_LOAD):
+    try:
+        i = arc["index_1"].index(slew)
+        j = arc["index_2"].index(load)
+    except ValueError:
+        raise DatasheetError(f"the {arc['pin']} {arc['edge']} tables lack {slew} ns, {load} pF") from None
+    return arc[name][i][j]
+
+
+def read(path):
+    try:
+        return json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise DatasheetError(f"cannot read {path}: {error}") from None
+
+
+def arc_name(arc):
+    when = f" when {arc['when']}" if arc["when"] else ""
+    return f"{arc['pin']} {arc['edge']} to {arc['output']} {arc['output_edge']}{when}"
+
+
+def sizing_title(name):
+    # the title of the cell's sizing report, where there is one
+    path = ROOT / "doc" / "sizing" / f"{name}.rst"
+    if not path.is_file():
+        return ""
+    lines = [line for line in path.read_text().splitlines() if line and not line.startswith("..")]
+    return lines[0] if lines else ""
+
+
+def render_datasheet(cell, results, checks, area, width, revision):
+    names = [result["corner"] for result in results]
+    typical = results[0]
+    arcs = []
+    for k, arc in enumerate(typical["arcs"]):
+        row = [arc_name(arc)]
+        for result in results:
+            other = result["arcs"][k]
+            row += [f"{at(other, 'delay') * 1e12:.1f}", f"{at(other, 'slew') * 1e12:.1f}",
+                    f"{at(other, 'energy') * 1e15:.2f}"]
+        arcs.append(row)
+    arc_headers = ["arc"] + [f"{short} {kind}" for short in ("typ", "slow", "fast")[:len(names)]
+                             for kind in ("ps", "slew ps", "fJ")]
+
+    lones = []
+    for k, lone in enumerate(typical["lones"]):
+        i = lone["index_1"].index(POINT_SLEW)
+        lones.append([f"{lone['pin']} {lone['edge']} when {lone['when']}"]
+                     + [f"{result['lones'][k]['energy'][i] * 1e15:.3f}" for result in results])
+
+    pins = []
+    for pin in cell.inputs:
+        row = [pin, "input"]
+        for result in results:
+            edges = result["capacitance"][pin]
+            mean = (sum(edges["rise"]) / len(edges["rise"]) + sum(edges["fall"]) / len(edges["fall"])) / 2
+            row.append(f"{mean * 1e15:.3f}")
+        pins.append(row)
+    for pin in cell.outputs:
+        pins.append([pin, "output"] + ["" for _ in results])
+
+    leakage = []
+    for k, state in enumerate(typical["leakage"]):
+        leakage.append([state["when"]] + [f"{result['leakage'][k]['power'] * 1e12:.1f}" for result in results])
+
+    cycles = []
+    for check in checks:
+        simulated, liberty = check["total"]["simulated"], check["total"]["liberty"]
+        transitions = sum(1 for row in check["rows"] if row["output"] in ("rise", "fall"))
+        cycles.append([check["corner"], f"{liberty:.2f}", f"{liberty / transitions:.2f}", f"{simulated:.2f}",
+                       f"{(simulated - liberty) / liberty * 100:+.1f}"])
+    events = [[row["event"], row["pin"], row["edge"], row["output"], f"{row['liberty']:.3f}",
+               f"{row['simulated']:.3f}"] for row in checks[0]["rows"]]
+
+    added = []
+    runs = []
+    for result in results:
+        for arc in result["arcs"]:
+            slews = [value for value in arc["index_1"] if value not in SLEWS]
+            loads = [value for value in arc["index_2"] if value not in LOADS]
+            if slews or loads:
+                added.append([result["corner"], f"{arc['pin']} {arc['edge']}",
+                              ", ".join(f"{value:g}" for value in slews) or "none",
+                              ", ".join(f"{value:g}" for value in loads) or "none"])
+        steps = sorted({step for arc in result["arcs"] for step in arc["steps"]})
+        runs.append([result["corner"], result["runs"], result["count"], f"{result['cpu_s']:.1f}",
+                     f"{steps[0] * 1e12:g} to {steps[-1] * 1e12:g}"])
+
+    devices = [[device.name, device.kind, device.d, device.g, device.s, f"{device.w:.2f}", f"{device.l:.2f}"]
+               for device in cell.devices]
+    return ENVIRONMENT.get_template("datasheet.rst.j2").render(
+        command=f"{COMMAND} {cell.name}", revision=revision, cell=cell, names=names,
+        table=[[row.inputs, row.state, row.next] for row in cell.table],
+        devices=devices, area=area, width=width, sites=round(width / 0.48),
+        slew=POINT_SLEW, load=POINT_LOAD, pins=pins, arcs=arcs, arc_headers=arc_headers, lones=lones,
+        leakage=leakage, cycles=cycles, events=events, added=added, runs=runs,
+        first=checks[0]["corner"], sizing=sizing_title(cell.name),
+    )
+
+
+def write_datasheet(cell, build):
+    from .handcheck import cycle_check
+    from .liberty import size_of
+
+    build = Path(build)
+    results = []
+    checks = []
+    for corner in corners():
+        results.append(read(build / "char" / cell.name / corner.name / "result.json"))
+        liberty = build / "views" / "lib" / corner.name / f"{cell.name}.lib"
+        checks.append(cycle_check(cell.name, liberty, build / "extracted" / f"{cell.name}.spice", corner,
+                                  build / "handcheck" / cell.name / corner.name))
+    lef = build / "views" / "lef" / f"{cell.name}.lef"
+    width, height = size_of(lef, cell.name)
+    text = render_datasheet(cell, results, checks, round(width * height, 4), width, commit())
+    path = build / "views" / "doc" / "cells" / f"{cell.name}.rst"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path

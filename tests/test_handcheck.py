@@ -1,0 +1,183 @@
+import re
+from pathlib import Path
+
+import pytest
+from liberty.parser import parse_liberty
+
+from plmuller.char.corners import corner
+from plmuller.circuits import cell
+from plmuller.views.handcheck import (HandCheckError, compare, cycle_check, events_of, liberty_figures,
+                                      parse)
+
+ROOT = Path(__file__).resolve().parents[1]
+CASE = ROOT / "tests" / "cases" / "handcheck_c2_1.lib"
+NETLIST = ROOT / "build" / "extracted" / "c2_1.spice"
+LIBERTY = ROOT / "build" / "views" / "lib" / "typ_1p20V_25C" / "c2_1.lib"
+TYPICAL = corner("typ_1p20V_25C")
+# C VDD^2 at 0.0234 pF and 1.2 V, fJ
+LOAD_ENERGY = 0.0234 * 1.2 ** 2 * 1e3
+
+built = pytest.mark.built
+
+
+def row(simulated, liberty, number=1):
+    return {"event": number, "pin": "A", "edge": "rise", "output": "rise",
+            "simulated": simulated, "liberty": liberty}
+
+
+def judge(simulated, liberty):
+    # beside a large event that agrees, so that the cycle total stays within its share
+    return compare([row(simulated, liberty), row(1000.0, 1000.0, 2)])
+
+
+# share: 10% of the larger; floor: 0.3 fJ where that is wider
+@pytest.mark.parametrize("simulated, liberty", [
+    (10.0, 9.01), (9.01, 10.0), (-10.0, -9.01), (-9.01, -10.0),
+    (1.0, 1.29), (1.29, 1.0), (-1.0, -1.29),
+    (4.0, 3.61), (3.61, 4.0),
+])
+def test_an_event_inside_its_limit_passes(simulated, liberty):
+    judge(simulated, liberty)
+
+
+@pytest.mark.parametrize("simulated, liberty", [
+    (10.0, 8.99), (8.99, 10.0), (-10.0, -8.99), (-8.99, -10.0),
+    (1.0, 1.31), (1.31, 1.0), (-1.0, -1.31),
+    (4.0, 3.59), (3.59, 4.0),
+])
+def test_an_event_outside_its_limit_fails(simulated, liberty):
+    with pytest.raises(HandCheckError, match=r"^event 1 \(A rise, Q rise\)"):
+        judge(simulated, liberty)
+
+
+def test_the_cycle_total_passes_inside_its_share():
+    assert compare([row(10.0, 9.55, n) for n in range(4)])["liberty"] == pytest.approx(38.2)
+    compare([row(9.55, 10.0, n) for n in range(4)])
+
+
+@pytest.mark.parametrize("simulated, liberty", [(10.0, 9.45), (9.45, 10.0)])
+def test_the_cycle_total_fails_outside_its_share(simulated, liberty):
+    # every event is within its own 10%
+    with pytest.raises(HandCheckError, match=r"^the cycle simulates"):
+        compare([row(simulated, liberty, n) for n in range(4)])
+
+
+def test_each_event_reads_its_own_figure():
+    events, figures = liberty_figures(CASE, cell("c2_1"), TYPICAL)
+    assert [(event.pin, event.edge, event.action) for event in events] == [
+        ("A", "rise", "hold"), ("B", "rise", "rise"), ("A", "fall", "hold"), ("B", "fall", "fall"),
+        ("B", "rise", "hold"), ("A", "rise", "rise"), ("B", "fall", "hold"), ("A", "fall", "fall"),
+    ]
+    assert [energy * 1e15 for energy, _ in figures] == pytest.approx([
+        -1.72123, 12.4665 + LOAD_ENERGY, 1.79916, 21.2146, -2.03156, 11.3867 + LOAD_ENERGY, 0.420567, 21.716,
+    ])
+
+
+def edited(tmp_path, pattern, replacement):
+    text = CASE.read_text()
+    changed, count = re.subn(pattern, replacement, text)
+    assert count, pattern
+    path = tmp_path / "c2_1.lib"
+    path.write_text(changed)
+    return path
+
+
+@pytest.mark.parametrize("pattern, replacement, message", [
+    (r"fall_power \(power_2x2\) \{[^}]*0\.0212146[^}]*\}", "", "has 0 fall_power tables"),
+    (r'related_pin : "B"', 'related_pin : "C"', "pin Q has 0 internal_power groups related to B"),
+    (r'when : "B&Q"', 'when : "B&!Q"', "pin A has 0 internal_power groups without a related pin"),
+    (r"0\.001, 0\.0234", "0.001, 0.0235", "no 0.0234 pF point"),
+    (r'index_1 \("0\.0186, 0\.0966"\)', 'index_1 ("0.0186, 0.0967")', "no 0.0966 ns point"),
+    (r'"0\.0113133, 0\.0115032", ', "", "is not 2 by 2"),
+    (r"0\.0113867", "0.01138x67", "not a number"),
+    (r'when : "!B&!Q"', 'when : "!B&!R"', "'R', not one of B, Q"),
+    (r'time_unit : "1ns"', 'time_unit : "1nm"', "time_unit '1nm' is not understood"),
+    (r"nom_voltage : 1\.2", "nom_voltage : 1.08", "is for 1.08 V"),
+    (r"(?s)pin \(Q\) \{.*", "pin (Q) {", "cannot parse the Liberty"),
+])
+def test_a_broken_liberty_fails(tmp_path, pattern, replacement, message):
+    path = edited(tmp_path, pattern, replacement)
+    with pytest.raises(HandCheckError, match=re.escape(message)):
+        liberty_figures(path, cell("c2_1"), TYPICAL)
+
+
+def test_a_missing_liberty_fails(tmp_path):
+    with pytest.raises(HandCheckError, match="cannot read the Liberty"):
+        liberty_figures(tmp_path / "c2_1.lib", cell("c2_1"), TYPICAL)
+
+
+def log(finals=None, static="-1.8e-10", drop=(), extra=""):
+    finals = finals or {}
+    lines = [extra, f"@static {static}"]
+    for event in events_of(cell("c2_1"), 1.2):
+        if event.number not in drop:
+            lines.append(f"@event {event.number} -1e-15 {finals.get(event.number, event.rail)}")
+    return "\n".join(lines) + "\n"
+
+
+def test_a_clean_log_parses():
+    static, charges = parse(log({2: 1.189, 4: 0.011}), events_of(cell("c2_1"), 1.2), 1.2)
+    assert static == -1.8e-10 and charges == [-1e-15] * 8
+
+
+@pytest.mark.parametrize("text, message", [
+    (log(extra="Error: measure  final4  find(AT) : out of interval"), "ngspice reports: Error"),
+    (log(extra="meas charge3 failed!"), "ngspice reports: meas charge3 failed"),
+    (log(drop=(8,)), "gives events 1 2 3 4 5 6 7, not 1 to 8"),
+    (log({2: 1.187}), "1.1870 V at the end of event 2"),
+    (log({4: 0.013}), "0.0130 V at the end of event 4"),
+    (log(static="2e-12"), "the supply gives -2e-12 A"),
+    (log(static="nan"), "the static current reads 'nan'"),
+])
+def test_a_bad_log_fails(text, message):
+    with pytest.raises(HandCheckError, match=re.escape(message)):
+        parse(text, events_of(cell("c2_1"), 1.2), 1.2)
+
+
+def test_a_missing_netlist_fails(tmp_path):
+    with pytest.raises(HandCheckError, match="cannot read the netlist"):
+        cycle_check("c2_1", CASE, tmp_path / "c2_1.spice", TYPICAL, tmp_path / "run")
+
+
+def test_an_ngspice_error_fails(tmp_path):
+    netlist = tmp_path / "c2_1.spice"
+    netlist.write_text(".subckt c2_1 A B Q VDD VSS\nX0 Q A VSS VSS nokit_nmos w=1u l=0.13u\n.ends c2_1\n")
+    with pytest.raises(HandCheckError, match="ngspice stopped .* unknown subckt"):
+        cycle_check("c2_1", CASE, netlist, TYPICAL, tmp_path / "run")
+
+
+def test_a_missing_simulator_fails(tmp_path):
+    netlist = tmp_path / "c2_1.spice"
+    netlist.write_text(".subckt c2_1 A B Q VDD VSS\n.ends c2_1\n")
+    with pytest.raises(HandCheckError, match="cannot start"):
+        cycle_check("c2_1", CASE, netlist, TYPICAL, tmp_path / "run", program=str(tmp_path / "ngspice"))
+
+
+@built
+def test_the_typical_cycle_agrees_with_the_liberty(tmp_path):
+    result = cycle_check("c2_1", LIBERTY, NETLIST, "typ_1p20V_25C", tmp_path / "run")
+    assert [row["output"] for row in result["rows"]] == ["hold", "rise", "hold", "fall"] * 2
+    assert result["total"]["simulated"] == pytest.approx(result["total"]["liberty"], rel=0.05)
+
+
+def doubled(table):
+    table.set_array("values", table.get_array("values") * 2)
+
+
+def swapped(table):
+    table.group_name = {"rise_power": "fall_power", "fall_power": "rise_power"}[table.group_name]
+
+
+@built
+@pytest.mark.parametrize("change", [doubled, swapped])
+def test_a_planted_arc_energy_fails(tmp_path, change):
+    library = parse_liberty(LIBERTY.read_text())
+    for group in library.get_group("cell", "c2_1").get_group("pin", "Q").get_groups("internal_power"):
+        for table in group.get_groups("rise_power") + group.get_groups("fall_power"):
+            change(table)
+    path = tmp_path / "c2_1.lib"
+    path.write_text(str(library))
+    with pytest.raises(HandCheckError) as error:
+        cycle_check("c2_1", path, NETLIST, "typ_1p20V_25C", tmp_path / "run")
+    for event in ("2 (B rise, Q rise)", "4 (B fall, Q fall)", "6 (A rise, Q rise)", "8 (A fall, Q fall)"):
+        assert f"event {event}" in str(error.value)
