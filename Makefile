@@ -2,14 +2,11 @@
 CELLS := $(shell python3 -c "import tomllib; print(' '.join(tomllib.load(open('signoff/plmuller.toml', 'rb'))['library']['cells']))")
 VENV := .venv
 PYTHON := $(VENV)/bin/python
-VIEWS := cdl lef
+SOURCES := plmuller/lib.py plmuller/rules.py plmuller/rules.toml $(wildcard plmuller/*/*.py plmuller/*/templates/*)
 # wall time of each step, for the budget
 STEP = @printf '%s %s\n' "step" "$(1)"; start=$$(date +%s); $(2); status=$$?; printf 'step %s: %s s\n' "$(1)" "$$(( $$(date +%s) - start ))"; exit $$status
 
-.PHONY: all cells views check test signoff pending clean
-
-# the GDS of each cell is kept, for sign-off
-.SECONDARY:
+.PHONY: all cells corners views check test test-built signoff pending clean
 
 all: cells
 
@@ -17,22 +14,30 @@ $(VENV)/.installed: pyproject.toml
 	$(call STEP,setup,python3 -m venv $(VENV) && $(PYTHON) -m pip install --quiet --upgrade pip && $(PYTHON) -m pip install --quiet -e .)
 	touch $@
 
-build/gds/%.gds: plmuller/lib.py plmuller/rules.py plmuller/rules.toml $(wildcard plmuller/pcell/*.py plmuller/layouts/*.py plmuller/circuits/*.py)
-	klayout -zz -r plmuller/lib.py -rd cell=$* -rd out=$@
-
-build/views/%.stamp: build/gds/%.gds $(VENV)/.installed $(wildcard plmuller/views/*.py plmuller/circuits/*.py)
+# every view of one cell: CDL, GDS, LEF, extraction, characterisation, Liberty, Verilog, datasheet
+build/views/%.stamp: $(VENV)/.installed $(SOURCES)
 	$(PYTHON) -m plmuller.views $*
-	signoff extract signoff/plmuller.toml $*
 	touch $@
 
 cells: $(VENV)/.installed
-	$(call STEP,cells,$(MAKE) --no-print-directory $(CELLS:%=build/views/%.stamp))
+	$(call STEP,cells,$(MAKE) --no-print-directory $(CELLS:%=build/views/%.stamp) && $(PYTHON) -m plmuller.char.budget)
 
+corners: $(VENV)/.installed
+	$(call STEP,corners,for cell in $(CELLS); do $(PYTHON) -m plmuller.views $$cell --only char || exit 1; done)
+
+# the committed views are copies of the built ones; CI never runs this
 views: cells
-	for view in $(VIEWS); do mkdir -p $$view && cp build/views/$$view/* $$view/; done
+	for view in cdl lef verilog; do mkdir -p $$view && cp build/views/$$view/* $$view/; done
+	for corner in build/views/lib/*; do mkdir -p lib/$${corner##*/} && cp $$corner/* lib/$${corner##*/}/; done
+	mkdir -p doc/cells && cp build/views/doc/cells/* doc/cells/
+	cp build/views/doc/characterisation.rst doc/
 
 test: $(VENV)/.installed
-	$(call STEP,pytest,$(PYTHON) -m pytest -q)
+	$(call STEP,pytest,$(PYTHON) -m pytest -q -m "not built")
+
+# the tests that read what `make` built
+test-built: cells
+	$(call STEP,pytest-built,$(PYTHON) -m pytest -q -m built)
 
 signoff: cells
 	$(call STEP,signoff,signoff run signoff/plmuller.toml)
@@ -42,7 +47,8 @@ pending:
 
 check: $(VENV)/.installed
 	$(MAKE) --no-print-directory test
-	rm -rf build/gds build/views build/extracted
+	rm -rf build/gds build/views build/extracted build/char build/modelcheck build/handcheck
+	$(MAKE) --no-print-directory test-built
 	$(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 clean:

@@ -2,9 +2,11 @@ Design review
 =============
 
 Findings R1 to R11 come from the review of the first plan, R12 and R13 from probe runs with
-the kit's DRC deck and router vias while the rule table was built, and S1 and S2 from a
-second reading of the plan. A finding whose test belongs to a part that is not built yet
-says so and names that part; each such part is a row of signoff/pending.
+the kit's DRC deck and router vias while the rule table was built, S1 and S2 from a second
+reading of the plan, R14 to R18 from the review of the characterisation and mutex changes,
+and C1 to C6 from probe runs while the characteriser was built. A finding whose test belongs
+to a part that is not built yet says so and names that part; each such part is a row of
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -32,8 +34,8 @@ says so and names that part; each such part is a row of signoff/pending.
      - Writers write only under build/views; `make views`, which CI never runs, copies
        them into the committed folders; [[rebuilt]] holds each committed file equal to
        its rebuilt twin.
-     - signoff's rebuilt check on cdl/ and lef/ in every CI run. The wrong-sense Liberty
-       fault is not covered yet (Liberty writer).
+     - signoff's rebuilt check on cdl/, lef/, lib/ and verilog/ in every CI run. The
+       wrong-sense Liberty fault is not covered yet (it comes with the flip-flops).
    * - R3
      - high
      - A C-element node without a keeper moved 4% of VDD in 1 us at slow_1p08V_125C, so a
@@ -43,16 +45,18 @@ says so and names that part; each such part is a row of signoff/pending.
    * - R4
      - high
      - 8 constraint tables x 16 points x 16 bisection steps cost 123 CPU-min.
-     - One grid point per run; 5 steps from a 50 ps bracket around the neighbouring
-       point's result.
-     - Not covered yet (characteriser).
+     - Replaced by S2, R14 and R15: one process an arc or constraint table, a bracket from
+       the neighbours' extrapolation, stopped under max(10%, 0.3 ps).
+     - The characteriser runs one process an arc (plmuller/char). The constraint search is
+       not covered yet (it comes with the first flip-flop, pending row
+       plan:bench:constraints).
    * - R5
      - high
      - The plan's step times summed past its own total and ignored 2-core machines.
      - Budget each step in serial and CPU minutes; keep serial + CPU/2 within 60; .ci/run
        prints each step's wall time.
-     - .ci/run and `make check` print each step's wall time. The recount of S2 is not
-       covered yet (characteriser).
+     - .ci/run and `make check` print each step's wall time; the characterisation budget
+       report (python -m plmuller.char.budget) recounts the library from measured runs.
    * - R6
      - high
      - The energy bench at three corners and the mutex row over 30 samples were not
@@ -66,8 +70,10 @@ says so and names that part; each such part is a row of signoff/pending.
        low.
      - Derive each arc's sense and `when` from the statetable, edge by edge; expected arc
        lists of c2_1, c2asym_1, c2r_1 and hs_1 are test cases.
-     - Not covered yet (Liberty writer). The hand-written statetable of c2_1 is in
-       plmuller/circuits/celement.py.
+     - tests/test_function.py derives the arcs of c2_1, c2asym_1, c2r_1 and hs_1 from the
+       statetables in tests/cases/arcs.toml; tests/test_liberty.py reads the Liberty
+       writer's timing groups back through liberty-parser for all four; signoff's liberty
+       check finds no sense against the function for c2_1 at three corners.
    * - R8
      - medium
      - `klayout -zz -r plmuller/lib.py` starts a Python without the project root on its
@@ -135,7 +141,96 @@ says so and names that part; each such part is a row of signoff/pending.
        cells at three corners, 44 CPU-min at 0.6 s and 59 at 0.8 s, not 36; the total
        reaches 110 CPU-min, 65 minutes on two cores. c2_1 alone has four delay tables of
        49 points (196 runs per corner), not about 100.
-     - The characteriser counts its runs from the arc lists, runs every search step and
-       both edges of a grid point in one ngspice process so that the models load once,
-       and is cut until the recounted total fits.
-     - Not covered yet (characteriser); pending row plan:budget:recount.
+     - The characteriser counts its runs from the arc lists, runs one ngspice process an
+       arc and corner, looping over its points so that the models load once, and is cut
+       until the recounted total fits.
+     - python -m plmuller.char c2_1 prints its runs, points and CPU time per corner (18 runs,
+       about 310 points and 50 to 53 s a corner on the last run); the budget report
+       doc/characterisation.rst projects the library at 54 minutes on two cores. The cuts
+       were a pinned step from the output's slew, probes on the first interval only, and a
+       coarser step for edges that leave the output alone.
+   * - R14
+     - high
+     - A fixed bracket of 50 ps ends at its edge where the kit's own tables move 100 to
+       180 ps between neighbouring points, and returns a wrong constraint silently.
+     - Both bracket ends first, widened a fixed number of times, then fail; the first
+       bracket from an extrapolation of the neighbours.
+     - Not covered yet (constraint search, with the first flip-flop).
+   * - R15
+     - high
+     - A resolution of 3 ps fails signoff's 30% rule on any constraint under about 7 ps.
+     - Stop when the bracket is under max(10% of the value, 0.3 ps), capped by a count.
+     - Not covered yet (constraint search, with the first flip-flop).
+   * - R16
+     - high
+     - A C-element point took 0.65 s at a largest step of 1 ps against 0.08 s at 10 ps, and
+       a constraint search wide enough for R14 and fine enough for R15 overruns two cores.
+     - Pin and record each transient's largest step and fit its length to the point.
+     - The calibration run of plmuller/char measures each corner's settle time and output
+       slew, and each point's window and step follow from them (tests/test_char.py, step and
+       settle bounds); each arc records its steps in build/char. ``python -m
+       plmuller.study.steps c2_1`` at typ and slow, against a 0.5 ps step and a doubled
+       settle margin: delays within 2.9 ps and 0.5%, slews within 0.36 ps and 0.93%, arc
+       energies within 0.5 fJ and 2.9%, and the energies of edges that leave the output
+       alone within 0.06 fJ.
+   * - R17
+     - high
+     - In a .control loop a failed measurement prints "failed!" and the loop goes on, exit
+       status 0, and a pre-filled vector reads as a number.
+     - One tagged line a point straight from its measurements; the parser demands the
+       exact count and rejects a point whose log section holds a failure word.
+     - tests/test_char.py: the parser on each failure word in one point, a failure before
+       the first point, a count off by one either way, a missing value, a word for a number,
+       points out of order; a real ngspice loop on c2_1 with a planted failed point, and a
+       planted netlist whose Q never rises, which stops the cell with no result written.
+   * - R18
+     - high
+     - The mutex's balance skew moves with the time step, and centred on the wrong one the
+       tau fit gives slopes 2.3 times apart.
+     - Bisection and both sweeps in one deck with a fixed step; keep only skews that move
+       under 2% at a tenth of the step; a written window rule; a second tau method.
+     - Not covered yet (mutex benches, pending row plan:bench:mutex).
+   * - C1
+     - high
+     - On c2_1 linear interpolation between 1 fF and 23.4 fF missed the simulated midpoint
+       by up to 7% (12.6 ps), and no parabola through three grid points sees that bend.
+     - The first interval of each axis is always probed on its two extreme lines, the
+       others where the parabolas through their neighbours miss; a line is added where the
+       probe misses by more than 2% or 0.5 ps.
+     - tests/test_char.py (a line just past the tolerance, the cap in both orders, the
+       suspects); signoff's arcs check, which samples c2_1 at 6.6 fF and 12.2 fF, passed.
+   * - C2
+     - high
+     - Taking the supply current at the end of a window as leakage took up to 3.9 fJ off an
+       arc energy at 0.3 pF, because the load was still charging.
+     - Static leakage from the leakage run is subtracted, and the load's charge is taken
+       from its swing within the window.
+     - tests/test_char.py (edge energy); the energy hand check agrees within 0.06 fJ on
+       every arc event at three corners.
+   * - C3
+     - medium
+     - An operating point of c2_1 with A high and B low found the stored node at the
+       other level (the supply gave 222 pA at typ, where the held state draws 174 pA).
+     - Leakage is read after a transient hold of 1 ms from the set-up walk, in two windows
+       that must agree within 1%.
+     - tests/test_char.py (the two windows just inside and outside 1%); signoff's leakage
+       items for c2_1 agree at three corners.
+   * - C4
+     - medium
+     - Leakage from VDD alone was 6 to 10% under signoff's figure from every source at typ
+       and fast, where inputs held high feed gate leakage.
+     - Leakage counts every source; window energies take out only the VDD part.
+     - tests/test_char.py (a high input adds its power); signoff's leakage items.
+   * - C5
+     - medium
+     - An input edge that leaves the output alone starts, in a fast handshake, with a stack
+       node still away from its held level, and moves by up to 0.25 fJ.
+     - None in the characteriser, which starts each such edge from a held state; the
+       datasheet says so, and the hand check has a floor of 0.3 fJ for these edges.
+     - The energy hand check at three corners (doc/cells/c2_1.rst).
+   * - C6
+     - low
+     - ngspice stopped with "Timestep too small" at a pinned step of 0.2 ps (and of 2 ps in
+       the hand check's bench) on c2_1.
+     - No step of the characteriser is under 4 ps; a run that stops so fails the cell.
+     - tests/test_char.py (the failure words, among them "timestep too small").

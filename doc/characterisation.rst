@@ -1,0 +1,62 @@
+.. written by python -m plmuller.char.budget
+
+Characterisation budget
+=======================
+
+The characteriser prints the count of its runs and points and their CPU time for each cell and
+corner. The figures below were read from the results of the last characterisation of the
+listed cells, and the whole library of the plan is projected from them, cell by cell, from
+the arc lists that each cell's function gives.
+
+Measured
+--------
+
+====  ===============  ====  ======  =====
+cell  corner           runs  points  CPU s
+====  ===============  ====  ======  =====
+c2_1  typ_1p20V_25C    18    312     50.4
+c2_1  slow_1p08V_125C  18    306     53.6
+c2_1  fast_1p32V_m40C  18    316     44.9
+====  ===============  ====  ======  =====
+
+CPU time a point, by kind of run, over the measured runs: arc 0.167 s, calibration 0.812 s, leakage 0.068 s, lone 0.090 s.
+An arc side state took 61.3 points with the lines added at sharp bends.
+
+Projection
+----------
+
+Each cell at 3 corners, in CPU-minutes. The flip-flops follow the plan's run list
+(clock-to-Q 98 points and 8 constraint tables of 16 points at about 8 transients). A
+clock-to-Q point is costed as a C-element arc point and a constraint transient, whose output
+is lightly loaded, as a lone input edge, each at twice the C-element's cost, because a
+flip-flop netlist is about three times larger.
+
+================  ===============  =======
+cell              points a corner  CPU-min
+================  ===============  =======
+c2_1              301              2.5
+c2_2              301              2.5
+c2asym_1          287              2.4
+c2r_1             645              5.0
+c3_1              620              4.4
+hs_1              645              5.0
+mutex_1           519              4.4
+detff_c_1         1122             10.9
+detff_hc_1        1122             10.9
+characterisation                   47.9
+================  ===============  =======
+
+Against the rest of the plan's budget, in serial minutes and CPU-minutes:
+
+===========================================  ==========  =======
+step                                         serial min  CPU-min
+===========================================  ==========  =======
+set-up, pytest, GDS, CDL, LEF, extraction    4           2
+make block                                   5           0
+mutex balance bisection                      0           6
+signoff run, whole, with faults and benches  1           30
+characterisation, whole library              0           47.9
+total                                        10          85.9
+===========================================  ==========  =======
+
+On 2 cores that is 10 + 85.9 / 2 = 53.0 minutes against a limit of 60, so the projection fits.

@@ -14,25 +14,50 @@ The CDL comes from that description alone, and the layout from generators that p
 PCells of the KLayout library "plmuller" (mos_stack, keeper, gate_contact, tie and rail).
 Cells still to come are listed in signoff/pending.
 
+## Views
+
+| view | committed in | written from |
+|---|---|---|
+| CDL | cdl/ | the circuit description |
+| LEF | lef/ | the layout |
+| Liberty, one file per cell and corner | lib/CORNER/ | the characterisation of the extracted netlist |
+| Verilog, a sequential UDP with `specify` delays | verilog/ | the description and the typical Liberty |
+| datasheet | doc/cells/ | the characterisation, the Liberty and the energy hand check |
+
+The characteriser (plmuller/char) simulates the netlist that `signoff extract` writes, with
+the kit's models, at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C. Each arc's sense and
+`when` are derived from the statetable, and tables use the kit's grids with lines added where
+a table bends sharply. The Verilog model is checked against the Liberty statetable in Icarus,
+and the datasheet's energy figures against a second simulation of a handshake cycle.
+doc/characterisation.rst gives the run counts and CPU time of the last characterisation and
+projects the whole library's budget from them.
+
 ## Set-up and test
 
-The project needs IHP SG13G2 under $PDK_ROOT, KLayout, ngspice, Magic, Netgen and the
-`signoff` command on the PATH. `signoff` is the project's sign-off: only a run whose last line
-is SIGNOFF PASS is signed off, and a run that ends SIGNOFF OPEN still has the items of
-signoff/pending to do.
+The project needs IHP SG13G2 under $PDK_ROOT, KLayout, ngspice, Magic, Netgen, Icarus
+Verilog and the `signoff` command on the PATH. `signoff` is the project's sign-off: only a
+run whose last line is SIGNOFF PASS is signed off, and a run that ends SIGNOFF OPEN still has
+the items of signoff/pending to do.
 
-    make          # creates .venv, builds every listed cell: GDS, CDL, LEF, extracted netlist
-    make check    # the test command: pytest, every cell rebuilt, signoff run, signoff/pending
+    make          # creates .venv, builds every listed cell and all its views under build/
+    make check    # the test command: pytest, every cell rebuilt and characterised, the tests
+                  # of what was built, signoff run, signoff/pending
 
 Both create .venv and install what the project imports (klayout, jinja2, liberty-parser,
-numpy, matplotlib, pytest); every one of these is served by PyPI. `make views` copies the
-views just built under build/views into the committed folders cdl/ and lef/.
+numpy, matplotlib, pytest); every one of these is served by PyPI. `make corners`
+characterises every listed cell at every corner, and `make views` copies the views just
+built under build/views into the committed folders (CI never runs it).
 
-One cell or one PCell can be built on its own:
+One cell, one PCell or one step can be built on its own:
 
     klayout -zz -r plmuller/lib.py -rd cell=c2_1 -rd out=build/c2_1.gds
     python -m plmuller.pcell mos_stack --type 'sg13_lv_nmos' --w '0.42' --l '0.13' --n 3 --gates 'A,B,C'
-    python -m plmuller.views c2_1
+    python -m plmuller.views c2_1                 # CDL, GDS, LEF, extraction, characterisation,
+                                                  # Liberty, Verilog and datasheet
+    python -m plmuller.views c2_1 --only liberty  # one step, from what is built
+    python -m plmuller.char c2_1 --corner typ_1p20V_25C
+    python -m plmuller.views.handcheck c2_1
+    python -m plmuller.study.steps c2_1           # the characteriser's steps against a fine one
 
 PCell parameters are strings with lengths in um. A parameter that does not parse, names an
 unknown device, lies below the kit's minimum or disagrees with another makes the command
