@@ -7,7 +7,7 @@ from pathlib import Path
 from .corners import CharError, corners
 from ..circuits import CircuitError, Row
 from ..circuits.function import Function
-from ..report import table as rst_table
+from ..report import ReportError, commit, table as rst_table
 
 ROOT = Path(__file__).resolve().parents[2]
 COMMAND = "python -m plmuller.char.budget"
@@ -125,13 +125,14 @@ def project(per_point, arc_per_side, count_corners, leakage_states=8):
     return rows
 
 
-def render(found, per_point, arc_per_side, rows, count_corners):
-    lines = [f".. written by {COMMAND}", "", "Characterisation budget", "=======================", ""]
+def render(found, per_point, arc_per_side, rows, count_corners, revision=""):
+    lines = [f".. written by {COMMAND} at commit {revision}", "", "Characterisation budget",
+             "=======================", ""]
     lines += [
         "The characteriser prints the count of its runs and points and their CPU time for each cell and",
         "corner. The figures below were read from the results of the last characterisation of the",
-        "listed cells, and the whole library of the plan is projected from them, cell by cell, from",
-        "the arc lists that each cell's function gives.",
+        f"listed cells, read at commit {revision}, and the whole library of the plan is projected",
+        "from them, cell by cell, from the arc lists that each cell's function gives.",
         "",
         "Measured",
         "--------",
@@ -196,8 +197,8 @@ def main(argv=None):
         per_point, arc_per_side = rates(found)
         count_corners = len(corners())
         rows = project(per_point, arc_per_side, count_corners)
-        text, wall = render(found, per_point, arc_per_side, rows, count_corners)
-    except (BudgetError, CharError, CircuitError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        text, wall = render(found, per_point, arc_per_side, rows, count_corners, commit())
+    except (BudgetError, CharError, CircuitError, ReportError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"budget: {error}", file=sys.stderr)
         return 2
     path = Path(args.build) / "views" / "doc" / "characterisation.rst"

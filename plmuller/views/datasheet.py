@@ -1,11 +1,10 @@
 import json
-import subprocess
 from pathlib import Path
 
 from . import COMMAND, ViewError, environment
 from ..char import corners
 from ..char.grid import LOADS, SLEWS
-from ..report import table
+from ..report import ReportError, commit, table
 
 TEMPLATES = Path(__file__).with_name("templates")
 ROOT = Path(__file__).resolve().parents[2]
@@ -20,17 +19,6 @@ class DatasheetError(ViewError):
 
 
 ENVIRONMENT = environment(TEMPLATES, table=lambda rows, headers: table(headers, rows))
-
-
-def commit():
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=ROOT, capture_output=True,
-                              text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                               capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise DatasheetError(f"cannot read the commit: {error}") from None
-    return f"{head} with uncommitted changes" if dirty else head
 
 
 def at(arc, name, slew=POINT_SLEW, load=POINT_LOAD):
@@ -147,7 +135,11 @@ def write_datasheet(cell, build):
                                   build / "handcheck" / cell.name / corner.name))
     lef = build / "views" / "lef" / f"{cell.name}.lef"
     width, height = size_of(lef, cell.name)
-    text = render_datasheet(cell, results, checks, round(width * height, 4), width, commit())
+    try:
+        revision = commit()
+    except ReportError as error:
+        raise DatasheetError(str(error)) from None
+    text = render_datasheet(cell, results, checks, round(width * height, 4), width, revision)
     path = build / "views" / "doc" / "cells" / f"{cell.name}.rst"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
