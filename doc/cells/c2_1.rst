@@ -1,10 +1,10 @@
-.. written by python -m plmuller.views c2_1 at commit 0afcc253a55f with uncommitted changes
+.. written by python -m plmuller.views c2_1 at commit 4bf9ef2b32fb
 
 c2_1
 ====
 
 c2_1 is a two-input Muller C-element with a keeper. Every figure on this page was made by ``python -m plmuller.views c2_1``
-at commit 0afcc253a55f with uncommitted changes, from the netlist that ``signoff extract`` wrote for the cell's layout,
+at commit 4bf9ef2b32fb, from the netlist that ``signoff extract`` wrote for the cell's layout,
 with the kit's transistor models at each corner.
 
 Function
@@ -173,7 +173,7 @@ Runs, simulated points, CPU time and the pinned largest time step, for each corn
 ===============  ====  ======  =====  =======
 corner           runs  points  CPU s  step ps
 ===============  ====  ======  =====  =======
-typ_1p20V_25C    18    312     50.4   4 to 40
-slow_1p08V_125C  18    306     53.6   4 to 40
-fast_1p32V_m40C  18    316     44.9   4 to 40
+typ_1p20V_25C    18    312     51.1   4 to 40
+slow_1p08V_125C  18    306     52.4   4 to 40
+fast_1p32V_m40C  18    316     51.1   4 to 40
 ===============  ====  ======  =====  =======
