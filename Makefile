@@ -2,7 +2,7 @@
 CELLS := $(shell python3 -c "import tomllib; print(' '.join(tomllib.load(open('signoff/plmuller.toml', 'rb'))['library']['cells']))")
 VENV := .venv
 PYTHON := $(VENV)/bin/python
-SOURCES := plmuller/lib.py plmuller/rules.py plmuller/rules.toml $(wildcard plmuller/*/*.py plmuller/*/templates/*)
+SOURCES := plmuller/lib.py plmuller/rules.py plmuller/rules.toml $(wildcard plmuller/*.py plmuller/*/*.py plmuller/*/templates/* benches/*)
 # wall time of each step, for the budget
 STEP = @printf '%s %s\n' "step" "$(1)"; start=$$(date +%s); $(2); status=$$?; printf 'step %s: %s s\n' "$(1)" "$$(( $$(date +%s) - start ))"; exit $$status
 

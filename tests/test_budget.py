@@ -51,14 +51,16 @@ def test_projection_by_hand(tmp_path):
     assert rows["detff_c_1"] == pytest.approx(flop)
 
 
-def test_the_verdict_turns_at_the_limit(tmp_path):
+@pytest.mark.parametrize("wall, fits", [(budget.LIMIT - 0.01, True), (budget.LIMIT + 0.01, False)])
+def test_the_verdict_turns_at_the_limit(tmp_path, wall, fits):
     per_point, per_side = rates(measured(built(tmp_path), ["c2_1"]))
     found = measured(tmp_path, ["c2_1"])
-    for scale, fits in ((1.0, True), (40.0, False)):
-        rows = [(name, points, cpu * scale) for name, points, cpu in project(per_point, per_side, 3)]
-        text, wall = budget.render(found, per_point, per_side, rows, 3)
-        assert (wall <= budget.LIMIT) is fits
-        assert ("so the projection fits" in text) is fits
+    serial = sum(row[1] for row in budget.OTHER)
+    other = sum(row[2] for row in budget.OTHER)
+    rows = [("c2_1", 1, (wall - serial) * budget.CORES - other)]
+    text, projected = budget.render(found, per_point, per_side, rows, 3)
+    assert projected == pytest.approx(wall)
+    assert ("so the projection fits" in text) is fits
 
 
 def test_a_missing_result_fails(tmp_path):

@@ -331,7 +331,8 @@ def test_corners_come_from_the_locked_limits():
 @pytest.mark.parametrize("text, message", [
     ('[[corner]]\nname = "x"\nprocess = "tt"\ntemp = 25\n', "lacks"),
     ('[[corner]]\nname = "x"\nprocess = "nokit"\nvdd = 1.2\ntemp = 25\n', "process"),
-    ('[[corner]]\nname = "x"\nprocess = "tt"\nvdd = 12\ntemp = 25\n', "vdd"),
+    ('[[corner]]\nname = "x"\nprocess = "tt"\nvdd = 2.0\ntemp = 25\n', "vdd"),
+    ('[[corner]]\nname = "x"\nprocess = "tt"\nvdd = 0\ntemp = 25\n', "vdd"),
     ("", "names no corner"),
     ("[[corner]\n", "cannot read"),
 ])
@@ -401,3 +402,9 @@ def test_measures_in_the_deck_are_the_ones_parsed(tmp_path):
     for name in MEASURES["arc"]:
         assert f"meas tran {name}0 " in text
         assert f"$&{name}0" in text
+
+
+def test_a_corner_just_inside_the_supply_range_reads(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[corner]]\nname = "x"\nprocess = "ff"\nvdd = 1.99\ntemp = -40\n')
+    assert corners(path)[0].vdd == 1.99
