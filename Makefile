@@ -3,6 +3,8 @@ CELLS := $(shell python3 -c "import tomllib; print(' '.join(tomllib.load(open('s
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 SOURCES := plmuller/lib.py plmuller/rules.py plmuller/rules.toml $(wildcard plmuller/*.py plmuller/*/*.py plmuller/*/templates/* benches/*)
+# the views steps up to characterisation, for make corners
+CHAR_STEPS := cdl,gds,extract,char
 # wall time of each step, for the budget
 STEP = @printf '%s %s\n' "step" "$(1)"; start=$$(date +%s); $(2); status=$$?; printf 'step %s: %s s\n' "$(1)" "$$(( $$(date +%s) - start ))"; exit $$status
 
@@ -23,7 +25,7 @@ cells: $(VENV)/.installed
 	$(call STEP,cells,$(MAKE) --no-print-directory $(CELLS:%=build/views/%.stamp) && $(PYTHON) -m plmuller.char.budget)
 
 corners: $(VENV)/.installed
-	$(call STEP,corners,for cell in $(CELLS); do $(PYTHON) -m plmuller.views $$cell --only char || exit 1; done)
+	$(call STEP,corners,for cell in $(CELLS); do $(PYTHON) -m plmuller.views $$cell --only $(CHAR_STEPS) || exit 1; done)
 
 # the committed views are copies of the built ones; CI never runs this
 views: cells

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from . import BUILD, TYPICAL, environment
 from .libread import read, word
-from ..char.corners import MODELS, CharError, Corner, corners, kit_root, spiceinit
+from ..char.corners import MODELS, CharError, Corner, corner as find_corner, kit_root, spiceinit
 from ..char.deck import ports_of as subcircuit_ports, pwl, si
 from ..char.ngspice import launch
 from ..circuits import CircuitError, cell as describe
@@ -282,14 +282,10 @@ def figure(library, description, event, vdd):
 def corner_of(corner):
     if isinstance(corner, Corner):
         return corner
-    name = corner or TYPICAL
     try:
-        found = [entry for entry in corners() if entry.name == name]
+        return find_corner(corner or TYPICAL)
     except CharError as error:
         raise HandCheckError(str(error)) from None
-    if not found:
-        raise HandCheckError(f"no corner {name}")
-    return found[0]
 
 
 def liberty_figures(liberty_path, description, corner):
