@@ -8,7 +8,7 @@ CHAR_STEPS := cdl,gds,extract,char
 # wall time of each step, for the budget
 STEP = @printf '%s %s\n' "step" "$(1)"; start=$$(date +%s); $(2); status=$$?; printf 'step %s: %s s\n' "$(1)" "$$(( $$(date +%s) - start ))"; exit $$status
 
-.PHONY: all cells corners views check test test-built signoff pending clean
+.PHONY: all cells corners sizing views check test test-built signoff pending clean
 
 all: cells
 
@@ -27,12 +27,17 @@ cells: $(VENV)/.installed
 corners: $(VENV)/.installed
 	$(call STEP,corners,for cell in $(CELLS); do $(PYTHON) -m plmuller.views $$cell --only $(CHAR_STEPS) || exit 1; done)
 
+# the topology study of c2_1 against the kit's C-element; a designer's run, which CI leaves out
+sizing: $(VENV)/.installed
+	$(PYTHON) -m plmuller.study.sizing c2_1
+
 # the committed views are copies of the built ones; CI never runs this
-views: cells
+views: cells sizing
 	for view in cdl lef verilog; do mkdir -p $$view && cp build/views/$$view/* $$view/; done
 	for corner in build/views/lib/*; do mkdir -p lib/$${corner##*/} && cp $$corner/* lib/$${corner##*/}/; done
 	mkdir -p doc/cells && cp build/views/doc/cells/* doc/cells/
 	cp build/views/doc/characterisation.rst doc/
+	mkdir -p doc/sizing && cp build/sizing/c2_1/c2_1.rst doc/sizing/
 
 test: $(VENV)/.installed
 	$(call STEP,pytest,$(PYTHON) -m pytest -q -m "not built")

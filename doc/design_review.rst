@@ -4,9 +4,11 @@ Design review
 Findings R1 to R11 come from the review of the first plan, R12 and R13 from probe runs with
 the kit's DRC deck and router vias while the rule table was built, S1 and S2 from a second
 reading of the plan, R14 to R18 from the review of the characterisation and mutex changes,
-and C1 to C6 from probe runs while the characteriser was built. A finding whose test belongs
-to a part that is not built yet says so and names that part; each such part is a row of
-signoff/pending.
+C1 to C6 from probe runs while the characteriser was built, C7 to C9 from the first
+characterisation of the static c2_1, T1 from the brief of the topology study of c2_1, and R19
+to R26 from the review of the change of c2_1 to the conventional static form. A finding whose
+test belongs to a part that is not built yet says so and names that part; each such part is a
+row of signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -145,8 +147,8 @@ signoff/pending.
        arc and corner, looping over its points so that the models load once, and is cut
        until the recounted total fits.
      - python -m plmuller.char c2_1 prints its runs, points and CPU time per corner (18 runs,
-       about 310 points and 50 to 53 s a corner on the last run); the budget report
-       doc/characterisation.rst projects the library at 54 minutes on two cores. The cuts
+       about 310 points and 50 to 53 s a corner on the last run); the report
+       "Characterisation budget" projects the library at 54 minutes on two cores. The cuts
        were a pinned step from the output's slew, probes on the first interval only, and a
        coarser step for edges that leave the output alone.
    * - R14
@@ -169,10 +171,10 @@ signoff/pending.
      - The calibration run of plmuller/char measures each corner's settle time and output
        slew, and each point's window and step follow from them (tests/test_char.py, step and
        settle bounds); each arc records its steps in build/char. ``python -m
-       plmuller.study.steps c2_1`` at typ and slow, against a 0.5 ps step and a doubled
-       settle margin: delays within 2.9 ps and 0.5%, slews within 0.36 ps and 0.93%, arc
-       energies within 0.5 fJ and 2.9%, and the energies of edges that leave the output
-       alone within 0.06 fJ.
+       plmuller.study.steps c2_1`` on the static c2_1 at typ and slow, against a 0.5 ps step
+       and a doubled settle margin: delays within 2.9 ps and 0.43%, slews within 0.28 ps and
+       0.23%, arc energies within 0.25 fJ and 6.3%, and the energies of edges that leave the
+       output alone within 0.05 fJ.
    * - R17
      - high
      - In a .control loop a failed measurement prints "failed!" and the loop goes on, exit
@@ -227,10 +229,106 @@ signoff/pending.
        node still away from its held level, and moves by up to 0.25 fJ.
      - None in the characteriser, which starts each such edge from a held state; the
        datasheet says so, and the hand check has a floor of 0.3 fJ for these edges.
-     - The energy hand check at three corners (doc/cells/c2_1.rst).
+     - The energy hand check at three corners (the datasheet of c2_1).
    * - C6
      - low
      - ngspice stopped with "Timestep too small" at a pinned step of 0.2 ps (and of 2 ps in
        the hand check's bench) on c2_1.
      - No step of the characteriser is under 4 ps; a run that stops so fails the cell.
      - tests/test_char.py (the failure words, among them "timestep too small").
+   * - C7
+     - high
+     - At fast_1p32V_m40C the handshake cycle's B fall with A and Q high drew 1.853 fJ, the
+       Liberty 1.524 fJ: its edge started from A and B high held from the operating point,
+       where the floating PMOS branch node sits at its leakage level, not at VDD.
+     - Every characterised edge starts from a state that an input edge has just entered, as
+       in a handshake, and the hand check's floor is tightened from 0.3 fJ to 0.1 fJ.
+     - tests/test_function.py (entered walks); the energy hand check at three corners, in
+       which every edge of c2_1 that leaves the output alone agrees within 0.06 fJ.
+   * - C8
+     - medium
+     - The static c2_1's output settles in 11 ns at 0.3 pF (typ), and every set-up edge
+       waited that long: the projection rose to 64.9 minutes on two cores. A largest step of
+       80 ps instead of 40 ps cut the arc cost by 18% but missed arc energies by up to
+       0.45 fJ (11.7%) against a 0.5 ps reference.
+     - A set-up edge that leaves the output alone waits only the least load's settle time;
+       the largest step stays at 40 ps. The projection is 60.0 minutes. A stack node that an
+       NMOS charges towards VDD less a threshold still creeps after that wait: against a
+       17 ns wait, A fall at 2.5074 ns and 0.3 pF (typ) moves by 0.26 fJ (2.8%) and 2.9 ps.
+     - tests/test_char.py (walk gaps, an arc point's edge time); the report "Characterisation
+       budget".
+   * - C9
+     - high
+     - With the static c2_1 a doubled, or a swapped, rise energy passed the energy hand check
+       at typ: the 10% share counted the load's C VDD^2, 33.7 fJ of a 37.9 fJ rise.
+     - A rise is judged on a share of its energy less the load's C VDD^2.
+     - tests/test_handcheck.py (a rise just inside and outside its share, and the planted
+       doubled and swapped Liberty, which now fails at all four output events).
+   * - T1
+     - high
+     - c2_1's keeper ran at L 0.80, against the rule that every device is at L 0.13. On a
+       bench with inputs through sg13g2_buf_1 and Q loading two sg13g2_inv_1, c2_1 drew 0.82
+       of the cell-plus-driver energy of a C-element of kit cells.
+     - A topology study of four forms at L 0.13 against the kit cells' C-element on that
+       bench; c2_1 takes the conventional static form, whose schematic sweep point with the
+       least energy-delay product draws at 0.30/0.30.
+     - ``python -m plmuller.study.sizing c2_1`` (the c2_1 topology study); tests/test_cdl.py
+       (no device of any cell longer than 0.13); tests/test_sizing.py (c2_1 is a drawn point
+       of the conventional grid).
+   * - R19
+     - high
+     - On the extracted netlist at typ_1p20V_25C, c2_1's Q rises in 182.1 ps against the
+       kit C-element's 98.4 ps and falls in 221.5 ps against 165.0 ps.
+     - None in this change. The aims are missed and stand as rows of signoff/pending.
+     - The aims table of the c2_1 topology study; pending rows plan:aim:c2_1_rise_delay and
+       plan:aim:c2_1_fall_delay.
+   * - R20
+     - high
+     - One NMOS and one PMOS width for every device cannot meet the rise aim: a schematic
+       point with a 0.42/0.60 stack, a 0.15/0.22 Q branch and a 0.30/0.64 output inverter
+       rose in 104.9 ps at 0.43 of the kit's energy.
+     - None in this change; the layout draws one strip a side. The sweep simulates points of
+       separate widths beside the drawn ones and marks them as having no layout.
+     - The conventional sweep table of the c2_1 topology study; pending row
+       plan:aim:c2_1_rise_delay.
+   * - R21
+     - medium
+     - The layout's wiring took the energy ratio from 0.445 (schematic) to 0.587
+       (extracted) at 0.30/0.42, and the A and B rows run the width of the cell.
+     - Every figure that meets an aim is judged on the extracted netlist, and the report
+       gives the extracted-to-schematic ratio of c2_1's figures.
+     - The wiring table of the c2_1 topology study. The other topologies have no layout
+       (pending row plan:study:topology_layouts).
+   * - R22
+     - medium
+     - c2_1 is 10 sites wide, against the aim of at most 8.
+     - None in this change; the input pins sit on two tracks left of the strips, because no
+       column inside the strips has 0.71 um free between the A row and the branch link.
+     - The aims table of the c2_1 topology study; pending row plan:aim:c2_1_sites.
+   * - R23
+     - medium
+     - The plan put the strip limit at NMOS plus PMOS width of 0.82 um; the generator refuses
+       0.30/0.52 and 0.36/0.42 and draws 0.30/0.44 at most.
+     - The sweep asks the layout generator whether it draws a point, and picks only from
+       those that it draws.
+     - tests/test_sizing.py (drawable points, c2_1 among them).
+   * - R24
+     - medium
+     - With one width a side, c2r_1's reset devices need a further column and Metal1 row,
+       and a three-high c3_1 stack rose in 216 ps on a schematic probe.
+     - Carried to c2r_1 and c3_1, which grow from this form.
+     - Not covered yet (c2r_1 and c3_1, pending rows plan:cell:c2r_1 and plan:cell:c3_1).
+   * - R25
+     - low
+     - A leakage figure read from the supply late in each 1 ns event window gave 7,784 pW
+       at typ, where operating points in the held states give about 60 pW.
+     - Leakage comes from a DC operating point in each held state, with a 1 ms transient
+       hold from it as the second simulation (within 5%, Q within 10% of its rail).
+     - tests/test_sizing.py (the hold just inside and outside 5% either way, a state off
+       its level, a missing measurement, the weights of the handshake's states).
+   * - R26
+     - low
+     - The change's description counted ten devices and four gates on Q; the circuit has
+       twelve devices and Q drives two gates.
+     - The study's topology table counts devices from the circuit descriptions.
+     - The topology table of the c2_1 topology study.

@@ -4,7 +4,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from plmuller.circuits import cell
+from plmuller.circuits import CELLS, cell
 from plmuller.views.cdl import render_cdl, size
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -24,11 +24,17 @@ def test_c2_1_matches_the_hand_written_netlist():
 
 
 def test_a_swapped_net_is_caught():
-    assert render_cdl(swapped(cell("c2_1"), "MN4", d="s", g="Q")) != EXPECTED.read_text()
+    assert render_cdl(swapped(cell("c2_1"), "MN4", g="A")) != EXPECTED.read_text()
 
 
 def test_a_changed_length_is_caught():
-    assert render_cdl(swapped(cell("c2_1"), "MP3", l=0.13)) != EXPECTED.read_text()
+    assert render_cdl(swapped(cell("c2_1"), "MP3", l=0.26)) != EXPECTED.read_text()
+
+
+def test_every_device_at_the_least_length():
+    # every circuit is sized for sg13_lv devices at L 0.13
+    for description in CELLS.values():
+        assert {device.l for device in description.devices} == {0.13}, description.name
 
 
 def test_sizes_in_the_kit_style():

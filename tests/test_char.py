@@ -408,3 +408,28 @@ def test_a_corner_just_inside_the_supply_range_reads(tmp_path):
     path = tmp_path / "limits.toml"
     path.write_text('[[corner]]\nname = "x"\nprocess = "ff"\nvdd = 1.99\ntemp = -40\n')
     assert corners(path)[0].vdd == 1.99
+
+
+# set-up walks
+
+
+def test_a_set_up_edge_that_moves_the_output_waits_for_it():
+    from plmuller.char.plan import walk_gaps
+    found = function_of(cell("c2_1"))
+    # into A and B high with Q high from both low: A rises alone, then B moves Q
+    (first, state), walk = found.path((1, 1), 1, entered=True)
+    assert walk_gaps(found, first, state, walk, 9.0, 1.0) == [1.0, 9.0]
+    # into A low, B high with Q low: B rises alone
+    (first, state), walk = found.path((0, 1), 0, entered=True)
+    assert walk_gaps(found, first, state, walk, 9.0, 1.0) == [1.0]
+
+
+def test_an_arc_point_waits_the_short_gap_before_its_edge():
+    found = function_of(cell("c2_1"))
+    timing = grid.Timing(settle_low=0.25, settle_high=11.0, slew_high=2.3)
+    arc = [a for a in found.arcs() if a.pin == "A" and a.output == "rise"][0]
+    point = arc_run(found, arc, "Q", corner("typ_1p20V_25C"), timing, [(0.0186, 0.3)]).points[0]
+    # one set-up edge (B rise) that leaves Q alone, then A at its own slew
+    short = (grid.ramp(grid.SETUP_SLEW) + timing.settle(grid.LOADS[0])) * 1e-9
+    assert point.tedge == pytest.approx(grid.FIRST_EDGE * 1e-9 + short)
+    assert point.tstop - point.tedge == pytest.approx((grid.ramp(0.0186) + timing.settle(0.3)) * 1e-9)

@@ -107,3 +107,24 @@ def test_sdf_conditions():
     assert sdf_condition("B") == "B == 1'b1"
     assert sdf_condition("!B&RESET_B") == "B == 1'b0 && RESET_B == 1'b1"
     assert sdf_condition("(!A&!B) | C") == "(A == 1'b0 && B == 1'b0) || C == 1'b1"
+
+
+def test_entered_walks_end_with_an_edge_into_the_state():
+    for name in CASES:
+        found = function(name)
+        for vector, state in found.settled():
+            (first, first_state), walk = found.path(vector, state, entered=True)
+            assert walk, (name, vector, state)
+            assert found.forced(first) == first_state
+            levels, stored = dict(zip(found.inputs, first)), first_state
+            for pin in walk:
+                levels[pin] = 1 - levels[pin]
+                stored = found.next(tuple(levels[p] for p in found.inputs), stored)
+            assert (tuple(levels[pin] for pin in found.inputs), stored) == (vector, state)
+
+
+def test_a_forcing_state_is_entered_from_elsewhere():
+    found = function("c2_1")
+    assert found.path((1, 1), 1) == (((1, 1), 1), [])
+    (first, _), walk = found.path((1, 1), 1, entered=True)
+    assert first != (1, 1) and len(walk) == 2

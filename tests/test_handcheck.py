@@ -20,9 +20,9 @@ LOAD_ENERGY = 0.0234 * 1.2 ** 2 * 1e3
 built = pytest.mark.built
 
 
-def row(simulated, liberty, number=1):
+def row(simulated, liberty, number=1, load=0.0):
     return {"event": number, "pin": "A", "edge": "rise", "output": "rise",
-            "simulated": simulated, "liberty": liberty}
+            "simulated": simulated, "liberty": liberty, "load": load}
 
 
 def judge(simulated, liberty):
@@ -30,10 +30,10 @@ def judge(simulated, liberty):
     return compare([row(simulated, liberty), row(1000.0, 1000.0, 2)])
 
 
-# share: 10% of the larger; floor: 0.3 fJ where that is wider
+# share: 10% of the larger; floor: 0.1 fJ where that is wider
 @pytest.mark.parametrize("simulated, liberty", [
     (10.0, 9.01), (9.01, 10.0), (-10.0, -9.01), (-9.01, -10.0),
-    (1.0, 1.29), (1.29, 1.0), (-1.0, -1.29),
+    (0.5, 0.59), (0.59, 0.5), (-0.5, -0.59),
     (4.0, 3.61), (3.61, 4.0),
 ])
 def test_an_event_inside_its_limit_passes(simulated, liberty):
@@ -42,12 +42,27 @@ def test_an_event_inside_its_limit_passes(simulated, liberty):
 
 @pytest.mark.parametrize("simulated, liberty", [
     (10.0, 8.99), (8.99, 10.0), (-10.0, -8.99), (-8.99, -10.0),
-    (1.0, 1.31), (1.31, 1.0), (-1.0, -1.31),
+    (0.5, 0.61), (0.61, 0.5), (-0.5, -0.61),
     (4.0, 3.59), (3.59, 4.0),
 ])
 def test_an_event_outside_its_limit_fails(simulated, liberty):
     with pytest.raises(HandCheckError, match=r"^event 1 \(A rise, Q rise\)"):
         judge(simulated, liberty)
+
+
+# a rise is judged on its energy less the load's C VDD^2: 4 fJ of its own beside 33.7 fJ of load
+@pytest.mark.parametrize("simulated, liberty, passes", [
+    (4.0 + LOAD_ENERGY, 3.61 + LOAD_ENERGY, True), (3.61 + LOAD_ENERGY, 4.0 + LOAD_ENERGY, True),
+    (4.0 + LOAD_ENERGY, 3.59 + LOAD_ENERGY, False), (3.59 + LOAD_ENERGY, 4.0 + LOAD_ENERGY, False),
+    (4.0 + LOAD_ENERGY, 8.0 + LOAD_ENERGY, False),
+])
+def test_a_rise_is_judged_without_its_load(simulated, liberty, passes):
+    rows = [row(simulated, liberty, load=LOAD_ENERGY), row(1000.0, 1000.0, 2)]
+    if passes:
+        compare(rows)
+    else:
+        with pytest.raises(HandCheckError, match=r"^event 1 "):
+            compare(rows)
 
 
 def test_the_cycle_total_passes_inside_its_share():

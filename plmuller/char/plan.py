@@ -63,25 +63,44 @@ def function_of(cell):
     return Function(cell.inputs, cell.table, cell.name, cell.resets)
 
 
-def waves(inputs, vector, walk, vdd, gap):
-    # piecewise-linear levels of every input: the start vector, then one edge per walk step
+def waves(inputs, vector, walk, vdd, gap, gaps=None):
+    # piecewise-linear levels of every input: the start vector, then one edge per walk step,
+    # each followed by its own gap where gaps are given
     levels = dict(zip(inputs, vector))
     shapes = {pin: [(0.0, levels[pin] * vdd)] for pin in inputs}
     rise = grid.ramp(grid.SETUP_SLEW) * NS
     t = grid.FIRST_EDGE * NS
-    for pin in walk:
+    for k, pin in enumerate(walk):
         shapes[pin] += [(t, levels[pin] * vdd), (t + rise, (1 - levels[pin]) * vdd)]
         levels[pin] = 1 - levels[pin]
-        t += gap
+        t += gaps[k] if gaps else gap
     return shapes, levels, t
 
 
-def edge_point(kind, function, tag, key, start, pin, slew, load, vdd, output, settle, tmax, out_edge=""):
-    # one edge of pin from a settled state, reached from a forcing vector
+def walk_gaps(function, first, state, walk, moving, still):
+    # a set-up edge that moves the output waits for it to settle at the load; one that leaves
+    # the output alone waits only for the inner nodes, as at the least load
+    levels = dict(zip(function.inputs, first))
+    gaps = []
+    for pin in walk:
+        levels[pin] = 1 - levels[pin]
+        after = function.next(tuple(levels[name] for name in function.inputs), state)
+        gaps.append(moving if after != state else still)
+        state = after
+    return gaps
+
+
+def edge_point(kind, function, tag, key, start, pin, slew, load, vdd, output, settle, tmax, out_edge="",
+               still=None):
+    # one edge of pin from a settled state, entered by an edge from a forcing vector as in a
+    # handshake. a state held from the start instead leaves a floating stack node (c2_1's q1) at
+    # its leakage level, which moved a lone edge's energy by 0.33 fJ at the fast corner
     vector, state = start
-    (first, _), walk = function.path(vector, state)
-    gap = (grid.ramp(grid.SETUP_SLEW) + settle) * NS
-    shapes, levels, tedge = waves(function.inputs, first, walk, vdd, gap)
+    (first, first_state), walk = function.path(vector, state, entered=True)
+    setup = grid.ramp(grid.SETUP_SLEW)
+    gap = (setup + settle) * NS
+    gaps = walk_gaps(function, first, first_state, walk, gap, (setup + (settle if still is None else still)) * NS)
+    shapes, levels, tedge = waves(function.inputs, first, walk, vdd, gap, gaps)
     if tuple(levels[name] for name in function.inputs) != tuple(vector):
         raise CharError(f"{function.name}: the walk to {vector} ends elsewhere")
     level = levels[pin]
@@ -124,7 +143,7 @@ def arc_run(function, arc, output, corner, timing, pairs=None, name=None):
         for s, side in enumerate(arc.sides):
             run.points.append(edge_point("arc", function, tag, (slew, load, s), function.start(arc, side),
                                          arc.pin, slew, load, corner.vdd, output, timing.settle(load),
-                                         timing.step(load), arc.output))
+                                         timing.step(load), arc.output, timing.settle(grid.LOADS[0])))
             tag += 1
     return run
 

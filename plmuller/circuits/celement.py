@@ -1,7 +1,8 @@
-from .model import Cell, Device, Row
+from .model import Cell, CircuitError, Device, Row
 
 N = "sg13_lv_nmos"
 P = "sg13_lv_pmos"
+L = 0.13
 
 # Muller C-element: Q rises when A and B are high and falls when both are low
 C2_TABLE = (
@@ -11,30 +12,106 @@ C2_TABLE = (
     Row("H L", "-", "N"),
 )
 
-# sizes from the first sizing run of c2_1, point p28, typical corner, schematic netlist
-C2_1 = Cell(
-    name="c2_1",
-    inputs=("A", "B"),
-    outputs=("Q",),
-    devices=(
-        # stacks onto the storage node s
-        Device("MN0", N, "n1", "A", "VSS", 0.60, 0.13),
-        Device("MN1", N, "s", "B", "n1", 0.60, 0.13),
-        Device("MP0", P, "p1", "A", "VDD", 1.24, 0.13),
-        Device("MP1", P, "s", "B", "p1", 1.24, 0.13),
-        # keeper: a forward inverter s to k and a weak one k back to s
-        Device("MN2", N, "k", "s", "VSS", 0.30, 0.13),
-        Device("MP2", P, "k", "s", "VDD", 0.30, 0.13),
-        Device("MN3", N, "s", "k", "VSS", 0.30, 0.80),
-        Device("MP3", P, "s", "k", "VDD", 0.30, 0.80),
-        # output inverter
-        Device("MN4", N, "Q", "s", "VSS", 0.42, 0.13),
-        Device("MP4", P, "Q", "s", "VDD", 0.64, 0.13),
-    ),
-    node="IQ",
-    table=C2_TABLE,
-    functions={"Q": "IQ"},
-    about="two-input Muller C-element with a keeper",
-)
+
+class Devices:
+    # numbers NMOS and PMOS devices in the order they are added
+    def __init__(self):
+        self.devices = []
+        self.count = {N: 0, P: 0}
+
+    def add(self, kind, d, g, s, w):
+        name = f"M{'N' if kind == N else 'P'}{self.count[kind]}"
+        self.count[kind] += 1
+        self.devices.append(Device(name, kind, d, g, s, w, L))
+
+    def chain(self, kind, top, gates, bottom, w, inner):
+        # series devices from top to bottom, the first gate at the top
+        if not gates:
+            raise CircuitError("a chain needs at least one gate")
+        nets = [top] + [f"{inner}{k}" for k in range(1, len(gates))] + [bottom]
+        for k, gate in enumerate(gates):
+            self.add(kind, nets[k], gate, nets[k + 1], w)
+
+    def inverter(self, output, gate, wn, wp):
+        self.add(N, output, gate, "VSS", wn)
+        self.add(P, output, gate, "VDD", wp)
+
+
+def stacks(devices, stack):
+    # series A and B from each rail onto the storage node s, A at the rail
+    wn, wp = stack
+    devices.chain(N, "s", ("B", "A"), "VSS", wn, "n")
+    devices.chain(P, "s", ("B", "A"), "VDD", wp, "p")
+
+
+def keeper_chains(devices, gate, keeper):
+    # a weak inverter made of series devices at the least length
+    w, count_n, count_p = keeper
+    devices.chain(N, "s", (gate,) * count_n, "VSS", w, "kn")
+    devices.chain(P, "s", (gate,) * count_p, "VDD", w, "kp")
+
+
+def c_element(name, devices, about):
+    return Cell(name=name, inputs=("A", "B"), outputs=("Q",), devices=tuple(devices.devices),
+                node="IQ", table=C2_TABLE, functions={"Q": "IQ"}, about=about)
+
+
+def weak_feedback(name, stack, keeper, output, forward=(0.30, 0.30)):
+    # stacks onto s, held by a forward inverter s to k and a weak stacked inverter k back to s
+    devices = Devices()
+    stacks(devices, stack)
+    devices.inverter("k", "s", *forward)
+    keeper_chains(devices, "k", keeper)
+    devices.inverter("Q", "s", *output)
+    return c_element(name, devices, "two-input Muller C-element with a weak-feedback keeper")
+
+
+def output_keeper(name, stack, keeper, output):
+    # stacks onto s, held by a weak stacked inverter from Q back to s
+    devices = Devices()
+    stacks(devices, stack)
+    devices.inverter("Q", "s", *output)
+    keeper_chains(devices, "Q", keeper)
+    return c_element(name, devices, "two-input Muller C-element whose output inverter drives its keeper")
+
+
+def conventional(name, stack, branch=None, output=None):
+    # static majority gate on s: series A and B, or either of A and B with Q; the branch and
+    # the output inverter take the stack's widths unless given
+    branch = branch or stack
+    output = output or stack
+    devices = Devices()
+    stacks(devices, stack)
+    wn, wp = branch
+    for kind, rail, inner, w in ((N, "VSS", "m", wn), (P, "VDD", "q", wp)):
+        devices.add(kind, f"{inner}1", "A", rail, w)
+        devices.add(kind, f"{inner}1", "B", rail, w)
+        devices.add(kind, "s", "Q", f"{inner}1", w)
+    devices.inverter("Q", "s", *output)
+    return c_element(name, devices, "two-input Muller C-element, static majority gate")
+
+
+def symmetric(name, stack, output):
+    # A or B from each rail onto m, then Q, or B and A in series, from m onto s
+    devices = Devices()
+    for kind, rail, inner, w in ((N, "VSS", "n", stack[0]), (P, "VDD", "p", stack[1])):
+        devices.add(kind, f"{inner}1", "A", rail, w)
+        devices.add(kind, f"{inner}1", "B", rail, w)
+        devices.add(kind, "s", "Q", f"{inner}1", w)
+        devices.add(kind, f"{inner}2", "B", f"{inner}1", w)
+        devices.add(kind, "s", "A", f"{inner}2", w)
+    devices.inverter("Q", "s", *output)
+    return c_element(name, devices, "two-input Muller C-element, symmetric form")
+
+
+TOPOLOGIES = {
+    "weak_feedback": weak_feedback,
+    "output_keeper": output_keeper,
+    "conventional": conventional,
+    "symmetric": symmetric,
+}
+
+# sizes from the topology study of c2_1, typical corner, schematic netlist
+C2_1 = conventional("c2_1", stack=(0.30, 0.30))
 
 CELLS = (C2_1,)

@@ -112,23 +112,26 @@ class Function:
                 found.append(Event(vector, i, state, self.next(moved, state)))
         return found
 
-    def path(self, vector, state):
-        # the shortest walk of single-input edges from a forcing vector to a settled state
+    def path(self, vector, state, entered=False):
+        # the shortest walk of single-input edges from a forcing vector to a settled state; an
+        # entered walk ends with an edge into the state, even where the state is a forcing one
         target = (tuple(vector), state)
         starts = self.starts()
+        if target in starts and not entered:
+            return target, []
         back = {start: None for start in starts}
         queue = deque(starts)
         while queue:
             here = queue.popleft()
-            if here == target:
-                walk = []
-                while back[here] is not None:
-                    here, pin = back[here]
-                    walk.append(pin)
-                return here, walk[::-1]
             for i in range(len(self.inputs)):
                 moved = tuple(1 - level if j == i else level for j, level in enumerate(here[0]))
                 after = (moved, self.next(moved, here[1]))
+                if after == target:
+                    walk = [self.inputs[i]]
+                    while back[here] is not None:
+                        here, pin = back[here]
+                        walk.append(pin)
+                    return here, walk[::-1]
                 if after not in back:
                     back[after] = (here, self.inputs[i])
                     queue.append(after)

@@ -1,49 +1,47 @@
 import math
 
 from plmuller.circuits import cell as circuit
-from plmuller.pcell.geometry import Canvas, pad_size
+from plmuller.pcell.geometry import Canvas, contact_rows, pad_size
 from plmuller.pcell.library import place
 from plmuller.rules import rules, snap
 
 from .template import template
 
-# devices of each part, by their names in the circuit description
-PARTS = {
-    "c2_1": {
-        "stack": ("MN0", "MN1", "MP0", "MP1"),
-        "forward": ("MN2", "MP2"),
-        "feedback": ("MN3", "MP3"),
-        "output": ("MN4", "MP4"),
-    },
-}
-CELLS = tuple(PARTS)
+CELLS = ("c2_1",)
+
+# gate columns of the majority strip and the output, left to right, and the diffusion
+# between them: the Q branch pair (A, B), Q, the series stack (B, A) and the output
+COLUMNS = ("A", "B", "Q", "B", "A", "s")
+NMOS_NETS = ("m1", "VSS", "m1", "s", "n1", "VSS", "Q")
+PMOS_NETS = ("q1", "VDD", "q1", "s", "p1", "VDD", "Q")
+
+# the strip as three PCells sharing the s and supply contacts: the branch with every gap
+# contacted, the stack contacted at its ends only, and the output device
+PIECES = ((0, 3, "parallel"), (3, 5, "series"), (5, 6, "series"))
+
+# tracks of the input pins, left of the strips
+PIN_TRACKS = {"A": 1, "B": 2}
 
 
 class GeneratorError(Exception):
     pass
 
 
-def chain(devices, supply):
-    # nets and gates of a series chain, from its supply end
-    nets, gates = [supply], []
-    rest = list(devices)
-    while rest:
-        for device in rest:
-            if nets[-1] in (device.s, device.d):
-                gates.append(device.g)
-                nets.append(device.d if device.s == nets[-1] else device.s)
-                rest.remove(device)
-                break
-        else:
-            raise GeneratorError(f"devices {[d.name for d in rest]} do not continue the chain from {nets[-1]}")
-    return nets, gates
+def strip_devices(devices, nets):
+    # the devices that the strip draws, as (gate, one side, other side)
+    drawn = sorted((gate, *sorted((nets[k], nets[k + 1]))) for k, gate in enumerate(COLUMNS))
+    found = sorted((d.g, *sorted((d.s, d.d))) for d in devices)
+    return drawn == found
 
 
-def common(devices, attribute, what):
-    values = {getattr(device, attribute) for device in devices}
+def width_of(devices, kind):
+    values = {d.w for d in devices}
     if len(values) != 1:
-        raise GeneratorError(f"the {what} devices must share one {'width' if attribute == 'w' else 'length'}")
-    return values.pop()
+        raise GeneratorError(f"the {kind} strip draws one width, not {sorted(values)}")
+    lengths = {d.l for d in devices}
+    if len(lengths) != 1:
+        raise GeneratorError(f"the {kind} strip draws one length, not {sorted(lengths)}")
+    return values.pop(), lengths.pop()
 
 
 def shifted(anchors, dx, dy=0.0):
@@ -51,154 +49,175 @@ def shifted(anchors, dx, dy=0.0):
     metal = {snap(x + dx): (snap(low + dy), snap(high + dy)) for x, (low, high) in anchors["metal"].items()}
     fingers = [(gate, snap(left + dx), snap(right + dx)) for gate, left, right in anchors["fingers"]]
     left, low, right, high = anchors["activ"]
-    return {"columns": columns, "metal": metal, "fingers": fingers,
+    return {"columns": columns, "metal": metal, "fingers": fingers, "length": anchors["length"],
             "activ": (snap(left + dx), snap(low + dy), snap(right + dx), snap(high + dy))}
+
+
+def strip(layout, top, kind, w, l, nets, x0, y):
+    # one diffusion strip from PCells; returns its fingers, contact columns and metal
+    r = rules()
+    half = r["Cnt_a"] / 2
+    fingers, columns, metal, x = [], [], {}, x0
+    right = x0
+    for first, last, mode in PIECES:
+        gates = COLUMNS[first:last]
+        ends = nets[first:last + 1] if mode == "parallel" else (nets[first], nets[last])
+        values = {"type": kind, "w": f"{w:g}", "l": f"{l:g}", "n": str(len(gates)),
+                  "gates": ",".join(gates), "mode": mode, "contacts": ",".join(ends)}
+        drawn = shifted(place(layout, top, "mos_stack", values, x, y).anchors, x, y)
+        fingers += drawn["fingers"]
+        for net, cx in drawn["columns"]:
+            if (net, cx) not in columns:
+                columns.append((net, cx))
+        metal.update(drawn["metal"])
+        right = drawn["activ"][2]
+        # the next piece starts on this piece's last contact
+        x = snap(drawn["columns"][-1][1] - (r["Cnt_c"] + half))
+    return {"fingers": fingers, "columns": columns, "metal": metal, "activ": (x0, y, right, y + w)}
+
+
+def sizes(cell):
+    # the strip widths and length of a description that this generator can draw
+    r = rules()
+    nmos = [d for d in cell.devices if d.kind.endswith("nmos")]
+    pmos = [d for d in cell.devices if d.kind.endswith("pmos")]
+    if not strip_devices(nmos, NMOS_NETS) or not strip_devices(pmos, PMOS_NETS):
+        raise GeneratorError(f"{cell.name} is not the static C-element that this generator draws")
+    wn, l = width_of(nmos, "NMOS")
+    wp, lp = width_of(pmos, "PMOS")
+    if lp != l:
+        raise GeneratorError("the NMOS and PMOS strips must share one gate length")
+    for w, kind in ((wn, "nmos"), (wp, "pmos")):
+        low, high = r.band(kind)
+        if w > high - low + 1e-9:
+            raise GeneratorError(f"the {kind.upper()} width {w:g} does not fit its band of {high - low:g}")
+    metal_rows(wn, wp)
+    return wn, wp, l
+
+
+def metal_rows(wn, wp):
+    # heights of the Metal1 rows between the strips: s and the branch link next to each strip,
+    # then B, Q and A
+    r = rules()
+    half = r["Cnt_a"] / 2
+    wire = r["M1_a"] / 2
+    landing = half + r["M1_c1"]
+    clear = max(r["Cnt_e"] + half, r["Gat_d"] + pad_size() / 2)
+    n_low, _ = r.band("nmos")
+    _, p_high = r.band("pmos")
+    n_metal = contact_rows(n_low, n_low + wn)[-1] + landing
+    p_metal = contact_rows(p_high - wp, p_high)[0] - landing
+    step = landing + r["M1_b"] + wire
+    low_row = snap(max(n_metal + r["M1_b"] + landing, n_low + wn + clear), r.grid)
+    high_row = snap(min(p_metal - r["M1_b"] - landing, p_high - wp - clear), r.grid)
+    rows = [snap(low_row + k * step, r.grid) for k in range(4)] + [high_row]
+    if rows[3] + step > high_row + 1e-9:
+        raise GeneratorError(f"five metal rows do not fit between y {low_row:g} and {high_row:g}")
+    return {"n": rows[0], "B": rows[1], "Q": rows[2], "A": rows[3], "p": rows[4]}
 
 
 def generate(layout, name):
     r = rules()
     cell = circuit(name)
-    parts = {part: [cell.device(n) for n in names] for part, names in PARTS[name].items()}
+    wn, wp, l = sizes(cell)
+    n_band, p_band = r.band("nmos"), r.band("pmos")
+
     top = layout.create_cell(name)
     canvas = Canvas(layout, top)
     half = r["Cnt_a"] / 2
     pitch = r.number("pin", "pitch")
-    margin = r["Act_b"] / 2
+    pin_half = r.pin_width / 2
+    wire = r["M1_a"] / 2
     pad = pad_size()
-    n_band = r.band("nmos")
-    p_band = r.band("pmos")
 
-    # series stacks; the first input's pin sits over its gate contact
-    nmos = [d for d in parts["stack"] if d.kind.endswith("nmos")]
-    pmos = [d for d in parts["stack"] if d.kind.endswith("pmos")]
-    n_nets, n_gates = chain(nmos, "VSS")
-    p_nets, p_gates = chain(pmos, "VDD")
-    if n_gates != p_gates or n_nets[-1] != p_nets[-1]:
-        raise GeneratorError("the NMOS and PMOS stacks must take their gates in one order onto one node")
-    node = n_nets[-1]
-    wn = common(nmos, "w", "NMOS stack")
-    wp = common(pmos, "w", "PMOS stack")
-    l = common(nmos + pmos, "l", "stack")
-    for w, (low, high), kind in ((wn, n_band, "NMOS"), (wp, p_band, "PMOS")):
-        if w > high - low + 1e-9:
-            raise GeneratorError(f"the {kind} stack width {w:g} does not fit its band of {high - low:g}")
-    end = r["Cnt_c"] + r["Cnt_a"] + r["Cnt_f"]
-    first = end + l - pad / 2
-    track = 1
-    while pitch * track - first < margin - 1e-9:
-        track += 1
-    x0 = snap(pitch * track - first)
-    stack_values = {"w": "", "l": f"{l:g}", "n": str(len(n_gates)), "gates": ",".join(n_gates),
-                    "mode": "series"}
-    n_stack = shifted(place(layout, top, "mos_stack", dict(stack_values, type="sg13_lv_nmos", w=f"{wn:g}",
-                                                          contacts=f"VSS,{node}"), x0, n_band[0]).anchors,
-                      x0, n_band[0])
+    # strips start clear of the input pins
+    x_pin = {net: pitch * track for net, track in PIN_TRACKS.items()}
+    x0 = snap(max(x_pin.values()) + pin_half + r["M1_b"] + half - (r["Cnt_c"] + half))
+    n_strip = strip(layout, top, "sg13_lv_nmos", wn, l, NMOS_NETS, x0, n_band[0])
     p_low = snap(p_band[1] - wp)
-    p_stack = shifted(place(layout, top, "mos_stack", dict(stack_values, type="sg13_lv_pmos", w=f"{wp:g}",
-                                                          contacts=f"VDD,{node}"), x0, p_low).anchors,
-                      x0, p_low)
-    gate_columns(canvas, n_stack, p_stack)
+    p_strip = strip(layout, top, "sg13_lv_pmos", wp, l, PMOS_NETS, x0, p_low)
+    gate_columns(canvas, n_strip, p_strip)
 
-    # input pins over the gate contacts, pads turned away from the neighbouring gate
-    mid_low = snap(max(high for _, high in n_stack["metal"].values()) + r["M1_b"])
-    mid_high = snap(min(low for low, _ in p_stack["metal"].values()) - r["M1_b"])
-    y_pin = snap((mid_low + mid_high) / 2)
-    check_contact_row(y_pin, n_stack["activ"][3], p_stack["activ"][1])
-    fingers = n_stack["fingers"]
-    if len(fingers) != 2:
-        raise GeneratorError("the pin scheme serves stacks of two gates")
-    pins = []
-    for k, (gate, left, right) in enumerate(fingers):
-        x = snap(right - pad / 2) if k == 0 else snap(left + pad / 2)
-        place(layout, top, "gate_contact", {"net": gate}, x, y_pin)
-        pins.append((gate, x))
-    for gate, x in pins:
-        k = x / pitch
-        if abs(k - round(k)) > 1e-6:
-            raise GeneratorError(f"the contact of {gate} at x {x:g} is off the pin tracks")
-        place(layout, top, "rail", {"name": gate, "track": str(round(k)), "span": f"{mid_low:g},{mid_high:g}"})
+    row = metal_rows(wn, wp)
 
-    # keeper beside the stacks, its node joined to theirs at both strips
-    forward = parts["forward"]
-    feedback = parts["feedback"]
-    kn = [d for d in forward + feedback if d.kind.endswith("nmos")]
-    kp = [d for d in forward + feedback if d.kind.endswith("pmos")]
-    wkn = common(kn, "w", "keeper NMOS")
-    wkp = common(kp, "w", "keeper PMOS")
-    l_forward = common(forward, "l", "forward inverter")
-    l_feedback = common(feedback, "l", "feedback inverter")
-    inverse = forward[0].d
-    x_keeper = snap(n_stack["activ"][2] + r["Act_b"])
-    keeper = place(layout, top, "keeper", {"w_nmos": f"{wkn:g}", "w_pmos": f"{wkp:g}",
-                                           "l_forward": f"{l_forward:g}", "l_feedback": f"{l_feedback:g}",
-                                           "nets": f"{node},{inverse}"}, x_keeper, 0.0).anchors
-    strap = snap(keeper["straps"][node] + x_keeper)
-    stack_node = [x for net, x in n_stack["columns"] if net == node][0]
-    strap_low = keeper["metal"]["nmos"][keeper["straps"][node]][0]
-    strap_high = keeper["metal"]["pmos"][keeper["straps"][node]][1]
-    for low, high in (n_stack["metal"][stack_node], p_stack["metal"][stack_node]):
-        low, high = max(low, strap_low), min(high, strap_high)
-        if high - low < r["M1_a"] - 1e-9:
-            raise GeneratorError("the stack's node contacts lie beyond the keeper's strap")
-        canvas.box("Metal1", stack_node - half, low, strap + half, high)
+    def hline(x1, x2, y):
+        left, right = sorted((x1, x2))
+        canvas.box("Metal1", left - half, y - wire, right + half, y + wire)
 
-    # output inverter; its drain strap touches the output pin's track
-    output = parts["output"]
-    on = [d for d in output if d.kind.endswith("nmos")][0]
-    op = [d for d in output if d.kind.endswith("pmos")][0]
-    if on.g != node or op.g != node or on.d != op.d or on.l != op.l:
-        raise GeneratorError("the output inverter must take the node and drive one output")
-    out = on.d
-    keeper_right = snap(x_keeper + keeper["length"])
-    drain = end + on.l + r["Cnt_f"] + half
-    reach = half + r.pin_width / 2
-    x_output = snap(keeper_right + r["Act_b"])
-    track = math.ceil((x_output + drain - reach) / pitch - 1e-9)
-    x_output = snap(max(x_output, pitch * track - reach - drain))
-    out_values = {"l": f"{on.l:g}", "n": "1", "gates": node, "mode": "series", "contacts": f"VSS,{out}"}
-    n_out = shifted(place(layout, top, "mos_stack", dict(out_values, type="sg13_lv_nmos", w=f"{on.w:g}"),
-                          x_output, n_band[0]).anchors, x_output, n_band[0])
-    p_out_low = snap(p_band[1] - op.w)
-    p_out = shifted(place(layout, top, "mos_stack", dict(out_values, type="sg13_lv_pmos", w=f"{op.w:g}",
-                                                         contacts=f"VDD,{out}"), x_output, p_out_low).anchors,
-                    x_output, p_out_low)
-    gate_columns(canvas, n_out, p_out)
+    def vline(x, y1, y2):
+        low, high = sorted((y1, y2))
+        canvas.box("Metal1", x - half, low, x + half, high)
 
-    # the forward gate's pad carries the node on to the output gate in GatPoly
-    left, low, _, high = keeper["pads"][node]
-    _, _, out_right = n_out["fingers"][0]
-    if low - n_out["activ"][3] < r["Gat_d"] - 1e-9 or p_out["activ"][1] - high < r["Gat_d"] - 1e-9:
-        raise GeneratorError("the GatPoly bar to the output gate comes too near the output's diffusion")
-    canvas.box("GatPoly", left + x_keeper, low, out_right, high)
+    def column_x(strip_anchors, net, nth=0):
+        found = [x for n, x in strip_anchors["columns"] if n == net]
+        return found[nth]
 
-    # output pin beside or over the drain strap
-    x_out = [x for net, x in n_out["columns"] if net == out][0]
-    low = n_out["metal"][x_out][0]
-    high = p_out["metal"][x_out][1]
-    if abs(pitch * track - x_out) > reach + 1e-9:
-        raise GeneratorError(f"the output pin's track {track} does not reach the drain at x {x_out:g}")
-    canvas.box("Metal1", x_out - half, low, x_out + half, high)
-    place(layout, top, "rail", {"name": out, "track": str(track), "span": f"{low:g},{high:g}"})
+    # output pin track right of the drain contacts
+    x_q = column_x(n_strip, "Q")
+    track = math.ceil(x_q / pitch - 1e-9)
+    x_out = pitch * track
+    if x_out - x_q > half + pin_half + 1e-9:
+        raise GeneratorError(f"the output pin's track {track} does not reach the drain at x {x_q:g}")
+
+    # gate contacts: the stack's adjacent B and A turn their pads away from each other, Q's
+    # pad keeps its corner clear of B's, and s's pads lean towards the output pin
+    fingers = n_strip["fingers"]
+    centres = [(left + right) / 2 for _, left, right in fingers]
+    centres[3] = fingers[3][2] - pad / 2
+    centres[4] = fingers[4][1] + pad / 2
+    centres[2] = min(centres[2], centres[3] - pad - corner(row["B"], row["Q"], pad))
+    centres[5] = x_out - pin_half - r["M1_b"] - half
+    if centres[5] - pad / 2 - (centres[4] + pad / 2) < corner(row["A"], row["p"], pad) - 1e-9:
+        raise GeneratorError("the pads of A and s come within Gat_b of each other")
+    contacts = {}
+    for (gate, left, right), centre in zip(fingers, centres):
+        x = snap(centre, r.grid)
+        if x - pad / 2 > right - 1e-9 or x + pad / 2 < left + 1e-9:
+            raise GeneratorError(f"the pad of {gate} leaves its finger")
+        for y in ([row["n"], row["p"]] if gate == "s" else [row[gate]]):
+            place(layout, top, "gate_contact", {"net": gate}, x, y)
+            contacts.setdefault(gate, []).append((x, y))
+
+    # branch links and s, next to each strip, s on to the output gate
+    for anchors, link, y in ((n_strip, "m1", row["n"]), (p_strip, "q1", row["p"])):
+        first, second = column_x(anchors, link, 0), column_x(anchors, link, 1)
+        for x in (first, second):
+            vline(x, (anchors["metal"][x][0] + anchors["metal"][x][1]) / 2, y)
+        hline(first, second, y)
+        x_s = column_x(anchors, "s")
+        vline(x_s, (anchors["metal"][x_s][0] + anchors["metal"][x_s][1]) / 2, y)
+        x_gate = [x for x, yy in contacts["s"] if abs(yy - y) < 1e-6][0]
+        hline(x_s, x_gate, y)
+
+    # input links out to the pins left of the strips
+    for gate in ("A", "B"):
+        for x, y in contacts[gate]:
+            hline(x_pin[gate], x, y)
+
+    # output pin, joined to the drain contacts beside them so that it clears the s pads
+    low, high = n_strip["metal"][x_q][0], p_strip["metal"][x_q][1]
+    for bottom, high_ in (n_strip["metal"][x_q], p_strip["metal"][x_q]):
+        canvas.box("Metal1", x_q - half, bottom, x_out, high_)
+    (x_feedback, y_feedback), = contacts["Q"]
+    hline(x_feedback, x_out, y_feedback)
+    place(layout, top, "rail", {"name": "Q", "track": str(track), "span": f"{low:g},{high:g}"})
+
+    # input pins: B below the A row, A over its full row
+    b_high = snap(row["A"] - wire - r["M1_b"], r.grid)
+    b_low = snap(r.number("rail", "vss")[1] + r["M1_b"], r.grid)
+    place(layout, top, "rail", {"name": "B", "track": str(PIN_TRACKS["B"]), "span": f"{b_low:g},{b_high:g}"})
+    place(layout, top, "rail", {"name": "A", "track": str(PIN_TRACKS["A"]),
+                                "span": f"{row['n'] - wire:g},{row['p'] + wire:g}"})
 
     # supply straps
     rails = {"VSS": r.number("rail", "vss"), "VDD": r.number("rail", "vdd")}
-    supplies = [(x, n_stack["metal"][x]) for net, x in n_stack["columns"] if net == "VSS"]
-    supplies += [(x, p_stack["metal"][x]) for net, x in p_stack["columns"] if net == "VDD"]
-    supplies += [(x, n_out["metal"][x]) for net, x in n_out["columns"] if net == "VSS"]
-    supplies += [(x, p_out["metal"][x]) for net, x in p_out["columns"] if net == "VDD"]
-    x = snap(keeper["supply"] + x_keeper)
-    supplies += [(x, keeper["metal"]["nmos"][keeper["supply"]]),
-                 (x, keeper["metal"]["pmos"][keeper["supply"]])]
-    for x, (low, high) in supplies:
-        if high < r.height / 2:
-            canvas.box("Metal1", x - half, rails["VSS"][0], x + half, high)
-        else:
-            canvas.box("Metal1", x - half, low, x + half, rails["VDD"][1])
+    for x in [x for net, x in n_strip["columns"] if net == "VSS"]:
+        canvas.box("Metal1", x - half, rails["VSS"][0], x + half, n_strip["metal"][x][1])
+    for x in [x for net, x in p_strip["columns"] if net == "VDD"]:
+        canvas.box("Metal1", x - half, p_strip["metal"][x][0], x + half, rails["VDD"][1])
 
-    right = max(n_out["activ"][2], p_out["activ"][2]) + margin
-    sites = math.ceil(right / r.site - 1e-9)
-    if track > sites - 1:
-        sites = track + 1
+    right = max(n_strip["activ"][2], p_strip["activ"][2]) + r["Act_b"] / 2
+    sites = max(math.ceil(right / r.site - 1e-9), track + 1)
     template(layout, top, sites)
     return top
 
@@ -213,8 +232,10 @@ def gate_columns(canvas, nmos, pmos):
         canvas.box("GatPoly", left, top, right, bottom)
 
 
-def check_contact_row(y, n_high, p_low):
+def corner(low_row, high_row, pad):
+    # least horizontal gap between pads in two rows so that their corners keep Gat_b
     r = rules()
-    half = r["Cnt_a"] / 2
-    if y - half - n_high < r["Cnt_e"] - 1e-9 or p_low - (y + half) < r["Cnt_e"] - 1e-9:
-        raise GeneratorError(f"gate contacts at y {y:g} come too near the diffusion")
+    dy = abs(high_row - low_row) - pad
+    if dy >= r["Gat_b"]:
+        return 0.0
+    return snap(math.sqrt(r["Gat_b"] ** 2 - max(dy, 0.0) ** 2) + r.grid / 2, r.grid)

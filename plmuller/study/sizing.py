@@ -1,4 +1,5 @@
 import argparse
+import itertools
 import math
 import os
 import re
@@ -8,25 +9,30 @@ import sys
 import textwrap
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from ..report import table
+from .. import views
+from ..char.corners import CharError, Corner, corners
+from ..circuits import CircuitError, cell as describe
+from ..circuits.celement import TOPOLOGIES
+from ..layouts import celement as generator
+from ..report import ReportError, commit, table
+from ..views import environment
 
 ROOT = Path(__file__).resolve().parents[2]
-BENCH = ROOT / "benches" / "c2_1_sizing.sp"
+BENCHES = ROOT / "benches"
+TEMPLATE = "c2_sizing.sp.j2"
 BUILD = ROOT / "build" / "sizing" / "c2_1"
-REPORT = ROOT / "doc" / "sizing" / "c2_1.rst"
 COMMAND = "python -m plmuller.study.sizing c2_1"
 KIT = "ihp-sg13g2"
 SPICEINIT = "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-RAW = "c2_1_sizing.raw"
+KIT_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
+DECK = "bench.sp"
+RAW = "sizing.raw"
 LOG = "ngspice.log"
-
-SUPPLY = 1.2
-WORKERS = 4
 TAIL = 20
 
 # handshake events of the bench
@@ -43,34 +49,41 @@ EVENTS = (
 RISES = (2, 6)
 FALLS = (4, 8)
 LONE = (1, 3, 5, 7)
-EVENT_COUNT = len(EVENTS)
+MOVES = tuple((k, pin, edge) for k, pin, edge, action in EVENTS if action in ("rise", "fall"))
+HOLDS = tuple((k, "max" if action == "held low" else "min") for k, _, _, action in EVENTS
+              if action.startswith("held"))
+CYCLES = len(RISES)
 
-MEASURES = (
-    [f"q{kind}{k}" for kind in ("cell", "in", "ref", "pina", "pinb") for k, *_ in EVENTS]
-    + ["qstep"]
-    + [f"{kind}{k}" for kind in ("delay", "slew", "qend") for k in RISES + FALLS]
-    + ["inslew1", "inslew4"]
-    + [f"qpeak{k}" for k in LONE]
-)
+
+def measures(buffered=True):
+    kinds = ("cell", "in", "ref", "pina", "pinb") if buffered else ("cell", "pina", "pinb")
+    return (
+        [f"q{kind}{k}" for kind in kinds for k, *_ in EVENTS]
+        + ["qstep"]
+        + [f"{kind}{k}" for kind in ("delay", "slew", "qend") for k in RISES + FALLS]
+        + ["inslew1", "inslew4"]
+        + [f"qpeak{k}" for k in LONE]
+    )
+
 
 # margin of Q from its rail
 RAIL = 0.10
 
-# grid, widths and lengths in um
-STACKS = ((0.30, 0.70), (0.42, 1.00), (0.60, 1.24))
-KEEPERS = ((0.30, 0.60), (0.30, 0.80), (0.30, 1.00), (0.40, 1.00))
-OUTPUTS = ((0.30, 0.45), (0.42, 0.64), (0.64, 0.96))
-FORWARD = (0.30, 0.30)
+# the kit's C-element: Q = NAND(NAND(A, B), O21AI(A, B, Q))
+KIT_CELLS = ("sg13g2_nand2_1", "sg13g2_o21ai_1")
+KIT_INSTANCES = (
+    ("Xnab", "x A B VDD VSS", "sg13g2_nand2_1"),
+    ("Xoai", "y A B Q VDD VSS", "sg13g2_o21ai_1"),
+    ("Xout", "Q x y VDD VSS", "sg13g2_nand2_1"),
+)
+KIT_NAME = "kit_c2"
 
-# buffered drive
-PERIOD = 1e-9
-RAMP = 50e-12
-
-# keeper check at the kit's largest table slew
+# the kit's largest table slew, 20% to 80%, from a straight ramp
 SLOW_SLEW = 2.5074e-9
-SLOW_RAMP = SLOW_SLEW / 0.6
-SLOW_PERIOD = 10e-9
 SLOW_SLEW_TOLERANCE = 0.02
+
+# corners where a ratioed stack is weakest against its keeper
+SKEWED = (Corner("sf_1p08V_125C", "sf", 1.08, 125.0), Corner("fs_1p08V_125C", "fs", 1.08, 125.0))
 
 # hand check limits
 LOAD_TOLERANCE = 0.10
@@ -82,61 +95,210 @@ class SizingError(Exception):
     pass
 
 
+class NoSwitch(SizingError):
+    # the run was sound but Q did not follow the handshake
+    pass
+
+
 @dataclass(frozen=True)
-class Point:
-    wsn: float
-    wsp: float
-    wk: float
-    lk: float
-    won: float
-    wop: float
+class Bench:
+    tper: float
+    tin: float
+    buffered: bool = True
+    load: bool = True
+    raw: bool = False
 
-    def defines(self):
-        names = ("wsn", "wsp", "wk", "lk", "won", "wop")
-        return {name: f"{getattr(self, name):.3f}" for name in names}
+    @property
+    def step(self):
+        # largest step, pinned through the print step
+        return self.tper / 500
 
 
-GRID = tuple(
-    Point(wsn, wsp, wk, lk, won, wop)
-    for wsn, wsp in STACKS
-    for wk, lk in KEEPERS
-    for won, wop in OUTPUTS
+BUFFERED = Bench(1e-9, 50e-12)
+SLOW = Bench(10e-9, SLOW_SLEW / 0.6, buffered=False)
+# held states for leakage: name, A, B, Q; and the event after which each holds
+STATES = (("a0b0q0", 0, 0, 0), ("a1b1q1", 1, 1, 1), ("a1b0q0", 1, 0, 0), ("a1b0q1", 1, 0, 1),
+          ("a0b1q0", 0, 1, 0), ("a0b1q1", 0, 1, 1))
+HELD = {1: "a1b0q0", 2: "a1b1q1", 3: "a1b0q1", 4: "a0b0q0", 5: "a0b1q0", 6: "a1b1q1", 7: "a0b1q1",
+        8: "a0b0q0"}
+LEAKAGE_TEMPLATE = "c2_leakage.sp.j2"
+HOLD = 1e-3
+LEAK_TOLERANCE = 0.05
+
+
+# designs: a topology and its sizes, widths in um
+
+@dataclass(frozen=True)
+class Design:
+    topology: str
+    sizes: tuple = ()
+
+    @property
+    def kit(self):
+        return self.topology == "kit"
+
+    def cell(self, name):
+        if self.kit:
+            raise SizingError("the kit's C-element has no circuit description of the project")
+        return TOPOLOGIES[self.topology](name, **dict(self.sizes)).check()
+
+    def label(self, group):
+        values = dict(self.sizes).get(group)
+        if values is None:
+            return "-"
+        if group == "keeper":
+            w, count_n, count_p = values
+            return f"{w:.2f} x {count_n}/{count_p}"
+        return "/".join(f"{value:.2f}" for value in values)
+
+
+def design(topology, **sizes):
+    return Design(topology, tuple(sorted(sizes.items())))
+
+
+STACKS = ((0.30, 0.42), (0.30, 0.60), (0.42, 0.84), (0.60, 1.24))
+OUTPUTS = ((0.30, 0.45), (0.42, 0.64))
+KEEPERS = ((0.30, 2, 1), (0.30, 3, 2), (0.30, 4, 2))
+BRANCHES = ((0.30, 0.30), (0.30, 0.60))
+
+GROUPS = {
+    "stack": "stack, NMOS/PMOS width",
+    "keeper": "keeper, width x NMOS/PMOS series count",
+    "branch": "Q branch, NMOS/PMOS width",
+    "output": "output inverter, NMOS/PMOS width",
+}
+
+
+@dataclass(frozen=True)
+class Topology:
+    name: str
+    title: str
+    choices: dict
+    ratioed: bool
+    # further points beyond the product of the choices, and whether a layout generator draws it
+    extra: tuple = ()
+    drawn: bool = False
+
+    def grid(self):
+        groups = list(self.choices)
+        return tuple(design(self.name, **dict(zip(groups, values)))
+                     for values in itertools.product(*(self.choices[g] for g in groups))) + self.extra
+
+    def groups(self):
+        found = list(self.choices)
+        for point in self.extra:
+            found += [group for group, _ in point.sizes if group not in found]
+        return found
+
+
+def drawable(design):
+    # the reason why the layout generator cannot draw a point, or None
+    try:
+        generator.sizes(design.cell("c2_1"))
+    except generator.GeneratorError as error:
+        return str(error)
+    return None
+
+
+# one strip a side: a single NMOS and PMOS width, narrow enough for five Metal1 rows
+STRIPS = ((0.30, 0.30), (0.30, 0.36), (0.30, 0.42), (0.30, 0.44))
+
+STUDIED = (
+    Topology("weak_feedback", "weak feedback: a forward inverter and a weak stacked inverter hold s",
+             {"stack": STACKS, "keeper": KEEPERS, "output": OUTPUTS}, True),
+    Topology("output_keeper", "weak feedback from the output: the output inverter drives a weak stacked "
+             "inverter back onto s", {"stack": STACKS, "keeper": KEEPERS, "output": OUTPUTS}, True),
+    Topology("conventional", "conventional static: a majority gate whose Q branch holds s",
+             {"stack": STRIPS}, False,
+             tuple(design("conventional", stack=stack, branch=branch, output=output)
+                   for stack in STACKS for branch in BRANCHES for output in OUTPUTS), True),
+    Topology("symmetric", "symmetric: A or B, then Q or B and A in series, onto s",
+             {"stack": STACKS, "output": OUTPUTS}, False),
 )
+KIT_DESIGN = Design("kit")
 
+
+# results
 
 @dataclass(frozen=True)
 class Result:
-    point: Point
-    energy_rise: float
-    energy_fall: float
-    energy_lone: float
-    energy_pin: float
-    energy_cycle: float
-    delay_rise: float
-    delay_fall: float
-    slew_rise: float
-    slew_fall: float
-    input_slew_rise: float
-    input_slew_fall: float
+    design: Design
+    corner: str
+    supply: float
+    values: dict = field(repr=False)
+
+    def cell(self, k):
+        return -self.supply * self.values[f"qcell{k}"]
+
+    def pin(self, k):
+        return -self.supply * (self.values[f"qin{k}"] - self.values[f"qref{k}"])
 
     @property
-    def energy_mean(self):
-        return (self.energy_rise + self.energy_fall) / 2
+    def energy_rise(self):
+        return float(np.mean([self.cell(k) for k in RISES]))
+
+    @property
+    def energy_fall(self):
+        return float(np.mean([self.cell(k) for k in FALLS]))
+
+    @property
+    def energy_lone(self):
+        return float(np.mean([self.cell(k) for k in LONE]))
+
+    @property
+    def energy_cell(self):
+        # per output cycle, a rise and a fall of Q
+        return sum(self.cell(k) for k, *_ in EVENTS) / CYCLES
+
+    @property
+    def energy_pin(self):
+        return sum(self.pin(k) for k, *_ in EVENTS) / CYCLES
+
+    @property
+    def energy_cycle(self):
+        return self.energy_cell + self.energy_pin
+
+    def delay(self, k):
+        return self.values[f"delay{k}"]
+
+    @property
+    def delay_rise(self):
+        return max(self.delay(k) for k in RISES)
+
+    @property
+    def delay_fall(self):
+        return max(self.delay(k) for k in FALLS)
 
     @property
     def delay_mean(self):
         return (self.delay_rise + self.delay_fall) / 2
 
     @property
+    def slew_rise(self):
+        return max(self.values[f"slew{k}"] for k in RISES)
+
+    @property
+    def slew_fall(self):
+        return max(self.values[f"slew{k}"] for k in FALLS)
+
+    @property
     def cost(self):
         return self.energy_cycle * self.delay_mean
 
+
+def pick(results):
+    if not results:
+        raise SizingError("no results to pick from")
+    return min(results, key=lambda result: (result.cost, result.energy_cycle))
+
+
+# decks and runs
 
 def tail(text, count=TAIL):
     return "\n".join(text.splitlines()[-count:])
 
 
-def parse_log(text, names=MEASURES):
+def parse_log(text, names):
     found = {}
     for line in text.splitlines():
         match = re.match(r"^\s*(\w+)\s*=\s*(\S+)", line)
@@ -158,42 +320,20 @@ def parse_log(text, names=MEASURES):
     return found
 
 
-def check_function(values, supply=SUPPLY):
+LEVELS = [f"qend{k}" for k in RISES + FALLS] + [f"qpeak{k}" for k in LONE]
+
+
+def check_function(values, supply):
     limit = RAIL * supply
     for k, _, _, action in EVENTS:
         if action == "rise" and values[f"qend{k}"] < supply - limit:
-            raise SizingError(f"Q did not rise at event {k}: {values[f'qend{k}']:.3f} V")
+            raise NoSwitch(f"Q did not rise at event {k}: {values[f'qend{k}']:.3f} V")
         if action == "fall" and values[f"qend{k}"] > limit:
-            raise SizingError(f"Q did not fall at event {k}: {values[f'qend{k}']:.3f} V")
+            raise NoSwitch(f"Q did not fall at event {k}: {values[f'qend{k}']:.3f} V")
         if action == "held low" and values[f"qpeak{k}"] > limit:
-            raise SizingError(f"Q left its low state at event {k}: {values[f'qpeak{k}']:.3f} V")
+            raise NoSwitch(f"Q left its low state at event {k}: {values[f'qpeak{k}']:.3f} V")
         if action == "held high" and values[f"qpeak{k}"] < supply - limit:
-            raise SizingError(f"Q left its high state at event {k}: {values[f'qpeak{k}']:.3f} V")
-
-
-def summarise(point, values, supply=SUPPLY):
-    cell = {k: -supply * values[f"qcell{k}"] for k, *_ in EVENTS}
-    pin = {k: -supply * (values[f"qin{k}"] - values[f"qref{k}"]) for k, *_ in EVENTS}
-    return Result(
-        point=point,
-        energy_rise=float(np.mean([cell[k] for k in RISES])),
-        energy_fall=float(np.mean([cell[k] for k in FALLS])),
-        energy_lone=float(np.mean([cell[k] for k in LONE])),
-        energy_pin=sum(pin.values()) / EVENT_COUNT,
-        energy_cycle=(sum(cell.values()) + sum(pin.values())) / len(RISES + FALLS),
-        delay_rise=max(values[f"delay{k}"] for k in RISES),
-        delay_fall=max(values[f"delay{k}"] for k in FALLS),
-        slew_rise=max(values[f"slew{k}"] for k in RISES),
-        slew_fall=max(values[f"slew{k}"] for k in FALLS),
-        input_slew_rise=values["inslew1"],
-        input_slew_fall=values["inslew4"],
-    )
-
-
-def pick(results):
-    if not results:
-        raise SizingError("no results to pick from")
-    return min(results, key=lambda result: (result.cost, result.energy_cycle))
+            raise NoSwitch(f"Q left its high state at event {k}: {values[f'qpeak{k}']:.3f} V")
 
 
 def kit_root():
@@ -205,63 +345,243 @@ def kit_root():
     return Path(root)
 
 
-def run_point(point, folder, program="ngspice", period=PERIOD, ramp=RAMP, **defines):
+def schematic(cell, name):
+    lines = [f".subckt {name} A B Q VDD VSS"]
+    for device in cell.devices:
+        lines.append(f"X{device.name} {' '.join(device.nets)} {device.kind} "
+                     f"w={device.w:.3f}u l={device.l:.3f}u")
+    lines.append(".ends")
+    return "\n".join(lines)
+
+
+def kit_schematic(prefix=""):
+    lines = [f".subckt {KIT_NAME} A B Q VDD VSS"]
+    lines += [f"{name} {nets} {prefix}{kind}" for name, nets, kind in KIT_INSTANCES]
+    lines.append(".ends")
+    return "\n".join(lines)
+
+
+def renamed(text, old, new):
+    # an extracted subcircuit under another name, beside the kit's schematic one
+    pattern = re.compile(rf"^(\.subckt|\.ends)\s+{re.escape(old)}\b", re.IGNORECASE | re.MULTILINE)
+    text, count = pattern.subn(lambda match: f"{match.group(1)} {new}", text)
+    if count != 2:
+        raise SizingError(f"the extracted netlist of {old} does not hold one .subckt and one .ends")
+    return text
+
+
+def extracted_text(path, name):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise SizingError(f"no extracted netlist of {name}: {error}") from None
+    if not re.search(rf"^\.subckt\s+{re.escape(name)}\s+A\s+B\s+Q\s+VDD\s+VSS\s*$", text,
+                     re.IGNORECASE | re.MULTILINE):
+        raise SizingError(f"{path} holds no subcircuit {name} with ports A B Q VDD VSS")
+    return text
+
+
+def render(dut, subckts, netlist, corner, bench):
+    template = environment(BENCHES).get_template(TEMPLATE)
+    return template.render(
+        dut=dut, subckts=subckts, corner=corner.name, netlist=netlist, section=corner.section,
+        temp=f"{corner.temp:g}", supply=f"{corner.vdd:g}", tper=f"{bench.tper:.6g}",
+        tin=f"{bench.tin:.6g}", step=f"{bench.step:.6g}", buffered=bench.buffered, load=bench.load,
+        raw=bench.raw, events=[k for k, *_ in EVENTS], moves=MOVES, holds=HOLDS,
+    )
+
+
+def launch(deck, folder, program="ngspice"):
+    # one single-threaded ngspice run in a folder of its own; returns its log
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     shutil.copy(kit_root() / SPICEINIT, folder / ".spiceinit")
-    shutil.copy(BENCH, folder / BENCH.name)
-
-    defines = {
-        **point.defines(),
-        "wfn": f"{FORWARD[0]:.3f}",
-        "wfp": f"{FORWARD[1]:.3f}",
-        "tper": f"{period:.6g}",
-        "tin": f"{ramp:.6g}",
-        **defines,
-    }
-    command = [program, "-b"]
-    for name, value in defines.items():
-        command += ["-D", f"{name}={value}"]
-    command.append(BENCH.name)
+    (folder / DECK).write_text(deck)
     env = {**os.environ, "PDK": KIT, "OMP_NUM_THREADS": "1"}
     with open(folder / LOG, "w") as log:
-        process = subprocess.run(command, cwd=folder, env=env, stdout=log, stderr=subprocess.STDOUT)
-
+        process = subprocess.run([program, "-b", DECK], cwd=folder, env=env, stdout=log,
+                                 stderr=subprocess.STDOUT)
     text = (folder / LOG).read_text(errors="replace")
     if process.returncode != 0:
-        status = process.returncode
-        raise SizingError(f"ngspice failed in {folder} with status {status}\n{tail(text)}")
+        raise SizingError(f"ngspice failed in {folder} with status {process.returncode}\n{tail(text)}")
+    return text
+
+
+def simulate(deck, folder, supply, names, program="ngspice"):
+    text = launch(deck, folder, program)
+    # levels first, so that a Q that never moved reads as such and not as a missing delay
     try:
-        values = parse_log(text)
-        check_function(values)
+        check_function(parse_log(text, LEVELS), supply)
+        return parse_log(text, names)
     except SizingError as error:
-        raise SizingError(f"{folder}: {error}") from None
-    return values
+        raise type(error)(f"{folder}: {error}") from None
 
 
-def run_grid(points, root, program="ngspice"):
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = [
-            pool.submit(run_point, point, Path(root) / f"p{index:02d}", program)
-            for index, point in enumerate(points)
-        ]
+@dataclass(frozen=True)
+class Run:
+    design: Design
+    netlist: str
+    corner: Corner
+    bench: Bench
+    folder: Path
+    subckts: str
+    dut: str
+
+    def deck(self):
+        return render(self.dut, self.subckts, self.netlist, self.corner, self.bench)
+
+
+@dataclass(frozen=True)
+class Leakage:
+    design: Design
+    corner: str
+    supply: float
+    values: dict = field(repr=False)
+
+    def state(self, name):
+        return self.supply * self.values[f"op{name}"]
+
+    @property
+    def mean(self):
+        # static power over the eight states of the handshake
+        return float(np.mean([self.state(HELD[k]) for k, *_ in EVENTS]))
+
+
+def nodesets(design, a, b, q):
+    # levels of the stored nodes in a held state, so that the operating point finds that state
+    if design.kit:
+        return {"Q": q, "x": 1 - a * b, "y": 1 - (max(a, b) * q)}
+    levels = {"Q": q, "s": 1 - q}
+    if design.topology == "weak_feedback":
+        levels["k"] = q
+    return levels
+
+
+def leakage_names():
+    return [f"{kind}{name}" for kind in ("op", "level", "hold") for name, *_ in STATES]
+
+
+def check_leakage(values, supply, tolerance=LEAK_TOLERANCE):
+    # each state holds its level, and the operating point agrees with the hold that follows it
+    limit = RAIL * supply
+    for name, _, _, q in STATES:
+        level = values[f"level{name}"]
+        if abs(level - q * supply) > limit:
+            raise SizingError(f"state {name}: Q sits at {level:.3f} V")
+        point, hold = values[f"op{name}"], -values[f"hold{name}"]
+        if not point > 0:
+            raise SizingError(f"state {name}: the operating point draws {point:.3g} A, not a positive current")
+        if abs(hold - point) > tolerance * point:
+            raise SizingError(f"state {name}: the operating point draws {point:.4g} A and the "
+                              f"{HOLD * 1e3:g} ms hold {hold:.4g} A")
+
+
+def leakage(job, program="ngspice"):
+    deck = environment(BENCHES).get_template(LEAKAGE_TEMPLATE).render(
+        dut=job.dut, subckts=job.subckts, corner=job.corner.name, netlist=job.netlist, section=job.corner.section,
+        temp=f"{job.corner.temp:g}", supply=f"{job.corner.vdd:g}", hold=HOLD,
+        states=[(name, a, b, q, nodesets(job.design, a, b, q)) for name, a, b, q in STATES])
+    text = launch(deck, job.folder, program)
+    try:
+        values = parse_log(text, leakage_names())
+        check_leakage(values, job.corner.vdd)
+    except SizingError as error:
+        raise SizingError(f"{job.folder}: {error}") from None
+    return Leakage(job.design, job.corner.name, job.corner.vdd, values)
+
+
+def run(job, program="ngspice"):
+    values = simulate(job.deck(), job.folder, job.corner.vdd, measures(job.bench.buffered), program)
+    return Result(job.design, job.corner.name, job.corner.vdd, values)
+
+
+def run_all(jobs, program="ngspice", workers=None):
+    workers = workers or os.cpu_count() or 1
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(run, job, program) for job in jobs]
         try:
-            return [summarise(point, future.result()) for point, future in zip(points, futures)]
+            return [future.result() for future in futures]
         except SizingError:
             pool.shutdown(cancel_futures=True)
             raise
 
 
-def keeper_check(point, root, program="ngspice"):
-    values = run_point(point, root, program, period=SLOW_PERIOD, ramp=SLOW_RAMP, drive="1")
-    for name in ("inslew1", "inslew4"):
-        if abs(values[name] - SLOW_SLEW) > SLOW_SLEW_TOLERANCE * SLOW_SLEW:
-            slew = values[name] * 1e9
-            raise SizingError(f"the keeper check ran at an input slew of {slew:.4f} ns")
-    return values
+def run_sweep(jobs, program="ngspice", workers=None):
+    # each point's result, or the reason why Q did not follow the handshake
+    def attempt(job):
+        try:
+            return run(job, program)
+        except NoSwitch as error:
+            return str(error).splitlines()[0].split(": ", 1)[-1]
 
+    workers = workers or os.cpu_count() or 1
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(attempt, job) for job in jobs]
+        try:
+            return [future.result() for future in futures]
+        except SizingError:
+            pool.shutdown(cancel_futures=True)
+            raise
+
+
+def schematic_job(design, corner, bench, folder, name="dut"):
+    if design.kit:
+        return Run(design, "schematic", corner, bench, folder, kit_schematic(), KIT_NAME)
+    return Run(design, "schematic", corner, bench, folder, schematic(design.cell(name), name), name)
+
+
+# extracted netlists
+
+def extract(cell):
+    # c2_1 through its own views, the kit's cells through signoff's extraction
+    try:
+        description = describe(cell)
+        for step in (views.cdl, views.gds, views.lef, views.extract):
+            step(description)
+    except (CircuitError, views.ViewError, views.LefError) as error:
+        raise SizingError(f"cannot extract {cell}: {error}") from None
+    return ROOT / "build" / "extracted" / f"{cell}.spice"
+
+
+def extract_kit():
+    try:
+        views.command(["signoff", "extract", views.CONFIG, *KIT_CELLS], "extraction of the kit's cells")
+    except views.ViewError as error:
+        raise SizingError(str(error)) from None
+    return {name: ROOT / "build" / "extracted" / f"{name}.spice" for name in KIT_CELLS}
+
+
+def extracted_job(design, corner, bench, folder, netlist):
+    if design.kit:
+        texts = [renamed(Path(path).read_text(), name, f"x_{name}") for name, path in netlist.items()]
+        return Run(design, "extracted", corner, bench, folder,
+                   "\n".join(texts + [kit_schematic("x_")]), KIT_NAME)
+    return Run(design, "extracted", corner, bench, folder, extracted_text(netlist, "c2_1"), "c2_1")
+
+
+def sites(lef):
+    # width in sites from the LEF's SIZE
+    match = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", Path(lef).read_text(), re.MULTILINE)
+    if not match:
+        raise SizingError(f"{lef} gives no SIZE")
+    return round(float(match.group(1)) / 0.48), float(match.group(1)) * float(match.group(2))
+
+
+def kit_area(root):
+    text = (root / KIT_LEF).read_text()
+    total = 0.0
+    for name, _, kind in KIT_INSTANCES:
+        match = re.search(rf"^MACRO {kind}\s*$.*?^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", text,
+                          re.MULTILINE | re.DOTALL)
+        if not match:
+            raise SizingError(f"the kit's LEF gives no SIZE of {kind}")
+        total += float(match.group(1)) * float(match.group(2))
+    return round(total / (0.48 * 3.78)), total
+
+
+# hand checks
 
 def read_raw(path):
     try:
@@ -299,26 +619,19 @@ def crossings(times, wave, level, start, stop):
     return found
 
 
-def raw_timing(waves, period=PERIOD, supply=SUPPLY):
+def raw_timing(waves, period, supply):
     times = waves["time"]
     timing = {}
-    for k, _, _, action in EVENTS:
-        if action not in ("rise", "fall"):
-            continue
+    for k, *_ in MOVES:
         start, stop = (k - 0.1) * period, (k + 0.9) * period
-        edges = {
-            pin: crossings(times, waves[f"v({pin.lower()})"], supply / 2, start, stop)
-            for pin in "AB"
-        }
+        edges = {pin: crossings(times, waves[f"v({pin.lower()})"], supply / 2, start, stop) for pin in "AB"}
         moved = [pin for pin in "AB" if edges[pin]]
         if len(moved) != 1 or len(edges[moved[0]]) != 1:
             count = sum(map(len, edges.values()))
             raise SizingError(f"event {k}: the inputs cross 50% {count} times")
         trigger = edges[moved[0]][0][0]
-        output = {
-            fraction: crossings(times, waves["v(q)"], fraction * supply, trigger, stop)
-            for fraction in (0.2, 0.5, 0.8)
-        }
+        output = {fraction: crossings(times, waves["v(q)"], fraction * supply, trigger, stop)
+                  for fraction in (0.2, 0.5, 0.8)}
         if any(len(found) != 1 for found in output.values()):
             raise SizingError(f"event {k}: Q does not cross 20%, 50% and 80% once after the input")
         middle, sense = output[0.5][0]
@@ -327,25 +640,18 @@ def raw_timing(waves, period=PERIOD, supply=SUPPLY):
     return timing
 
 
-def compare_timing(values, waves, period=PERIOD, tolerance=TIME_TOLERANCE):
-    timing = raw_timing(waves, period)
+def compare_timing(values, waves, period, supply, tolerance=TIME_TOLERANCE):
+    timing = raw_timing(waves, period, supply)
     rows = []
-    for k, pin, _, action in EVENTS:
-        if action not in ("rise", "fall"):
-            continue
+    for k, pin, action in MOVES:
         raw_pin, sense, delay, slew = timing[k]
         if (raw_pin, sense) != (pin, action):
-            raise SizingError(
-                f"event {k}: the waveform has {raw_pin} moving Q to {sense}, "
-                f"the bench {pin} to {action}"
-            )
-        pairs = (("delay", values[f"delay{k}"], delay), ("slew", values[f"slew{k}"], slew))
-        for name, measured, read in pairs:
+            raise SizingError(f"event {k}: the waveform has {raw_pin} moving Q to {sense}, "
+                              f"the bench {pin} to {action}")
+        for name, measured, read in (("delay", values[f"delay{k}"], delay), ("slew", values[f"slew{k}"], slew)):
             if abs(measured - read) > tolerance:
-                raise SizingError(
-                    f"event {k}: the {name} is {measured * 1e12:.2f} ps by .meas "
-                    f"and {read * 1e12:.2f} ps in the waveform"
-                )
+                raise SizingError(f"event {k}: the {name} is {measured * 1e12:.2f} ps by .meas "
+                                  f"and {read * 1e12:.2f} ps in the waveform")
         rows.append((k, pin, action, values[f"delay{k}"], delay, values[f"slew{k}"], slew))
     return rows
 
@@ -371,44 +677,152 @@ def pin_states():
         yield k, dict(levels)
 
 
-def compare_pins(values, supply=SUPPLY, tolerance=PIN_TOLERANCE):
+def compare_pins(values, supply, tolerance=PIN_TOLERANCE):
     # a driver pays for the charge of its pin only while it pulls the pin up
     drivers = sum(-supply * (values[f"qin{k}"] - values[f"qref{k}"]) for k, *_ in EVENTS)
-    charge = sum(
-        values[f"qpin{pin.lower()}{k}"]
-        for k, levels in pin_states()
-        for pin, high in levels.items()
-        if high
-    )
+    charge = sum(values[f"qpin{pin.lower()}{k}"] for k, levels in pin_states()
+                 for pin, high in levels.items() if high)
     reference = supply * charge
     if not reference > 0:
         raise SizingError(f"the pins take {reference:.3g} J from the drivers, not positive")
     if abs(drivers - reference) > tolerance * reference:
-        raise SizingError(
-            f"the drivers spend {drivers * 1e15:.2f} fJ on the pins, "
-            f"the pin charge gives {reference * 1e15:.2f} fJ"
-        )
+        raise SizingError(f"the drivers spend {drivers * 1e15:.2f} fJ on the pins, "
+                          f"the pin charge gives {reference * 1e15:.2f} fJ")
     return drivers, reference
 
 
-def hand_check(point, root, program="ngspice"):
-    root = Path(root)
-    loaded_values = run_point(point, root / "loaded", program, raw="1")
-    unloaded_values = run_point(point, root / "unloaded", program, load="0")
-    loaded = summarise(point, loaded_values)
-    unloaded = summarise(point, unloaded_values)
-    step = -SUPPLY * loaded_values["qstep"]
+def hand_check(job, program="ngspice"):
+    # the job again with its waveform written, and once more with no load
+    loaded_job = Run(job.design, job.netlist, job.corner, Bench(job.bench.tper, job.bench.tin, raw=True),
+                     job.folder / "loaded", job.subckts, job.dut)
+    unloaded_job = Run(job.design, job.netlist, job.corner, Bench(job.bench.tper, job.bench.tin, load=False),
+                       job.folder / "unloaded", job.subckts, job.dut)
+    loaded, unloaded = run_all([loaded_job, unloaded_job], program)
+    supply = job.corner.vdd
+    step = -supply * loaded.values["qstep"]
     rise, fall = compare_load(loaded, unloaded, step)
-    drivers, pins = compare_pins(loaded_values)
-    timing = compare_timing(loaded_values, read_raw(root / "loaded" / RAW))
-    return {
-        "rise": rise,
-        "fall": fall,
-        "step": step,
-        "drivers": drivers,
-        "pins": pins,
-        "timing": timing,
+    drivers, pins = compare_pins(loaded.values, supply)
+    timing = compare_timing(loaded.values, read_raw(loaded_job.folder / RAW), job.bench.tper, supply)
+    return {"rise": rise, "fall": fall, "step": step, "drivers": drivers, "pins": pins, "timing": timing,
+            "result": loaded}
+
+
+# the study
+
+@dataclass
+class Study:
+    typical: Corner
+    corners: list
+    sweep: dict
+    best: dict
+    chosen: str
+    matches: bool
+    runs: dict
+    checks: dict
+    hand: dict
+    area: dict
+    leaks: dict
+    undrawn: dict
+    seconds: float = 0.0
+    count: int = 0
+
+
+def same_devices(first, second):
+    def key(cell):
+        return sorted((d.kind, d.g, *sorted((d.s, d.d)), round(d.w, 3), round(d.l, 3)) for d in cell.devices)
+    return key(first) == key(second)
+
+
+def study(program="ngspice"):
+    started = time.monotonic()
+    try:
+        every = corners()
+    except CharError as error:
+        raise SizingError(str(error)) from None
+    typical = next((c for c in every if c.process == "tt"), None)
+    if typical is None:
+        raise SizingError("the specification names no typical corner")
+
+    # schematic sweep of every topology at the typical corner
+    jobs = [schematic_job(d, typical, BUFFERED, BUILD / "grid" / f"{t.name}_{i:02d}")
+            for t in STUDIED for i, d in enumerate(t.grid())]
+    outcomes = run_sweep(jobs, program)
+    sweep = {t.name: [] for t in STUDIED}
+    for job, outcome in zip(jobs, outcomes):
+        sweep[job.design.topology].append((job.design, outcome))
+    best, undrawn = {}, {}
+    for topology in STUDIED:
+        rows = sweep[topology.name]
+        if topology.drawn:
+            undrawn.update({design: reason for design, _ in rows if (reason := drawable(design))})
+        switched = [outcome for design, outcome in rows if isinstance(outcome, Result) and design not in undrawn]
+        if not switched:
+            raise SizingError(f"no point of {topology.name} follows the handshake")
+        best[topology.name] = pick(switched)
+    chosen = min(best, key=lambda name: (best[name].cost, best[name].energy_cycle))
+    matches = same_devices(describe("c2_1"), best[chosen].design.cell("c2_1"))
+
+    # c2_1 and the kit's C-element extracted, the other topologies' best points on the schematic
+    netlist = extract("c2_1")
+    kit_netlist = extract_kit()
+    c2 = best[chosen].design
+    jobs, keys = [], []
+    for corner in every:
+        for name, result in best.items():
+            folder = BUILD / "corners" / corner.name / name
+            if name == chosen:
+                jobs.append(extracted_job(c2, corner, BUFFERED, folder, netlist))
+            else:
+                jobs.append(schematic_job(result.design, corner, BUFFERED, folder))
+            keys.append((name, corner.name))
+        jobs.append(extracted_job(KIT_DESIGN, corner, BUFFERED, BUILD / "corners" / corner.name / "kit",
+                                  kit_netlist))
+        keys.append(("kit", corner.name))
+    runs = dict(zip(keys, run_all(jobs, program)))
+    with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+        leak_jobs = [Run(job.design, job.netlist, job.corner, job.bench,
+                         job.folder.parent / f"{job.folder.name}_leakage", job.subckts, job.dut) for job in jobs]
+        leaks = dict(zip(keys, pool.map(lambda job: leakage(job, program), leak_jobs)))
+
+    # switching at the skewed corners and holding at the largest slew
+    check_jobs, check_keys = [], []
+    for topology in STUDIED:
+        design = best[topology.name].design
+        extracted = topology.name == chosen
+        for corner in every + list(SKEWED):
+            for bench, kind in ((BUFFERED, "buffered"), (SLOW, "slow")):
+                if bench is BUFFERED and corner in every:
+                    continue
+                if not topology.ratioed and not extracted:
+                    continue
+                folder = BUILD / "checks" / topology.name / f"{corner.name}_{kind}"
+                check_jobs.append(extracted_job(design, corner, bench, folder, netlist) if extracted
+                                  else schematic_job(design, corner, bench, folder))
+                check_keys.append((topology.name, corner.name, kind))
+    checks = dict(zip(check_keys, run_sweep(check_jobs, program)))
+    for (name, corner, kind), outcome in checks.items():
+        if kind == "slow" and isinstance(outcome, Result):
+            for key in ("inslew1", "inslew4"):
+                if abs(outcome.values[key] - SLOW_SLEW) > SLOW_SLEW_TOLERANCE * SLOW_SLEW:
+                    raise SizingError(f"the slow bench ran {name} at an input slew of "
+                                      f"{outcome.values[key] * 1e9:.4f} ns")
+
+    # hand checks of the energy figures of the kit's C-element and of c2_1
+    hand = {
+        "kit": hand_check(extracted_job(KIT_DESIGN, typical, BUFFERED, BUILD / "hand" / "kit", kit_netlist),
+                          program),
+        "c2_1": hand_check(extracted_job(c2, typical, BUFFERED, BUILD / "hand" / "c2_1", netlist), program),
     }
+    area = {"c2_1": sites(ROOT / "build" / "views" / "lef" / "c2_1.lef"), "kit": kit_area(kit_root())}
+    count = len(outcomes) + 2 * len(jobs) + len(check_jobs) + 4
+    return Study(typical, every, sweep, best, chosen, matches, runs, checks, hand, area, leaks, undrawn,
+                 time.monotonic() - started, count)
+
+
+# report
+
+AIM_ENERGY = 0.6
+AIM_SITES = 8
 
 
 def prose(text):
@@ -426,173 +840,231 @@ def ps(value):
     return f"{value * 1e12:.1f}"
 
 
-def pair(first, second):
-    return f"{first:.2f}/{second:.2f}"
+def sweep_row(index, design, outcome, groups, drawn):
+    sizes = [design.label(group) for group in groups]
+    if not isinstance(outcome, Result):
+        return (f"p{index:02d}", *sizes, "does not switch: " + outcome, *[""] * 8)
+    return (f"p{index:02d}", *sizes, fj(outcome.energy_cell), fj(outcome.energy_pin), fj(outcome.energy_cycle),
+            ps(outcome.delay_rise), ps(outcome.delay_fall), ps(outcome.slew_rise), ps(outcome.slew_fall),
+            f"{outcome.cost * 1e27:.0f}", drawn)
 
 
-def result_row(index, result):
-    point = result.point
-    return (
-        f"p{index:02d}",
-        pair(point.wsn, point.wsp),
-        pair(point.wk, point.lk),
-        pair(point.won, point.wop),
-        fj(result.energy_rise),
-        fj(result.energy_fall),
-        fj(result.energy_mean),
-        fj(result.energy_lone),
-        fj(result.energy_pin),
-        fj(result.energy_cycle),
-        ps(result.delay_rise),
-        ps(result.delay_fall),
-        ps(result.slew_rise),
-        ps(result.slew_fall),
-        f"{result.cost * 1e27:.0f}",
-    )
+def corner_row(name, netlist, result, leak):
+    return (name, netlist, fj(result.energy_cell), fj(result.energy_pin), fj(result.energy_cycle),
+            ps(result.delay(2)), ps(result.delay(6)), ps(result.delay(4)), ps(result.delay(8)),
+            ps(result.slew_rise), ps(result.slew_fall), f"{leak.mean * 1e12:.1f}")
 
 
-def report(results, chosen, keeper, check):
-    point = chosen.point
-    slow = summarise(point, keeper)
-    low = RAIL * SUPPLY
-    high = SUPPLY - low
+def check_row(name, corner, kind, outcome):
+    bench = "2.5074 ns ramps" if kind == "slow" else "buffered"
+    if not isinstance(outcome, Result):
+        return (name, corner, bench, "fails: " + outcome, "", "", "")
+    return (name, corner, bench, "switches and holds", ps(outcome.delay_rise), ps(outcome.delay_fall),
+            f"{min(outcome.values['qpeak3'], outcome.values['qpeak7']):.3f} / "
+            f"{max(outcome.values['qpeak1'], outcome.values['qpeak5']):.3f}")
 
-    grid_rows = [
-        ("stack, NMOS/PMOS width", ", ".join(pair(*choice) for choice in STACKS)),
-        ("keeper, width/length", ", ".join(pair(*choice) for choice in KEEPERS)),
-        ("output inverter, NMOS/PMOS width", ", ".join(pair(*choice) for choice in OUTPUTS)),
+
+def aims(data):
+    cell = data.runs[(data.chosen, data.typical.name)]
+    kit = data.runs[("kit", data.typical.name)]
+    ratio = cell.energy_cycle / kit.energy_cycle
+    count, _ = data.area["c2_1"]
+    return [
+        ("cell-plus-pin energy per output cycle", f"{fj(cell.energy_cycle)} fJ, {ratio:.3f} of the kit's",
+         f"at most {AIM_ENERGY} of the kit's", "met" if ratio <= AIM_ENERGY else "missed"),
+        ("Q rise delay, slower input order", f"{ps(cell.delay_rise)} ps against {ps(kit.delay_rise)} ps",
+         "no worse than the kit's", "met" if cell.delay_rise <= kit.delay_rise else "missed"),
+        ("Q fall delay, slower input order", f"{ps(cell.delay_fall)} ps against {ps(kit.delay_fall)} ps",
+         "no worse than the kit's", "met" if cell.delay_fall <= kit.delay_fall else "missed"),
+        ("width", f"{count} sites", f"at most {AIM_SITES} sites", "met" if count <= AIM_SITES else "missed"),
     ]
-    device_rows = [
-        ("MN0, MN1", "NMOS stack", point.wsn, 0.13),
-        ("MP0, MP1", "PMOS stack", point.wsp, 0.13),
-        ("MN2", "forward inverter of the keeper", FORWARD[0], 0.13),
-        ("MP2", "forward inverter of the keeper", FORWARD[1], 0.13),
-        ("MN3, MP3", "keeper", point.wk, point.lk),
-        ("MN4", "output inverter", point.won, 0.13),
-        ("MP4", "output inverter", point.wop, 0.13),
-    ]
-    keeper_rows = [
-        ("Q after rising", f"{min(keeper[f'qend{k}'] for k in RISES):.3f}", f"at least {high:.2f}"),
-        ("Q after falling", f"{max(keeper[f'qend{k}'] for k in FALLS):.3f}", f"at most {low:.2f}"),
-        ("Q held low, one input moving", f"{max(keeper['qpeak1'], keeper['qpeak5']):.3f}",
-         f"at most {low:.2f}"),
-        ("Q held high, one input moving", f"{min(keeper['qpeak3'], keeper['qpeak7']):.3f}",
-         f"at least {high:.2f}"),
-    ]
+
+
+def hand_rows(check):
     step = check["step"]
-    energy_rows = [
-        ("load share of a rising Q", fj(check["rise"]), fj(step),
-         f"{check['rise'] / step - 1:+.1%}", f"{LOAD_TOLERANCE:.0%}"),
-        ("load share of a falling Q", fj(check["fall"]), "0.00",
-         f"{check['fall'] / step:+.1%}", f"{LOAD_TOLERANCE:.0%}"),
+    return [
+        ("load share of a rising Q", fj(check["rise"]), fj(step), f"{check['rise'] / step - 1:+.1%}",
+         f"{LOAD_TOLERANCE:.0%}"),
+        ("load share of a falling Q", fj(check["fall"]), "0.00", f"{check['fall'] / step:+.1%}",
+         f"{LOAD_TOLERANCE:.0%}"),
         ("pin energy over the handshake", fj(check["drivers"]), fj(check["pins"]),
          f"{check['drivers'] / check['pins'] - 1:+.1%}", f"{PIN_TOLERANCE:.0%}"),
     ]
-    timing_rows = [
-        (str(k), pin, action, ps(delay), ps(raw_delay), ps(slew), ps(raw_slew))
-        for k, pin, action, delay, raw_delay, slew, raw_slew in check["timing"]
-    ]
 
+
+def report(data, commit):
+    typ = data.typical.name
+    chosen = data.best[data.chosen]
+    topologies = {t.name: t for t in STUDIED}
+    headers = ("cell", "netlist", "E cell", "E pins", "E cycle", "rise, B last", "rise, A last",
+               "fall, A last", "fall, B last", "slew rise", "slew fall", "leakage pW")
     sections = [
         f".. written by {COMMAND}",
-        "c2_1 sizing, typical corner\n===========================",
+        "c2_1 topology study\n===================",
         prose(f"""
-            c2_1 is sized on its schematic netlist at the typical corner (mos_tt, {SUPPLY} V,
-            25 C) with the bench benches/c2_1_sizing.sp. Every figure on this page was made by
-            ``{COMMAND}``, which runs one single-threaded ngspice process per point, four at a
-            time, each in its own folder under build/sizing/c2_1.
+            c2_1 is the conventional static C-element: a majority gate onto the node s, whose
+            output inverter drives Q and whose Q branch holds s while A and B disagree. It was
+            chosen from four topologies, every device at L 0.13, against a C-element of kit cells
+            (Q = NAND(NAND(A, B), O21AI(A, B, Q)), two sg13g2_nand2_1 and one sg13g2_o21ai_1).
+            Every figure on this page was made by ``{COMMAND}`` at commit {commit}, in
+            {data.count} single-threaded ngspice runs, each in its own folder under
+            build/sizing/c2_1, which took {data.seconds:.0f} s on {os.cpu_count()} workers.
         """),
         "Bench\n-----",
         prose(f"""
-            Q drives the inputs of two sg13g2_inv_1, whose supply is not counted. A and B are
-            driven by sg13g2_buf_1 cells on a supply of their own, each fed from an ideal ramp of
-            {RAMP * 1e12:.0f} ps. At the chosen point this gives A a slew of
-            {ps(chosen.input_slew_rise)} ps rising and {ps(chosen.input_slew_fall)} ps falling
-            (20% to 80%). The handshake has eight events {PERIOD * 1e9:.0f} ns apart, so that each
-            input is the later one once for each edge of Q.
+            The bench is benches/c2_sizing.sp.j2. A and B are driven by sg13g2_buf_1 cells on a
+            supply of their own, each fed from an ideal ramp of {BUFFERED.tin * 1e12:.0f} ps, and Q
+            drives the inputs of two sg13g2_inv_1, whose supply is not counted. The handshake has
+            eight events {BUFFERED.tper * 1e9:.0f} ns apart, so that each input is the later one
+            once for each edge of Q. The largest time step is {BUFFERED.step * 1e12:.0f} ps.
         """),
         table(("event", "input", "edge", "Q"), [(str(k), *rest) for k, *rest in EVENTS]),
         prose(f"""
-            Energy is the charge drawn from the VDD of the cell times {SUPPLY} V, over a window
-            from {0.1 * PERIOD * 1e9:.1f} ns before the event to {0.9 * PERIOD * 1e9:.1f} ns after
-            it. The rise and fall energies are the means of the two events of each edge, and lone
-            is the mean of the four events that leave Q unchanged. Input pin energy is not part
-            of the cell energy. It is the energy of the buffer supply less that of two unloaded
-            twin buffers fed from the same ramps, given per input edge (pin). Lone can be
-            negative, because a rising input pushes charge through the PMOS gate capacitance into
-            the VDD of the cell, and its driver pays for that charge in the pin column. The cycle
-            energy is all the energy of the cell and of its pins over the eight events, divided
-            by the four output transitions.
+            Cell energy is the charge drawn from the cell's VDD times the supply over the eight
+            events, given per output cycle (one rise and one fall of Q). Pin energy is the energy
+            of the buffer supply less that of two unloaded twin buffers fed from the same ramps,
+            per output cycle. The figure of merit is the cycle energy (cell plus pins) times the
+            mean delay, the mean of the rise and fall delays, each the slower of its two input
+            orders. Delay is taken from the later input at 50% to Q at 50%, and the slew of Q
+            from 20% to 80%. Leakage is the mean static power of the cell over the eight states
+            of the handshake, from a DC operating point of each state (benches/c2_leakage.sp.j2,
+            one copy of the cell a state, Q set by a nodeset). A {HOLD * 1e3:g} ms transient hold
+            from that point is the second simulation: each state must keep Q within {RAIL:.0%} of
+            its rail and draw within {LEAK_TOLERANCE:.0%} of its operating-point current over the
+            last tenth of the hold. Every point must switch Q to within {RAIL:.0%} of its rail
+            and hold it there while one input changes.
         """),
+        "Topologies\n----------",
+        table(("topology", "structure", "devices", "ratioed"),
+              [(t.name, t.title, str(len(t.grid()[0].cell("x").devices)), "yes" if t.ratioed else "no")
+               for t in STUDIED]),
         prose("""
-            Delay is taken from the later input at 50% to Q at 50%, and the slew of Q from 20% to
-            80%. Each is the slower of the two events of its edge.
+            A weak keeper inverter is made weak by stacking devices of the least length in series;
+            its size is given as width x the NMOS and PMOS series counts. The conventional form's
+            layout draws the stack, the Q branch and the output inverter in one diffusion strip a
+            side, so they share one NMOS and one PMOS width, and the strips must leave room for
+            five Metal1 rows between them. Its grid is the strip widths that the generator draws,
+            where a dash means the stack's widths, and beside them points of separate widths
+            that it cannot draw, which are simulated for comparison but never chosen. The other
+            topologies have no layout generator. Widths are in um.
         """),
-        "Grid\n----",
+        table(("topology", "device group", "choices"),
+              [(t.name, GROUPS[group], ", ".join("/".join(f"{v:g}" for v in choice) if group != "keeper"
+                                                  else f"{choice[0]:g} x {choice[1]}/{choice[2]}"
+                                                  for choice in choices))
+               for t in STUDIED for group, choices in t.choices.items()]),
+        "Sweep\n-----",
         prose(f"""
-            The grid is the product of the choices below, {len(results)} points, with widths and
-            lengths in um. Every length other than the keeper length is 0.13, and the forward
-            inverter of the keeper is fixed at {pair(*FORWARD)}. The largest stack puts the PMOS
-            at the one-finger limit of 1.24.
+            Each topology's grid on its schematic netlist at {typ}. Energies are in fJ per output
+            cycle, delays and slews in ps, and the energy-delay product (EDP) in fJ ps. A point
+            whose keeper wins against its stack does not switch and is listed as such.
         """),
-        table(("device group", "choices"), grid_rows),
-        "Rule\n----",
-        prose(f"""
-            The chosen point has the least product of cycle energy and mean delay, the mean of
-            the rise and fall delays. The cycle energy is used because it carries the input pin
-            energy, which grows with the stack. Every point must switch Q to
-            within {RAIL:.0%} of its rail and hold it there while one input changes, or the run
-            stops.
-        """),
-        "Results\n-------",
-        prose("""
-            Sizes are NMOS/PMOS width for the stack and the output inverter and width/length for
-            the keeper, in um. Energies are in fJ, delays and slews in ps, and the energy-delay
-            product (EDP) in fJ ps.
-        """),
-        table(
-            ("point", "stack", "keeper", "output", "E rise", "E fall", "E mean", "lone", "pin",
-             "cycle", "d rise", "d fall", "slew rise", "slew fall", "EDP"),
-            [result_row(index, result) for index, result in enumerate(results)],
-        ),
-        "Chosen point\n------------",
-        prose(f"""
-            Point p{results.index(chosen):02d} has the least product, {chosen.cost * 1e27:.0f} fJ
-            ps, with a cycle energy of {fj(chosen.energy_cycle)} fJ and a mean delay of
-            {ps(chosen.delay_mean)} ps. Its sizes are below in um.
-        """),
-        table(("device", "role", "w", "l"),
-              [(name, role, f"{w:.2f}", f"{l:.2f}") for name, role, w, l in device_rows]),
-        prose(f"""
-            The keeper check runs the chosen point with A and B driven by straight ramps of
-            {SLOW_SLEW * 1e9:.4f} ns from 20% to 80% (the largest slew of the kit's tables), with
-            events {SLOW_PERIOD * 1e9:.0f} ns apart. The input slew measured
-            {slow.input_slew_rise * 1e9:.4f} ns. The stacks overpowered the keeper, with delays of
-            {ps(slow.delay_rise)} ps rising and {ps(slow.delay_fall)} ps falling, and the held
-            state held. Levels are in V.
-        """),
-        table(("case", "level", "limit"), keeper_rows),
-        "Hand check\n----------",
-        prose(f"""
-            The energy check runs the chosen point a second time with no load. The share of the
-            load in a rising Q (loaded less unloaded) must agree with {SUPPLY} V times the charge
-            that an ideal source puts into two sg13g2_inv_1 inputs over a full swing, measured by
-            the step circuit of the same deck. The share in a falling Q must lie within the same
-            fraction of that figure from zero, because a falling Q returns the load charge to
-            VSS. The pin energy that the drivers spend over the handshake (drivers less twins)
-            must agree with {SUPPLY} V times the charge into each pin while it is high or rising,
-            measured by zero-volt sources in series with the pins. Energies are in fJ.
-        """),
-        table(("quantity", "bench", "reference", "difference", "limit"), energy_rows),
-        prose(f"""
-            The timing check reads the raw waveform of the loaded run in Python. For each event it
-            finds which input crosses 50%, the crossings of Q after it and their direction, and
-            requires the input and direction of the bench and a delay and slew within
-            {TIME_TOLERANCE * 1e12:.0f} ps of those from the .meas lines. Times are in ps.
-        """),
-        table(("event", "input", "Q", "delay", "waveform delay", "slew", "waveform slew"),
-              timing_rows),
     ]
+    for topology in STUDIED:
+        groups = topology.groups()
+        rows = [sweep_row(i, design, outcome, groups,
+                          ("no" if design in data.undrawn else "yes") if topology.drawn else "no generator")
+                for i, (design, outcome) in enumerate(data.sweep[topology.name])]
+        sections.append(f"{topology.name}\n{'~' * len(topology.name)}")
+        sections.append(table(("point", *groups, "E cell", "E pins", "E cycle", "d rise", "d fall", "slew rise",
+                               "slew fall", "EDP", "layout"), rows))
+    kit_typ = data.runs[("kit", typ)]
+    sections += [
+        "Best points\n-----------",
+        prose(f"""
+            The best point of each topology has the least EDP of its sweep, among the points that
+            its layout generator draws where it has one. For scale, the kit's C-element on the
+            same bench gave {fj(kit_typ.energy_cycle)} fJ per cycle at {typ} on its extracted
+            netlist (below). The topology with the least EDP, {data.chosen}, is c2_1's; its best
+            point has {chosen.design.label('stack')} um wide NMOS/PMOS devices.
+        """),
+        table(("topology", "sizes", "E cycle", "d rise", "d fall", "EDP"),
+              [(name, ", ".join(f"{g} {result.design.label(g)}" for g in topologies[name].choices),
+                fj(result.energy_cycle), ps(result.delay_rise), ps(result.delay_fall), f"{result.cost * 1e27:.0f}")
+               for name, result in data.best.items()]),
+        prose("c2_1's circuit description holds this point." if data.matches else
+              "c2_1's circuit description does not hold this point; the figures below are of the "
+              "description as it stands."),
+        "Corners\n-------",
+        prose(f"""
+            Each best point at the three corners of the specification. c2_1 ({data.chosen}) and
+            the kit's C-element run on the netlists that ``signoff extract`` wrote from their
+            layouts (c2_1's from build/gds/c2_1.gds, the kit's cells from the kit). The other
+            topologies have no layout, so their best points run on the schematic. Energies are in
+            fJ per output cycle and delays in ps, per input order.
+        """),
+    ]
+    for corner in data.corners:
+        rows = [corner_row(name, "extracted" if name == data.chosen else "schematic", data.runs[(name, corner.name)],
+                           data.leaks[(name, corner.name)]) for name in data.best]
+        rows.append(corner_row("kit C-element", "extracted", data.runs[("kit", corner.name)],
+                               data.leaks[("kit", corner.name)]))
+        sections += [f"{corner.name}\n{'~' * len(corner.name)}", table(headers, rows)]
+    sections += [
+        "Switching and holding\n---------------------",
+        prose(f"""
+            A ratioed form must switch with its stack at its weakest against the keeper, at the
+            kit's skewed corners {SKEWED[0].section} and {SKEWED[1].section} at {SKEWED[0].vdd:g} V
+            and {SKEWED[0].temp:g} C, and hold with its inputs moving at the kit's largest table
+            slew, {SLOW_SLEW * 1e9:.4f} ns from 20% to 80% (straight ramps, events
+            {SLOW.tper * 1e9:.0f} ns apart). c2_1 runs the same checks on its extracted netlist.
+            Delays are in ps; the last column gives the lowest held-high and the highest
+            held-low level of Q in V.
+        """),
+        table(("topology", "corner", "drive", "outcome", "d rise", "d fall", "held high / low"),
+              [check_row(name, corner, kind, outcome) for (name, corner, kind), outcome in data.checks.items()]),
+        "c2_1 against the kit's C-element\n--------------------------------",
+        prose(f"""
+            Both on their extracted netlists. c2_1 is {data.area['c2_1'][0]} sites
+            ({data.area['c2_1'][1]:.3f} um2) wide; the kit's C-element takes
+            {data.area['kit'][0]} sites ({data.area['kit'][1]:.3f} um2) in its three cells.
+        """),
+        table(("corner", "E cell", "E pins", "E cycle", "ratio", "d rise", "ratio", "d fall", "ratio"),
+              [(corner.name, fj(c.energy_cell), fj(c.energy_pin), fj(c.energy_cycle),
+                f"{c.energy_cycle / k.energy_cycle:.3f}", ps(c.delay_rise), f"{c.delay_rise / k.delay_rise:.3f}",
+                ps(c.delay_fall), f"{c.delay_fall / k.delay_fall:.3f}")
+               for corner in data.corners
+               for c, k in [(data.runs[(data.chosen, corner.name)], data.runs[("kit", corner.name)])]]),
+        prose(f"""
+            The layout's wiring weighs on every figure. The table compares c2_1's best point at
+            {typ} on its schematic netlist (the sweep) with its extracted netlist; the ratio is
+            extracted over schematic.
+        """),
+        table(("figure", "schematic", "extracted", "ratio"), [
+            (label, text(value(chosen)), text(value(data.runs[(data.chosen, typ)])),
+             f"{value(data.runs[(data.chosen, typ)]) / value(chosen):.3f}")
+            for label, value, text in (
+                ("cell energy per cycle, fJ", lambda r: r.energy_cell, fj),
+                ("pin energy per cycle, fJ", lambda r: r.energy_pin, fj),
+                ("Q rise delay, ps", lambda r: r.delay_rise, ps),
+                ("Q fall delay, ps", lambda r: r.delay_fall, ps),
+            )]),
+        prose(f"The aims are judged at {typ} on the extracted netlists."),
+        table(("aim", "measured", "limit", "outcome"), aims(data)),
+        "Hand checks\n-----------",
+        prose(f"""
+            The energy figures of the kit's C-element and of c2_1 are checked at {typ} on their
+            extracted netlists by running each again with no load. The share of the load in a
+            rising Q (loaded less unloaded) must agree with the supply times the charge that an
+            ideal source puts into two sg13g2_inv_1 inputs over a full swing, measured by the step
+            circuit of the same deck, within {LOAD_TOLERANCE:.0%}. The share in a falling Q must
+            lie within the same fraction of that figure from zero. The pin energy that the
+            drivers spend over the handshake must agree with the supply times the charge into
+            each pin while it is high or rising, within {PIN_TOLERANCE:.0%}. The timing check
+            reads the raw waveform and requires the bench's input and direction for each edge and
+            a delay and slew within {TIME_TOLERANCE * 1e12:.0f} ps of the .meas lines. Energies
+            are in fJ over the handshake, times in ps.
+        """),
+    ]
+    for name, check in data.hand.items():
+        title = "kit C-element" if name == "kit" else name
+        sections += [
+            f"{title}\n{'~' * len(title)}",
+            table(("quantity", "bench", "reference", "difference", "limit"), hand_rows(check)),
+            table(("event", "input", "Q", "delay", "waveform delay", "slew", "waveform slew"),
+                  [(str(k), pin, action, ps(d), ps(rd), ps(s), ps(rs))
+                   for k, pin, action, d, rd, s, rs in check["timing"]]),
+        ]
     return "\n\n".join(sections) + "\n"
 
 
@@ -600,21 +1072,18 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m plmuller.study.sizing")
     parser.add_argument("cell", choices=["c2_1"])
     parser.parse_args(argv)
-
-    started = time.monotonic()
     try:
-        results = run_grid(GRID, BUILD / "grid")
-        chosen = pick(results)
-        keeper = keeper_check(chosen.point, BUILD / "keeper")
-        check = hand_check(chosen.point, BUILD / "check")
-    except SizingError as error:
+        made_at = commit()
+        data = study()
+    except (SizingError, ReportError) as error:
         print(f"sizing stopped: {error}", file=sys.stderr)
         return 1
-
-    REPORT.parent.mkdir(parents=True, exist_ok=True)
-    REPORT.write_text(report(results, chosen, keeper, check))
-    seconds = time.monotonic() - started
-    print(f"wrote {REPORT.relative_to(ROOT)} from {len(results) + 3} runs in {seconds:.0f} s")
+    path = BUILD / "c2_1.rst"
+    path.write_text(report(data, made_at))
+    print(f"wrote {path.relative_to(ROOT)} from {data.count} runs in {data.seconds:.0f} s")
+    if not data.matches:
+        print("c2_1's circuit description does not hold the chosen point", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -42,14 +42,15 @@ STEP = 5e-12
 # the output must end each window this close to its rail, as a share of the supply
 SETTLE_SHARE = 0.01
 
-# each event must agree with the Liberty within a share of the larger magnitude, or within the
-# floor where that is wider, and the cycle total within its own share. the floor is for the lone
-# edges: the edge before leaves a stack node of c2_1 floating up to 0.18 V beyond its rail, and
-# its lone edges come out up to 0.26 fJ from the Liberty's figures, which start from a state
-# held at its operating point. at 10% a factor of 2 on any arc energy of c2_1, or rise and fall
-# swapped, fails the arc's event at every corner.
+# each event must agree with the Liberty within a share of the larger magnitude of its own
+# energy, the load's C VDD^2 left out of a rise, or within the floor where that is wider, and the
+# cycle total within its own share. the floor is for the lone edges, whose small figures hang on
+# the level that the edge before left a floating stack node at: with every characterised edge
+# entered as in a handshake, c2_1's lone edges agreed within 0.06 fJ at three corners. the load
+# is left out because it is most of a rise: at 10% of the whole, a doubled or swapped rise
+# energy of c2_1 passed at typ.
 EVENT_SHARE = 0.10
-EVENT_FLOOR = 0.3  # fJ
+EVENT_FLOOR = 0.1  # fJ
 TOTAL_SHARE = 0.05
 
 # ngspice reports a failed measurement or an error and still exits 0
@@ -370,15 +371,15 @@ def parse(text, events, vdd):
     return static, charges
 
 
-def allowed(simulated, liberty):
-    return max(EVENT_SHARE * max(abs(simulated), abs(liberty)), EVENT_FLOOR)
+def allowed(simulated, liberty, load=0.0):
+    return max(EVENT_SHARE * max(abs(simulated - load), abs(liberty - load)), EVENT_FLOOR)
 
 
 def compare(rows):
     # rows in fJ; every event within its limit and the cycle total within its share
     misses = []
     for row in rows:
-        if abs(row["simulated"] - row["liberty"]) > allowed(row["simulated"], row["liberty"]):
+        if abs(row["simulated"] - row["liberty"]) > allowed(row["simulated"], row["liberty"], row["load"]):
             misses.append(f"event {row['event']} ({row['pin']} {row['edge']}, Q {row['output']}) "
                           f"simulates {row['simulated']:.3f} fJ, the Liberty gives {row['liberty']:.3f} fJ")
     simulated = sum(row["simulated"] for row in rows)
@@ -421,8 +422,9 @@ def cycle_check(cell_name, liberty_path, netlist, corner=None, folder=None, prog
     rows = []
     for event, charge, (energy, source) in zip(events, charges, figures):
         simulated = -corner.vdd * charge - leakage * WINDOW
+        load = LOAD * corner.vdd ** 2 if event.action == "rise" else 0.0
         rows.append({"event": event.number, "pin": event.pin, "edge": event.edge, "output": event.action,
-                     "simulated": simulated * FJ, "liberty": energy * FJ, "source": source})
+                     "simulated": simulated * FJ, "liberty": energy * FJ, "load": load * FJ, "source": source})
     try:
         total = compare(rows)
     except HandCheckError as error:
