@@ -829,7 +829,7 @@ def prose(text):
     # keep each inline literal on one line
     words = " ".join(text.split())
     words = re.sub(r"``[^`]+``", lambda match: match.group(0).replace(" ", "\0"), words)
-    return textwrap.fill(words, width=92).replace("\0", " ")
+    return textwrap.fill(words, width=92, break_on_hyphens=False).replace("\0", " ")
 
 
 def fj(value):
