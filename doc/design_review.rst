@@ -252,8 +252,9 @@ row of signoff/pending.
        80 ps instead of 40 ps cut the arc cost by 18% but missed arc energies by up to
        0.45 fJ (11.7%) against a 0.5 ps reference.
      - A set-up edge that leaves the output alone waits only the least load's settle time;
-       the largest step stays at 40 ps. The projection came to 60.0 and 57.5 minutes on two
-       runs of the same code (the report "Characterisation budget"). A stack node that an
+       the largest step stays at 40 ps. The projection came to between 56.5 and 60.0 minutes
+       over three runs of the same code (the report "Characterisation budget" gives the last).
+       A stack node that an
        NMOS charges towards VDD less a threshold still creeps after that wait: against a
        17 ns wait, A fall at 2.5074 ns and 0.3 pF (typ) moves by 0.26 fJ (2.8%) and 2.9 ps.
      - tests/test_char.py (walk gaps, an arc point's edge time); the report "Characterisation

@@ -15,7 +15,11 @@ MACRO c2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.375 1.09 0.585 2.03 ;
+        RECT 0.375 0.99 0.585 2.79 ;
+        RECT 0.585 2.16 1.5 2.32 ;
+        RECT 1.5 2.11 1.66 2.37 ;
+        RECT 1.66 2.16 3.425 2.32 ;
+        RECT 3.425 2.11 3.585 2.37 ;
     END
   END A
   PIN B
@@ -23,7 +27,11 @@ MACRO c2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.855 1.09 1.065 2.03 ;
+        RECT 0.855 0.4 1.065 1.98 ;
+        RECT 1.065 1.38 2.01 1.54 ;
+        RECT 2.01 1.33 2.17 1.59 ;
+        RECT 2.17 1.38 2.945 1.54 ;
+        RECT 2.945 1.33 3.105 1.59 ;
     END
   END B
   PIN Q
@@ -31,7 +39,11 @@ MACRO c2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.215 0.56 4.43 3.28 ;
+        RECT 2.485 1.72 2.645 1.98 ;
+        RECT 2.645 1.77 4.215 1.93 ;
+        RECT 4.105 0.5 4.215 0.76 ;
+        RECT 4.105 3.02 4.215 3.28 ;
+        RECT 4.215 0.5 4.425 3.28 ;
     END
   END Q
   PIN VDD
@@ -41,9 +53,8 @@ MACRO c2_1
     PORT
       LAYER Metal1 ;
         RECT 0 3.56 4.8 4 ;
-        RECT 0.23 2.21 0.39 3.56 ;
-        RECT 2.74 3.02 2.9 3.56 ;
-        RECT 3.76 2.68 3.92 3.56 ;
+        RECT 1.755 3.02 1.915 3.56 ;
+        RECT 3.595 3.02 3.755 3.56 ;
     END
   END VDD
   PIN VSS
@@ -53,21 +64,24 @@ MACRO c2_1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 4.8 0.22 ;
-        RECT 0.23 0.22 0.39 0.91 ;
-        RECT 2.74 0.22 2.9 0.76 ;
-        RECT 3.76 0.22 3.92 0.82 ;
+        RECT 1.755 0.22 1.915 0.76 ;
+        RECT 3.595 0.22 3.755 0.76 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.05 0.65 1.56 0.91 ;
-      RECT 1.05 2.21 1.56 3.15 ;
-      RECT 1.56 0.5 1.72 3.28 ;
-      RECT 1.72 1.47 2.91 1.63 ;
-      RECT 1.9 0.94 2.06 1.2 ;
-      RECT 2.06 0.99 3.25 1.15 ;
-      RECT 2.91 1.42 3.07 1.68 ;
-      RECT 3.25 0.5 3.41 3.28 ;
+      RECT 1.245 0.5 1.405 0.99 ;
+      RECT 1.245 0.99 2.425 1.15 ;
+      RECT 1.245 2.63 2.425 2.79 ;
+      RECT 1.245 2.79 1.405 3.28 ;
+      RECT 2.265 0.5 2.425 0.99 ;
+      RECT 2.265 2.79 2.425 3.28 ;
+      RECT 2.775 0.5 2.935 1.15 ;
+      RECT 2.775 2.63 2.935 3.28 ;
+      RECT 2.935 0.99 3.875 1.15 ;
+      RECT 2.935 2.63 3.875 2.79 ;
+      RECT 3.875 0.94 4.035 1.2 ;
+      RECT 3.875 2.58 4.035 2.84 ;
   END
 END c2_1
 

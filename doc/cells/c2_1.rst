@@ -1,10 +1,10 @@
-.. written by python -m plmuller.views c2_1 at commit 4bf9ef2b32fb
+.. written by python -m plmuller.views c2_1 at commit 0a95172b098b
 
 c2_1
 ====
 
-c2_1 is a two-input Muller C-element with a keeper. Every figure on this page was made by ``python -m plmuller.views c2_1``
-at commit 4bf9ef2b32fb, from the netlist that ``signoff extract`` wrote for the cell's layout,
+c2_1 is a two-input Muller C-element, static majority gate. Every figure on this page was made by ``python -m plmuller.views c2_1``
+at commit 0a95172b098b, from the netlist that ``signoff extract`` wrote for the cell's layout,
 with the kit's transistor models at each corner.
 
 Function
@@ -32,8 +32,8 @@ over both edges and every state of the other inputs.
 ===  =========  =============  ===============  ===============
 pin  direction  typ_1p20V_25C  slow_1p08V_125C  fast_1p32V_m40C
 ===  =========  =============  ===============  ===============
-A    input      2.410          2.297            2.521
-B    input      2.352          2.270            2.428
+A    input      3.101          3.051            3.199
+B    input      3.011          2.982            3.108
 Q    output
 ===  =========  =============  ===============  ===============
 
@@ -46,16 +46,18 @@ Widths and lengths are in um.
 ======  ============  =====  ====  ======  ====  ====
 device  type          drain  gate  source  w     l
 ======  ============  =====  ====  ======  ====  ====
-MN0     sg13_lv_nmos  n1     A     VSS     0.60  0.13
-MN1     sg13_lv_nmos  s      B     n1      0.60  0.13
-MP0     sg13_lv_pmos  p1     A     VDD     1.24  0.13
-MP1     sg13_lv_pmos  s      B     p1      1.24  0.13
-MN2     sg13_lv_nmos  k      s     VSS     0.30  0.13
-MP2     sg13_lv_pmos  k      s     VDD     0.30  0.13
-MN3     sg13_lv_nmos  s      k     VSS     0.30  0.80
-MP3     sg13_lv_pmos  s      k     VDD     0.30  0.80
-MN4     sg13_lv_nmos  Q      s     VSS     0.42  0.13
-MP4     sg13_lv_pmos  Q      s     VDD     0.64  0.13
+MN0     sg13_lv_nmos  s      B     n1      0.30  0.13
+MN1     sg13_lv_nmos  n1     A     VSS     0.30  0.13
+MP0     sg13_lv_pmos  s      B     p1      0.30  0.13
+MP1     sg13_lv_pmos  p1     A     VDD     0.30  0.13
+MN2     sg13_lv_nmos  m1     A     VSS     0.30  0.13
+MN3     sg13_lv_nmos  m1     B     VSS     0.30  0.13
+MN4     sg13_lv_nmos  s      Q     m1      0.30  0.13
+MP2     sg13_lv_pmos  q1     A     VDD     0.30  0.13
+MP3     sg13_lv_pmos  q1     B     VDD     0.30  0.13
+MP4     sg13_lv_pmos  s      Q     q1      0.30  0.13
+MN5     sg13_lv_nmos  Q      s     VSS     0.30  0.13
+MP5     sg13_lv_pmos  Q      s     VDD     0.30  0.13
 ======  ============  =====  ====  ======  ====  ====
 
 The sizes come from the sizing run of the report "c2_1 sizing, typical corner".
@@ -71,29 +73,30 @@ arc, from the supply less leakage and less the load's C VDD^2 when the output ri
 ========================  ======  ===========  ======  =======  ============  =======  =======  ============  =======
 arc                       typ ps  typ slew ps  typ fJ  slow ps  slow slew ps  slow fJ  fast ps  fast slew ps  fast fJ
 ========================  ======  ===========  ======  =======  ============  =======  =======  ============  =======
-A rise to Q rise when B   234.6   182.7        11.39   358.2    285.5         9.13     161.3    118.0         14.18
-A fall to Q fall when !B  264.3   153.5        21.72   398.5    253.5         16.36    177.7    103.4         27.49
-B rise to Q rise when A   242.1   182.7        12.47   366.6    285.6         9.97     170.2    118.0         15.60
-B fall to Q fall when !A  269.4   153.4        21.21   401.8    253.6         15.99    185.3    103.3         27.08
+A rise to Q rise when B   382.8   370.7        3.75    608.7    593.6         3.09     248.9    232.7         4.44
+A fall to Q fall when !B  335.6   208.2        7.77    542.1    352.0         6.24     219.7    138.5         9.56
+B rise to Q rise when A   379.4   370.7        4.17    599.7    593.6         3.42     249.6    232.7         5.02
+B fall to Q fall when !A  345.9   208.2        7.58    556.6    352.1         6.14     229.3    138.5         9.31
 ========================  ======  ===========  ======  =======  ============  =======  =======  ============  =======
 
 An input edge that leaves the output alone still moves charge. Its energy in fJ, at the same
 input slew, is given below, and it can be negative where a rising input pushes charge into VDD
-through gate capacitance. Each edge starts from a state that has been held long enough to
-settle. In a fast handshake an internal stack node can still be away from its held level when
-the next edge comes, which moves these small figures by up to 0.25 fJ (see the hand check below).
+through gate capacitance. Each edge starts from a state that an input edge has just entered,
+as in a handshake, once the output has settled. A stack node that floats in that state keeps
+the level that the entering edge left it at, so a state held much longer, whose floating nodes
+drift to their leakage levels, can move these small figures.
 
 =================  =============  ===============  ===============
 input edge         typ_1p20V_25C  slow_1p08V_125C  fast_1p32V_m40C
 =================  =============  ===============  ===============
-A rise when !B&!Q  -1.721         -1.306           -2.209
-A rise when B&Q    -1.543         -1.183           -1.992
-A fall when !B&!Q  1.706          1.296            2.195
-A fall when B&Q    1.808          1.387            2.278
-B rise when !A&!Q  -2.032         -1.554           -2.564
-B rise when A&Q    -0.341         -0.284           -0.404
-B fall when !A&!Q  2.205          1.686            2.812
-B fall when A&Q    0.420          0.362            0.494
+A rise when !B&!Q  -1.783         -1.411           -2.200
+A rise when B&Q    -1.662         -1.308           -2.081
+A fall when !B&!Q  1.785          1.416            2.213
+A fall when B&Q    1.985          1.579            2.479
+B rise when !A&!Q  -1.134         -0.885           -1.435
+B rise when A&Q    -1.157         -0.921           -1.429
+B fall when !A&!Q  1.391          1.098            1.737
+B fall when A&Q    1.494          1.200            1.829
 =================  =============  ===============  ===============
 
 Energy per handshake cycle
@@ -107,9 +110,9 @@ the extracted netlist, and each edge must agree within 10% or 0.3 fJ and the cyc
 ===============  ==========  ==================  ============  ============
 corner           Liberty fJ  per output edge fJ  simulated fJ  difference %
 ===============  ==========  ==================  ============  ============
-typ_1p20V_25C    132.65      33.16               132.78        +0.1
-slow_1p08V_125C  104.92      26.23               105.04        +0.1
-fast_1p32V_m40C  163.88      40.97               164.02        +0.1
+typ_1p20V_25C    91.22       22.81               91.32         +0.1
+slow_1p08V_125C  73.96       18.49               74.04         +0.1
+fast_1p32V_m40C  110.55      27.64               110.69        +0.1
 ===============  ==========  ==================  ============  ============
 
 The edges of the cycle at typ_1p20V_25C, in fJ:
@@ -117,14 +120,14 @@ The edges of the cycle at typ_1p20V_25C, in fJ:
 ====  =====  =====  ======  =======  =========
 edge  input  moves  output  Liberty  simulated
 ====  =====  =====  ======  =======  =========
-1     A      rise   hold    -1.721   -1.762
-2     B      rise   rise    46.163   46.163
-3     A      fall   hold    1.808    1.590
-4     B      fall   fall    21.215   21.228
-5     B      rise   hold    -2.032   -1.797
-6     A      rise   rise    45.083   45.084
-7     B      fall   hold    0.420    0.512
-8     A      fall   fall    21.716   21.764
+1     A      rise   hold    -1.783   -1.772
+2     B      rise   rise    37.871   37.866
+3     A      fall   hold    1.985    2.016
+4     B      fall   fall    7.579    7.582
+5     B      rise   hold    -1.134   -1.093
+6     A      rise   rise    37.446   37.438
+7     B      fall   hold    1.494    1.501
+8     A      fall   fall    7.767    7.786
 ====  =====  =====  ======  =======  =========
 
 Leakage
@@ -135,12 +138,12 @@ Leakage in pW, from every source, in each state that the cell can hold.
 ========  =============  ===============  ===============
 state     typ_1p20V_25C  slow_1p08V_125C  fast_1p32V_m40C
 ========  =============  ===============  ===============
-!A&!B&!Q  217.9          1252.2           327.6
-!A&B&!Q   206.9          1308.1           263.7
-!A&B&Q    315.3          727.9            977.5
-A&!B&!Q   226.6          1320.4           355.1
-A&!B&Q    285.0          890.3            904.7
-A&B&Q     269.3          470.9            977.8
+!A&!B&!Q  43.7           139.3            98.0
+!A&B&!Q   49.9           182.5            106.3
+!A&B&Q    66.5           255.9            146.1
+A&!B&!Q   56.7           186.8            134.6
+A&!B&Q    60.7           294.4            132.8
+A&B&Q     51.6           170.9            161.4
 ========  =============  ===============  ===============
 
 Characterisation
@@ -173,7 +176,7 @@ Runs, simulated points, CPU time and the pinned largest time step, for each corn
 ===============  ====  ======  =====  =======
 corner           runs  points  CPU s  step ps
 ===============  ====  ======  =====  =======
-typ_1p20V_25C    18    312     51.1   4 to 40
-slow_1p08V_125C  18    306     52.4   4 to 40
-fast_1p32V_m40C  18    316     51.1   4 to 40
+typ_1p20V_25C    18    308     54.4   4 to 40
+slow_1p08V_125C  18    304     51.6   4 to 40
+fast_1p32V_m40C  18    308     48.4   4 to 40
 ===============  ====  ======  =====  =======

@@ -54,29 +54,29 @@ library (plmuller_c2_1_fast_1p32V_m40C) {
   cell (c2_1) {
     area : 18.144;
     cell_footprint : "c2";
-    cell_leakage_power : 634.41;
+    cell_leakage_power : 129.858;
     leakage_power () {
-      value : 327.646;
+      value : 97.9964;
       when : "!A&!B&!Q";
     }
     leakage_power () {
-      value : 263.735;
+      value : 106.316;
       when : "!A&B&!Q";
     }
     leakage_power () {
-      value : 977.481;
+      value : 146.062;
       when : "!A&B&Q";
     }
     leakage_power () {
-      value : 355.095;
+      value : 134.577;
       when : "A&!B&!Q";
     }
     leakage_power () {
-      value : 904.739;
+      value : 132.78;
       when : "A&!B&Q";
     }
     leakage_power () {
-      value : 977.765;
+      value : 161.417;
       when : "A&B&Q";
     }
     statetable ("A B", "IQ") {
@@ -104,26 +104,26 @@ library (plmuller_c2_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0533199, 0.0977235, 0.136101, 0.185831, 0.264478, 0.394878, 0.612668, 0.976218", \
-            "0.0785739, 0.123015, 0.161332, 0.211057, 0.289768, 0.420447, 0.638367, 1.00052", \
-            "0.0973102, 0.143599, 0.181913, 0.231595, 0.310299, 0.441108, 0.658985, 1.02194", \
-            "0.123588, 0.173998, 0.212962, 0.262797, 0.341485, 0.472257, 0.690116, 1.05309", \
-            "0.155859, 0.214476, 0.25461, 0.304762, 0.383439, 0.514137, 0.731884, 1.09458", \
-            "0.189241, 0.261672, 0.304156, 0.3547, 0.433177, 0.563587, 0.781008, 1.14344", \
-            "0.214329, 0.304658, 0.351304, 0.402444, 0.480428, 0.610182, 0.827069, 1.189" \
+            "0.083732, 0.156302, 0.225813, 0.322228, 0.482095, 0.749222, 1.19516, 1.9375", \
+            "0.106014, 0.178916, 0.248872, 0.345685, 0.50542, 0.772586, 1.21781, 1.95982", \
+            "0.123722, 0.196928, 0.267083, 0.364137, 0.524178, 0.791812, 1.23748, 1.98027", \
+            "0.149612, 0.223173, 0.293342, 0.390483, 0.550663, 0.81848, 1.26444, 2.007", \
+            "0.18306, 0.258312, 0.328463, 0.425583, 0.585804, 0.85371, 1.29997, 2.04259", \
+            "0.220838, 0.300821, 0.371386, 0.468935, 0.629623, 0.897906, 1.34446, 2.08759", \
+            "0.254531, 0.345339, 0.417878, 0.517094, 0.679771, 0.949862, 1.39764, 2.14157" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0175201, 0.0692107, 0.118191, 0.184319, 0.294584, 0.482652, 0.7991, 1.32776", \
-            "0.018436, 0.0691413, 0.117983, 0.184113, 0.29448, 0.482392, 0.799116, 1.32768", \
-            "0.0210604, 0.0702089, 0.118248, 0.184087, 0.294426, 0.482564, 0.799351, 1.32769", \
-            "0.025891, 0.0735029, 0.120128, 0.185, 0.294683, 0.482564, 0.799497, 1.32803", \
-            "0.0347864, 0.0806768, 0.124132, 0.187046, 0.295518, 0.482865, 0.799566, 1.32844", \
-            "0.049165, 0.0949559, 0.132504, 0.19086, 0.296905, 0.483123, 0.799656, 1.32854", \
-            "0.0705496, 0.117648, 0.147106, 0.19786, 0.299233, 0.483815, 0.799986, 1.3284" \
+            "0.0359457, 0.133345, 0.232677, 0.371327, 0.600765, 0.98483, 1.62509, 2.69234", \
+            "0.0363512, 0.133341, 0.232675, 0.371297, 0.600673, 0.984843, 1.6252, 2.69233", \
+            "0.0374584, 0.133611, 0.232718, 0.371318, 0.600654, 0.984718, 1.62511, 2.69224", \
+            "0.0406218, 0.133967, 0.232926, 0.371449, 0.600673, 0.984791, 1.62506, 2.69217", \
+            "0.0465634, 0.135715, 0.233403, 0.371622, 0.60086, 0.984871, 1.625, 2.69225", \
+            "0.0558955, 0.139563, 0.235448, 0.372778, 0.601271, 0.985151, 1.62519, 2.69232", \
+            "0.0680307, 0.148241, 0.240518, 0.376576, 0.604969, 0.987719, 1.62625, 2.69262" \
           );
         }
       }
@@ -137,26 +137,26 @@ library (plmuller_c2_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.064906, 0.116307, 0.151879, 0.19439, 0.262231, 0.375413, 0.564666, 0.881572", \
-            "0.0917747, 0.142243, 0.177676, 0.22019, 0.28821, 0.401907, 0.591162, 0.908231", \
-            "0.116703, 0.168018, 0.203283, 0.245722, 0.313704, 0.427262, 0.616274, 0.930709", \
-            "0.158962, 0.213281, 0.248909, 0.291397, 0.359333, 0.472852, 0.662011, 0.977044", \
-            "0.231134, 0.28934, 0.325572, 0.368162, 0.43609, 0.549594, 0.73845, 1.05325", \
-            "0.355698, 0.418164, 0.455026, 0.497635, 0.565318, 0.678531, 0.867242, 1.18165", \
-            "0.574965, 0.641256, 0.678659, 0.721209, 0.7885, 0.901291, 1.08956, 1.40327" \
+            "0.107799, 0.156825, 0.198473, 0.254998, 0.348258, 0.50299, 0.762935, 1.1949", \
+            "0.128894, 0.177964, 0.219728, 0.276488, 0.369695, 0.525375, 0.784831, 1.21683", \
+            "0.149684, 0.199389, 0.241306, 0.298155, 0.391367, 0.54695, 0.805945, 1.23763", \
+            "0.18355, 0.235218, 0.277631, 0.334678, 0.427983, 0.583788, 0.843284, 1.27527", \
+            "0.235143, 0.290003, 0.33306, 0.390394, 0.483996, 0.639942, 0.899432, 1.33119", \
+            "0.310818, 0.37127, 0.415754, 0.473736, 0.567734, 0.724085, 0.984107, 1.41623", \
+            "0.421393, 0.49129, 0.539069, 0.599077, 0.694788, 0.852973, 1.11478, 1.54862" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0238037, 0.0681469, 0.103752, 0.155335, 0.245769, 0.403331, 0.668192, 1.1101", \
-            "0.0239465, 0.0677291, 0.103392, 0.155143, 0.245685, 0.403371, 0.668148, 1.11003", \
-            "0.026898, 0.0680587, 0.103283, 0.155041, 0.245637, 0.40337, 0.668388, 1.10995", \
-            "0.03186, 0.0708719, 0.104766, 0.155618, 0.245799, 0.40332, 0.668318, 1.11028", \
-            "0.0388346, 0.0751349, 0.107267, 0.157042, 0.246499, 0.403724, 0.668531, 1.11011", \
-            "0.0476643, 0.0805893, 0.110491, 0.158739, 0.247131, 0.40391, 0.668731, 1.11053", \
-            "0.0569696, 0.0866956, 0.114229, 0.160742, 0.247817, 0.40415, 0.668923, 1.11055" \
+            "0.0316798, 0.0839313, 0.138477, 0.216126, 0.345877, 0.5639, 0.927959, 1.53406", \
+            "0.0318409, 0.0839444, 0.13846, 0.216052, 0.345837, 0.563938, 0.927854, 1.53414", \
+            "0.0332029, 0.084325, 0.13859, 0.216134, 0.345881, 0.563875, 0.927885, 1.53396", \
+            "0.0365641, 0.0865228, 0.139979, 0.216872, 0.346175, 0.563956, 0.927596, 1.53385", \
+            "0.0422142, 0.0902523, 0.142429, 0.218481, 0.347221, 0.564732, 0.928132, 1.53383", \
+            "0.050294, 0.0964222, 0.146611, 0.221109, 0.348721, 0.565596, 0.929078, 1.53444", \
+            "0.0602326, 0.106035, 0.153829, 0.226159, 0.351954, 0.567909, 0.93066, 1.53578" \
           );
         }
       }
@@ -170,26 +170,26 @@ library (plmuller_c2_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0576211, 0.102169, 0.140541, 0.190224, 0.268693, 0.3992, 0.617181, 0.980192", \
-            "0.0876456, 0.131886, 0.170186, 0.219886, 0.298524, 0.429032, 0.646508, 1.00927", \
-            "0.110199, 0.15654, 0.194768, 0.24442, 0.32309, 0.453889, 0.671733, 1.03435", \
-            "0.140768, 0.191756, 0.230687, 0.280639, 0.359282, 0.490008, 0.70783, 1.07069", \
-            "0.178334, 0.239098, 0.279047, 0.329069, 0.407806, 0.538752, 0.756457, 1.11915", \
-            "0.220349, 0.2966, 0.339044, 0.389257, 0.467526, 0.597915, 0.815515, 1.178", \
-            "0.262346, 0.357193, 0.403856, 0.454262, 0.531813, 0.661309, 0.878056, 1.23994" \
+            "0.0814149, 0.15353, 0.22281, 0.319111, 0.478641, 0.746019, 1.19186, 1.93433", \
+            "0.107202, 0.179757, 0.249579, 0.346265, 0.505853, 0.772961, 1.218, 1.95987", \
+            "0.127526, 0.200368, 0.270375, 0.367304, 0.52722, 0.794821, 1.24047, 1.98335", \
+            "0.156235, 0.229108, 0.299177, 0.396204, 0.556241, 0.823916, 1.27012, 2.01257", \
+            "0.192709, 0.267014, 0.33688, 0.433848, 0.593983, 0.861804, 1.30788, 2.05064", \
+            "0.234153, 0.313399, 0.383442, 0.480668, 0.641121, 0.909245, 1.35575, 2.09877", \
+            "0.274371, 0.365359, 0.437096, 0.53574, 0.697928, 0.967671, 1.41526, 2.15908" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0176067, 0.0692821, 0.118257, 0.184398, 0.294653, 0.482434, 0.799348, 1.32776", \
-            "0.0183207, 0.069077, 0.117957, 0.184112, 0.294474, 0.48253, 0.799109, 1.3276", \
-            "0.0215817, 0.0702664, 0.118226, 0.184048, 0.294422, 0.48251, 0.799226, 1.32793", \
-            "0.0278359, 0.0739825, 0.120461, 0.185279, 0.294882, 0.482571, 0.79938, 1.32839", \
-            "0.0383492, 0.08242, 0.124711, 0.187324, 0.296035, 0.48334, 0.799835, 1.3283", \
-            "0.0549049, 0.0990845, 0.134159, 0.19122, 0.297127, 0.483586, 0.80038, 1.32912", \
-            "0.0794078, 0.123921, 0.150007, 0.1986, 0.299242, 0.483818, 0.800208, 1.32889" \
+            "0.0358991, 0.133353, 0.232709, 0.371318, 0.600749, 0.984862, 1.62493, 2.69228", \
+            "0.0363319, 0.13334, 0.232676, 0.371299, 0.600671, 0.984728, 1.62505, 2.69223", \
+            "0.0376943, 0.133668, 0.232697, 0.371301, 0.600631, 0.984746, 1.62496, 2.69221", \
+            "0.0414045, 0.133981, 0.232997, 0.37149, 0.600688, 0.984762, 1.62496, 2.6922", \
+            "0.0483588, 0.135607, 0.233271, 0.371637, 0.600946, 0.984901, 1.62497, 2.69221", \
+            "0.0585387, 0.13966, 0.235196, 0.37255, 0.601089, 0.985174, 1.62518, 2.69224", \
+            "0.0711226, 0.149007, 0.24017, 0.375983, 0.604446, 0.987235, 1.62593, 2.69269" \
           );
         }
       }
@@ -203,26 +203,26 @@ library (plmuller_c2_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0663315, 0.117896, 0.153466, 0.19592, 0.263688, 0.376996, 0.56636, 0.882697", \
-            "0.0997855, 0.149955, 0.185349, 0.227829, 0.295817, 0.409454, 0.598546, 0.914955", \
-            "0.133481, 0.183823, 0.219, 0.261416, 0.329385, 0.4429, 0.631801, 0.946153", \
-            "0.191488, 0.244764, 0.280186, 0.322498, 0.390385, 0.503855, 0.692838, 1.00747", \
-            "0.292361, 0.3494, 0.385011, 0.42736, 0.495401, 0.608968, 0.797722, 1.11203", \
-            "0.470315, 0.531446, 0.567286, 0.609383, 0.67682, 0.790066, 0.97898, 1.29327", \
-            "0.791569, 0.856127, 0.892158, 0.933894, 1.00069, 1.11318, 1.30131, 1.61507" \
+            "0.114575, 0.163677, 0.205196, 0.261641, 0.354516, 0.509164, 0.769513, 1.20139", \
+            "0.138779, 0.187642, 0.229288, 0.285946, 0.379049, 0.534684, 0.793883, 1.22595", \
+            "0.165225, 0.214727, 0.256603, 0.313395, 0.406554, 0.56203, 0.820531, 1.2529", \
+            "0.20704, 0.258467, 0.300917, 0.35792, 0.451346, 0.607338, 0.867052, 1.29904", \
+            "0.267096, 0.321933, 0.364701, 0.421913, 0.515593, 0.67167, 0.931368, 1.36364", \
+            "0.353896, 0.415243, 0.459174, 0.516696, 0.610381, 0.766625, 1.02673, 1.45911", \
+            "0.483283, 0.555452, 0.602829, 0.662005, 0.756851, 0.914299, 1.17557, 1.60923" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0238476, 0.0682823, 0.103812, 0.155414, 0.245782, 0.403412, 0.668281, 1.11006", \
-            "0.0234477, 0.0676011, 0.103312, 0.155115, 0.245647, 0.403338, 0.668239, 1.10987", \
-            "0.0268583, 0.067589, 0.103116, 0.154948, 0.245576, 0.403359, 0.668372, 1.10992", \
-            "0.0329569, 0.0704826, 0.104446, 0.155505, 0.245651, 0.403325, 0.668395, 1.11023", \
-            "0.0413075, 0.0745577, 0.106713, 0.157032, 0.246808, 0.404068, 0.668705, 1.11027", \
-            "0.0510204, 0.0799911, 0.109445, 0.158124, 0.247109, 0.404566, 0.669462, 1.1108", \
-            "0.0605008, 0.085813, 0.112678, 0.159635, 0.247426, 0.404233, 0.669481, 1.1113" \
+            "0.0316498, 0.0840089, 0.138512, 0.216163, 0.345952, 0.564105, 0.928081, 1.53402", \
+            "0.0316936, 0.0840104, 0.138479, 0.216089, 0.345878, 0.563968, 0.927681, 1.53405", \
+            "0.0328938, 0.0842365, 0.138581, 0.216133, 0.345866, 0.563988, 0.927665, 1.53391", \
+            "0.0374184, 0.0865724, 0.139955, 0.21685, 0.346063, 0.563939, 0.92783, 1.53395", \
+            "0.0450924, 0.0907086, 0.142391, 0.218408, 0.34735, 0.564739, 0.92812, 1.53393", \
+            "0.0548481, 0.0981494, 0.146988, 0.220998, 0.348568, 0.56565, 0.929192, 1.53467", \
+            "0.065852, 0.109485, 0.155156, 0.226109, 0.351335, 0.567377, 0.93029, 1.53583" \
           );
         }
       }
@@ -232,26 +232,26 @@ library (plmuller_c2_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0140552, 0.0142174, 0.0142817, 0.0142899, 0.014429, 0.0145945, 0.0143241, 0.014583", \
-            "0.0139925, 0.0141168, 0.0141777, 0.0142159, 0.0142332, 0.0140991, 0.0136281, 0.0138609", \
-            "0.0142548, 0.0143045, 0.0143627, 0.0144019, 0.0144248, 0.0144949, 0.0142097, 0.0138239", \
-            "0.0149675, 0.0148807, 0.0149124, 0.0149438, 0.0149829, 0.0149958, 0.0150345, 0.0147847", \
-            "0.0166065, 0.0162585, 0.0162249, 0.0162217, 0.0162324, 0.016257, 0.0162669, 0.016317", \
-            "0.019965, 0.01916, 0.0189968, 0.0189079, 0.0188517, 0.0188249, 0.0188261, 0.0188601", \
-            "0.0263433, 0.024846, 0.0244634, 0.0242064, 0.0240065, 0.0238688, 0.0237282, 0.0238182" \
+            "0.00443479, 0.0046725, 0.00466346, 0.00461624, 0.0046769, 0.00481551, 0.00497776, 0.00463362", \
+            "0.00410549, 0.00438447, 0.00444363, 0.0044518, 0.00445666, 0.00441522, 0.00443735, 0.00441054", \
+            "0.00403073, 0.00430618, 0.00439883, 0.00444891, 0.00449368, 0.00454425, 0.00425571, 0.00408053", \
+            "0.00418567, 0.00441942, 0.00452438, 0.00459796, 0.00466442, 0.00474556, 0.00493021, 0.00455307", \
+            "0.00483566, 0.00501088, 0.00511637, 0.00520542, 0.0052955, 0.00539809, 0.00538927, 0.00576216", \
+            "0.00636349, 0.00649476, 0.0066087, 0.0067235, 0.00685667, 0.00701153, 0.00716223, 0.00732629", \
+            "0.00910584, 0.00935044, 0.00959915, 0.00989123, 0.0101687, 0.0104469, 0.010719, 0.0109799" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0265611, 0.0265569, 0.0265805, 0.0265647, 0.0266084, 0.0265529, 0.0265285, 0.0264694", \
-            "0.0275204, 0.0274496, 0.0274886, 0.0275176, 0.0275574, 0.0275338, 0.0277514, 0.0276571", \
-            "0.0293131, 0.0291233, 0.0291503, 0.0291789, 0.0291864, 0.029207, 0.0289817, 0.0290223", \
-            "0.0330606, 0.032653, 0.0326356, 0.032649, 0.0326599, 0.032668, 0.0327833, 0.0328228", \
-            "0.0403253, 0.0396113, 0.0395104, 0.039473, 0.0394607, 0.0394259, 0.0392677, 0.0394234", \
-            "0.0537363, 0.0526419, 0.0524113, 0.0522787, 0.0521848, 0.0520884, 0.0519708, 0.0521397", \
-            "0.0781802, 0.076679, 0.0762799, 0.0760076, 0.0757968, 0.0755971, 0.0753609, 0.0747888" \
+            "0.00947586, 0.00971511, 0.00972116, 0.00974216, 0.00976462, 0.00975805, 0.00976966, 0.009694", \
+            "0.00926105, 0.00951797, 0.00956311, 0.00959345, 0.00961916, 0.00962246, 0.00960453, 0.00966099", \
+            "0.00921478, 0.00950151, 0.00957789, 0.00963189, 0.00969295, 0.00975338, 0.00982498, 0.00980845", \
+            "0.00940003, 0.00967032, 0.00977149, 0.00985005, 0.00993467, 0.0100017, 0.0101204, 0.0100127", \
+            "0.0100967, 0.0103157, 0.0104312, 0.010533, 0.0106485, 0.0107538, 0.0108348, 0.0108356", \
+            "0.0116622, 0.0118148, 0.0119398, 0.0120674, 0.0122261, 0.0123953, 0.0125204, 0.0125723", \
+            "0.0146999, 0.0148064, 0.0149546, 0.015131, 0.0153726, 0.015667, 0.015958, 0.0161635" \
           );
         }
       }
@@ -261,26 +261,26 @@ library (plmuller_c2_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0155624, 0.0157525, 0.0158129, 0.0158318, 0.0159019, 0.0160928, 0.0158804, 0.0158582", \
-            "0.0154021, 0.0155265, 0.0155985, 0.0156318, 0.0156296, 0.0155671, 0.0150785, 0.015639", \
-            "0.0156502, 0.0156834, 0.0157479, 0.0157981, 0.0158248, 0.0158003, 0.0154383, 0.0145459", \
-            "0.0164174, 0.0162836, 0.0163115, 0.016349, 0.0163842, 0.0164571, 0.016415, 0.0163806", \
-            "0.0182594, 0.0178121, 0.0177634, 0.017754, 0.0177577, 0.0177961, 0.0177727, 0.0176911", \
-            "0.0221057, 0.0211221, 0.0209198, 0.0208043, 0.0207287, 0.0206689, 0.0206595, 0.0205959", \
-            "0.0294697, 0.0277019, 0.0272433, 0.0269197, 0.0266676, 0.0264652, 0.0263563, 0.0261506" \
+            "0.00508487, 0.00524853, 0.00520197, 0.00516033, 0.00520236, 0.00530287, 0.00540744, 0.00509787", \
+            "0.00474437, 0.0049766, 0.00501777, 0.00500762, 0.00500436, 0.00493965, 0.005008, 0.00493815", \
+            "0.00470933, 0.00494201, 0.00501772, 0.00504961, 0.00506303, 0.00510828, 0.00476564, 0.00459098", \
+            "0.00493601, 0.00513154, 0.00522318, 0.00528381, 0.00532406, 0.00533995, 0.0056091, 0.00519024", \
+            "0.00568248, 0.00581831, 0.00591056, 0.00598815, 0.00606166, 0.00614956, 0.00611278, 0.00635577", \
+            "0.00735576, 0.00743748, 0.00753185, 0.00763031, 0.00774387, 0.00786728, 0.00802064, 0.00814958", \
+            "0.0104234, 0.0105957, 0.0108003, 0.0110393, 0.0112722, 0.0115112, 0.0117543, 0.0119484" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0259953, 0.0259936, 0.0260109, 0.026023, 0.0260349, 0.0259389, 0.0258654, 0.0257799", \
-            "0.0271244, 0.0270376, 0.0270761, 0.0271092, 0.0271164, 0.0271243, 0.027186, 0.0270581", \
-            "0.0295669, 0.0293328, 0.0293482, 0.0293771, 0.029396, 0.0293776, 0.0290657, 0.0286082", \
-            "0.034623, 0.0341137, 0.0340683, 0.0340641, 0.0340759, 0.034122, 0.0340764, 0.0341651", \
-            "0.0441564, 0.0432738, 0.0431197, 0.0430388, 0.042996, 0.0429328, 0.0428681, 0.0425221", \
-            "0.0615402, 0.0602397, 0.059929, 0.059733, 0.0595726, 0.0594738, 0.059427, 0.0591651", \
-            "0.0932754, 0.0915579, 0.0910613, 0.0907026, 0.0903915, 0.0901739, 0.0899673, 0.0898804" \
+            "0.00941718, 0.00964734, 0.00962297, 0.00960098, 0.00960098, 0.00953896, 0.00961123, 0.00948363", \
+            "0.0090885, 0.00930127, 0.00931349, 0.0093104, 0.00930589, 0.00926701, 0.00922567, 0.00925148", \
+            "0.00900533, 0.00926582, 0.00932294, 0.00934807, 0.00937306, 0.00938439, 0.00939103, 0.00938227", \
+            "0.0091295, 0.00937364, 0.00946908, 0.00953681, 0.0096053, 0.00967447, 0.00977837, 0.00975776", \
+            "0.00982379, 0.00999724, 0.0101023, 0.010189, 0.0102797, 0.0103635, 0.0104271, 0.0104352", \
+            "0.0114932, 0.0115729, 0.0116764, 0.0117822, 0.0119067, 0.0120293, 0.0121363, 0.0121821", \
+            "0.0148112, 0.0148138, 0.0149217, 0.0150567, 0.0152399, 0.0154598, 0.0156757, 0.0158399" \
           );
         }
       }
@@ -288,23 +288,23 @@ library (plmuller_c2_1_fast_1p32V_m40C) {
     pin (A) {
       direction : input;
       max_transition : 2.5074;
-      capacitance : 0.00252072;
-      rise_capacitance : 0.00249763;
-      rise_capacitance_range (0.00240132, 0.00260788);
-      fall_capacitance : 0.00254381;
-      fall_capacitance_range (0.00242213, 0.00271427);
+      capacitance : 0.00319878;
+      rise_capacitance : 0.00317447;
+      rise_capacitance_range (0.00305473, 0.00334621);
+      fall_capacitance : 0.00322308;
+      fall_capacitance_range (0.00313914, 0.0032663);
       internal_power () {
         when : "!B&!Q";
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00217888, -0.00220893, -0.00221873, -0.00222688, -0.00223412, -0.00223915, -0.00224218" \
+            "-0.00215257, -0.00220045, -0.00220598, -0.00220882, -0.00221018, -0.00221054, -0.00220989" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00221521, 0.00219492, 0.00219292, 0.00219169, 0.00219081, 0.00219036, 0.00219004" \
+            "0.00222436, 0.00221305, 0.00221091, 0.00220926, 0.00220841, 0.00220755, 0.00220701" \
           );
         }
       }
@@ -313,13 +313,13 @@ library (plmuller_c2_1_fast_1p32V_m40C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00189992, -0.00199179, -0.00201342, -0.00203253, -0.00204915, -0.00206387, -0.00207712" \
+            "-0.00201566, -0.0020806, -0.00209538, -0.0021086, -0.0021198, -0.00212971, -0.00213838" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00229547, 0.00227833, 0.0022836, 0.00228646, 0.00228618, 0.00228602, 0.00228588" \
+            "0.00249003, 0.00247877, 0.00248538, 0.00248309, 0.0024835, 0.00248431, 0.00248559" \
           );
         }
       }
@@ -327,23 +327,23 @@ library (plmuller_c2_1_fast_1p32V_m40C) {
     pin (B) {
       direction : input;
       max_transition : 2.5074;
-      capacitance : 0.00242754;
-      rise_capacitance : 0.0024301;
-      rise_capacitance_range (0.00201741, 0.00317315);
-      fall_capacitance : 0.00242497;
-      fall_capacitance_range (0.00191977, 0.0031855);
+      capacitance : 0.00310843;
+      rise_capacitance : 0.00309665;
+      rise_capacitance_range (0.00294954, 0.00323499);
+      fall_capacitance : 0.0031202;
+      fall_capacitance_range (0.00295411, 0.00337665);
       internal_power () {
         when : "!A&!Q";
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00253235, -0.00256419, -0.00257014, -0.00257266, -0.00257351, -0.00257126, -0.00256601" \
+            "-0.0014319, -0.00143481, -0.00143539, -0.00143466, -0.00143412, -0.00143315, -0.00143134" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00280379, 0.00281192, 0.00281271, 0.00281368, 0.00281532, 0.00281819, 0.00282279" \
+            "0.00176634, 0.00173744, 0.00173428, 0.00173195, 0.00173077, 0.00173055, 0.00173158" \
           );
         }
       }
@@ -352,13 +352,13 @@ library (plmuller_c2_1_fast_1p32V_m40C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.000409226, -0.000404439, -0.000403966, -0.000403583, -0.00040286, -0.000401818, -0.000400144" \
+            "-0.00140645, -0.00142887, -0.00143419, -0.00143878, -0.00144255, -0.00144561, -0.00144799" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.000494662, 0.000493636, 0.000495027, 0.000496162, 0.00049721, 0.000498327, 0.000500221" \
+            "0.00181257, 0.0018288, 0.00183811, 0.00183952, 0.00183994, 0.00184033, 0.00184047" \
           );
         }
       }

@@ -54,29 +54,29 @@ library (plmuller_c2_1_slow_1p08V_125C) {
   cell (c2_1) {
     area : 18.144;
     cell_footprint : "c2";
-    cell_leakage_power : 994.971;
+    cell_leakage_power : 204.956;
     leakage_power () {
-      value : 1252.17;
+      value : 139.335;
       when : "!A&!B&!Q";
     }
     leakage_power () {
-      value : 1308.1;
+      value : 182.51;
       when : "!A&B&!Q";
     }
     leakage_power () {
-      value : 727.878;
+      value : 255.865;
       when : "!A&B&Q";
     }
     leakage_power () {
-      value : 1320.42;
+      value : 186.779;
       when : "A&!B&!Q";
     }
     leakage_power () {
-      value : 890.32;
+      value : 294.353;
       when : "A&!B&Q";
     }
     leakage_power () {
-      value : 470.932;
+      value : 170.895;
       when : "A&B&Q";
     }
     statetable ("A B", "IQ") {
@@ -104,26 +104,26 @@ library (plmuller_c2_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.125598, 0.231765, 0.325429, 0.447631, 0.641671, 0.965971, 1.50593, 2.40564", \
-            "0.157955, 0.264138, 0.358176, 0.480667, 0.675375, 0.999298, 1.5392, 2.43894", \
-            "0.189496, 0.295558, 0.389583, 0.512006, 0.706541, 1.0305, 1.57041, 2.47007", \
-            "0.248065, 0.355443, 0.449398, 0.571763, 0.766378, 1.09063, 1.63057, 2.53024", \
-            "0.341009, 0.456319, 0.550914, 0.67312, 0.867693, 1.19193, 1.73189, 2.63154", \
-            "0.481335, 0.613017, 0.710337, 0.83353, 1.02813, 1.35217, 1.89203, 2.79163", \
-            "0.690087, 0.85249, 0.954611, 1.07928, 1.27372, 1.5974, 2.13717, 3.03669" \
+            "0.208576, 0.39589, 0.576462, 0.827609, 1.24608, 1.94442, 3.10803, 5.04818", \
+            "0.239234, 0.427136, 0.608714, 0.860876, 1.27818, 1.97562, 3.13925, 5.07932", \
+            "0.268525, 0.456689, 0.638879, 0.891572, 1.30903, 2.00716, 3.17085, 5.11089", \
+            "0.324815, 0.513505, 0.696331, 0.949459, 1.36716, 2.06587, 3.22978, 5.16984", \
+            "0.417342, 0.606462, 0.789532, 1.0432, 1.46162, 2.16094, 3.32535, 5.26567", \
+            "0.551392, 0.74264, 0.925363, 1.17882, 1.59726, 2.29703, 3.46215, 5.40307", \
+            "0.730347, 0.929106, 1.1116, 1.36482, 1.78285, 2.48226, 3.64764, 5.58929" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0411255, 0.166591, 0.285714, 0.446431, 0.714164, 1.17096, 1.93965, 3.22256", \
-            "0.0409971, 0.166397, 0.285459, 0.446242, 0.714205, 1.17087, 1.93973, 3.22248", \
-            "0.0411393, 0.166215, 0.285213, 0.446006, 0.714048, 1.17105, 1.93993, 3.22243", \
-            "0.0449888, 0.166412, 0.284991, 0.445778, 0.713827, 1.17097, 1.93981, 3.22245", \
-            "0.0549951, 0.171456, 0.287024, 0.446279, 0.71382, 1.17092, 1.93985, 3.22263", \
-            "0.0742693, 0.183949, 0.294776, 0.45065, 0.715527, 1.17128, 1.93986, 3.22262", \
-            "0.106499, 0.20926, 0.309717, 0.458302, 0.718676, 1.17188, 1.94028, 3.22284" \
+            "0.0893684, 0.339899, 0.593636, 0.947409, 1.53255, 2.51277, 4.14639, 6.86908", \
+            "0.0893909, 0.339839, 0.593579, 0.94734, 1.5327, 2.51259, 4.14628, 6.86902", \
+            "0.0895266, 0.339834, 0.593568, 0.947329, 1.53258, 2.51269, 4.14628, 6.86901", \
+            "0.0904768, 0.339862, 0.593571, 0.947275, 1.53255, 2.51266, 4.14628, 6.86896", \
+            "0.0951168, 0.340531, 0.593834, 0.94731, 1.53254, 2.51264, 4.14626, 6.86896", \
+            "0.107455, 0.343146, 0.594868, 0.94788, 1.53273, 2.51268, 4.14629, 6.86897", \
+            "0.133469, 0.351465, 0.598858, 0.949981, 1.53403, 2.51329, 4.14645, 6.86898" \
           );
         }
       }
@@ -137,26 +137,26 @@ library (plmuller_c2_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.155512, 0.279529, 0.36793, 0.475002, 0.648581, 0.939345, 1.42535, 2.23535", \
-            "0.186233, 0.309868, 0.398532, 0.505976, 0.680298, 0.971781, 1.45785, 2.26781", \
-            "0.216925, 0.339742, 0.428309, 0.535799, 0.710212, 1.00232, 1.48835, 2.29832", \
-            "0.280149, 0.40204, 0.490352, 0.597578, 0.771829, 1.06324, 1.54919, 2.35913", \
-            "0.391362, 0.519166, 0.607308, 0.714527, 0.888696, 1.18004, 1.66602, 2.47589", \
-            "0.582828, 0.721533, 0.811459, 0.919039, 1.09325, 1.38435, 1.87021, 2.68005", \
-            "0.918979, 1.07171, 1.16372, 1.27163, 1.44548, 1.7365, 2.22255, 3.03225" \
+            "0.283523, 0.407308, 0.514256, 0.660051, 0.90367, 1.30866, 1.98351, 3.10857", \
+            "0.310305, 0.43449, 0.542136, 0.689252, 0.931361, 1.33532, 2.01009, 3.13501", \
+            "0.337385, 0.461598, 0.569385, 0.716637, 0.958782, 1.36347, 2.0382, 3.16305", \
+            "0.392418, 0.517188, 0.625322, 0.772852, 1.01533, 1.42026, 2.09492, 3.2197", \
+            "0.495303, 0.622774, 0.731343, 0.879212, 1.12197, 1.52722, 2.20194, 3.32663", \
+            "0.654407, 0.789266, 0.899365, 1.0479, 1.2909, 1.69605, 2.37078, 3.49541", \
+            "0.883226, 1.03197, 1.14458, 1.29371, 1.53717, 1.94298, 2.61765, 3.74172" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0572636, 0.164601, 0.253747, 0.383535, 0.6098, 1.00295, 1.66111, 2.75888", \
-            "0.0569745, 0.164325, 0.253534, 0.383371, 0.609652, 1.00292, 1.66108, 2.75883", \
-            "0.0564957, 0.163882, 0.253218, 0.383128, 0.609579, 1.00278, 1.66101, 2.75872", \
-            "0.0590576, 0.163292, 0.252745, 0.382821, 0.609531, 1.00272, 1.66084, 2.75871", \
-            "0.0698734, 0.166476, 0.253533, 0.382732, 0.609453, 1.0029, 1.66137, 2.75899", \
-            "0.0867742, 0.175765, 0.259038, 0.385771, 0.610455, 1.0032, 1.66137, 2.75896", \
-            "0.110041, 0.188352, 0.266364, 0.389443, 0.611995, 1.00403, 1.66207, 2.7593" \
+            "0.0799163, 0.213403, 0.352153, 0.549184, 0.878059, 1.42981, 2.35027, 3.88468", \
+            "0.0798671, 0.213263, 0.351987, 0.54908, 0.877764, 1.42974, 2.3501, 3.88449", \
+            "0.0799659, 0.213263, 0.351953, 0.549064, 0.877708, 1.42963, 2.34998, 3.8844", \
+            "0.0803695, 0.213312, 0.351928, 0.548979, 0.877778, 1.42957, 2.34992, 3.88438", \
+            "0.0858508, 0.215259, 0.352663, 0.549206, 0.877793, 1.42951, 2.34993, 3.88436", \
+            "0.100393, 0.224156, 0.358664, 0.552716, 0.879491, 1.4299, 2.34995, 3.88434", \
+            "0.126816, 0.241393, 0.369962, 0.559989, 0.884214, 1.43352, 2.35201, 3.8848" \
           );
         }
       }
@@ -170,26 +170,26 @@ library (plmuller_c2_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.133874, 0.240494, 0.334226, 0.456322, 0.650651, 0.974292, 1.51411, 2.41369", \
-            "0.166134, 0.27257, 0.366557, 0.488874, 0.683273, 1.00716, 1.54689, 2.4465", \
-            "0.199557, 0.305665, 0.399646, 0.522012, 0.716536, 1.04029, 1.58013, 2.47967", \
-            "0.263472, 0.370639, 0.46447, 0.586732, 0.781242, 1.10536, 1.64514, 2.54465", \
-            "0.360958, 0.477269, 0.571927, 0.693996, 0.888454, 1.21264, 1.75235, 2.65188", \
-            "0.502924, 0.639529, 0.736664, 0.859843, 1.05484, 1.37887, 1.91853, 2.81802", \
-            "0.710886, 0.885113, 0.987413, 1.11154, 1.30585, 1.62988, 2.17039, 3.06976" \
+            "0.201723, 0.387556, 0.567793, 0.818984, 1.23677, 1.93522, 3.09928, 5.03998", \
+            "0.231779, 0.41859, 0.599694, 0.8515, 1.26809, 1.96612, 3.13007, 5.07064", \
+            "0.262017, 0.449399, 0.631241, 0.883556, 1.3005, 1.99862, 3.16256, 5.10307", \
+            "0.321638, 0.509559, 0.692102, 0.945019, 1.36246, 2.06109, 3.22513, 5.16559", \
+            "0.415607, 0.603722, 0.786416, 1.03978, 1.45788, 2.15694, 3.32128, 5.26182", \
+            "0.547007, 0.736379, 0.918572, 1.17177, 1.58989, 2.28921, 3.45397, 5.39478", \
+            "0.715949, 0.913143, 1.09468, 1.34735, 1.76498, 2.46403, 3.62895, 5.57021" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0412718, 0.166739, 0.285866, 0.446547, 0.714339, 1.17094, 1.93964, 3.22258", \
-            "0.0410628, 0.166495, 0.285573, 0.446281, 0.714271, 1.17117, 1.93982, 3.22259", \
-            "0.0410386, 0.166232, 0.285213, 0.446009, 0.714114, 1.17105, 1.93995, 3.22268", \
-            "0.0455447, 0.166294, 0.284924, 0.445705, 0.713893, 1.1708, 1.93986, 3.22245", \
-            "0.0587432, 0.172395, 0.287515, 0.446475, 0.71371, 1.17085, 1.93985, 3.22243", \
-            "0.0834375, 0.186829, 0.296028, 0.451759, 0.716534, 1.17194, 1.93988, 3.22246", \
-            "0.122157, 0.218063, 0.313035, 0.459476, 0.719584, 1.17356, 1.94163, 3.22355" \
+            "0.0894176, 0.339945, 0.593693, 0.947417, 1.53264, 2.51275, 4.14639, 6.86913", \
+            "0.0894452, 0.339854, 0.59361, 0.94735, 1.53269, 2.51288, 4.14636, 6.86904", \
+            "0.0896022, 0.33985, 0.593554, 0.947327, 1.53256, 2.51261, 4.14628, 6.86902", \
+            "0.0909566, 0.339858, 0.593549, 0.94728, 1.53252, 2.51262, 4.14625, 6.86896", \
+            "0.0963847, 0.340707, 0.59393, 0.947295, 1.53251, 2.51257, 4.1462, 6.86892", \
+            "0.111947, 0.343233, 0.594952, 0.948069, 1.5327, 2.51262, 4.14623, 6.86887", \
+            "0.143084, 0.352318, 0.598992, 0.949949, 1.53408, 2.51329, 4.14638, 6.8689" \
           );
         }
       }
@@ -203,26 +203,26 @@ library (plmuller_c2_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.15899, 0.283336, 0.371721, 0.478666, 0.652314, 0.942408, 1.42826, 2.23812", \
-            "0.189628, 0.313227, 0.401754, 0.508991, 0.682883, 0.974046, 1.4599, 2.26972", \
-            "0.224696, 0.347072, 0.435486, 0.54282, 0.717028, 1.00871, 1.49456, 2.30438", \
-            "0.300218, 0.420906, 0.509024, 0.616319, 0.790432, 1.08169, 1.56754, 2.37734", \
-            "0.436626, 0.562709, 0.650245, 0.757355, 0.931419, 1.22254, 1.70845, 2.51828", \
-            "0.671083, 0.80821, 0.897167, 1.00487, 1.17919, 1.47012, 1.95599, 2.7658", \
-            "1.08396, 1.23558, 1.32608, 1.43301, 1.60704, 1.89857, 2.38499, 3.19469" \
+            "0.303529, 0.427708, 0.534356, 0.679961, 0.923576, 1.32873, 2.00381, 3.12903", \
+            "0.325184, 0.449327, 0.556645, 0.703497, 0.944961, 1.34962, 2.02461, 3.14975", \
+            "0.353219, 0.477143, 0.58464, 0.731666, 0.973575, 1.37838, 2.0533, 3.17838", \
+            "0.414004, 0.538334, 0.646229, 0.793576, 1.03595, 1.44101, 2.11588, 3.24084", \
+            "0.531531, 0.658691, 0.767393, 0.915328, 1.15818, 1.56361, 2.23861, 3.36359", \
+            "0.707758, 0.842005, 0.951852, 1.10065, 1.34363, 1.74931, 2.42479, 3.55016", \
+            "0.947627, 1.09806, 1.20952, 1.35801, 1.60133, 2.0076, 2.68283, 3.80787" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.057674, 0.164845, 0.253933, 0.383628, 0.609894, 1.00282, 1.66097, 2.7589", \
-            "0.0571103, 0.164401, 0.253585, 0.383419, 0.609689, 1.00292, 1.66108, 2.75881", \
-            "0.0562657, 0.163722, 0.253082, 0.383096, 0.609614, 1.00269, 1.66124, 2.75888", \
-            "0.0579397, 0.162867, 0.252492, 0.382689, 0.609386, 1.00288, 1.66131, 2.7589", \
-            "0.07132, 0.165551, 0.252918, 0.382478, 0.609321, 1.00286, 1.66131, 2.75892", \
-            "0.0923888, 0.174624, 0.258552, 0.385952, 0.611018, 1.00329, 1.66128, 2.75886", \
-            "0.119721, 0.186994, 0.264504, 0.388794, 0.612998, 1.00554, 1.66315, 2.75955" \
+            "0.0799546, 0.213495, 0.352248, 0.549442, 0.878171, 1.43013, 2.35032, 3.88469", \
+            "0.0798928, 0.213343, 0.352139, 0.549127, 0.878007, 1.42981, 2.35017, 3.88462", \
+            "0.0799514, 0.213301, 0.35207, 0.549104, 0.87791, 1.42964, 2.3501, 3.88454", \
+            "0.0803737, 0.213371, 0.352027, 0.548996, 0.87783, 1.42952, 2.35001, 3.88441", \
+            "0.0860332, 0.214831, 0.352563, 0.549152, 0.877824, 1.42953, 2.34988, 3.88431", \
+            "0.105126, 0.224356, 0.358565, 0.552873, 0.879655, 1.4299, 2.3499, 3.88423", \
+            "0.138751, 0.244411, 0.370443, 0.559807, 0.884358, 1.43393, 2.35256, 3.88492" \
           );
         }
       }
@@ -232,26 +232,26 @@ library (plmuller_c2_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0090681, 0.0091992, 0.00923853, 0.00922472, 0.00921231, 0.00943041, 0.00930815, 0.00931253", \
-            "0.0089706, 0.00909562, 0.00913074, 0.00915571, 0.00917488, 0.00914716, 0.00912141, 0.00912017", \
-            "0.00893539, 0.00906052, 0.00909646, 0.00911219, 0.00916321, 0.00923228, 0.00921244, 0.00921618", \
-            "0.00902036, 0.00913729, 0.00917777, 0.00919601, 0.00920619, 0.00914863, 0.00915865, 0.00915547", \
-            "0.00936187, 0.00944917, 0.00948745, 0.00950985, 0.00952466, 0.00953006, 0.00953943, 0.00954489", \
-            "0.0101781, 0.0101982, 0.0102233, 0.0102413, 0.0102552, 0.0102684, 0.0102712, 0.0102687", \
-            "0.0118568, 0.0117556, 0.0117511, 0.0117519, 0.011759, 0.0117598, 0.0117798, 0.011795" \
+            "0.00306901, 0.00318946, 0.00316478, 0.00314934, 0.00312409, 0.003216, 0.00321823, 0.00322182", \
+            "0.00295899, 0.00309654, 0.00308934, 0.00307362, 0.00308967, 0.00310033, 0.00310178, 0.003103", \
+            "0.00287219, 0.00302005, 0.00304014, 0.00304812, 0.00306173, 0.00307538, 0.00308037, 0.00308246", \
+            "0.00275158, 0.00291673, 0.00295657, 0.0029616, 0.00293971, 0.002938, 0.00295094, 0.00295281", \
+            "0.00266259, 0.00282331, 0.00288337, 0.00292278, 0.00296317, 0.00298184, 0.00301522, 0.00302724", \
+            "0.00267261, 0.00281481, 0.0028789, 0.00292967, 0.00298298, 0.00305243, 0.00311678, 0.00315126", \
+            "0.00289331, 0.0030095, 0.0030711, 0.00312632, 0.00319124, 0.00327385, 0.00336676, 0.0034425" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0162425, 0.0163106, 0.0163237, 0.0163963, 0.0163936, 0.0163292, 0.0164033, 0.0164317", \
-            "0.0162609, 0.016326, 0.0163578, 0.016382, 0.0163842, 0.0164175, 0.0164687, 0.0164904", \
-            "0.0164142, 0.016468, 0.0165056, 0.0165399, 0.0165614, 0.0165426, 0.0166009, 0.0166156", \
-            "0.017079, 0.0171037, 0.01714, 0.0171601, 0.0171996, 0.0172111, 0.0172438, 0.0172155", \
-            "0.0186825, 0.018635, 0.018662, 0.018686, 0.0187025, 0.018694, 0.0187209, 0.0187432", \
-            "0.0219095, 0.021756, 0.0217601, 0.0217749, 0.0217923, 0.0218225, 0.0218461, 0.0218253", \
-            "0.0279991, 0.0276993, 0.0276626, 0.0276545, 0.0276533, 0.0276641, 0.0276439, 0.0277022" \
+            "0.00619935, 0.00632194, 0.00632834, 0.00631113, 0.00634227, 0.0063497, 0.00636374, 0.00638088", \
+            "0.00609984, 0.00623867, 0.00624292, 0.00624772, 0.00624423, 0.00624262, 0.00625358, 0.006266", \
+            "0.00605397, 0.00619629, 0.00620899, 0.0062204, 0.00622818, 0.00624413, 0.00625241, 0.00626133", \
+            "0.00597733, 0.00613862, 0.00617127, 0.00619657, 0.00621711, 0.00623268, 0.00623963, 0.00624366", \
+            "0.00589496, 0.0060765, 0.0061355, 0.00618584, 0.0062376, 0.00627962, 0.00629081, 0.00629031", \
+            "0.00590562, 0.006079, 0.00615395, 0.00622475, 0.00630198, 0.0063618, 0.00638737, 0.00638743", \
+            "0.00612783, 0.00627521, 0.00635699, 0.00644127, 0.00654095, 0.00663423, 0.00668889, 0.00669942" \
           );
         }
       }
@@ -261,26 +261,26 @@ library (plmuller_c2_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00988707, 0.0100399, 0.0100666, 0.0100686, 0.0100504, 0.0102533, 0.0101667, 0.0101732", \
-            "0.00979352, 0.00993209, 0.00996737, 0.00998122, 0.00997944, 0.0100576, 0.0100415, 0.0100424", \
-            "0.00971078, 0.00984007, 0.00988525, 0.0099162, 0.00995876, 0.00999256, 0.00997682, 0.00997536", \
-            "0.00976563, 0.00987796, 0.0099253, 0.00994948, 0.00995405, 0.00984843, 0.00985606, 0.00985308", \
-            "0.010121, 0.0101917, 0.0102361, 0.0102661, 0.0102838, 0.0102807, 0.0102898, 0.0102987", \
-            "0.011027, 0.0110177, 0.0110458, 0.0110699, 0.0110959, 0.0111237, 0.0111308, 0.0111293", \
-            "0.0129427, 0.0127856, 0.0127769, 0.01278, 0.01279, 0.0128192, 0.0128144, 0.0128458" \
+            "0.00345203, 0.00350942, 0.00346902, 0.00343894, 0.00340464, 0.00349112, 0.00348901, 0.00349059", \
+            "0.00334576, 0.00344081, 0.00341831, 0.00339141, 0.00340802, 0.00341217, 0.00340605, 0.00340308", \
+            "0.00324264, 0.0033602, 0.00336911, 0.00336527, 0.0033587, 0.00334294, 0.00333712, 0.00333394", \
+            "0.00312321, 0.00326371, 0.00329404, 0.00329105, 0.00325935, 0.00323365, 0.00323253, 0.00322697", \
+            "0.00306587, 0.00320776, 0.00325931, 0.0032897, 0.0033164, 0.00331421, 0.00332597, 0.00332624", \
+            "0.0031361, 0.00326395, 0.00332202, 0.00336635, 0.00340663, 0.00345391, 0.003488, 0.00350102", \
+            "0.00344256, 0.00354568, 0.00360321, 0.00365415, 0.00370938, 0.00377253, 0.00383518, 0.00387974" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0160024, 0.0160615, 0.0160669, 0.0161048, 0.0160867, 0.0159999, 0.0159953, 0.0160332", \
-            "0.0159115, 0.0159655, 0.0159892, 0.0160056, 0.0159989, 0.0159874, 0.01602, 0.0160302", \
-            "0.0160501, 0.0160909, 0.0161219, 0.0161438, 0.0161631, 0.0161376, 0.01621, 0.0162029", \
-            "0.0169074, 0.0169163, 0.0169489, 0.0169738, 0.0169832, 0.016957, 0.01698, 0.0169548", \
-            "0.0190778, 0.0190012, 0.0190165, 0.0190395, 0.0190449, 0.0189998, 0.0190198, 0.0190504", \
-            "0.0232491, 0.0230433, 0.0230263, 0.0230329, 0.0230409, 0.0230449, 0.0230466, 0.0230883", \
-            "0.0309143, 0.030538, 0.0304821, 0.0304476, 0.0304329, 0.0303854, 0.0304559, 0.0304251" \
+            "0.00622611, 0.00635393, 0.00632476, 0.00628132, 0.00628977, 0.00628744, 0.00629173, 0.00630303", \
+            "0.0060296, 0.00616055, 0.00613882, 0.00611782, 0.00609615, 0.00608879, 0.00609129, 0.0060992", \
+            "0.00594888, 0.00607444, 0.00606365, 0.00605079, 0.00603674, 0.00603137, 0.00603093, 0.0060359", \
+            "0.0058479, 0.00598232, 0.00599658, 0.00600032, 0.00599941, 0.00599445, 0.00599239, 0.00599287", \
+            "0.0057153, 0.0058877, 0.00594069, 0.00597747, 0.00601269, 0.00602905, 0.00603231, 0.00603058", \
+            "0.00570808, 0.0058702, 0.00594047, 0.00600018, 0.00605983, 0.00610591, 0.00613075, 0.00613876", \
+            "0.00595298, 0.00608487, 0.00616055, 0.00623323, 0.00631263, 0.00638243, 0.00642444, 0.00644299" \
           );
         }
       }
@@ -288,23 +288,23 @@ library (plmuller_c2_1_slow_1p08V_125C) {
     pin (A) {
       direction : input;
       max_transition : 2.5074;
-      capacitance : 0.00229671;
-      rise_capacitance : 0.0022763;
-      rise_capacitance_range (0.00218443, 0.00237165);
-      fall_capacitance : 0.00231712;
-      fall_capacitance_range (0.0022013, 0.00246747);
+      capacitance : 0.00305055;
+      rise_capacitance : 0.00304014;
+      rise_capacitance_range (0.00296271, 0.00317262);
+      fall_capacitance : 0.00306097;
+      fall_capacitance_range (0.00298455, 0.00310196);
       internal_power () {
         when : "!B&!Q";
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00128156, -0.0013062, -0.00131644, -0.00132705, -0.00133717, -0.00134539, -0.00135121" \
+            "-0.00140947, -0.0014113, -0.00141139, -0.00141132, -0.00141095, -0.00141007, -0.00140856" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00131454, 0.0012957, 0.00129283, 0.00129075, 0.00128941, 0.00128888, 0.00128862" \
+            "0.00142792, 0.00141566, 0.00141338, 0.00141156, 0.00141035, 0.00140958, 0.00140894" \
           );
         }
       }
@@ -313,13 +313,13 @@ library (plmuller_c2_1_slow_1p08V_125C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00111005, -0.00118271, -0.00119945, -0.00121512, -0.00122921, -0.00124156, -0.00125292" \
+            "-0.00126149, -0.00130832, -0.00132034, -0.00133127, -0.0013408, -0.00134912, -0.00135673" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00139528, 0.00138741, 0.00138833, 0.00138806, 0.00138763, 0.00138756, 0.00138749" \
+            "0.00157276, 0.00157941, 0.00157767, 0.00157778, 0.00157803, 0.00157886, 0.00157999" \
           );
         }
       }
@@ -327,23 +327,23 @@ library (plmuller_c2_1_slow_1p08V_125C) {
     pin (B) {
       direction : input;
       max_transition : 2.5074;
-      capacitance : 0.00227019;
-      rise_capacitance : 0.00227486;
-      rise_capacitance_range (0.00190696, 0.00294617);
-      fall_capacitance : 0.00226552;
-      fall_capacitance_range (0.00182009, 0.0029509);
+      capacitance : 0.00298208;
+      rise_capacitance : 0.00295833;
+      rise_capacitance_range (0.00283229, 0.00306839);
+      fall_capacitance : 0.00300584;
+      fall_capacitance_range (0.00283153, 0.00320602);
       internal_power () {
         when : "!A&!Q";
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00151986, -0.00155427, -0.00156667, -0.00157683, -0.00158285, -0.0015837, -0.0015792" \
+            "-0.000884204, -0.000885142, -0.000884979, -0.000884538, -0.000883954, -0.000882942, -0.000881257" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00168314, 0.0016861, 0.00168676, 0.00168773, 0.00168966, 0.00169278, 0.00169788" \
+            "0.00112936, 0.00109801, 0.00109353, 0.0010903, 0.00108863, 0.00108805, 0.00108884" \
           );
         }
       }
@@ -352,13 +352,13 @@ library (plmuller_c2_1_slow_1p08V_125C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.000284469, -0.000283916, -0.000283239, -0.000282659, -0.000281864, -0.00028038, -0.000278005" \
+            "-0.000905838, -0.000921382, -0.000925298, -0.000928789, -0.000931668, -0.000934133, -0.000935899" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.000362213, 0.000361981, 0.000362517, 0.000363354, 0.000364938, 0.00036737, 0.00037063" \
+            "0.00119521, 0.00120035, 0.0011994, 0.0011995, 0.0011994, 0.00119924, 0.00119902" \
           );
         }
       }

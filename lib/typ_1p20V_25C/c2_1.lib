@@ -54,29 +54,29 @@ library (plmuller_c2_1_typ_1p20V_25C) {
   cell (c2_1) {
     area : 18.144;
     cell_footprint : "c2";
-    cell_leakage_power : 253.509;
+    cell_leakage_power : 54.8335;
     leakage_power () {
-      value : 217.943;
+      value : 43.654;
       when : "!A&!B&!Q";
     }
     leakage_power () {
-      value : 206.901;
+      value : 49.9129;
       when : "!A&B&!Q";
     }
     leakage_power () {
-      value : 315.291;
+      value : 66.5248;
       when : "!A&B&Q";
     }
     leakage_power () {
-      value : 226.6;
+      value : 56.668;
       when : "A&!B&!Q";
     }
     leakage_power () {
-      value : 285.023;
+      value : 60.6515;
       when : "A&!B&Q";
     }
     leakage_power () {
-      value : 269.296;
+      value : 51.5899;
       when : "A&B&Q";
     }
     statetable ("A B", "IQ") {
@@ -104,26 +104,26 @@ library (plmuller_c2_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0778008, 0.145192, 0.204704, 0.282339, 0.406242, 0.613118, 0.958337, 1.53182", \
-            "0.107798, 0.175015, 0.234601, 0.312461, 0.436516, 0.642997, 0.986905, 1.56067", \
-            "0.135083, 0.202799, 0.262345, 0.340182, 0.464276, 0.670952, 1.01475, 1.5879", \
-            "0.178354, 0.249779, 0.309461, 0.387217, 0.511312, 0.718071, 1.06253, 1.63601", \
-            "0.242222, 0.321653, 0.382595, 0.460713, 0.584818, 0.791494, 1.1358, 1.70928", \
-            "0.331956, 0.427028, 0.490106, 0.568833, 0.692869, 0.899365, 1.24351, 1.81688", \
-            "0.457015, 0.577157, 0.644559, 0.724023, 0.847775, 1.0538, 1.39746, 1.97086" \
+            "0.126557, 0.242654, 0.354545, 0.509603, 0.766395, 1.19958, 1.91888, 3.1169", \
+            "0.153926, 0.270305, 0.38281, 0.538843, 0.796614, 1.22777, 1.94612, 3.14414", \
+            "0.179292, 0.296006, 0.408894, 0.565173, 0.823105, 1.25429, 1.97264, 3.17067", \
+            "0.221157, 0.338072, 0.451203, 0.607855, 0.866207, 1.2982, 2.01743, 3.21559", \
+            "0.281611, 0.399285, 0.512169, 0.668862, 0.927344, 1.35964, 2.07918, 3.27765", \
+            "0.360596, 0.481349, 0.594182, 0.750658, 1.00888, 1.44115, 2.16097, 3.35991", \
+            "0.453779, 0.583986, 0.69693, 0.853508, 1.11209, 1.54449, 2.2644, 3.46381" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0256648, 0.106142, 0.182903, 0.286948, 0.460081, 0.754794, 1.25112, 2.07886", \
-            "0.0256935, 0.105965, 0.182692, 0.286751, 0.460097, 0.755225, 1.25087, 2.07866", \
-            "0.0274491, 0.106006, 0.182545, 0.286572, 0.460046, 0.754966, 1.25086, 2.07867", \
-            "0.032494, 0.108153, 0.183255, 0.286676, 0.459983, 0.755172, 1.25151, 2.07907", \
-            "0.0420651, 0.114173, 0.186794, 0.288557, 0.460641, 0.755288, 1.2514, 2.07916", \
-            "0.0586013, 0.126772, 0.193892, 0.29207, 0.461947, 0.755569, 1.25173, 2.07921", \
-            "0.0835674, 0.150638, 0.207691, 0.298424, 0.464222, 0.756054, 1.2514, 2.07944" \
+            "0.0554803, 0.212023, 0.37069, 0.591926, 0.957856, 1.57069, 2.59212, 4.29467", \
+            "0.0556223, 0.212014, 0.370658, 0.591876, 0.95775, 1.57073, 2.59223, 4.2947", \
+            "0.0561263, 0.21202, 0.370671, 0.591864, 0.95776, 1.57052, 2.59208, 4.29464", \
+            "0.0582308, 0.212339, 0.370751, 0.591889, 0.957799, 1.5706, 2.59209, 4.29464", \
+            "0.0642683, 0.213086, 0.371104, 0.592047, 0.957906, 1.57062, 2.5921, 4.29464", \
+            "0.0765419, 0.216763, 0.372546, 0.59253, 0.958241, 1.57069, 2.59214, 4.29464", \
+            "0.0966877, 0.224759, 0.376345, 0.595037, 0.959575, 1.57142, 2.5925, 4.29474" \
           );
         }
       }
@@ -137,26 +137,26 @@ library (plmuller_c2_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.103538, 0.182491, 0.236186, 0.299989, 0.402602, 0.574368, 0.860578, 1.33899", \
-            "0.132358, 0.210594, 0.264299, 0.328355, 0.431408, 0.603893, 0.892299, 1.371", \
-            "0.163023, 0.240313, 0.293876, 0.357879, 0.460865, 0.633119, 0.920089, 1.39856", \
-            "0.219678, 0.298857, 0.352146, 0.416044, 0.518986, 0.691006, 0.977332, 1.45574", \
-            "0.31779, 0.402462, 0.456553, 0.520605, 0.623528, 0.795561, 1.0821, 1.5604", \
-            "0.4903, 0.58181, 0.636947, 0.701174, 0.804041, 0.976023, 1.26224, 1.74061", \
-            "0.799195, 0.897923, 0.954116, 1.01845, 1.121, 1.29263, 1.57856, 2.05699" \
+            "0.173262, 0.247826, 0.311189, 0.396911, 0.53768, 0.776395, 1.17175, 1.83064", \
+            "0.19745, 0.272043, 0.335618, 0.42205, 0.563921, 0.801058, 1.19658, 1.85533", \
+            "0.2224, 0.297223, 0.360945, 0.447507, 0.589603, 0.82703, 1.22221, 1.88092", \
+            "0.269937, 0.346101, 0.410095, 0.496835, 0.639061, 0.876547, 1.27179, 1.93048", \
+            "0.345352, 0.425316, 0.490218, 0.57744, 0.719721, 0.957276, 1.35262, 2.01137", \
+            "0.455993, 0.542604, 0.608812, 0.69636, 0.839112, 1.07709, 1.47223, 2.13072", \
+            "0.612966, 0.711526, 0.780462, 0.869056, 1.01217, 1.25025, 1.64614, 2.30517" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0378094, 0.10191, 0.153742, 0.22972, 0.363338, 0.596695, 0.988532, 1.64136", \
-            "0.037338, 0.101516, 0.153461, 0.229577, 0.363277, 0.596693, 0.98855, 1.64132", \
-            "0.0378225, 0.101086, 0.153157, 0.229396, 0.363189, 0.596581, 0.98844, 1.64128", \
-            "0.043169, 0.101807, 0.153025, 0.229207, 0.363124, 0.596648, 0.988477, 1.64163", \
-            "0.0518108, 0.106548, 0.155711, 0.230452, 0.363571, 0.596845, 0.988638, 1.64177", \
-            "0.0637451, 0.113081, 0.159551, 0.232532, 0.364593, 0.597288, 0.989075, 1.64182", \
-            "0.0778468, 0.121048, 0.164185, 0.235006, 0.365358, 0.597536, 0.989235, 1.64226" \
+            "0.0485986, 0.12694, 0.208244, 0.323964, 0.51736, 0.842389, 1.38449, 2.28844", \
+            "0.048671, 0.126893, 0.208159, 0.32389, 0.51731, 0.842461, 1.38464, 2.28852", \
+            "0.0488671, 0.12694, 0.208194, 0.323882, 0.517307, 0.84238, 1.38462, 2.28836", \
+            "0.0514948, 0.127684, 0.208437, 0.323927, 0.517314, 0.842394, 1.3845, 2.28834", \
+            "0.058452, 0.132216, 0.211484, 0.325719, 0.518092, 0.842539, 1.38433, 2.2883", \
+            "0.0708482, 0.140418, 0.216912, 0.32934, 0.520454, 0.844309, 1.38526, 2.28833", \
+            "0.0891948, 0.15465, 0.226739, 0.335565, 0.524141, 0.846519, 1.38756, 2.29024" \
           );
         }
       }
@@ -170,26 +170,26 @@ library (plmuller_c2_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0831203, 0.150758, 0.210296, 0.287973, 0.411712, 0.618346, 0.963563, 1.53704", \
-            "0.115304, 0.182549, 0.242132, 0.319977, 0.443993, 0.65043, 0.994256, 1.56779", \
-            "0.146373, 0.213844, 0.273356, 0.351146, 0.475205, 0.681658, 1.02574, 1.59878", \
-            "0.19381, 0.265518, 0.325172, 0.40287, 0.526926, 0.733616, 1.07795, 1.6512", \
-            "0.261316, 0.342443, 0.403282, 0.481505, 0.605753, 0.81234, 1.15657, 1.7299", \
-            "0.354774, 0.454822, 0.517754, 0.596236, 0.720275, 0.927039, 1.27125, 1.8447", \
-            "0.486665, 0.614855, 0.682462, 0.761412, 0.884831, 1.09085, 1.4346, 2.00852" \
+            "0.122562, 0.237835, 0.349296, 0.504555, 0.761534, 1.1942, 1.91377, 3.11211", \
+            "0.151252, 0.267122, 0.379397, 0.535204, 0.792718, 1.22355, 1.94194, 3.14025", \
+            "0.179093, 0.295322, 0.408036, 0.564161, 0.821935, 1.25283, 1.97145, 3.16972", \
+            "0.22322, 0.339571, 0.452486, 0.608957, 0.867121, 1.29902, 2.01807, 3.21638", \
+            "0.284775, 0.401319, 0.513948, 0.670503, 0.928805, 1.3609, 2.08025, 3.27872", \
+            "0.362746, 0.48213, 0.594493, 0.750712, 1.00875, 1.44089, 2.16049, 3.35922", \
+            "0.451164, 0.580905, 0.693007, 0.849191, 1.10746, 1.53967, 2.25942, 3.45861" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0257747, 0.106232, 0.183023, 0.287012, 0.460315, 0.754884, 1.25087, 2.07881", \
-            "0.0256208, 0.105977, 0.182719, 0.286751, 0.46016, 0.755186, 1.25083, 2.07872", \
-            "0.0275885, 0.105938, 0.182507, 0.28657, 0.45999, 0.75516, 1.25069, 2.07871", \
-            "0.0339362, 0.108483, 0.183408, 0.286625, 0.459946, 0.755074, 1.25127, 2.07899", \
-            "0.0461312, 0.115215, 0.187356, 0.289051, 0.461041, 0.755484, 1.25148, 2.07895", \
-            "0.0658273, 0.130431, 0.195059, 0.292491, 0.462568, 0.756486, 1.25224, 2.07933", \
-            "0.0948257, 0.158323, 0.210848, 0.299161, 0.464389, 0.756543, 1.2524, 2.08036" \
+            "0.0555027, 0.212058, 0.370728, 0.591942, 0.95798, 1.57084, 2.59213, 4.29466", \
+            "0.0556402, 0.212013, 0.370675, 0.591885, 0.957789, 1.5706, 2.59219, 4.29468", \
+            "0.0563017, 0.212023, 0.370668, 0.59187, 0.957739, 1.57049, 2.59208, 4.29463", \
+            "0.0586831, 0.212429, 0.370746, 0.591873, 0.957779, 1.57059, 2.59207, 4.29463", \
+            "0.0660695, 0.21298, 0.37114, 0.592096, 0.957916, 1.57059, 2.59207, 4.29461", \
+            "0.080662, 0.216831, 0.372438, 0.592435, 0.958292, 1.57074, 2.59212, 4.29461", \
+            "0.10245, 0.225568, 0.376319, 0.594982, 0.959477, 1.57138, 2.59253, 4.29474" \
           );
         }
       }
@@ -203,26 +203,26 @@ library (plmuller_c2_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.105511, 0.18473, 0.238448, 0.302241, 0.404695, 0.576349, 0.862436, 1.3408", \
-            "0.137715, 0.215767, 0.269413, 0.333377, 0.436315, 0.608574, 0.896279, 1.37467", \
-            "0.175363, 0.252108, 0.305587, 0.369536, 0.472486, 0.64464, 0.931596, 1.41008", \
-            "0.248031, 0.325636, 0.378789, 0.442648, 0.545567, 0.717522, 1.00354, 1.48188", \
-            "0.374962, 0.458004, 0.511603, 0.575613, 0.678412, 0.850355, 1.13661, 1.61505", \
-            "0.599426, 0.689281, 0.743454, 0.807201, 0.910197, 1.08258, 1.36848, 1.84678", \
-            "1.00557, 1.10241, 1.15712, 1.22072, 1.32284, 1.49453, 1.78068, 2.25952" \
+            "0.184704, 0.259488, 0.322656, 0.4084, 0.549154, 0.787973, 1.18343, 1.84241", \
+            "0.208058, 0.282487, 0.345873, 0.432164, 0.573952, 0.81075, 1.2061, 1.86499", \
+            "0.236638, 0.311155, 0.374716, 0.461139, 0.603163, 0.840565, 1.23586, 1.89472", \
+            "0.293502, 0.369332, 0.43334, 0.520056, 0.662266, 0.899698, 1.29489, 1.9538", \
+            "0.381032, 0.460636, 0.52548, 0.612697, 0.755135, 0.993043, 1.38883, 2.04796", \
+            "0.502034, 0.589247, 0.654855, 0.742147, 0.884911, 1.12322, 1.51867, 2.17778", \
+            "0.668449, 0.770191, 0.838382, 0.926127, 1.0687, 1.30668, 1.70278, 2.36227" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0380829, 0.102075, 0.153826, 0.229863, 0.363352, 0.596668, 0.988584, 1.64138", \
-            "0.0372333, 0.10146, 0.153406, 0.229558, 0.363248, 0.596745, 0.988506, 1.6417", \
-            "0.0369668, 0.100868, 0.152996, 0.22925, 0.363165, 0.596715, 0.988584, 1.64141", \
-            "0.0430524, 0.101012, 0.152709, 0.229103, 0.363092, 0.59664, 0.988637, 1.64165", \
-            "0.0538086, 0.10567, 0.155244, 0.23031, 0.363536, 0.596756, 0.988706, 1.64165", \
-            "0.067927, 0.111882, 0.158412, 0.23229, 0.365151, 0.598052, 0.989366, 1.64171", \
-            "0.0833816, 0.119624, 0.162303, 0.233883, 0.365279, 0.598457, 0.990523, 1.64315" \
+            "0.0486474, 0.127015, 0.208314, 0.324046, 0.517499, 0.842673, 1.38479, 2.28859", \
+            "0.0486525, 0.126942, 0.208227, 0.323932, 0.517317, 0.842483, 1.38468, 2.28855", \
+            "0.0488467, 0.126981, 0.208216, 0.323877, 0.517221, 0.842463, 1.38452, 2.28836", \
+            "0.0512444, 0.127524, 0.20844, 0.323933, 0.517336, 0.84247, 1.38433, 2.28828", \
+            "0.0605608, 0.132222, 0.211442, 0.325701, 0.517982, 0.842545, 1.38442, 2.2883", \
+            "0.07705, 0.141794, 0.217083, 0.329223, 0.52065, 0.844623, 1.38552, 2.28831", \
+            "0.0987113, 0.159305, 0.228378, 0.335804, 0.524006, 0.846704, 1.38788, 2.29076" \
           );
         }
       }
@@ -232,26 +232,26 @@ library (plmuller_c2_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0113133, 0.0114595, 0.0115032, 0.011519, 0.0115578, 0.0117314, 0.0119084, 0.0116562", \
-            "0.0111963, 0.0113417, 0.0113867, 0.0114299, 0.0114336, 0.0114671, 0.0112572, 0.0114017", \
-            "0.0112481, 0.0113803, 0.0114283, 0.0114576, 0.0114619, 0.0113181, 0.0111977, 0.0111821", \
-            "0.0115402, 0.0116311, 0.0116789, 0.011715, 0.0117348, 0.011782, 0.0118982, 0.0119188", \
-            "0.012296, 0.0123008, 0.0123347, 0.0123635, 0.0123864, 0.012409, 0.0124313, 0.0124023", \
-            "0.0139218, 0.013767, 0.0137628, 0.0137704, 0.013786, 0.0137942, 0.0138805, 0.0138529", \
-            "0.0171186, 0.0166925, 0.0166162, 0.0165776, 0.0165556, 0.0165452, 0.0165433, 0.0165536" \
+            "0.00374051, 0.00391536, 0.00391193, 0.00389987, 0.00392198, 0.00415082, 0.00408521, 0.00408665", \
+            "0.00352382, 0.00372096, 0.00374972, 0.00376393, 0.00378734, 0.00373912, 0.00370865, 0.00371105", \
+            "0.00338105, 0.00360143, 0.00365391, 0.00366195, 0.00365186, 0.00369812, 0.00364672, 0.00365104", \
+            "0.0032744, 0.00348968, 0.00356754, 0.0036153, 0.00365331, 0.00370733, 0.00385863, 0.00387423", \
+            "0.00330035, 0.00348942, 0.0035742, 0.00363765, 0.00369746, 0.00379673, 0.00379741, 0.00383581", \
+            "0.00361456, 0.00376562, 0.00384785, 0.00391856, 0.0039936, 0.00408623, 0.00418714, 0.00426658", \
+            "0.00446434, 0.00457711, 0.00465621, 0.00473246, 0.00482387, 0.00494349, 0.0050777, 0.0052097" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0214444, 0.0214825, 0.0214849, 0.0215131, 0.0215611, 0.0215111, 0.021379, 0.0212453", \
-            "0.0216564, 0.0216761, 0.021716, 0.0217377, 0.0217791, 0.0217968, 0.0220102, 0.022072", \
-            "0.0223732, 0.0223618, 0.0224032, 0.02243, 0.0224351, 0.0224391, 0.0224778, 0.0225474", \
-            "0.0242534, 0.0241551, 0.0241843, 0.0242102, 0.0242396, 0.0241516, 0.0240914, 0.0241673", \
-            "0.0280806, 0.0278402, 0.027843, 0.0278617, 0.0278776, 0.0278691, 0.0280233, 0.0279614", \
-            "0.0353633, 0.034926, 0.0348762, 0.0348657, 0.0348681, 0.0348847, 0.0347917, 0.0347529", \
-            "0.0487654, 0.0480838, 0.0479529, 0.0478857, 0.0478489, 0.0478242, 0.0478349, 0.0478291" \
+            "0.00770358, 0.00788168, 0.00787093, 0.00786467, 0.0078333, 0.00782759, 0.0078412, 0.00785631", \
+            "0.00756598, 0.00775303, 0.00776733, 0.00777518, 0.00778453, 0.00776126, 0.00774057, 0.00774948", \
+            "0.00748768, 0.0076926, 0.00772679, 0.00775038, 0.00777002, 0.0077544, 0.00775259, 0.00775662", \
+            "0.0073978, 0.00763263, 0.00769789, 0.00774875, 0.00780068, 0.00785572, 0.00788033, 0.00788145", \
+            "0.00743527, 0.00766293, 0.00775115, 0.00782648, 0.00790571, 0.00796419, 0.008003, 0.00800347", \
+            "0.00776816, 0.0079631, 0.00806354, 0.00815853, 0.0082679, 0.00836756, 0.00841447, 0.00841929", \
+            "0.0086262, 0.00877156, 0.00887447, 0.00898435, 0.00912011, 0.00926051, 0.00936448, 0.00940628" \
           );
         }
       }
@@ -261,26 +261,26 @@ library (plmuller_c2_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0124482, 0.01262, 0.0126502, 0.0126826, 0.0126889, 0.0128726, 0.0130628, 0.0127073", \
-            "0.0122552, 0.0124107, 0.0124665, 0.012517, 0.0125479, 0.0125928, 0.012492, 0.0126065", \
-            "0.012254, 0.0123865, 0.0124443, 0.0124712, 0.012462, 0.0124281, 0.0123197, 0.0123749", \
-            "0.0125343, 0.0126116, 0.012667, 0.0127085, 0.0127489, 0.0127289, 0.012845, 0.0129088", \
-            "0.0133495, 0.0133214, 0.0133574, 0.0133921, 0.0134269, 0.0134722, 0.0135449, 0.0135459", \
-            "0.0151864, 0.0149666, 0.0149569, 0.014964, 0.0149824, 0.0150122, 0.0149725, 0.0150457", \
-            "0.0188689, 0.0183198, 0.0182218, 0.0181693, 0.0181414, 0.0181424, 0.0181573, 0.018176" \
+            "0.00424344, 0.0043507, 0.00430567, 0.00427878, 0.00429036, 0.00446999, 0.00436439, 0.00436068", \
+            "0.00400664, 0.00416482, 0.0041747, 0.0041678, 0.00416424, 0.00412539, 0.00411047, 0.00410868", \
+            "0.00386209, 0.00404961, 0.00408958, 0.0040849, 0.0040548, 0.00407129, 0.00399791, 0.00399468", \
+            "0.00378806, 0.00397626, 0.0040428, 0.00407857, 0.00410304, 0.0041405, 0.00425518, 0.00425387", \
+            "0.00387921, 0.00404668, 0.00412314, 0.00417808, 0.00422171, 0.0042875, 0.0042818, 0.00429585", \
+            "0.00428729, 0.0044184, 0.00449411, 0.00455882, 0.00462321, 0.0046898, 0.00476512, 0.00480821", \
+            "0.00527039, 0.00536153, 0.00543411, 0.00550544, 0.00558776, 0.00568986, 0.00578889, 0.00588094" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0210552, 0.0210897, 0.021116, 0.0210942, 0.0211306, 0.0210429, 0.0209029, 0.020714", \
-            "0.021172, 0.0211794, 0.0212146, 0.0212312, 0.0212311, 0.0212653, 0.0213402, 0.0213305", \
-            "0.022088, 0.0220601, 0.0220983, 0.0221181, 0.022137, 0.0221426, 0.0222755, 0.0222551", \
-            "0.0246476, 0.0245194, 0.0245437, 0.0245656, 0.0245781, 0.0246316, 0.0243609, 0.0243291", \
-            "0.0297705, 0.0294595, 0.0294362, 0.029443, 0.0294595, 0.0295153, 0.0294533, 0.0295155", \
-            "0.0392473, 0.0387008, 0.0386184, 0.0385731, 0.03855, 0.0385042, 0.0385411, 0.0383453", \
-            "0.0565603, 0.0557457, 0.0555705, 0.0554624, 0.0553721, 0.0553505, 0.0551706, 0.0551331" \
+            "0.00770359, 0.00788147, 0.00784595, 0.0078061, 0.00774378, 0.00774098, 0.00776425, 0.00777233", \
+            "0.00742938, 0.00759472, 0.00757908, 0.0075592, 0.0075398, 0.0075147, 0.00749642, 0.00750021", \
+            "0.00732993, 0.00749915, 0.00750789, 0.00750451, 0.00749961, 0.00746277, 0.00743387, 0.00743279", \
+            "0.00719145, 0.00741126, 0.00746557, 0.00749646, 0.00752345, 0.00754534, 0.00754897, 0.00754643", \
+            "0.00719351, 0.00740451, 0.00748829, 0.00755168, 0.00761323, 0.00766821, 0.00767893, 0.00768562", \
+            "0.00754315, 0.00771342, 0.00780702, 0.00788972, 0.00797578, 0.00804875, 0.00809403, 0.00811334", \
+            "0.00849204, 0.00860035, 0.00869253, 0.00878779, 0.00889922, 0.00900709, 0.00908298, 0.00911495" \
           );
         }
       }
@@ -288,23 +288,23 @@ library (plmuller_c2_1_typ_1p20V_25C) {
     pin (A) {
       direction : input;
       max_transition : 2.5074;
-      capacitance : 0.00240966;
-      rise_capacitance : 0.00238703;
-      rise_capacitance_range (0.00228562, 0.00248399);
-      fall_capacitance : 0.0024323;
-      fall_capacitance_range (0.00230822, 0.00258739);
+      capacitance : 0.00310112;
+      rise_capacitance : 0.0031052;
+      rise_capacitance_range (0.00303506, 0.00322149);
+      fall_capacitance : 0.00309703;
+      fall_capacitance_range (0.00305677, 0.00314317);
       internal_power () {
         when : "!B&!Q";
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.0017046, -0.0017206, -0.00173024, -0.00173975, -0.00174833, -0.00175465, -0.00175873" \
+            "-0.00177976, -0.00178329, -0.00178357, -0.00178365, -0.00178355, -0.00178292, -0.00178203" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00172188, 0.00170579, 0.0017034, 0.00170205, 0.00170104, 0.00170071, 0.00170046" \
+            "0.00179384, 0.00178508, 0.00178316, 0.00178175, 0.00178085, 0.0017802, 0.00177947" \
           );
         }
       }
@@ -313,13 +313,13 @@ library (plmuller_c2_1_typ_1p20V_25C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00146481, -0.00154265, -0.00156175, -0.00157909, -0.00159417, -0.00160757, -0.00161989" \
+            "-0.00160591, -0.00166208, -0.0016754, -0.00168725, -0.00169753, -0.00170647, -0.00171469" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00181616, 0.00180818, 0.00180148, 0.00179931, 0.00179887, 0.00179887, 0.00179875" \
+            "0.00194986, 0.00198457, 0.00198652, 0.00198725, 0.00198935, 0.00199073, 0.00199211" \
           );
         }
       }
@@ -327,23 +327,23 @@ library (plmuller_c2_1_typ_1p20V_25C) {
     pin (B) {
       direction : input;
       max_transition : 2.5074;
-      capacitance : 0.00235215;
-      rise_capacitance : 0.00235489;
-      rise_capacitance_range (0.00196238, 0.00304972);
-      fall_capacitance : 0.00234942;
-      fall_capacitance_range (0.00188701, 0.00306216);
+      capacitance : 0.00301062;
+      rise_capacitance : 0.00298686;
+      rise_capacitance_range (0.00280911, 0.00311458);
+      fall_capacitance : 0.00303438;
+      fall_capacitance_range (0.00288572, 0.00325614);
       internal_power () {
         when : "!A&!Q";
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00200727, -0.00203211, -0.00204122, -0.00204747, -0.0020504, -0.0020489, -0.00204356" \
+            "-0.00110949, -0.00113449, -0.00113674, -0.0011375, -0.00113771, -0.00113705, -0.0011355" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00220088, 0.00220511, 0.00220623, 0.00220702, 0.00220883, 0.00221194, 0.00221688" \
+            "0.00141707, 0.00139146, 0.00138834, 0.00138612, 0.00138504, 0.00138481, 0.00138577" \
           );
         }
       }
@@ -352,13 +352,13 @@ library (plmuller_c2_1_typ_1p20V_25C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.000345178, -0.000340548, -0.000340426, -0.000339875, -0.000339112, -0.000337824, -0.00033584" \
+            "-0.00113705, -0.00115691, -0.00116147, -0.00116552, -0.00116878, -0.00117152, -0.00117359" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.000426647, 0.000420044, 0.000420872, 0.000421912, 0.000423235, 0.000424746, 0.000427125" \
+            "0.00146847, 0.00149353, 0.00149338, 0.00149483, 0.00149568, 0.00149597, 0.00149604" \
           );
         }
       }
