@@ -374,17 +374,18 @@ def test_extracted_netlist_with_other_ports_fails(tmp_path):
         sizing.extracted_text(tmp_path / "missing.spice", "c2_1")
 
 
-def test_sites_from_the_lef(tmp_path):
+def test_footprint_from_the_lef(tmp_path):
     path = tmp_path / "c.lef"
     path.write_text("MACRO c2_1\n  SIZE 4.8 BY 3.78 ;\nEND c2_1\n")
-    assert sizing.sites(path) == (10, pytest.approx(18.144))
+    assert sizing.footprint(path, ["c2_1"]) == (10, pytest.approx(18.144))
     path.write_text("MACRO c2_1\nEND c2_1\n")
     with pytest.raises(SizingError, match="SIZE"):
-        sizing.sites(path)
+        sizing.footprint(path, ["c2_1"])
 
 
-def test_kit_area():
-    count, area = sizing.kit_area(sizing.kit_root())
+def test_kit_footprint():
+    kinds = [kind for _, _, kind in sizing.KIT_INSTANCES]
+    count, area = sizing.footprint(sizing.kit_root() / sizing.KIT_LEF, kinds)
     assert (count, area) == (13, pytest.approx(23.587, abs=1e-3))
 
 

@@ -20,7 +20,9 @@ from ..circuits import CircuitError, cell as describe
 from ..circuits.celement import TOPOLOGIES
 from ..layouts import celement as generator
 from ..report import ReportError, commit, table
+from ..rules import rules
 from ..views import environment
+from ..views.liberty import LibertyError, size_of
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "benches"
@@ -497,23 +499,14 @@ def run(job, program="ngspice"):
     return Result(job.design, job.corner.name, job.corner.vdd, values)
 
 
-def run_all(jobs, program="ngspice", workers=None):
-    workers = workers or os.cpu_count() or 1
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(run, job, program) for job in jobs]
-        try:
-            return [future.result() for future in futures]
-        except SizingError:
-            pool.shutdown(cancel_futures=True)
-            raise
-
-
-def run_sweep(jobs, program="ngspice", workers=None):
-    # each point's result, or the reason why Q did not follow the handshake
+def run_all(jobs, program="ngspice", workers=None, misses=False):
+    # each job's result; with misses, a point whose Q did not follow the handshake gives the reason
     def attempt(job):
         try:
             return run(job, program)
         except NoSwitch as error:
+            if not misses:
+                raise
             return str(error).splitlines()[0].split(": ", 1)[-1]
 
     workers = workers or os.cpu_count() or 1
@@ -524,6 +517,10 @@ def run_sweep(jobs, program="ngspice", workers=None):
         except SizingError:
             pool.shutdown(cancel_futures=True)
             raise
+
+
+def run_sweep(jobs, program="ngspice", workers=None):
+    return run_all(jobs, program, workers, misses=True)
 
 
 def schematic_job(design, corner, bench, folder, name="dut"):
@@ -561,24 +558,13 @@ def extracted_job(design, corner, bench, folder, netlist):
     return Run(design, "extracted", corner, bench, folder, extracted_text(netlist, "c2_1"), "c2_1")
 
 
-def sites(lef):
-    # width in sites from the LEF's SIZE
-    match = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", Path(lef).read_text(), re.MULTILINE)
-    if not match:
-        raise SizingError(f"{lef} gives no SIZE")
-    return round(float(match.group(1)) / 0.48), float(match.group(1)) * float(match.group(2))
-
-
-def kit_area(root):
-    text = (root / KIT_LEF).read_text()
-    total = 0.0
-    for name, _, kind in KIT_INSTANCES:
-        match = re.search(rf"^MACRO {kind}\s*$.*?^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", text,
-                          re.MULTILINE | re.DOTALL)
-        if not match:
-            raise SizingError(f"the kit's LEF gives no SIZE of {kind}")
-        total += float(match.group(1)) * float(match.group(2))
-    return round(total / (0.48 * 3.78)), total
+def footprint(lef, names):
+    # width in sites and area in um2 of cells side by side, from their LEF
+    try:
+        sizes = [size_of(lef, name) for name in names]
+    except LibertyError as error:
+        raise SizingError(str(error)) from None
+    return round(sum(width for width, _ in sizes) / rules().site), sum(width * height for width, height in sizes)
 
 
 # hand checks
@@ -813,7 +799,8 @@ def study(program="ngspice"):
                           program),
         "c2_1": hand_check(extracted_job(c2, typical, BUFFERED, BUILD / "hand" / "c2_1", netlist), program),
     }
-    area = {"c2_1": sites(ROOT / "build" / "views" / "lef" / "c2_1.lef"), "kit": kit_area(kit_root())}
+    area = {"c2_1": footprint(ROOT / "build" / "views" / "lef" / "c2_1.lef", ["c2_1"]),
+            "kit": footprint(kit_root() / KIT_LEF, [kind for _, _, kind in KIT_INSTANCES])}
     count = len(outcomes) + 2 * len(jobs) + len(check_jobs) + 4
     return Study(typical, every, sweep, best, chosen, matches, runs, checks, hand, area, leaks, undrawn,
                  time.monotonic() - started, count)
