@@ -3,8 +3,6 @@ import itertools
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 import textwrap
 import time
@@ -15,7 +13,9 @@ from pathlib import Path
 import numpy as np
 
 from .. import views
+from ..char import ngspice
 from ..char.corners import CharError, Corner, corners
+from ..char.deck import ports_of
 from ..circuits import CircuitError, cell as describe
 from ..circuits.celement import TOPOLOGIES
 from ..layouts import celement as generator
@@ -374,13 +374,12 @@ def renamed(text, old, new):
 
 def extracted_text(path, name):
     try:
-        text = Path(path).read_text()
-    except OSError as error:
+        ports = ports_of(path, name)
+    except (OSError, CharError) as error:
         raise SizingError(f"no extracted netlist of {name}: {error}") from None
-    if not re.search(rf"^\.subckt\s+{re.escape(name)}\s+A\s+B\s+Q\s+VDD\s+VSS\s*$", text,
-                     re.IGNORECASE | re.MULTILINE):
+    if ports != ["A", "B", "Q", "VDD", "VSS"]:
         raise SizingError(f"{path} holds no subcircuit {name} with ports A B Q VDD VSS")
-    return text
+    return Path(path).read_text()
 
 
 def render(dut, subckts, netlist, corner, bench):
@@ -394,20 +393,15 @@ def render(dut, subckts, netlist, corner, bench):
 
 
 def launch(deck, folder, program="ngspice"):
-    # one single-threaded ngspice run in a folder of its own; returns its log
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copy(kit_root() / SPICEINIT, folder / ".spiceinit")
-    (folder / DECK).write_text(deck)
-    env = {**os.environ, "PDK": KIT, "OMP_NUM_THREADS": "1"}
-    with open(folder / LOG, "w") as log:
-        process = subprocess.run([program, "-b", DECK], cwd=folder, env=env, stdout=log,
-                                 stderr=subprocess.STDOUT)
-    text = (folder / LOG).read_text(errors="replace")
-    if process.returncode != 0:
-        raise SizingError(f"ngspice failed in {folder} with status {process.returncode}\n{tail(text)}")
+    # the characteriser's single-threaded run, with the kit's own set-up so that the decks find
+    # the kit's model and standard-cell files by name; returns its log
+    root = kit_root()
+    try:
+        text, status, _ = ngspice.launch(deck, folder, root, (root / SPICEINIT).read_text(), program, DECK)
+    except CharError as error:
+        raise SizingError(str(error)) from None
+    if status != 0:
+        raise SizingError(f"ngspice failed in {folder} with status {status}\n{tail(text)}")
     return text
 
 
