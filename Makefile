@@ -27,9 +27,11 @@ cells: $(VENV)/.installed
 corners: $(VENV)/.installed
 	$(call STEP,corners,for cell in $(CELLS); do $(PYTHON) -m plmuller.views $$cell --only $(CHAR_STEPS) || exit 1; done)
 
-# the topology study of c2_1 against the kit's C-element; a designer's run, which CI leaves out
+# the topology study of c2_1 against the kit's C-element and the reset study of c2r_1; designer's
+# runs, which CI leaves out
 sizing: $(VENV)/.installed
 	$(PYTHON) -m plmuller.study.sizing c2_1
+	$(PYTHON) -m plmuller.study.sizing c2r_1
 
 # the committed views are copies of the built ones; CI never runs this
 views: cells sizing
@@ -37,7 +39,7 @@ views: cells sizing
 	for corner in build/views/lib/*; do mkdir -p lib/$${corner##*/} && cp $$corner/* lib/$${corner##*/}/; done
 	mkdir -p doc/cells && cp build/views/doc/cells/* doc/cells/
 	cp build/views/doc/characterisation.rst doc/
-	mkdir -p doc/sizing && cp build/sizing/c2_1/c2_1.rst doc/sizing/
+	mkdir -p doc/sizing && cp build/sizing/c2_1/c2_1.rst build/sizing/c2r_1/c2r_1.rst doc/sizing/
 
 test: $(VENV)/.installed
 	$(call STEP,pytest,$(PYTHON) -m pytest -q -m "not built")

@@ -6,7 +6,7 @@ the kit's DRC deck and router vias while the rule table was built, S1 and S2 fro
 reading of the plan, R14 to R18 from the review of the characterisation and mutex changes,
 C1 to C6 from probe runs while the characteriser was built, C7 to C9 from the first
 characterisation of the static c2_1, T1 from the brief of the topology study of c2_1, and R19
-to R26 from the review of the change of c2_1 to the conventional static form. A finding whose
+to R26 from the review of the change of c2_1 to the conventional static form, and B1 to B4 from building c2r_1. A finding whose
 test belongs to a part that is not built yet says so and names that part; each such part is a
 row of signoff/pending.
 
@@ -318,8 +318,10 @@ row of signoff/pending.
      - medium
      - With one width a side, c2r_1's reset devices need a further column and Metal1 row,
        and a three-high c3_1 stack rose in 216 ps on a schematic probe.
-     - Carried to c2r_1 and c3_1, which grow from this form.
-     - Not covered yet (c2r_1 and c3_1, pending rows plan:cell:c2r_1 and plan:cell:c3_1).
+     - Carried to c2r_1 and c3_1, which grow from this form. c2r_1 takes two footer
+       columns, a break before its output inverter and two Metal2 joins (B1).
+     - c2r_1: the footer sweep of the c2r_1 reset study and signoff's drawn checks in CI.
+       c3_1 is not built yet (pending row plan:cell:c3_1).
    * - R25
      - low
      - A leakage figure read from the supply late in each 1 ns event window gave 7,784 pW
@@ -334,3 +336,37 @@ row of signoff/pending.
        twelve devices and Q drives two gates.
      - The study's topology table counts devices from the circuit descriptions.
      - The topology table of the c2_1 topology study.
+   * - B1
+     - high
+     - c2r_1's footer node f ends four devices, so it takes two diffusions of the strip, and
+       every order of the columns interleaves them with the branch link m1; the Q row also
+       crosses every column between the branch and the output, so the RESET_B gates found no
+       Metal1 path to a pin of 0.71 um with two Via1 landings.
+     - f is joined on Metal2 over the NMOS strip, and the RESET_B pads on Metal2 in the B row
+       to a pin right of Q. The LEF gives both as Metal2 obstructions, as the kit's
+       sg13g2_sdfbbp_1 does for its own Metal2 join.
+     - signoff's drc, lvs, lef, abutment and routed checks on c2r_1 in CI;
+       tests/test_layout.py (pins, bands and Metal2 inside the sides, for every drawn cell).
+   * - B2
+     - medium
+     - The energy hand check of c2r_1's datasheet failed on its lone B rise (1.089 fJ
+       simulated, 1.261 fJ in the Liberty), because the characteriser entered that state by
+       a rise of RESET_B and not as a handshake does.
+     - A state with every reset input idle is walked to with the resets held idle, where
+       that reaches it; states under reset are still reached through the reset.
+     - tests/test_function.py (idle levels, walks with RESET_B held high, a reset with no
+       idle level fails); the datasheet hand check of c2r_1 at typ_1p20V_25C in CI.
+   * - B3
+     - medium
+     - The schematic sweep gave a second RESET_B pull-up 5 ps more rise and 8 ps more fall,
+       from its load on s, and one footer finger 19 ps more rise than two.
+     - c2r_1 takes two footer fingers and one pull-up.
+     - The footer sweep of the c2r_1 reset study; tests/test_reset_study.py (the chosen
+       variant is the description).
+   * - B4
+     - medium
+     - With c2r_1 characterised at three corners, its mean CPU time a point lifted the
+       projection of the whole library to 61.9 minutes on two cores.
+     - The make block row of the budget is recounted from its measured run, as the plan's
+       budget asks of every row once its step exists.
+     - Characterisation budget, section "Projection".

@@ -128,3 +128,32 @@ def test_a_forcing_state_is_entered_from_elsewhere():
     assert found.path((1, 1), 1) == (((1, 1), 1), [])
     (first, _), walk = found.path((1, 1), 1, entered=True)
     assert first != (1, 1) and len(walk) == 2
+
+
+def test_c2r_1_description_gives_the_case_table():
+    description = cell("c2r_1")
+    assert [f"{row.inputs} : {row.state} : {row.next}" for row in description.table] == CASES["c2r_1"]["table"]
+    assert description.resets == tuple(CASES["c2r_1"]["resets"])
+    found = Function(description.inputs, description.table, "c2r_1", description.resets)
+    (clear,) = [arc for arc in found.arcs() if arc.kind == "clear"]
+    assert (clear.pin, clear.edge, clear.output, found.when(clear)) == ("RESET_B", "fall", "fall", "")
+
+
+def test_a_reset_idles_at_the_level_that_frees_the_state():
+    assert function("c2r_1").idle() == {"RESET_B": 1}
+    assert function("c2_1").idle() == {}
+    # a reset that forces the state at both levels has no idle level
+    both = Function(["A", "R"], rows(["- L : - : L", "- H : - : H"]), "broken", ("R",))
+    with pytest.raises(CircuitError, match="no single idle level"):
+        both.idle()
+
+
+def test_states_with_the_reset_idle_are_walked_to_as_in_a_handshake():
+    found = function("c2r_1")
+    for vector, state in found.settled():
+        (first, _), walk = found.path(vector, state, entered=True)
+        if vector[2] == 1:
+            assert first[2] == 1 and "RESET_B" not in walk, (vector, state, walk)
+    # a state under reset is still reached, through the reset where it must be
+    (first, _), walk = found.path((0, 0, 0), 0, entered=True)
+    assert walk == ["RESET_B"]

@@ -5,8 +5,8 @@ import pytest
 from liberty.parser import parse_liberty
 
 from plmuller.char.corners import corner
-from plmuller.circuits import cell
-from plmuller.views.handcheck import (HandCheckError, compare, cycle_check, events_of, liberty_figures,
+from plmuller.circuits import Cell, Row, cell
+from plmuller.views.handcheck import (HandCheckError, compare, cycle_check, events_of, liberty_figures, waves,
                                       parse)
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -196,3 +196,21 @@ def test_a_planted_arc_energy_fails(tmp_path, change):
         cycle_check("c2_1", path, NETLIST, "typ_1p20V_25C", tmp_path / "run")
     for event in ("2 (B rise, Q rise)", "4 (B fall, Q fall)", "6 (A rise, Q rise)", "8 (A fall, Q fall)"):
         assert f"event {event}" in str(error.value)
+
+
+def test_a_reset_is_held_idle_through_the_cycle():
+    events = events_of(cell("c2r_1"), 1.2)
+    assert [(event.pin, event.edge, event.action) for event in events] == [
+        ("A", "rise", "hold"), ("B", "rise", "rise"), ("A", "fall", "hold"), ("B", "fall", "fall"),
+        ("B", "rise", "hold"), ("A", "rise", "rise"), ("B", "fall", "hold"), ("A", "fall", "fall"),
+    ]
+    assert all(event.vector[2] == 1 for event in events)
+    shapes = waves(cell("c2r_1").inputs, events, 1.2)
+    assert shapes["RESET_B"] == [(0.0, 1.2)]
+
+
+def test_a_cell_of_three_data_inputs_has_no_cycle():
+    three = Cell(name="c3", inputs=("A", "B", "C"), outputs=("Q",), devices=(), node="IQ",
+                 table=(Row("L L L", "-", "L"), Row("H H H", "-", "H")), functions={"Q": "IQ"})
+    with pytest.raises(HandCheckError, match="two data inputs"):
+        events_of(three, 1.2)

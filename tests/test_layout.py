@@ -3,23 +3,33 @@ import math
 import pya
 import pytest
 
-from plmuller.layouts import generate
+from plmuller.circuits import cell
+from plmuller.layouts import GENERATORS, generate
 from plmuller.rules import rules
 
-PINS = ("A", "B", "Q")
+PINS = [(name, pin) for name in GENERATORS for pin in cell(name).ports]
 
 
 def um(value):
     return int(round(value * 1000))
 
 
-@pytest.fixture(scope="module")
-def built():
-    layout = pya.Layout()
-    layout.dbu = 0.001
-    top = generate(layout, "c2_1")
-    top.flatten(-1, True)
-    return layout, top
+DRAWN = {}
+
+
+def drawn(name):
+    if name not in DRAWN:
+        layout = pya.Layout()
+        layout.dbu = 0.001
+        top = generate(layout, name)
+        top.flatten(-1, True)
+        DRAWN[name] = layout, top
+    return DRAWN[name]
+
+
+@pytest.fixture(scope="module", params=sorted(GENERATORS))
+def built(request):
+    return drawn(request.param)
 
 
 def boxes(built, name):
@@ -65,8 +75,11 @@ def test_rails(built, width, name):
     assert rail.contains(label.trans.disp)
 
 
-@pytest.mark.parametrize("name", PINS)
-def test_pin_bars(built, width, name):
+@pytest.mark.parametrize("cell_name, name", PINS)
+def test_pin_bars(cell_name, name):
+    built = drawn(cell_name)
+    (boundary,) = boxes(built, "prBoundary")
+    width = boundary.right
     r = rules()
     pitch = r.number("pin", "via_pitch")
     half = r.number("pin", "landing", "length") / 2
@@ -88,7 +101,8 @@ def test_pin_bars(built, width, name):
 
 
 def test_pin_names(built):
-    assert sorted(text.string for text in texts(built)) == ["A", "B", "Q", "VDD", "VSS"]
+    layout, top = built
+    assert sorted(text.string for text in texts(built)) == sorted(cell(top.name).pins)
 
 
 def test_diffusion_in_the_bands(built):
@@ -131,3 +145,9 @@ def test_shapes_within_the_sides(built, width):
         for shape in top.shapes(index).each():
             box = shape.bbox()
             assert 0 <= box.left and box.right <= width, (info.to_s(), box)
+
+
+def test_metal2_only_inside_the_cell(built, width):
+    # c2r_1 joins its footer and its RESET_B pads on Metal2; no Metal2 may reach a side
+    for box in boxes(built, "Metal2"):
+        assert box.left >= um(0.24) and box.right <= width - um(0.24), box

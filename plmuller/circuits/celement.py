@@ -12,6 +12,15 @@ C2_TABLE = (
     Row("H L", "-", "N"),
 )
 
+# the same, cleared while RESET_B is low
+C2R_TABLE = (
+    Row("- - L", "-", "L"),
+    Row("L L H", "-", "L"),
+    Row("H H H", "-", "H"),
+    Row("L H H", "-", "N"),
+    Row("H L H", "-", "N"),
+)
+
 
 class Devices:
     # numbers NMOS and PMOS devices in the order they are added
@@ -104,6 +113,27 @@ def symmetric(name, stack, output):
     return c_element(name, devices, "two-input Muller C-element, symmetric form")
 
 
+def resettable(name, stack, footers=2, presets=1):
+    # the static majority gate over a footer f that RESET_B opens, with RESET_B pulling s high;
+    # Q's low state is then set whatever A, B and Q were
+    wn, wp = stack
+    devices = Devices()
+    devices.chain(N, "s", ("B", "A"), "f", wn, "n")
+    devices.chain(P, "s", ("B", "A"), "VDD", wp, "p")
+    for kind, rail, inner, w in ((N, "f", "m", wn), (P, "VDD", "q", wp)):
+        devices.add(kind, f"{inner}1", "A", rail, w)
+        devices.add(kind, f"{inner}1", "B", rail, w)
+        devices.add(kind, "s", "Q", f"{inner}1", w)
+    for _ in range(footers):
+        devices.add(N, "f", "RESET_B", "VSS", wn)
+    for _ in range(presets):
+        devices.add(P, "s", "RESET_B", "VDD", wp)
+    devices.inverter("Q", "s", wn, wp)
+    return Cell(name=name, inputs=("A", "B", "RESET_B"), outputs=("Q",), devices=tuple(devices.devices),
+                node="IQ", table=C2R_TABLE, functions={"Q": "IQ"}, resets=("RESET_B",),
+                about="two-input Muller C-element, static majority gate, cleared while RESET_B is low")
+
+
 TOPOLOGIES = {
     "weak_feedback": weak_feedback,
     "output_keeper": output_keeper,
@@ -114,4 +144,7 @@ TOPOLOGIES = {
 # sizes from the topology study of c2_1, typical corner, schematic netlist
 C2_1 = conventional("c2_1", stack=(0.30, 0.30))
 
-CELLS = (C2_1,)
+# sizes from the reset study of c2r_1, typical corner, schematic netlist
+C2R_1 = resettable("c2r_1", stack=(0.30, 0.30), footers=2, presets=1)
+
+CELLS = (C2_1, C2R_1)

@@ -112,18 +112,46 @@ class Function:
                 found.append(Event(vector, i, state, self.next(moved, state)))
         return found
 
+    def idle(self):
+        # the level of each reset input at which it leaves the stored level to the others
+        levels = {}
+        for pin in self.resets:
+            i = self.inputs.index(pin)
+            free = [level for level in (0, 1)
+                    if any(self.forced(vector) is None
+                           for vector in product((0, 1), repeat=len(self.inputs)) if vector[i] == level)]
+            if len(free) != 1:
+                raise CircuitError(f"{self.name}: the reset input {pin} has no single idle level")
+            levels[pin] = free[0]
+        return levels
+
     def path(self, vector, state, entered=False):
         # the shortest walk of single-input edges from a forcing vector to a settled state; an
-        # entered walk ends with an edge into the state, even where the state is a forcing one
+        # entered walk ends with an edge into the state, even where the state is a forcing one.
+        # a state with every reset idle is walked to as in a handshake, the resets held idle
+        # throughout, where that reaches it
         target = (tuple(vector), state)
         starts = self.starts()
         if target in starts and not entered:
             return target, []
+        idle = self.idle()
+        held = [self.inputs.index(pin) for pin in idle]
+        if entered and held and all(vector[i] == idle[self.inputs[i]] for i in held):
+            quiet = [start for start in starts if all(start[0][i] == idle[self.inputs[i]] for i in held)]
+            found = self._walk(target, quiet, [i for i in range(len(self.inputs)) if i not in held])
+            if found is not None:
+                return found
+        found = self._walk(target, starts, range(len(self.inputs)))
+        if found is None:
+            raise CircuitError(f"{self.name}: the state {target} cannot be reached")
+        return found
+
+    def _walk(self, target, starts, moving):
         back = {start: None for start in starts}
         queue = deque(starts)
         while queue:
             here = queue.popleft()
-            for i in range(len(self.inputs)):
+            for i in moving:
                 moved = tuple(1 - level if j == i else level for j, level in enumerate(here[0]))
                 after = (moved, self.next(moved, here[1]))
                 if after == target:
@@ -135,7 +163,7 @@ class Function:
                 if after not in back:
                     back[after] = (here, self.inputs[i])
                     queue.append(after)
-        raise CircuitError(f"{self.name}: the state {target} cannot be reached")
+        return None
 
     def kind(self, pin, level, moved_to):
         # a reset pin at its active level sets the stored level alone, whatever the other inputs

@@ -1,5 +1,7 @@
 import math
 
+import pya
+
 from plmuller.circuits import cell as circuit
 from plmuller.pcell.geometry import Canvas, contact_rows, pad_size
 from plmuller.pcell.library import place
@@ -7,7 +9,7 @@ from plmuller.rules import rules, snap
 
 from .template import template
 
-CELLS = ("c2_1",)
+CELLS = ("c2_1", "c2r_1")
 
 # gate columns of the majority strip and the output, left to right, and the diffusion
 # between them: the Q branch pair (A, B), Q, the series stack (B, A) and the output
@@ -53,15 +55,35 @@ def shifted(anchors, dx, dy=0.0):
             "activ": (snap(left + dx), snap(low + dy), snap(right + dx), snap(high + dy))}
 
 
-def strip(layout, top, kind, w, l, nets, x0, y):
-    # one diffusion strip from PCells; returns its fingers, contact columns and metal
+def pieces_of(nets):
+    # the c2_1 strip's pieces as (gates, mode, contacts)
+    found = []
+    for first, last, mode in PIECES:
+        ends = nets[first:last + 1] if mode == "parallel" else (nets[first], nets[last])
+        found.append((COLUMNS[first:last], mode, tuple(ends)))
+    return found
+
+
+def strip(layout, top, kind, w, l, pieces, x0, y, gaps=None, at=None):
+    # one diffusion strip from PCells; a piece of None breaks the diffusion, gaps holds the
+    # extra space at each break and at the origin of a piece by its index; returns its
+    # fingers, contact columns, metal and the origin of each piece
     r = rules()
     half = r["Cnt_a"] / 2
     fingers, columns, metal, x = [], [], {}, x0
     right = x0
-    for first, last, mode in PIECES:
-        gates = COLUMNS[first:last]
-        ends = nets[first:last + 1] if mode == "parallel" else (nets[first], nets[last])
+    breaks = list(gaps or [])
+    origins = {}
+    for index, piece in enumerate(pieces):
+        if piece is None:
+            x = snap(right + r["Act_b"] + (breaks.pop(0) if breaks else 0.0))
+            continue
+        if at and index in at:
+            if at[index] < right + r["Act_b"] - 1e-9:
+                raise GeneratorError(f"piece {index} of the {kind} strip comes within Act_b of the one before")
+            x = at[index]
+        origins[index] = x
+        gates, mode, ends = piece
         values = {"type": kind, "w": f"{w:g}", "l": f"{l:g}", "n": str(len(gates)),
                   "gates": ",".join(gates), "mode": mode, "contacts": ",".join(ends)}
         drawn = shifted(place(layout, top, "mos_stack", values, x, y).anchors, x, y)
@@ -73,7 +95,8 @@ def strip(layout, top, kind, w, l, nets, x0, y):
         right = drawn["activ"][2]
         # the next piece starts on this piece's last contact
         x = snap(drawn["columns"][-1][1] - (r["Cnt_c"] + half))
-    return {"fingers": fingers, "columns": columns, "metal": metal, "activ": (x0, y, right, y + w)}
+    return {"fingers": fingers, "columns": columns, "metal": metal, "activ": (x0, y, right, y + w),
+            "origins": origins}
 
 
 def sizes(cell):
@@ -117,6 +140,12 @@ def metal_rows(wn, wp):
 
 
 def generate(layout, name):
+    if name == "c2r_1":
+        return generate_reset(layout, name)
+    return generate_static(layout, name)
+
+
+def generate_static(layout, name):
     r = rules()
     cell = circuit(name)
     wn, wp, l = sizes(cell)
@@ -133,9 +162,9 @@ def generate(layout, name):
     # strips start clear of the input pins
     x_pin = {net: pitch * track for net, track in PIN_TRACKS.items()}
     x0 = snap(max(x_pin.values()) + pin_half + r["M1_b"] + half - (r["Cnt_c"] + half))
-    n_strip = strip(layout, top, "sg13_lv_nmos", wn, l, NMOS_NETS, x0, n_band[0])
+    n_strip = strip(layout, top, "sg13_lv_nmos", wn, l, pieces_of(NMOS_NETS), x0, n_band[0])
     p_low = snap(p_band[1] - wp)
-    p_strip = strip(layout, top, "sg13_lv_pmos", wp, l, PMOS_NETS, x0, p_low)
+    p_strip = strip(layout, top, "sg13_lv_pmos", wp, l, pieces_of(PMOS_NETS), x0, p_low)
     gate_columns(canvas, n_strip, p_strip)
 
     row = metal_rows(wn, wp)
@@ -222,14 +251,24 @@ def generate(layout, name):
     return top
 
 
-def gate_columns(canvas, nmos, pmos):
+def gate_columns(canvas, nmos, pmos, alone=None):
+    # each NMOS finger's poly up to its PMOS twin, or to the height in alone where it has none
     r = rules()
     top = nmos["activ"][3] + r["Gat_c"]
     bottom = pmos["activ"][1] - r["Gat_c"]
-    for (gate, left, right), (other, p_left, p_right) in zip(nmos["fingers"], pmos["fingers"]):
+    twins = list(pmos["fingers"])
+    for k, (gate, left, right) in enumerate(nmos["fingers"]):
+        if alone and k in alone:
+            canvas.box("GatPoly", left, top, right, alone[k])
+            continue
+        if not twins:
+            raise GeneratorError(f"gate {gate} has no PMOS twin")
+        other, p_left, p_right = twins.pop(0)
         if gate != other or abs(left - p_left) > 1e-6 or abs(right - p_right) > 1e-6:
             raise GeneratorError(f"gate {gate} does not line up across the strips")
         canvas.box("GatPoly", left, top, right, bottom)
+    if twins:
+        raise GeneratorError(f"{len(twins)} PMOS fingers have no NMOS twin")
 
 
 def corner(low_row, high_row, pad):
@@ -239,3 +278,210 @@ def corner(low_row, high_row, pad):
     if dy >= r["Gat_b"]:
         return 0.0
     return snap(math.sqrt(r["Gat_b"] ** 2 - max(dy, 0.0) ** 2) + r.grid / 2, r.grid)
+
+
+# c2r_1: the static C-element over a footer f of two RESET_B fingers, with RESET_B pulling s
+# high through one PMOS above the first finger; the output inverter stands apart because the
+# footer's end is f and not VSS
+RESET_COLUMNS = ("A", "B", "Q", "B", "A", "RESET_B", "RESET_B", "s")
+RESET_NMOS = (
+    (("A", "B", "Q"), "parallel", ("m1", "f", "m1", "s")),
+    (("B", "A"), "series", ("s", "f")),
+    (("RESET_B", "RESET_B"), "parallel", ("f", "VSS", "f")),
+    None,
+    (("s",), "series", ("VSS", "Q")),
+)
+RESET_PMOS = (
+    (("A", "B", "Q"), "parallel", ("q1", "VDD", "q1", "s")),
+    (("B", "A"), "series", ("s", "VDD")),
+    (("RESET_B",), "series", ("VDD", "s")),
+    None,
+    (("s",), "series", ("VDD", "Q")),
+)
+# the second footer finger has no PMOS twin
+RESET_ALONE = 6
+INVERTER = 4
+
+
+def pieces_devices(pieces, inner):
+    # (gate, one side, other side) of every device that the pieces draw; series pieces of two
+    # name their inner diffusion after the description
+    found = []
+    for piece in pieces:
+        if piece is None:
+            continue
+        gates, mode, ends = piece
+        if mode == "parallel":
+            nets = ends
+        else:
+            nets = (ends[0],) + tuple(inner[:len(gates) - 1]) + (ends[-1],)
+        for k, gate in enumerate(gates):
+            found.append((gate, *sorted((nets[k], nets[k + 1]))))
+    return sorted(found)
+
+
+def reset_sizes(cell):
+    nmos = [d for d in cell.devices if d.kind.endswith("nmos")]
+    pmos = [d for d in cell.devices if d.kind.endswith("pmos")]
+    drawn = (pieces_devices(RESET_NMOS, ("n1",)), pieces_devices(RESET_PMOS, ("p1",)))
+    described = tuple(sorted((d.g, *sorted((d.s, d.d))) for d in devices) for devices in (nmos, pmos))
+    if drawn != described:
+        raise GeneratorError(f"{cell.name} is not the resettable C-element that this generator draws")
+    wn, l = width_of(nmos, "NMOS")
+    wp, lp = width_of(pmos, "PMOS")
+    if lp != l:
+        raise GeneratorError("the NMOS and PMOS strips must share one gate length")
+    metal_rows(wn, wp)
+    return wn, wp, l
+
+
+def via_stack(canvas, x, y, along):
+    # Via1 with its Metal1 enclosure, the wide ends along x or y and long enough for M1.d
+    r = rules()
+    half = r["V1_a"] / 2
+    side = half + r["V1_c"]
+    end = snap(max(half + r["V1_c1"], r["M1_d"] / (4 * side) + r.grid / 2), r.grid)
+    if along == "x":
+        canvas.box("Metal1", x - end, y - side, x + end, y + side)
+    else:
+        canvas.box("Metal1", x - side, y - end, x + side, y + end)
+    canvas.box("Via1", x - half, y - half, x + half, y + half)
+    return half
+
+
+def generate_reset(layout, name):
+    r = rules()
+    cell = circuit(name)
+    wn, wp, l = reset_sizes(cell)
+    n_band, p_band = r.band("nmos"), r.band("pmos")
+    half = r["Cnt_a"] / 2
+    pitch = r.number("pin", "pitch")
+    pin_half = r.pin_width / 2
+    wire = r["M1_a"] / 2
+    pad = pad_size()
+    row = metal_rows(wn, wp)
+    x_pin = {net: pitch * track for net, track in PIN_TRACKS.items()}
+    x0 = snap(max(x_pin.values()) + pin_half + r["M1_b"] + half - (r["Cnt_c"] + half))
+    p_low = snap(p_band[1] - wp)
+
+    # the output inverter moves right until its s pads sit between the drain and the pin track
+    dry = pya.Layout()
+    dry.dbu = layout.dbu
+    scratch = dry.create_cell("scratch")
+    for step in range(round(pitch / r.grid) + 1):
+        gap = [snap(step * r.grid)]
+        n_strip = strip(dry, scratch, "sg13_lv_nmos", wn, l, RESET_NMOS, x0, n_band[0], gap)
+        (_, left, right) = n_strip["fingers"][7]
+        x_q = [x for net, x in n_strip["columns"] if net == "Q"][0]
+        x_out = pitch * math.ceil(x_q / pitch - 1e-9)
+        centre = x_out - pin_half - r["M1_b"] - half
+        if x_out - x_q <= half + pin_half + 1e-9 and left - 1e-9 <= centre + pad / 2 \
+                and centre - pad / 2 <= right + 1e-9:
+            break
+    else:
+        raise GeneratorError("no place for the output inverter's s pads")
+
+    top = layout.create_cell(name)
+    canvas = Canvas(layout, top)
+    n_strip = strip(layout, top, "sg13_lv_nmos", wn, l, RESET_NMOS, x0, n_band[0], gap)
+    p_strip = strip(layout, top, "sg13_lv_pmos", wp, l, RESET_PMOS, x0, p_low,
+                    at={INVERTER: n_strip["origins"][INVERTER]})
+    gate_columns(canvas, n_strip, p_strip, {RESET_ALONE: row["B"] + pad / 2})
+
+    def hline(x1, x2, y):
+        left, right = sorted((x1, x2))
+        canvas.box("Metal1", left - half, y - wire, right + half, y + wire)
+
+    def vline(x, y1, y2):
+        low, high = sorted((y1, y2))
+        canvas.box("Metal1", x - half, low, x + half, high)
+
+    def columns_of(anchors, net):
+        return [x for n, x in anchors["columns"] if n == net]
+
+    def middle(anchors, x):
+        return (anchors["metal"][x][0] + anchors["metal"][x][1]) / 2
+
+    x_q = columns_of(n_strip, "Q")[0]
+    track = round(x_out / pitch)
+
+    # gate pads: B1 and A1 turn away from each other, Q keeps its corner clear of B1's, the
+    # RESET_B pair sits in the B row clear of A1's corner, and s leans towards the output pin
+    fingers = n_strip["fingers"]
+    centres = [(left + right) / 2 for _, left, right in fingers]
+    centres[3] = fingers[3][2] - pad / 2
+    centres[4] = fingers[4][1] + pad / 2
+    centres[2] = min(centres[2], centres[3] - pad - corner(row["B"], row["Q"], pad))
+    centres[5] = max(centres[5], centres[4] + pad + corner(row["A"], row["B"], pad))
+    centres[6] = max(centres[6], centres[5] + pad + r["Gat_b"])
+    centres[7] = x_out - pin_half - r["M1_b"] - half
+    rows_of = {"A": ["A"], "B": ["B"], "Q": ["Q"], "RESET_B": ["B"], "s": ["n", "p"]}
+    contacts = {}
+    for (gate, left, right), centre in zip(fingers, centres):
+        x = snap(centre, r.grid)
+        if x - pad / 2 > right - 1e-9 or x + pad / 2 < left + 1e-9:
+            raise GeneratorError(f"the pad of {gate} leaves its finger")
+        for key in rows_of[gate]:
+            place(layout, top, "gate_contact", {"net": gate}, x, row[key])
+            contacts.setdefault(gate, []).append((x, row[key]))
+
+    # branch links next to each strip, and s from both strips on to the output gate
+    for anchors, link, y in ((n_strip, "m1", row["n"]), (p_strip, "q1", row["p"])):
+        first, second = columns_of(anchors, link)
+        for x in (first, second):
+            vline(x, middle(anchors, x), y)
+        hline(first, second, y)
+        x_gate = [x for x, yy in contacts["s"] if abs(yy - y) < 1e-6][0]
+        for x_s in columns_of(anchors, "s"):
+            vline(x_s, middle(anchors, x_s), y)
+            hline(x_s, x_gate, y)
+
+    # footer: the f diffusions joined on Metal2 over the NMOS strip
+    f_columns = columns_of(n_strip, "f")
+    y_f = middle(n_strip, f_columns[0])
+    for x in f_columns:
+        end = via_stack(canvas, x, y_f, "x") + r["V1_c1"]
+    side = max(r["Mn_a"] / 2, r["V1_a"] / 2 + r["Mn_c"])
+    canvas.box("Metal2", f_columns[0] - end, y_f - side, f_columns[-1] + end, y_f + side)
+
+    # inputs A and B out to their pins left of the strips
+    for gate in ("A", "B"):
+        for x, y in contacts[gate]:
+            hline(x_pin[gate], x, y)
+
+    # output pin, joined to the drains beside it
+    low, high = n_strip["metal"][x_q][0], p_strip["metal"][x_q][1]
+    for bottom, high_ in (n_strip["metal"][x_q], p_strip["metal"][x_q]):
+        canvas.box("Metal1", x_q - half, bottom, x_out, high_)
+    (x_feedback, y_feedback), = contacts["Q"]
+    hline(x_feedback, x_out, y_feedback)
+    place(layout, top, "rail", {"name": "Q", "track": str(track), "span": f"{low:g},{high:g}"})
+
+    # RESET_B pads joined in the B row, then on Metal2 over the output pin to a pin of their own
+    (x_first, y_reset), (x_last, _) = sorted(contacts["RESET_B"])
+    hline(x_first, x_last, y_reset)
+    reset_track = track + 1
+    x_reset = pitch * reset_track
+    end = via_stack(canvas, x_last, y_reset, "x") + r["V1_c1"]
+    via_stack(canvas, x_reset, y_reset, "y")
+    canvas.box("Metal2", x_last - end, y_reset - side, x_reset + end, y_reset + side)
+    place(layout, top, "rail", {"name": "RESET_B", "track": str(reset_track), "span": f"{low:g},{high:g}"})
+
+    # input pins: B below the A row, A over its full row
+    b_high = snap(row["A"] - wire - r["M1_b"], r.grid)
+    b_low = snap(r.number("rail", "vss")[1] + r["M1_b"], r.grid)
+    place(layout, top, "rail", {"name": "B", "track": str(PIN_TRACKS["B"]), "span": f"{b_low:g},{b_high:g}"})
+    place(layout, top, "rail", {"name": "A", "track": str(PIN_TRACKS["A"]),
+                                "span": f"{row['n'] - wire:g},{row['p'] + wire:g}"})
+
+    # supply straps
+    rails = {"VSS": r.number("rail", "vss"), "VDD": r.number("rail", "vdd")}
+    for x in columns_of(n_strip, "VSS"):
+        canvas.box("Metal1", x - half, rails["VSS"][0], x + half, n_strip["metal"][x][1])
+    for x in columns_of(p_strip, "VDD"):
+        canvas.box("Metal1", x - half, p_strip["metal"][x][0], x + half, rails["VDD"][1])
+
+    right = max(n_strip["activ"][2], p_strip["activ"][2]) + r["Act_b"] / 2
+    sites = max(math.ceil(right / r.site - 1e-9), reset_track + 1)
+    template(layout, top, sites)
+    return top

@@ -134,6 +134,8 @@ LEAK_TOLERANCE = 0.05
 class Design:
     topology: str
     sizes: tuple = ()
+    # the path to s from the bench's instance, where the cell sits inside a wrapper
+    inner: str = ""
 
     @property
     def kit(self):
@@ -449,7 +451,7 @@ def nodesets(design, a, b, q):
     # levels of the stored nodes in a held state, so that the operating point finds that state
     if design.kit:
         return {"Q": q, "x": 1 - a * b, "y": 1 - (max(a, b) * q)}
-    levels = {"Q": q, "s": 1 - q}
+    levels = {"Q": q, f"{design.inner}s": 1 - q}
     if design.topology == "weak_feedback":
         levels["k"] = q
     return levels
@@ -1051,19 +1053,24 @@ def report(data, commit):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m plmuller.study.sizing")
-    parser.add_argument("cell", choices=["c2_1"])
-    parser.parse_args(argv)
+    parser.add_argument("cell", choices=["c2_1", "c2r_1"])
+    args = parser.parse_args(argv)
+    if args.cell == "c2r_1":
+        from . import reset as module
+    else:
+        module = sys.modules[__name__]
     try:
         made_at = commit()
-        data = study()
+        data = module.study()
     except (SizingError, ReportError) as error:
         print(f"sizing stopped: {error}", file=sys.stderr)
         return 1
-    path = BUILD / "c2_1.rst"
-    path.write_text(report(data, made_at))
+    module.BUILD.mkdir(parents=True, exist_ok=True)
+    path = module.BUILD / f"{args.cell}.rst"
+    path.write_text(module.report(data, made_at))
     print(f"wrote {path.relative_to(ROOT)} from {data.count} runs in {data.seconds:.0f} s")
     if not data.matches:
-        print("c2_1's circuit description does not hold the chosen point", file=sys.stderr)
+        print(f"{args.cell}'s circuit description does not hold the chosen point", file=sys.stderr)
         return 1
     return 0
 

@@ -89,16 +89,21 @@ ENVIRONMENT = environment(BENCHES, si=si, pwl=pwl)
 
 def events_of(description, vdd):
     name = description.name
-    if len(description.inputs) != 2 or len(description.outputs) != 1:
-        raise HandCheckError(f"{name}: the handshake cycle takes cells of two inputs and one output")
+    data = [pin for pin in description.inputs if pin not in description.resets]
+    if len(data) != 2 or len(description.outputs) != 1:
+        raise HandCheckError(f"{name}: the handshake cycle takes cells of two data inputs and one output")
     try:
         function = Function(description.inputs, description.table, name, description.resets)
-        if function.forced((0, 0)) != 0:
+        held = function.idle()
+        moving = [description.inputs.index(pin) for pin in data]
+        vector = tuple(held.get(pin, 0) for pin in description.inputs)
+        if function.forced(vector) != 0:
             raise HandCheckError(f"{name}: both inputs low do not clear the output, "
                                  f"where the handshake cycle starts")
-        vector, state = (0, 0), 0
+        state = 0
         found = []
-        for number, i in enumerate(WALK, 1):
+        for number, k in enumerate(WALK, 1):
+            i = moving[k]
             edge = "rise" if vector[i] == 0 else "fall"
             moved = tuple(1 - level if j == i else level for j, level in enumerate(vector))
             after = function.next(moved, state)
@@ -115,7 +120,8 @@ def events_of(description, vdd):
 
 def waves(inputs, events, vdd):
     ramp = SLEW / SLEW_SHARE
-    shapes = {pin: [(0.0, 0.0)] for pin in inputs}
+    first = events[0].vector
+    shapes = {pin: [(0.0, level * vdd)] for pin, level in zip(inputs, first)}
     for event in events:
         first, last = (0.0, vdd) if event.edge == "rise" else (vdd, 0.0)
         shapes[event.pin] += [(event.start, first), (event.start + ramp, last)]

@@ -8,10 +8,15 @@ Metal1 rails and its well and substrate ties, and put their pins on Metal1 bars 
 | cell | ports | function |
 |---|---|---|
 | c2_1 | A B Q | two-input C-element: Q rises when A and B are high and falls when both are low |
+| c2r_1 | A B RESET_B Q | c2_1, cleared while RESET_B is low |
 
 c2_1 is the conventional static C-element, a majority gate of A, B and Q onto a node that an
 output inverter drives Q from, every device at L 0.13 um. It was chosen against three other
-topologies and a C-element of kit cells by the study in doc/sizing.
+topologies and a C-element of kit cells by the study in doc/sizing. c2r_1 stands the same
+majority gate on a footer of two RESET_B fingers and pulls its node high through one PMOS
+while RESET_B is low; the footer count was chosen by the reset study in doc/sizing. c2r_1
+joins its footer and its RESET_B gates on Metal2, which its LEF gives as an obstruction, and
+has its RESET_B pin right of Q.
 
 Each cell is described once, in plmuller/circuits, by its ports, devices and statetable.
 The CDL comes from that description alone, and the layout from generators that place the
@@ -50,8 +55,9 @@ the items of signoff/pending to do.
 Both create .venv and install what the project imports (klayout, jinja2, liberty-parser,
 numpy, matplotlib, pytest); every one of these is served by PyPI. `make corners`
 characterises every listed cell at every corner, `make sizing` runs the topology study of
-c2_1 into build/sizing, and `make views` runs it and copies the views just built under
-build/views and the study's report into the committed folders (CI never runs either).
+c2_1 and the reset study of c2r_1 into build/sizing, and `make views` runs them and copies the
+views just built under build/views and the studies' reports into the committed folders (CI
+never runs either).
 
 One cell, one PCell or one step can be built on its own:
 
@@ -64,6 +70,7 @@ One cell, one PCell or one step can be built on its own:
     python -m plmuller.views.handcheck c2_1
     python -m plmuller.study.steps c2_1           # the characteriser's steps against a fine one
     python -m plmuller.study.sizing c2_1          # the topology study against the kit's C-element
+    python -m plmuller.study.sizing c2r_1         # the footer sweep and c2r_1 against c2_1
 
 PCell parameters are strings with lengths in um. A parameter that does not parse, names an
 unknown device, lies below the kit's minimum or disagrees with another makes the command
