@@ -44,11 +44,11 @@ views: cells sizing
 test: $(VENV)/.installed
 	$(call STEP,pytest,$(PYTHON) -m pytest -q -m "not built")
 
-# the tests that read what `make` built
-test-built: cells
+# the tests that read what `make` and `make block` built
+test-built: cells $(BLOCK)
 	$(call STEP,pytest-built,$(PYTHON) -m pytest -q -m built)
 
-signoff: cells
+signoff: cells $(BLOCK)
 	$(call STEP,signoff,signoff run signoff/plmuller.toml)
 
 pending:
@@ -56,9 +56,25 @@ pending:
 
 check: $(VENV)/.installed
 	$(MAKE) --no-print-directory test
-	rm -rf build/gds build/views build/extracted build/char build/modelcheck build/handcheck
+	rm -rf build/gds build/views build/extracted build/char build/modelcheck build/handcheck build/block
+	$(MAKE) --no-print-directory block-test
 	$(MAKE) --no-print-directory test-built
 	$(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 clean:
 	rm -rf build
+
+# the routed block, from ORFS in its own run folder, and its testbench
+BLOCK_RESULTS := build/block/flow/results/ihp-sg13g2/pipe4/base
+BLOCK_FLOW = $(MAKE) --no-print-directory -C build/block -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk
+BLOCK := build/block/6_final.odb
+
+.PHONY: block block-test
+
+block: $(BLOCK)
+
+$(BLOCK): $(CELLS:%=build/views/%.stamp) $(wildcard block/*)
+	$(call STEP,block,test -f "$(FLOW_HOME)/Makefile" || { echo "no OpenROAD-flow-scripts at FLOW_HOME '$(FLOW_HOME)'"; false; } && rm -rf build/block && mkdir -p build/block && $(BLOCK_FLOW) finish > build/block/flow.log 2>&1 && cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.v $(BLOCK_RESULTS)/6_final.spef build/block/ || { tail -n 30 build/block/flow.log; false; })
+
+block-test: $(BLOCK)
+	$(call STEP,block-test,$(PYTHON) -m plmuller.block)

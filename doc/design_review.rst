@@ -5,10 +5,10 @@ Findings R1 to R11 come from the review of the first plan, R12 and R13 from prob
 the kit's DRC deck and router vias while the rule table was built, S1 and S2 from a second
 reading of the plan, R14 to R18 from the review of the characterisation and mutex changes,
 C1 to C6 from probe runs while the characteriser was built, C7 to C9 from the first
-characterisation of the static c2_1, T1 from the brief of the topology study of c2_1, and R19
-to R26 from the review of the change of c2_1 to the conventional static form, and B1 to B4 from building c2r_1. A finding whose
-test belongs to a part that is not built yet says so and names that part; each such part is a
-row of signoff/pending.
+characterisation of the static c2_1, T1 from the brief of the topology study of c2_1, R19 to
+R26 from the review of the change of c2_1 to the conventional static form, and B1 to B7 from
+building c2r_1 and the first routed block. A finding whose test belongs to a part that is not
+built yet says so and names that part; each such part is a row of signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -106,7 +106,10 @@ row of signoff/pending.
      - Four c2_1 stages without reset stay X in Icarus and clock spurious tokens in silicon.
      - c2r_1 comes with the first block; interim stages are c2r_1 reset by a block input;
        the testbench fails on any X after reset.
-     - Not covered yet (c2r_1 and the block).
+     - tests/test_block.py (a stage that is never reset and a reset that is never asserted
+       both fail on X, and the routed block passes). Four c2_1 stages without reset, routed
+       by the same flow outside the project, failed the same testbench on X at its first
+       step.
    * - R12
      - high
      - One NMOS of the template with its diffusion from y 0.40 fails pSD.j (0.22 from the
@@ -365,8 +368,29 @@ row of signoff/pending.
        variant is the description).
    * - B4
      - medium
-     - With c2r_1 characterised at three corners, its mean CPU time a point lifted the
-       projection of the whole library to 61.9 minutes on two cores.
-     - The make block row of the budget is recounted from its measured run, as the plan's
-       budget asks of every row once its step exists.
-     - Characterisation budget, section "Projection".
+     - With c2r_1 characterised at three corners, the projection of the whole library read
+       60.3 and 61.9 minutes on two cores in runs made while the block flow loaded the same
+       machine, and 58.3 in a run without it; CPU time a point moves with the machine's load.
+     - The make block row, five minutes in the plan, is recounted from its runs (45 to 57 s
+       on two cores) as one minute, as the plan asks of every row once its step exists.
+     - Characterisation budget, section "Projection"; CI prints each step's wall time.
+   * - B5
+     - high
+     - OpenSTA wrote zero delays for the stages' B to Q arcs, which it disables to break the
+       pipeline's loops, and for the clear arc, so the testbench would have run them at zero.
+     - block/write_sdf.tcl enables preset and clear arcs and gives each loop-broken arc the
+       delay that report_dcalc finds for it.
+     - tests/test_block.py (an SDF with a zero IOPATH, a garbled SDF and a missing one fail).
+   * - B6
+     - medium
+     - Icarus drops every conditional IOPATH of an SDF without a message, and the Liberty
+       gives the C-element arcs an sdf_cond, so the stages kept their models' own delays
+       (0.383 ns where the SDF gave 0.184 ns).
+     - The block's runner merges each path's conditional delays into one IOPATH, the later
+       of each edge, in a copy of the SDF that Icarus reads.
+     - tests/test_block.py (the merge, and an SDF whose delays cannot be read fails).
+   * - B7
+     - low
+     - The platform's power grid refused a core 47.52 um wide (PDN-0185, TopMetal1 straps).
+     - The block's core is 60.48 um square on a die of 96 by 98.28 um.
+     - make block in CI.

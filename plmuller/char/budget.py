@@ -38,10 +38,12 @@ FLOP_CLOCK = 98
 FLOP_CONSTRAINT = 8 * 16 * 8
 FLOP_COST = 2.0
 
-# the rest of the plan's budget, in serial minutes and CPU-minutes
+# the rest of the plan's budget, in serial minutes and CPU-minutes. make block is recounted
+# from its runs now that it exists: the interim block took 45 to 57 s of wall time on two
+# cores, most of it the flow's own start-up at each step, so it is budgeted at one minute
 OTHER = (
     ("set-up, pytest, GDS, CDL, LEF, extraction", 4, 2),
-    ("make block", 5, 0),
+    ("make block", 1, 0),
     ("mutex balance bisection", 0, 6),
     ("signoff run, whole, with faults and benches", 1, 30),
 )
@@ -172,7 +174,8 @@ def render(found, per_point, arc_per_side, rows, count_corners, revision=""):
     table.append(("characterisation, whole library", "0", f"{total:.1f}"))
     table.append(("total", str(serial), f"{cpu:.1f}"))
     lines += [
-        "Against the rest of the plan's budget, in serial minutes and CPU-minutes:",
+        "Against the rest of the plan's budget, in serial minutes and CPU-minutes. The make block row",
+        "is recounted from the interim block's runs, which took 45 to 57 s on two cores.",
         "",
     ] + rst(table) + [
         "",

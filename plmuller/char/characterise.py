@@ -17,7 +17,8 @@ RESULT = "result.json"
 
 
 def workers():
-    return os.cpu_count() or 1
+    # as nproc counts them: the cores that this process may run on
+    return len(os.sched_getaffinity(0)) or 1
 
 
 class Job:

@@ -1,0 +1,34 @@
+module pipe4 (in_req, in_ack, out_req, out_ack0, out_ack1, reset_b);
+	input in_req;
+	output in_ack;
+	output out_req;
+	input out_ack0, out_ack1;
+	input reset_b;
+
+	wire req, ack0, ack1, ack, reset;
+	wire [3:0] request;
+	wire [3:0] ready;
+
+	// port buffers
+	sg13g2_buf_1 in_req_buffer (.A(in_req), .X(req));
+	sg13g2_buf_1 out_ack0_buffer (.A(out_ack0), .X(ack0));
+	sg13g2_buf_1 out_ack1_buffer (.A(out_ack1), .X(ack1));
+	sg13g2_buf_1 reset_buffer (.A(reset_b), .X(reset));
+	sg13g2_buf_1 in_ack_buffer (.A(request[0]), .X(in_ack));
+	sg13g2_buf_1 out_req_buffer (.A(request[3]), .X(out_req));
+
+	// stages
+	c2r_1 stage0 (.A(req), .B(ready[0]), .RESET_B(reset), .Q(request[0]));
+	c2r_1 stage1 (.A(request[0]), .B(ready[1]), .RESET_B(reset), .Q(request[1]));
+	c2r_1 stage2 (.A(request[1]), .B(ready[2]), .RESET_B(reset), .Q(request[2]));
+	c2r_1 stage3 (.A(request[2]), .B(ready[3]), .RESET_B(reset), .Q(request[3]));
+
+	// acknowledges
+	sg13g2_inv_1 ready_inverter0 (.A(request[1]), .Y(ready[0]));
+	sg13g2_inv_1 ready_inverter1 (.A(request[2]), .Y(ready[1]));
+	sg13g2_inv_1 ready_inverter2 (.A(request[3]), .Y(ready[2]));
+	sg13g2_inv_1 ready_inverter3 (.A(ack), .Y(ready[3]));
+
+	// the two consumers' acknowledges joined
+	c2_1 ack_join (.A(ack0), .B(ack1), .Q(ack));
+endmodule

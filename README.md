@@ -44,13 +44,15 @@ projects the whole library's budget from them.
 ## Set-up and test
 
 The project needs IHP SG13G2 under $PDK_ROOT, KLayout, ngspice, Magic, Netgen, Icarus
-Verilog and the `signoff` command on the PATH. `signoff` is the project's sign-off: only a
+Verilog, OpenROAD with OpenSTA, OpenROAD-flow-scripts under $FLOW_HOME and the `signoff`
+command on the PATH. `signoff` is the project's sign-off: only a
 run whose last line is SIGNOFF PASS is signed off, and a run that ends SIGNOFF OPEN still has
 the items of signoff/pending to do.
 
     make          # creates .venv, builds every listed cell and all its views under build/
-    make check    # the test command: pytest, every cell rebuilt and characterised, the tests
-                  # of what was built, signoff run, signoff/pending
+    make check    # the test command: pytest, every cell rebuilt and characterised, the block
+                  # routed and its testbench, the tests of what was built, signoff run,
+                  # signoff/pending
 
 Both create .venv and install what the project imports (klayout, jinja2, liberty-parser,
 numpy, matplotlib, pytest); every one of these is served by PyPI. `make corners`
@@ -75,3 +77,28 @@ One cell, one PCell or one step can be built on its own:
 PCell parameters are strings with lengths in um. A parameter that does not parse, names an
 unknown device, lies below the kit's minimum or disagrees with another makes the command
 exit with status 2 and one line naming the parameter, and no file is written.
+
+## Block
+
+block/ holds a four-stage Muller pipeline that places and routes the cells beside
+sg13g2_stdcell, so that signoff can judge them in a real block. Each stage is a c2r_1 whose A
+is the request from the stage before and whose B is an sg13g2_inv_1 of the next stage's Q; a
+c2_1 joins the acknowledges of two consumers, and every port has an sg13g2_buf_1. The block
+input reset_b clears every stage while it is low.
+
+    make block        # ORFS with the ihp-sg13g2 platform into build/block
+    make block-test   # the routed netlist in Icarus, with the cells' models and SDF from OpenSTA
+
+block/config.mk takes the LEF, Liberty and GDS of the cells just built and lists them in
+DONT_USE, so that synthesis never maps logic onto them. Tracks run at 0.48 um in x and 0.42 um
+in y on Metal1 to Metal5, and only fill cells fill the rows, because the kit's decap cells
+break M1.b. The flow's own `make lvs` does not run as installed; the block's DRC and LVS are
+signoff's `routed` check, on build/block/6_final.odb and build/block/6_final.gds.
+
+The testbench (block/pipe4_tb.v, run by `python -m plmuller.block`) resets the block, sends 24
+tokens as two-phase transitions and counts them at the far end. It fails on any X on a port
+after reset, on a count that differs and on a stream that stalls past its step limit. The
+cells' UDPs have no initial value, so a stage that reset does not reach shows as X. OpenSTA
+gives an arc that it breaks to cut a loop no delay in its SDF, so block/write_sdf.tcl assigns
+each such arc the delay that report_dcalc finds, and Icarus drops conditional SDF paths, so
+the runner merges them into one path of the later delay of each edge before Icarus reads them.
