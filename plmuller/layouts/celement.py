@@ -159,9 +159,7 @@ def generate_static(layout, name):
     wire = r["M1_a"] / 2
     pad = pad_size()
 
-    # strips start clear of the input pins
-    x_pin = {net: pitch * track for net, track in PIN_TRACKS.items()}
-    x0 = snap(max(x_pin.values()) + pin_half + r["M1_b"] + half - (r["Cnt_c"] + half))
+    x0 = strip_start()
     n_strip = strip(layout, top, "sg13_lv_nmos", wn, l, pieces_of(NMOS_NETS), x0, n_band[0])
     p_low = snap(p_band[1] - wp)
     p_strip = strip(layout, top, "sg13_lv_pmos", wp, l, pieces_of(PMOS_NETS), x0, p_low)
@@ -218,18 +216,44 @@ def generate_static(layout, name):
         x_gate = [x for x, yy in contacts["s"] if abs(yy - y) < 1e-6][0]
         hline(x_s, x_gate, y)
 
-    # input links out to the pins left of the strips
+    pins_and_straps(layout, top, n_strip, p_strip, contacts, row, x_out)
+    template(layout, top, width_in_sites(n_strip, p_strip, track))
+    return top
+
+
+def strip_start():
+    # the strips' first contact clears the input pins
+    r = rules()
+    half = r["Cnt_a"] / 2
+    x_pin = max(r.number("pin", "pitch") * track for track in PIN_TRACKS.values())
+    return snap(x_pin + r.pin_width / 2 + r["M1_b"] + half - (r["Cnt_c"] + half))
+
+
+def pins_and_straps(layout, top, n_strip, p_strip, contacts, row, x_out):
+    # input links and pins left of the strips, the output pin on its track right of the drains
+    # and joined to them, and the supply straps; returns the output pin's span
+    r = rules()
+    canvas = Canvas(layout, top)
+    half = r["Cnt_a"] / 2
+    wire = r["M1_a"] / 2
+    pitch = r.number("pin", "pitch")
+
+    def hline(x1, x2, y):
+        left, right = sorted((x1, x2))
+        canvas.box("Metal1", left - half, y - wire, right + half, y + wire)
+
     for gate in ("A", "B"):
         for x, y in contacts[gate]:
-            hline(x_pin[gate], x, y)
+            hline(pitch * PIN_TRACKS[gate], x, y)
 
-    # output pin, joined to the drain contacts beside them so that it clears the s pads
+    # the output pin clears the s pads because it joins the drains beside them
+    x_q = [x for net, x in n_strip["columns"] if net == "Q"][0]
     low, high = n_strip["metal"][x_q][0], p_strip["metal"][x_q][1]
     for bottom, high_ in (n_strip["metal"][x_q], p_strip["metal"][x_q]):
         canvas.box("Metal1", x_q - half, bottom, x_out, high_)
     (x_feedback, y_feedback), = contacts["Q"]
     hline(x_feedback, x_out, y_feedback)
-    place(layout, top, "rail", {"name": "Q", "track": str(track), "span": f"{low:g},{high:g}"})
+    place(layout, top, "rail", {"name": "Q", "track": str(round(x_out / pitch)), "span": f"{low:g},{high:g}"})
 
     # input pins: B below the A row, A over its full row
     b_high = snap(row["A"] - wire - r["M1_b"], r.grid)
@@ -238,17 +262,18 @@ def generate_static(layout, name):
     place(layout, top, "rail", {"name": "A", "track": str(PIN_TRACKS["A"]),
                                 "span": f"{row['n'] - wire:g},{row['p'] + wire:g}"})
 
-    # supply straps
     rails = {"VSS": r.number("rail", "vss"), "VDD": r.number("rail", "vdd")}
     for x in [x for net, x in n_strip["columns"] if net == "VSS"]:
         canvas.box("Metal1", x - half, rails["VSS"][0], x + half, n_strip["metal"][x][1])
     for x in [x for net, x in p_strip["columns"] if net == "VDD"]:
         canvas.box("Metal1", x - half, p_strip["metal"][x][0], x + half, rails["VDD"][1])
+    return low, high
 
+
+def width_in_sites(n_strip, p_strip, last_track):
+    r = rules()
     right = max(n_strip["activ"][2], p_strip["activ"][2]) + r["Act_b"] / 2
-    sites = max(math.ceil(right / r.site - 1e-9), track + 1)
-    template(layout, top, sites)
-    return top
+    return max(math.ceil(right / r.site - 1e-9), last_track + 1)
 
 
 def gate_columns(canvas, nmos, pmos, alone=None):
@@ -360,8 +385,7 @@ def generate_reset(layout, name):
     wire = r["M1_a"] / 2
     pad = pad_size()
     row = metal_rows(wn, wp)
-    x_pin = {net: pitch * track for net, track in PIN_TRACKS.items()}
-    x0 = snap(max(x_pin.values()) + pin_half + r["M1_b"] + half - (r["Cnt_c"] + half))
+    x0 = strip_start()
     p_low = snap(p_band[1] - wp)
 
     # the output inverter moves right until its s pads sit between the drain and the pin track
@@ -444,18 +468,7 @@ def generate_reset(layout, name):
     side = max(r["Mn_a"] / 2, r["V1_a"] / 2 + r["Mn_c"])
     canvas.box("Metal2", f_columns[0] - end, y_f - side, f_columns[-1] + end, y_f + side)
 
-    # inputs A and B out to their pins left of the strips
-    for gate in ("A", "B"):
-        for x, y in contacts[gate]:
-            hline(x_pin[gate], x, y)
-
-    # output pin, joined to the drains beside it
-    low, high = n_strip["metal"][x_q][0], p_strip["metal"][x_q][1]
-    for bottom, high_ in (n_strip["metal"][x_q], p_strip["metal"][x_q]):
-        canvas.box("Metal1", x_q - half, bottom, x_out, high_)
-    (x_feedback, y_feedback), = contacts["Q"]
-    hline(x_feedback, x_out, y_feedback)
-    place(layout, top, "rail", {"name": "Q", "track": str(track), "span": f"{low:g},{high:g}"})
+    low, high = pins_and_straps(layout, top, n_strip, p_strip, contacts, row, x_out)
 
     # RESET_B pads joined in the B row, then on Metal2 over the output pin to a pin of their own
     (x_first, y_reset), (x_last, _) = sorted(contacts["RESET_B"])
@@ -466,22 +479,5 @@ def generate_reset(layout, name):
     via_stack(canvas, x_reset, y_reset, "y")
     canvas.box("Metal2", x_last - end, y_reset - side, x_reset + end, y_reset + side)
     place(layout, top, "rail", {"name": "RESET_B", "track": str(reset_track), "span": f"{low:g},{high:g}"})
-
-    # input pins: B below the A row, A over its full row
-    b_high = snap(row["A"] - wire - r["M1_b"], r.grid)
-    b_low = snap(r.number("rail", "vss")[1] + r["M1_b"], r.grid)
-    place(layout, top, "rail", {"name": "B", "track": str(PIN_TRACKS["B"]), "span": f"{b_low:g},{b_high:g}"})
-    place(layout, top, "rail", {"name": "A", "track": str(PIN_TRACKS["A"]),
-                                "span": f"{row['n'] - wire:g},{row['p'] + wire:g}"})
-
-    # supply straps
-    rails = {"VSS": r.number("rail", "vss"), "VDD": r.number("rail", "vdd")}
-    for x in columns_of(n_strip, "VSS"):
-        canvas.box("Metal1", x - half, rails["VSS"][0], x + half, n_strip["metal"][x][1])
-    for x in columns_of(p_strip, "VDD"):
-        canvas.box("Metal1", x - half, p_strip["metal"][x][0], x + half, rails["VDD"][1])
-
-    right = max(n_strip["activ"][2], p_strip["activ"][2]) + r["Act_b"] / 2
-    sites = max(math.ceil(right / r.site - 1e-9), reset_track + 1)
-    template(layout, top, sites)
+    template(layout, top, width_in_sites(n_strip, p_strip, reset_track))
     return top

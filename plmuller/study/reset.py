@@ -4,7 +4,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..char.corners import CharError, corners
+from ..char.corners import CharError
 from ..char.deck import ports_of
 from ..circuits import cell as describe
 from ..circuits.celement import conventional, resettable
@@ -75,13 +75,7 @@ class ResetStudy:
 
 def study(program="ngspice"):
     started = time.monotonic()
-    try:
-        every = corners()
-    except CharError as error:
-        raise SizingError(str(error)) from None
-    typical = next((c for c in every if c.process == "tt"), None)
-    if typical is None:
-        raise SizingError("the specification names no typical corner")
+    every, typical = sizing.specified()
 
     # the variants and c2_1 on their schematic netlists at the typical corner
     variants = [Variant(f, p) for f in FOOTERS for p in PULLUPS]

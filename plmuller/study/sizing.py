@@ -715,8 +715,8 @@ def same_devices(first, second):
     return key(first) == key(second)
 
 
-def study(program="ngspice"):
-    started = time.monotonic()
+def specified():
+    # the specification's corners, and the typical one among them
     try:
         every = corners()
     except CharError as error:
@@ -724,6 +724,12 @@ def study(program="ngspice"):
     typical = next((c for c in every if c.process == "tt"), None)
     if typical is None:
         raise SizingError("the specification names no typical corner")
+    return every, typical
+
+
+def study(program="ngspice"):
+    started = time.monotonic()
+    every, typical = specified()
 
     # schematic sweep of every topology at the typical corner
     jobs = [schematic_job(d, typical, BUFFERED, BUILD / "grid" / f"{t.name}_{i:02d}")
