@@ -57,6 +57,7 @@ pending:
 check: $(VENV)/.installed
 	$(MAKE) --no-print-directory test
 	rm -rf build/gds build/views build/extracted build/char build/modelcheck build/handcheck build/block
+	$(MAKE) --no-print-directory cells
 	$(MAKE) --no-print-directory block-test
 	$(MAKE) --no-print-directory test-built
 	$(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
