@@ -1,10 +1,10 @@
-.. written by python -m plmuller.views c2_1 at commit 13055afe4163 with uncommitted changes
+.. written by python -m plmuller.views c2_1 at commit 1ec9ba17d099
 
 c2_1
 ====
 
 c2_1 is a two-input Muller C-element, static majority gate. Every figure on this page was made by ``python -m plmuller.views c2_1``
-at commit 13055afe4163 with uncommitted changes, from the netlist that ``signoff extract`` wrote for the cell's layout,
+at commit 1ec9ba17d099, from the netlist that ``signoff extract`` wrote for the cell's layout,
 with the kit's transistor models at each corner.
 
 Function
@@ -176,7 +176,7 @@ Runs, simulated points, CPU time and the pinned largest time step, for each corn
 ===============  ====  ======  =====  =======
 corner           runs  points  CPU s  step ps
 ===============  ====  ======  =====  =======
-typ_1p20V_25C    18    308     42.5   4 to 40
-slow_1p08V_125C  18    304     40.4   4 to 40
-fast_1p32V_m40C  18    308     36.4   4 to 40
+typ_1p20V_25C    18    308     46.0   4 to 40
+slow_1p08V_125C  18    304     48.5   4 to 40
+fast_1p32V_m40C  18    308     43.8   4 to 40
 ===============  ====  ======  =====  =======

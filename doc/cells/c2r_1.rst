@@ -1,10 +1,10 @@
-.. written by python -m plmuller.views c2r_1 at commit 13055afe4163 with uncommitted changes
+.. written by python -m plmuller.views c2r_1 at commit 1ec9ba17d099
 
 c2r_1
 =====
 
 c2r_1 is a two-input Muller C-element, static majority gate, cleared while RESET_B is low. Every figure on this page was made by ``python -m plmuller.views c2r_1``
-at commit 13055afe4163 with uncommitted changes, from the netlist that ``signoff extract`` wrote for the cell's layout,
+at commit 1ec9ba17d099, from the netlist that ``signoff extract`` wrote for the cell's layout,
 with the kit's transistor models at each corner.
 
 Function
@@ -64,6 +64,8 @@ MP5     sg13_lv_pmos  s      RESET_B  VDD     0.30  0.13
 MN7     sg13_lv_nmos  Q      s        VSS     0.30  0.13
 MP6     sg13_lv_pmos  Q      s        VDD     0.30  0.13
 ======  ============  =====  =======  ======  ====  ====
+
+The sizes come from the sizing run of the report "c2r_1 reset study".
 
 Timing and energy
 -----------------
@@ -204,7 +206,7 @@ Runs, simulated points, CPU time and the pinned largest time step, for each corn
 ===============  ====  ======  =====  =======
 corner           runs  points  CPU s  step ps
 ===============  ====  ======  =====  =======
-typ_1p20V_25C    26    654     124.5  4 to 40
-slow_1p08V_125C  26    646     141.8  4 to 40
-fast_1p32V_m40C  25    637     115.2  4 to 40
+typ_1p20V_25C    26    654     121.0  4 to 40
+slow_1p08V_125C  26    646     119.0  4 to 40
+fast_1p32V_m40C  25    637     110.3  4 to 40
 ===============  ====  ======  =====  =======

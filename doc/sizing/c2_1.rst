@@ -7,9 +7,9 @@ c2_1 is the conventional static C-element: a majority gate onto the node s, whos
 inverter drives Q and whose Q branch holds s while A and B disagree. It was chosen from four
 topologies, every device at L 0.13, against a C-element of kit cells (Q = NAND(NAND(A, B),
 O21AI(A, B, Q)), two sg13g2_nand2_1 and one sg13g2_o21ai_1). Every figure on this page was
-made by ``python -m plmuller.study.sizing c2_1`` at commit 13055afe4163 with uncommitted
-changes, in 131 single-threaded ngspice runs, each in its own folder under
-build/sizing/c2_1, which took 88 s on 8 workers.
+made by ``python -m plmuller.study.sizing c2_1`` at commit 1ec9ba17d099, in 131
+single-threaded ngspice runs, each in its own folder under build/sizing/c2_1, which took 78
+s on 8 workers.
 
 Bench
 -----
