@@ -388,19 +388,20 @@ def generate_reset(layout, name):
     x0 = strip_start()
     p_low = snap(p_band[1] - wp)
 
-    # the output inverter moves right until its s pads sit between the drain and the pin track
+    # the output inverter moves right until its s pads sit between the drain and the pin track;
+    # its finger and drain move with the gap before it
     dry = pya.Layout()
     dry.dbu = layout.dbu
-    scratch = dry.create_cell("scratch")
+    n_strip = strip(dry, dry.create_cell("scratch"), "sg13_lv_nmos", wn, l, RESET_NMOS, x0, n_band[0])
+    (_, left, right) = n_strip["fingers"][7]
+    x_q = [x for net, x in n_strip["columns"] if net == "Q"][0]
     for step in range(round(pitch / r.grid) + 1):
-        gap = [snap(step * r.grid)]
-        n_strip = strip(dry, scratch, "sg13_lv_nmos", wn, l, RESET_NMOS, x0, n_band[0], gap)
-        (_, left, right) = n_strip["fingers"][7]
-        x_q = [x for net, x in n_strip["columns"] if net == "Q"][0]
-        x_out = pitch * math.ceil(x_q / pitch - 1e-9)
+        shift = snap(step * r.grid)
+        x_out = pitch * math.ceil((x_q + shift) / pitch - 1e-9)
         centre = x_out - pin_half - r["M1_b"] - half
-        if x_out - x_q <= half + pin_half + 1e-9 and left - 1e-9 <= centre + pad / 2 \
-                and centre - pad / 2 <= right + 1e-9:
+        if x_out - (x_q + shift) <= half + pin_half + 1e-9 and left + shift - 1e-9 <= centre + pad / 2 \
+                and centre - pad / 2 <= right + shift + 1e-9:
+            gap = [shift]
             break
     else:
         raise GeneratorError("no place for the output inverter's s pads")
@@ -426,7 +427,6 @@ def generate_reset(layout, name):
     def middle(anchors, x):
         return (anchors["metal"][x][0] + anchors["metal"][x][1]) / 2
 
-    x_q = columns_of(n_strip, "Q")[0]
     track = round(x_out / pitch)
 
     # gate pads: B1 and A1 turn away from each other, Q keeps its corner clear of B1's, the

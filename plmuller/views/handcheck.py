@@ -120,8 +120,7 @@ def events_of(description, vdd):
 
 def waves(inputs, events, vdd):
     ramp = SLEW / SLEW_SHARE
-    first = events[0].vector
-    shapes = {pin: [(0.0, level * vdd)] for pin, level in zip(inputs, first)}
+    shapes = {pin: [(0.0, level * vdd)] for pin, level in zip(inputs, events[0].vector)}
     for event in events:
         first, last = (0.0, vdd) if event.edge == "rise" else (vdd, 0.0)
         shapes[event.pin] += [(event.start, first), (event.start + ramp, last)]
