@@ -156,7 +156,6 @@ def generate_static(layout, name):
     half = r["Cnt_a"] / 2
     pitch = r.number("pin", "pitch")
     pin_half = r.pin_width / 2
-    wire = r["M1_a"] / 2
     pad = pad_size()
 
     x0 = strip_start()
@@ -167,13 +166,7 @@ def generate_static(layout, name):
 
     row = metal_rows(wn, wp)
 
-    def hline(x1, x2, y):
-        left, right = sorted((x1, x2))
-        canvas.box("Metal1", left - half, y - wire, right + half, y + wire)
-
-    def vline(x, y1, y2):
-        low, high = sorted((y1, y2))
-        canvas.box("Metal1", x - half, low, x + half, high)
+    hline, vline = wires(canvas)
 
     def column_x(strip_anchors, net, nth=0):
         found = [x for n, x in strip_anchors["columns"] if n == net]
@@ -221,6 +214,23 @@ def generate_static(layout, name):
     return top
 
 
+def wires(canvas):
+    # Metal1 wires of the least width between contact centres, across and along the rows
+    r = rules()
+    half = r["Cnt_a"] / 2
+    wire = r["M1_a"] / 2
+
+    def hline(x1, x2, y):
+        left, right = sorted((x1, x2))
+        canvas.box("Metal1", left - half, y - wire, right + half, y + wire)
+
+    def vline(x, y1, y2):
+        low, high = sorted((y1, y2))
+        canvas.box("Metal1", x - half, low, x + half, high)
+
+    return hline, vline
+
+
 def strip_start():
     # the strips' first contact clears the input pins
     r = rules()
@@ -238,9 +248,7 @@ def pins_and_straps(layout, top, n_strip, p_strip, contacts, row, x_out):
     wire = r["M1_a"] / 2
     pitch = r.number("pin", "pitch")
 
-    def hline(x1, x2, y):
-        left, right = sorted((x1, x2))
-        canvas.box("Metal1", left - half, y - wire, right + half, y + wire)
+    hline, _ = wires(canvas)
 
     for gate in ("A", "B"):
         for x, y in contacts[gate]:
@@ -382,7 +390,6 @@ def generate_reset(layout, name):
     half = r["Cnt_a"] / 2
     pitch = r.number("pin", "pitch")
     pin_half = r.pin_width / 2
-    wire = r["M1_a"] / 2
     pad = pad_size()
     row = metal_rows(wn, wp)
     x0 = strip_start()
@@ -413,13 +420,7 @@ def generate_reset(layout, name):
                     at={INVERTER: n_strip["origins"][INVERTER]})
     gate_columns(canvas, n_strip, p_strip, {RESET_ALONE: row["B"] + pad / 2})
 
-    def hline(x1, x2, y):
-        left, right = sorted((x1, x2))
-        canvas.box("Metal1", left - half, y - wire, right + half, y + wire)
-
-    def vline(x, y1, y2):
-        low, high = sorted((y1, y2))
-        canvas.box("Metal1", x - half, low, x + half, high)
+    hline, vline = wires(canvas)
 
     def columns_of(anchors, net):
         return [x for n, x in anchors["columns"] if n == net]
