@@ -1,10 +1,12 @@
 import tomllib
+from itertools import product
 from pathlib import Path
 
 import pytest
 
 from plmuller.circuits import CircuitError, Row, cell
 from plmuller.circuits.function import Function, expression, sdf_condition
+from plmuller.views.handcheck import truth
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = tomllib.loads((ROOT / "tests" / "cases" / "arcs.toml").read_text())
@@ -94,12 +96,33 @@ def test_no_forcing_vector_fails():
         holding.settled()
 
 
-def test_expressions_and_free_states():
+def test_expressions():
     assert expression(["A", "B"], [(1, 1)]) == "A&B"
     assert expression(["A"], [(0,), (1,)]) == ""
-    # an unreachable state may join a cube, and never stands alone
-    assert expression(["A", "B"], [(1, 1)], [(0, 1)]) == "B"
     assert expression(["A", "B"], [(0, 0), (1, 1)]) == "(!A&!B) | (A&B)"
+    assert expression(["A", "B", "R"], [(0, 1, 1), (1, 0, 1), (1, 1, 1)]) == "(B&R) | (A&R)"
+
+
+@pytest.mark.parametrize("name", sorted(CASES))
+def test_a_when_holds_on_the_measured_side_states_only(name):
+    # side states that no settled state reaches stay out as well; clear and preset arcs are
+    # unconditional
+    found = function(name)
+    for arc in found.arcs():
+        if arc.kind != "combinational":
+            assert found.when(arc) == ""
+            continue
+        names = found.others(arc.pin)
+        when = found.when(arc)
+        for side in product((0, 1), repeat=len(names)):
+            holds = not when or truth(when, dict(zip(names, side)))
+            assert bool(holds) == (side in arc.sides), (arc, when, side)
+
+
+def test_c2r_1_falls_name_the_idle_reset():
+    found = function("c2r_1")
+    falls = {arc.pin: found.when(arc) for arc in found.arcs() if arc.edge == "fall" and arc.kind == "combinational"}
+    assert falls == {"A": "!B&RESET_B", "B": "!A&RESET_B"}
 
 
 def test_sdf_conditions():
@@ -136,6 +159,7 @@ def test_c2r_1_description_gives_the_case_table():
     assert description.resets == tuple(CASES["c2r_1"]["resets"])
     found = Function(description.inputs, description.table, "c2r_1", description.resets)
     (clear,) = [arc for arc in found.arcs() if arc.kind == "clear"]
+    # a clear arc stays unconditional, though with A and B low the output is low already
     assert (clear.pin, clear.edge, clear.output, found.when(clear)) == ("RESET_B", "fall", "fall", "")
 
 

@@ -1,18 +1,25 @@
 import json
+import math
 import tomllib
 from pathlib import Path
 
+import numpy
 import pytest
 from liberty.parser import parse_liberty
 
 from plmuller.char.grid import LOADS, SLEWS
 from plmuller.circuits import Cell, Row, cell
 from plmuller.circuits.function import Function
-from plmuller.views.liberty import LibertyError, area_of, read_result, render_liberty
+from plmuller.views.liberty import (MAX_TRANSITION, NS, LibertyError, area_of, below, max_capacitance, read_result,
+                                    render_corners, render_liberty, write_liberties)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = tomllib.loads((ROOT / "tests" / "cases" / "arcs.toml").read_text())
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")
+# a load line where the characteriser adds one at a bend, and another for a second 7x8 set
+ADDED_LOAD = 0.0122
+OTHER_LOAD = 0.0506
+ADDED_SLEW = 0.05
 
 
 def description(name):
@@ -51,6 +58,21 @@ def fabricated(described, delay=100e-12):
             "leakage": leakage, "capacitance": capacitance}
 
 
+def reindexed(arc, slews, loads, k=0):
+    # an arc's tables on other indexes, by the same formula as fabricated()
+    table = [[100e-12 + k * 1e-12 + slew * 1e-10 + load * 1e-9 for load in loads] for slew in slews]
+    arc.update(index_1=list(slews), index_2=list(loads), delay=table,
+               slew=[[value / 2 for value in row] for row in table],
+               energy=[[10e-15] * len(loads) for _ in slews])
+
+
+def transitions(arc, last, first=None):
+    # an arc's transition rows at the largest slew (and the least, if given), in ns
+    arc["slew"][-1] = [value / NS for value in last]
+    if first is not None:
+        arc["slew"][0] = [value / NS for value in first]
+
+
 def read(text, name):
     return parse_liberty(text).get_group("cell", name)
 
@@ -75,7 +97,7 @@ def groups(found, output):
 @pytest.mark.parametrize("name", sorted(CASES))
 def test_arcs_in_the_liberty_follow_the_statetable(name):
     described = description(name)
-    text = render_liberty(described, fabricated(described), 10.0)
+    text = render_corners(described, [fabricated(described)], 10.0)[0]
     found = read(text, name)
     expected = sorted(({"pin": arc["pin"], "output": arc["output"], "type": arc["type"], "sense": arc["sense"],
                         "when": arc["when"]} for arc in CASES[name]["arcs"]),
@@ -86,7 +108,7 @@ def test_arcs_in_the_liberty_follow_the_statetable(name):
 def test_units_and_scaling():
     described = description("c2_1")
     result = fabricated(described)
-    found = read(render_liberty(described, result, 18.144), "c2_1")
+    found = read(render_corners(described, [result], 18.144)[0], "c2_1")
     assert float(found["area"]) == pytest.approx(18.144)
     pin = [group for group in found.get_groups("pin") if group.args[0] == "Q"][0]
     timing = pin.get_groups("timing")[0]
@@ -107,7 +129,7 @@ def test_units_and_scaling():
 
 def test_first_line_names_the_command():
     described = description("c2_1")
-    assert render_liberty(described, fabricated(described), 1.0).splitlines()[0] == \
+    assert render_corners(described, [fabricated(described)], 1.0)[0].splitlines()[0] == \
         "/* written by python -m plmuller.views c2_1 */"
 
 
@@ -116,7 +138,7 @@ def test_two_timings_under_one_condition_fail():
     result = fabricated(described)
     result["arcs"].append(dict(result["arcs"][0]))
     with pytest.raises(LibertyError, match="two cell_rise"):
-        render_liberty(described, result, 1.0)
+        render_liberty(described, result, 1.0, 0.3)
 
 
 @pytest.mark.parametrize("change, message", [
@@ -130,7 +152,7 @@ def test_a_result_that_does_not_fit_fails(change, message):
     result = fabricated(described)
     change(result)
     with pytest.raises(LibertyError, match=message):
-        render_liberty(described, result, 1.0)
+        render_liberty(described, result, 1.0, 0.3)
 
 
 def test_a_garbled_or_missing_result_fails(tmp_path):
@@ -175,3 +197,286 @@ def test_the_built_liberty_reads_back(corner):
     assert [unquote(group["when"]) for group in found.get_groups("leakage_power")] == \
         [state["when"] for state in result["leakage"]]
     assert cell("c2_1").inputs == ("A", "B")
+
+
+def q_limit(text, name):
+    pin = [group for group in read(text, name).get_groups("pin") if group.args[0] == "Q"][0]
+    return float(pin["max_capacitance"])
+
+
+# rows at the largest slew, ns, on LOADS (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+CROSSING = [0.1, 0.5, 0.9, 1.5, 2.0, 2.8, 4.0]
+LATE = [0.1, 0.5, 0.9, 1.5, 2.0, 2.3, 2.6]
+NEVER = [0.1, 0.3, 0.5, 0.8, 1.2, 1.8, 2.5]
+
+
+def test_max_capacitance_where_the_transition_passes_the_limit():
+    result = fabricated(description("c2_1"))
+    transitions(result["arcs"][0], CROSSING)
+    # between 0.108 pF (2.0 ns) and 0.18 pF (2.8 ns): 0.108 + 0.072 * 0.5074 / 0.8
+    assert max_capacitance(result) == pytest.approx(0.153666, abs=1e-9)
+    # the least slew's row plays no part
+    transitions(result["arcs"][0], CROSSING, first=[3.0] * len(LOADS))
+    assert max_capacitance(result) == pytest.approx(0.153666, abs=1e-9)
+
+
+def test_max_capacitance_where_the_transition_never_reaches_the_limit():
+    result = fabricated(description("c2_1"))
+    for arc in result["arcs"]:
+        transitions(arc, NEVER)
+    assert max_capacitance(result) == 0.3
+    described = description("c2_1")
+    assert q_limit(render_corners(described, [result], 1.0)[0], "c2_1") == 0.3
+
+
+@pytest.mark.parametrize("at_0108, expected", [
+    # equal at 0.108 pF gives that load
+    (MAX_TRANSITION, 0.108),
+    # a hair above: 0.108 - 0.0432 * 1e-6 / (2.5074 + 1e-6 - 1.5)
+    (MAX_TRANSITION + 1e-6, 0.108 - 0.0432e-6 / 1.007401),
+    # a hair below: 0.108 + 0.072 * 1e-6 / (2.8 - 2.5074 + 1e-6)
+    (MAX_TRANSITION - 1e-6, 0.108 + 0.072e-6 / 0.292601),
+])
+def test_max_capacitance_just_past_the_limit(at_0108, expected):
+    assert (MAX_TRANSITION / NS) * NS == MAX_TRANSITION
+    result = fabricated(description("c2_1"))
+    transitions(result["arcs"][2], [0.1, 0.5, 0.9, 1.5, at_0108, 2.8, 4.0])
+    found = max_capacitance(result)
+    assert found == pytest.approx(expected, abs=1e-12)
+    if at_0108 > MAX_TRANSITION:
+        assert found < 0.108
+    elif at_0108 < MAX_TRANSITION:
+        assert found > 0.108
+
+
+@pytest.mark.parametrize("first, second", [(CROSSING, LATE), (LATE, CROSSING)])
+def test_max_capacitance_takes_the_least_table(first, second):
+    result = fabricated(description("c2_1"))
+    transitions(result["arcs"][0], first)
+    transitions(result["arcs"][3], second)
+    assert max_capacitance(result) == pytest.approx(0.153666, abs=1e-9)
+
+
+def test_the_written_limit_is_rounded_down():
+    described = description("c2_1")
+    result = fabricated(described)
+    transitions(result["arcs"][0], [0.1, 0.5, 0.9, 1.5, 2.0, 2.7, 4.0])
+    # 0.108 + 0.072 * 0.5074 / 0.7 = 0.16018971..., which rounds to 0.16019
+    assert max_capacitance(result) == pytest.approx(0.108 + 0.072 * 0.5074 / 0.7, abs=1e-12)
+    assert "max_capacitance : 0.160189;" in render_corners(described, [result], 1.0)[0]
+    assert [below(value) for value in (0.3, 0.153666, 0.1069119221808967, 0.0012345678)] == \
+        ["0.3", "0.153666", "0.106911", "0.00123456"]
+
+
+def test_a_late_crossing_alone():
+    result = fabricated(description("c2_1"))
+    transitions(result["arcs"][3], LATE)
+    # between 0.18 pF (2.3 ns) and 0.3 pF (2.6 ns): 0.18 + 0.12 * 0.2074 / 0.3
+    assert max_capacitance(result) == pytest.approx(0.26296, abs=1e-9)
+
+
+def corner_results(described, rows):
+    found = []
+    for corner, row in zip(CORNERS, rows):
+        result = fabricated(described)
+        result["corner"] = corner
+        transitions(result["arcs"][1], row)
+        found.append(result)
+    return found
+
+
+@pytest.mark.parametrize("rows", [(CROSSING, LATE, NEVER), (NEVER, LATE, CROSSING), (LATE, CROSSING, NEVER)])
+def test_every_corner_takes_the_least_max_capacitance(rows):
+    described = description("c2r_1")
+    results = corner_results(described, rows)
+    figures = [max_capacitance(result) for result in results]
+    assert len(set(figures)) == 3
+    texts = render_corners(described, results, 1.0)
+    for text, result in zip(texts, results):
+        assert f"operating_conditions ({result['corner']})" in text
+        assert q_limit(text, "c2r_1") == pytest.approx(0.153666, rel=1e-5)
+
+
+def test_the_written_corners_carry_the_least(tmp_path):
+    described = description("c2_1")
+    results = corner_results(described, (LATE, NEVER, CROSSING))
+    sources = []
+    for result in results:
+        sources.append(tmp_path / f"{result['corner']}.json")
+        sources[-1].write_text(json.dumps(result))
+    lef = tmp_path / "c2_1.lef"
+    lef.write_text("MACRO c2_1\n  SIZE 4.8 BY 3.78 ;\nEND c2_1\n")
+    targets = [tmp_path / "lib" / corner / "c2_1.lib" for corner in CORNERS]
+    assert write_liberties(described, sources, lef, targets) == targets
+    for target in targets:
+        assert q_limit(target.read_text(), "c2_1") == pytest.approx(0.153666, rel=1e-5)
+    # a missing corner fails and writes nothing
+    for target in targets:
+        target.unlink()
+    with pytest.raises(LibertyError, match="cannot read"):
+        write_liberties(described, sources[:2] + [tmp_path / "none.json"], lef, targets)
+    assert not any(target.exists() for target in targets)
+
+
+def ragged(arc):
+    arc["slew"][3].pop()
+
+
+def short(arc):
+    arc["slew"].pop()
+
+
+def word(arc):
+    arc["slew"][-1][2] = "0.4"
+
+
+def empty(arc):
+    arc["slew"][-1][2] = None
+
+
+def unindexed(arc):
+    arc.pop("index_2")
+
+
+def untabled(arc):
+    arc.pop("slew")
+
+
+def unsorted_loads(arc):
+    arc["index_2"][2], arc["index_2"][3] = arc["index_2"][3], arc["index_2"][2]
+
+
+def repeated_load(arc):
+    arc["index_2"][3] = arc["index_2"][2]
+
+
+def unsorted_slews(arc):
+    arc["index_1"][0], arc["index_1"][1] = arc["index_1"][1], arc["index_1"][0]
+
+
+def not_a_number(arc):
+    arc["slew"][-1][4] = math.nan
+
+
+def infinite(arc):
+    arc["slew"][-1][6] = math.inf
+
+
+def infinite_load(arc):
+    arc["index_2"][-1] = math.inf
+
+
+def past_at_the_least_load(arc):
+    arc["slew"][-1][0] = 3.0 / NS
+
+
+@pytest.mark.parametrize("change, message", [
+    (ragged, "has not 7 values"), (short, "has not 7 rows"), (word, "not a finite number"),
+    (empty, "not a finite number"), (unindexed, "no index_2"), (untabled, "no slew"),
+    (unsorted_loads, "index_2 does not increase"), (repeated_load, "index_2 does not increase"),
+    (unsorted_slews, "index_1 does not increase"), (not_a_number, "not a finite number"),
+    (infinite, "not a finite number"), (infinite_load, "not a finite number"),
+    (past_at_the_least_load, "past 2.5074 ns already"),
+])
+def test_a_garbled_transition_table_fails(change, message):
+    described = description("c2_1")
+    result = fabricated(described)
+    change(result["arcs"][1])
+    with pytest.raises(LibertyError, match=message):
+        max_capacitance(result)
+    with pytest.raises(LibertyError, match=message):
+        render_corners(described, [fabricated(described), result], 1.0)
+
+
+def test_no_transition_tables_fail():
+    result = fabricated(description("c2_1"))
+    result["arcs"] = []
+    with pytest.raises(LibertyError, match="no transition tables"):
+        max_capacitance(result)
+    with pytest.raises(LibertyError, match="no corners"):
+        render_corners(description("c2_1"), [], 1.0)
+
+
+def indexes(group):
+    return tuple(tuple(float(v) for v in group.get_array(key).flatten())
+                 for key in ("index_1", "index_2") if group.get(key) is not None)
+
+
+def tables(group):
+    for child in group.groups:
+        if child.get("values") is not None:
+            yield child
+        else:
+            yield from tables(child)
+
+
+def test_every_table_names_a_template_of_its_own_indexes():
+    described = description("c2r_1")
+    result = fabricated(described)
+    loads = sorted(LOADS + (ADDED_LOAD,))
+    for k, arc in enumerate(result["arcs"][:3]):
+        reindexed(arc, SLEWS, loads, k)
+    reindexed(result["arcs"][3], sorted(SLEWS + (ADDED_SLEW,)), LOADS, 3)
+    reindexed(result["arcs"][4], SLEWS, sorted(LOADS + (OTHER_LOAD,)), 4)
+    for lone in result["lones"]:
+        if lone["pin"] == "B":
+            lone["index_1"] = sorted(SLEWS + (ADDED_SLEW,))
+            lone["energy"] = lone["energy"] + [lone["energy"][-1]]
+    text = render_corners(described, [result], 1.0)[0]
+    library = parse_liberty(text)
+    templates = {}
+    for kind in ("lu_table_template", "power_lut_template"):
+        for group in library.get_groups(kind):
+            name = unquote(group.args[0])
+            assert name not in templates
+            templates[name] = indexes(group)
+    used = set()
+    found = tables(library.get_group("cell", "c2r_1"))
+    for table in found:
+        name = unquote(table.args[0])
+        used.add(name)
+        assert indexes(table) == templates[name], (table.group_name, name)
+    assert used == set(templates)
+    assert set(templates) == {"TIMING_DELAY_7x8ds1", "TIMING_DELAY_8x7ds1", "TIMING_DELAY_7x8ds1_2",
+                              "TIMING_DELAY_7x7ds1", "POWER_7x8ds1", "POWER_8x7ds1", "POWER_7x8ds1_2",
+                              "POWER_7x7ds1", "passive_POWER_7x1ds1", "passive_POWER_8x1ds1"}
+    assert templates["TIMING_DELAY_7x8ds1"][1] == pytest.approx(loads)
+
+
+def test_the_kit_grid_keeps_the_kit_template_names():
+    described = description("c2_1")
+    library = parse_liberty(render_corners(described, [fabricated(described)], 1.0)[0])
+    names = [unquote(group.args[0]) for kind in ("lu_table_template", "power_lut_template")
+             for group in library.get_groups(kind)]
+    assert names == ["TIMING_DELAY_7x7ds1", "POWER_7x7ds1", "passive_POWER_7x1ds1"]
+
+
+def crossings(result):
+    # numpy.interp along each transition row at the largest slew; past the row's end it gives
+    # the largest load
+    figures = []
+    for arc in result["arcs"]:
+        row = numpy.array(arc["slew"][-1]) * 1e9
+        assert numpy.all(numpy.diff(row) > 0)
+        figures.append(float(numpy.interp(MAX_TRANSITION, row, arc["index_2"])))
+    return min(figures)
+
+
+@pytest.mark.built
+def test_the_built_max_capacitance_of_c2_1_at_typ():
+    result = json.loads((ROOT / "build" / "char" / "c2_1" / "typ_1p20V_25C" / "result.json").read_text())
+    assert max_capacitance(result) == pytest.approx(crossings(result), rel=1e-9)
+
+
+@pytest.mark.built
+def test_the_built_liberty_carries_the_least_max_capacitance_and_its_own_templates():
+    figures = [crossings(json.loads((ROOT / "build" / "char" / "c2_1" / corner / "result.json").read_text()))
+               for corner in CORNERS]
+    for corner in CORNERS:
+        text = (ROOT / "build" / "views" / "lib" / corner / "c2_1.lib").read_text()
+        assert q_limit(text, "c2_1") == pytest.approx(min(figures), rel=1e-5)
+        library = parse_liberty(text)
+        templates = {unquote(group.args[0]): indexes(group)
+                     for kind in ("lu_table_template", "power_lut_template") for group in library.get_groups(kind)}
+        for table in tables(library.get_group("cell", "c2_1")):
+            assert indexes(table) == templates[unquote(table.args[0])], (corner, table.group_name)

@@ -137,3 +137,36 @@ def test_the_seeds_reach_an_unknown_node():
     function = Function(c2_1.inputs, c2_1.table, c2_1.name)
     starts = [sequence(len(c2_1.inputs), seed, 1)[0] for seed in SEEDS]
     assert any(function.forced(start) is None for start in starts)
+
+
+@pytest.mark.parametrize("width", [2, 3])
+def test_the_sequence_moves_one_input_a_step(width):
+    from plmuller.views.modelcheck import sequence
+
+    for seed in range(1000):
+        vectors = sequence(width, seed, STEPS)
+        assert len(vectors) == STEPS + 1
+        for before, after in zip(vectors, vectors[1:]):
+            assert sum(a != b for a, b in zip(before, after)) == 1, (seed, before, after)
+
+
+def test_given_single_steps_pass(tmp_path, model):
+    vectors = [(0, 0), (0, 1), (1, 1), (1, 0), (0, 0)]
+    summary = check(model, LIBERTY, tmp_path / "run", vectors=vectors)
+    assert summary == {"cell": "c2_1", "seed": None, "steps": 4, "mismatches": 0}
+    assert (tmp_path / "run" / "c2_1_bench.log").read_text().split("\n")[2] == "step 2 1 1 : 1"
+
+
+@pytest.mark.parametrize("vectors, message", [
+    ([(0, 0), (0, 1), (1, 0), (0, 0)], "step 2 changes A and B"),
+    ([(1, 1), (0, 0)], "step 1 changes A and B"),
+    ([(0, 0), (0, 1), (0, 1)], "step 2 changes no input"),
+    ([(0, 0), (0, 1, 1)], "vector 1 is (0, 1, 1)"),
+    ([(0, 0), (0, 2)], "vector 1 is (0, 2)"),
+    ([(0, 0)], "0 steps check nothing"),
+])
+def test_a_list_with_other_than_one_input_a_step_is_refused(tmp_path, model, vectors, message):
+    with pytest.raises(ModelCheckError, match=re.escape(message)):
+        check(model, LIBERTY, tmp_path / "run", vectors=vectors)
+    # refused before any bench is written or simulated, not judged
+    assert not (tmp_path / "run").exists()

@@ -15,8 +15,6 @@ class Arc:
     output: str
     kind: str
     sides: tuple
-    # side states that no settled state reaches
-    free: tuple = ()
 
     @property
     def sense(self):
@@ -190,16 +188,8 @@ class Function:
             kind = self.kind(pin, 1 - event.vector[event.pin], event.after)
             side = event.vector[:event.pin] + event.vector[event.pin + 1:]
             groups.setdefault((pin, edge, output, kind), set()).add(side)
-        settled = set(self.settled())
-        found = []
-        for (pin, edge, output, kind), sides in sorted(groups.items(), key=order(self.inputs)):
-            i = self.inputs.index(pin)
-            before = 0 if output == "rise" else 1
-            level = 0 if edge == "rise" else 1
-            free = [side for side in product((0, 1), repeat=len(self.inputs) - 1)
-                    if (side[:i] + (level,) + side[i:], before) not in settled]
-            found.append(Arc(pin, edge, output, kind, tuple(sorted(sides)), tuple(free)))
-        return found
+        return [Arc(pin, edge, output, kind, tuple(sorted(sides)))
+                for (pin, edge, output, kind), sides in sorted(groups.items(), key=order(self.inputs))]
 
     def start(self, arc, side):
         # the settled state just before an arc's edge in one side state
@@ -224,7 +214,12 @@ class Function:
         return tuple(name for name in self.inputs if name != pin)
 
     def when(self, arc):
-        return expression(self.others(arc.pin), arc.sides, arc.free)
+        # name exactly the measured side states; an unreachable one would shorten the expression,
+        # but the tables hold nothing for it. a clear or preset arc stays unconditional, as the
+        # kit writes its resets, because the reset sets the level whatever the others are
+        if arc.kind != "combinational":
+            return ""
+        return expression(self.others(arc.pin), arc.sides)
 
     def state_of(self, lone, side, node):
         # a Liberty condition naming one side state of a lone edge, the node last
@@ -245,13 +240,13 @@ def order(inputs):
     return key
 
 
-def cubes(width, minterms, free=()):
+def cubes(width, minterms):
     # prime implicants of a small function, then the fewest that cover it, first found in order
     minterms = set(minterms)
     if not minterms:
         return []
     primes = set()
-    current = {tuple(term) for term in minterms | set(free)}
+    current = {tuple(term) for term in minterms}
     while current:
         merged = set()
         used = set()
@@ -284,10 +279,9 @@ def _choose(items, count, start=0):
             yield (items[i],) + rest
 
 
-def expression(names, sides, free=()):
-    # a Liberty boolean expression true on the given levels of names, and perhaps on the free
-    # ones, which never occur; "" is always true
-    found = cubes(len(names), sides, free)
+def expression(names, sides):
+    # a Liberty boolean expression true on the given levels of names and no others; "" is always true
+    found = cubes(len(names), sides)
     if found == [tuple(None for _ in names)]:
         return ""
     terms = []

@@ -77,25 +77,27 @@ def char(cell):
 
 
 def liberty(cell):
+    # every corner is read first, because each file carries the least max_capacitance of all
     from ..char import corners
-    from .liberty import write_liberty
+    from .liberty import write_liberties
     lef_path = needed(BUILD / "views" / "lef" / f"{cell.name}.lef", f"take the area of {cell.name}")
-    written = []
+    results = []
+    paths = []
     for corner in corners():
-        result = needed(BUILD / "char" / cell.name / corner.name / "result.json",
-                        f"write the {corner.name} Liberty of {cell.name}")
-        written.append(write_liberty(cell, result, lef_path,
-                                     BUILD / "views" / "lib" / corner.name / f"{cell.name}.lib"))
-    return written
+        results.append(needed(BUILD / "char" / cell.name / corner.name / "result.json",
+                              f"write the {corner.name} Liberty of {cell.name}"))
+        paths.append(BUILD / "views" / "lib" / corner.name / f"{cell.name}.lib")
+    return write_liberties(cell, results, lef_path, paths)
 
 
 def verilog(cell):
-    from .modelcheck import SEEDS, check_model
+    from .modelcheck import SEEDS, check_model, check_together
     from .verilog import write_verilog
     typical = needed(BUILD / "views" / "lib" / TYPICAL / f"{cell.name}.lib", f"write the Verilog of {cell.name}")
     path = write_verilog(cell, typical, BUILD / "views" / "verilog" / f"{cell.name}.v")
     for seed in SEEDS:
         check_model(cell.name, path, typical, BUILD / "modelcheck" / cell.name / f"seed{seed}", seed)
+    check_together(cell.name, path, typical, BUILD / "modelcheck" / cell.name / "together")
     return [path]
 
 

@@ -1,9 +1,14 @@
 import json
+import re
 from pathlib import Path
 
 from . import COMMAND, ViewError, environment
+from .liberty import MAX_TRANSITION, LibertyError, max_capacitance
+from .modelcheck import together
 from ..char import corners
 from ..char.grid import LOADS, SLEWS
+from ..circuits.function import Function
+from ..circuits.model import CircuitError
 from ..report import ReportError, commit, table
 
 TEMPLATES = Path(__file__).with_name("templates")
@@ -51,6 +56,38 @@ def sizing_title(name):
     return lines[0] if lines else ""
 
 
+def output_levels(cell, state):
+    found = []
+    for output in cell.outputs:
+        function = re.sub(r"\s+", "", cell.functions.get(output, ""))
+        if function not in (cell.node, f"!{cell.node}"):
+            raise DatasheetError(f"{cell.name}: the function '{function}' of {output} is not {cell.node} or !{cell.node}")
+        found.append(f"{output}={state ^ function.startswith('!')}")
+    return " ".join(found)
+
+
+def order_example(cell):
+    # the first step of two inputs from a settled state whose two serial orders end apart, one
+    # that moves a reset input where there is one, or None
+    try:
+        steps = together(Function(cell.inputs, cell.table, cell.name, cell.resets))
+    except CircuitError as error:
+        raise DatasheetError(str(error)) from None
+    resets = [cell.inputs.index(pin) for pin in cell.resets]
+    steps.sort(key=lambda step: not any(i in step.moved for i in resets))
+    for step in steps:
+        if len(step.moved) != 2 or len(step.levels) == 1:
+            continue
+        first, second = (cell.inputs[i] for i in step.moved)
+        edges = [f"{cell.inputs[i]} {'rising' if step.vector[i] == 0 else 'falling'}" for i in step.moved]
+        order = (step.moved[0], step.moved[1])
+        return {"before": " ".join(f"{name}={level}" for name, level in zip(cell.inputs, step.vector)),
+                "state": step.state, "moves": " and ".join(edges), "first": first, "second": second,
+                "first_result": output_levels(cell, step.serial[order]),
+                "second_result": output_levels(cell, step.serial[order[::-1]])}
+    return None
+
+
 def render_datasheet(cell, results, checks, area, width, revision):
     names = [result["corner"] for result in results]
     typical = results[0]
@@ -81,6 +118,11 @@ def render_datasheet(cell, results, checks, area, width, revision):
         pins.append(row)
     for pin in cell.outputs:
         pins.append([pin, "output"] + ["" for _ in results])
+    try:
+        limits = [max_capacitance(result) for result in results]
+    except LibertyError as error:
+        raise DatasheetError(str(error)) from None
+    loads = ", ".join(f"{limit:.4f} pF at {name}" for limit, name in zip(limits, names))
 
     leakage = []
     for k, state in enumerate(typical["leakage"]):
@@ -117,7 +159,8 @@ def render_datasheet(cell, results, checks, area, width, revision):
         devices=devices, area=area, width=width, sites=round(width / 0.48),
         slew=POINT_SLEW, load=POINT_LOAD, pins=pins, arcs=arcs, arc_headers=arc_headers, lones=lones,
         leakage=leakage, cycles=cycles, events=events, added=added, runs=runs,
-        first=checks[0]["corner"], sizing=sizing_title(cell.name),
+        first=checks[0]["corner"], sizing=sizing_title(cell.name), example=order_example(cell),
+        loads=loads, least=f"{min(limits):.4f}", max_transition=MAX_TRANSITION,
     )
 
 

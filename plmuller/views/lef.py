@@ -14,23 +14,18 @@ class LefError(Exception):
     pass
 
 
-def number(value):
-    text = f"{value:.3f}".rstrip("0").rstrip(".")
+def number(value, places=3):
+    text = f"{value:.{places}f}".rstrip("0").rstrip(".")
     return "0" if text == "-0" else text
 
 
 class Drawing:
-    def __init__(self, name, gds, table):
-        self.gds = Path(gds)
+    def __init__(self, top, table, source):
+        # the cell's layout is kept here, as pya frees it with its last python reference
+        self.layout = top.layout()
+        self.top = top
         self.table = table
-        self.layout = pya.Layout()
-        try:
-            self.layout.read(str(self.gds))
-        except RuntimeError as error:
-            raise LefError(f"cannot read {self.gds}: {str(error).splitlines()[0]}") from None
-        self.top = self.layout.cell(name)
-        if self.top is None:
-            raise LefError(f"{self.gds} has no cell {name}")
+        self.source = source
         self.dbu = self.layout.dbu
         self.grid = table.grid
 
@@ -52,8 +47,24 @@ class Drawing:
     def um(self, value):
         return snap(value * self.dbu, self.grid)
 
+    def square_um(self, area):
+        return area * self.dbu * self.dbu
+
     def where(self, point):
         return f"({number(self.um(point.x))}, {number(self.um(point.y))})"
+
+
+def read_drawing(name, gds, table):
+    gds = Path(gds)
+    layout = pya.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise LefError(f"cannot read {gds}: {str(error).splitlines()[0]}") from None
+    top = layout.cell(name)
+    if top is None:
+        raise LefError(f"{gds} has no cell {name}")
+    return Drawing(top, table, gds)
 
 
 def rectangles(polygon):
@@ -72,7 +83,7 @@ def rectangles(polygon):
 def boundary(drawing, table):
     region = drawing.region("prBoundary")
     if region.is_empty():
-        raise LefError(f"{drawing.gds} has no prBoundary (189/4) in {drawing.top.name}")
+        raise LefError(f"{drawing.source} has no prBoundary (189/4) in {drawing.top.name}")
     if not region.is_box():
         raise LefError(f"the prBoundary of {drawing.top.name} is not one rectangle")
     box = region.bbox()
@@ -87,7 +98,8 @@ def boundary(drawing, table):
     return box
 
 
-def pin_shapes(cell, drawing):
+def pin_shapes(names, drawing):
+    cell = drawing.top.name
     shapes = list(drawing.region("Metal1_pin").each())
     pins = {}
     for text in drawing.texts("Metal1_text"):
@@ -95,19 +107,19 @@ def pin_shapes(cell, drawing):
         under = [shape for shape in shapes if shape.inside(point)]
         if not under:
             raise LefError(f"label {text.string} at {drawing.where(point)} is on no Metal1 pin shape")
-        if text.string not in cell.pins:
-            raise LefError(f"label {text.string} is not a pin of {cell.name}")
+        if text.string not in names:
+            raise LefError(f"label {text.string} is not a pin of {cell}")
         pins.setdefault(text.string, pya.Region()).insert(under)
-    for name in cell.pins:
+    for name in names:
         if name not in pins:
-            raise LefError(f"pin {name} of {cell.name} has no Metal1 label")
-    return {name: pins[name].merged() for name in cell.pins}
+            raise LefError(f"pin {name} of {cell} has no Metal1 label")
+    return {name: pins[name].merged() for name in names}
 
 
-def ports(cell, drawing):
+def ports(names, drawing):
     metal = drawing.region("Metal1")
     found = {}
-    for name, shapes in pin_shapes(cell, drawing).items():
+    for name, shapes in pin_shapes(names, drawing).items():
         port = metal.interacting(shapes)
         if port.is_empty():
             raise LefError(f"pin {name} has no Metal1 under its pin shape")
@@ -119,6 +131,54 @@ def ports(cell, drawing):
     for port in found.values():
         pinned += port
     return found, metal - pinned
+
+
+# conductors joined where their shapes overlap; a Cont on GatPoly reaches the poly, one on
+# Activ the diffusion beside the gates
+JOINS = (("Metal1", "Cont"), ("Cont", "GatPoly"), ("Cont", "diffusion"), ("Metal1", "Via1"),
+         ("Via1", "Metal2"))
+
+
+def conductors(drawing):
+    found = {name: drawing.region(name) for name in ("Metal1", "Cont", "GatPoly", "Via1", "Metal2")}
+    found["diffusion"] = (drawing.region("Activ") - found["GatPoly"]).merged()
+    return found
+
+
+def net(port, layers):
+    # grows the port's Metal1 over the joins until no layer gains a shape
+    reached = {name: pya.Region() for name in layers}
+    reached["Metal1"] = layers["Metal1"].interacting(port)
+    grown = True
+    while grown:
+        grown = False
+        for a, b in JOINS:
+            for near, far in ((a, b), (b, a)):
+                found = layers[far].overlapping(reached[near])
+                if found.count() > reached[far].count():
+                    reached[far] = found
+                    grown = True
+    return reached
+
+
+def antennas(top, inputs, outputs, table=None):
+    # gate area under the poly each input reaches, and diffusion area each output reaches, in um2
+    drawing = Drawing(top, table or rules(), top.name)
+    found, _ = ports(tuple(inputs) + tuple(outputs) + SUPPLIES, drawing)
+    layers = conductors(drawing)
+    activ = drawing.region("Activ")
+    areas = {}
+    for name in inputs:
+        gates = net(found[name], layers)["GatPoly"] & activ
+        if gates.is_empty():
+            raise LefError(f"input {name} of {top.name} reaches no gate")
+        areas[name] = drawing.square_um(gates.area())
+    for name in outputs:
+        diffusion = net(found[name], layers)["diffusion"]
+        if diffusion.is_empty():
+            raise LefError(f"output {name} of {top.name} reaches no diffusion")
+        areas[name] = drawing.square_um(diffusion.area())
+    return areas
 
 
 def rects(region, drawing, shift, indent):
@@ -134,10 +194,11 @@ def rects(region, drawing, shift, indent):
 
 def render_lef(cell, gds):
     table = rules()
-    drawing = Drawing(cell.name, gds, table)
+    drawing = read_drawing(cell.name, gds, table)
     box = boundary(drawing, table)
     shift = pya.Vector(-box.left, -box.bottom)
-    found, inner = ports(cell, drawing)
+    found, inner = ports(cell.pins, drawing)
+    areas = antennas(drawing.top, cell.inputs, cell.outputs, table)
 
     lines = [
         f"# written by {COMMAND} {cell.name}",
@@ -161,6 +222,11 @@ def render_lef(cell, gds):
         else:
             direction = "INPUT" if name in cell.inputs else "OUTPUT"
             lines += [f"    DIRECTION {direction} ;", "    USE SIGNAL ;"]
+            if name in cell.inputs:
+                lines += ["    ANTENNAMODEL OXIDE1 ;",
+                          f"      ANTENNAGATEAREA {number(areas[name], 4)} LAYER Metal1 ;"]
+            else:
+                lines.append(f"    ANTENNADIFFAREA {number(areas[name], 4)} LAYER Metal1 ;")
         lines += ["    PORT", "      LAYER Metal1 ;"]
         lines += rects(found[name], drawing, shift, "        ")
         lines += ["    END", f"  END {name}"]

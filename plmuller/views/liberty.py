@@ -1,9 +1,10 @@
 import json
+import math
 import re
+from decimal import ROUND_FLOOR, Decimal
 from pathlib import Path
 
 from . import COMMAND, environment
-from ..char.grid import LOADS, SLEWS
 from ..circuits.function import sdf_condition
 
 TEMPLATES = Path(__file__).with_name("templates")
@@ -14,6 +15,9 @@ PF = 1e12
 PJ = 1e12
 PW = 1e12
 
+# the kit's limit on every pin's transition, ns
+MAX_TRANSITION = 2.5074
+
 
 class LibertyError(Exception):
     pass
@@ -22,6 +26,12 @@ class LibertyError(Exception):
 def number(value):
     text = f"{value:.6g}"
     return "0" if text == "-0" else text
+
+
+def below(value):
+    # a limit to six significant digits, rounded down, so that the written load stays within it
+    exact = Decimal(repr(float(value)))
+    return number(float(exact.quantize(Decimal(1).scaleb(exact.adjusted() - 5), rounding=ROUND_FLOOR)))
 
 
 def lookup(table, indent):
@@ -40,7 +50,25 @@ def lookup(table, indent):
     return "\n".join(lines)
 
 
-ENVIRONMENT = environment(TEMPLATES, number=number, lookup=lookup)
+ENVIRONMENT = environment(TEMPLATES, number=number, below=below, lookup=lookup)
+
+
+def templates(tables, stem):
+    # one template per distinct index set, in the order first used, named by the kit's pattern
+    # with its counts; a second set of the same counts takes a number after the name
+    found = []
+    for table in tables:
+        index_1 = [number(v) for v in table["index_1"]]
+        index_2 = [number(v) for v in table.get("index_2", ())]
+        template = next((t for t in found if (t["index_1"], t["index_2"]) == (index_1, index_2)), None)
+        if template is None:
+            name = f"{stem}_{len(index_1)}x{len(index_2) or 1}ds1"
+            same = sum(t["base"] == name for t in found)
+            template = {"base": name, "name": f"{name}_{same + 1}" if same else name,
+                        "index_1": index_1, "index_2": index_2}
+            found.append(template)
+        table["template"] = template["name"]
+    return found
 
 
 def read_result(path):
@@ -115,6 +143,77 @@ def output_powers(result, inputs):
     return found
 
 
+def axis(values, where, name):
+    # an index as floats, strictly increasing
+    if not isinstance(values, list) or not values:
+        raise LibertyError(f"{where}: {name} is {values!r}, not a list of numbers")
+    found = [finite(value, where, name) for value in values]
+    for low, high in zip(found, found[1:]):
+        if not high > low:
+            raise LibertyError(f"{where}: {name} does not increase at {low} then {high}")
+    return found
+
+
+def finite(value, where, name):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise LibertyError(f"{where}: {name} holds {value!r}, not a finite number")
+    return float(value)
+
+
+def transition_table(arc, where):
+    # the output transition of one arc, ns, checked against its indexes
+    for key in ("index_1", "index_2", "slew"):
+        if key not in arc:
+            raise LibertyError(f"{where}: no {key}")
+    slews = axis(arc["index_1"], where, "index_1")
+    loads = axis(arc["index_2"], where, "index_2")
+    rows = arc["slew"]
+    if not isinstance(rows, list) or len(rows) != len(slews):
+        raise LibertyError(f"{where}: the transition table has not {len(slews)} rows for index_1")
+    for row in rows:
+        if not isinstance(row, list) or len(row) != len(loads):
+            raise LibertyError(f"{where}: a transition row {row!r} has not {len(loads)} values for index_2")
+    return slews, loads, [[finite(value, where, "the transition table") * NS for value in row] for row in rows]
+
+
+def crossing(loads, transitions, limit, where):
+    # the load at which the transition first reaches limit, on the straight line between the
+    # table's loads, or the largest load where it never does
+    if transitions[0] > limit:
+        raise LibertyError(f"{where}: the transition {number(transitions[0])} ns at the least load "
+                           f"{number(loads[0])} pF is past {number(limit)} ns already")
+    for k, value in enumerate(transitions):
+        if value >= limit:
+            if k == 0:
+                return loads[0]
+            low = transitions[k - 1]
+            return loads[k] - (value - limit) / (value - low) * (loads[k] - loads[k - 1])
+    return loads[-1]
+
+
+def max_capacitance(result):
+    # the least load, pF, at which one of the output's transition tables reaches MAX_TRANSITION
+    # at its largest input slew
+    output = result.get("output")
+    arcs = [arc for arc in result.get("arcs", []) if arc.get("output", output) == output]
+    if not arcs:
+        raise LibertyError(f"{result.get('cell')} at {result.get('corner')} has no transition tables of {output}")
+    found = []
+    for arc in arcs:
+        where = (f"{result.get('cell')} at {result.get('corner')}, {arc.get('output_edge')}_transition "
+                 f"from {arc.get('pin')} {arc.get('edge')}")
+        _, loads, rows = transition_table(arc, where)
+        found.append(crossing(loads, rows[-1], MAX_TRANSITION, where))
+    return min(found)
+
+
+def least_capacitance(results):
+    # the least of the corners' figures, since the flow repairs against the typical file only
+    if not results:
+        raise LibertyError("no corners to take the max_capacitance from")
+    return min(max_capacitance(result) for result in results)
+
+
 def mean(values):
     return sum(values) / len(values)
 
@@ -147,7 +246,8 @@ def input_pins(result, inputs):
     return found
 
 
-def render_liberty(cell, result, area):
+def render_liberty(cell, result, area, limit):
+    # limit: the output's max_capacitance, pF, the least over the corners
     if result["cell"] != cell.name:
         raise LibertyError(f"the characterisation is of {result['cell']}, not {cell.name}")
     if list(result["inputs"]) != list(cell.inputs) or result["output"] != cell.outputs[0]:
@@ -157,23 +257,40 @@ def render_liberty(cell, result, area):
     corner = {"name": result["corner"], "vdd": result["vdd"], "temp": result["temp"]}
     output = cell.outputs[0]
     leakage = [{"when": state["when"], "value": state["power"] * PW} for state in result["leakage"]]
+    groups = timings(result)
+    powers = output_powers(result, cell.inputs)
+    inputs = input_pins(result, cell.inputs)
     return ENVIRONMENT.get_template("cell.lib.j2").render(
         command=f"{COMMAND} {cell.name}",
         library=f"plmuller_{cell.name}_{result['corner']}",
-        corner=corner, slews=[number(v) for v in SLEWS], loads=[number(v) for v in LOADS],
+        corner=corner, max_transition=MAX_TRANSITION,
+        delay_templates=templates([table for group in groups for table in group["tables"]], "TIMING_DELAY"),
+        power_templates=templates([table for power in powers for table in power["tables"]], "POWER"),
+        passive_templates=templates([table for pin in inputs for power in pin["powers"]
+                                     for table in power["tables"]], "passive_POWER"),
         cell=cell, area=area, footprint=re.sub(r"_\d+$", "", cell.name),
         leakage=leakage, leakage_mean=mean([state["value"] for state in leakage]),
         table=[f"{row.inputs} : {row.state} : {row.next}" for row in cell.table],
-        output={"name": output, "function": cell.functions[output], "timings": timings(result),
-                "powers": output_powers(result, cell.inputs)},
-        inputs=input_pins(result, cell.inputs),
+        output={"name": output, "function": cell.functions[output], "timings": groups,
+                "powers": powers, "max_capacitance": limit},
+        inputs=inputs,
     )
 
 
-def write_liberty(cell, result_path, lef, path):
-    result = read_result(result_path)
-    text = render_liberty(cell, result, area_of(lef, cell.name))
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
-    return path
+def render_corners(cell, results, area):
+    # every corner's text, each with the least max_capacitance of all
+    limit = least_capacitance(results)
+    return [render_liberty(cell, result, area, limit) for result in results]
+
+
+def write_liberties(cell, result_paths, lef, paths):
+    # reads every corner before it writes any
+    results = [read_result(path) for path in result_paths]
+    texts = render_corners(cell, results, area_of(lef, cell.name))
+    written = []
+    for text, path in zip(texts, paths, strict=True):
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        written.append(path)
+    return written

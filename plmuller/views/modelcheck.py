@@ -1,16 +1,20 @@
 import random
 import re
 import subprocess
-from itertools import product
+from dataclasses import dataclass
+from itertools import combinations, permutations, product
 from pathlib import Path
 
 from .libread import named, read, word
+from ..circuits.function import Function
+from ..circuits.model import CircuitError, Row
 
 STEPS = 400
 # seed 4 starts c2_1 where the statetable leaves the node unknown, so the x rows are checked too
 SEEDS = (1, 2, 3, 4)
 LEVELS = {"L": 0, "H": 1}
 STEP = re.compile(r"step (\d+)((?: [01xz])+) :((?: [01xz])+)")
+RUN = re.compile(r"run (\d+) (held|moved)((?: [01xz])+) :((?: [01xz])+)")
 
 
 class ModelCheckError(Exception):
@@ -62,6 +66,11 @@ class Reference:
             if len(found) > 1:
                 raise ModelCheckError(f"{cell_name}: statetable rows disagree on inputs {shown}")
             self.table[vector] = found.pop()
+        try:
+            self.function = Function(self.inputs, [Row(" ".join(words), "-", after) for words, after in rows],
+                                     cell_name)
+        except CircuitError as error:
+            raise ModelCheckError(str(error)) from None
 
     def statetable(self, cell):
         groups = cell.get_groups("statetable")
@@ -103,6 +112,12 @@ class Reference:
             rows.append((words, after[0]))
         return inputs, nodes[0], rows
 
+    def shown(self, vector):
+        return " ".join(f"{name}={level}" for name, level in zip(self.inputs, vector))
+
+    def levels(self, state):
+        return {output: str(state ^ inverted) for output, inverted in self.outputs.items()}
+
     def run(self, vectors):
         # the node starts unknown (None) and an N keeps it, unknown or not
         state = None
@@ -127,14 +142,30 @@ def sequence(width, seed, steps):
     return found
 
 
-def bench(reference, vectors, seed):
+def single_steps(reference, vectors):
+    # refuse a step that moves more inputs than one before anything is simulated, because the
+    # model's answer to inputs moving together depends on the order of their assignments
+    for step, vector in enumerate(vectors):
+        if len(vector) != len(reference.inputs) or set(vector) - {0, 1}:
+            raise ModelCheckError(f"{reference.name}: vector {step} is {vector}, not a 0 or 1 "
+                                  f"for each of {' '.join(reference.inputs)}")
+        if step == 0:
+            continue
+        changed = [name for name, before, after in zip(reference.inputs, vectors[step - 1], vector)
+                   if before != after]
+        if len(changed) != 1:
+            raise ModelCheckError(f"{reference.name}: step {step} changes {' and '.join(changed) or 'no input'}; "
+                                  f"the check takes exactly one input a step")
+
+
+def bench(reference, vectors, title):
     inputs = reference.inputs
     outputs = list(reference.outputs)
     formats = " ".join(["%b"] * len(inputs)) + " : " + " ".join(["%b"] * len(outputs))
     signals = ", ".join(inputs + outputs)
     ports = ", ".join(f".{name}({name})" for name in outputs + inputs)
     lines = [
-        f"// written by plmuller.views.modelcheck for {reference.name}, seed {seed}",
+        f"// written by plmuller.views.modelcheck for {reference.name}, {title}",
         "`timescale 1ns/1ps",
         "",
         f"module {reference.name}_bench;",
@@ -189,25 +220,218 @@ def compare(reference, vectors, expected, printed):
         raise ModelCheckError(f"{reference.name}: the simulation printed {len(lines)} lines for {len(vectors)} steps")
 
 
-def check_model(cell_name, verilog_path, liberty_path, folder, seed=1, steps=STEPS):
-    if steps < 1:
-        raise ModelCheckError(f"{cell_name}: {steps} steps check nothing")
-    reference = Reference(cell_name, liberty_path)
+def simulate(model, text, folder, name):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    source = folder / f"{name}.v"
+    source.write_text(text)
+    # no -gspecify, so that the model runs at zero delay
+    run(["iverilog", "-g2012", "-o", f"{name}.vvp", source.name, str(model)], folder)
+    printed = run(["vvp", f"{name}.vvp"], folder)
+    (folder / f"{name}.log").write_text(printed)
+    return printed
+
+
+def model_path(verilog_path):
     model = Path(verilog_path).resolve()
     if not model.is_file():
         raise ModelCheckError(f"no Verilog model {verilog_path}")
+    return model
 
-    vectors = sequence(len(reference.inputs), seed, steps)
+
+def check_model(cell_name, verilog_path, liberty_path, folder, seed=1, steps=STEPS, vectors=None):
+    # vectors, where given, take the place of the seeded sequence
+    reference = Reference(cell_name, liberty_path)
+    if vectors is None:
+        if steps < 1:
+            raise ModelCheckError(f"{cell_name}: {steps} steps check nothing")
+        vectors, title = sequence(len(reference.inputs), seed, steps), f"seed {seed}"
+    else:
+        vectors, seed, title = [tuple(vector) for vector in vectors], None, "given vectors"
+    steps = len(vectors) - 1
+    if steps < 1:
+        raise ModelCheckError(f"{cell_name}: {steps} steps check nothing")
+    single_steps(reference, vectors)
+    model = model_path(verilog_path)
+
     expected = reference.run(vectors)
-
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    source = folder / f"{cell_name}_bench.v"
-    source.write_text(bench(reference, vectors, seed))
-    # no -gspecify, so that the model runs at zero delay
-    run(["iverilog", "-g2012", "-o", f"{cell_name}_bench.vvp", source.name, str(model)], folder)
-    printed = run(["vvp", f"{cell_name}_bench.vvp"], folder)
-    (folder / f"{cell_name}_bench.log").write_text(printed)
-
+    printed = simulate(model, bench(reference, vectors, title), folder, f"{cell_name}_bench")
     compare(reference, vectors, expected, printed)
     return {"cell": cell_name, "seed": seed, "steps": steps, "mismatches": 0}
+
+
+@dataclass(frozen=True)
+class Together:
+    # a zero-delay step from a settled state in which the inputs numbered in moved change
+    # together, with the stored level after each serial order of them
+    vector: tuple
+    state: int
+    moved: tuple
+    serial: dict
+
+    @property
+    def after(self):
+        return tuple(1 - level if i in self.moved else level for i, level in enumerate(self.vector))
+
+    @property
+    def levels(self):
+        return sorted(set(self.serial.values()))
+
+
+def serial(function, vector, state, order):
+    # the stored level after the inputs in order move one at a time, each through the statetable
+    vector = list(vector)
+    for i in order:
+        vector[i] = 1 - vector[i]
+        state = function.next(tuple(vector), state)
+    return state
+
+
+def together(function):
+    # every step of two or more inputs from every settled state, each in all its orders
+    width = len(function.inputs)
+    found = []
+    for vector, state in function.settled():
+        for count in range(2, width + 1):
+            for moved in combinations(range(width), count):
+                found.append(Together(vector, state, moved,
+                                      {order: serial(function, vector, state, order) for order in permutations(moved)}))
+    return found
+
+
+@dataclass(frozen=True)
+class Run:
+    # one assignment order of a step, driven into its own instance after a walk of single steps
+    step: Together
+    order: tuple
+    start: tuple
+    walk: tuple
+
+
+def runs_of(reference):
+    found = []
+    try:
+        steps = together(reference.function)
+        for step in steps:
+            (start, _), pins = reference.function.path(step.vector, step.state)
+            for order in step.serial:
+                found.append(Run(step, order, start, tuple(reference.inputs.index(pin) for pin in pins)))
+    except CircuitError as error:
+        raise ModelCheckError(str(error)) from None
+    return found
+
+
+def together_bench(reference, runs):
+    inputs = reference.inputs
+    outputs = list(reference.outputs)
+    formats = " ".join(["%b"] * len(inputs)) + " : " + " ".join(["%b"] * len(outputs))
+    lines = [
+        f"// written by plmuller.views.modelcheck for {reference.name}, inputs moving together",
+        "`timescale 1ns/1ps",
+        "",
+        f"module {reference.name}_together;",
+    ]
+    for k in range(len(runs)):
+        ports = ", ".join([f".{name}(w{k}_{name})" for name in outputs] + [f".{name}(r{k}_{name})" for name in inputs])
+        lines.append(f"\treg {', '.join(f'r{k}_{name}' for name in inputs)};")
+        lines.append(f"\twire {', '.join(f'w{k}_{name}' for name in outputs)};")
+        lines.append(f"\t{reference.name} dut{k} ({ports});")
+    lines += ["", "\tinitial begin"]
+    for k, item in enumerate(runs):
+        signals = ", ".join([f"r{k}_{name}" for name in inputs] + [f"w{k}_{name}" for name in outputs])
+        vector = list(item.start)
+        lines.append(f"\t\t{{{', '.join(f'r{k}_{name}' for name in inputs)}}} = "
+                     f"{len(inputs)}'b{''.join(str(level) for level in vector)};")
+        lines.append("\t\t#1;")
+        for i in item.walk:
+            vector[i] = 1 - vector[i]
+            lines.append(f"\t\tr{k}_{inputs[i]} = 1'b{vector[i]};")
+            lines.append("\t\t#1;")
+        lines.append(f'\t\t$display("run {k} held {formats}", {signals});')
+        # the assignments of one step, one after the other within one time step
+        for i in item.order:
+            lines.append(f"\t\tr{k}_{inputs[i]} = 1'b{1 - vector[i]};")
+        lines.append(f'\t\t#1 $display("run {k} moved {formats}", {signals});')
+    lines += ["\tend", "endmodule", ""]
+    return "\n".join(lines)
+
+
+def settled_state(reference, step):
+    return f"{reference.shown(step.vector)} {reference.node}={step.state}"
+
+
+def describe(reference, item):
+    names = [reference.inputs[i] for i in item.order]
+    return (f"{reference.name} from {settled_state(reference, item.step)}, {' and '.join(names)} "
+            f"moving together in that order")
+
+
+def shown_outputs(levels):
+    return " ".join(f"{name}={level}" for name, level in levels.items())
+
+
+def compare_together(reference, runs, printed):
+    lines = printed.splitlines()
+    found = []
+    for k, item in enumerate(runs):
+        parsed = {}
+        for index, kind in ((2 * k, "held"), (2 * k + 1, "moved")):
+            if index >= len(lines):
+                raise ModelCheckError(f"{describe(reference, item)}: the simulation printed no {kind} line "
+                                      f"for run {k}")
+            match = RUN.fullmatch(lines[index].strip())
+            if not match:
+                raise ModelCheckError(f"{reference.name}: cannot read line {index + 1} of the simulation: "
+                                      f"'{lines[index].strip()}'")
+            if int(match.group(1)) != k or match.group(2) != kind:
+                raise ModelCheckError(f"{reference.name}: line {index + 1} is the {match.group(2)} line of run "
+                                      f"{match.group(1)}, not the {kind} line of run {k}")
+            printed_inputs = match.group(3).split()
+            printed_outputs = match.group(4).split()
+            if len(printed_outputs) != len(reference.outputs):
+                raise ModelCheckError(f"{reference.name}: run {k} printed {len(printed_outputs)} outputs, "
+                                      f"not {len(reference.outputs)}")
+            parsed[kind] = (printed_inputs, dict(zip(reference.outputs, printed_outputs)))
+
+        inputs, outputs = parsed["held"]
+        if inputs != [str(level) for level in item.step.vector] or outputs != reference.levels(item.step.state):
+            raise ModelCheckError(f"{describe(reference, item)}: the walk to the settled state ends at "
+                                  f"{' '.join(inputs)} : {shown_outputs(outputs)}, not "
+                                  f"{reference.shown(item.step.vector)} : {shown_outputs(reference.levels(item.step.state))}")
+
+        inputs, outputs = parsed["moved"]
+        if inputs != [str(level) for level in item.step.after]:
+            raise ModelCheckError(f"{describe(reference, item)}: the step applied {' '.join(inputs)}, "
+                                  f"not {reference.shown(item.step.after)}")
+        allowed = [reference.levels(level) for level in item.step.levels]
+        if outputs not in allowed:
+            orders = " or ".join(f"{shown_outputs(reference.levels(level))} "
+                                 f"({' then '.join(reference.inputs[i] for i in order)})"
+                                 for order, level in item.step.serial.items())
+            raise ModelCheckError(f"{describe(reference, item)}: the model gives {shown_outputs(outputs)}, "
+                                  f"which no serial order gives: {orders}")
+        found.append({"state": settled_state(reference, item.step),
+                      "step": reference.shown(item.step.after),
+                      "order": " ".join(reference.inputs[i] for i in item.order),
+                      "result": shown_outputs(outputs),
+                      "serial": ", ".join(f"{' then '.join(reference.inputs[i] for i in order)} "
+                                          f"{shown_outputs(reference.levels(level))}"
+                                          for order, level in item.step.serial.items())})
+    if len(lines) != 2 * len(runs):
+        raise ModelCheckError(f"{reference.name}: the simulation printed {len(lines)} lines for {len(runs)} runs "
+                              f"of two lines")
+    return found
+
+
+def check_together(cell_name, verilog_path, liberty_path, folder):
+    # each step of inputs moving together, in every order of assignment, must give the result of
+    # one of the serial orders
+    reference = Reference(cell_name, liberty_path)
+    model = model_path(verilog_path)
+    runs = runs_of(reference)
+    if not runs:
+        raise ModelCheckError(f"{cell_name}: no settled state has two inputs to move together")
+    printed = simulate(model, together_bench(reference, runs), folder, f"{cell_name}_together")
+    rows = compare_together(reference, runs, printed)
+    return {"cell": cell_name, "steps": len({(item.step.vector, item.step.state, item.step.moved) for item in runs}),
+            "runs": len(runs), "rows": rows}

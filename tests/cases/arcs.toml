@@ -39,9 +39,9 @@ resets = ["RESET_B"]
 table = ["- - L : - : L", "L L H : - : L", "H H H : - : H", "L H H : - : N", "H L H : - : N"]
 arcs = [
     { pin = "A", edge = "rise", output = "rise", type = "combinational", sense = "positive_unate", when = "B&RESET_B" },
-    { pin = "A", edge = "fall", output = "fall", type = "combinational", sense = "positive_unate", when = "!B" },
+    { pin = "A", edge = "fall", output = "fall", type = "combinational", sense = "positive_unate", when = "!B&RESET_B" },
     { pin = "B", edge = "rise", output = "rise", type = "combinational", sense = "positive_unate", when = "A&RESET_B" },
-    { pin = "B", edge = "fall", output = "fall", type = "combinational", sense = "positive_unate", when = "!A" },
+    { pin = "B", edge = "fall", output = "fall", type = "combinational", sense = "positive_unate", when = "!A&RESET_B" },
     { pin = "RESET_B", edge = "rise", output = "rise", type = "combinational", sense = "positive_unate", when = "A&B" },
     { pin = "RESET_B", edge = "fall", output = "fall", type = "clear", sense = "positive_unate", when = "" },
 ]
@@ -54,8 +54,8 @@ output = "RO"
 table = ["- - L : - : L", "H L H : - : H", "L H H : - : L", "L L H : - : N", "H H H : - : N"]
 arcs = [
     { pin = "RI", edge = "rise", output = "rise", type = "combinational", sense = "positive_unate", when = "!AO&RESET_B" },
-    { pin = "RI", edge = "fall", output = "fall", type = "combinational", sense = "positive_unate", when = "AO" },
-    { pin = "AO", edge = "rise", output = "fall", type = "combinational", sense = "negative_unate", when = "!RI" },
+    { pin = "RI", edge = "fall", output = "fall", type = "combinational", sense = "positive_unate", when = "AO&RESET_B" },
+    { pin = "AO", edge = "rise", output = "fall", type = "combinational", sense = "negative_unate", when = "!RI&RESET_B" },
     { pin = "AO", edge = "fall", output = "rise", type = "combinational", sense = "negative_unate", when = "RI&RESET_B" },
     { pin = "RESET_B", edge = "rise", output = "rise", type = "combinational", sense = "positive_unate", when = "RI&!AO" },
     { pin = "RESET_B", edge = "fall", output = "fall", type = "clear", sense = "positive_unate", when = "" },
