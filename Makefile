@@ -23,6 +23,7 @@ build/views/%.stamp: $(VENV)/.installed $(SOURCES)
 
 cells: $(VENV)/.installed
 	$(call STEP,cells,$(MAKE) --no-print-directory $(CELLS:%=build/views/%.stamp) && $(PYTHON) -m plmuller.char.budget)
+	$(call STEP,drive,$(PYTHON) -m plmuller.study.drive)
 
 corners: $(VENV)/.installed
 	$(call STEP,corners,for cell in $(CELLS); do $(PYTHON) -m plmuller.views $$cell --only $(CHAR_STEPS) || exit 1; done)
@@ -39,6 +40,7 @@ views: cells sizing
 	for corner in build/views/lib/*; do mkdir -p lib/$${corner##*/} && cp $$corner/* lib/$${corner##*/}/; done
 	mkdir -p doc/cells && cp build/views/doc/cells/* doc/cells/
 	cp build/views/doc/characterisation.rst doc/
+	cp build/drive/drive.rst doc/
 	mkdir -p doc/sizing && cp build/sizing/c2_1/c2_1.rst build/sizing/c2r_1/c2r_1.rst doc/sizing/
 
 test: $(VENV)/.installed
@@ -56,7 +58,7 @@ pending:
 
 check: $(VENV)/.installed
 	$(MAKE) --no-print-directory test
-	rm -rf build/gds build/views build/extracted build/char build/modelcheck build/handcheck build/block
+	rm -rf build/gds build/views build/extracted build/char build/modelcheck build/handcheck build/block build/drive
 	$(MAKE) --no-print-directory cells
 	$(MAKE) --no-print-directory block-test
 	$(MAKE) --no-print-directory test-built

@@ -6,8 +6,10 @@ the kit's DRC deck and router vias while the rule table was built, S1 and S2 fro
 reading of the plan, R14 to R18 from the review of the characterisation and mutex changes,
 C1 to C6 from probe runs while the characteriser was built, C7 to C9 from the first
 characterisation of the static c2_1, T1 from the brief of the topology study of c2_1, R19 to
-R26 from the review of the change of c2_1 to the conventional static form, and B1 to B7 from
-building c2r_1 and the first routed block. A finding whose test belongs to a part that is not
+R26 from the review of the change of c2_1 to the conventional static form, B1 to B7 from
+building c2r_1 and the first routed block, D1 to D5 from the review of the drive floor, load
+limits, antenna data, the model's simultaneous steps and block timing, and U1 to U9 from
+giving c2_1 and c2r_1 a unit output drive. A finding whose test belongs to a part that is not
 built yet says so and names that part; each such part is a row of signoff/pending.
 
 .. list-table::
@@ -394,3 +396,123 @@ built yet says so and names that part; each such part is a row of signoff/pendin
      - The platform's power grid refused a core 47.52 um wide (PDN-0185, TopMetal1 straps).
      - The block's core is 60.48 um square on a die of 96 by 98.28 um.
      - make block in CI.
+   * - D1
+     - high
+     - sg13g2_mux2_1, whose output inverter is sg13g2_inv_1's behind two-high stacks, grows
+       its delay by 1.14 and 1.43 times inv_1's per fF, and c2_1's stacks were 2.5 to 3.3
+       times narrower, so an inv_1 output stage alone cannot meet an inv_1 floor.
+     - The floor is 1.5 times inv_1's slope; the sizing runs size the output inverter with the
+       stack and keep the floor as a constraint on every point; the energy aim of 0.6 stays and
+       a miss is a pending row.
+     - The c2_1 topology study and the c2r_1 reset study (drive columns on every point, the
+       best point chosen among those within the floor); tests/test_sizing.py (a point just past
+       the floor on either edge is left out, in both orders); signoff's spec rows
+       c2_1_drive_rise, c2_1_drive_fall, c2r_1_drive_rise and c2r_1_drive_fall in CI.
+   * - D2
+     - medium
+     - inv_1's slope grows with its input slew (2.33 to 4.53 ps/fF falling from 18.6 to 174
+       ps), and "each edge" was undefined for a clear arc or a cell's side states.
+     - An 18.6 ps straight ramp, lumped 4 and 10 fF, each output edge judged at the worst of
+       every arc and side state that moves it.
+     - plmuller/study/drive.py, which plans every arc and side state from the statetable;
+       tests/test_drive.py (c2r_1's clear arc is on the bench, the worst of unequal slopes in
+       both orders, each edge just past the floor).
+   * - D3
+     - medium
+     - The kit-cell C-element ends in sg13g2_nand2_1, which falls at about 4.6 ps/fF, so an
+       energy ratio to it is not one at equal drive.
+     - Each energy ratio is reported beside the per-edge slope ratios to the kit C-element.
+     - The c2_1 topology study, sections "c2_1 against the kit's C-element" and its aims.
+   * - D4
+     - medium
+     - A step of A=1 B=0 to A=0 B=1 in zero time passes the UDP through the row of a legal
+       single fall, so no table can give X or hold there; between 325 and 737 of 10,000
+       seeded random steps differed from the statetable, each run of them starting on such
+       a step.
+     - The model check's generator makes single steps only; a separate test requires one of
+       the two serial orders' results on every simultaneous step; each datasheet states the
+       hazard.
+     - tests/test_modelcheck.py (single steps over 1,000 seeds, a two-input step refused);
+       the step `check_together` of the Verilog view in `make`, and tests/test_together.py
+       (a planted UDP that gives neither order fails); the datasheets' section "Verilog
+       model".
+   * - D5
+     - high
+     - With one B to Q arc disabled, OpenSTA also disabled A to Q arcs for "loop", and a
+       4-phase cycle sums to the same total with an arc's edges swapped.
+     - The block's SDC cuts each loop at a named arc, make block fails on any arc disabled
+       for "loop", and the loop's six transitions are compared with ngspice one by one.
+     - Not covered yet (pending row plan:block:timing).
+   * - U1
+     - high
+     - c2_1's and c2r_1's output inverters were 0.30/0.30 um, so Q grew its delay by 10.2
+       and 6.3 ps/fF, 3.62 and 2.83 times sg13g2_inv_1's on the drive bench, and the 0.556
+       energy ratio of the topology study was one at unequal drive.
+     - The output inverter is a piece of its own with its own widths; the topology study was
+       repeated under the floor and chose a 0.86/0.95 um output behind 0.30/0.44 um strips.
+     - signoff's four drive spec rows in CI; doc/drive.rst, written by `make`;
+       tests/test_layout.py (the output's diffusion has its own widths).
+   * - U2
+     - high
+     - c2_1's Liberty allowed 0.3 pF on Q, where its own rise_transition reached 4.29 ns,
+       past max_transition.
+     - max_capacitance is the load at which the transition at the largest input slew
+       reaches max_transition, or the largest load, the least of the three corners in
+       every file.
+     - tests/test_liberty.py (a crossing below the largest load, none, a case just past the
+       limit, unequal tables and corners in both orders, garbled tables, and a second
+       calculation on the built result); the datasheets' section "Pins".
+   * - U3
+     - low
+     - Every table carried 8 loads, a line added at 0.0122 pF, under a template that listed
+       7.
+     - One template for each index set that the tables use, named by its counts.
+     - tests/test_liberty.py (each table's indexes equal its template's).
+   * - U4
+     - medium
+     - c2r_1's fall arcs said `when : "!B"`, where the measured state also held RESET_B
+       high, because an unreachable side state shortened the expression.
+     - A `when` names exactly the measured side states; a clear or preset arc stays
+       unconditional, as the kit writes its resets.
+     - tests/test_function.py and tests/cases/arcs.toml (each `when` is true on the measured
+       side states only).
+   * - U5
+     - medium
+     - The LEF gave no antenna data, so the router's antenna repair could not see the cells.
+     - Each input pin carries ANTENNAGATEAREA and each output ANTENNADIFFAREA, from the
+       layout, counting a shared drain once.
+     - tests/test_lef.py (the same code on the kit's sg13g2_inv_1, sg13g2_inv_2 and
+       sg13g2_nand2_1 layouts agrees with the kit's LEF within 5%, and agreed exactly).
+   * - U6
+     - medium
+     - A wide output inverter covers the heights of the Metal1 rows next to the strips, so s
+       could no longer reach its gate through pads on its own finger.
+     - A GatPoly jumper in the diffusion break carries s between the two rows and on to the
+       output gate in the gap between its diffusions.
+     - signoff's drc, lvs, lef, abutment and original checks in CI; tests/test_layout.py
+       (the jumper crosses no Activ).
+   * - U7
+     - low
+     - On the drive bench sg13g2_inv_1's extracted netlist grew 2.82 and 2.24 ps/fF, not the
+       2.87 and 2.33 of the plan, and sg13g2_mux2_1 came out at 1.17 and 1.52 of it, not 1.14
+       and 1.43.
+     - The floor divides by inv_1's slope from the same run; inv_1 is simulated again in a
+       plain deck, which must agree within 2%; the control must lie within 10% of the plan's
+       ratios, or the bench fails.
+     - tests/test_drive.py (the built case, and each limit just inside and past it);
+       doc/drive.rst.
+   * - U8
+     - medium
+     - Under the floor, output_keeper's best point, which no layout generator draws, reached a
+       lower energy-delay product than the conventional form's, at 1.3 times its cycle energy.
+     - Only a topology that a layout generator draws can be chosen, and the report names any
+       undrawn topology with a lower product.
+     - The c2_1 topology study, section "Best points"; pending row
+       plan:study:topology_layouts.
+   * - U9
+     - medium
+     - A signoff command bench that called `signoff extract` with its default report folder
+       would empty the folder of the sign-off run that started it.
+     - The drive bench never extracts under signoff; `make` extracts the kit cells
+       beforehand into a report folder of their own.
+     - tests/test_drive.py (missing kit netlists fail under the bench).

@@ -1,10 +1,13 @@
+import dataclasses
 import math
 
 import pya
 import pytest
 
 from plmuller.circuits import cell
-from plmuller.layouts import GENERATORS, generate
+from plmuller.circuits.celement import conventional, output_keeper, resettable
+from plmuller.layouts import GENERATORS, GeneratorError, celement as generator, generate
+from plmuller.pcell.geometry import contact_rows
 from plmuller.rules import rules
 
 PINS = [(name, pin) for name in GENERATORS for pin in cell(name).ports]
@@ -151,3 +154,172 @@ def test_metal2_only_inside_the_cell(built, width):
     # c2r_1 joins its footer and its RESET_B pads on Metal2; no Metal2 may reach a side
     for box in boxes(built, "Metal2"):
         assert box.left >= um(0.24) and box.right <= width - um(0.24), box
+
+
+def transistor_diffusions(built, kind):
+    # the Activ polygons under a gate in the band of kind, left to right
+    gates = region(built, "GatPoly")
+    low, high = (um(y) for y in rules().band(kind))
+    found = [polygon.bbox() for polygon in region(built, "Activ").merged().interacting(gates).each()
+             if low <= polygon.bbox().bottom and polygon.bbox().top <= high]
+    return sorted(found, key=lambda box: box.left)
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_output_diffusion_has_its_own_widths(built, kind):
+    layout, top = built
+    devices = [d for d in cell(top.name).devices if d.kind.endswith(kind)]
+    (output,) = {d.w for d in devices if d.g == "s"}
+    (width,) = {d.w for d in devices if d.g != "s"}
+    *strips, last = transistor_diffusions(built, kind)
+    assert strips
+    assert last.height() == um(output)
+    assert {box.height() for box in strips} == {um(width)}
+    assert min(last.left - box.right for box in strips) >= um(rules()["Act_b"])
+
+
+def test_the_jumper_crosses_no_activ(built):
+    layout, top = built
+    activ = region(built, "Activ").merged()
+    poly = region(built, "GatPoly").merged()
+    gates = poly & activ
+    assert gates.count() == len(cell(top.name).devices)
+
+    # the jumper is the poly left when each gate's whole column is taken away: its column from
+    # row n to row p with its pads and its bar over to the output gate
+    (boundary,) = boxes(built, "prBoundary")
+    columns = pya.Region([pya.Box(gate.bbox().left, boundary.bottom, gate.bbox().right, boundary.top)
+                          for gate in gates.each()])
+    jumper = max((poly - columns).each(), key=lambda polygon: polygon.bbox().height())
+    found = generator.sizes(cell(top.name)) if top.name == "c2_1" else generator.reset_sizes(cell(top.name))
+    row = generator.metal_rows(found.nmos, found.pmos)
+    assert jumper.bbox().height() >= um(row["p"] - row["n"])
+    assert (pya.Region(jumper) & activ).is_empty()
+    (output,) = [box for box in transistor_diffusions(built, "nmos")][-1:]
+    assert jumper.bbox().right >= output.left
+
+
+def test_the_output_pin_joins_both_drains(built):
+    layout, top = built
+    (label,) = [text for text in texts(built) if text.string == "Q"]
+    (bar,) = [box for box in boxes(built, "Metal1_pin") if box.contains(label.trans.disp)]
+    metal = region(built, "Metal1").merged()
+    (net,) = [polygon for polygon in metal.each() if polygon.bbox().contains(label.trans.disp)
+              and pya.Region(polygon).interacting(pya.Region(bar)).count()]
+    for kind in ("nmos", "pmos"):
+        last = transistor_diffusions(built, kind)[-1]
+        contacts = pya.Region(boxes(built, "Cont")) & pya.Region(last)
+        drain = max(contacts.each(), key=lambda polygon: polygon.bbox().left)
+        assert not (pya.Region(drain) & pya.Region(net)).is_empty(), kind
+
+
+# descriptions that the generator must refuse, each from sizes() before any drawing
+
+def static(stack=(0.30, 0.44), output=(0.86, 0.95), branch=None):
+    return conventional("c2_1", stack=stack, branch=branch, output=output)
+
+
+def reset(stack=(0.30, 0.44), output=(0.86, 0.95)):
+    return resettable("c2r_1", stack=stack, footers=2, presets=1, output=output)
+
+
+@pytest.mark.parametrize("check, form", [(generator.sizes, static), (generator.reset_sizes, reset)])
+@pytest.mark.parametrize("output, refused", [
+    ((0.96, 1.24), None),
+    ((0.96, 1.245), "the output PMOS width 1.245 does not fit its band"),
+    ((0.965, 1.10), "the output NMOS width 0.965 does not fit its band"),
+    ((0.30, 0.30), None),
+    ((0.295, 0.30), "the output NMOS width 0.295 is below the least contacted width"),
+    ((0.30, 0.295), "the output PMOS width 0.295 is below the least contacted width"),
+    ((0.962, 1.10), "not on the 0.005 um grid"),
+])
+def test_sizes_refuse_an_output_it_cannot_draw(check, form, output, refused):
+    description = form(output=output)
+    if refused is None:
+        assert check(description).output == output
+        return
+    with pytest.raises(GeneratorError, match=refused):
+        check(description)
+
+
+def test_sizes_give_the_strips_and_the_output_apart():
+    found = generator.sizes(static(stack=(0.36, 0.40), output=(0.74, 1.12)))
+    assert (found.nmos, found.pmos, found.length, found.output) == (0.36, 0.40, 0.13, (0.74, 1.12))
+    found = generator.reset_sizes(reset(stack=(0.30, 0.30), output=(0.50, 0.70)))
+    assert (found.nmos, found.pmos, found.output) == (0.30, 0.30, (0.50, 0.70))
+
+
+def test_resettable_output_defaults_to_the_stack():
+    found = generator.reset_sizes(resettable("c2r_1", stack=(0.30, 0.36), footers=2, presets=1))
+    assert found.output == (0.30, 0.36)
+
+
+@pytest.mark.parametrize("description, refused", [
+    (static(branch=(0.30, 0.60)), "the PMOS strip draws one width"),
+    (static(branch=(0.36, 0.44)), "the NMOS strip draws one width"),
+    (output_keeper("c2_1", (0.30, 0.44), (0.30, 2, 1), (0.96, 1.10)), "not the static C-element"),
+    (reset(), "not the static C-element"),
+])
+def test_sizes_refuse_other_descriptions(description, refused):
+    with pytest.raises(GeneratorError, match=refused):
+        generator.sizes(description)
+
+
+def test_reset_sizes_refuse_a_static_description():
+    with pytest.raises(GeneratorError, match="not the resettable C-element"):
+        generator.reset_sizes(static())
+
+
+def test_sizes_refuse_an_output_of_another_length():
+    description = static()
+    devices = tuple(dataclasses.replace(d, l=0.26) if d.name == "MN5" else d for d in description.devices)
+    with pytest.raises(GeneratorError, match="share one gate length"):
+        generator.sizes(dataclasses.replace(description, devices=devices))
+
+
+def supply_ends(output):
+    # the inner Metal1 ends of the output's supply columns, as the mos_stack PCell draws them
+    r = rules()
+    landing = r["Cnt_a"] / 2 + r["M1_c1"]
+    n_low = r.band("nmos")[0]
+    p_high = r.band("pmos")[1]
+    return (contact_rows(n_low, n_low + output[0])[-1] + landing,
+            contact_rows(p_high - output[1], p_high)[0] - landing)
+
+
+@pytest.mark.parametrize("past, refused", [
+    (None, None),
+    ("pmos", "the output PMOS of 1.24 brings its supply column within M1_b of the Q row"),
+    ("nmos", "the output NMOS of 0.96 brings its supply column within M1_b of the Q row"),
+])
+def test_sizes_refuse_a_supply_column_on_the_q_row(monkeypatch, past, refused):
+    # the Q row moved to each limit that the output's supply columns set, and one grid step past
+    r = rules()
+    output = (0.96, 1.24)
+    clear = r["M1_a"] / 2 + r["M1_b"]
+    n_end, p_end = supply_ends(output)
+    rows = generator.metal_rows(0.30, 0.44)
+    q = {None: round(p_end - clear, 3), "pmos": round(p_end - clear + r.grid, 3),
+         "nmos": round(n_end + clear - r.grid, 3)}[past]
+    monkeypatch.setattr(generator, "metal_rows", lambda wn, wp: dict(rows, Q=q))
+    if refused is None:
+        generator.sizes(static(output=output))
+        return
+    with pytest.raises(GeneratorError, match=refused):
+        generator.sizes(static(output=output))
+
+
+def test_beside_and_least_x():
+    r = rules()
+    space = r["Gat_b"]
+    assert generator.beside(space, space) is None
+    assert generator.beside(space - r.grid, space) > 0
+    assert generator.beside(0.0, space) == space
+    assert generator.beside(-1.0, space) == space
+    near = ((0.0, 0.0, 1.0, 1.0), 0.18)
+    far = ((0.0, 0.0, 1.2, 1.0), 0.07)
+    clear = ((0.0, 3.0, 5.0, 4.0), 0.18)
+    assert generator.least_x(0.5, 0.8, [near, far, clear]) == 1.27
+    assert generator.least_x(0.5, 0.8, [clear, far, near]) == 1.27
+    assert generator.least_x(0.5, 0.8, [clear]) == -math.inf
+    assert generator.least_x(0.5, 0.8, [((0.0, 0.0, 1.0, 1.0), 0.40), far]) == 1.4

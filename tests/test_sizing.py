@@ -44,12 +44,17 @@ def log(values):
     return "\n".join(lines) + "\n"
 
 
-def result(energy, delay, stack=(0.30, 0.30)):
+# sg13g2_inv_1's slopes, s/F
+REFERENCE = {"rise": 2.8e3, "fall": 2.2e3}
+
+
+def result(energy, delay, stack=(0.30, 0.30), drive=(1.2, 1.2)):
     values = measures(**{f"delay{k}": delay for k in RISES + FALLS})
     for k, *_ in EVENTS:
         values[f"qcell{k}"] = -energy / SUPPLY / len(EVENTS)
         values[f"qin{k}"] = values[f"qref{k}"] = 0.0
-    return sizing.Result(sizing.design("conventional", stack=stack), "typ", SUPPLY, values)
+    slopes = {edge: ratio * REFERENCE[edge] for edge, ratio in zip(("rise", "fall"), drive)}
+    return sizing.Result(sizing.design("conventional", stack=stack), "typ", SUPPLY, values, slopes, REFERENCE)
 
 
 # parser
@@ -220,6 +225,32 @@ def test_pick_takes_the_least_product(order):
 def test_pick_of_nothing_fails():
     with pytest.raises(SizingError):
         sizing.pick([])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("edge", [0, 1])
+def test_pick_leaves_out_a_point_just_past_the_drive_floor(order, edge):
+    past = [1.2, 1.2]
+    past[edge] = sizing.drive.FLOOR * 1.001
+    best = result(20e-15, 90e-12, (0.30, 0.42), drive=tuple(past))
+    within = [1.2, 1.2]
+    within[edge] = sizing.drive.FLOOR * 0.999
+    next_best = result(30e-15, 100e-12, (0.30, 0.36), drive=tuple(within))
+    assert not best.meets_floor and next_best.meets_floor
+    assert sizing.pick([best, next_best][::order]) is next_best
+
+
+def test_pick_with_no_point_within_the_drive_floor_fails():
+    with pytest.raises(SizingError, match="drive floor"):
+        sizing.pick([result(20e-15, 90e-12, drive=(1.6, 1.0)), result(20e-15, 90e-12, drive=(1.0, 1.6))])
+
+
+def test_a_point_without_drive_figures_fails():
+    plain = sizing.Result(POINT, "typ", SUPPLY, measures())
+    with pytest.raises(SizingError, match="no drive figures"):
+        plain.drive("rise")
+    with pytest.raises(SizingError, match="no reference"):
+        sizing.Result(POINT, "typ", SUPPLY, measures(), {"rise": 1.0, "fall": 1.0}).drive("fall")
 
 
 # hand check limits

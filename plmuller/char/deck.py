@@ -85,7 +85,9 @@ def lines(point, vdd):
     return found
 
 
-def render(run, cell, corner, netlist, ports, inputs, output, models):
+def render(run, cell, corner, netlist, ports, inputs, output, models, header=None):
+    # header: a file of model, temperature and parameter lines to include in place of the
+    # kit's models at the corner's section
     points = []
     for point in run.points:
         names = point.measures
@@ -101,5 +103,5 @@ def render(run, cell, corner, netlist, ports, inputs, output, models):
     return ENVIRONMENT.get_template("run.sp.j2").render(
         title=f"{cell} {run.name} at {corner.name}",
         models=models, corner=corner, netlist=netlist, inputs=inputs, output=output,
-        ports=ports, cell=cell, points=points,
+        ports=ports, cell=cell, points=points, header=header,
     )

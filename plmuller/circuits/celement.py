@@ -113,10 +113,12 @@ def symmetric(name, stack, output):
     return c_element(name, devices, "two-input Muller C-element, symmetric form")
 
 
-def resettable(name, stack, footers=2, presets=1):
+def resettable(name, stack, footers=2, presets=1, output=None):
     # the static majority gate over a footer f that RESET_B opens, with RESET_B pulling s high;
-    # Q's low state is then set whatever A, B and Q were
+    # Q's low state is then set whatever A, B and Q were; the output inverter takes the stack's
+    # widths unless given
     wn, wp = stack
+    output = output or stack
     devices = Devices()
     devices.chain(N, "s", ("B", "A"), "f", wn, "n")
     devices.chain(P, "s", ("B", "A"), "VDD", wp, "p")
@@ -128,7 +130,7 @@ def resettable(name, stack, footers=2, presets=1):
         devices.add(N, "f", "RESET_B", "VSS", wn)
     for _ in range(presets):
         devices.add(P, "s", "RESET_B", "VDD", wp)
-    devices.inverter("Q", "s", wn, wp)
+    devices.inverter("Q", "s", *output)
     return Cell(name=name, inputs=("A", "B", "RESET_B"), outputs=("Q",), devices=tuple(devices.devices),
                 node="IQ", table=C2R_TABLE, functions={"Q": "IQ"}, resets=("RESET_B",),
                 about="two-input Muller C-element, static majority gate, cleared while RESET_B is low")
@@ -141,10 +143,15 @@ TOPOLOGIES = {
     "symmetric": symmetric,
 }
 
-# sizes from the topology study of c2_1, typical corner, schematic netlist
-C2_1 = conventional("c2_1", stack=(0.30, 0.30))
+# sizes from the topology study of c2_1, typical corner, schematic netlist: one width a strip for
+# the stack and the Q branch, and the output inverter's own; c2r_1 shares them
+C2_STRIP = (0.30, 0.44)
+C2_OUTPUT = (0.86, 0.95)
+C2_1 = conventional("c2_1", stack=C2_STRIP, output=C2_OUTPUT)
 
-# sizes from the reset study of c2r_1, typical corner, schematic netlist
-C2R_1 = resettable("c2r_1", stack=(0.30, 0.30), footers=2, presets=1)
+# footer, pull-ups and output inverter from the reset study of c2r_1, whose RESET_B rise needs
+# a stronger output PMOS than c2_1's to meet the drive floor
+C2R_OUTPUT = (0.96, 1.10)
+C2R_1 = resettable("c2r_1", stack=C2_STRIP, footers=2, presets=1, output=C2R_OUTPUT)
 
 CELLS = (C2_1, C2R_1)

@@ -6,16 +6,16 @@ from pathlib import Path
 
 from ..char.corners import CharError
 from ..char.deck import ports_of
+from ..char.plan import function_of
 from ..circuits import cell as describe
-from ..circuits.celement import conventional, resettable
+from ..circuits.celement import C2_OUTPUT, C2_STRIP, conventional, resettable
 from ..report import table
-from . import sizing
+from . import drive, sizing
 from .sizing import (BUFFERED, ROOT, Result, Run, SizingError, fj, footprint, hand_check, hand_rows,
                      leakage, prose, ps, run_all, same_devices)
 
 BUILD = ROOT / "build" / "sizing" / "c2r_1"
 COMMAND = "python -m plmuller.study.sizing c2r_1"
-STRIP = (0.30, 0.30)
 
 # footer fingers and RESET_B pull-ups of the sweep, at c2_1's strip widths
 FOOTERS = (1, 2, 3)
@@ -27,13 +27,54 @@ CHOSEN = (2, 1)
 class Variant:
     footers: int
     pullups: int
+    output: tuple = C2_OUTPUT
 
     @property
     def label(self):
         return f"{self.footers} / {self.pullups}"
 
     def cell(self, name="c2r_1"):
-        return resettable(name, STRIP, self.footers, self.pullups).check()
+        return resettable(name, C2_STRIP, self.footers, self.pullups, output=self.output).check()
+
+
+def variants():
+    # the footer sweep at c2_1's output inverter, then the chosen footer with each output
+    # inverter of c2_1's drawn grid, because RESET_B's own arcs load the drive floor too
+    found = [Variant(f, p) for f in FOOTERS for p in PULLUPS]
+    found += [Variant(*CHOSEN, output) for output in sizing.DRAWN_OUTPUTS if output != C2_OUTPUT]
+    return found
+
+
+def full_subckt(cell, name):
+    # the cell's devices with its own ports, for the drive bench
+    lines = [f".subckt {name} {' '.join(cell.pins)}"]
+    for device in cell.devices:
+        lines.append(f"X{device.name} {' '.join(device.nets)} {device.kind} w={device.w:.3f}u l={device.l:.3f}u")
+    lines.append(".ends")
+    return "\n".join(lines)
+
+
+def variant_drive(variant, corner, folder, inverter, program="ngspice"):
+    # every arc of the variant, RESET_B's included, on the drive bench: slope over sg13g2_inv_1's
+    cell = variant.cell()
+    folder.parent.mkdir(parents=True, exist_ok=True)
+    netlist = folder.parent / f"{folder.name}.spice"
+    netlist.write_text(full_subckt(cell, "c2r_1") + "\n")
+    subject = drive.Subject("c2r_1", netlist, cell.inputs, "Q", function_of(cell))
+    try:
+        measured = drive.measure(subject, corner, folder, program=program)
+    except drive.DriveError as error:
+        raise SizingError(str(error)) from None
+    return {edge: measured.worst[edge].value / inverter[corner.name][edge] for edge in drive.EDGES}
+
+
+def choose(sweep, drives):
+    # the least product among the chosen footer's variants within the drive floor
+    within = [(variant, result) for variant, result in sweep
+              if (variant.footers, variant.pullups) == CHOSEN and drive.judge(drives[variant]) == []]
+    if not within:
+        raise SizingError(f"no variant of {CHOSEN[0]} footers and {CHOSEN[1]} pull-up meets the drive floor")
+    return min(within, key=lambda item: (item[1].cost, item[1].energy_cycle))[0]
 
 
 def subckt(cell, name):
@@ -69,6 +110,12 @@ class ResetStudy:
     leaks: dict
     hand: dict
     area: dict
+    # sg13g2_inv_1's slopes by corner, and both cells' every arc on the drive bench
+    inverter: dict
+    drives: dict
+    # each variant's drive ratios with every arc, and the variant chosen
+    swept: dict
+    chosen: Variant
     seconds: float = 0.0
     count: int = 0
 
@@ -76,19 +123,26 @@ class ResetStudy:
 def study(program="ngspice"):
     started = time.monotonic()
     every, typical = sizing.specified()
+    inverter = sizing.references(every, program)
 
-    # the variants and c2_1 on their schematic netlists at the typical corner
-    variants = [Variant(f, p) for f in FOOTERS for p in PULLUPS]
-    jobs = [Run(sizing.Design("conventional"), "schematic", typical, BUFFERED,
-                BUILD / "grid" / f"f{v.footers}p{v.pullups}", subckt(v.cell(), "dut"), "dut") for v in variants]
+    # the variants and c2_1 on their schematic netlists at the typical corner, each variant with
+    # every arc on the drive bench
+    swept = variants()
+    names = [f"f{v.footers}p{v.pullups}_{v.output[0]:g}_{v.output[1]:g}" for v in swept]
+    jobs = [Run(sizing.Design("conventional"), "schematic", typical, BUFFERED, BUILD / "grid" / name,
+                subckt(v.cell(), "dut"), "dut") for v, name in zip(swept, names)]
     jobs.append(Run(sizing.Design("conventional"), "schematic", typical, BUFFERED, BUILD / "grid" / "c2_1",
-                    sizing.schematic(conventional("c2_1", STRIP), "dut"), "dut"))
-    outcomes = run_all(jobs, program)
-    sweep = list(zip(variants, outcomes[:-1]))
-    reference = outcomes[-1]
-    matches = same_devices(describe("c2r_1"), Variant(*CHOSEN).cell())
-    if not same_devices(describe("c2_1"), conventional("c2_1", STRIP)):
-        raise SizingError("c2_1's description no longer holds the strip widths of this study")
+                    sizing.schematic(conventional("c2_1", C2_STRIP, output=C2_OUTPUT), "dut"), "dut"))
+    outcomes = run_all(jobs, program, reference=inverter)
+    sweep = list(zip(swept, outcomes[:-1]))
+    with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+        drives_of = dict(zip(swept, pool.map(
+            lambda item: variant_drive(item[0], typical, BUILD / "drive_grid" / item[1], inverter, program),
+            zip(swept, names))))
+    chosen = choose(sweep, drives_of)
+    matches = same_devices(describe("c2r_1"), chosen.cell())
+    if not same_devices(describe("c2_1"), conventional("c2_1", C2_STRIP, output=C2_OUTPUT)):
+        raise SizingError("c2_1's description no longer holds the strip and output widths of this study")
 
     # c2r_1 and c2_1 extracted at every corner
     netlists = {name: sizing.extract(name) for name in ("c2_1", "c2r_1")}
@@ -110,20 +164,45 @@ def study(program="ngspice"):
     with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
         leaks = dict(zip(keys, pool.map(lambda job: leakage(job, program), leak_jobs)))
 
+    # both cells on the drive bench, c2r_1's reset arcs included
+    drives = {}
+    try:
+        for corner in every:
+            measured = drive.measure_all([drive.own(name, netlists[name]) for name in ("c2r_1", "c2_1")], corner,
+                                         BUILD / "drive" / corner.name, program=program)
+            drives.update({(m.subject.name, corner.name): m for m in measured})
+    except drive.DriveError as error:
+        raise SizingError(str(error)) from None
+
     # the energy hand check on c2r_1's extracted netlist
     hand = {"c2r_1": hand_check(Run(design, "extracted", typical, BUFFERED, BUILD / "hand" / "c2r_1",
                                     texts["c2r_1"], "dut"), program)}
     lef = ROOT / "build" / "views" / "lef"
     area = {name: footprint(lef / f"{name}.lef", [name]) for name in ("c2_1", "c2r_1")}
-    count = len(outcomes) + 2 * len(jobs) + 2
-    return ResetStudy(typical, every, sweep, reference, matches, runs, leaks, hand, area,
-                      time.monotonic() - started, count)
+    count = len(every) + 3 * len(outcomes) + 2 * len(jobs) + 2 + len(drives)
+    return ResetStudy(typical, every, sweep, outcomes[-1], matches, runs, leaks, hand, area, inverter, drives,
+                      drives_of, chosen, time.monotonic() - started, count)
 
 
-def sweep_row(variant, result):
-    return (variant.label, str(len(variant.cell().devices)), fj(result.energy_cell), fj(result.energy_pin),
-            fj(result.energy_cycle), ps(result.delay(2)), ps(result.delay(6)), ps(result.delay(4)),
-            ps(result.delay(8)), f"{result.cost * 1e27:.0f}")
+def sweep_row(variant, result, ratios):
+    return (variant.label, "/".join(f"{w:g}" for w in variant.output), str(len(variant.cell().devices)),
+            fj(result.energy_cell), fj(result.energy_pin), fj(result.energy_cycle), ps(result.delay(2)),
+            ps(result.delay(6)), ps(result.delay(4)), ps(result.delay(8)), f"{ratios['rise']:.2f}",
+            f"{ratios['fall']:.2f}", f"{result.cost * 1e27:.0f}")
+
+
+def drive_rows(data):
+    found = []
+    for corner in data.corners:
+        reference = data.inverter[corner.name]
+        for name in ("c2r_1", "c2_1"):
+            measured = data.drives[(name, corner.name)]
+            for edge in drive.EDGES:
+                slope = measured.worst[edge]
+                found.append((corner.name, name, edge, f"{slope.pin} {slope.edge}",
+                              drive.state(measured.subject, slope), f"{slope.ps_per_ff:.2f}",
+                              f"{slope.value / reference[edge]:.3f}"))
+    return found
 
 
 def corner_row(name, result, leak):
@@ -140,6 +219,8 @@ def report(data, commit):
 
     def rise(footers, pullups):
         return found[Variant(footers, pullups)].delay_rise
+
+    chosen = data.chosen
 
     sections = [
         f".. written by {COMMAND}",
@@ -161,20 +242,27 @@ def report(data, commit):
         """),
         "Footer sweep\n------------",
         prose(f"""
-            Every device {STRIP[0]:g} um wide in the NMOS strip and {STRIP[1]:g} um in the PMOS
-            strip, as in c2_1, on the schematic netlist at {typ}. The first column gives the
-            footer fingers and the RESET_B pull-ups. c2_1 itself gave
+            The stack, the Q branch, the footer and the pull-ups {C2_STRIP[0]:g} um wide in the NMOS
+            strip and {C2_STRIP[1]:g} um in the PMOS strip, as in c2_1, on the schematic netlist
+            at {typ}. The footer fingers and RESET_B pull-ups are swept at c2_1's output inverter
+            ({C2_OUTPUT[0]:g}/{C2_OUTPUT[1]:g} um), and the chosen footer with each output inverter
+            of c2_1's drawn grid. The drive columns give each Q edge's worst slope over
+            {drive.REFERENCE}'s on the drive bench, over every arc of the cell with RESET_B's
+            own. c2_1 itself gave
             {fj(data.reference.energy_cycle)} fJ per cycle, a rise of {ps(data.reference.delay_rise)} ps
             and a fall of {ps(data.reference.delay_fall)} ps on the same bench.
         """),
-        table(("footer / pull-ups", "devices", "E cell", "E pins", "E cycle", "rise, B last", "rise, A last",
-               "fall, A last", "fall, B last", "EDP"), [sweep_row(v, r) for v, r in data.sweep]),
+        table(("footer / pull-ups", "output", "devices", "E cell", "E pins", "E cycle", "rise, B last",
+               "rise, A last", "fall, A last", "fall, B last", "drive rise", "drive fall", "EDP"),
+              [sweep_row(v, r, data.swept[v]) for v, r in data.sweep]),
         prose(f"""
             c2r_1 takes {CHOSEN[0]} footer fingers and {CHOSEN[1]} pull-up. The second finger
             buys back {ps(rise(1, 1) - rise(2, 1))} ps of Q's rise at no cost in energy; a third
             would buy {ps(rise(2, 1) - rise(3, 1))} ps more but needs a second break in the NMOS
             strip, and a second pull-up loads s and slows both edges. The layout draws both
             fingers in the NMOS strip beside the stack and the pull-up above the first of them.
+            Of that footer's variants within the drive floor, the least EDP has a
+            {chosen.output[0]:g}/{chosen.output[1]:g} um output inverter, which c2r_1 takes.
         """),
         prose("c2r_1's circuit description holds this point." if data.matches else
               "c2r_1's circuit description does not hold this point."),
@@ -197,6 +285,16 @@ def report(data, commit):
         for corner in data.corners
         for r, c in [(data.runs[("c2r_1", corner.name)], data.runs[("c2_1", corner.name)])]]))
     sections += [
+        "Drive\n-----",
+        prose(f"""
+            Both cells on the drive bench of the drive floor study (``{drive.COMMAND}``), on their
+            extracted netlists, with every arc and side state that moves Q, c2r_1's RESET_B arcs
+            included. The table gives the worst arc of each Q edge, its slope in ps/fF and the
+            slope over {drive.REFERENCE}'s at the same corner. The drive floor bounds the ratio by
+            {drive.FLOOR} at {typ}.
+        """),
+        table(("corner", "cell", "Q edge", "worst arc", "side state", "ps/fF", f"ratio to {drive.REFERENCE}"),
+              drive_rows(data)),
         "Hand check\n----------",
         prose(f"""
             The energy figures of c2r_1 are checked at {typ} on its extracted netlist as c2_1's

@@ -7,7 +7,7 @@ import sys
 import textwrap
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -17,12 +17,14 @@ from ..char import ngspice
 from ..char.corners import CharError, Corner, corners
 from ..char.deck import ports_of
 from ..circuits import CircuitError, cell as describe
-from ..circuits.celement import TOPOLOGIES
+from ..circuits.celement import C2_TABLE, TOPOLOGIES
+from ..circuits.function import Function
 from ..layouts import celement as generator
 from ..report import ReportError, commit, table
 from ..rules import rules
 from ..views import environment
 from ..views.liberty import LibertyError, size_of
+from . import drive
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "benches"
@@ -161,9 +163,12 @@ def design(topology, **sizes):
 
 
 STACKS = ((0.30, 0.42), (0.30, 0.60), (0.42, 0.84), (0.60, 1.24))
-OUTPUTS = ((0.30, 0.45), (0.42, 0.64))
-KEEPERS = ((0.30, 2, 1), (0.30, 3, 2), (0.30, 4, 2))
-BRANCHES = ((0.30, 0.30), (0.30, 0.60))
+# output inverters from below sg13g2_inv_1's 0.74/1.12 to the full diffusion bands; the NMOS
+# side weighs more, because Q falls behind the slower rise of s through the PMOS stack
+OUTPUTS = ((0.60, 0.90), (0.74, 1.12), (0.86, 1.24), (0.96, 0.95), (0.96, 1.24))
+DRAWN_OUTPUTS = OUTPUTS + ((0.86, 0.95), (0.96, 0.80), (0.96, 1.10))
+KEEPERS = ((0.30, 3, 2), (0.30, 4, 2))
+BRANCHES = ((0.30, 0.30),)
 
 GROUPS = {
     "stack": "stack, NMOS/PMOS width",
@@ -204,8 +209,10 @@ def drawable(design):
     return None
 
 
-# one strip a side: a single NMOS and PMOS width, narrow enough for five Metal1 rows
-STRIPS = ((0.30, 0.30), (0.30, 0.36), (0.30, 0.42), (0.30, 0.44))
+# one strip a side for the stack and the Q branch: a single NMOS and PMOS width, narrow enough
+# for five Metal1 rows; the output inverter is a piece of its own
+STRIPS = ((0.30, 0.30), (0.30, 0.36), (0.30, 0.40), (0.30, 0.44), (0.36, 0.40))
+WIDE_STACKS = ((0.42, 0.60), (0.42, 0.84))
 
 STUDIED = (
     Topology("weak_feedback", "weak feedback: a forward inverter and a weak stacked inverter hold s",
@@ -213,9 +220,10 @@ STUDIED = (
     Topology("output_keeper", "weak feedback from the output: the output inverter drives a weak stacked "
              "inverter back onto s", {"stack": STACKS, "keeper": KEEPERS, "output": OUTPUTS}, True),
     Topology("conventional", "conventional static: a majority gate whose Q branch holds s",
-             {"stack": STRIPS}, False,
+             {"stack": STRIPS, "output": DRAWN_OUTPUTS}, False,
              tuple(design("conventional", stack=stack, branch=branch, output=output)
-                   for stack in STACKS for branch in BRANCHES for output in OUTPUTS), True),
+                   for stack in WIDE_STACKS for branch in BRANCHES for output in ((0.74, 1.12), (0.96, 1.24))),
+             True),
     Topology("symmetric", "symmetric: A or B, then Q or B and A in series, onto s",
              {"stack": STACKS, "output": OUTPUTS}, False),
 )
@@ -230,6 +238,25 @@ class Result:
     corner: str
     supply: float
     values: dict = field(repr=False)
+    # the drive bench's worst slope of each Q edge, and sg13g2_inv_1's on the same bench
+    slopes: dict = None
+    reference: dict = None
+
+    def slope(self, edge):
+        if self.slopes is None:
+            raise SizingError(f"{self.design.topology} at {self.corner} has no drive figures")
+        return self.slopes[edge]
+
+    def drive(self, edge):
+        # the slope over sg13g2_inv_1's, which the drive floor bounds
+        slope = self.slope(edge)
+        if self.reference is None:
+            raise SizingError(f"{self.design.topology} at {self.corner} has no reference slope")
+        return slope / self.reference[edge]
+
+    @property
+    def meets_floor(self):
+        return all(self.drive(edge) <= drive.FLOOR for edge in drive.EDGES)
 
     def cell(self, k):
         return -self.supply * self.values[f"qcell{k}"]
@@ -291,9 +318,13 @@ class Result:
 
 
 def pick(results):
+    # the least energy-delay product among the points that meet the drive floor
     if not results:
         raise SizingError("no results to pick from")
-    return min(results, key=lambda result: (result.cost, result.energy_cycle))
+    meeting = [result for result in results if result.meets_floor]
+    if not meeting:
+        raise SizingError("no point meets the drive floor")
+    return min(meeting, key=lambda result: (result.cost, result.energy_cycle))
 
 
 # decks and runs
@@ -490,16 +521,34 @@ def leakage(job, program="ngspice"):
     return Leakage(job.design, job.corner.name, job.corner.vdd, values)
 
 
-def run(job, program="ngspice"):
+def drive_slopes(job, program="ngspice"):
+    # the drive bench on the job's own netlist, in a folder beside the job's; s/F per Q edge
+    netlist = job.folder.parent / f"{job.folder.name}_drive.spice"
+    netlist.parent.mkdir(parents=True, exist_ok=True)
+    netlist.write_text(job.subckts + "\n")
+    subject = drive.Subject(job.dut, netlist, ("A", "B"), "Q", Function(("A", "B"), C2_TABLE, job.dut))
+    try:
+        measured = drive.measure(subject, job.corner, job.folder.parent / f"{job.folder.name}_drive",
+                                 program=program)
+    except drive.DriveError as error:
+        raise SizingError(str(error)) from None
+    return {edge: measured.worst[edge].value for edge in drive.EDGES}
+
+
+def run(job, program="ngspice", reference=None):
+    # reference: sg13g2_inv_1's slopes by corner name, where the point runs the drive bench too
     values = simulate(job.deck(), job.folder, job.corner.vdd, measures(job.bench.buffered), program)
-    return Result(job.design, job.corner.name, job.corner.vdd, values)
+    result = Result(job.design, job.corner.name, job.corner.vdd, values)
+    if reference is None:
+        return result
+    return replace(result, slopes=drive_slopes(job, program), reference=reference[job.corner.name])
 
 
-def run_all(jobs, program="ngspice", workers=None, misses=False):
+def run_all(jobs, program="ngspice", workers=None, misses=False, reference=None):
     # each job's result; with misses, a point whose Q did not follow the handshake gives the reason
     def attempt(job):
         try:
-            return run(job, program)
+            return run(job, program, reference)
         except NoSwitch as error:
             if not misses:
                 raise
@@ -515,8 +564,22 @@ def run_all(jobs, program="ngspice", workers=None, misses=False):
             raise
 
 
-def run_sweep(jobs, program="ngspice", workers=None):
-    return run_all(jobs, program, workers, misses=True)
+def run_sweep(jobs, program="ngspice", workers=None, reference=None):
+    return run_all(jobs, program, workers, misses=True, reference=reference)
+
+
+def references(every, program="ngspice"):
+    # sg13g2_inv_1's slopes on the drive bench at each corner, from its extracted netlist
+    try:
+        netlist = drive.kit_netlists()[drive.REFERENCE]
+        subject = drive.kit(drive.REFERENCE, netlist)
+        found = {}
+        for corner in every:
+            measured = drive.measure(subject, corner, BUILD / "reference" / corner.name, program=program)
+            found[corner.name] = {edge: measured.worst[edge].value for edge in drive.EDGES}
+    except drive.DriveError as error:
+        raise SizingError(str(error)) from None
+    return found
 
 
 def schematic_job(design, corner, bench, folder, name="dut"):
@@ -705,6 +768,10 @@ class Study:
     area: dict
     leaks: dict
     undrawn: dict
+    # topologies with no point that meets the drive floor
+    unmet: list = field(default_factory=list)
+    # sg13g2_inv_1's slopes on the drive bench by corner, s/F
+    reference: dict = field(default_factory=dict)
     seconds: float = 0.0
     count: int = 0
 
@@ -730,15 +797,17 @@ def specified():
 def study(program="ngspice"):
     started = time.monotonic()
     every, typical = specified()
+    reference = references(every, program)
 
-    # schematic sweep of every topology at the typical corner
+    # schematic sweep of every topology at the typical corner, each point that switches on the
+    # drive bench too
     jobs = [schematic_job(d, typical, BUFFERED, BUILD / "grid" / f"{t.name}_{i:02d}")
             for t in STUDIED for i, d in enumerate(t.grid())]
-    outcomes = run_sweep(jobs, program)
+    outcomes = run_sweep(jobs, program, reference=reference)
     sweep = {t.name: [] for t in STUDIED}
     for job, outcome in zip(jobs, outcomes):
         sweep[job.design.topology].append((job.design, outcome))
-    best, undrawn = {}, {}
+    best, undrawn, unmet = {}, {}, []
     for topology in STUDIED:
         rows = sweep[topology.name]
         if topology.drawn:
@@ -746,8 +815,17 @@ def study(program="ngspice"):
         switched = [outcome for design, outcome in rows if isinstance(outcome, Result) and design not in undrawn]
         if not switched:
             raise SizingError(f"no point of {topology.name} follows the handshake")
+        if not any(result.meets_floor for result in switched):
+            unmet.append(topology.name)
+            continue
         best[topology.name] = pick(switched)
-    chosen = min(best, key=lambda name: (best[name].cost, best[name].energy_cycle))
+    if not best:
+        raise SizingError("no topology has a point that meets the drive floor")
+    # only a topology that a layout generator draws can be the cell
+    drawn = [topology.name for topology in STUDIED if topology.drawn and topology.name in best]
+    if not drawn:
+        raise SizingError("no topology that a layout generator draws has a point that meets the drive floor")
+    chosen = min(drawn, key=lambda name: (best[name].cost, best[name].energy_cycle))
     matches = same_devices(describe("c2_1"), best[chosen].design.cell("c2_1"))
 
     # c2_1 and the kit's C-element extracted, the other topologies' best points on the schematic
@@ -766,7 +844,7 @@ def study(program="ngspice"):
         jobs.append(extracted_job(KIT_DESIGN, corner, BUFFERED, BUILD / "corners" / corner.name / "kit",
                                   kit_netlist))
         keys.append(("kit", corner.name))
-    runs = dict(zip(keys, run_all(jobs, program)))
+    runs = dict(zip(keys, run_all(jobs, program, reference=reference)))
     with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
         leak_jobs = [Run(job.design, job.netlist, job.corner, job.bench,
                          job.folder.parent / f"{job.folder.name}_leakage", job.subckts, job.dut) for job in jobs]
@@ -775,6 +853,8 @@ def study(program="ngspice"):
     # switching at the skewed corners and holding at the largest slew
     check_jobs, check_keys = [], []
     for topology in STUDIED:
+        if topology.name not in best:
+            continue
         design = best[topology.name].design
         extracted = topology.name == chosen
         for corner in every + list(SKEWED):
@@ -803,9 +883,10 @@ def study(program="ngspice"):
     }
     area = {"c2_1": footprint(ROOT / "build" / "views" / "lef" / "c2_1.lef", ["c2_1"]),
             "kit": footprint(kit_root() / KIT_LEF, [kind for _, _, kind in KIT_INSTANCES])}
-    count = len(outcomes) + 2 * len(jobs) + len(check_jobs) + 4
+    switched = sum(isinstance(outcome, Result) for outcome in outcomes)
+    count = len(every) + len(outcomes) + switched + 3 * len(jobs) + len(check_jobs) + 4
     return Study(typical, every, sweep, best, chosen, matches, runs, checks, hand, area, leaks, undrawn,
-                 time.monotonic() - started, count)
+                 unmet, reference, time.monotonic() - started, count)
 
 
 # report
@@ -829,19 +910,26 @@ def ps(value):
     return f"{value * 1e12:.1f}"
 
 
+def per_ff(value):
+    # s/F as ps/fF
+    return f"{value * 1e-3:.2f}"
+
+
 def sweep_row(index, design, outcome, groups, drawn):
     sizes = [design.label(group) for group in groups]
     if not isinstance(outcome, Result):
-        return (f"p{index:02d}", *sizes, "does not switch: " + outcome, *[""] * 8)
+        return (f"p{index:02d}", *sizes, "does not switch: " + outcome, *[""] * 10)
     return (f"p{index:02d}", *sizes, fj(outcome.energy_cell), fj(outcome.energy_pin), fj(outcome.energy_cycle),
             ps(outcome.delay_rise), ps(outcome.delay_fall), ps(outcome.slew_rise), ps(outcome.slew_fall),
-            f"{outcome.cost * 1e27:.0f}", drawn)
+            f"{outcome.drive('rise'):.2f}", f"{outcome.drive('fall'):.2f}", f"{outcome.cost * 1e27:.0f}",
+            drawn if outcome.meets_floor else f"{drawn}, past the floor")
 
 
 def corner_row(name, netlist, result, leak):
     return (name, netlist, fj(result.energy_cell), fj(result.energy_pin), fj(result.energy_cycle),
             ps(result.delay(2)), ps(result.delay(6)), ps(result.delay(4)), ps(result.delay(8)),
-            ps(result.slew_rise), ps(result.slew_fall), f"{leak.mean * 1e12:.1f}")
+            ps(result.slew_rise), ps(result.slew_fall), per_ff(result.slope("rise")), per_ff(result.slope("fall")),
+            f"{leak.mean * 1e12:.1f}")
 
 
 def check_row(name, corner, kind, outcome):
@@ -858,8 +946,13 @@ def aims(data):
     kit = data.runs[("kit", data.typical.name)]
     ratio = cell.energy_cycle / kit.energy_cycle
     count, _ = data.area["c2_1"]
+    slopes = ", ".join(f"{edge} {cell.slope(edge) / kit.slope(edge):.2f}" for edge in drive.EDGES)
     return [
-        ("cell-plus-pin energy per output cycle", f"{fj(cell.energy_cycle)} fJ, {ratio:.3f} of the kit's",
+        ("Q slope on the drive bench over sg13g2_inv_1's",
+         ", ".join(f"{edge} {cell.drive(edge):.3f}" for edge in drive.EDGES), f"at most {drive.FLOOR}",
+         "met" if cell.meets_floor else "missed"),
+        ("cell-plus-pin energy per output cycle",
+         f"{fj(cell.energy_cycle)} fJ, {ratio:.3f} of the kit's, slopes {slopes} of the kit's",
          f"at most {AIM_ENERGY} of the kit's", "met" if ratio <= AIM_ENERGY else "missed"),
         ("Q rise delay, slower input order", f"{ps(cell.delay_rise)} ps against {ps(kit.delay_rise)} ps",
          "no worse than the kit's", "met" if cell.delay_rise <= kit.delay_rise else "missed"),
@@ -886,7 +979,7 @@ def report(data, commit):
     chosen = data.best[data.chosen]
     topologies = {t.name: t for t in STUDIED}
     headers = ("cell", "netlist", "E cell", "E pins", "E cycle", "rise, B last", "rise, A last",
-               "fall, A last", "fall, B last", "slew rise", "slew fall", "leakage pW")
+               "fall, A last", "fall, B last", "slew rise", "slew fall", "slope rise", "slope fall", "leakage pW")
     sections = [
         f".. written by {COMMAND}",
         "c2_1 topology study\n===================",
@@ -895,7 +988,8 @@ def report(data, commit):
             output inverter drives Q and whose Q branch holds s while A and B disagree. It was
             chosen from four topologies, every device at L 0.13, against a C-element of kit cells
             (Q = NAND(NAND(A, B), O21AI(A, B, Q)), two sg13g2_nand2_1 and one sg13g2_o21ai_1).
-            Every figure on this page was made by ``{COMMAND}`` at commit {commit}, in
+            Each topology's output inverter is sized together with its stack and the devices on
+            s, and every point must meet the drive floor of a _1 output. Every figure on this page was made by ``{COMMAND}`` at commit {commit}, in
             {data.count} single-threaded ngspice runs, each in its own folder under
             build/sizing/c2_1, which took {data.seconds:.0f} s on {os.cpu_count()} workers.
         """),
@@ -923,6 +1017,16 @@ def report(data, commit):
             last tenth of the hold. Every point must switch Q to within {RAIL:.0%} of its rail
             and hold it there while one input changes.
         """),
+        prose(f"""
+            Every point that switches also runs the drive bench of the drive floor study
+            (``{drive.COMMAND}``): at {typ}, each edge of A and B that moves Q, driven by a
+            straight ramp of {drive.SLEW * 1e3:.1f} ps (20% to 80%) with Q on lumped
+            {drive.LOADS[0] * 1e3:g} and {drive.LOADS[1] * 1e3:g} fF, gives the growth of its
+            delay per fF, and the worst of each Q edge is divided by what {drive.REFERENCE} gives
+            on the same bench from its extracted netlist ({per_ff(data.reference[typ]['rise'])}
+            ps/fF rising and {per_ff(data.reference[typ]['fall'])} falling). The drive floor
+            bounds both ratios by {drive.FLOOR}.
+        """),
         "Topologies\n----------",
         table(("topology", "structure", "devices", "ratioed"),
               [(t.name, t.title, str(len(t.grid()[0].cell("x").devices)), "yes" if t.ratioed else "no")
@@ -930,12 +1034,13 @@ def report(data, commit):
         prose("""
             A weak keeper inverter is made weak by stacking devices of the least length in series;
             its size is given as width x the NMOS and PMOS series counts. The conventional form's
-            layout draws the stack, the Q branch and the output inverter in one diffusion strip a
-            side, so they share one NMOS and one PMOS width, and the strips must leave room for
-            five Metal1 rows between them. Its grid is the strip widths that the generator draws,
-            where a dash means the stack's widths, and beside them points of separate widths
-            that it cannot draw, which are simulated for comparison but never chosen. The other
-            topologies have no layout generator. Widths are in um.
+            layout draws the stack and the Q branch in one diffusion strip a side, so they share
+            one NMOS and one PMOS width, and the strips must leave room for five Metal1 rows
+            between them. The output inverter is a piece of its own with its own widths, up to the
+            full diffusion bands. Its grid is the strip widths and output inverters that the
+            generator draws, where a dash means the stack's widths, and beside them points of
+            wider stacks that it cannot draw, which are simulated for comparison but never chosen.
+            The other topologies have no layout generator. Widths are in um.
         """),
         table(("topology", "device group", "choices"),
               [(t.name, GROUPS[group], ", ".join("/".join(f"{v:g}" for v in choice) if group != "keeper"
@@ -945,8 +1050,9 @@ def report(data, commit):
         "Sweep\n-----",
         prose(f"""
             Each topology's grid on its schematic netlist at {typ}. Energies are in fJ per output
-            cycle, delays and slews in ps, and the energy-delay product (EDP) in fJ ps. A point
-            whose keeper wins against its stack does not switch and is listed as such.
+            cycle, delays and slews in ps, and the energy-delay product (EDP) in fJ ps. The drive
+            columns give each Q edge's slope over {drive.REFERENCE}'s. A point whose keeper wins
+            against its stack does not switch and is listed as such.
         """),
     ]
     for topology in STUDIED:
@@ -956,21 +1062,31 @@ def report(data, commit):
                 for i, (design, outcome) in enumerate(data.sweep[topology.name])]
         sections.append(f"{topology.name}\n{'~' * len(topology.name)}")
         sections.append(table(("point", *groups, "E cell", "E pins", "E cycle", "d rise", "d fall", "slew rise",
-                               "slew fall", "EDP", "layout"), rows))
+                               "slew fall", "drive rise", "drive fall", "EDP", "layout"), rows))
     kit_typ = data.runs[("kit", typ)]
     sections += [
         "Best points\n-----------",
         prose(f"""
             The best point of each topology has the least EDP of its sweep, among the points that
-            its layout generator draws where it has one. For scale, the kit's C-element on the
-            same bench gave {fj(kit_typ.energy_cycle)} fJ per cycle at {typ} on its extracted
-            netlist (below). The topology with the least EDP, {data.chosen}, is c2_1's; its best
-            point has {chosen.design.label('stack')} um wide NMOS/PMOS devices.
+            meet the drive floor and that its layout generator draws where it has one. For scale,
+            the kit's C-element on the same bench gave {fj(kit_typ.energy_cycle)} fJ per cycle at
+            {typ} on its extracted netlist (below). Only a topology that a layout generator
+            draws can be the cell. Of those, the topology with the least EDP, {data.chosen}, is
+            c2_1's; its best point has {chosen.design.label('stack')} um wide NMOS/PMOS devices in
+            the strips and a {chosen.design.label('output')} um output inverter.
         """),
-        table(("topology", "sizes", "E cycle", "d rise", "d fall", "EDP"),
+        *[prose(f"""
+            {name}, which has no layout generator, reached a lower EDP ({result.cost * 1e27:.0f}
+            fJ ps against {chosen.cost * 1e27:.0f}) at {result.energy_cycle / chosen.energy_cycle:.2f}
+            times the cycle energy of c2_1's point.
+          """) for name, result in data.best.items()
+          if name != data.chosen and result.cost < chosen.cost],
+        table(("topology", "sizes", "E cycle", "d rise", "d fall", "drive rise", "drive fall", "EDP"),
               [(name, ", ".join(f"{g} {result.design.label(g)}" for g in topologies[name].choices),
-                fj(result.energy_cycle), ps(result.delay_rise), ps(result.delay_fall), f"{result.cost * 1e27:.0f}")
+                fj(result.energy_cycle), ps(result.delay_rise), ps(result.delay_fall),
+                f"{result.drive('rise'):.2f}", f"{result.drive('fall'):.2f}", f"{result.cost * 1e27:.0f}")
                for name, result in data.best.items()]),
+        *([prose(f"No point of {', '.join(data.unmet)} meets the drive floor.")] if data.unmet else []),
         prose("c2_1's circuit description holds this point." if data.matches else
               "c2_1's circuit description does not hold this point; the figures below are of the "
               "description as it stands."),
@@ -980,7 +1096,8 @@ def report(data, commit):
             the kit's C-element run on the netlists that ``signoff extract`` wrote from their
             layouts (c2_1's from build/gds/c2_1.gds, the kit's cells from the kit). The other
             topologies have no layout, so their best points run on the schematic. Energies are in
-            fJ per output cycle and delays in ps, per input order.
+            fJ per output cycle, delays in ps, per input order, and slopes in ps/fF, each the
+            worst of its Q edge on the drive bench at that corner.
         """),
     ]
     for corner in data.corners:
@@ -1006,11 +1123,15 @@ def report(data, commit):
         prose(f"""
             Both on their extracted netlists. c2_1 is {data.area['c2_1'][0]} sites
             ({data.area['c2_1'][1]:.3f} um2) wide; the kit's C-element takes
-            {data.area['kit'][0]} sites ({data.area['kit'][1]:.3f} um2) in its three cells.
+            {data.area['kit'][0]} sites ({data.area['kit'][1]:.3f} um2) in its three cells. Its
+            output is an sg13g2_nand2_1's, so each energy ratio stands beside the ratios of the
+            Q slopes on the drive bench, c2_1's over the kit C-element's.
         """),
-        table(("corner", "E cell", "E pins", "E cycle", "ratio", "d rise", "ratio", "d fall", "ratio"),
+        table(("corner", "E cell", "E pins", "E cycle", "ratio", "slope rise ratio", "slope fall ratio",
+               "d rise", "ratio", "d fall", "ratio"),
               [(corner.name, fj(c.energy_cell), fj(c.energy_pin), fj(c.energy_cycle),
-                f"{c.energy_cycle / k.energy_cycle:.3f}", ps(c.delay_rise), f"{c.delay_rise / k.delay_rise:.3f}",
+                f"{c.energy_cycle / k.energy_cycle:.3f}", f"{c.slope('rise') / k.slope('rise'):.3f}",
+                f"{c.slope('fall') / k.slope('fall'):.3f}", ps(c.delay_rise), f"{c.delay_rise / k.delay_rise:.3f}",
                 ps(c.delay_fall), f"{c.delay_fall / k.delay_fall:.3f}")
                for corner in data.corners
                for c, k in [(data.runs[(data.chosen, corner.name)], data.runs[("kit", corner.name)])]]),

@@ -12,11 +12,15 @@ Metal1 rails and its well and substrate ties, and put their pins on Metal1 bars 
 
 c2_1 is the conventional static C-element, a majority gate of A, B and Q onto a node that an
 output inverter drives Q from, every device at L 0.13 um. It was chosen against three other
-topologies and a C-element of kit cells by the study in doc/sizing. c2r_1 stands the same
-majority gate on a footer of two RESET_B fingers and pulls its node high through one PMOS
-while RESET_B is low; the footer count was chosen by the reset study in doc/sizing. c2r_1
-joins its footer and its RESET_B gates on Metal2, which its LEF gives as an obstruction, and
-has its RESET_B pin right of Q.
+topologies and a C-element of kit cells by the study in doc/sizing, with its output inverter
+sized together with the majority gate so that Q meets the drive floor of a _1 output: on the
+drive bench its delay grows per fF by at most 1.5 times what sg13g2_inv_1's does, on each
+edge (doc/drive.rst). The majority gate takes one width a diffusion strip, and the output
+inverter stands in a piece of its own with its own widths, fed from the node through a poly
+jumper. c2r_1 stands the same majority gate on a footer of two RESET_B fingers and pulls its
+node high through one PMOS while RESET_B is low; the footer count was chosen by the reset
+study in doc/sizing. c2r_1 joins its footer and its RESET_B gates on Metal2, which its LEF
+gives as an obstruction, and has its RESET_B pin right of Q.
 
 Each cell is described once, in plmuller/circuits, by its ports, devices and statetable.
 The CDL comes from that description alone, and the layout from generators that place the
@@ -28,16 +32,31 @@ Cells still to come are listed in signoff/pending.
 | view | committed in | written from |
 |---|---|---|
 | CDL | cdl/ | the circuit description |
-| LEF | lef/ | the layout |
+| LEF, with each input's gate area and each output's diffusion area for antenna repair | lef/ | the layout |
 | Liberty, one file per cell and corner | lib/CORNER/ | the characterisation of the extracted netlist |
+| drive floor report | doc/drive.rst | the drive bench on the extracted netlists |
 | Verilog, a sequential UDP with `specify` delays | verilog/ | the description and the typical Liberty |
 | datasheet | doc/cells/ | the characterisation, the Liberty and the energy hand check |
 
 The characteriser (plmuller/char) simulates the netlist that `signoff extract` writes, with
 the kit's models, at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C. Each arc's sense and
-`when` are derived from the statetable, and tables use the kit's grids with lines added where
-a table bends sharply. The Verilog model is checked against the Liberty statetable in Icarus,
-and the datasheet's energy figures against a second simulation of a handshake cycle.
+`when` are derived from the statetable and name exactly the side states that were measured,
+and tables use the kit's grids with lines added where a table bends sharply, each under a
+template that lists its own indexes. Each output's max_capacitance is the load at which its
+transition at the largest input slew reaches 2.5074 ns, the least of the three corners, in
+every corner's file. The Verilog model is checked against the Liberty statetable in Icarus on
+legal handshakes, one input at a time, and on every step in which inputs change together it
+must give the result of one of the serial orders; the datasheet states that hazard. The
+datasheet's energy figures are checked against a second simulation of a handshake cycle.
+
+The drive bench (plmuller/study/drive.py) drives each arc and side state that moves an output
+with an 18.6 ps straight ramp and loads the output with lumped 4 and 10 fF, on the extracted
+netlists of the cell, sg13g2_inv_1 and sg13g2_mux2_1 at typ_1p20V_25C. The worst growth of
+delay per fF of each output edge over sg13g2_inv_1's is the drive ratio. `make` writes
+doc/drive.rst from it, which also holds a second simulation of sg13g2_inv_1 and the control's
+ratios, and signoff runs it on each cell as the spec rows c2_1_drive_rise, c2_1_drive_fall,
+c2r_1_drive_rise and c2r_1_drive_fall, each at most 1.5.
+
 doc/characterisation.rst gives the run counts and CPU time of the last characterisation and
 projects the whole library's budget from them.
 
@@ -50,9 +69,9 @@ run whose last line is SIGNOFF PASS is signed off, and a run that ends SIGNOFF O
 the items of signoff/pending to do.
 
     make          # creates .venv, builds every listed cell and all its views under build/
-    make check    # the test command: pytest, every cell rebuilt and characterised, the block
-                  # routed and its testbench, the tests of what was built, signoff run,
-                  # signoff/pending
+    make check    # the test command: pytest, every cell rebuilt and characterised, the drive
+                  # floor study, the block routed and its testbench, the tests of what was
+                  # built, signoff run, signoff/pending
 
 Both create .venv and install what the project imports (klayout, jinja2, liberty-parser,
 numpy, matplotlib, pytest); every one of these is served by PyPI. `make corners`
@@ -73,6 +92,8 @@ One cell, one PCell or one step can be built on its own:
     python -m plmuller.study.steps c2_1           # the characteriser's steps against a fine one
     python -m plmuller.study.sizing c2_1          # the topology study against the kit's C-element
     python -m plmuller.study.sizing c2r_1         # the footer sweep and c2r_1 against c2_1
+    python -m plmuller.study.drive                # the drive floor of the listed cells against
+                                                  # sg13g2_inv_1, with sg13g2_mux2_1 as the control
 
 PCell parameters are strings with lengths in um. A parameter that does not parse, names an
 unknown device, lies below the kit's minimum or disagrees with another makes the command
