@@ -7,15 +7,17 @@ MACRO c2_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN c2_1 0 0 ;
-  SIZE 4.8 BY 3.78 ;
+  SIZE 5.28 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1924 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.375 0.99 0.585 2.79 ;
+        RECT 0.375 0.99 0.585 2.72 ;
         RECT 0.585 2.16 1.5 2.32 ;
         RECT 1.5 2.11 1.66 2.37 ;
         RECT 1.66 2.16 3.425 2.32 ;
@@ -25,6 +27,8 @@ MACRO c2_1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1924 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.855 0.4 1.065 1.98 ;
@@ -37,13 +41,14 @@ MACRO c2_1
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6154 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 2.485 1.72 2.645 1.98 ;
-        RECT 2.645 1.77 4.215 1.93 ;
-        RECT 4.105 0.5 4.215 0.76 ;
-        RECT 4.105 3.02 4.215 3.28 ;
-        RECT 4.215 0.5 4.425 3.28 ;
+        RECT 2.645 1.77 4.695 1.93 ;
+        RECT 4.695 0.61 4.905 3.125 ;
+        RECT 4.905 0.61 4.915 1.21 ;
+        RECT 4.905 2.525 4.915 3.125 ;
     END
   END Q
   PIN VDD
@@ -52,9 +57,10 @@ MACRO c2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 4.8 4 ;
-        RECT 1.755 3.02 1.915 3.56 ;
-        RECT 3.595 3.02 3.755 3.56 ;
+        RECT 0 3.56 5.28 4 ;
+        RECT 1.755 2.95 1.915 3.56 ;
+        RECT 3.595 2.95 3.755 3.56 ;
+        RECT 4.245 2.525 4.405 3.56 ;
     END
   END VDD
   PIN VSS
@@ -63,25 +69,26 @@ MACRO c2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 4.8 0.22 ;
+        RECT 0 -0.22 5.28 0.22 ;
         RECT 1.755 0.22 1.915 0.76 ;
         RECT 3.595 0.22 3.755 0.76 ;
+        RECT 4.245 0.22 4.405 1.21 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
       RECT 1.245 0.5 1.405 0.99 ;
       RECT 1.245 0.99 2.425 1.15 ;
-      RECT 1.245 2.63 2.425 2.79 ;
-      RECT 1.245 2.79 1.405 3.28 ;
+      RECT 1.245 2.56 2.425 2.72 ;
+      RECT 1.245 2.72 1.405 3.21 ;
       RECT 2.265 0.5 2.425 0.99 ;
-      RECT 2.265 2.79 2.425 3.28 ;
+      RECT 2.265 2.72 2.425 3.21 ;
       RECT 2.775 0.5 2.935 1.15 ;
-      RECT 2.775 2.63 2.935 3.28 ;
-      RECT 2.935 0.99 3.875 1.15 ;
-      RECT 2.935 2.63 3.875 2.79 ;
-      RECT 3.875 0.94 4.035 1.2 ;
-      RECT 3.875 2.58 4.035 2.84 ;
+      RECT 2.775 2.56 2.935 3.21 ;
+      RECT 2.935 0.99 3.735 1.15 ;
+      RECT 2.935 2.56 3.875 2.72 ;
+      RECT 3.735 0.94 3.895 1.2 ;
+      RECT 3.875 2.51 4.035 2.77 ;
   END
 END c2_1
 

@@ -13,9 +13,11 @@ MACRO c2r_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1924 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.375 0.99 0.585 2.79 ;
+        RECT 0.375 0.99 0.585 2.72 ;
         RECT 0.585 2.16 1.5 2.32 ;
         RECT 1.5 2.11 1.66 2.37 ;
         RECT 1.66 2.16 3.425 2.32 ;
@@ -25,6 +27,8 @@ MACRO c2r_1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1924 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.855 0.4 1.065 1.98 ;
@@ -37,21 +41,22 @@ MACRO c2r_1
   PIN RESET_B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1352 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 6.135 0.5 6.345 3.28 ;
+        RECT 6.135 0.66 6.345 3.22 ;
     END
   END RESET_B
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.7004 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 2.485 1.72 2.645 1.98 ;
         RECT 2.645 1.77 5.655 1.93 ;
-        RECT 5.635 0.5 5.655 0.76 ;
-        RECT 5.635 3.02 5.655 3.28 ;
-        RECT 5.655 0.5 5.865 3.28 ;
+        RECT 5.655 0.66 5.865 3.22 ;
     END
   END Q
   PIN VDD
@@ -61,9 +66,9 @@ MACRO c2r_1
     PORT
       LAYER Metal1 ;
         RECT 0 3.56 6.72 4 ;
-        RECT 1.755 3.02 1.915 3.56 ;
-        RECT 3.595 3.02 3.755 3.56 ;
-        RECT 5.125 3.02 5.285 3.56 ;
+        RECT 1.755 2.95 1.915 3.56 ;
+        RECT 3.595 2.95 3.755 3.56 ;
+        RECT 5.19 2.28 5.35 3.56 ;
     END
   END VDD
   PIN VSS
@@ -74,39 +79,39 @@ MACRO c2r_1
       LAYER Metal1 ;
         RECT 0 -0.22 6.72 0.22 ;
         RECT 4.105 0.22 4.265 0.76 ;
-        RECT 5.125 0.22 5.285 0.76 ;
+        RECT 5.19 0.22 5.35 1.26 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
       RECT 1.245 0.5 1.405 0.99 ;
       RECT 1.245 0.99 2.425 1.15 ;
-      RECT 1.245 2.63 2.425 2.79 ;
-      RECT 1.245 2.79 1.405 3.28 ;
+      RECT 1.245 2.56 2.425 2.72 ;
+      RECT 1.245 2.72 1.405 3.21 ;
       RECT 1.62 0.525 2.05 0.735 ;
       RECT 1.755 0.5 1.915 0.525 ;
       RECT 1.755 0.735 1.915 0.76 ;
       RECT 2.265 0.5 2.425 0.99 ;
-      RECT 2.265 2.79 2.425 3.28 ;
+      RECT 2.265 2.72 2.425 3.21 ;
       RECT 2.775 0.5 2.935 1.15 ;
-      RECT 2.775 2.63 5.475 2.79 ;
-      RECT 2.775 2.79 2.935 3.28 ;
-      RECT 2.935 0.99 5.315 1.15 ;
+      RECT 2.775 2.56 4.83 2.72 ;
+      RECT 2.775 2.72 2.935 3.21 ;
+      RECT 2.935 0.99 4.82 1.15 ;
       RECT 3.46 0.525 3.89 0.735 ;
       RECT 3.595 0.5 3.755 0.525 ;
       RECT 3.595 0.735 3.755 0.76 ;
       RECT 3.85 1.33 4.01 1.59 ;
       RECT 4.01 1.38 4.225 1.54 ;
-      RECT 4.105 2.79 4.265 3.28 ;
+      RECT 4.105 2.72 4.265 3.21 ;
       RECT 4.225 1.355 4.36 1.565 ;
       RECT 4.36 1.33 4.52 1.59 ;
       RECT 4.48 0.525 4.91 0.735 ;
       RECT 4.52 1.355 4.655 1.565 ;
       RECT 4.615 0.5 4.775 0.525 ;
       RECT 4.615 0.735 4.775 0.76 ;
-      RECT 5.315 0.94 5.475 1.2 ;
-      RECT 5.315 2.58 5.475 2.63 ;
-      RECT 5.315 2.79 5.475 2.84 ;
+      RECT 4.67 2.51 4.83 2.56 ;
+      RECT 4.67 2.72 4.83 2.77 ;
+      RECT 4.82 0.94 4.98 1.2 ;
     LAYER Metal2 ;
       RECT 1.69 0.53 4.84 0.73 ;
       RECT 4.295 1.36 6.385 1.56 ;

@@ -1,10 +1,10 @@
-.. written by python -m plmuller.views c2_1 at commit 1ec9ba17d099
+.. written by python -m plmuller.views c2_1 at commit fd5799b3e2d1 with uncommitted changes
 
 c2_1
 ====
 
 c2_1 is a two-input Muller C-element, static majority gate. Every figure on this page was made by ``python -m plmuller.views c2_1``
-at commit 1ec9ba17d099, from the netlist that ``signoff extract`` wrote for the cell's layout,
+at commit fd5799b3e2d1 with uncommitted changes, from the netlist that ``signoff extract`` wrote for the cell's layout,
 with the kit's transistor models at each corner.
 
 Function
@@ -23,6 +23,22 @@ L H  -   N
 H L  -   N
 ===  ==  ====
 
+Verilog model
+-------------
+
+The Verilog model holds the statetable in a sequential user-defined primitive, which the
+simulator evaluates at each change of an input.
+Two inputs that change in one zero-delay step reach it one after the other, so where the
+statetable holds the stored level, or cannot decide what the step does, the result depends on
+the order of the two assignments. From A=0 B=1 with IQ at 0,
+A rising and B falling in one step give Q=1 when A is assigned
+first and Q=0 when B is.
+Such a step is not a legal handshake. The project's model test drives every step in which
+inputs of a settled state change together, in every order of assignment, and requires the
+result to equal that of one of the serial orders, in which the inputs move one at a time
+through the statetable. The circuit's own answer to such a step depends on the skew between
+the edges.
+
 Pins
 ----
 
@@ -32,15 +48,20 @@ over both edges and every state of the other inputs.
 ===  =========  =============  ===============  ===============
 pin  direction  typ_1p20V_25C  slow_1p08V_125C  fast_1p32V_m40C
 ===  =========  =============  ===============  ===============
-A    input      3.101          3.051            3.199
-B    input      3.011          2.982            3.108
+A    input      3.398          3.378            3.527
+B    input      3.216          3.209            3.327
 Q    output
 ===  =========  =============  ===============  ===============
+
+The output's max_capacitance is the load at which its transition at the largest input slew of
+the tables reaches 2.5074 ns, the largest load of the tables where it never does:
+[0.0122]. Every corner's Liberty gives the least of these, 0.3000 pF, because the flow
+repairs loads against the typical file only.
 
 Circuit and layout
 ------------------
 
-The cell is 4.8 um wide (10 sites of 0.48 um) and 3.78 um high, 18.144 um2.
+The cell is 5.28 um wide (11 sites of 0.48 um) and 3.78 um high, 19.9584 um2.
 Widths and lengths are in um.
 
 ======  ============  =====  ====  ======  ====  ====
@@ -48,16 +69,16 @@ device  type          drain  gate  source  w     l
 ======  ============  =====  ====  ======  ====  ====
 MN0     sg13_lv_nmos  s      B     n1      0.30  0.13
 MN1     sg13_lv_nmos  n1     A     VSS     0.30  0.13
-MP0     sg13_lv_pmos  s      B     p1      0.30  0.13
-MP1     sg13_lv_pmos  p1     A     VDD     0.30  0.13
+MP0     sg13_lv_pmos  s      B     p1      0.44  0.13
+MP1     sg13_lv_pmos  p1     A     VDD     0.44  0.13
 MN2     sg13_lv_nmos  m1     A     VSS     0.30  0.13
 MN3     sg13_lv_nmos  m1     B     VSS     0.30  0.13
 MN4     sg13_lv_nmos  s      Q     m1      0.30  0.13
-MP2     sg13_lv_pmos  q1     A     VDD     0.30  0.13
-MP3     sg13_lv_pmos  q1     B     VDD     0.30  0.13
-MP4     sg13_lv_pmos  s      Q     q1      0.30  0.13
-MN5     sg13_lv_nmos  Q      s     VSS     0.30  0.13
-MP5     sg13_lv_pmos  Q      s     VDD     0.30  0.13
+MP2     sg13_lv_pmos  q1     A     VDD     0.44  0.13
+MP3     sg13_lv_pmos  q1     B     VDD     0.44  0.13
+MP4     sg13_lv_pmos  s      Q     q1      0.44  0.13
+MN5     sg13_lv_nmos  Q      s     VSS     0.86  0.13
+MP5     sg13_lv_pmos  Q      s     VDD     0.95  0.13
 ======  ============  =====  ====  ======  ====  ====
 
 The sizes come from the sizing run of the report "c2_1 topology study".
@@ -73,10 +94,10 @@ arc, from the supply less leakage and less the load's C VDD^2 when the output ri
 ========================  ======  ===========  ======  =======  ============  =======  =======  ============  =======
 arc                       typ ps  typ slew ps  typ fJ  slow ps  slow slew ps  slow fJ  fast ps  fast slew ps  fast fJ
 ========================  ======  ===========  ======  =======  ============  =======  =======  ============  =======
-A rise to Q rise when B   382.8   370.7        3.75    608.7    593.6         3.09     248.9    232.7         4.44
-A fall to Q fall when !B  335.6   208.2        7.77    542.1    352.0         6.24     219.7    138.5         9.56
-B rise to Q rise when A   379.4   370.7        4.17    599.7    593.6         3.42     249.6    232.7         5.02
-B fall to Q fall when !A  345.9   208.2        7.58    556.6    352.1         6.14     229.3    138.5         9.31
+A rise to Q rise when B   238.1   134.8        5.69    371.7    210.3         4.70     163.4    87.4          6.79
+A fall to Q fall when !B  235.8   90.6         10.80   362.3    146.7         8.65     157.6    60.8          13.32
+B rise to Q rise when A   235.7   134.7        6.31    364.6    210.3         5.19     164.7    87.4          7.59
+B fall to Q fall when !A  243.1   90.6         10.44   371.3    146.7         8.41     165.3    60.8          12.84
 ========================  ======  ===========  ======  =======  ============  =======  =======  ============  =======
 
 An input edge that leaves the output alone still moves charge. Its energy in fJ, at the same
@@ -89,14 +110,14 @@ drift to their leakage levels, can move these small figures.
 =================  =============  ===============  ===============
 input edge         typ_1p20V_25C  slow_1p08V_125C  fast_1p32V_m40C
 =================  =============  ===============  ===============
-A rise when !B&!Q  -1.783         -1.411           -2.200
-A rise when B&Q    -1.662         -1.308           -2.081
-A fall when !B&!Q  1.785          1.416            2.213
-A fall when B&Q    1.985          1.579            2.479
-B rise when !A&!Q  -1.134         -0.885           -1.435
-B rise when A&Q    -1.157         -0.921           -1.429
-B fall when !A&!Q  1.391          1.098            1.737
-B fall when A&Q    1.494          1.200            1.829
+A rise when !B&!Q  -2.269         -1.791           -2.810
+A rise when B&Q    -2.011         -1.587           -2.545
+A fall when !B&!Q  2.262          1.795            2.826
+A fall when B&Q    2.419          1.917            3.014
+B rise when !A&!Q  -1.497         -1.166           -1.892
+B rise when A&Q    -1.312         -1.048           -1.638
+B fall when !A&!Q  1.749          1.378            2.202
+B fall when A&Q    1.740          1.396            2.127
 =================  =============  ===============  ===============
 
 Energy per handshake cycle
@@ -110,9 +131,9 @@ the extracted netlist, and each edge must agree within 10% or 0.3 fJ and the cyc
 ===============  ==========  ==================  ============  ============
 corner           Liberty fJ  per output edge fJ  simulated fJ  difference %
 ===============  ==========  ==================  ============  ============
-typ_1p20V_25C    91.22       22.81               91.32         +0.1
-slow_1p08V_125C  73.96       18.49               74.04         +0.1
-fast_1p32V_m40C  110.55      27.64               110.69        +0.1
+typ_1p20V_25C    101.03      25.26               101.21        +0.2
+slow_1p08V_125C  81.88       20.47               82.03         +0.2
+fast_1p32V_m40C  122.53      30.63               122.76        +0.2
 ===============  ==========  ==================  ============  ============
 
 The edges of the cycle at typ_1p20V_25C, in fJ:
@@ -120,14 +141,14 @@ The edges of the cycle at typ_1p20V_25C, in fJ:
 ====  =====  =====  ======  =======  =========
 edge  input  moves  output  Liberty  simulated
 ====  =====  =====  ======  =======  =========
-1     A      rise   hold    -1.783   -1.772
-2     B      rise   rise    37.871   37.866
-3     A      fall   hold    1.985    2.016
-4     B      fall   fall    7.579    7.582
-5     B      rise   hold    -1.134   -1.093
-6     A      rise   rise    37.446   37.438
-7     B      fall   hold    1.494    1.501
-8     A      fall   fall    7.767    7.786
+1     A      rise   hold    -2.269   -2.258
+2     B      rise   rise    40.009   40.008
+3     A      fall   hold    2.419    2.481
+4     B      fall   fall    10.439   10.447
+5     B      rise   hold    -1.497   -1.459
+6     A      rise   rise    39.388   39.385
+7     B      fall   hold    1.740    1.763
+8     A      fall   fall    10.803   10.837
 ====  =====  =====  ======  =======  =========
 
 Leakage
@@ -138,12 +159,12 @@ Leakage in pW, from every source, in each state that the cell can hold.
 ========  =============  ===============  ===============
 state     typ_1p20V_25C  slow_1p08V_125C  fast_1p32V_m40C
 ========  =============  ===============  ===============
-!A&!B&!Q  43.7           139.3            98.0
-!A&B&!Q   49.9           182.5            106.3
-!A&B&Q    66.5           255.9            146.1
-A&!B&!Q   56.7           186.8            134.6
-A&!B&Q    60.7           294.4            132.8
-A&B&Q     51.6           170.9            161.4
+!A&!B&!Q  111.1          440.8            272.2
+!A&B&!Q   112.3          482.6            263.8
+!A&B&Q    118.8          518.0            215.6
+A&!B&!Q   119.0          486.8            292.1
+A&!B&Q    108.9          574.2            193.0
+A&B&Q     86.8           368.8            208.0
 ========  =============  ===============  ===============
 
 Characterisation
@@ -157,14 +178,12 @@ The lines added were:
 ===============  ======  ========  ========
 corner           arc     slews ns  loads pF
 ===============  ======  ========  ========
-typ_1p20V_25C    A rise  none      0.0122
 typ_1p20V_25C    A fall  none      0.0122
 typ_1p20V_25C    B rise  none      0.0122
 typ_1p20V_25C    B fall  none      0.0122
-slow_1p08V_125C  A rise  none      0.0122
 slow_1p08V_125C  A fall  none      0.0122
 slow_1p08V_125C  B rise  none      0.0122
-slow_1p08V_125C  B fall  none      0.0122
+slow_1p08V_125C  B fall  0.4851    0.0122
 fast_1p32V_m40C  A rise  none      0.0122
 fast_1p32V_m40C  A fall  none      0.0122
 fast_1p32V_m40C  B rise  none      0.0122
@@ -173,10 +192,10 @@ fast_1p32V_m40C  B fall  none      0.0122
 
 Runs, simulated points, CPU time and the pinned largest time step, for each corner:
 
-===============  ====  ======  =====  =======
+===============  ====  ======  =====  ============
 corner           runs  points  CPU s  step ps
-===============  ====  ======  =====  =======
-typ_1p20V_25C    18    308     46.0   4 to 40
-slow_1p08V_125C  18    304     48.5   4 to 40
-fast_1p32V_m40C  18    308     43.8   4 to 40
-===============  ====  ======  =====  =======
+===============  ====  ======  =====  ============
+typ_1p20V_25C    17    307     56.6   4 to 31.0343
+slow_1p08V_125C  17    315     59.1   4 to 40
+fast_1p32V_m40C  18    312     56.0   4 to 21.279
+===============  ====  ======  =====  ============

@@ -1,10 +1,10 @@
-.. written by python -m plmuller.views c2r_1 at commit 1ec9ba17d099
+.. written by python -m plmuller.views c2r_1 at commit fd5799b3e2d1 with uncommitted changes
 
 c2r_1
 =====
 
 c2r_1 is a two-input Muller C-element, static majority gate, cleared while RESET_B is low. Every figure on this page was made by ``python -m plmuller.views c2r_1``
-at commit 1ec9ba17d099, from the netlist that ``signoff extract`` wrote for the cell's layout,
+at commit fd5799b3e2d1 with uncommitted changes, from the netlist that ``signoff extract`` wrote for the cell's layout,
 with the kit's transistor models at each corner.
 
 Function
@@ -24,6 +24,22 @@ L H H        -   N
 H L H        -   N
 ===========  ==  ====
 
+Verilog model
+-------------
+
+The Verilog model holds the statetable in a sequential user-defined primitive, which the
+simulator evaluates at each change of an input.
+Two inputs that change in one zero-delay step reach it one after the other, so where the
+statetable holds the stored level, or cannot decide what the step does, the result depends on
+the order of the two assignments. From A=1 B=1 RESET_B=0 with IQ at 0,
+A falling and RESET_B rising in one step give Q=0 when A is assigned
+first and Q=1 when RESET_B is.
+Such a step is not a legal handshake. The project's model test drives every step in which
+inputs of a settled state change together, in every order of assignment, and requires the
+result to equal that of one of the serial orders, in which the inputs move one at a time
+through the statetable. The circuit's own answer to such a step depends on the skew between
+the edges.
+
 Pins
 ----
 
@@ -33,11 +49,16 @@ over both edges and every state of the other inputs.
 =======  =========  =============  ===============  ===============
 pin      direction  typ_1p20V_25C  slow_1p08V_125C  fast_1p32V_m40C
 =======  =========  =============  ===============  ===============
-A        input      3.005          2.943            3.009
-B        input      2.949          2.897            2.954
-RESET_B  input      2.635          2.570            2.661
+A        input      3.289          3.249            3.411
+B        input      3.121          3.107            3.245
+RESET_B  input      2.701          2.677            2.831
 Q        output
 =======  =========  =============  ===============  ===============
+
+The output's max_capacitance is the load at which its transition at the largest input slew of
+the tables reaches 2.5074 ns, the largest load of the tables where it never does:
+[0.0122]. Every corner's Liberty gives the least of these, 0.3000 pF, because the flow
+repairs loads against the typical file only.
 
 Circuit and layout
 ------------------
@@ -50,19 +71,19 @@ device  type          drain  gate     source  w     l
 ======  ============  =====  =======  ======  ====  ====
 MN0     sg13_lv_nmos  s      B        n1      0.30  0.13
 MN1     sg13_lv_nmos  n1     A        f       0.30  0.13
-MP0     sg13_lv_pmos  s      B        p1      0.30  0.13
-MP1     sg13_lv_pmos  p1     A        VDD     0.30  0.13
+MP0     sg13_lv_pmos  s      B        p1      0.44  0.13
+MP1     sg13_lv_pmos  p1     A        VDD     0.44  0.13
 MN2     sg13_lv_nmos  m1     A        f       0.30  0.13
 MN3     sg13_lv_nmos  m1     B        f       0.30  0.13
 MN4     sg13_lv_nmos  s      Q        m1      0.30  0.13
-MP2     sg13_lv_pmos  q1     A        VDD     0.30  0.13
-MP3     sg13_lv_pmos  q1     B        VDD     0.30  0.13
-MP4     sg13_lv_pmos  s      Q        q1      0.30  0.13
+MP2     sg13_lv_pmos  q1     A        VDD     0.44  0.13
+MP3     sg13_lv_pmos  q1     B        VDD     0.44  0.13
+MP4     sg13_lv_pmos  s      Q        q1      0.44  0.13
 MN5     sg13_lv_nmos  f      RESET_B  VSS     0.30  0.13
 MN6     sg13_lv_nmos  f      RESET_B  VSS     0.30  0.13
-MP5     sg13_lv_pmos  s      RESET_B  VDD     0.30  0.13
-MN7     sg13_lv_nmos  Q      s        VSS     0.30  0.13
-MP6     sg13_lv_pmos  Q      s        VDD     0.30  0.13
+MP5     sg13_lv_pmos  s      RESET_B  VDD     0.44  0.13
+MN7     sg13_lv_nmos  Q      s        VSS     0.96  0.13
+MP6     sg13_lv_pmos  Q      s        VDD     1.10  0.13
 ======  ============  =====  =======  ======  ====  ====
 
 The sizes come from the sizing run of the report "c2r_1 reset study".
@@ -75,16 +96,16 @@ the Verilog model's delays and the energy hand check also use. Delay runs from t
 to the output at 50%, and the output slew from 20% to 80%. Energy is the internal energy of the
 arc, from the supply less leakage and less the load's C VDD^2 when the output rises.
 
-===============================  ======  ===========  ======  =======  ============  =======  =======  ============  =======
-arc                              typ ps  typ slew ps  typ fJ  slow ps  slow slew ps  slow fJ  fast ps  fast slew ps  fast fJ
-===============================  ======  ===========  ======  =======  ============  =======  =======  ============  =======
-A rise to Q rise when B&RESET_B  427.4   381.6        5.20    686.3    611.6         4.28     278.9    239.8         6.20
-A fall to Q fall when !B         374.6   216.7        8.74    607.6    365.6         7.02     243.0    143.9         10.74
-B rise to Q rise when A&RESET_B  424.6   381.6        5.63    679.6    611.6         4.62     279.4    239.8         6.75
-B fall to Q fall when !A         388.2   216.7        8.68    628.1    365.8         7.03     254.2    143.9         10.62
-RESET_B rise to Q rise when A&B  430.2   381.6        5.66    693.9    611.5         4.63     278.0    239.8         6.77
-RESET_B fall to Q fall           311.1   215.4        9.73    491.2    364.5         7.77     212.4    143.6         12.11
-===============================  ======  ===========  ======  =======  ============  =======  =======  ============  =======
+================================  ======  ===========  ======  =======  ============  =======  =======  ============  =======
+arc                               typ ps  typ slew ps  typ fJ  slow ps  slow slew ps  slow fJ  fast ps  fast slew ps  fast fJ
+================================  ======  ===========  ======  =======  ============  =======  =======  ============  =======
+A rise to Q rise when B&RESET_B   274.2   130.0        7.26    436.8    204.4         5.95     187.8    85.4          8.75
+A fall to Q fall when !B&RESET_B  256.4   91.1         12.16   395.6    146.9         9.73     170.0    60.8          15.02
+B rise to Q rise when A&RESET_B   272.3   130.0        7.88    431.6    204.4         6.45     188.8    85.4          9.53
+B fall to Q fall when !A&RESET_B  266.0   91.0         11.92   408.4    146.9         9.59     178.9    60.8          14.68
+RESET_B rise to Q rise when A&B   276.9   130.0        8.01    444.0    204.4         6.53     186.8    85.4          9.69
+RESET_B fall to Q fall            195.1   77.8         12.89   287.9    126.2         10.30    138.6    53.0          15.96
+================================  ======  ===========  ======  =======  ============  =======  =======  ============  =======
 
 An input edge that leaves the output alone still moves charge. Its energy in fJ, at the same
 input slew, is given below, and it can be negative where a rising input pushes charge into VDD
@@ -96,28 +117,28 @@ drift to their leakage levels, can move these small figures.
 ==========================  =============  ===============  ===============
 input edge                  typ_1p20V_25C  slow_1p08V_125C  fast_1p32V_m40C
 ==========================  =============  ===============  ===============
-A rise when !B&!RESET_B&!Q  -1.727         -1.361           -2.139
-A rise when !B&RESET_B&!Q   -1.651         -1.304           -2.040
-A rise when B&!RESET_B&!Q   -1.270         -1.046           -1.433
-A rise when B&RESET_B&Q     -1.650         -1.298           -2.056
-A fall when !B&!RESET_B&!Q  1.712          1.349            2.125
-A fall when !B&RESET_B&!Q   1.652          1.309            2.042
-A fall when B&!RESET_B&!Q   1.898          1.508            2.335
-A fall when B&RESET_B&Q     1.989          1.579            2.475
-B rise when !A&!RESET_B&!Q  -1.346         -1.050           -1.669
-B rise when !A&RESET_B&!Q   -1.135         -0.882           -1.431
-B rise when A&!RESET_B&!Q   -0.894         -0.740           -0.972
-B rise when A&RESET_B&Q     -1.144         -0.910           -1.406
-B fall when !A&!RESET_B&!Q  1.442          1.127            1.802
-B fall when !A&RESET_B&!Q   1.389          1.097            1.728
-B fall when A&!RESET_B&!Q   1.400          1.101            1.748
-B fall when A&RESET_B&Q     1.493          1.197            1.827
-RESET_B rise when !A&!B&!Q  -1.071         -0.853           -1.313
-RESET_B rise when !A&B&!Q   -0.932         -0.738           -1.149
-RESET_B rise when A&!B&!Q   -0.951         -0.756           -1.168
-RESET_B fall when !A&!B&!Q  1.071          0.855            1.320
-RESET_B fall when !A&B&!Q   1.071          0.854            1.313
-RESET_B fall when A&!B&!Q   1.058          0.841            1.299
+A rise when !B&!RESET_B&!Q  -2.204         -1.740           -2.763
+A rise when !B&RESET_B&!Q   -2.136         -1.681           -2.662
+A rise when B&!RESET_B&!Q   -1.749         -1.431           -2.054
+A rise when B&RESET_B&Q     -2.015         -1.578           -2.538
+A fall when !B&!RESET_B&!Q  2.200          1.728            2.749
+A fall when !B&RESET_B&!Q   2.137          1.685            2.664
+A fall when B&!RESET_B&!Q   2.360          1.869            2.927
+A fall when B&RESET_B&Q     2.421          1.922            3.026
+B rise when !A&!RESET_B&!Q  -1.706         -1.332           -2.144
+B rise when !A&RESET_B&!Q   -1.492         -1.160           -1.895
+B rise when A&!RESET_B&!Q   -1.255         -1.025           -1.442
+B rise when A&RESET_B&Q     -1.310         -1.038           -1.627
+B fall when !A&!RESET_B&!Q  1.806          1.406            2.275
+B fall when !A&RESET_B&!Q   1.752          1.375            2.199
+B fall when A&!RESET_B&!Q   1.733          1.362            2.189
+B fall when A&RESET_B&Q     1.730          1.392            2.130
+RESET_B rise when !A&!B&!Q  -1.273         -1.009           -1.576
+RESET_B rise when !A&B&!Q   -1.123         -0.890           -1.407
+RESET_B rise when A&!B&!Q   -1.143         -0.909           -1.426
+RESET_B fall when !A&!B&!Q  1.267          1.010            1.576
+RESET_B fall when !A&B&!Q   1.267          1.010            1.575
+RESET_B fall when A&!B&!Q   1.253          0.996            1.561
 ==========================  =============  ===============  ===============
 
 Energy per handshake cycle
@@ -131,9 +152,9 @@ the extracted netlist, and each edge must agree within 10% or 0.3 fJ and the cyc
 ===============  ==========  ==================  ============  ============
 corner           Liberty fJ  per output edge fJ  simulated fJ  difference %
 ===============  ==========  ==================  ============  ============
-typ_1p20V_25C    96.33       24.08               96.44         +0.1
-slow_1p08V_125C  78.12       19.53               78.20         +0.1
-fast_1p32V_m40C  116.69      29.17               116.83        +0.1
+typ_1p20V_25C    107.14      26.78               107.31        +0.2
+slow_1p08V_125C  86.78       21.70               86.92         +0.2
+fast_1p32V_m40C  130.12      32.53               130.35        +0.2
 ===============  ==========  ==================  ============  ============
 
 The edges of the cycle at typ_1p20V_25C, in fJ:
@@ -141,14 +162,14 @@ The edges of the cycle at typ_1p20V_25C, in fJ:
 ====  =====  =====  ======  =======  =========
 edge  input  moves  output  Liberty  simulated
 ====  =====  =====  ======  =======  =========
-1     A      rise   hold    -1.651   -1.638
-2     B      rise   rise    39.325   39.325
-3     A      fall   hold    1.989    2.013
-4     B      fall   fall    8.676    8.677
-5     B      rise   hold    -1.135   -1.089
-6     A      rise   rise    38.898   38.898
-7     B      fall   hold    1.493    1.497
-8     A      fall   fall    8.739    8.754
+1     A      rise   hold    -2.136   -2.123
+2     B      rise   rise    41.574   41.572
+3     A      fall   hold    2.421    2.482
+4     B      fall   fall    11.925   11.933
+5     B      rise   hold    -1.492   -1.455
+6     A      rise   rise    40.953   40.950
+7     B      fall   hold    1.730    1.761
+8     A      fall   fall    12.162   12.195
 ====  =====  =====  ======  =======  =========
 
 Leakage
@@ -159,16 +180,16 @@ Leakage in pW, from every source, in each state that the cell can hold.
 =================  =============  ===============  ===============
 state              typ_1p20V_25C  slow_1p08V_125C  fast_1p32V_m40C
 =================  =============  ===============  ===============
-!A&!B&!RESET_B&!Q  45.3           127.8            108.1
-!A&!B&RESET_B&!Q   55.8           141.5            153.4
-!A&B&!RESET_B&!Q   40.2           132.8            87.9
-!A&B&RESET_B&!Q    62.1           184.6            161.7
-!A&B&RESET_B&Q     94.6           364.2            215.6
-A&!B&!RESET_B&!Q   40.8           133.0            88.4
-A&!B&RESET_B&!Q    68.8           188.9            190.0
-A&!B&RESET_B&Q     88.7           402.7            202.3
-A&B&!RESET_B&!Q    39.8           176.1            68.5
-A&B&RESET_B&Q      79.6           279.2            231.0
+!A&!B&!RESET_B&!Q  125.5          493.2            314.9
+!A&!B&RESET_B&!Q   133.4          506.1            351.8
+!A&B&!RESET_B&!Q   115.2          496.8            277.9
+!A&B&RESET_B&!Q    134.6          547.8            343.4
+!A&B&RESET_B&Q     162.1          721.7            299.6
+A&!B&!RESET_B&!Q   115.9          497.0            278.4
+A&!B&RESET_B&!Q    141.3          552.1            371.6
+A&!B&RESET_B&Q     152.2          777.9            277.0
+A&B&!RESET_B&!Q    109.7          538.6            241.8
+A&B&RESET_B&Q      130.2          572.4            291.9
 =================  =============  ===============  ===============
 
 Characterisation
@@ -198,15 +219,16 @@ fast_1p32V_m40C  A rise        none      0.0122
 fast_1p32V_m40C  A fall        none      0.0122
 fast_1p32V_m40C  B rise        none      0.0122
 fast_1p32V_m40C  B fall        none      0.0122
-fast_1p32V_m40C  RESET_B rise  1.8852    0.0122
+fast_1p32V_m40C  RESET_B rise  none      0.0122
+fast_1p32V_m40C  RESET_B fall  none      0.0122
 ===============  ============  ========  ========
 
 Runs, simulated points, CPU time and the pinned largest time step, for each corner:
 
-===============  ====  ======  =====  =======
+===============  ====  ======  =====  ============
 corner           runs  points  CPU s  step ps
-===============  ====  ======  =====  =======
-typ_1p20V_25C    26    654     121.0  4 to 40
-slow_1p08V_125C  26    646     119.0  4 to 40
-fast_1p32V_m40C  25    637     110.3  4 to 40
-===============  ====  ======  =====  =======
+===============  ====  ======  =====  ============
+typ_1p20V_25C    26    666     169.2  4 to 27.7044
+slow_1p08V_125C  26    658     168.4  4 to 40
+fast_1p32V_m40C  26    660     156.1  4 to 19.0167
+===============  ====  ======  =====  ============

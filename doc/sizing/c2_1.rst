@@ -6,10 +6,11 @@ c2_1 topology study
 c2_1 is the conventional static C-element: a majority gate onto the node s, whose output
 inverter drives Q and whose Q branch holds s while A and B disagree. It was chosen from four
 topologies, every device at L 0.13, against a C-element of kit cells (Q = NAND(NAND(A, B),
-O21AI(A, B, Q)), two sg13g2_nand2_1 and one sg13g2_o21ai_1). Every figure on this page was
-made by ``python -m plmuller.study.sizing c2_1`` at commit 1ec9ba17d099, in 131
-single-threaded ngspice runs, each in its own folder under build/sizing/c2_1, which took 78
-s on 8 workers.
+O21AI(A, B, Q)), two sg13g2_nand2_1 and one sg13g2_o21ai_1). Each topology's output inverter
+is sized together with its stack and the devices on s, and every point must meet the drive
+floor of a _1 output. Every figure on this page was made by
+``python -m plmuller.study.sizing c2_1`` at commit 37f21f3b7d13, in 361 single-threaded
+ngspice runs, each in its own folder under build/sizing/c2_1, which took 238 s on 8 workers.
 
 Bench
 -----
@@ -45,173 +46,255 @@ of its rail and draw within 5% of its operating-point current over the last tent
 hold. Every point must switch Q to within 10% of its rail and hold it there while one input
 changes.
 
+Every point that switches also runs the drive bench of the drive floor study
+(``python -m plmuller.study.drive``): at typ_1p20V_25C, each edge of A and B that moves Q,
+driven by a straight ramp of 18.6 ps (20% to 80%) with Q on lumped 4 and 10 fF, gives the
+growth of its delay per fF, and the worst of each Q edge is divided by what sg13g2_inv_1
+gives on the same bench from its extracted netlist (2.82 ps/fF rising and 2.24 falling). The
+drive floor bounds both ratios by 1.5.
+
 Topologies
 ----------
 
 =============  =============================================================================================  =======  =======
 topology       structure                                                                                      devices  ratioed
 =============  =============================================================================================  =======  =======
-weak_feedback  weak feedback: a forward inverter and a weak stacked inverter hold s                           11       yes
-output_keeper  weak feedback from the output: the output inverter drives a weak stacked inverter back onto s  9        yes
+weak_feedback  weak feedback: a forward inverter and a weak stacked inverter hold s                           13       yes
+output_keeper  weak feedback from the output: the output inverter drives a weak stacked inverter back onto s  11       yes
 conventional   conventional static: a majority gate whose Q branch holds s                                    12       no
 symmetric      symmetric: A or B, then Q or B and A in series, onto s                                         12       no
 =============  =============================================================================================  =======  =======
 
 A weak keeper inverter is made weak by stacking devices of the least length in series; its
 size is given as width x the NMOS and PMOS series counts. The conventional form's layout
-draws the stack, the Q branch and the output inverter in one diffusion strip a side, so they
-share one NMOS and one PMOS width, and the strips must leave room for five Metal1 rows
-between them. Its grid is the strip widths that the generator draws, where a dash means the
-stack's widths, and beside them points of separate widths that it cannot draw, which are
+draws the stack and the Q branch in one diffusion strip a side, so they share one NMOS and
+one PMOS width, and the strips must leave room for five Metal1 rows between them. The output
+inverter is a piece of its own with its own widths, up to the full diffusion bands. Its grid
+is the strip widths and output inverters that the generator draws, where a dash means the
+stack's widths, and beside them points of wider stacks that it cannot draw, which are
 simulated for comparison but never chosen. The other topologies have no layout generator.
 Widths are in um.
 
-=============  ======================================  ======================================
+=============  ======================================  ==================================================================================
 topology       device group                            choices
-=============  ======================================  ======================================
+=============  ======================================  ==================================================================================
 weak_feedback  stack, NMOS/PMOS width                  0.3/0.42, 0.3/0.6, 0.42/0.84, 0.6/1.24
-weak_feedback  keeper, width x NMOS/PMOS series count  0.3 x 2/1, 0.3 x 3/2, 0.3 x 4/2
-weak_feedback  output inverter, NMOS/PMOS width        0.3/0.45, 0.42/0.64
+weak_feedback  keeper, width x NMOS/PMOS series count  0.3 x 3/2, 0.3 x 4/2
+weak_feedback  output inverter, NMOS/PMOS width        0.6/0.9, 0.74/1.12, 0.86/1.24, 0.96/0.95, 0.96/1.24
 output_keeper  stack, NMOS/PMOS width                  0.3/0.42, 0.3/0.6, 0.42/0.84, 0.6/1.24
-output_keeper  keeper, width x NMOS/PMOS series count  0.3 x 2/1, 0.3 x 3/2, 0.3 x 4/2
-output_keeper  output inverter, NMOS/PMOS width        0.3/0.45, 0.42/0.64
-conventional   stack, NMOS/PMOS width                  0.3/0.3, 0.3/0.36, 0.3/0.42, 0.3/0.44
+output_keeper  keeper, width x NMOS/PMOS series count  0.3 x 3/2, 0.3 x 4/2
+output_keeper  output inverter, NMOS/PMOS width        0.6/0.9, 0.74/1.12, 0.86/1.24, 0.96/0.95, 0.96/1.24
+conventional   stack, NMOS/PMOS width                  0.3/0.3, 0.3/0.36, 0.3/0.4, 0.3/0.44, 0.36/0.4
+conventional   output inverter, NMOS/PMOS width        0.6/0.9, 0.74/1.12, 0.86/1.24, 0.96/0.95, 0.96/1.24, 0.86/0.95, 0.96/0.8, 0.96/1.1
 symmetric      stack, NMOS/PMOS width                  0.3/0.42, 0.3/0.6, 0.42/0.84, 0.6/1.24
-symmetric      output inverter, NMOS/PMOS width        0.3/0.45, 0.42/0.64
-=============  ======================================  ======================================
+symmetric      output inverter, NMOS/PMOS width        0.6/0.9, 0.74/1.12, 0.86/1.24, 0.96/0.95, 0.96/1.24
+=============  ======================================  ==================================================================================
 
 Sweep
 -----
 
 Each topology's grid on its schematic netlist at typ_1p20V_25C. Energies are in fJ per
-output cycle, delays and slews in ps, and the energy-delay product (EDP) in fJ ps. A point
-whose keeper wins against its stack does not switch and is listed as such.
+output cycle, delays and slews in ps, and the energy-delay product (EDP) in fJ ps. The drive
+columns give each Q edge's slope over sg13g2_inv_1's. A point whose keeper wins against its
+stack does not switch and is listed as such.
 
 weak_feedback
 ~~~~~~~~~~~~~
 
-=====  =========  ==========  =========  ===================================================  ======  =======  ======  ======  =========  =========  =====  ============
-point  stack      keeper      output     E cell                                               E pins  E cycle  d rise  d fall  slew rise  slew fall  EDP    layout
-=====  =========  ==========  =========  ===================================================  ======  =======  ======  ======  =========  =========  =====  ============
-p00    0.30/0.42  0.30 x 2/1  0.30/0.45  does not switch: Q did not fall at event 4: 1.200 V
-p01    0.30/0.42  0.30 x 2/1  0.42/0.64  does not switch: Q did not fall at event 4: 1.200 V
-p02    0.30/0.42  0.30 x 3/2  0.30/0.45  43.32                                                4.20    47.52    181.3   499.2   118.8      109.8      16168  no generator
-p03    0.30/0.42  0.30 x 3/2  0.42/0.64  46.34                                                4.20    50.54    176.7   522.9   100.7      101.7      17679  no generator
-p04    0.30/0.42  0.30 x 4/2  0.30/0.45  35.27                                                4.20    39.47    181.6   319.9   121.8      111.7      9896   no generator
-p05    0.30/0.42  0.30 x 4/2  0.42/0.64  37.46                                                4.20    41.66    177.1   329.0   102.5      103.7      10542  no generator
-p06    0.30/0.60  0.30 x 2/1  0.30/0.45  57.59                                                5.15    62.74    354.2   421.4   119.1      92.4       24330  no generator
-p07    0.30/0.60  0.30 x 2/1  0.42/0.64  61.95                                                5.15    67.11    364.6   439.6   108.2      81.1       26984  no generator
-p08    0.30/0.60  0.30 x 3/2  0.30/0.45  34.37                                                5.15    39.52    187.6   239.8   119.3      100.2      8448   no generator
-p09    0.30/0.60  0.30 x 3/2  0.42/0.64  36.42                                                5.15    41.57    183.0   242.9   101.3      89.3       8853   no generator
-p10    0.30/0.60  0.30 x 4/2  0.30/0.45  33.11                                                5.15    38.26    187.9   208.2   122.3      101.9      7578   no generator
-p11    0.30/0.60  0.30 x 4/2  0.42/0.64  34.99                                                5.15    40.14    183.3   208.7   103.1      90.7       7869   no generator
-p12    0.42/0.84  0.30 x 2/1  0.30/0.45  38.57                                                7.17    45.74    196.1   207.2   110.5      88.1       9225   no generator
-p13    0.42/0.84  0.30 x 2/1  0.42/0.64  40.84                                                7.17    48.01    191.8   208.7   93.0       74.9       9615   no generator
-p14    0.42/0.84  0.30 x 3/2  0.30/0.45  32.52                                                7.17    39.69    153.5   173.6   112.8      94.0       6491   no generator
-p15    0.42/0.84  0.30 x 3/2  0.42/0.64  34.27                                                7.17    41.44    146.0   171.6   92.2       80.8       6581   no generator
-p16    0.42/0.84  0.30 x 4/2  0.30/0.45  32.27                                                7.17    39.44    153.5   161.1   114.8      95.3       6203   no generator
-p17    0.42/0.84  0.30 x 4/2  0.42/0.64  33.95                                                7.17    41.12    146.1   158.1   93.3       81.8       6254   no generator
-p18    0.60/1.24  0.30 x 2/1  0.30/0.45  35.10                                                10.38   45.48    148.3   149.0   105.9      84.8       6760   no generator
-p19    0.60/1.24  0.30 x 2/1  0.42/0.64  36.93                                                10.38   47.31    140.0   145.9   85.4       69.9       6761   no generator
-p20    0.60/1.24  0.30 x 3/2  0.30/0.45  32.38                                                10.38   42.76    131.4   137.2   107.7      88.8       5745   no generator
-p21    0.60/1.24  0.30 x 3/2  0.42/0.64  34.01                                                10.38   44.38    122.2   132.5   85.4       73.7       5653   no generator
-p22    0.60/1.24  0.30 x 4/2  0.30/0.45  32.55                                                10.37   42.93    131.4   131.6   109.0      89.6       5644   no generator
-p23    0.60/1.24  0.30 x 4/2  0.42/0.64  34.14                                                10.38   44.52    122.2   126.5   86.1       74.3       5535   no generator
-=====  =========  ==========  =========  ===================================================  ======  =======  ======  ======  =========  =========  =====  ============
+=====  =========  ==========  =========  ======  ======  =======  ======  ======  =========  =========  ==========  ==========  =====  ============================
+point  stack      keeper      output     E cell  E pins  E cycle  d rise  d fall  slew rise  slew fall  drive rise  drive fall  EDP    layout
+=====  =========  ==========  =========  ======  ======  =======  ======  ======  =========  =========  ==========  ==========  =====  ============================
+p00    0.30/0.42  0.30 x 3/2  0.60/0.90  50.90   4.20    55.10    180.5   560.0   91.0       100.3      1.88        2.22        20402  no generator, past the floor
+p01    0.30/0.42  0.30 x 3/2  0.74/1.12  54.83   4.20    59.03    186.4   593.9   87.9       102.9      1.70        1.97        23029  no generator, past the floor
+p02    0.30/0.42  0.30 x 3/2  0.86/1.24  57.67   4.20    61.88    192.4   616.0   87.9       106.4      1.62        1.80        25010  no generator, past the floor
+p03    0.30/0.42  0.30 x 3/2  0.96/0.95  56.20   4.20    60.40    199.0   588.3   94.0       113.1      1.81        1.73        23776  no generator, past the floor
+p04    0.30/0.42  0.30 x 3/2  0.96/1.24  59.12   4.20    63.33    197.6   623.2   89.0       110.4      1.62        1.69        25988  no generator, past the floor
+p05    0.30/0.42  0.30 x 4/2  0.60/0.90  40.74   4.20    44.94    180.9   345.5   91.5       101.9      1.89        2.48        11826  no generator, past the floor
+p06    0.30/0.42  0.30 x 4/2  0.74/1.12  43.56   4.20    47.76    186.7   362.5   88.4       103.9      1.71        2.23        13114  no generator, past the floor
+p07    0.30/0.42  0.30 x 4/2  0.86/1.24  45.58   4.20    49.78    192.7   373.0   88.5       106.2      1.64        2.07        14081  no generator, past the floor
+p08    0.30/0.42  0.30 x 4/2  0.96/0.95  44.35   4.20    48.55    199.3   351.9   94.5       107.0      1.82        2.06        13382  no generator, past the floor
+p09    0.30/0.42  0.30 x 4/2  0.96/1.24  46.56   4.20    50.76    197.9   374.6   89.6       108.1      1.63        1.99        14530  no generator, past the floor
+p10    0.30/0.60  0.30 x 3/2  0.60/0.90  39.45   5.15    44.60    186.7   250.9   91.6       83.5       1.90        2.18        9760   no generator, past the floor
+p11    0.30/0.60  0.30 x 3/2  0.74/1.12  42.02   5.15    47.17    192.5   260.8   88.5       83.1       1.71        1.94        10691  no generator, past the floor
+p12    0.30/0.60  0.30 x 3/2  0.86/1.24  43.84   5.16    49.00    198.6   266.6   88.5       83.6       1.64        1.80        11396  no generator, past the floor
+p13    0.30/0.60  0.30 x 3/2  0.96/0.95  42.69   5.15    47.85    205.2   251.7   94.6       82.4       1.82        1.77        10931  no generator, past the floor
+p14    0.30/0.60  0.30 x 3/2  0.96/1.24  44.70   5.16    49.86    203.7   266.9   89.6       83.9       1.63        1.72        11731  no generator, past the floor
+p15    0.30/0.60  0.30 x 4/2  0.60/0.90  37.75   5.15    42.90    187.0   213.4   92.2       84.2       1.91        2.28        8590   no generator, past the floor
+p16    0.30/0.60  0.30 x 4/2  0.74/1.12  40.08   5.15    45.24    192.8   220.6   89.0       82.9       1.73        2.03        9349   no generator, past the floor
+p17    0.30/0.60  0.30 x 4/2  0.86/1.24  41.73   5.15    46.89    198.8   224.6   89.1       82.5       1.65        1.89        9927   no generator, past the floor
+p18    0.30/0.60  0.30 x 4/2  0.96/0.95  40.69   5.15    45.84    205.6   211.0   95.2       79.6       1.83        1.85        9548   no generator, past the floor
+p19    0.30/0.60  0.30 x 4/2  0.96/1.24  42.51   5.16    47.66    204.0   224.1   90.3       82.0       1.64        1.81        10201  no generator, past the floor
+p20    0.42/0.84  0.30 x 3/2  0.60/0.90  36.79   7.17    43.96    145.5   172.6   79.5       71.7       1.71        2.03        6993   no generator, past the floor
+p21    0.42/0.84  0.30 x 3/2  0.74/1.12  38.87   7.18    46.05    147.9   176.6   74.4       68.9       1.51        1.80        7470   no generator, past the floor
+p22    0.42/0.84  0.30 x 3/2  0.86/1.24  40.32   7.18    47.50    151.3   178.7   73.2       67.4       1.44        1.66        7838   no generator, past the floor
+p23    0.42/0.84  0.30 x 3/2  0.96/0.95  39.40   7.18    46.58    157.8   168.4   81.3       64.1       1.65        1.60        7595   no generator, past the floor
+p24    0.42/0.84  0.30 x 3/2  0.96/1.24  41.00   7.18    48.18    154.8   177.7   74.2       66.1       1.43        1.58        8010   no generator, past the floor
+p25    0.42/0.84  0.30 x 4/2  0.60/0.90  36.35   7.17    43.52    145.6   158.0   79.8       72.0       1.72        2.07        6607   no generator, past the floor
+p26    0.42/0.84  0.30 x 4/2  0.74/1.12  38.34   7.18    45.51    147.9   161.1   74.6       68.6       1.52        1.83        7032   no generator, past the floor
+p27    0.42/0.84  0.30 x 4/2  0.86/1.24  39.72   7.18    46.89    151.4   162.6   73.4       66.5       1.44        1.69        7362   no generator, past the floor
+p28    0.42/0.84  0.30 x 4/2  0.96/0.95  38.84   7.18    46.02    157.9   152.8   81.6       62.5       1.66        1.62        7147   no generator, past the floor
+p29    0.42/0.84  0.30 x 4/2  0.96/1.24  40.35   7.18    47.53    154.9   161.4   74.4       64.7       1.44        1.61        7517   no generator, past the floor
+p30    0.60/1.24  0.30 x 3/2  0.60/0.90  36.29   10.38   46.67    118.9   129.9   70.9       61.8       1.56        1.85        5807   no generator, past the floor
+p31    0.60/1.24  0.30 x 3/2  0.74/1.12  38.14   10.38   48.53    119.0   130.8   64.4       56.9       1.35        1.62        6061   no generator, past the floor
+p32    0.60/1.24  0.30 x 3/2  0.86/1.24  39.42   10.39   49.80    120.7   131.0   62.3       53.8       1.27        1.48        6268   no generator
+p33    0.60/1.24  0.30 x 3/2  0.96/0.95  38.60   10.38   48.99    127.0   123.5   71.6       49.7       1.51        1.40        6136   no generator, past the floor
+p34    0.60/1.24  0.30 x 3/2  0.96/1.24  40.00   10.39   50.39    123.0   129.6   63.0       51.4       1.27        1.39        6365   no generator
+p35    0.60/1.24  0.30 x 4/2  0.60/0.90  36.37   10.38   46.75    118.9   123.5   71.0       62.0       1.57        1.87        5665   no generator, past the floor
+p36    0.60/1.24  0.30 x 4/2  0.74/1.12  38.18   10.38   48.56    119.0   124.0   64.4       56.7       1.35        1.63        5900   no generator, past the floor
+p37    0.60/1.24  0.30 x 4/2  0.86/1.24  39.41   10.38   49.80    120.7   124.1   62.4       53.2       1.27        1.49        6094   no generator
+p38    0.60/1.24  0.30 x 4/2  0.96/0.95  38.62   10.38   49.01    127.0   116.8   71.7       48.7       1.51        1.40        5973   no generator, past the floor
+p39    0.60/1.24  0.30 x 4/2  0.96/1.24  39.98   10.39   50.37    123.0   122.6   63.1       50.5       1.27        1.40        6186   no generator
+=====  =========  ==========  =========  ======  ======  =======  ======  ======  =========  =========  ==========  ==========  =====  ============================
 
 output_keeper
 ~~~~~~~~~~~~~
 
-=====  =========  ==========  =========  ===================================================  ======  =======  ======  ======  =========  =========  =====  ============
-point  stack      keeper      output     E cell                                               E pins  E cycle  d rise  d fall  slew rise  slew fall  EDP    layout
-=====  =========  ==========  =========  ===================================================  ======  =======  ======  ======  =========  =========  =====  ============
-p00    0.30/0.42  0.30 x 2/1  0.30/0.45  does not switch: Q did not fall at event 4: 1.200 V
-p01    0.30/0.42  0.30 x 2/1  0.42/0.64  does not switch: Q did not fall at event 4: 1.200 V
-p02    0.30/0.42  0.30 x 3/2  0.30/0.45  43.98                                                4.20    48.18    175.4   545.5   137.6      133.8      17365  no generator
-p03    0.30/0.42  0.30 x 3/2  0.42/0.64  44.28                                                4.20    48.48    164.6   525.0   108.5      116.5      16714  no generator
-p04    0.30/0.42  0.30 x 4/2  0.30/0.45  33.50                                                4.20    37.70    177.0   313.8   144.9      129.2      9250   no generator
-p05    0.30/0.42  0.30 x 4/2  0.42/0.64  34.28                                                4.20    38.47    165.8   307.4   113.5      111.1      9103   no generator
-p06    0.30/0.60  0.30 x 2/1  0.30/0.45  63.34                                                5.15    68.49    365.3   508.1   141.6      118.5      29908  no generator
-p07    0.30/0.60  0.30 x 2/1  0.42/0.64  61.24                                                5.15    66.39    333.2   478.8   115.4      100.8      26955  no generator
-p08    0.30/0.60  0.30 x 3/2  0.30/0.45  33.00                                                5.15    38.15    182.1   239.7   138.1      117.0      8045   no generator
-p09    0.30/0.60  0.30 x 3/2  0.42/0.64  33.71                                                5.15    38.86    171.0   232.1   109.1      97.8       7832   no generator
-p10    0.30/0.60  0.30 x 4/2  0.30/0.45  31.22                                                5.15    36.37    183.7   204.8   145.3      116.0      7063   no generator
-p11    0.30/0.60  0.30 x 4/2  0.42/0.64  32.02                                                5.15    37.17    172.2   198.0   114.0      96.1       6882   no generator
-p12    0.42/0.84  0.30 x 2/1  0.30/0.45  39.36                                                7.17    46.52    200.5   217.8   129.2      106.0      9732   no generator
-p13    0.42/0.84  0.30 x 2/1  0.42/0.64  39.32                                                7.17    46.49    184.3   208.1   101.8      87.1       9121   no generator
-p14    0.42/0.84  0.30 x 3/2  0.30/0.45  30.89                                                7.17    38.06    154.2   174.6   132.2      108.0      6255   no generator
-p15    0.42/0.84  0.30 x 3/2  0.42/0.64  31.69                                                7.17    38.85    141.4   166.4   102.2      87.7       5978   no generator
-p16    0.42/0.84  0.30 x 4/2  0.30/0.45  30.34                                                7.16    37.50    155.6   163.6   139.1      108.5      5986   no generator
-p17    0.42/0.84  0.30 x 4/2  0.42/0.64  31.18                                                7.17    38.34    142.5   155.0   107.0      87.5       5703   no generator
-p18    0.60/1.24  0.30 x 2/1  0.30/0.45  34.82                                                10.37   45.20    152.3   154.2   122.0      97.8       6927   no generator
-p19    0.60/1.24  0.30 x 2/1  0.42/0.64  35.14                                                10.38   45.52    137.5   145.1   93.9       78.1       6430   no generator
-p20    0.60/1.24  0.30 x 3/2  0.30/0.45  30.63                                                10.37   41.00    137.5   142.5   127.9      101.6      5739   no generator
-p21    0.60/1.24  0.30 x 3/2  0.42/0.64  31.46                                                10.37   41.83    123.2   132.8   97.4       80.4       5355   no generator
-p22    0.60/1.24  0.30 x 4/2  0.30/0.45  30.57                                                10.37   40.94    138.9   139.5   134.6      102.9      5699   no generator
-p23    0.60/1.24  0.30 x 4/2  0.42/0.64  31.44                                                10.37   41.81    124.2   129.2   102.0      81.1       5298   no generator
-=====  =========  ==========  =========  ===================================================  ======  =======  ======  ======  =========  =========  =====  ============
+=====  =========  ==========  =========  ======  ======  =======  ======  ======  =========  =========  ==========  ==========  =====  ============================
+point  stack      keeper      output     E cell  E pins  E cycle  d rise  d fall  slew rise  slew fall  drive rise  drive fall  EDP    layout
+=====  =========  ==========  =========  ======  ======  =======  ======  ======  =========  =========  ==========  ==========  =====  ============================
+p00    0.30/0.42  0.30 x 3/2  0.60/0.90  46.16   4.20    50.36    164.5   522.3   91.4       104.7      1.83        6.03        17294  no generator, past the floor
+p01    0.30/0.42  0.30 x 3/2  0.74/1.12  48.60   4.20    52.80    168.7   537.9   84.9       101.8      1.61        5.17        18656  no generator, past the floor
+p02    0.30/0.42  0.30 x 3/2  0.86/1.24  50.16   4.20    54.36    174.1   543.4   83.5       100.1      1.53        4.69        19504  no generator, past the floor
+p03    0.30/0.42  0.30 x 3/2  0.96/0.95  46.95   4.20    51.16    182.1   483.1   94.2       93.0       1.80        4.58        17015  no generator, past the floor
+p04    0.30/0.42  0.30 x 3/2  0.96/1.24  50.36   4.20    54.56    179.1   532.5   84.9       98.0       1.53        4.42        19411  no generator, past the floor
+p05    0.30/0.42  0.30 x 4/2  0.60/0.90  36.11   4.20    40.31    165.5   310.7   94.6       98.9       1.82        3.21        9599   no generator, past the floor
+p06    0.30/0.42  0.30 x 4/2  0.74/1.12  38.04   4.20    42.24    169.6   321.5   87.1       95.7       1.60        2.87        10370  no generator, past the floor
+p07    0.30/0.42  0.30 x 4/2  0.86/1.24  39.43   4.20    43.63    174.9   327.5   85.3       94.0       1.52        2.66        10961  no generator, past the floor
+p08    0.30/0.42  0.30 x 4/2  0.96/0.95  38.23   4.20    42.43    183.1   303.0   97.1       87.2       1.79        2.52        10311  no generator, past the floor
+p09    0.30/0.42  0.30 x 4/2  0.96/1.24  40.01   4.20    44.21    179.9   325.6   86.7       91.9       1.53        2.53        11174  no generator, past the floor
+p10    0.30/0.60  0.30 x 3/2  0.60/0.90  35.37   5.15    40.52    170.8   230.6   92.0       83.8       1.85        2.72        8131   no generator, past the floor
+p11    0.30/0.60  0.30 x 3/2  0.74/1.12  37.11   5.15    42.26    174.9   235.8   85.5       79.1       1.63        2.44        8677   no generator, past the floor
+p12    0.30/0.60  0.30 x 3/2  0.86/1.24  38.37   5.15    43.53    180.2   238.5   84.1       76.4       1.54        2.25        9114   no generator, past the floor
+p13    0.30/0.60  0.30 x 3/2  0.96/0.95  37.32   5.15    42.47    188.4   221.6   94.9       70.1       1.81        2.08        8706   no generator, past the floor
+p14    0.30/0.60  0.30 x 3/2  0.96/1.24  38.91   5.15    44.06    185.2   236.5   85.5       73.8       1.55        2.12        9291   no generator, past the floor
+p15    0.30/0.60  0.30 x 4/2  0.60/0.90  33.68   5.15    38.83    171.7   196.8   95.1       81.5       1.84        2.21        7154   no generator, past the floor
+p16    0.30/0.60  0.30 x 4/2  0.74/1.12  35.31   5.15    40.47    175.7   201.1   87.7       76.5       1.62        1.98        7626   no generator, past the floor
+p17    0.30/0.60  0.30 x 4/2  0.86/1.24  36.52   5.15    41.67    181.0   203.6   85.9       73.7       1.54        1.83        8014   no generator, past the floor
+p18    0.30/0.60  0.30 x 4/2  0.96/0.95  35.74   5.15    40.89    189.3   189.8   97.7       67.6       1.80        1.66        7752   no generator, past the floor
+p19    0.30/0.60  0.30 x 4/2  0.96/1.24  37.08   5.15    42.24    186.0   202.1   87.3       71.1       1.54        1.72        8196   no generator, past the floor
+p20    0.42/0.84  0.30 x 3/2  0.60/0.90  33.24   7.17    40.41    137.7   162.3   83.5       72.0       1.61        2.03        6061   no generator, past the floor
+p21    0.42/0.84  0.30 x 3/2  0.74/1.12  34.75   7.17    41.92    138.8   163.9   75.7       65.9       1.39        1.80        6345   no generator, past the floor
+p22    0.42/0.84  0.30 x 3/2  0.86/1.24  35.83   7.17    43.00    141.7   164.6   73.5       62.2       1.31        1.65        6586   no generator, past the floor
+p23    0.42/0.84  0.30 x 3/2  0.96/0.95  35.02   7.17    42.20    149.2   153.8   84.8       56.4       1.58        1.48        6393   no generator, past the floor
+p24    0.42/0.84  0.30 x 3/2  0.96/1.24  36.30   7.18    43.48    145.1   162.8   74.5       59.2       1.31        1.54        6693   no generator, past the floor
+p25    0.42/0.84  0.30 x 4/2  0.60/0.90  32.75   7.17    39.92    138.5   150.6   86.6       71.2       1.60        1.85        5771   no generator, past the floor
+p26    0.42/0.84  0.30 x 4/2  0.74/1.12  34.22   7.17    41.39    139.5   151.9   77.9       64.9       1.38        1.62        6031   no generator, past the floor
+p27    0.42/0.84  0.30 x 4/2  0.86/1.24  35.28   7.17    42.46    142.4   152.4   75.4       61.0       1.30        1.48        6258   no generator
+p28    0.42/0.84  0.30 x 4/2  0.96/0.95  34.60   7.17    41.78    150.0   142.5   87.7       55.3       1.57        1.33        6112   no generator, past the floor
+p29    0.42/0.84  0.30 x 4/2  0.96/1.24  35.77   7.17    42.95    145.8   150.7   76.4       58.0       1.31        1.38        6367   no generator
+p30    0.60/1.24  0.30 x 3/2  0.60/0.90  32.99   10.38   43.37    116.8   126.5   77.5       63.4       1.47        1.71        5274   no generator, past the floor
+p31    0.60/1.24  0.30 x 3/2  0.74/1.12  34.41   10.38   44.79    115.6   125.8   68.7       56.0       1.25        1.48        5405   no generator
+p32    0.60/1.24  0.30 x 3/2  0.86/1.24  35.41   10.38   45.79    116.8   125.1   65.7       51.4       1.16        1.33        5538   no generator
+p33    0.60/1.24  0.30 x 3/2  0.96/0.95  34.69   10.38   45.07    124.1   117.3   77.7       45.9       1.43        1.19        5440   no generator
+p34    0.60/1.24  0.30 x 3/2  0.96/1.24  35.85   10.38   46.23    119.0   123.2   66.5       48.0       1.16        1.23        5599   no generator
+p35    0.60/1.24  0.30 x 4/2  0.60/0.90  32.99   10.38   43.37    117.5   122.5   80.6       63.5       1.47        1.63        5204   no generator, past the floor
+p36    0.60/1.24  0.30 x 4/2  0.74/1.12  34.41   10.38   44.79    116.2   121.4   71.0       55.9       1.24        1.41        5322   no generator
+p37    0.60/1.24  0.30 x 4/2  0.86/1.24  35.40   10.38   45.79    117.4   120.6   67.7       51.2       1.15        1.27        5449   no generator
+p38    0.60/1.24  0.30 x 4/2  0.96/0.95  34.76   10.38   45.14    124.9   113.2   80.6       45.7       1.43        1.14        5374   no generator
+p39    0.60/1.24  0.30 x 4/2  0.96/1.24  35.86   10.38   46.24    119.6   118.8   68.5       47.7       1.16        1.17        5512   no generator
+=====  =========  ==========  =========  ======  ======  =======  ======  ======  =========  =========  ==========  ==========  =====  ============================
 
 conventional
 ~~~~~~~~~~~~
 
-=====  =========  =========  =========  ======  ======  =======  ======  ======  =========  =========  ====  ======
-point  stack      branch     output     E cell  E pins  E cycle  d rise  d fall  slew rise  slew fall  EDP   layout
-=====  =========  =========  =========  ======  ======  =======  ======  ======  =========  =========  ====  ======
-p00    0.30/0.30  -          -          19.97   6.65    26.62    156.7   182.2   152.8      98.1       4509  yes
-p01    0.30/0.36  -          -          20.76   7.25    28.00    152.0   171.8   132.9      97.4       4533  yes
-p02    0.30/0.42  -          -          21.54   7.84    29.38    150.3   164.1   118.3      97.1       4619  yes
-p03    0.30/0.44  -          -          21.80   8.04    29.84    150.2   162.1   114.2      97.1       4659  yes
-p04    0.30/0.42  0.30/0.30  0.30/0.45  20.82   7.27    28.09    137.5   161.3   110.5      95.6       4197  no
-p05    0.30/0.42  0.30/0.30  0.42/0.64  22.07   7.27    29.34    130.2   162.0   86.5       80.7       4287  no
-p06    0.30/0.42  0.30/0.60  0.30/0.45  22.89   8.70    31.58    160.9   172.1   114.2      100.5      5259  no
-p07    0.30/0.42  0.30/0.60  0.42/0.64  24.07   8.69    32.76    151.6   171.7   89.5       84.5       5297  no
-p08    0.30/0.60  0.30/0.30  0.30/0.45  21.24   8.21    29.45    143.6   137.3   110.8      91.2       4137  no
-p09    0.30/0.60  0.30/0.30  0.42/0.64  22.51   8.21    30.72    136.2   134.8   86.8       74.7       4162  no
-p10    0.30/0.60  0.30/0.60  0.30/0.45  23.31   9.63    32.94    166.9   146.4   114.4      95.8       5159  no
-p11    0.30/0.60  0.30/0.60  0.42/0.64  24.51   9.62    34.13    157.6   142.7   89.9       78.4       5126  no
-p12    0.42/0.84  0.30/0.30  0.30/0.45  22.09   10.20   32.29    133.2   124.4   109.0      88.4       4159  no
-p13    0.42/0.84  0.30/0.30  0.42/0.64  23.39   10.19   33.59    123.6   119.8   84.2       70.9       4087  no
-p14    0.42/0.84  0.30/0.60  0.30/0.45  24.18   11.60   35.79    151.7   132.1   112.3      92.8       5080  no
-p15    0.42/0.84  0.30/0.60  0.42/0.64  25.42   11.60   37.02    140.3   126.4   86.8       74.3       4936  no
-p16    0.60/1.24  0.30/0.30  0.30/0.45  23.40   13.36   36.76    125.4   114.7   107.7      86.2       4412  no
-p17    0.60/1.24  0.30/0.30  0.42/0.64  24.73   13.36   38.09    114.0   108.2   82.2       67.9       4231  no
-p18    0.60/1.24  0.30/0.60  0.30/0.45  25.50   14.75   40.26    140.1   121.2   110.7      90.3       5259  no
-p19    0.60/1.24  0.30/0.60  0.42/0.64  26.77   14.75   41.52    126.8   113.7   84.5       71.0       4993  no
-=====  =========  =========  =========  ======  ======  =======  ======  ======  =========  =========  ====  ======
+=====  =========  =========  =========  ======  ======  =======  ======  ======  =========  =========  ==========  ==========  ====  ===================
+point  stack      output     branch     E cell  E pins  E cycle  d rise  d fall  slew rise  slew fall  drive rise  drive fall  EDP   layout
+=====  =========  =========  =========  ======  ======  =======  ======  ======  =========  =========  ==========  ==========  ====  ===================
+p00    0.30/0.30  0.60/0.90  -          23.56   6.64    30.21    126.7   207.2   72.1       80.3       1.45        1.97        5042  yes, past the floor
+p01    0.30/0.30  0.74/1.12  -          25.09   6.64    31.73    130.1   218.7   66.7       79.6       1.26        1.79        5533  yes, past the floor
+p02    0.30/0.30  0.86/1.24  -          26.17   6.64    32.81    134.1   225.5   65.5       79.4       1.19        1.68        5899  yes, past the floor
+p03    0.30/0.30  0.96/0.95  -          25.47   6.64    32.12    139.3   210.5   74.3       73.5       1.41        1.58        5618  yes, past the floor
+p04    0.30/0.30  0.96/1.24  -          26.67   6.64    33.31    137.6   226.2   66.7       78.4       1.19        1.60        6060  yes, past the floor
+p05    0.30/0.30  0.86/0.95  -          24.99   6.64    31.63    135.6   209.5   73.1       74.5       1.41        1.65        5459  yes, past the floor
+p06    0.30/0.30  0.96/0.80  -          24.87   6.64    31.52    142.1   202.4   81.2       70.9       1.60        1.56        5428  yes, past the floor
+p07    0.30/0.30  0.96/1.10  -          26.09   6.64    32.73    138.0   218.6   69.7       76.1       1.28        1.59        5837  yes, past the floor
+p08    0.30/0.36  0.60/0.90  -          24.10   7.24    31.34    132.7   186.6   72.8       75.4       1.46        1.88        5003  yes, past the floor
+p09    0.30/0.36  0.74/1.12  -          25.60   7.24    32.84    135.9   195.7   67.4       73.5       1.26        1.70        5445  yes, past the floor
+p10    0.30/0.36  0.86/1.24  -          26.65   7.24    33.89    139.9   201.1   66.2       72.7       1.19        1.59        5778  yes, past the floor
+p11    0.30/0.36  0.96/0.95  -          25.98   7.24    33.22    145.3   187.9   75.0       67.0       1.42        1.48        5534  yes
+p12    0.30/0.36  0.96/1.24  -          27.15   7.24    34.39    143.4   201.4   67.4       71.4       1.20        1.51        5927  yes, past the floor
+p13    0.30/0.36  0.86/0.95  -          25.50   7.24    32.74    141.6   187.4   73.8       68.3       1.42        1.56        5386  yes, past the floor
+p14    0.30/0.36  0.96/0.80  -          25.39   7.24    32.63    148.2   180.9   81.9       64.7       1.61        1.47        5369  yes, past the floor
+p15    0.30/0.36  0.96/1.10  -          26.58   7.24    33.82    143.9   194.8   70.4       69.3       1.29        1.50        5728  yes
+p16    0.30/0.40  0.60/0.90  -          24.46   7.64    32.10    136.7   175.8   73.2       72.8       1.46        1.84        5015  yes, past the floor
+p17    0.30/0.40  0.74/1.12  -          25.95   7.64    33.58    139.9   183.6   67.8       70.4       1.27        1.65        5432  yes, past the floor
+p18    0.30/0.40  0.86/1.24  -          26.99   7.64    34.63    143.8   188.3   66.7       69.2       1.20        1.53        5749  yes, past the floor
+p19    0.30/0.40  0.96/0.95  -          26.32   7.64    33.96    149.3   176.0   75.5       63.5       1.43        1.43        5524  yes
+p20    0.30/0.40  0.96/1.24  -          27.47   7.64    35.11    147.3   188.3   67.8       67.6       1.20        1.45        5892  yes
+p21    0.30/0.40  0.86/0.95  -          25.85   7.64    33.49    145.6   175.7   74.3       65.1       1.42        1.51        5380  yes, past the floor
+p22    0.30/0.40  0.96/0.80  -          25.74   7.64    33.38    152.2   169.6   82.4       61.4       1.62        1.42        5372  yes, past the floor
+p23    0.30/0.40  0.96/1.10  -          26.91   7.64    34.55    147.9   182.4   70.8       65.7       1.30        1.44        5705  yes
+p24    0.30/0.44  0.60/0.90  -          24.82   8.04    32.85    140.7   166.8   73.7       70.8       1.47        1.80        5051  yes, past the floor
+p25    0.30/0.44  0.74/1.12  -          26.29   8.04    34.33    143.8   173.6   68.3       67.8       1.28        1.61        5448  yes, past the floor
+p26    0.30/0.44  0.86/1.24  -          27.33   8.03    35.36    147.7   177.6   67.1       66.2       1.21        1.49        5751  yes
+p27    0.30/0.44  0.96/0.95  -          26.67   8.04    34.70    153.3   166.1   75.9       60.7       1.43        1.39        5542  yes
+p28    0.30/0.44  0.96/1.24  -          27.81   8.03    35.85    151.2   177.4   68.3       64.4       1.21        1.41        5890  yes
+p29    0.30/0.44  0.86/0.95  -          26.20   8.04    34.23    149.6   166.0   74.8       62.4       1.43        1.46        5403  yes
+p30    0.30/0.44  0.96/0.80  -          26.09   8.04    34.13    156.3   160.2   82.9       58.6       1.62        1.37        5401  yes, past the floor
+p31    0.30/0.44  0.96/1.10  -          27.25   8.04    35.29    151.8   172.0   71.3       62.6       1.30        1.40        5713  yes
+p32    0.36/0.40  0.60/0.90  -          25.09   8.34    33.43    126.4   185.5   71.4       74.1       1.43        1.86        5213  yes, past the floor
+p33    0.36/0.40  0.74/1.12  -          26.57   8.34    34.91    128.3   193.2   65.2       71.6       1.23        1.67        5611  yes, past the floor
+p34    0.36/0.40  0.86/1.24  -          27.61   8.34    35.95    131.3   197.7   63.6       70.4       1.16        1.55        5914  yes, past the floor
+p35    0.36/0.40  0.96/0.95  -          26.94   8.34    35.28    137.1   185.3   73.0       64.8       1.39        1.45        5688  yes
+p36    0.36/0.40  0.96/1.24  -          28.09   8.34    36.43    134.3   197.7   64.6       68.8       1.16        1.47        6048  yes
+p37    0.36/0.40  0.86/0.95  -          26.47   8.34    34.81    133.9   185.2   72.0       66.3       1.39        1.53        5553  yes, past the floor
+p38    0.36/0.40  0.96/0.80  -          26.36   8.34    34.71    140.4   179.0   80.4       62.6       1.58        1.44        5541  yes, past the floor
+p39    0.36/0.40  0.96/1.10  -          27.53   8.34    35.87    135.2   191.7   68.0       66.9       1.25        1.46        5864  yes
+p40    0.42/0.60  0.74/1.12  0.30/0.30  26.12   8.96    35.07    116.4   144.5   61.9       58.8       1.20        1.49        4575  no
+p41    0.42/0.60  0.96/1.24  0.30/0.30  27.60   8.96    36.56    121.6   146.4   60.9       54.3       1.12        1.29        4898  no
+p42    0.42/0.84  0.74/1.12  0.30/0.30  26.68   10.20   36.88    122.4   120.1   62.3       51.7       1.20        1.37        4471  no
+p43    0.42/0.84  0.96/1.24  0.30/0.30  28.16   10.20   38.36    127.5   120.2   61.4       45.7       1.13        1.17        4751  no
+=====  =========  =========  =========  ======  ======  =======  ======  ======  =========  =========  ==========  ==========  ====  ===================
 
 symmetric
 ~~~~~~~~~
 
-=====  =========  =========  ======  ======  =======  ======  ======  =========  =========  =====  ============
-point  stack      output     E cell  E pins  E cycle  d rise  d fall  slew rise  slew fall  EDP    layout
-=====  =========  =========  ======  ======  =======  ======  ======  =========  =========  =====  ============
-p00    0.30/0.42  0.30/0.45  22.33   7.92    30.24    175.8   209.3   115.4      105.3      5823   no generator
-p01    0.30/0.42  0.42/0.64  23.53   7.91    31.44    168.7   211.3   92.3       91.4       5974   no generator
-p02    0.30/0.60  0.30/0.45  24.18   9.72    33.90    201.0   183.2   118.2      102.2      6513   no generator
-p03    0.30/0.60  0.42/0.64  25.36   9.71    35.07    192.6   180.8   94.9       86.0       6547   no generator
-p04    0.42/0.84  0.30/0.45  28.07   13.51   41.58    204.0   182.4   120.5      103.5      8033   no generator
-p05    0.42/0.84  0.42/0.64  29.17   13.50   42.67    191.0   175.8   94.9       85.1       7826   no generator
-p06    0.60/1.24  0.30/0.45  34.29   19.54   53.83    212.3   186.0   125.3      107.2      10720  no generator
-p07    0.60/1.24  0.42/0.64  35.28   19.50   54.78    193.9   174.8   96.8       86.3       10098  no generator
-=====  =========  =========  ======  ======  =======  ======  ======  =========  =========  =====  ============
+=====  =========  =========  ======  ======  =======  ======  ======  =========  =========  ==========  ==========  =====  ============================
+point  stack      output     E cell  E pins  E cycle  d rise  d fall  slew rise  slew fall  drive rise  drive fall  EDP    layout
+=====  =========  =========  ======  ======  =======  ======  ======  =========  =========  ==========  ==========  =====  ============================
+p00    0.30/0.42  0.60/0.90  25.31   7.91    33.22    170.2   218.9   79.4       82.5       1.56        2.00        6463   no generator, past the floor
+p01    0.30/0.42  0.74/1.12  26.84   7.91    34.74    174.6   228.4   74.9       81.0       1.37        1.81        7000   no generator, past the floor
+p02    0.30/0.42  0.86/1.24  27.92   7.91    35.83    179.5   234.0   74.3       80.3       1.30        1.69        7407   no generator, past the floor
+p03    0.30/0.42  0.96/0.95  27.23   7.91    35.14    185.3   219.8   82.6       74.4       1.53        1.58        7118   no generator, past the floor
+p04    0.30/0.42  0.96/1.24  28.43   7.91    36.33    183.7   234.2   75.6       79.0       1.31        1.60        7592   no generator, past the floor
+p05    0.30/0.60  0.60/0.90  27.09   9.71    36.80    193.2   182.8   82.0       74.3       1.59        1.84        6919   no generator, past the floor
+p06    0.30/0.60  0.74/1.12  28.58   9.70    38.28    197.1   188.1   77.4       70.7       1.40        1.64        7373   no generator, past the floor
+p07    0.30/0.60  0.86/1.24  29.63   9.70    39.33    201.8   191.1   76.8       68.7       1.33        1.51        7727   no generator, past the floor
+p08    0.30/0.60  0.96/0.95  28.97   9.71    38.67    208.2   180.1   85.2       63.1       1.55        1.41        7508   no generator, past the floor
+p09    0.30/0.60  0.96/1.24  30.12   9.70    39.82    206.0   190.6   78.1       66.7       1.34        1.43        7897   no generator
+p10    0.42/0.84  0.60/0.90  30.83   13.48   44.31    186.9   173.0   79.5       71.0       1.53        1.76        7974   no generator, past the floor
+p11    0.42/0.84  0.74/1.12  32.25   13.48   45.73    187.6   174.9   73.3       65.7       1.33        1.54        8288   no generator, past the floor
+p12    0.42/0.84  0.86/1.24  33.25   13.47   46.73    190.3   175.9   71.8       62.6       1.25        1.41        8554   no generator
+p13    0.42/0.84  0.96/0.95  32.62   13.48   46.10    197.6   166.8   81.4       57.2       1.48        1.31        8398   no generator
+p14    0.42/0.84  0.96/1.24  33.72   13.47   47.20    193.4   174.6   72.8       60.0       1.25        1.32        8684   no generator
+p15    0.60/1.24  0.60/0.90  36.80   19.48   56.28    184.6   167.2   78.8       69.6       1.49        1.67        9900   no generator, past the floor
+p16    0.60/1.24  0.74/1.12  38.14   19.46   57.60    182.1   165.9   71.0       62.7       1.27        1.45        10023  no generator
+p17    0.60/1.24  0.86/1.24  39.09   19.45   58.54    182.8   164.9   68.6       58.4       1.18        1.31        10178  no generator
+p18    0.60/1.24  0.96/0.95  38.49   19.46   57.95    191.3   157.4   79.5       53.1       1.43        1.21        10104  no generator
+p19    0.60/1.24  0.96/1.24  39.53   19.45   58.98    185.1   162.9   69.4       55.2       1.18        1.22        10262  no generator
+=====  =========  =========  ======  ======  =======  ======  ======  =========  =========  ==========  ==========  =====  ============================
 
 Best points
 -----------
 
-The best point of each topology has the least EDP of its sweep, among the points that its
-layout generator draws where it has one. For scale, the kit's C-element on the same bench
-gave 59.96 fJ per cycle at typ_1p20V_25C on its extracted netlist (below). The topology with
-the least EDP, conventional, is c2_1's; its best point has 0.30/0.30 um wide NMOS/PMOS
-devices.
+The best point of each topology has the least EDP of its sweep, among the points that meet
+the drive floor and that its layout generator draws where it has one. For scale, the kit's
+C-element on the same bench gave 59.96 fJ per cycle at typ_1p20V_25C on its extracted
+netlist (below). Only a topology that a layout generator draws can be the cell. Of those,
+the topology with the least EDP, conventional, is c2_1's; its best point has 0.30/0.44 um
+wide NMOS/PMOS devices in the strips and a 0.86/0.95 um output inverter.
 
-=============  ====================================================  =======  ======  ======  ====
-topology       sizes                                                 E cycle  d rise  d fall  EDP
-=============  ====================================================  =======  ======  ======  ====
-weak_feedback  stack 0.60/1.24, keeper 0.30 x 4/2, output 0.42/0.64  44.52    122.2   126.5   5535
-output_keeper  stack 0.60/1.24, keeper 0.30 x 4/2, output 0.42/0.64  41.81    124.2   129.2   5298
-conventional   stack 0.30/0.30                                       26.62    156.7   182.2   4509
-symmetric      stack 0.30/0.42, output 0.30/0.45                     30.24    175.8   209.3   5823
-=============  ====================================================  =======  ======  ======  ====
+output_keeper, which has no layout generator, reached a lower EDP (5322 fJ ps against 5403)
+at 1.31 times the cycle energy of c2_1's point.
+
+=============  ====================================================  =======  ======  ======  ==========  ==========  ====
+topology       sizes                                                 E cycle  d rise  d fall  drive rise  drive fall  EDP
+=============  ====================================================  =======  ======  ======  ==========  ==========  ====
+weak_feedback  stack 0.60/1.24, keeper 0.30 x 4/2, output 0.86/1.24  49.80    120.7   124.1   1.27        1.49        6094
+output_keeper  stack 0.60/1.24, keeper 0.30 x 4/2, output 0.74/1.12  44.79    116.2   121.4   1.24        1.41        5322
+conventional   stack 0.30/0.44, output 0.86/0.95                     34.23    149.6   166.0   1.43        1.46        5403
+symmetric      stack 0.30/0.60, output 0.96/1.24                     39.82    206.0   190.6   1.34        1.43        7897
+=============  ====================================================  =======  ======  ======  ==========  ==========  ====
 
 c2_1's circuit description holds this point.
 
@@ -221,47 +304,48 @@ Corners
 Each best point at the three corners of the specification. c2_1 (conventional) and the kit's
 C-element run on the netlists that ``signoff extract`` wrote from their layouts (c2_1's from
 build/gds/c2_1.gds, the kit's cells from the kit). The other topologies have no layout, so
-their best points run on the schematic. Energies are in fJ per output cycle and delays in
-ps, per input order.
+their best points run on the schematic. Energies are in fJ per output cycle, delays in ps,
+per input order, and slopes in ps/fF, each the worst of its Q edge on the drive bench at
+that corner.
 
 typ_1p20V_25C
 ~~~~~~~~~~~~~
 
-=============  =========  ======  ======  =======  ============  ============  ============  ============  =========  =========  ==========
-cell           netlist    E cell  E pins  E cycle  rise, B last  rise, A last  fall, A last  fall, B last  slew rise  slew fall  leakage pW
-=============  =========  ======  ======  =======  ============  ============  ============  ============  =========  =========  ==========
-weak_feedback  schematic  34.14   10.38   44.52    122.2         118.5         126.5         124.3         86.1       74.3       111.8
-output_keeper  schematic  31.44   10.37   41.81    124.2         120.5         129.2         127.0         102.0      81.1       95.5
-conventional   extracted  23.05   10.27   33.33    178.0         182.1         208.9         221.5         167.7      108.9      41.6
-symmetric      schematic  22.33   7.92    30.24    175.8         169.4         200.1         209.3         115.4      105.3      60.0
-kit C-element  extracted  42.07   17.89   59.96    98.4          95.0          165.0         158.3         69.7       85.8       234.6
-=============  =========  ======  ======  =======  ============  ============  ============  ============  =========  =========  ==========
+=============  =========  ======  ======  =======  ============  ============  ============  ============  =========  =========  ==========  ==========  ==========
+cell           netlist    E cell  E pins  E cycle  rise, B last  rise, A last  fall, A last  fall, B last  slew rise  slew fall  slope rise  slope fall  leakage pW
+=============  =========  ======  ======  =======  ============  ============  ============  ============  =========  =========  ==========  ==========  ==========
+weak_feedback  schematic  39.41   10.38   49.80    120.7         116.8         124.1         122.0         62.4       53.2       3.58        3.33        146.7
+output_keeper  schematic  34.41   10.38   44.79    116.2         112.7         121.4         119.1         71.0       55.9       3.50        3.15        122.1
+conventional   extracted  27.53   11.28   38.80    149.6         153.2         167.5         174.8         76.1       60.9       3.88        3.14        95.3
+symmetric      schematic  30.12   9.70    39.82    206.0         200.2         181.2         190.6         78.1       66.7       3.77        3.20        123.8
+kit C-element  extracted  42.07   17.89   59.96    98.4          95.0          165.0         158.3         69.7       85.8       2.95        4.59        234.6
+=============  =========  ======  ======  =======  ============  ============  ============  ============  =========  =========  ==========  ==========  ==========
 
 slow_1p08V_125C
 ~~~~~~~~~~~~~~~
 
-=============  =========  ======  ======  =======  ============  ============  ============  ============  =========  =========  ==========
-cell           netlist    E cell  E pins  E cycle  rise, B last  rise, A last  fall, A last  fall, B last  slew rise  slew fall  leakage pW
-=============  =========  ======  ======  =======  ============  ============  ============  ============  =========  =========  ==========
-weak_feedback  schematic  26.79   8.00    34.80    195.1         191.0         197.1         192.7         130.6      116.2      525.4
-output_keeper  schematic  24.43   8.00    32.43    196.3         192.4         201.7         197.1         152.0      127.0      452.5
-conventional   extracted  18.17   8.16    26.33    289.2         297.2         342.5         362.4         258.8      176.3      190.5
-symmetric      schematic  17.46   6.09    23.55    286.4         275.6         319.3         334.2         175.4      168.6      270.4
-kit C-element  extracted  33.43   13.96   47.38    157.2         151.0         259.6         248.9         104.1      135.2      1324.3
-=============  =========  ======  ======  =======  ============  ============  ============  ============  =========  =========  ==========
+=============  =========  ======  ======  =======  ============  ============  ============  ============  =========  =========  ==========  ==========  ==========
+cell           netlist    E cell  E pins  E cycle  rise, B last  rise, A last  fall, A last  fall, B last  slew rise  slew fall  slope rise  slope fall  leakage pW
+=============  =========  ======  ======  =======  ============  ============  ============  ============  =========  =========  ==========  ==========  ==========
+weak_feedback  schematic  30.95   8.01    38.96    194.7         190.2         191.4         187.1         95.1       78.8       5.64        5.24        704.0
+output_keeper  schematic  26.79   8.01    34.80    185.8         182.0         187.6         182.7         106.4      83.5       5.45        5.00        591.2
+conventional   extracted  21.72   8.94    30.66    247.0         254.2         266.7         277.6         117.4      94.1       6.11        5.02        458.1
+symmetric      schematic  23.60   7.46    31.06    341.9         332.0         282.0         297.0         122.7      102.1      6.01        5.09        583.5
+kit C-element  extracted  33.43   13.96   47.38    157.2         151.0         259.6         248.9         104.1      135.2      4.60        7.50        1324.3
+=============  =========  ======  ======  =======  ============  ============  ============  ============  =========  =========  ==========  ==========  ==========
 
 fast_1p32V_m40C
 ~~~~~~~~~~~~~~~
 
-=============  =========  ======  ======  =======  ============  ============  ============  ============  =========  =========  ==========
-cell           netlist    E cell  E pins  E cycle  rise, B last  rise, A last  fall, A last  fall, B last  slew rise  slew fall  leakage pW
-=============  =========  ======  ======  =======  ============  ============  ============  ============  =========  =========  ==========
-weak_feedback  schematic  42.77   13.13   55.90    84.5          80.9          81.3          80.3          59.0       51.7       237.5
-output_keeper  schematic  39.81   13.12   52.94    85.8          82.1          84.4          83.5          70.0       57.2       208.1
-conventional   extracted  28.78   12.56   41.34    116.7         118.9         131.6         139.7         110.3      74.2       77.6
-symmetric      schematic  28.16   10.02   38.18    118.5         114.2         129.2         135.2         77.8       72.2       114.2
-kit C-element  extracted  52.27   22.42   74.69    65.4          63.5          110.1         105.8         47.1       61.9       467.1
-=============  =========  ======  ======  =======  ============  ============  ============  ============  =========  =========  ==========
+=============  =========  ======  ======  =======  ============  ============  ============  ============  =========  =========  ==========  ==========  ==========
+cell           netlist    E cell  E pins  E cycle  rise, B last  rise, A last  fall, A last  fall, B last  slew rise  slew fall  slope rise  slope fall  leakage pW
+=============  =========  ======  ======  =======  ============  ============  ============  ============  =========  =========  ==========  ==========  ==========
+weak_feedback  schematic  49.47   13.13   62.60    83.6          79.9          79.4          78.4          43.6       37.4       2.43        2.21        313.0
+output_keeper  schematic  43.50   13.13   56.63    80.5          76.9          78.8          77.7          49.4       40.2       2.36        2.11        264.7
+conventional   extracted  34.46   13.83   48.29    99.5          101.3         106.5         111.4         51.7       41.9       2.56        2.08        188.3
+symmetric      schematic  38.28   12.29   50.56    139.3         135.5         117.4         123.6         53.8       45.5       2.51        2.12        253.5
+kit C-element  extracted  52.27   22.42   74.69    65.4          63.5          110.1         105.8         47.1       61.9       1.91        3.17        467.1
+=============  =========  ======  ======  =======  ============  ============  ============  ============  =========  =========  ==========  ==========  ==========
 
 Switching and holding
 ---------------------
@@ -275,42 +359,44 @@ the lowest held-high and the highest held-low level of Q in V.
 =============  ===============  ===============  ==================  ======  ======  ===============
 topology       corner           drive            outcome             d rise  d fall  held high / low
 =============  ===============  ===============  ==================  ======  ======  ===============
-weak_feedback  typ_1p20V_25C    2.5074 ns ramps  switches and holds  831.9   753.2   1.200 / 0.000
-weak_feedback  slow_1p08V_125C  2.5074 ns ramps  switches and holds  1049.2  926.5   1.080 / 0.000
-weak_feedback  fast_1p32V_m40C  2.5074 ns ramps  switches and holds  674.1   478.3   1.320 / 0.000
-weak_feedback  sf_1p08V_125C    buffered         switches and holds  166.0   148.9   1.074 / 0.005
-weak_feedback  sf_1p08V_125C    2.5074 ns ramps  switches and holds  1049.5  458.1   1.080 / 0.000
-weak_feedback  fs_1p08V_125C    buffered         switches and holds  158.5   162.8   1.074 / 0.005
-weak_feedback  fs_1p08V_125C    2.5074 ns ramps  switches and holds  701.3   833.3   1.080 / 0.000
-output_keeper  typ_1p20V_25C    2.5074 ns ramps  switches and holds  810.0   747.6   1.200 / 0.000
-output_keeper  slow_1p08V_125C  2.5074 ns ramps  switches and holds  1023.4  911.4   1.080 / 0.000
-output_keeper  fast_1p32V_m40C  2.5074 ns ramps  switches and holds  651.1   482.3   1.320 / 0.000
-output_keeper  sf_1p08V_125C    buffered         switches and holds  164.7   157.5   1.067 / 0.010
-output_keeper  sf_1p08V_125C    2.5074 ns ramps  switches and holds  1025.0  447.4   1.080 / 0.000
-output_keeper  fs_1p08V_125C    buffered         switches and holds  163.6   165.8   1.067 / 0.010
-output_keeper  fs_1p08V_125C    2.5074 ns ramps  switches and holds  674.4   833.8   1.080 / 0.000
-conventional   typ_1p20V_25C    2.5074 ns ramps  switches and holds  517.0   720.5   1.199 / 0.000
-conventional   slow_1p08V_125C  2.5074 ns ramps  switches and holds  816.2   1016.7  1.079 / 0.000
-conventional   fast_1p32V_m40C  2.5074 ns ramps  switches and holds  324.3   523.0   1.320 / 0.000
-conventional   sf_1p08V_125C    buffered         switches and holds  227.3   266.6   1.048 / 0.028
-conventional   sf_1p08V_125C    2.5074 ns ramps  switches and holds  721.0   631.5   1.079 / 0.000
-conventional   fs_1p08V_125C    buffered         switches and holds  247.6   294.3   1.044 / 0.024
-conventional   fs_1p08V_125C    2.5074 ns ramps  switches and holds  465.7   938.3   1.079 / 0.000
+weak_feedback  typ_1p20V_25C    2.5074 ns ramps  switches and holds  855.0   777.0   1.200 / 0.000
+weak_feedback  slow_1p08V_125C  2.5074 ns ramps  switches and holds  1074.2  949.1   1.080 / 0.000
+weak_feedback  fast_1p32V_m40C  2.5074 ns ramps  switches and holds  697.2   502.1   1.320 / 0.000
+weak_feedback  sf_1p08V_125C    buffered         switches and holds  168.5   139.5   1.074 / 0.005
+weak_feedback  sf_1p08V_125C    2.5074 ns ramps  switches and holds  1074.9  483.9   1.080 / 0.000
+weak_feedback  fs_1p08V_125C    buffered         switches and holds  153.5   160.9   1.073 / 0.005
+weak_feedback  fs_1p08V_125C    2.5074 ns ramps  switches and holds  729.5   858.0   1.080 / 0.000
+output_keeper  typ_1p20V_25C    2.5074 ns ramps  switches and holds  813.5   750.9   1.200 / 0.000
+output_keeper  slow_1p08V_125C  2.5074 ns ramps  switches and holds  1026.1  911.2   1.080 / 0.000
+output_keeper  fast_1p32V_m40C  2.5074 ns ramps  switches and holds  655.4   489.7   1.320 / 0.000
+output_keeper  sf_1p08V_125C    buffered         switches and holds  159.3   141.0   1.069 / 0.009
+output_keeper  sf_1p08V_125C    2.5074 ns ramps  switches and holds  1026.8  452.5   1.080 / 0.000
+output_keeper  fs_1p08V_125C    buffered         switches and holds  149.7   157.5   1.068 / 0.008
+output_keeper  fs_1p08V_125C    2.5074 ns ramps  switches and holds  679.3   834.6   1.080 / 0.000
+conventional   typ_1p20V_25C    2.5074 ns ramps  switches and holds  585.2   605.6   1.200 / 0.000
+conventional   slow_1p08V_125C  2.5074 ns ramps  switches and holds  863.8   855.4   1.080 / 0.000
+conventional   fast_1p32V_m40C  2.5074 ns ramps  switches and holds  404.9   426.4   1.320 / 0.000
+conventional   sf_1p08V_125C    buffered         switches and holds  206.9   200.6   1.062 / 0.014
+conventional   sf_1p08V_125C    2.5074 ns ramps  switches and holds  802.0   491.4   1.080 / 0.000
+conventional   fs_1p08V_125C    buffered         switches and holds  197.1   230.6   1.058 / 0.012
+conventional   fs_1p08V_125C    2.5074 ns ramps  switches and holds  538.5   789.0   1.080 / 0.000
 =============  ===============  ===============  ==================  ======  ======  ===============
 
 c2_1 against the kit's C-element
 --------------------------------
 
-Both on their extracted netlists. c2_1 is 10 sites (18.144 um2) wide; the kit's C-element
-takes 13 sites (23.587 um2) in its three cells.
+Both on their extracted netlists. c2_1 is 11 sites (19.958 um2) wide; the kit's C-element
+takes 13 sites (23.587 um2) in its three cells. Its output is an sg13g2_nand2_1's, so each
+energy ratio stands beside the ratios of the Q slopes on the drive bench, c2_1's over the
+kit C-element's.
 
-===============  ======  ======  =======  =====  ======  =====  ======  =====
-corner           E cell  E pins  E cycle  ratio  d rise  ratio  d fall  ratio
-===============  ======  ======  =======  =====  ======  =====  ======  =====
-typ_1p20V_25C    23.05   10.27   33.33    0.556  182.1   1.851  221.5   1.342
-slow_1p08V_125C  18.17   8.16    26.33    0.556  297.2   1.891  362.4   1.396
-fast_1p32V_m40C  28.78   12.56   41.34    0.553  118.9   1.819  139.7   1.269
-===============  ======  ======  =======  =====  ======  =====  ======  =====
+===============  ======  ======  =======  =====  ================  ================  ======  =====  ======  =====
+corner           E cell  E pins  E cycle  ratio  slope rise ratio  slope fall ratio  d rise  ratio  d fall  ratio
+===============  ======  ======  =======  =====  ================  ================  ======  =====  ======  =====
+typ_1p20V_25C    27.53   11.28   38.80    0.647  1.317             0.684             153.2   1.557  174.8   1.059
+slow_1p08V_125C  21.72   8.94    30.66    0.647  1.327             0.670             254.2   1.617  277.6   1.069
+fast_1p32V_m40C  34.46   13.83   48.29    0.647  1.343             0.658             101.3   1.549  111.4   1.012
+===============  ======  ======  =======  =====  ================  ================  ======  =====  ======  =====
 
 The layout's wiring weighs on every figure. The table compares c2_1's best point at
 typ_1p20V_25C on its schematic netlist (the sweep) with its extracted netlist; the ratio is
@@ -319,22 +405,23 @@ extracted over schematic.
 =========================  =========  =========  =====
 figure                     schematic  extracted  ratio
 =========================  =========  =========  =====
-cell energy per cycle, fJ  19.97      23.05      1.154
-pin energy per cycle, fJ   6.65       10.27      1.545
-Q rise delay, ps           156.7      182.1      1.162
-Q fall delay, ps           182.2      221.5      1.216
+cell energy per cycle, fJ  26.20      27.53      1.051
+pin energy per cycle, fJ   8.04       11.28      1.403
+Q rise delay, ps           149.6      153.2      1.024
+Q fall delay, ps           166.0      174.8      1.053
 =========================  =========  =========  =====
 
 The aims are judged at typ_1p20V_25C on the extracted netlists.
 
-=====================================  ============================  ========================  =======
-aim                                    measured                      limit                     outcome
-=====================================  ============================  ========================  =======
-cell-plus-pin energy per output cycle  33.33 fJ, 0.556 of the kit's  at most 0.6 of the kit's  met
-Q rise delay, slower input order       182.1 ps against 98.4 ps      no worse than the kit's   missed
-Q fall delay, slower input order       221.5 ps against 165.0 ps     no worse than the kit's   missed
-width                                  10 sites                      at most 8 sites           missed
-=====================================  ============================  ========================  =======
+==============================================  ======================================================================  ========================  =======
+aim                                             measured                                                                limit                     outcome
+==============================================  ======================================================================  ========================  =======
+Q slope on the drive bench over sg13g2_inv_1's  rise 1.375, fall 1.401                                                  at most 1.5               met
+cell-plus-pin energy per output cycle           38.80 fJ, 0.647 of the kit's, slopes rise 1.32, fall 0.68 of the kit's  at most 0.6 of the kit's  missed
+Q rise delay, slower input order                153.2 ps against 98.4 ps                                                no worse than the kit's   missed
+Q fall delay, slower input order                174.8 ps against 165.0 ps                                               no worse than the kit's   missed
+width                                           11 sites                                                                at most 8 sites           missed
+==============================================  ======================================================================  ========================  =======
 
 Hand checks
 -----------
@@ -376,16 +463,16 @@ c2_1
 =============================  =====  =========  ==========  =====
 quantity                       bench  reference  difference  limit
 =============================  =====  =========  ==========  =====
-load share of a rising Q       11.00  10.81      +1.8%       10%
-load share of a falling Q      0.23   0.00       +2.1%       10%
-pin energy over the handshake  20.54  18.50      +11.0%      20%
+load share of a rising Q       10.97  10.81      +1.5%       10%
+load share of a falling Q      0.17   0.00       +1.5%       10%
+pin energy over the handshake  22.55  20.40      +10.5%      20%
 =============================  =====  =========  ==========  =====
 
-=====  =====  ====  =====  ==============  =====  =============
-event  input  Q     delay  waveform delay  slew   waveform slew
-=====  =====  ====  =====  ==============  =====  =============
-2      B      rise  178.0  178.0           167.7  167.7
-4      A      fall  208.9  208.9           108.9  108.9
-6      A      rise  182.1  182.1           167.7  167.7
-8      B      fall  221.5  221.5           108.9  108.9
-=====  =====  ====  =====  ==============  =====  =============
+=====  =====  ====  =====  ==============  ====  =============
+event  input  Q     delay  waveform delay  slew  waveform slew
+=====  =====  ====  =====  ==============  ====  =============
+2      B      rise  149.6  149.6           76.1  76.1
+4      A      fall  167.5  167.5           60.9  60.9
+6      A      rise  153.2  153.2           76.1  76.1
+8      B      fall  174.8  174.8           60.9  60.9
+=====  =====  ====  =====  ==============  ====  =============

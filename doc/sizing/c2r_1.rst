@@ -9,8 +9,8 @@ devices beside the network, so that Q is cleared while RESET_B is low whatever A
 were. The footer is in series with every path that pulls s low, so it slows Q's rise; its
 fingers take no switching energy of their own, because RESET_B stays high while the cell
 works. Every figure on this page was made by ``python -m plmuller.study.sizing c2r_1`` at
-commit 1ec9ba17d099, in 21 single-threaded ngspice runs, each in its own folder under
-build/sizing/c2r_1, which took 28 s on 8 workers.
+commit 37f21f3b7d13, in 65 single-threaded ngspice runs, each in its own folder under
+build/sizing/c2r_1, which took 118 s on 8 workers.
 
 The bench is c2_1's (the c2_1 topology study, section "Bench") with RESET_B tied to VDD: A
 and B through sg13g2_buf_1, Q into two sg13g2_inv_1, eight handshake events. Energies are in
@@ -19,26 +19,38 @@ fJ per output cycle and delays in ps, per input order.
 Footer sweep
 ------------
 
-Every device 0.3 um wide in the NMOS strip and 0.3 um in the PMOS strip, as in c2_1, on the
-schematic netlist at typ_1p20V_25C. The first column gives the footer fingers and the
-RESET_B pull-ups. c2_1 itself gave 26.62 fJ per cycle, a rise of 156.7 ps and a fall of
-182.2 ps on the same bench.
+The stack, the Q branch, the footer and the pull-ups 0.3 um wide in the NMOS strip and 0.44
+um in the PMOS strip, as in c2_1, on the schematic netlist at typ_1p20V_25C. The footer
+fingers and RESET_B pull-ups are swept at c2_1's output inverter (0.86/0.95 um), and the
+chosen footer with each output inverter of c2_1's drawn grid. The drive columns give each Q
+edge's worst slope over sg13g2_inv_1's on the drive bench, over every arc of the cell with
+RESET_B's own. c2_1 itself gave 34.23 fJ per cycle, a rise of 149.6 ps and a fall of 166.0
+ps on the same bench.
 
-=================  =======  ======  ======  =======  ============  ============  ============  ============  ====
-footer / pull-ups  devices  E cell  E pins  E cycle  rise, B last  rise, A last  fall, A last  fall, B last  EDP
-=================  =======  ======  ======  =======  ============  ============  ============  ============  ====
-1 / 1              14       20.35   6.63    26.98    195.1         196.9         188.7         191.9         5245
-1 / 2              15       20.67   6.63    27.30    201.5         203.1         196.5         199.9         5502
-2 / 1              15       20.33   6.64    26.97    177.6         178.3         187.2         191.3         4984
-2 / 2              16       20.65   6.64    27.29    182.9         183.5         195.1         199.3         5224
-3 / 1              16       20.32   6.64    26.96    171.9         172.3         186.6         191.0         4899
-3 / 2              17       20.64   6.64    27.28    176.9         177.3         194.4         199.1         5134
-=================  =======  ======  ======  =======  ============  ============  ============  ============  ====
+=================  =========  =======  ======  ======  =======  ============  ============  ============  ============  ==========  ==========  ====
+footer / pull-ups  output     devices  E cell  E pins  E cycle  rise, B last  rise, A last  fall, A last  fall, B last  drive rise  drive fall  EDP
+=================  =========  =======  ======  ======  =======  ============  ============  ============  ============  ==========  ==========  ====
+1 / 1              0.86/0.95  14       26.76   8.02    34.78    204.9         202.9         173.0         173.8         1.66        1.51        6586
+1 / 2              0.86/0.95  15       27.24   8.02    35.26    212.7         210.6         179.5         180.4         1.69        1.56        6931
+2 / 1              0.86/0.95  15       26.72   8.02    34.74    179.6         177.3         172.0         173.4         1.55        1.51        6133
+2 / 2              0.86/0.95  16       27.20   8.03    35.23    186.3         183.9         178.5         179.9         1.58        1.56        6451
+3 / 1              0.86/0.95  16       26.70   8.03    34.73    171.4         169.0         171.5         173.2         1.52        1.51        5985
+3 / 2              0.86/0.95  17       27.18   8.03    35.21    177.8         175.3         178.0         179.8         1.54        1.56        6294
+2 / 1              0.6/0.9    15       25.31   8.02    33.34    169.0         166.7         173.4         174.7         1.59        1.85        5728
+2 / 1              0.74/1.12  15       26.82   8.02    34.84    173.1         170.8         179.7         181.1         1.40        1.66        6171
+2 / 1              0.86/1.24  15       27.87   8.02    35.90    177.9         175.5         183.3         184.8         1.33        1.54        6511
+2 / 1              0.96/0.95  15       27.20   8.02    35.22    184.0         181.6         171.9         173.3         1.56        1.43        6293
+2 / 1              0.96/1.24  15       28.37   8.02    36.39    182.1         179.6         183.0         184.6         1.34        1.45        6671
+2 / 1              0.96/0.8   15       26.61   8.03    34.64    187.0         184.6         166.1         167.5         1.74        1.42        6138
+2 / 1              0.96/1.1   15       27.80   8.02    35.82    182.6         180.1         177.6         179.1         1.43        1.44        6478
+=================  =========  =======  ======  ======  =======  ============  ============  ============  ============  ==========  ==========  ====
 
-c2r_1 takes 2 footer fingers and 1 pull-up. The second finger buys back 18.6 ps of Q's rise
-at no cost in energy; a third would buy 5.9 ps more but needs a second break in the NMOS
+c2r_1 takes 2 footer fingers and 1 pull-up. The second finger buys back 25.3 ps of Q's rise
+at no cost in energy; a third would buy 8.2 ps more but needs a second break in the NMOS
 strip, and a second pull-up loads s and slows both edges. The layout draws both fingers in
-the NMOS strip beside the stack and the pull-up above the first of them.
+the NMOS strip beside the stack and the pull-up above the first of them. Of that footer's
+variants within the drive floor, the least EDP has a 0.96/1.1 um output inverter, which
+c2r_1 takes.
 
 c2r_1's circuit description holds this point.
 
@@ -46,7 +58,7 @@ c2r_1 against c2_1
 ------------------
 
 Both on the netlists that ``signoff extract`` wrote from their layouts. c2r_1 is 14 sites
-(25.402 um2) wide and c2_1 10 sites (18.144 um2). Leakage is the mean static power over the
+(25.402 um2) wide and c2_1 11 sites (19.958 um2). Leakage is the mean static power over the
 eight states of the handshake (the c2_1 topology study, section "Bench").
 
 typ_1p20V_25C
@@ -55,8 +67,8 @@ typ_1p20V_25C
 =====  ======  ======  =======  ============  ============  ============  ============  =========  =========  ==========
 cell   E cell  E pins  E cycle  rise, B last  rise, A last  fall, A last  fall, B last  slew rise  slew fall  leakage pW
 =====  ======  ======  =======  ============  ============  ============  ============  =========  =========  ==========
-c2r_1  25.49   10.18   35.66    223.6         225.8         244.6         260.9         180.2      119.8      61.7
-c2_1   23.05   10.27   33.33    178.0         182.1         208.9         221.5         167.7      108.9      41.6
+c2r_1  30.55   11.17   41.71    190.8         192.7         188.5         198.1         83.2       65.6       128.2
+c2_1   27.53   11.28   38.80    149.6         153.2         167.5         174.8         76.1       60.9       95.3
 =====  ======  ======  =======  ============  ============  ============  ============  =========  =========  ==========
 
 slow_1p08V_125C
@@ -65,8 +77,8 @@ slow_1p08V_125C
 =====  ======  ======  =======  ============  ============  ============  ============  =========  =========  ==========
 cell   E cell  E pins  E cycle  rise, B last  rise, A last  fall, A last  fall, B last  slew rise  slew fall  leakage pW
 =====  ======  ======  =======  ============  ============  ============  ============  =========  =========  ==========
-c2r_1  20.15   8.09    28.23    368.2         372.7         402.6         428.5         279.3      194.0      245.7
-c2_1   18.17   8.16    26.33    289.2         297.2         342.5         362.4         258.8      176.3      190.5
+c2r_1  24.15   8.86    33.00    319.1         323.3         300.7         315.4         130.5      102.1      592.5
+c2_1   21.72   8.94    30.66    247.0         254.2         266.7         277.6         117.4      94.1       458.1
 =====  ======  ======  =======  ============  ============  ============  ============  =========  =========  ==========
 
 fast_1p32V_m40C
@@ -75,17 +87,43 @@ fast_1p32V_m40C
 =====  ======  ======  =======  ============  ============  ============  ============  =========  =========  ==========
 cell   E cell  E pins  E cycle  rise, B last  rise, A last  fall, A last  fall, B last  slew rise  slew fall  leakage pW
 =====  ======  ======  =======  ============  ============  ============  ============  =========  =========  ==========
-c2r_1  31.73   12.45   44.18    146.9         147.9         153.2         163.4         118.8      81.1       140.1
-c2_1   28.78   12.56   41.34    116.7         118.9         131.6         139.7         110.3      74.2       77.6
+c2r_1  38.29   13.70   51.98    126.8         127.5         119.4         125.6         56.7       44.4       270.1
+c2_1   34.46   13.83   48.29    99.5          101.3         106.5         111.4         51.7       41.9       188.3
 =====  ======  ======  =======  ============  ============  ============  ============  =========  =========  ==========
 
 ===============  =============  ==========  ==========
 corner           E cycle ratio  rise ratio  fall ratio
 ===============  =============  ==========  ==========
-typ_1p20V_25C    1.070          1.240       1.178
-slow_1p08V_125C  1.072          1.254       1.182
-fast_1p32V_m40C  1.069          1.244       1.170
+typ_1p20V_25C    1.075          1.258       1.133
+slow_1p08V_125C  1.076          1.272       1.136
+fast_1p32V_m40C  1.077          1.259       1.128
 ===============  =============  ==========  ==========
+
+Drive
+-----
+
+Both cells on the drive bench of the drive floor study (``python -m plmuller.study.drive``),
+on their extracted netlists, with every arc and side state that moves Q, c2r_1's RESET_B
+arcs included. The table gives the worst arc of each Q edge, its slope in ps/fF and the
+slope over sg13g2_inv_1's at the same corner. The drive floor bounds the ratio by 1.5 at
+typ_1p20V_25C.
+
+===============  =====  ======  ============  =============  =====  =====================
+corner           cell   Q edge  worst arc     side state     ps/fF  ratio to sg13g2_inv_1
+===============  =====  ======  ============  =============  =====  =====================
+typ_1p20V_25C    c2r_1  rise    RESET_B rise  A=1 B=1        3.87   1.372
+typ_1p20V_25C    c2r_1  fall    B fall        A=0 RESET_B=1  3.13   1.398
+typ_1p20V_25C    c2_1   rise    A rise        B=1            3.88   1.375
+typ_1p20V_25C    c2_1   fall    B fall        A=0            3.14   1.401
+slow_1p08V_125C  c2r_1  rise    RESET_B rise  A=1 B=1        6.16   1.400
+slow_1p08V_125C  c2r_1  fall    B fall        A=0 RESET_B=1  5.01   1.344
+slow_1p08V_125C  c2_1   rise    B rise        A=1            6.11   1.389
+slow_1p08V_125C  c2_1   fall    B fall        A=0            5.02   1.347
+fast_1p32V_m40C  c2r_1  rise    RESET_B rise  A=1 B=1        2.57   1.437
+fast_1p32V_m40C  c2r_1  fall    B fall        A=0 RESET_B=1  2.06   1.375
+fast_1p32V_m40C  c2_1   rise    A rise        B=1            2.56   1.429
+fast_1p32V_m40C  c2_1   fall    B fall        A=0            2.08   1.389
+===============  =====  ======  ============  =============  =====  =====================
 
 Hand check
 ----------
@@ -97,16 +135,16 @@ times in ps.
 =============================  =====  =========  ==========  =====
 quantity                       bench  reference  difference  limit
 =============================  =====  =========  ==========  =====
-load share of a rising Q       11.00  10.81      +1.8%       10%
-load share of a falling Q      0.21   0.00       +2.0%       10%
-pin energy over the handshake  20.35  18.32      +11.1%      20%
+load share of a rising Q       10.88  10.81      +0.7%       10%
+load share of a falling Q      0.10   0.00       +0.9%       10%
+pin energy over the handshake  22.33  20.19      +10.6%      20%
 =============================  =====  =========  ==========  =====
 
-=====  =====  ====  =====  ==============  =====  =============
-event  input  Q     delay  waveform delay  slew   waveform slew
-=====  =====  ====  =====  ==============  =====  =============
-2      B      rise  223.6  223.6           180.2  180.2
-4      A      fall  244.6  244.6           119.8  119.8
-6      A      rise  225.8  225.8           180.1  180.1
-8      B      fall  260.9  260.9           119.8  119.8
-=====  =====  ====  =====  ==============  =====  =============
+=====  =====  ====  =====  ==============  ====  =============
+event  input  Q     delay  waveform delay  slew  waveform slew
+=====  =====  ====  =====  ==============  ====  =============
+2      B      rise  190.8  190.8           83.2  83.2
+4      A      fall  188.5  188.5           65.6  65.6
+6      A      rise  192.7  192.7           83.2  83.2
+8      B      fall  198.1  198.1           65.6  65.6
+=====  =====  ====  =====  ==============  ====  =============

@@ -35,48 +35,48 @@ library (plmuller_c2_1_fast_1p32V_m40C) {
     voltage : 1.32;
   }
   default_operating_conditions : fast_1p32V_m40C;
-  lu_table_template (TIMING_DELAY_7x7ds1) {
+  lu_table_template (TIMING_DELAY_7x8ds1) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+    index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
-  power_lut_template (POWER_7x7ds1) {
+  power_lut_template (POWER_7x8ds1) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+    index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
   power_lut_template (passive_POWER_7x1ds1) {
     variable_1 : input_transition_time;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
   }
   cell (c2_1) {
-    area : 18.144;
+    area : 19.9584;
     cell_footprint : "c2";
-    cell_leakage_power : 129.858;
+    cell_leakage_power : 240.782;
     leakage_power () {
-      value : 97.9964;
+      value : 272.184;
       when : "!A&!B&!Q";
     }
     leakage_power () {
-      value : 106.316;
+      value : 263.791;
       when : "!A&B&!Q";
     }
     leakage_power () {
-      value : 146.062;
+      value : 215.634;
       when : "!A&B&Q";
     }
     leakage_power () {
-      value : 134.577;
+      value : 292.05;
       when : "A&!B&!Q";
     }
     leakage_power () {
-      value : 132.78;
+      value : 193.038;
       when : "A&!B&Q";
     }
     leakage_power () {
-      value : 161.417;
+      value : 207.998;
       when : "A&B&Q";
     }
     statetable ("A B", "IQ") {
@@ -100,30 +100,30 @@ library (plmuller_c2_1_fast_1p32V_m40C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         when : "B";
-        cell_rise (TIMING_DELAY_7x7ds1) {
+        cell_rise (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.083732, 0.156302, 0.225813, 0.322228, 0.482095, 0.749222, 1.19516, 1.9375", \
-            "0.106014, 0.178916, 0.248872, 0.345685, 0.50542, 0.772586, 1.21781, 1.95982", \
-            "0.123722, 0.196928, 0.267083, 0.364137, 0.524178, 0.791812, 1.23748, 1.98027", \
-            "0.149612, 0.223173, 0.293342, 0.390483, 0.550663, 0.81848, 1.26444, 2.007", \
-            "0.18306, 0.258312, 0.328463, 0.425583, 0.585804, 0.85371, 1.29997, 2.04259", \
-            "0.220838, 0.300821, 0.371386, 0.468935, 0.629623, 0.897906, 1.34446, 2.08759", \
-            "0.254531, 0.345339, 0.417878, 0.517094, 0.679771, 0.949862, 1.39764, 2.14157" \
+            "0.0853394, 0.115133, 0.139853, 0.172726, 0.226191, 0.314987, 0.463094, 0.708844", \
+            "0.109113, 0.138689, 0.163361, 0.196278, 0.249838, 0.338925, 0.48696, 0.733274", \
+            "0.130092, 0.16031, 0.185047, 0.217997, 0.271622, 0.360813, 0.508958, 0.755559", \
+            "0.162447, 0.194352, 0.219494, 0.25257, 0.306249, 0.39539, 0.543603, 0.790306", \
+            "0.208307, 0.243496, 0.269564, 0.302916, 0.356553, 0.445702, 0.593907, 0.840482", \
+            "0.269598, 0.310191, 0.338522, 0.372954, 0.426991, 0.516258, 0.664573, 0.911479", \
+            "0.348493, 0.39653, 0.429499, 0.467147, 0.523189, 0.613823, 0.763537, 1.01175" \
           );
         }
-        rise_transition (TIMING_DELAY_7x7ds1) {
+        rise_transition (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0359457, 0.133345, 0.232677, 0.371327, 0.600765, 0.98483, 1.62509, 2.69234", \
-            "0.0363512, 0.133341, 0.232675, 0.371297, 0.600673, 0.984843, 1.6252, 2.69233", \
-            "0.0374584, 0.133611, 0.232718, 0.371318, 0.600654, 0.984718, 1.62511, 2.69224", \
-            "0.0406218, 0.133967, 0.232926, 0.371449, 0.600673, 0.984791, 1.62506, 2.69217", \
-            "0.0465634, 0.135715, 0.233403, 0.371622, 0.60086, 0.984871, 1.625, 2.69225", \
-            "0.0558955, 0.139563, 0.235448, 0.372778, 0.601271, 0.985151, 1.62519, 2.69232", \
-            "0.0680307, 0.148241, 0.240518, 0.376576, 0.604969, 0.987719, 1.62625, 2.69262" \
+            "0.0253802, 0.0555527, 0.0873388, 0.132955, 0.209714, 0.339191, 0.555553, 0.916024", \
+            "0.0255518, 0.0557181, 0.0874001, 0.13295, 0.209698, 0.339187, 0.55544, 0.916045", \
+            "0.0274193, 0.0566731, 0.0879152, 0.133169, 0.209743, 0.339168, 0.555404, 0.915965", \
+            "0.0314834, 0.0597398, 0.0899654, 0.13452, 0.210462, 0.33948, 0.555479, 0.916021", \
+            "0.0381321, 0.0656293, 0.09423, 0.137219, 0.211934, 0.340345, 0.556071, 0.916304", \
+            "0.0471547, 0.0755318, 0.102231, 0.142802, 0.215214, 0.341966, 0.556982, 0.917128", \
+            "0.0578949, 0.089701, 0.115869, 0.153946, 0.222759, 0.346594, 0.560206, 0.919341" \
           );
         }
       }
@@ -133,30 +133,30 @@ library (plmuller_c2_1_fast_1p32V_m40C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         when : "!B";
-        cell_fall (TIMING_DELAY_7x7ds1) {
+        cell_fall (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.107799, 0.156825, 0.198473, 0.254998, 0.348258, 0.50299, 0.762935, 1.1949", \
-            "0.128894, 0.177964, 0.219728, 0.276488, 0.369695, 0.525375, 0.784831, 1.21683", \
-            "0.149684, 0.199389, 0.241306, 0.298155, 0.391367, 0.54695, 0.805945, 1.23763", \
-            "0.18355, 0.235218, 0.277631, 0.334678, 0.427983, 0.583788, 0.843284, 1.27527", \
-            "0.235143, 0.290003, 0.33306, 0.390394, 0.483996, 0.639942, 0.899432, 1.33119", \
-            "0.310818, 0.37127, 0.415754, 0.473736, 0.567734, 0.724085, 0.984107, 1.41623", \
-            "0.421393, 0.49129, 0.539069, 0.599077, 0.694788, 0.852973, 1.11478, 1.54862" \
+            "0.0941144, 0.118629, 0.136378, 0.158209, 0.191931, 0.246432, 0.336732, 0.485627", \
+            "0.115471, 0.139828, 0.157608, 0.179486, 0.213255, 0.267984, 0.358153, 0.507897", \
+            "0.135432, 0.16041, 0.178353, 0.200334, 0.234179, 0.288961, 0.379143, 0.52885", \
+            "0.166341, 0.193087, 0.21191, 0.23452, 0.268842, 0.323836, 0.41402, 0.563755", \
+            "0.210739, 0.240446, 0.260661, 0.284262, 0.319266, 0.374667, 0.465156, 0.615083", \
+            "0.270473, 0.304769, 0.327504, 0.353036, 0.38955, 0.445849, 0.536745, 0.686938", \
+            "0.347015, 0.387784, 0.414726, 0.444025, 0.483982, 0.54296, 0.635809, 0.787738" \
           );
         }
-        fall_transition (TIMING_DELAY_7x7ds1) {
+        fall_transition (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0316798, 0.0839313, 0.138477, 0.216126, 0.345877, 0.5639, 0.927959, 1.53406", \
-            "0.0318409, 0.0839444, 0.13846, 0.216052, 0.345837, 0.563938, 0.927854, 1.53414", \
-            "0.0332029, 0.084325, 0.13859, 0.216134, 0.345881, 0.563875, 0.927885, 1.53396", \
-            "0.0365641, 0.0865228, 0.139979, 0.216872, 0.346175, 0.563956, 0.927596, 1.53385", \
-            "0.0422142, 0.0902523, 0.142429, 0.218481, 0.347221, 0.564732, 0.928132, 1.53383", \
-            "0.050294, 0.0964222, 0.146611, 0.221109, 0.348721, 0.565596, 0.929078, 1.53444", \
-            "0.0602326, 0.106035, 0.153829, 0.226159, 0.351954, 0.567909, 0.93066, 1.53578" \
+            "0.0243883, 0.0430961, 0.0607632, 0.0857717, 0.128274, 0.201251, 0.324842, 0.532039", \
+            "0.0244616, 0.0431828, 0.0608127, 0.0857807, 0.128285, 0.201273, 0.324826, 0.532049", \
+            "0.0261807, 0.0442478, 0.0614645, 0.0861555, 0.128446, 0.201346, 0.324816, 0.532015", \
+            "0.0301703, 0.0479425, 0.064757, 0.0888871, 0.130396, 0.202439, 0.325253, 0.531995", \
+            "0.0365538, 0.054316, 0.0703577, 0.0934494, 0.133788, 0.204807, 0.326802, 0.533015", \
+            "0.0452179, 0.0639141, 0.0793752, 0.101132, 0.139601, 0.208586, 0.328989, 0.53449", \
+            "0.0555104, 0.0767275, 0.0925749, 0.113557, 0.149911, 0.21607, 0.333855, 0.537708" \
           );
         }
       }
@@ -166,30 +166,30 @@ library (plmuller_c2_1_fast_1p32V_m40C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         when : "A";
-        cell_rise (TIMING_DELAY_7x7ds1) {
+        cell_rise (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0814149, 0.15353, 0.22281, 0.319111, 0.478641, 0.746019, 1.19186, 1.93433", \
-            "0.107202, 0.179757, 0.249579, 0.346265, 0.505853, 0.772961, 1.218, 1.95987", \
-            "0.127526, 0.200368, 0.270375, 0.367304, 0.52722, 0.794821, 1.24047, 1.98335", \
-            "0.156235, 0.229108, 0.299177, 0.396204, 0.556241, 0.823916, 1.27012, 2.01257", \
-            "0.192709, 0.267014, 0.33688, 0.433848, 0.593983, 0.861804, 1.30788, 2.05064", \
-            "0.234153, 0.313399, 0.383442, 0.480668, 0.641121, 0.909245, 1.35575, 2.09877", \
-            "0.274371, 0.365359, 0.437096, 0.53574, 0.697928, 0.967671, 1.41526, 2.15908" \
+            "0.0833636, 0.11315, 0.13784, 0.170675, 0.224065, 0.312857, 0.460652, 0.70673", \
+            "0.110598, 0.140087, 0.164708, 0.197582, 0.251103, 0.340138, 0.488106, 0.734329", \
+            "0.135936, 0.165933, 0.190539, 0.223399, 0.276944, 0.366054, 0.514146, 0.760659", \
+            "0.173, 0.205004, 0.229933, 0.262852, 0.316411, 0.405431, 0.553523, 0.800116", \
+            "0.223292, 0.259367, 0.28521, 0.318205, 0.371544, 0.460537, 0.608661, 0.855129", \
+            "0.289988, 0.332167, 0.360761, 0.394816, 0.448275, 0.537085, 0.685141, 0.931885", \
+            "0.378043, 0.428135, 0.462156, 0.500038, 0.555489, 0.64527, 0.794264, 1.04196" \
           );
         }
-        rise_transition (TIMING_DELAY_7x7ds1) {
+        rise_transition (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0358991, 0.133353, 0.232709, 0.371318, 0.600749, 0.984862, 1.62493, 2.69228", \
-            "0.0363319, 0.13334, 0.232676, 0.371299, 0.600671, 0.984728, 1.62505, 2.69223", \
-            "0.0376943, 0.133668, 0.232697, 0.371301, 0.600631, 0.984746, 1.62496, 2.69221", \
-            "0.0414045, 0.133981, 0.232997, 0.37149, 0.600688, 0.984762, 1.62496, 2.6922", \
-            "0.0483588, 0.135607, 0.233271, 0.371637, 0.600946, 0.984901, 1.62497, 2.69221", \
-            "0.0585387, 0.13966, 0.235196, 0.37255, 0.601089, 0.985174, 1.62518, 2.69224", \
-            "0.0711226, 0.149007, 0.24017, 0.375983, 0.604446, 0.987235, 1.62593, 2.69269" \
+            "0.0254477, 0.0556216, 0.0873622, 0.132968, 0.209725, 0.339232, 0.555492, 0.916095", \
+            "0.025496, 0.0556669, 0.0873963, 0.132966, 0.209697, 0.339178, 0.555444, 0.915961", \
+            "0.0278676, 0.056765, 0.087849, 0.133136, 0.209734, 0.339182, 0.555438, 0.91597", \
+            "0.0335135, 0.060458, 0.090303, 0.134657, 0.21052, 0.339464, 0.555445, 0.915953", \
+            "0.0416515, 0.0678595, 0.0953104, 0.13758, 0.212038, 0.340466, 0.556209, 0.91633", \
+            "0.0515846, 0.0796128, 0.104916, 0.14409, 0.215446, 0.341929, 0.557082, 0.917275", \
+            "0.0628848, 0.0950172, 0.120431, 0.157004, 0.223902, 0.346337, 0.559672, 0.919058" \
           );
         }
       }
@@ -199,88 +199,88 @@ library (plmuller_c2_1_fast_1p32V_m40C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         when : "!A";
-        cell_fall (TIMING_DELAY_7x7ds1) {
+        cell_fall (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.114575, 0.163677, 0.205196, 0.261641, 0.354516, 0.509164, 0.769513, 1.20139", \
-            "0.138779, 0.187642, 0.229288, 0.285946, 0.379049, 0.534684, 0.793883, 1.22595", \
-            "0.165225, 0.214727, 0.256603, 0.313395, 0.406554, 0.56203, 0.820531, 1.2529", \
-            "0.20704, 0.258467, 0.300917, 0.35792, 0.451346, 0.607338, 0.867052, 1.29904", \
-            "0.267096, 0.321933, 0.364701, 0.421913, 0.515593, 0.67167, 0.931368, 1.36364", \
-            "0.353896, 0.415243, 0.459174, 0.516696, 0.610381, 0.766625, 1.02673, 1.45911", \
-            "0.483283, 0.555452, 0.602829, 0.662005, 0.756851, 0.914299, 1.17557, 1.60923" \
+            "0.0983189, 0.1229, 0.140653, 0.162466, 0.19615, 0.25068, 0.340543, 0.489442", \
+            "0.123282, 0.147591, 0.165346, 0.1872, 0.22094, 0.275627, 0.365745, 0.515393", \
+            "0.148999, 0.173668, 0.191588, 0.213574, 0.247425, 0.302198, 0.392368, 0.542007", \
+            "0.187632, 0.214459, 0.233165, 0.25568, 0.289986, 0.344914, 0.435175, 0.58506", \
+            "0.239963, 0.27056, 0.290841, 0.314233, 0.34893, 0.404114, 0.494628, 0.644626", \
+            "0.309873, 0.345838, 0.369202, 0.394779, 0.430858, 0.486546, 0.577, 0.726991", \
+            "0.403668, 0.446612, 0.474797, 0.504844, 0.544779, 0.60292, 0.694704, 0.845735" \
           );
         }
-        fall_transition (TIMING_DELAY_7x7ds1) {
+        fall_transition (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0316498, 0.0840089, 0.138512, 0.216163, 0.345952, 0.564105, 0.928081, 1.53402", \
-            "0.0316936, 0.0840104, 0.138479, 0.216089, 0.345878, 0.563968, 0.927681, 1.53405", \
-            "0.0328938, 0.0842365, 0.138581, 0.216133, 0.345866, 0.563988, 0.927665, 1.53391", \
-            "0.0374184, 0.0865724, 0.139955, 0.21685, 0.346063, 0.563939, 0.92783, 1.53395", \
-            "0.0450924, 0.0907086, 0.142391, 0.218408, 0.34735, 0.564739, 0.92812, 1.53393", \
-            "0.0548481, 0.0981494, 0.146988, 0.220998, 0.348568, 0.56565, 0.929192, 1.53467", \
-            "0.065852, 0.109485, 0.155156, 0.226109, 0.351335, 0.567377, 0.93029, 1.53583" \
+            "0.0244029, 0.0430982, 0.0607911, 0.0858014, 0.128317, 0.201332, 0.324817, 0.532047", \
+            "0.0244322, 0.0431931, 0.0608173, 0.0857961, 0.128273, 0.201278, 0.324789, 0.532029", \
+            "0.0262348, 0.0439373, 0.0613155, 0.0860921, 0.128436, 0.201341, 0.324802, 0.531925", \
+            "0.0319755, 0.0487814, 0.0650882, 0.0889629, 0.130323, 0.20234, 0.325125, 0.531994", \
+            "0.0403739, 0.0571485, 0.0720749, 0.094291, 0.134017, 0.204845, 0.326957, 0.533234", \
+            "0.0505178, 0.0689128, 0.0833316, 0.103741, 0.140688, 0.208701, 0.328927, 0.534533", \
+            "0.0616697, 0.0832433, 0.0985973, 0.118353, 0.152714, 0.216812, 0.333455, 0.536998" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
-        rise_power (POWER_7x7ds1) {
+        rise_power (POWER_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00443479, 0.0046725, 0.00466346, 0.00461624, 0.0046769, 0.00481551, 0.00497776, 0.00463362", \
-            "0.00410549, 0.00438447, 0.00444363, 0.0044518, 0.00445666, 0.00441522, 0.00443735, 0.00441054", \
-            "0.00403073, 0.00430618, 0.00439883, 0.00444891, 0.00449368, 0.00454425, 0.00425571, 0.00408053", \
-            "0.00418567, 0.00441942, 0.00452438, 0.00459796, 0.00466442, 0.00474556, 0.00493021, 0.00455307", \
-            "0.00483566, 0.00501088, 0.00511637, 0.00520542, 0.0052955, 0.00539809, 0.00538927, 0.00576216", \
-            "0.00636349, 0.00649476, 0.0066087, 0.0067235, 0.00685667, 0.00701153, 0.00716223, 0.00732629", \
-            "0.00910584, 0.00935044, 0.00959915, 0.00989123, 0.0101687, 0.0104469, 0.010719, 0.0109799" \
+            "0.0066662, 0.00697625, 0.0071605, 0.00727427, 0.00734455, 0.00734385, 0.00737179, 0.00747996", \
+            "0.00643535, 0.00663421, 0.00679101, 0.00692392, 0.00703677, 0.0071443, 0.00719568, 0.00723046", \
+            "0.00642524, 0.00653625, 0.0066718, 0.00680629, 0.00693874, 0.00704111, 0.00710537, 0.00700603", \
+            "0.00677953, 0.00673592, 0.00681603, 0.00691976, 0.00704753, 0.00717803, 0.00729673, 0.00746271", \
+            "0.00790744, 0.00763119, 0.00762827, 0.00767617, 0.00776526, 0.00788393, 0.00801367, 0.00817806", \
+            "0.0103792, 0.00981496, 0.00970393, 0.00967355, 0.00970285, 0.00978841, 0.00992169, 0.0100985", \
+            "0.0148085, 0.0140432, 0.0138519, 0.0137791, 0.0138003, 0.0139091, 0.0140928, 0.0143446" \
           );
         }
-        fall_power (POWER_7x7ds1) {
+        fall_power (POWER_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00947586, 0.00971511, 0.00972116, 0.00974216, 0.00976462, 0.00975805, 0.00976966, 0.009694", \
-            "0.00926105, 0.00951797, 0.00956311, 0.00959345, 0.00961916, 0.00962246, 0.00960453, 0.00966099", \
-            "0.00921478, 0.00950151, 0.00957789, 0.00963189, 0.00969295, 0.00975338, 0.00982498, 0.00980845", \
-            "0.00940003, 0.00967032, 0.00977149, 0.00985005, 0.00993467, 0.0100017, 0.0101204, 0.0100127", \
-            "0.0100967, 0.0103157, 0.0104312, 0.010533, 0.0106485, 0.0107538, 0.0108348, 0.0108356", \
-            "0.0116622, 0.0118148, 0.0119398, 0.0120674, 0.0122261, 0.0123953, 0.0125204, 0.0125723", \
-            "0.0146999, 0.0148064, 0.0149546, 0.015131, 0.0153726, 0.015667, 0.015958, 0.0161635" \
+            "0.0131744, 0.0134482, 0.0135741, 0.0136421, 0.0136893, 0.0137167, 0.0137533, 0.0137579", \
+            "0.0129913, 0.0131813, 0.0133221, 0.0134193, 0.0134913, 0.0135493, 0.0136007, 0.013621", \
+            "0.01302, 0.0131329, 0.0132711, 0.0133864, 0.013485, 0.0135729, 0.0136585, 0.0137472", \
+            "0.0134328, 0.0133646, 0.013466, 0.0135751, 0.013688, 0.0138009, 0.0139137, 0.0140092", \
+            "0.0145963, 0.0142719, 0.0142979, 0.0143711, 0.0144747, 0.0146018, 0.0147442, 0.014875", \
+            "0.0169862, 0.0163735, 0.0162865, 0.0162952, 0.016365, 0.0164924, 0.0166703, 0.016862", \
+            "0.021326, 0.0204937, 0.0202706, 0.0201944, 0.0202192, 0.0203535, 0.0205996, 0.0209238" \
           );
         }
       }
       internal_power () {
         related_pin : "B";
-        rise_power (POWER_7x7ds1) {
+        rise_power (POWER_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00508487, 0.00524853, 0.00520197, 0.00516033, 0.00520236, 0.00530287, 0.00540744, 0.00509787", \
-            "0.00474437, 0.0049766, 0.00501777, 0.00500762, 0.00500436, 0.00493965, 0.005008, 0.00493815", \
-            "0.00470933, 0.00494201, 0.00501772, 0.00504961, 0.00506303, 0.00510828, 0.00476564, 0.00459098", \
-            "0.00493601, 0.00513154, 0.00522318, 0.00528381, 0.00532406, 0.00533995, 0.0056091, 0.00519024", \
-            "0.00568248, 0.00581831, 0.00591056, 0.00598815, 0.00606166, 0.00614956, 0.00611278, 0.00635577", \
-            "0.00735576, 0.00743748, 0.00753185, 0.00763031, 0.00774387, 0.00786728, 0.00802064, 0.00814958", \
-            "0.0104234, 0.0105957, 0.0108003, 0.0110393, 0.0112722, 0.0115112, 0.0117543, 0.0119484" \
+            "0.00750836, 0.00781233, 0.00797836, 0.0080669, 0.0081032, 0.00809555, 0.00809892, 0.00822573", \
+            "0.00728187, 0.00745419, 0.00759329, 0.00771101, 0.00780783, 0.00789599, 0.00793865, 0.00795907", \
+            "0.00733499, 0.00739754, 0.00750681, 0.00762136, 0.00773594, 0.00782052, 0.00784174, 0.00765545", \
+            "0.00783149, 0.00769793, 0.00774384, 0.0078242, 0.00793093, 0.00804324, 0.00813712, 0.0082362", \
+            "0.00913839, 0.00873325, 0.0086865, 0.00870204, 0.0087635, 0.00885738, 0.00896625, 0.00908356", \
+            "0.0118635, 0.0111419, 0.0109698, 0.0108919, 0.0108772, 0.0109242, 0.0110211, 0.0111518", \
+            "0.0168068, 0.0158813, 0.0155995, 0.0154434, 0.0153617, 0.0153696, 0.015476, 0.0156606" \
           );
         }
-        fall_power (POWER_7x7ds1) {
+        fall_power (POWER_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00941718, 0.00964734, 0.00962297, 0.00960098, 0.00960098, 0.00953896, 0.00961123, 0.00948363", \
-            "0.0090885, 0.00930127, 0.00931349, 0.0093104, 0.00930589, 0.00926701, 0.00922567, 0.00925148", \
-            "0.00900533, 0.00926582, 0.00932294, 0.00934807, 0.00937306, 0.00938439, 0.00939103, 0.00938227", \
-            "0.0091295, 0.00937364, 0.00946908, 0.00953681, 0.0096053, 0.00967447, 0.00977837, 0.00975776", \
-            "0.00982379, 0.00999724, 0.0101023, 0.010189, 0.0102797, 0.0103635, 0.0104271, 0.0104352", \
-            "0.0114932, 0.0115729, 0.0116764, 0.0117822, 0.0119067, 0.0120293, 0.0121363, 0.0121821", \
-            "0.0148112, 0.0148138, 0.0149217, 0.0150567, 0.0152399, 0.0154598, 0.0156757, 0.0158399" \
+            "0.0128367, 0.0131207, 0.0132369, 0.0132806, 0.0132927, 0.0132951, 0.0133054, 0.0132552", \
+            "0.0125438, 0.0127181, 0.0128424, 0.0129218, 0.0129694, 0.0129968, 0.0130134, 0.0129832", \
+            "0.0125676, 0.0126393, 0.0127641, 0.0128694, 0.0129547, 0.0130197, 0.0130722, 0.013115", \
+            "0.0130287, 0.0128659, 0.0129385, 0.0130324, 0.0131353, 0.0132362, 0.0133337, 0.0134158", \
+            "0.0143354, 0.0138582, 0.0138323, 0.0138737, 0.0139527, 0.014055, 0.014167, 0.0142651", \
+            "0.0169844, 0.0161907, 0.0160198, 0.0159727, 0.0159954, 0.0160786, 0.0162073, 0.0163475", \
+            "0.0218128, 0.0208098, 0.0204696, 0.0203012, 0.0202408, 0.0202906, 0.020444, 0.0206705" \
           );
         }
       }
@@ -288,23 +288,23 @@ library (plmuller_c2_1_fast_1p32V_m40C) {
     pin (A) {
       direction : input;
       max_transition : 2.5074;
-      capacitance : 0.00319878;
-      rise_capacitance : 0.00317447;
-      rise_capacitance_range (0.00305473, 0.00334621);
-      fall_capacitance : 0.00322308;
-      fall_capacitance_range (0.00313914, 0.0032663);
+      capacitance : 0.00352685;
+      rise_capacitance : 0.00350647;
+      rise_capacitance_range (0.00337079, 0.00372873);
+      fall_capacitance : 0.00354722;
+      fall_capacitance_range (0.00346683, 0.00366255);
       internal_power () {
         when : "!B&!Q";
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00215257, -0.00220045, -0.00220598, -0.00220882, -0.00221018, -0.00221054, -0.00220989" \
+            "-0.00274884, -0.00281019, -0.00281723, -0.00282099, -0.0028228, -0.0028233, -0.00282273" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00222436, 0.00221305, 0.00221091, 0.00220926, 0.00220841, 0.00220755, 0.00220701" \
+            "0.00283667, 0.00282583, 0.00282365, 0.00282172, 0.00282082, 0.00281995, 0.00281942" \
           );
         }
       }
@@ -313,13 +313,13 @@ library (plmuller_c2_1_fast_1p32V_m40C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00201566, -0.0020806, -0.00209538, -0.0021086, -0.0021198, -0.00212971, -0.00213838" \
+            "-0.00245295, -0.00254503, -0.00256641, -0.00258541, -0.00260155, -0.00261576, -0.0026282" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00249003, 0.00247877, 0.00248538, 0.00248309, 0.0024835, 0.00248431, 0.00248559" \
+            "0.00298816, 0.00301382, 0.00302766, 0.00303048, 0.00303246, 0.00303454, 0.00303701" \
           );
         }
       }
@@ -327,23 +327,23 @@ library (plmuller_c2_1_fast_1p32V_m40C) {
     pin (B) {
       direction : input;
       max_transition : 2.5074;
-      capacitance : 0.00310843;
-      rise_capacitance : 0.00309665;
-      rise_capacitance_range (0.00294954, 0.00323499);
-      fall_capacitance : 0.0031202;
-      fall_capacitance_range (0.00295411, 0.00337665);
+      capacitance : 0.00332739;
+      rise_capacitance : 0.00330473;
+      rise_capacitance_range (0.00309794, 0.00353374);
+      fall_capacitance : 0.00335006;
+      fall_capacitance_range (0.00319458, 0.00365655);
       internal_power () {
         when : "!A&!Q";
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.0014319, -0.00143481, -0.00143539, -0.00143466, -0.00143412, -0.00143315, -0.00143134" \
+            "-0.0018509, -0.00189164, -0.00189613, -0.00189786, -0.00189838, -0.00189797, -0.00189634" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00176634, 0.00173744, 0.00173428, 0.00173195, 0.00173077, 0.00173055, 0.00173158" \
+            "0.00223145, 0.00220239, 0.00219925, 0.00219694, 0.00219572, 0.00219566, 0.00219682" \
           );
         }
       }
@@ -352,13 +352,13 @@ library (plmuller_c2_1_fast_1p32V_m40C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00140645, -0.00142887, -0.00143419, -0.00143878, -0.00144255, -0.00144561, -0.00144799" \
+            "-0.00160854, -0.00163779, -0.00164565, -0.00165232, -0.00165775, -0.00166221, -0.00166561" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00181257, 0.0018288, 0.00183811, 0.00183952, 0.00183994, 0.00184033, 0.00184047" \
+            "0.00210654, 0.00212666, 0.00213363, 0.00213723, 0.0021386, 0.00213898, 0.00213926" \
           );
         }
       }

@@ -35,17 +35,17 @@ library (plmuller_c2r_1_fast_1p32V_m40C) {
     voltage : 1.32;
   }
   default_operating_conditions : fast_1p32V_m40C;
-  lu_table_template (TIMING_DELAY_7x7ds1) {
+  lu_table_template (TIMING_DELAY_7x8ds1) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+    index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
-  power_lut_template (POWER_7x7ds1) {
+  power_lut_template (POWER_7x8ds1) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+    index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
   power_lut_template (passive_POWER_7x1ds1) {
     variable_1 : input_transition_time;
@@ -54,45 +54,45 @@ library (plmuller_c2r_1_fast_1p32V_m40C) {
   cell (c2r_1) {
     area : 25.4016;
     cell_footprint : "c2r";
-    cell_leakage_power : 150.699;
+    cell_leakage_power : 304.819;
     leakage_power () {
-      value : 108.15;
+      value : 314.861;
       when : "!A&!B&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 153.417;
+      value : 351.773;
       when : "!A&!B&RESET_B&!Q";
     }
     leakage_power () {
-      value : 87.8752;
+      value : 277.877;
       when : "!A&B&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 161.721;
+      value : 343.365;
       when : "!A&B&RESET_B&!Q";
     }
     leakage_power () {
-      value : 215.612;
+      value : 299.566;
       when : "!A&B&RESET_B&Q";
     }
     leakage_power () {
-      value : 88.4352;
+      value : 278.437;
       when : "A&!B&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 189.996;
+      value : 371.641;
       when : "A&!B&RESET_B&!Q";
     }
     leakage_power () {
-      value : 202.346;
+      value : 276.973;
       when : "A&!B&RESET_B&Q";
     }
     leakage_power () {
-      value : 68.46;
+      value : 241.753;
       when : "A&B&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 230.976;
+      value : 291.945;
       when : "A&B&RESET_B&Q";
     }
     statetable ("A B RESET_B", "IQ") {
@@ -117,63 +117,63 @@ library (plmuller_c2r_1_fast_1p32V_m40C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         when : "B&RESET_B";
-        cell_rise (TIMING_DELAY_7x7ds1) {
+        cell_rise (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.111065, 0.185844, 0.255822, 0.352414, 0.512261, 0.779225, 1.22599, 1.9685", \
-            "0.133963, 0.208664, 0.278943, 0.375966, 0.535898, 0.803248, 1.24805, 1.99086", \
-            "0.154166, 0.229254, 0.299748, 0.39697, 0.557128, 0.824754, 1.27045, 2.01242", \
-            "0.185285, 0.261027, 0.331746, 0.429091, 0.589437, 0.857366, 1.30343, 2.04597", \
-            "0.227866, 0.30544, 0.37602, 0.473419, 0.633909, 0.901906, 1.34822, 2.09102", \
-            "0.280274, 0.362806, 0.433768, 0.531308, 0.691987, 0.960367, 1.40695, 2.15018", \
-            "0.337128, 0.430784, 0.503849, 0.602672, 0.764778, 1.03454, 1.48222, 2.22637" \
+            "0.111324, 0.141267, 0.164707, 0.194533, 0.241703, 0.319252, 0.4471, 0.660156", \
+            "0.13464, 0.164463, 0.187826, 0.217621, 0.264809, 0.342404, 0.470909, 0.684609", \
+            "0.157416, 0.187355, 0.21074, 0.24056, 0.287779, 0.365429, 0.493958, 0.707543", \
+            "0.194526, 0.226019, 0.249948, 0.280084, 0.32743, 0.405106, 0.533735, 0.747571", \
+            "0.248965, 0.283416, 0.308517, 0.339225, 0.38683, 0.464601, 0.593311, 0.806982", \
+            "0.32441, 0.363672, 0.391359, 0.423669, 0.472087, 0.549993, 0.678586, 0.892514", \
+            "0.426264, 0.472041, 0.504415, 0.540601, 0.591856, 0.671307, 0.800856, 1.01563" \
           );
         }
-        rise_transition (TIMING_DELAY_7x7ds1) {
+        rise_transition (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0452775, 0.141025, 0.239801, 0.378273, 0.60762, 0.991687, 1.63173, 2.69906", \
-            "0.0454758, 0.141053, 0.239786, 0.37823, 0.607536, 0.991713, 1.63199, 2.69919", \
-            "0.0468227, 0.141279, 0.239827, 0.378227, 0.60754, 0.991608, 1.63185, 2.69906", \
-            "0.0497869, 0.142361, 0.24039, 0.378517, 0.607532, 0.991591, 1.63179, 2.69899", \
-            "0.0562458, 0.144425, 0.241181, 0.37904, 0.607984, 0.991853, 1.63179, 2.69902", \
-            "0.0668671, 0.149516, 0.243723, 0.38012, 0.608486, 0.992378, 1.63224, 2.69918", \
-            "0.0810056, 0.160143, 0.250006, 0.383946, 0.611364, 0.994164, 1.63326, 2.69984" \
+            "0.0319551, 0.0587965, 0.0853664, 0.123616, 0.188676, 0.299882, 0.48693, 0.799431", \
+            "0.0318605, 0.0588018, 0.0854105, 0.123609, 0.188658, 0.299809, 0.486817, 0.799447", \
+            "0.032991, 0.0593615, 0.0857346, 0.123818, 0.188735, 0.29984, 0.486841, 0.799354", \
+            "0.0369291, 0.0628687, 0.0884364, 0.125667, 0.189786, 0.300257, 0.486904, 0.799379", \
+            "0.0442275, 0.0698112, 0.09402, 0.129769, 0.192477, 0.301943, 0.487849, 0.79975", \
+            "0.0544908, 0.0813332, 0.104279, 0.137753, 0.197623, 0.304641, 0.489312, 0.800931", \
+            "0.0669181, 0.0970956, 0.120566, 0.152248, 0.20843, 0.31119, 0.492867, 0.802948" \
           );
         }
       }
       timing () {
         related_pin : "A";
-        sdf_cond : "B == 1'b0";
+        sdf_cond : "B == 1'b0 && RESET_B == 1'b1";
         timing_sense : positive_unate;
         timing_type : combinational;
-        when : "!B";
-        cell_fall (TIMING_DELAY_7x7ds1) {
+        when : "!B&RESET_B";
+        cell_fall (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.127938, 0.179339, 0.221872, 0.278828, 0.372314, 0.527316, 0.787011, 1.21886", \
-            "0.149001, 0.200408, 0.243029, 0.300168, 0.39355, 0.549364, 0.809067, 1.24108", \
-            "0.17055, 0.222277, 0.265037, 0.322266, 0.415656, 0.571308, 0.830174, 1.26222", \
-            "0.207562, 0.261083, 0.304296, 0.361678, 0.455201, 0.611115, 0.870721, 1.30261", \
-            "0.26369, 0.320714, 0.364848, 0.422655, 0.516378, 0.672301, 0.931782, 1.36366", \
-            "0.345196, 0.408166, 0.454112, 0.512839, 0.607034, 0.763299, 1.023, 1.45498", \
-            "0.461409, 0.534249, 0.583986, 0.645049, 0.740983, 0.898793, 1.16002, 1.59337" \
+            "0.107212, 0.131337, 0.1487, 0.169488, 0.200696, 0.250159, 0.330193, 0.462818", \
+            "0.128649, 0.152642, 0.170007, 0.190823, 0.222055, 0.27153, 0.352079, 0.485369", \
+            "0.149616, 0.173765, 0.191209, 0.212094, 0.243396, 0.29291, 0.373484, 0.506683", \
+            "0.183209, 0.209046, 0.227323, 0.248813, 0.280583, 0.330299, 0.410901, 0.544193", \
+            "0.231359, 0.259997, 0.27978, 0.302481, 0.335257, 0.385682, 0.466627, 0.599984", \
+            "0.295612, 0.328556, 0.350965, 0.37588, 0.410593, 0.462376, 0.544006, 0.677655", \
+            "0.375721, 0.414669, 0.441254, 0.470169, 0.508858, 0.563944, 0.647856, 0.783124" \
           );
         }
-        fall_transition (TIMING_DELAY_7x7ds1) {
+        fall_transition (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0381578, 0.0901666, 0.143897, 0.220767, 0.349884, 0.567708, 0.931431, 1.53777", \
-            "0.0382643, 0.0901688, 0.143879, 0.220713, 0.349892, 0.567628, 0.93153, 1.53773", \
-            "0.0389853, 0.0903587, 0.14395, 0.220747, 0.3499, 0.567602, 0.931426, 1.53759", \
-            "0.0424426, 0.0924147, 0.14513, 0.221377, 0.350072, 0.5676, 0.931479, 1.53761", \
-            "0.0487036, 0.0970047, 0.148325, 0.223373, 0.351178, 0.568087, 0.931628, 1.53756", \
-            "0.0578929, 0.104569, 0.153835, 0.227115, 0.353275, 0.569239, 0.932319, 1.53778", \
-            "0.0696256, 0.116259, 0.163101, 0.233743, 0.357562, 0.571929, 0.933907, 1.53899" \
+            "0.0278331, 0.0450334, 0.0607603, 0.0826665, 0.119631, 0.18339, 0.292081, 0.475492", \
+            "0.0278225, 0.0450795, 0.060806, 0.0826666, 0.11964, 0.183404, 0.292092, 0.475514", \
+            "0.0288893, 0.0456685, 0.0612047, 0.0828993, 0.119772, 0.183457, 0.292107, 0.4755", \
+            "0.0329399, 0.0495786, 0.0646233, 0.0856878, 0.121689, 0.18451, 0.292503, 0.475584", \
+            "0.0396037, 0.0564557, 0.0710089, 0.0912684, 0.126152, 0.187722, 0.294518, 0.476556", \
+            "0.0492155, 0.0670356, 0.081337, 0.100598, 0.133753, 0.193141, 0.297885, 0.478531", \
+            "0.0609439, 0.0812783, 0.0962766, 0.115196, 0.146609, 0.203009, 0.304505, 0.482529" \
           );
         }
       }
@@ -183,63 +183,63 @@ library (plmuller_c2r_1_fast_1p32V_m40C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         when : "A&RESET_B";
-        cell_rise (TIMING_DELAY_7x7ds1) {
+        cell_rise (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.109738, 0.184265, 0.253994, 0.350476, 0.510019, 0.777156, 1.22379, 1.96646", \
-            "0.134877, 0.209303, 0.27944, 0.376322, 0.536098, 0.803326, 1.24811, 1.99082", \
-            "0.15831, 0.233046, 0.303395, 0.4005, 0.560512, 0.828021, 1.27359, 2.01541", \
-            "0.192674, 0.268083, 0.338788, 0.436007, 0.596197, 0.863963, 1.31005, 2.05271", \
-            "0.238584, 0.315537, 0.385949, 0.483349, 0.64389, 0.911767, 1.35786, 2.10067", \
-            "0.294598, 0.37682, 0.447312, 0.544631, 0.7052, 0.973614, 1.42026, 2.16329", \
-            "0.357222, 0.451703, 0.524064, 0.622355, 0.784039, 1.05355, 1.5012, 2.2455" \
+            "0.110355, 0.140305, 0.163746, 0.19355, 0.240686, 0.318088, 0.44616, 0.65928", \
+            "0.13565, 0.165462, 0.188804, 0.21857, 0.265732, 0.343282, 0.471714, 0.685328", \
+            "0.162276, 0.192017, 0.215322, 0.245081, 0.292245, 0.369841, 0.498325, 0.711851", \
+            "0.205014, 0.236564, 0.260395, 0.290482, 0.337682, 0.41522, 0.543726, 0.757446", \
+            "0.264262, 0.299523, 0.324616, 0.355106, 0.402486, 0.480183, 0.608875, 0.822438", \
+            "0.344761, 0.385481, 0.413724, 0.445984, 0.493966, 0.571437, 0.699795, 0.913721", \
+            "0.454664, 0.502199, 0.535761, 0.572661, 0.623801, 0.70254, 0.831388, 1.04568" \
           );
         }
-        rise_transition (TIMING_DELAY_7x7ds1) {
+        rise_transition (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0452609, 0.141068, 0.239833, 0.378268, 0.607585, 0.991768, 1.63176, 2.69906", \
-            "0.0455079, 0.141074, 0.239793, 0.37823, 0.60753, 0.991607, 1.63196, 2.69919", \
-            "0.0471656, 0.141291, 0.23983, 0.378229, 0.607527, 0.991589, 1.63175, 2.69903", \
-            "0.0505609, 0.142695, 0.240628, 0.37862, 0.607542, 0.991601, 1.63176, 2.69902", \
-            "0.0582054, 0.144635, 0.241379, 0.379387, 0.60836, 0.991899, 1.63167, 2.69893", \
-            "0.0699624, 0.150014, 0.243757, 0.380189, 0.608734, 0.992822, 1.63259, 2.69923", \
-            "0.0847835, 0.16168, 0.250154, 0.383683, 0.611113, 0.994151, 1.63359, 2.70025" \
+            "0.0318781, 0.0588135, 0.085371, 0.123623, 0.188699, 0.299874, 0.486901, 0.799629", \
+            "0.0318998, 0.0588408, 0.0853946, 0.123614, 0.188667, 0.299818, 0.486819, 0.79938", \
+            "0.0328993, 0.0592806, 0.0857154, 0.1238, 0.188728, 0.299833, 0.486802, 0.79937", \
+            "0.0386271, 0.0637022, 0.0889998, 0.125976, 0.18992, 0.300209, 0.486885, 0.799303", \
+            "0.047814, 0.072495, 0.0956721, 0.130667, 0.192981, 0.302333, 0.488194, 0.799935", \
+            "0.0592047, 0.0859664, 0.107967, 0.140027, 0.198634, 0.305002, 0.489697, 0.801453", \
+            "0.0722554, 0.103008, 0.126178, 0.156737, 0.210984, 0.311934, 0.492714, 0.802997" \
           );
         }
       }
       timing () {
         related_pin : "B";
-        sdf_cond : "A == 1'b0";
+        sdf_cond : "A == 1'b0 && RESET_B == 1'b1";
         timing_sense : positive_unate;
         timing_type : combinational;
-        when : "!A";
-        cell_fall (TIMING_DELAY_7x7ds1) {
+        when : "!A&RESET_B";
+        cell_fall (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.136888, 0.188357, 0.230754, 0.287601, 0.38069, 0.535542, 0.795962, 1.22794", \
-            "0.160468, 0.211726, 0.254226, 0.31126, 0.404505, 0.560172, 0.819427, 1.2515", \
-            "0.187427, 0.238963, 0.281641, 0.338797, 0.432146, 0.587839, 0.846802, 1.27879", \
-            "0.233626, 0.287157, 0.330337, 0.38776, 0.481365, 0.637376, 0.89704, 1.32909", \
-            "0.299803, 0.357193, 0.401163, 0.458956, 0.552897, 0.70896, 0.968677, 1.40093", \
-            "0.393343, 0.45794, 0.50362, 0.561962, 0.655899, 0.812208, 1.07224, 1.50442", \
-            "0.528862, 0.605015, 0.65493, 0.715425, 0.810577, 0.967754, 1.22859, 1.66193" \
+            "0.11285, 0.137022, 0.154393, 0.17517, 0.206346, 0.25568, 0.335789, 0.468511", \
+            "0.137587, 0.161557, 0.178902, 0.199698, 0.230906, 0.280341, 0.360819, 0.494021", \
+            "0.164044, 0.188082, 0.205499, 0.226376, 0.257666, 0.307177, 0.38773, 0.520911", \
+            "0.206572, 0.232545, 0.250767, 0.272221, 0.30395, 0.353648, 0.434335, 0.5677", \
+            "0.263834, 0.293485, 0.313542, 0.336229, 0.368819, 0.419052, 0.500042, 0.63355", \
+            "0.338897, 0.373697, 0.397034, 0.422403, 0.457049, 0.508384, 0.589525, 0.722963", \
+            "0.436475, 0.477758, 0.505865, 0.53605, 0.575443, 0.63025, 0.713224, 0.847559" \
           );
         }
-        fall_transition (TIMING_DELAY_7x7ds1) {
+        fall_transition (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.038147, 0.0901973, 0.143959, 0.220814, 0.34997, 0.567892, 0.931678, 1.53765", \
-            "0.0382223, 0.0901836, 0.143879, 0.220753, 0.349901, 0.56774, 0.931527, 1.53766", \
-            "0.0387223, 0.0903605, 0.143958, 0.220746, 0.349895, 0.567684, 0.931508, 1.53758", \
-            "0.043196, 0.0925785, 0.145217, 0.221322, 0.350071, 0.567671, 0.93152, 1.53755", \
-            "0.0517748, 0.0978587, 0.148612, 0.223653, 0.351544, 0.568488, 0.931657, 1.53754", \
-            "0.0632871, 0.107261, 0.154941, 0.227403, 0.353399, 0.569619, 0.932785, 1.53829", \
-            "0.0765405, 0.121414, 0.165869, 0.234682, 0.357467, 0.571586, 0.933944, 1.53948" \
+            "0.0277429, 0.0450106, 0.0607915, 0.0826652, 0.119681, 0.183431, 0.292151, 0.475544", \
+            "0.0277255, 0.0450646, 0.0608269, 0.0826691, 0.119654, 0.18341, 0.292061, 0.475426", \
+            "0.028553, 0.0455551, 0.0611112, 0.082899, 0.119763, 0.183453, 0.292088, 0.475435", \
+            "0.0344611, 0.0503645, 0.0650399, 0.0858452, 0.121681, 0.184495, 0.29247, 0.475561", \
+            "0.0437474, 0.0597745, 0.0734039, 0.0926827, 0.126806, 0.188028, 0.294776, 0.47688", \
+            "0.0551278, 0.0730637, 0.0865908, 0.104537, 0.135999, 0.193971, 0.298087, 0.478763", \
+            "0.0680009, 0.0890352, 0.103927, 0.122007, 0.151523, 0.205478, 0.304971, 0.482164" \
           );
         }
       }
@@ -249,32 +249,30 @@ library (plmuller_c2r_1_fast_1p32V_m40C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         when : "A&B";
-        cell_rise (TIMING_DELAY_7x7ds1) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 1.8852, 2.5074");
+        cell_rise (TIMING_DELAY_7x8ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.11519, 0.189667, 0.259095, 0.355102, 0.514326, 0.780905, 1.22739, 1.96984", \
-            "0.133597, 0.208077, 0.278039, 0.374697, 0.534277, 0.801413, 1.24623, 1.98982", \
-            "0.144697, 0.220102, 0.290375, 0.387298, 0.547076, 0.814479, 1.26018, 2.00267", \
-            "0.161299, 0.236804, 0.307313, 0.404539, 0.564567, 0.832109, 1.27795, 2.02039", \
-            "0.179564, 0.257448, 0.328052, 0.42515, 0.585185, 0.852923, 1.29888, 2.04123", \
-            "0.190294, 0.274845, 0.347132, 0.445245, 0.605674, 0.873165, 1.31899, 2.06162", \
-            "0.185598, 0.27729, 0.351683, 0.451656, 0.613861, 0.882232, 1.32787, 2.07046", \
-            "0.173184, 0.271716, 0.348203, 0.450045, 0.614625, 0.88509, 1.33149, 2.07377" \
+            "0.114729, 0.144698, 0.168142, 0.197933, 0.245026, 0.322334, 0.450068, 0.662786", \
+            "0.133633, 0.163445, 0.186795, 0.216576, 0.263712, 0.341235, 0.46968, 0.68338", \
+            "0.146411, 0.176612, 0.200019, 0.229827, 0.277013, 0.354599, 0.483057, 0.696661", \
+            "0.164736, 0.195839, 0.219756, 0.249939, 0.297493, 0.375213, 0.503736, 0.717442", \
+            "0.189617, 0.222795, 0.247663, 0.278433, 0.326219, 0.40416, 0.532968, 0.746782", \
+            "0.217896, 0.255522, 0.282928, 0.315647, 0.365014, 0.443922, 0.573006, 0.786905", \
+            "0.240081, 0.284347, 0.316632, 0.353657, 0.407056, 0.489909, 0.623041, 0.840077" \
           );
         }
-        rise_transition (TIMING_DELAY_7x7ds1) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 1.8852, 2.5074");
+        rise_transition (TIMING_DELAY_7x8ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0452732, 0.141034, 0.239806, 0.378234, 0.607499, 0.991843, 1.63207, 2.69908", \
-            "0.0455422, 0.141071, 0.239794, 0.378226, 0.607549, 0.99162, 1.63195, 2.69908", \
-            "0.0464732, 0.141336, 0.239839, 0.378244, 0.607543, 0.99158, 1.63174, 2.69905", \
-            "0.0480108, 0.141423, 0.239943, 0.378367, 0.607575, 0.991566, 1.63175, 2.69908", \
-            "0.0535014, 0.143922, 0.240322, 0.378029, 0.607343, 0.991536, 1.6318, 2.69907", \
-            "0.0658982, 0.152377, 0.246592, 0.381865, 0.6084, 0.991466, 1.63147, 2.6989", \
-            "0.0772656, 0.161797, 0.254332, 0.388653, 0.613974, 0.993829, 1.63185, 2.69876", \
-            "0.0871178, 0.17129, 0.262235, 0.396052, 0.621054, 0.999611, 1.63405, 2.69903" \
+            "0.0319054, 0.0587932, 0.085351, 0.123597, 0.188669, 0.299815, 0.486807, 0.799498", \
+            "0.0319509, 0.058815, 0.0854251, 0.123642, 0.188659, 0.29981, 0.486807, 0.799393", \
+            "0.0330669, 0.0595121, 0.085815, 0.123829, 0.188753, 0.299836, 0.486854, 0.799391", \
+            "0.0350242, 0.061644, 0.087699, 0.125449, 0.189856, 0.300456, 0.486938, 0.799348", \
+            "0.0399429, 0.066642, 0.0920278, 0.128684, 0.191991, 0.301812, 0.487978, 0.800005", \
+            "0.0508678, 0.0783729, 0.103021, 0.138185, 0.199416, 0.306719, 0.490642, 0.801375", \
+            "0.0698526, 0.0997282, 0.124819, 0.158727, 0.217631, 0.32259, 0.504183, 0.811215" \
           );
         }
       }
@@ -282,118 +280,117 @@ library (plmuller_c2r_1_fast_1p32V_m40C) {
         related_pin : "RESET_B";
         timing_sense : positive_unate;
         timing_type : clear;
-        cell_fall (TIMING_DELAY_7x7ds1) {
+        cell_fall (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.094602, 0.180204, 0.236984, 0.330256, 0.486841, 0.749386, 1.18238", \
-            "0.125998, 0.212398, 0.269384, 0.363315, 0.520174, 0.780523, 1.213", \
-            "0.157497, 0.244569, 0.301587, 0.395503, 0.552107, 0.811915, 1.2452", \
-            "0.208281, 0.29718, 0.354293, 0.448288, 0.605328, 0.866433, 1.29915", \
-            "0.282554, 0.375367, 0.432568, 0.52645, 0.683444, 0.944521, 1.37723", \
-            "0.393648, 0.493427, 0.551068, 0.645444, 0.802615, 1.06341, 1.49599", \
-            "0.568028, 0.680179, 0.739314, 0.835143, 0.993974, 1.25623, 1.68913" \
+            "0.0734305, 0.0924029, 0.106938, 0.125504, 0.155059, 0.203629, 0.283922, 0.417417", \
+            "0.105033, 0.123955, 0.138583, 0.157247, 0.18685, 0.235611, 0.31632, 0.450257", \
+            "0.134758, 0.154321, 0.16908, 0.187785, 0.217411, 0.266183, 0.34692, 0.480913", \
+            "0.179035, 0.201025, 0.216686, 0.235868, 0.265694, 0.314488, 0.395141, 0.529249", \
+            "0.241547, 0.267257, 0.284603, 0.30483, 0.33522, 0.384189, 0.464906, 0.598906", \
+            "0.331364, 0.361951, 0.382118, 0.404444, 0.436245, 0.485845, 0.56688, 0.701195", \
+            "0.465479, 0.502121, 0.52649, 0.552689, 0.587899, 0.639764, 0.722362, 0.858349" \
           );
         }
-        fall_transition (TIMING_DELAY_7x7ds1) {
+        fall_transition (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0301434, 0.14364, 0.222542, 0.352971, 0.571478, 0.93524, 1.54164", \
-            "0.030353, 0.143588, 0.222525, 0.353028, 0.57146, 0.935536, 1.54177", \
-            "0.0314834, 0.143545, 0.222478, 0.35297, 0.571446, 0.935542, 1.54181", \
-            "0.0358626, 0.14416, 0.222693, 0.353071, 0.571462, 0.935543, 1.54183", \
-            "0.043609, 0.146944, 0.224088, 0.353615, 0.571814, 0.935778, 1.54181", \
-            "0.0551654, 0.153204, 0.228762, 0.356861, 0.573752, 0.936582, 1.54234", \
-            "0.0714271, 0.16531, 0.238751, 0.365239, 0.580798, 0.942012, 1.54546" \
+            "0.01982, 0.0362706, 0.0530089, 0.0768046, 0.116359, 0.182684, 0.29333, 0.477795", \
+            "0.0200204, 0.0362426, 0.0529796, 0.076759, 0.116323, 0.182667, 0.293326, 0.477732", \
+            "0.0225559, 0.0375547, 0.0536731, 0.077056, 0.116389, 0.182626, 0.293298, 0.477719", \
+            "0.0281934, 0.0426432, 0.057652, 0.0798781, 0.118024, 0.183361, 0.29353, 0.477774", \
+            "0.0369952, 0.0514125, 0.0652768, 0.0860931, 0.122663, 0.186365, 0.295121, 0.478585", \
+            "0.0496355, 0.0647574, 0.0778755, 0.0970453, 0.131337, 0.192784, 0.299683, 0.48191", \
+            "0.0676153, 0.084068, 0.0975896, 0.115866, 0.147941, 0.206268, 0.310355, 0.49041" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
-        rise_power (POWER_7x7ds1) {
+        rise_power (POWER_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00609009, 0.00637119, 0.00640226, 0.00639336, 0.00642965, 0.00651406, 0.0069186, 0.00673901", \
-            "0.00586788, 0.006132, 0.00620416, 0.00624356, 0.00627818, 0.00632102, 0.00627628, 0.0062968", \
-            "0.00577624, 0.00604078, 0.00614132, 0.00619593, 0.00623126, 0.00621245, 0.00601042, 0.00600243", \
-            "0.00588812, 0.00610689, 0.00621834, 0.00630115, 0.00637288, 0.00643762, 0.00663054, 0.00660301", \
-            "0.00648894, 0.0066375, 0.00674045, 0.00683139, 0.00692185, 0.0070215, 0.00717804, 0.00716529", \
-            "0.0080004, 0.00808111, 0.00817416, 0.0082721, 0.00838745, 0.00852538, 0.00869596, 0.00882182", \
-            "0.0109147, 0.0110599, 0.0112265, 0.011398, 0.0115966, 0.0118248, 0.0120682, 0.0122933" \
+            "0.00876383, 0.00885313, 0.00900993, 0.00915075, 0.00926503, 0.00933311, 0.00936139, 0.00936748", \
+            "0.00858846, 0.00863068, 0.00875026, 0.00887828, 0.00900622, 0.00911507, 0.00921828, 0.00945325", \
+            "0.00862727, 0.00857865, 0.00866351, 0.00877569, 0.00890719, 0.00903168, 0.00911608, 0.00924467", \
+            "0.00900535, 0.00878531, 0.00880193, 0.00887147, 0.00898087, 0.00911204, 0.00923061, 0.00933702", \
+            "0.0102112, 0.00970921, 0.00962036, 0.00960793, 0.00965133, 0.00974269, 0.00986517, 0.0100048", \
+            "0.012872, 0.0120095, 0.0117708, 0.0116411, 0.0115803, 0.0115944, 0.0116715, 0.0118038", \
+            "0.0177766, 0.0166344, 0.0162359, 0.0159777, 0.0157972, 0.0157177, 0.0157526, 0.0158888" \
           );
         }
-        fall_power (POWER_7x7ds1) {
+        fall_power (POWER_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0105996, 0.0108625, 0.0108857, 0.0109067, 0.0109128, 0.0108743, 0.0109132, 0.0108165", \
-            "0.0104113, 0.0106804, 0.0107386, 0.010772, 0.0108027, 0.0108138, 0.0107495, 0.0107907", \
-            "0.0103537, 0.010643, 0.0107287, 0.0107829, 0.0108382, 0.0108792, 0.0109209, 0.0109209", \
-            "0.0104887, 0.0107586, 0.0108699, 0.0109519, 0.0110378, 0.0111201, 0.011238, 0.0111989", \
-            "0.0111209, 0.0113321, 0.0114517, 0.0115538, 0.0116676, 0.0117784, 0.0118695, 0.0118623", \
-            "0.0126406, 0.0127722, 0.0128912, 0.0130116, 0.0131601, 0.0133228, 0.0134538, 0.0135156", \
-            "0.0156463, 0.0157119, 0.0158401, 0.015994, 0.0162058, 0.0164678, 0.0167314, 0.0169292" \
+            "0.01496, 0.0151149, 0.0152552, 0.0153498, 0.0154168, 0.0154691, 0.0155076, 0.0155552", \
+            "0.0147911, 0.0148794, 0.015018, 0.0151318, 0.0152233, 0.0152921, 0.0153541, 0.0153939", \
+            "0.0148233, 0.0148234, 0.0149471, 0.0150693, 0.0151826, 0.0152772, 0.015363, 0.0154216", \
+            "0.0152231, 0.0150365, 0.0151045, 0.0152053, 0.015323, 0.015441, 0.0155583, 0.0156694", \
+            "0.0164076, 0.0159373, 0.0159018, 0.0159421, 0.0160279, 0.0161433, 0.0162788, 0.0164192", \
+            "0.0188998, 0.0181012, 0.0179094, 0.0178469, 0.0178612, 0.0179431, 0.0180847, 0.0182635", \
+            "0.0234193, 0.0223668, 0.0219852, 0.021781, 0.0216907, 0.0217195, 0.0218694, 0.0221225" \
           );
         }
       }
       internal_power () {
         related_pin : "B";
-        rise_power (POWER_7x7ds1) {
+        rise_power (POWER_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00673595, 0.00697257, 0.00695803, 0.00693309, 0.00692939, 0.00697458, 0.00733268, 0.00712804", \
-            "0.00647273, 0.00669629, 0.00674757, 0.00676388, 0.00678294, 0.00679088, 0.006792, 0.00678219", \
-            "0.00639381, 0.00661668, 0.00670004, 0.00673737, 0.00675, 0.00669683, 0.00648892, 0.0064997", \
-            "0.00656318, 0.00674431, 0.00684121, 0.00691044, 0.00696278, 0.00700517, 0.00709874, 0.00717289", \
-            "0.00725565, 0.00736612, 0.0074552, 0.00753453, 0.00760982, 0.00767484, 0.00781889, 0.00770349", \
-            "0.00890748, 0.00894186, 0.00901681, 0.00910025, 0.00919765, 0.00930677, 0.00941232, 0.00948277", \
-            "0.0121298, 0.012205, 0.0123219, 0.0124536, 0.0126216, 0.0128148, 0.0130116, 0.0131984" \
+            "0.00960115, 0.00969027, 0.00984257, 0.00997019, 0.0100599, 0.0101025, 0.0100988, 0.010074", \
+            "0.00938827, 0.00942453, 0.0095338, 0.00964914, 0.00976108, 0.00984879, 0.00992107, 0.0101149", \
+            "0.00946649, 0.00938279, 0.00944705, 0.00954101, 0.00965625, 0.00976946, 0.00984395, 0.00996706", \
+            "0.0100014, 0.00969334, 0.00967523, 0.00971704, 0.00980081, 0.00990912, 0.0100057, 0.010066", \
+            "0.0114149, 0.0107741, 0.0106345, 0.010583, 0.0105913, 0.0106533, 0.0107488, 0.0108526", \
+            "0.0143421, 0.0133122, 0.0130017, 0.0128169, 0.0127048, 0.0126727, 0.0127109, 0.0128021", \
+            "0.0197365, 0.0184218, 0.0179095, 0.0175606, 0.017294, 0.0171326, 0.0170903, 0.0171564" \
           );
         }
-        fall_power (POWER_7x7ds1) {
+        fall_power (POWER_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0106988, 0.0109568, 0.0109516, 0.0109297, 0.0109177, 0.0108247, 0.0109194, 0.0108129", \
-            "0.0103583, 0.0105946, 0.0106203, 0.0106203, 0.0106157, 0.0105977, 0.0105124, 0.0105195", \
-            "0.0102735, 0.0105236, 0.0105866, 0.0106132, 0.010631, 0.0106265, 0.0106017, 0.0105983", \
-            "0.0103318, 0.0105754, 0.0106809, 0.010754, 0.0108224, 0.0108824, 0.0109462, 0.011003", \
-            "0.01095, 0.0111152, 0.0112234, 0.0113136, 0.0114052, 0.0114874, 0.0115402, 0.0116136", \
-            "0.0125657, 0.0126219, 0.0127188, 0.0128185, 0.0129359, 0.0130573, 0.0131507, 0.0132003", \
-            "0.0158501, 0.0158101, 0.015897, 0.016013, 0.0161731, 0.0163666, 0.0165612, 0.0167036" \
+            "0.0147655, 0.0149259, 0.0150656, 0.0151434, 0.01518, 0.0151871, 0.0152035, 0.0151943", \
+            "0.014467, 0.0145483, 0.0146752, 0.0147744, 0.0148437, 0.0148827, 0.0149091, 0.014914", \
+            "0.014478, 0.0144567, 0.0145632, 0.0146718, 0.014771, 0.0148445, 0.0148972, 0.0149219", \
+            "0.0149414, 0.0146622, 0.0146947, 0.0147752, 0.01488, 0.0149882, 0.0150922, 0.0151828", \
+            "0.0163106, 0.015673, 0.0155698, 0.0155656, 0.0156174, 0.015705, 0.0158124, 0.015921", \
+            "0.0191003, 0.0181083, 0.017808, 0.0176687, 0.0176195, 0.0176487, 0.0177381, 0.0178628", \
+            "0.0241381, 0.0229172, 0.0223986, 0.0220762, 0.0218778, 0.0218078, 0.0218608, 0.0220126" \
           );
         }
       }
       internal_power () {
         related_pin : "RESET_B";
-        rise_power (POWER_7x7ds1) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 1.8852, 2.5074");
+        rise_power (POWER_7x8ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00676148, 0.00699533, 0.00693708, 0.00686518, 0.00679826, 0.00678092, 0.00711469, 0.00695909", \
-            "0.0065205, 0.0067506, 0.0067733, 0.00674956, 0.00673193, 0.00671723, 0.00656899, 0.00655252", \
-            "0.00638713, 0.006657, 0.00672665, 0.00673585, 0.0067085, 0.00667984, 0.00640451, 0.00629775", \
-            "0.00647045, 0.00673447, 0.00683708, 0.00689243, 0.00691527, 0.00693009, 0.00706978, 0.00673598", \
-            "0.00715242, 0.00736447, 0.00747671, 0.00756153, 0.00762673, 0.00767359, 0.00765952, 0.0078157", \
-            "0.00934425, 0.00945132, 0.00954522, 0.00963321, 0.00972369, 0.00981778, 0.00990767, 0.00994347", \
-            "0.011968, 0.0119878, 0.0120561, 0.012132, 0.0122229, 0.0123308, 0.0124433, 0.0125306", \
-            "0.0147663, 0.0147102, 0.0147538, 0.014815, 0.0148982, 0.0150076, 0.0151342, 0.0152339" \
+            "0.00969639, 0.00978837, 0.00994398, 0.0100668, 0.0101328, 0.0101371, 0.0100906, 0.010021", \
+            "0.00953921, 0.00957345, 0.00968696, 0.00980277, 0.00990228, 0.00996266, 0.00999268, 0.0101503", \
+            "0.00948097, 0.0094537, 0.00955493, 0.0096755, 0.0097995, 0.00988719, 0.0099087, 0.00988366", \
+            "0.00968912, 0.0095875, 0.00966035, 0.0097664, 0.0098974, 0.0100242, 0.0101146, 0.010174", \
+            "0.0108334, 0.010532, 0.0105296, 0.0105838, 0.010682, 0.0108081, 0.0109353, 0.0110412", \
+            "0.0142904, 0.0135665, 0.0134181, 0.0133618, 0.013369, 0.0134334, 0.0135413, 0.0136678", \
+            "0.0224805, 0.0210137, 0.0206131, 0.0203665, 0.0201985, 0.0201175, 0.0201251, 0.020204" \
           );
         }
-        fall_power (POWER_7x7ds1) {
+        fall_power (POWER_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0121722, 0.0121758, 0.0121544, 0.0122173, 0.0121972, 0.0120434, 0.0123041", \
-            "0.0119089, 0.0121073, 0.0121094, 0.0121053, 0.0120778, 0.0121074, 0.0121799", \
-            "0.0119309, 0.0122581, 0.0122863, 0.0123345, 0.0124044, 0.0124822, 0.0124712", \
-            "0.0123037, 0.0126947, 0.0127549, 0.0128112, 0.012889, 0.0130896, 0.0130049", \
-            "0.013414, 0.0137933, 0.0138877, 0.0139752, 0.0140573, 0.014125, 0.0141326", \
-            "0.0159344, 0.0162486, 0.0163703, 0.0165022, 0.0166319, 0.0167542, 0.0168265", \
-            "0.0210831, 0.0213236, 0.0214718, 0.0216573, 0.0218744, 0.0220968, 0.0222718" \
+            "0.0157461, 0.0161054, 0.0161772, 0.0162076, 0.0162219, 0.0162207, 0.016297, 0.0163133", \
+            "0.0155151, 0.0158074, 0.0159573, 0.0160561, 0.0161203, 0.0161633, 0.0161908, 0.0161874", \
+            "0.0156836, 0.0158685, 0.0160211, 0.0161492, 0.0162539, 0.0163374, 0.0164223, 0.0164795", \
+            "0.016434, 0.016405, 0.0165117, 0.0166309, 0.0167558, 0.0168684, 0.0169696, 0.0170839", \
+            "0.0183151, 0.0179549, 0.0179666, 0.0180349, 0.0181401, 0.018265, 0.0183948, 0.0185262", \
+            "0.0222072, 0.0214243, 0.0212918, 0.0212681, 0.0213118, 0.0214136, 0.0215611, 0.0217365", \
+            "0.0296799, 0.0284509, 0.0281144, 0.0279587, 0.0279035, 0.0279511, 0.0281007, 0.0283428" \
           );
         }
       }
@@ -401,23 +398,23 @@ library (plmuller_c2r_1_fast_1p32V_m40C) {
     pin (A) {
       direction : input;
       max_transition : 2.5074;
-      capacitance : 0.00300901;
-      rise_capacitance : 0.00298922;
-      rise_capacitance_range (0.00273881, 0.00322742);
-      fall_capacitance : 0.0030288;
-      fall_capacitance_range (0.00281952, 0.00326677);
+      capacitance : 0.00341084;
+      rise_capacitance : 0.00339374;
+      rise_capacitance_range (0.00314298, 0.00363755);
+      fall_capacitance : 0.00342794;
+      fall_capacitance_range (0.00322284, 0.00360572);
       internal_power () {
         when : "!B&!RESET_B&!Q";
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00209162, -0.00213853, -0.00214419, -0.00214745, -0.00214907, -0.00214994, -0.00215037" \
+            "-0.0027553, -0.00276326, -0.00276498, -0.00276587, -0.00276608, -0.00276625, -0.00276631" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00209017, 0.00212488, 0.00212844, 0.00213038, 0.00213179, 0.00213248, 0.0021329" \
+            "0.00275116, 0.00274895, 0.00274835, 0.00274765, 0.00274772, 0.00274772, 0.00274777" \
           );
         }
       }
@@ -426,13 +423,13 @@ library (plmuller_c2r_1_fast_1p32V_m40C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00199401, -0.00204022, -0.00204566, -0.00204859, -0.00204968, -0.00204989, -0.00204905" \
+            "-0.00265562, -0.00266195, -0.00266345, -0.00266405, -0.00266358, -0.00266306, -0.00266186" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00202507, 0.00204217, 0.00204379, 0.00204431, 0.00204461, 0.00204445, 0.00204425" \
+            "0.0026833, 0.00266357, 0.00266112, 0.00265915, 0.00265813, 0.00265729, 0.00265676" \
           );
         }
       }
@@ -441,13 +438,13 @@ library (plmuller_c2r_1_fast_1p32V_m40C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00138068, -0.00143282, -0.00143823, -0.00143439, -0.00141895, -0.00139107, -0.00135231" \
+            "-0.00203571, -0.00205375, -0.00205657, -0.00205133, -0.00203454, -0.00200522, -0.00196485" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00229623, 0.00233495, 0.00234022, 0.00234549, 0.00235307, 0.00236616, 0.00238885" \
+            "0.0029254, 0.00292697, 0.0029283, 0.00293139, 0.00293807, 0.00295149, 0.00297536" \
           );
         }
       }
@@ -456,13 +453,13 @@ library (plmuller_c2r_1_fast_1p32V_m40C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00194873, -0.00205611, -0.00207517, -0.00209086, -0.00210347, -0.00211404, -0.00212312" \
+            "-0.00244552, -0.00253751, -0.00255859, -0.00257738, -0.00259342, -0.00260751, -0.00262" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00248582, 0.00247468, 0.00248123, 0.00247886, 0.0024793, 0.00248004, 0.00248125" \
+            "0.00304792, 0.00302578, 0.00303539, 0.00303504, 0.00303568, 0.00303675, 0.00303855" \
           );
         }
       }
@@ -470,23 +467,23 @@ library (plmuller_c2r_1_fast_1p32V_m40C) {
     pin (B) {
       direction : input;
       max_transition : 2.5074;
-      capacitance : 0.00295351;
-      rise_capacitance : 0.00293049;
-      rise_capacitance_range (0.00264893, 0.00322566);
-      fall_capacitance : 0.00297652;
-      fall_capacitance_range (0.00274008, 0.00337185);
+      capacitance : 0.00324533;
+      rise_capacitance : 0.00322501;
+      rise_capacitance_range (0.00296642, 0.00355436);
+      fall_capacitance : 0.00326565;
+      fall_capacitance_range (0.00306392, 0.00367899);
       internal_power () {
         when : "!A&!RESET_B&!Q";
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00163714, -0.00166857, -0.00167205, -0.00167354, -0.00167378, -0.00167319, -0.00167152" \
+            "-0.00213877, -0.00214357, -0.00214421, -0.00214401, -0.00214314, -0.002142, -0.00213993" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00177357, 0.00180211, 0.00180542, 0.00180765, 0.0018097, 0.00181163, 0.00181407" \
+            "0.00227131, 0.00227473, 0.00227518, 0.00227563, 0.00227686, 0.00227849, 0.00228082" \
           );
         }
       }
@@ -495,13 +492,13 @@ library (plmuller_c2r_1_fast_1p32V_m40C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00142845, -0.00143078, -0.00143119, -0.00143073, -0.00143, -0.00142906, -0.0014274" \
+            "-0.00189092, -0.00189493, -0.00189553, -0.00189521, -0.00189438, -0.00189321, -0.00189152" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00173789, 0.00172844, 0.00172806, 0.00172759, 0.00172742, 0.0017277, 0.00172884" \
+            "0.00223522, 0.00219897, 0.00219577, 0.00219362, 0.00219257, 0.00219252, 0.00219355" \
           );
         }
       }
@@ -510,13 +507,13 @@ library (plmuller_c2r_1_fast_1p32V_m40C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.000933253, -0.00097237, -0.000973486, -0.000966725, -0.000949992, -0.000919772, -0.000875674" \
+            "-0.00142381, -0.0014422, -0.00144224, -0.00143467, -0.00141734, -0.00138581, -0.00134012" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00171728, 0.0017478, 0.00175263, 0.00175844, 0.00176824, 0.00178618, 0.00181693" \
+            "0.00218332, 0.00218912, 0.00219134, 0.00219574, 0.00220534, 0.00222408, 0.00225647" \
           );
         }
       }
@@ -525,13 +522,13 @@ library (plmuller_c2r_1_fast_1p32V_m40C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00135608, -0.0014061, -0.00141398, -0.00142003, -0.00142464, -0.00142816, -0.00143087" \
+            "-0.00159856, -0.00162729, -0.00163463, -0.00164099, -0.00164631, -0.00165065, -0.00165416" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00183769, 0.0018273, 0.0018344, 0.00183401, 0.00183362, 0.00183368, 0.00183365" \
+            "0.00214513, 0.0021299, 0.00213432, 0.00213583, 0.00213604, 0.00213601, 0.00213601" \
           );
         }
       }
@@ -539,23 +536,23 @@ library (plmuller_c2r_1_fast_1p32V_m40C) {
     pin (RESET_B) {
       direction : input;
       max_transition : 2.5074;
-      capacitance : 0.00266077;
-      rise_capacitance : 0.00269119;
-      rise_capacitance_range (0.0026164, 0.00274505);
-      fall_capacitance : 0.00263035;
-      fall_capacitance_range (0.00258264, 0.00268492);
+      capacitance : 0.00283104;
+      rise_capacitance : 0.00286416;
+      rise_capacitance_range (0.00277595, 0.0029044);
+      fall_capacitance : 0.00279792;
+      fall_capacitance_range (0.00277241, 0.00286708);
       internal_power () {
         when : "!A&!B&!Q";
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00128436, -0.00131338, -0.0013168, -0.00131874, -0.00131973, -0.00132024, -0.0013205" \
+            "-0.00157098, -0.00157583, -0.00157656, -0.0015769, -0.00157697, -0.00157705, -0.00157706" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00133023, 0.00131998, 0.00131803, 0.00131725, 0.00131801, 0.0013204, 0.00132451" \
+            "0.00158484, 0.00157584, 0.00157382, 0.00157313, 0.00157386, 0.00157631, 0.00158046" \
           );
         }
       }
@@ -564,13 +561,13 @@ library (plmuller_c2r_1_fast_1p32V_m40C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00112092, -0.00114878, -0.00115049, -0.00114988, -0.0011473, -0.00114285, -0.00113693" \
+            "-0.00140403, -0.00140663, -0.00140562, -0.00140318, -0.00139957, -0.00139444, -0.00138818" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00129628, 0.00131334, 0.00131472, 0.00131632, 0.00131877, 0.00132247, 0.00132751" \
+            "0.00158176, 0.00157509, 0.00157382, 0.00157392, 0.00157566, 0.00157901, 0.00158392" \
           );
         }
       }
@@ -579,13 +576,13 @@ library (plmuller_c2r_1_fast_1p32V_m40C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00113886, -0.00116798, -0.00117102, -0.00117279, -0.00117382, -0.00117432, -0.00117456" \
+            "-0.00142223, -0.0014263, -0.0014267, -0.00142684, -0.00142697, -0.00142695, -0.00142695" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00128306, 0.00129926, 0.00129951, 0.00129901, 0.00129805, 0.00129697, 0.00129601" \
+            "0.00156817, 0.00156059, 0.00155811, 0.001556, 0.00155417, 0.00155259, 0.00155136" \
           );
         }
       }

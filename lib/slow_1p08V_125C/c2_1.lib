@@ -41,42 +41,66 @@ library (plmuller_c2_1_slow_1p08V_125C) {
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
+  lu_table_template (TIMING_DELAY_7x8ds1) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+  }
+  lu_table_template (TIMING_DELAY_8x8ds1) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+  }
   power_lut_template (POWER_7x7ds1) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
+  power_lut_template (POWER_7x8ds1) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+  }
+  power_lut_template (POWER_8x8ds1) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+  }
   power_lut_template (passive_POWER_7x1ds1) {
     variable_1 : input_transition_time;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
   }
   cell (c2_1) {
-    area : 18.144;
+    area : 19.9584;
     cell_footprint : "c2";
-    cell_leakage_power : 204.956;
+    cell_leakage_power : 478.543;
     leakage_power () {
-      value : 139.335;
+      value : 440.837;
       when : "!A&!B&!Q";
     }
     leakage_power () {
-      value : 182.51;
+      value : 482.567;
       when : "!A&B&!Q";
     }
     leakage_power () {
-      value : 255.865;
+      value : 518.05;
       when : "!A&B&Q";
     }
     leakage_power () {
-      value : 186.779;
+      value : 486.837;
       when : "A&!B&!Q";
     }
     leakage_power () {
-      value : 294.353;
+      value : 574.214;
       when : "A&!B&Q";
     }
     leakage_power () {
-      value : 170.895;
+      value : 368.756;
       when : "A&B&Q";
     }
     statetable ("A B", "IQ") {
@@ -102,28 +126,28 @@ library (plmuller_c2_1_slow_1p08V_125C) {
         when : "B";
         cell_rise (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.208576, 0.39589, 0.576462, 0.827609, 1.24608, 1.94442, 3.10803, 5.04818", \
-            "0.239234, 0.427136, 0.608714, 0.860876, 1.27818, 1.97562, 3.13925, 5.07932", \
-            "0.268525, 0.456689, 0.638879, 0.891572, 1.30903, 2.00716, 3.17085, 5.11089", \
-            "0.324815, 0.513505, 0.696331, 0.949459, 1.36716, 2.06587, 3.22978, 5.16984", \
-            "0.417342, 0.606462, 0.789532, 1.0432, 1.46162, 2.16094, 3.32535, 5.26567", \
-            "0.551392, 0.74264, 0.925363, 1.17882, 1.59726, 2.29703, 3.46215, 5.40307", \
-            "0.730347, 0.929106, 1.1116, 1.36482, 1.78285, 2.48226, 3.64764, 5.58929" \
+            "0.210305, 0.341474, 0.42192, 0.55317, 0.772286, 1.13754, 1.74537", \
+            "0.240652, 0.371662, 0.45236, 0.584072, 0.803389, 1.16804, 1.77515", \
+            "0.270791, 0.401509, 0.482234, 0.614068, 0.833599, 1.19872, 1.80647", \
+            "0.330882, 0.461502, 0.542285, 0.674274, 0.893984, 1.25913, 1.86683", \
+            "0.436157, 0.570176, 0.650893, 0.782861, 1.00281, 1.36843, 1.97676", \
+            "0.594514, 0.738111, 0.819286, 0.951164, 1.17079, 1.536, 2.14428", \
+            "0.817714, 0.981781, 1.0644, 1.19622, 1.41538, 1.78027, 2.38797" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0893684, 0.339899, 0.593636, 0.947409, 1.53255, 2.51277, 4.14639, 6.86908", \
-            "0.0893909, 0.339839, 0.593579, 0.94734, 1.5327, 2.51259, 4.14628, 6.86902", \
-            "0.0895266, 0.339834, 0.593568, 0.947329, 1.53258, 2.51269, 4.14628, 6.86901", \
-            "0.0904768, 0.339862, 0.593571, 0.947275, 1.53255, 2.51266, 4.14628, 6.86896", \
-            "0.0951168, 0.340531, 0.593834, 0.94731, 1.53254, 2.51264, 4.14626, 6.86896", \
-            "0.107455, 0.343146, 0.594868, 0.94788, 1.53273, 2.51268, 4.14629, 6.86897", \
-            "0.133469, 0.351465, 0.598858, 0.949981, 1.53403, 2.51329, 4.14645, 6.86898" \
+            "0.0603508, 0.210307, 0.321029, 0.506707, 0.819254, 1.3407, 2.21025", \
+            "0.0602584, 0.210252, 0.320938, 0.506616, 0.819138, 1.34065, 2.21014", \
+            "0.0603306, 0.210273, 0.320935, 0.506604, 0.819099, 1.34062, 2.21014", \
+            "0.0609895, 0.210398, 0.320996, 0.506602, 0.819041, 1.34051, 2.21008", \
+            "0.069352, 0.212799, 0.322082, 0.506875, 0.819096, 1.34056, 2.21001", \
+            "0.0872669, 0.221555, 0.327554, 0.509948, 0.820564, 1.34109, 2.21", \
+            "0.1175, 0.241169, 0.340491, 0.517268, 0.824706, 1.34383, 2.21179" \
           );
         }
       }
@@ -133,30 +157,30 @@ library (plmuller_c2_1_slow_1p08V_125C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         when : "!B";
-        cell_fall (TIMING_DELAY_7x7ds1) {
+        cell_fall (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.283523, 0.407308, 0.514256, 0.660051, 0.90367, 1.30866, 1.98351, 3.10857", \
-            "0.310305, 0.43449, 0.542136, 0.689252, 0.931361, 1.33532, 2.01009, 3.13501", \
-            "0.337385, 0.461598, 0.569385, 0.716637, 0.958782, 1.36347, 2.0382, 3.16305", \
-            "0.392418, 0.517188, 0.625322, 0.772852, 1.01533, 1.42026, 2.09492, 3.2197", \
-            "0.495303, 0.622774, 0.731343, 0.879212, 1.12197, 1.52722, 2.20194, 3.32663", \
-            "0.654407, 0.789266, 0.899365, 1.0479, 1.2909, 1.69605, 2.37078, 3.49541", \
-            "0.883226, 1.03197, 1.14458, 1.29371, 1.53717, 1.94298, 2.61765, 3.74172" \
+            "0.232124, 0.291379, 0.334381, 0.387645, 0.470556, 0.606161, 0.831008, 1.20433", \
+            "0.260046, 0.319216, 0.362275, 0.415743, 0.499085, 0.63496, 0.859346, 1.23202", \
+            "0.286877, 0.345885, 0.388972, 0.442497, 0.525891, 0.661867, 0.886444, 1.25956", \
+            "0.34075, 0.399761, 0.442948, 0.496594, 0.580111, 0.716219, 0.940912, 1.31419", \
+            "0.435722, 0.498192, 0.54257, 0.596822, 0.680567, 0.816768, 1.04161, 1.41507", \
+            "0.574726, 0.645261, 0.692804, 0.749309, 0.834691, 0.971691, 1.1967, 1.56972", \
+            "0.76185, 0.846824, 0.900619, 0.961365, 1.04953, 1.18761, 1.41271, 1.78613" \
           );
         }
-        fall_transition (TIMING_DELAY_7x7ds1) {
+        fall_transition (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0799163, 0.213403, 0.352153, 0.549184, 0.878059, 1.42981, 2.35027, 3.88468", \
-            "0.0798671, 0.213263, 0.351987, 0.54908, 0.877764, 1.42974, 2.3501, 3.88449", \
-            "0.0799659, 0.213263, 0.351953, 0.549064, 0.877708, 1.42963, 2.34998, 3.8844", \
-            "0.0803695, 0.213312, 0.351928, 0.548979, 0.877778, 1.42957, 2.34992, 3.88438", \
-            "0.0858508, 0.215259, 0.352663, 0.549206, 0.877793, 1.42951, 2.34993, 3.88436", \
-            "0.100393, 0.224156, 0.358664, 0.552716, 0.879491, 1.4299, 2.34995, 3.88434", \
-            "0.126816, 0.241393, 0.369962, 0.559989, 0.884214, 1.43352, 2.35201, 3.8848" \
+            "0.060329, 0.104251, 0.146755, 0.207187, 0.310003, 0.486359, 0.78416, 1.28308", \
+            "0.0603039, 0.104227, 0.146681, 0.207108, 0.309875, 0.486255, 0.784245, 1.2831", \
+            "0.0602792, 0.104291, 0.1467, 0.207081, 0.309905, 0.486237, 0.784172, 1.28306", \
+            "0.0607621, 0.104591, 0.146862, 0.207179, 0.309868, 0.486242, 0.784059, 1.28299", \
+            "0.0692495, 0.110698, 0.151256, 0.210021, 0.311356, 0.486632, 0.78425, 1.28297", \
+            "0.0867463, 0.126386, 0.164832, 0.221122, 0.31962, 0.491852, 0.78673, 1.28387", \
+            "0.11636, 0.155657, 0.190707, 0.242332, 0.335009, 0.501895, 0.79292, 1.28816" \
           );
         }
       }
@@ -166,30 +190,30 @@ library (plmuller_c2_1_slow_1p08V_125C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         when : "A";
-        cell_rise (TIMING_DELAY_7x7ds1) {
+        cell_rise (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.201723, 0.387556, 0.567793, 0.818984, 1.23677, 1.93522, 3.09928, 5.03998", \
-            "0.231779, 0.41859, 0.599694, 0.8515, 1.26809, 1.96612, 3.13007, 5.07064", \
-            "0.262017, 0.449399, 0.631241, 0.883556, 1.3005, 1.99862, 3.16256, 5.10307", \
-            "0.321638, 0.509559, 0.692102, 0.945019, 1.36246, 2.06109, 3.22513, 5.16559", \
-            "0.415607, 0.603722, 0.786416, 1.03978, 1.45788, 2.15694, 3.32128, 5.26182", \
-            "0.547007, 0.736379, 0.918572, 1.17177, 1.58989, 2.28921, 3.45397, 5.39478", \
-            "0.715949, 0.913143, 1.09468, 1.34735, 1.76498, 2.46403, 3.62895, 5.57021" \
+            "0.203729, 0.274848, 0.334807, 0.415165, 0.546285, 0.765164, 1.13037, 1.73825", \
+            "0.233783, 0.304701, 0.364641, 0.445232, 0.576813, 0.795964, 1.16043, 1.76769", \
+            "0.264876, 0.335511, 0.395364, 0.475996, 0.607729, 0.827148, 1.19212, 1.79986", \
+            "0.328793, 0.399265, 0.459083, 0.539759, 0.671651, 0.891253, 1.25623, 1.8638", \
+            "0.440573, 0.514307, 0.574395, 0.654873, 0.786623, 1.0063, 1.37174, 1.97989", \
+            "0.599464, 0.683553, 0.744976, 0.825567, 0.957066, 1.17643, 1.5413, 2.14924", \
+            "0.81376, 0.917925, 0.984971, 1.06671, 1.19744, 1.41589, 1.78038, 2.38785" \
           );
         }
-        rise_transition (TIMING_DELAY_7x7ds1) {
+        rise_transition (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0894176, 0.339945, 0.593693, 0.947417, 1.53264, 2.51275, 4.14639, 6.86913", \
-            "0.0894452, 0.339854, 0.59361, 0.94735, 1.53269, 2.51288, 4.14636, 6.86904", \
-            "0.0896022, 0.33985, 0.593554, 0.947327, 1.53256, 2.51261, 4.14628, 6.86902", \
-            "0.0909566, 0.339858, 0.593549, 0.94728, 1.53252, 2.51262, 4.14625, 6.86896", \
-            "0.0963847, 0.340707, 0.59393, 0.947295, 1.53251, 2.51257, 4.1462, 6.86892", \
-            "0.111947, 0.343233, 0.594952, 0.948069, 1.5327, 2.51262, 4.14623, 6.86887", \
-            "0.143084, 0.352318, 0.598992, 0.949949, 1.53408, 2.51329, 4.14638, 6.8689" \
+            "0.0603214, 0.133157, 0.210358, 0.321072, 0.506728, 0.819279, 1.34093, 2.21026", \
+            "0.0603191, 0.133119, 0.21029, 0.320968, 0.50662, 0.819158, 1.34063, 2.21008", \
+            "0.0602912, 0.133162, 0.210296, 0.32095, 0.506588, 0.819137, 1.34056, 2.21007", \
+            "0.061212, 0.133483, 0.210423, 0.320982, 0.506579, 0.819055, 1.34049, 2.21007", \
+            "0.0731424, 0.138967, 0.213254, 0.322264, 0.506827, 0.819043, 1.34055, 2.20995", \
+            "0.09718, 0.155455, 0.223616, 0.328399, 0.510408, 0.820865, 1.34113, 2.20997", \
+            "0.132054, 0.189499, 0.248368, 0.343809, 0.518337, 0.82517, 1.34433, 2.21216" \
           );
         }
       }
@@ -199,30 +223,32 @@ library (plmuller_c2_1_slow_1p08V_125C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         when : "!A";
-        cell_fall (TIMING_DELAY_7x7ds1) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+        cell_fall (TIMING_DELAY_8x8ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.303529, 0.427708, 0.534356, 0.679961, 0.923576, 1.32873, 2.00381, 3.12903", \
-            "0.325184, 0.449327, 0.556645, 0.703497, 0.944961, 1.34962, 2.02461, 3.14975", \
-            "0.353219, 0.477143, 0.58464, 0.731666, 0.973575, 1.37838, 2.0533, 3.17838", \
-            "0.414004, 0.538334, 0.646229, 0.793576, 1.03595, 1.44101, 2.11588, 3.24084", \
-            "0.531531, 0.658691, 0.767393, 0.915328, 1.15818, 1.56361, 2.23861, 3.36359", \
-            "0.707758, 0.842005, 0.951852, 1.10065, 1.34363, 1.74931, 2.42479, 3.55016", \
-            "0.947627, 1.09806, 1.20952, 1.35801, 1.60133, 2.0076, 2.68283, 3.80787" \
+            "0.243737, 0.303222, 0.346237, 0.399458, 0.482284, 0.617762, 0.842703, 1.21609", \
+            "0.268984, 0.328202, 0.371254, 0.424672, 0.507901, 0.643645, 0.867732, 1.24051", \
+            "0.297486, 0.356468, 0.399525, 0.452997, 0.536299, 0.672159, 0.896574, 1.26966", \
+            "0.357724, 0.416645, 0.459799, 0.513419, 0.596902, 0.732957, 0.957645, 1.33091", \
+            "0.416225, 0.476054, 0.519518, 0.573367, 0.657052, 0.793276, 1.01804, 1.39134", \
+            "0.467258, 0.529618, 0.573795, 0.627882, 0.711699, 0.848071, 1.07306, 1.44669", \
+            "0.619461, 0.692244, 0.739686, 0.795739, 0.880684, 1.0177, 1.24272, 1.61602", \
+            "0.813126, 0.903936, 0.959198, 1.01986, 1.10705, 1.24405, 1.46868, 1.84223" \
           );
         }
-        fall_transition (TIMING_DELAY_7x7ds1) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+        fall_transition (TIMING_DELAY_8x8ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0799546, 0.213495, 0.352248, 0.549442, 0.878171, 1.43013, 2.35032, 3.88469", \
-            "0.0798928, 0.213343, 0.352139, 0.549127, 0.878007, 1.42981, 2.35017, 3.88462", \
-            "0.0799514, 0.213301, 0.35207, 0.549104, 0.87791, 1.42964, 2.3501, 3.88454", \
-            "0.0803737, 0.213371, 0.352027, 0.548996, 0.87783, 1.42952, 2.35001, 3.88441", \
-            "0.0860332, 0.214831, 0.352563, 0.549152, 0.877824, 1.42953, 2.34988, 3.88431", \
-            "0.105126, 0.224356, 0.358565, 0.552873, 0.879655, 1.4299, 2.3499, 3.88423", \
-            "0.138751, 0.244411, 0.370443, 0.559807, 0.884358, 1.43393, 2.35256, 3.88492" \
+            "0.0603711, 0.10427, 0.146802, 0.207236, 0.310108, 0.486429, 0.784444, 1.28338", \
+            "0.0603122, 0.104218, 0.146719, 0.207131, 0.309942, 0.486242, 0.784248, 1.2831", \
+            "0.0603161, 0.104285, 0.146742, 0.20715, 0.309955, 0.486211, 0.784219, 1.283", \
+            "0.0607027, 0.104641, 0.146921, 0.207231, 0.309967, 0.486252, 0.784179, 1.283", \
+            "0.0645172, 0.106193, 0.147845, 0.207749, 0.310152, 0.486328, 0.784096, 1.28304", \
+            "0.0711628, 0.110922, 0.151054, 0.209761, 0.31111, 0.486653, 0.784252, 1.28303", \
+            "0.0956752, 0.131566, 0.167544, 0.222239, 0.319915, 0.492077, 0.787035, 1.28382", \
+            "0.131179, 0.168847, 0.200309, 0.248051, 0.337278, 0.502385, 0.793255, 1.28881" \
           );
         }
       }
@@ -230,57 +256,58 @@ library (plmuller_c2_1_slow_1p08V_125C) {
         related_pin : "A";
         rise_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00306901, 0.00318946, 0.00316478, 0.00314934, 0.00312409, 0.003216, 0.00321823, 0.00322182", \
-            "0.00295899, 0.00309654, 0.00308934, 0.00307362, 0.00308967, 0.00310033, 0.00310178, 0.003103", \
-            "0.00287219, 0.00302005, 0.00304014, 0.00304812, 0.00306173, 0.00307538, 0.00308037, 0.00308246", \
-            "0.00275158, 0.00291673, 0.00295657, 0.0029616, 0.00293971, 0.002938, 0.00295094, 0.00295281", \
-            "0.00266259, 0.00282331, 0.00288337, 0.00292278, 0.00296317, 0.00298184, 0.00301522, 0.00302724", \
-            "0.00267261, 0.00281481, 0.0028789, 0.00292967, 0.00298298, 0.00305243, 0.00311678, 0.00315126", \
-            "0.00289331, 0.0030095, 0.0030711, 0.00312632, 0.00319124, 0.00327385, 0.00336676, 0.0034425" \
+            "0.00446684, 0.00483229, 0.00490367, 0.0049336, 0.00494393, 0.00499127, 0.00494127", \
+            "0.00434145, 0.00469677, 0.00477651, 0.00482636, 0.00483462, 0.00481755, 0.0048451", \
+            "0.00428088, 0.00460135, 0.0046839, 0.00474558, 0.00478156, 0.00483845, 0.00498004", \
+            "0.00418561, 0.00446052, 0.00454805, 0.00462808, 0.00470127, 0.00477721, 0.00475853", \
+            "0.00411861, 0.00433275, 0.00441759, 0.00450712, 0.00458847, 0.00465711, 0.00472483", \
+            "0.00422588, 0.00433577, 0.00440495, 0.0044866, 0.00457572, 0.00467007, 0.00477516", \
+            "0.00469006, 0.00464269, 0.00468509, 0.0047474, 0.00482739, 0.00492515, 0.0050432" \
           );
         }
-        fall_power (POWER_7x7ds1) {
+        fall_power (POWER_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00619935, 0.00632194, 0.00632834, 0.00631113, 0.00634227, 0.0063497, 0.00636374, 0.00638088", \
-            "0.00609984, 0.00623867, 0.00624292, 0.00624772, 0.00624423, 0.00624262, 0.00625358, 0.006266", \
-            "0.00605397, 0.00619629, 0.00620899, 0.0062204, 0.00622818, 0.00624413, 0.00625241, 0.00626133", \
-            "0.00597733, 0.00613862, 0.00617127, 0.00619657, 0.00621711, 0.00623268, 0.00623963, 0.00624366", \
-            "0.00589496, 0.0060765, 0.0061355, 0.00618584, 0.0062376, 0.00627962, 0.00629081, 0.00629031", \
-            "0.00590562, 0.006079, 0.00615395, 0.00622475, 0.00630198, 0.0063618, 0.00638737, 0.00638743", \
-            "0.00612783, 0.00627521, 0.00635699, 0.00644127, 0.00654095, 0.00663423, 0.00668889, 0.00669942" \
+            "0.00840822, 0.00865062, 0.00873027, 0.00876508, 0.00879863, 0.0088266, 0.00884276, 0.00885785", \
+            "0.00832337, 0.00856048, 0.00864852, 0.00869377, 0.00871982, 0.00874386, 0.00874764, 0.00875909", \
+            "0.00828173, 0.00849786, 0.00858953, 0.0086437, 0.00868168, 0.00871556, 0.00873093, 0.00875085", \
+            "0.00821341, 0.00839744, 0.00849595, 0.00856669, 0.00862376, 0.00867587, 0.00871269, 0.00873447", \
+            "0.00817822, 0.0083087, 0.00840395, 0.00848636, 0.00856652, 0.00864774, 0.00872305, 0.00877793", \
+            "0.00831684, 0.00835052, 0.0084217, 0.00849809, 0.00858656, 0.00868675, 0.00879136, 0.00886851", \
+            "0.00882129, 0.00870527, 0.00873108, 0.00878186, 0.00885927, 0.00896636, 0.00909065, 0.00920276" \
           );
         }
       }
       internal_power () {
         related_pin : "B";
-        rise_power (POWER_7x7ds1) {
+        rise_power (POWER_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00345203, 0.00350942, 0.00346902, 0.00343894, 0.00340464, 0.00349112, 0.00348901, 0.00349059", \
-            "0.00334576, 0.00344081, 0.00341831, 0.00339141, 0.00340802, 0.00341217, 0.00340605, 0.00340308", \
-            "0.00324264, 0.0033602, 0.00336911, 0.00336527, 0.0033587, 0.00334294, 0.00333712, 0.00333394", \
-            "0.00312321, 0.00326371, 0.00329404, 0.00329105, 0.00325935, 0.00323365, 0.00323253, 0.00322697", \
-            "0.00306587, 0.00320776, 0.00325931, 0.0032897, 0.0033164, 0.00331421, 0.00332597, 0.00332624", \
-            "0.0031361, 0.00326395, 0.00332202, 0.00336635, 0.00340663, 0.00345391, 0.003488, 0.00350102", \
-            "0.00344256, 0.00354568, 0.00360321, 0.00365415, 0.00370938, 0.00377253, 0.00383518, 0.00387974" \
+            "0.0049568, 0.00519837, 0.00530379, 0.00535225, 0.00536661, 0.00535738, 0.00537544, 0.00533751", \
+            "0.00485091, 0.00507941, 0.00518609, 0.00525166, 0.00528394, 0.00528263, 0.00525918, 0.00531262", \
+            "0.00478658, 0.00498248, 0.0050789, 0.0051503, 0.00520008, 0.00522525, 0.0052831, 0.00538168", \
+            "0.00468755, 0.00483916, 0.00492899, 0.00500742, 0.00507869, 0.00514064, 0.00520026, 0.00515261", \
+            "0.00466729, 0.00476237, 0.00483827, 0.00491379, 0.00499391, 0.00506564, 0.00511796, 0.00514915", \
+            "0.00486528, 0.00487252, 0.00492088, 0.00498031, 0.0050533, 0.00513389, 0.00521407, 0.00529559", \
+            "0.00546557, 0.00533841, 0.00534412, 0.00537406, 0.005426, 0.0054968, 0.00558147, 0.00567811" \
           );
         }
-        fall_power (POWER_7x7ds1) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+        fall_power (POWER_8x8ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00622611, 0.00635393, 0.00632476, 0.00628132, 0.00628977, 0.00628744, 0.00629173, 0.00630303", \
-            "0.0060296, 0.00616055, 0.00613882, 0.00611782, 0.00609615, 0.00608879, 0.00609129, 0.0060992", \
-            "0.00594888, 0.00607444, 0.00606365, 0.00605079, 0.00603674, 0.00603137, 0.00603093, 0.0060359", \
-            "0.0058479, 0.00598232, 0.00599658, 0.00600032, 0.00599941, 0.00599445, 0.00599239, 0.00599287", \
-            "0.0057153, 0.0058877, 0.00594069, 0.00597747, 0.00601269, 0.00602905, 0.00603231, 0.00603058", \
-            "0.00570808, 0.0058702, 0.00594047, 0.00600018, 0.00605983, 0.00610591, 0.00613075, 0.00613876", \
-            "0.00595298, 0.00608487, 0.00616055, 0.00623323, 0.00631263, 0.00638243, 0.00642444, 0.00644299" \
+            "0.00824837, 0.00850218, 0.00857663, 0.00859716, 0.00859936, 0.00859706, 0.00859559, 0.00859642", \
+            "0.00808295, 0.00832396, 0.00840726, 0.00843915, 0.00844449, 0.00844417, 0.00843261, 0.00843174", \
+            "0.00800671, 0.00821896, 0.00830349, 0.0083458, 0.00836476, 0.008373, 0.00837282, 0.00837102", \
+            "0.00791094, 0.00807604, 0.00816498, 0.00822719, 0.00827144, 0.0083031, 0.0083181, 0.00831992", \
+            "0.00784738, 0.00798827, 0.00808095, 0.00815619, 0.00822072, 0.00827381, 0.00831055, 0.00832941", \
+            "0.00783966, 0.0079439, 0.00803135, 0.00811042, 0.00818651, 0.00825738, 0.00831652, 0.00835864", \
+            "0.00801968, 0.00800337, 0.00806015, 0.00812752, 0.00820754, 0.00829623, 0.00838194, 0.00844826", \
+            "0.00862393, 0.00843482, 0.00843676, 0.00847208, 0.00853531, 0.00862487, 0.00872593, 0.00881429" \
           );
         }
       }
@@ -288,23 +315,23 @@ library (plmuller_c2_1_slow_1p08V_125C) {
     pin (A) {
       direction : input;
       max_transition : 2.5074;
-      capacitance : 0.00305055;
-      rise_capacitance : 0.00304014;
-      rise_capacitance_range (0.00296271, 0.00317262);
-      fall_capacitance : 0.00306097;
-      fall_capacitance_range (0.00298455, 0.00310196);
+      capacitance : 0.0033781;
+      rise_capacitance : 0.00336551;
+      rise_capacitance_range (0.00325855, 0.00352815);
+      fall_capacitance : 0.00339068;
+      fall_capacitance_range (0.00330861, 0.00346158);
       internal_power () {
         when : "!B&!Q";
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00140947, -0.0014113, -0.00141139, -0.00141132, -0.00141095, -0.00141007, -0.00140856" \
+            "-0.00179828, -0.00179134, -0.00179019, -0.00178946, -0.00178872, -0.00178753, -0.00178591" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00142792, 0.00141566, 0.00141338, 0.00141156, 0.00141035, 0.00140958, 0.00140894" \
+            "0.00181536, 0.00179469, 0.00179162, 0.00178899, 0.00178765, 0.00178682, 0.00178604" \
           );
         }
       }
@@ -313,13 +340,13 @@ library (plmuller_c2_1_slow_1p08V_125C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00126149, -0.00130832, -0.00132034, -0.00133127, -0.0013408, -0.00134912, -0.00135673" \
+            "-0.00152771, -0.00158694, -0.00160286, -0.0016177, -0.00163106, -0.00164276, -0.00165364" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00157276, 0.00157941, 0.00157767, 0.00157778, 0.00157803, 0.00157886, 0.00157999" \
+            "0.00190895, 0.0019171, 0.00191767, 0.00191783, 0.00191838, 0.00191985, 0.00192177" \
           );
         }
       }
@@ -327,23 +354,23 @@ library (plmuller_c2_1_slow_1p08V_125C) {
     pin (B) {
       direction : input;
       max_transition : 2.5074;
-      capacitance : 0.00298208;
-      rise_capacitance : 0.00295833;
-      rise_capacitance_range (0.00283229, 0.00306839);
-      fall_capacitance : 0.00300584;
-      fall_capacitance_range (0.00283153, 0.00320602);
+      capacitance : 0.00320853;
+      rise_capacitance : 0.00318922;
+      rise_capacitance_range (0.00306894, 0.00333801);
+      fall_capacitance : 0.00322785;
+      fall_capacitance_range (0.00306588, 0.00345308);
       internal_power () {
         when : "!A&!Q";
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.000884204, -0.000885142, -0.000884979, -0.000884538, -0.000883954, -0.000882942, -0.000881257" \
+            "-0.00117067, -0.00116614, -0.00116495, -0.00116399, -0.00116307, -0.00116166, -0.00115961" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00112936, 0.00109801, 0.00109353, 0.0010903, 0.00108863, 0.00108805, 0.00108884" \
+            "0.00141381, 0.0013775, 0.00137254, 0.00136875, 0.00136731, 0.00136691, 0.00136795" \
           );
         }
       }
@@ -352,13 +379,13 @@ library (plmuller_c2_1_slow_1p08V_125C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.000905838, -0.000921382, -0.000925298, -0.000928789, -0.000931668, -0.000934133, -0.000935899" \
+            "-0.00103106, -0.00104788, -0.0010526, -0.00105721, -0.0010612, -0.0010645, -0.00106702" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00119521, 0.00120035, 0.0011994, 0.0011995, 0.0011994, 0.00119924, 0.00119902" \
+            "0.00139816, 0.00139608, 0.00139418, 0.00139379, 0.00139343, 0.00139312, 0.00139277" \
           );
         }
       }

@@ -35,17 +35,17 @@ library (plmuller_c2r_1_slow_1p08V_125C) {
     voltage : 1.08;
   }
   default_operating_conditions : slow_1p08V_125C;
-  lu_table_template (TIMING_DELAY_7x7ds1) {
+  lu_table_template (TIMING_DELAY_7x8ds1) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+    index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
-  power_lut_template (POWER_7x7ds1) {
+  power_lut_template (POWER_7x8ds1) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+    index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
   power_lut_template (passive_POWER_7x1ds1) {
     variable_1 : input_transition_time;
@@ -54,45 +54,45 @@ library (plmuller_c2r_1_slow_1p08V_125C) {
   cell (c2r_1) {
     area : 25.4016;
     cell_footprint : "c2r";
-    cell_leakage_power : 213.086;
+    cell_leakage_power : 570.341;
     leakage_power () {
-      value : 127.834;
+      value : 493.192;
       when : "!A&!B&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 141.455;
+      value : 506.089;
       when : "!A&!B&RESET_B&!Q";
     }
     leakage_power () {
-      value : 132.847;
+      value : 496.755;
       when : "!A&B&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 184.606;
+      value : 547.793;
       when : "!A&B&RESET_B&!Q";
     }
     leakage_power () {
-      value : 364.202;
+      value : 721.716;
       when : "!A&B&RESET_B&Q";
     }
     leakage_power () {
-      value : 133.048;
+      value : 496.956;
       when : "A&!B&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 188.864;
+      value : 552.054;
       when : "A&!B&RESET_B&!Q";
     }
     leakage_power () {
-      value : 402.69;
+      value : 777.89;
       when : "A&!B&RESET_B&Q";
     }
     leakage_power () {
-      value : 176.097;
+      value : 538.559;
       when : "A&B&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 279.221;
+      value : 572.408;
       when : "A&B&RESET_B&Q";
     }
     statetable ("A B RESET_B", "IQ") {
@@ -117,63 +117,63 @@ library (plmuller_c2r_1_slow_1p08V_125C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         when : "B&RESET_B";
-        cell_rise (TIMING_DELAY_7x7ds1) {
+        cell_rise (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.282098, 0.4739, 0.655503, 0.90744, 1.32603, 2.02478, 3.18873, 5.12909", \
-            "0.311776, 0.503848, 0.686339, 0.93896, 1.35634, 2.05483, 3.2188, 5.15911", \
-            "0.340947, 0.532845, 0.715708, 0.968706, 1.38639, 2.08506, 3.24912, 5.18943", \
-            "0.398405, 0.590496, 0.773909, 1.0274, 1.44529, 2.14415, 3.3084, 5.24876", \
-            "0.501067, 0.694252, 0.878072, 1.13218, 1.55092, 2.25056, 3.4153, 5.35596", \
-            "0.656147, 0.851934, 1.03568, 1.28991, 1.70878, 2.40894, 3.57441, 5.51573", \
-            "0.869013, 1.07326, 1.25678, 1.51058, 1.92926, 2.62925, 3.79495, 5.73702" \
+            "0.279577, 0.351562, 0.407938, 0.480344, 0.595696, 0.786277, 1.10375, 1.63111", \
+            "0.308525, 0.380426, 0.436758, 0.509251, 0.624963, 0.815998, 1.13278, 1.65908", \
+            "0.337742, 0.409582, 0.465848, 0.538306, 0.654049, 0.845197, 1.16219, 1.68928", \
+            "0.397061, 0.468683, 0.52485, 0.597286, 0.713079, 0.904394, 1.22163, 1.74928", \
+            "0.509091, 0.582415, 0.63884, 0.71138, 0.827245, 1.01867, 1.33611, 1.86385", \
+            "0.685422, 0.766439, 0.825345, 0.899036, 1.01534, 1.20666, 1.52384, 2.05168", \
+            "0.93833, 1.03473, 1.09944, 1.17611, 1.2934, 1.48457, 1.8015, 2.32894" \
           );
         }
-        rise_transition (TIMING_DELAY_7x7ds1) {
+        rise_transition (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.111948, 0.358757, 0.611642, 0.965173, 1.5503, 2.53035, 4.16397, 6.88667", \
-            "0.111949, 0.358684, 0.611567, 0.965091, 1.55024, 2.53041, 4.16393, 6.88662", \
-            "0.112045, 0.358682, 0.611553, 0.965059, 1.55016, 2.53027, 4.16388, 6.88657", \
-            "0.112559, 0.358737, 0.611528, 0.965041, 1.55007, 2.53023, 4.16385, 6.88654", \
-            "0.117063, 0.359716, 0.611671, 0.965076, 1.55017, 2.5302, 4.16381, 6.88654", \
-            "0.129593, 0.363142, 0.613571, 0.965994, 1.55053, 2.53022, 4.16381, 6.88653", \
-            "0.15732, 0.37344, 0.618249, 0.968331, 1.5523, 2.53131, 4.16416, 6.88654" \
+            "0.0774795, 0.140377, 0.204478, 0.29721, 0.455065, 0.724153, 1.17563, 1.92946", \
+            "0.0774349, 0.140321, 0.204406, 0.297119, 0.454995, 0.723942, 1.17543, 1.92952", \
+            "0.0774123, 0.140331, 0.204413, 0.297127, 0.454979, 0.72395, 1.17546, 1.92936", \
+            "0.0775344, 0.140467, 0.204547, 0.297202, 0.455002, 0.723953, 1.17543, 1.92931", \
+            "0.0833401, 0.14355, 0.206289, 0.298081, 0.455317, 0.724032, 1.17539, 1.92917", \
+            "0.101676, 0.158621, 0.217767, 0.306163, 0.460066, 0.726184, 1.17609, 1.92931", \
+            "0.134228, 0.189752, 0.243035, 0.324467, 0.471554, 0.732683, 1.17997, 1.93166" \
           );
         }
       }
       timing () {
         related_pin : "A";
-        sdf_cond : "B == 1'b0";
+        sdf_cond : "B == 1'b0 && RESET_B == 1'b1";
         timing_sense : positive_unate;
         timing_type : combinational;
-        when : "!B";
-        cell_fall (TIMING_DELAY_7x7ds1) {
+        when : "!B&RESET_B";
+        cell_fall (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.339556, 0.469512, 0.578487, 0.72553, 0.969547, 1.3749, 2.04988, 3.17499", \
-            "0.367628, 0.497986, 0.607619, 0.755634, 0.998302, 1.40303, 2.07791, 3.20286", \
-            "0.394708, 0.525086, 0.634821, 0.782923, 1.02556, 1.43058, 2.10541, 3.23031", \
-            "0.449918, 0.58056, 0.690558, 0.838914, 1.08183, 1.48705, 2.16188, 3.2867", \
-            "0.557975, 0.690019, 0.800505, 0.949174, 1.19236, 1.59778, 2.27268, 3.39746", \
-            "0.733561, 0.87322, 0.985244, 1.13452, 1.37782, 1.78344, 2.45845, 3.58323", \
-            "0.989036, 1.14359, 1.25925, 1.40982, 1.65367, 2.05939, 2.73402, 3.85832" \
+            "0.265897, 0.324783, 0.366784, 0.417276, 0.493512, 0.615271, 0.815284, 1.14647", \
+            "0.294696, 0.353525, 0.395558, 0.446167, 0.522705, 0.64481, 0.844459, 1.17489", \
+            "0.321601, 0.380321, 0.422355, 0.472995, 0.549574, 0.671735, 0.871463, 1.20234", \
+            "0.375765, 0.434364, 0.476431, 0.527146, 0.603818, 0.726077, 0.925997, 1.25712", \
+            "0.476646, 0.5375, 0.580249, 0.631316, 0.708231, 0.830659, 1.03069, 1.36191", \
+            "0.628852, 0.697457, 0.743783, 0.79757, 0.876474, 0.999898, 1.20002, 1.53096", \
+            "0.837047, 0.919354, 0.972417, 1.03133, 1.11436, 1.24017, 1.44105, 1.77207" \
           );
         }
-        fall_transition (TIMING_DELAY_7x7ds1) {
+        fall_transition (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0968921, 0.229141, 0.365792, 0.560935, 0.888552, 1.43975, 2.36002, 3.8944", \
-            "0.0968082, 0.228953, 0.365603, 0.560818, 0.888217, 1.43958, 2.3599, 3.89421", \
-            "0.0968857, 0.228951, 0.36559, 0.56072, 0.888068, 1.43951, 2.35975, 3.89412", \
-            "0.0971923, 0.229036, 0.365552, 0.560766, 0.888149, 1.43947, 2.35968, 3.89403", \
-            "0.100595, 0.229938, 0.365965, 0.560817, 0.888244, 1.4394, 2.35965, 3.89403", \
-            "0.115454, 0.239249, 0.371602, 0.563873, 0.889366, 1.43955, 2.35964, 3.89397", \
-            "0.143303, 0.259329, 0.38581, 0.573097, 0.894442, 1.44226, 2.3608, 3.89415" \
+            "0.0694611, 0.109591, 0.146994, 0.199383, 0.288232, 0.441608, 0.702965, 1.14314", \
+            "0.0694107, 0.10953, 0.146899, 0.19928, 0.288168, 0.44142, 0.702741, 1.14299", \
+            "0.069422, 0.109564, 0.146915, 0.19928, 0.288164, 0.441456, 0.702784, 1.14299", \
+            "0.0696085, 0.109776, 0.147058, 0.199355, 0.288134, 0.441451, 0.702647, 1.143", \
+            "0.0762957, 0.11425, 0.150144, 0.20132, 0.289151, 0.441867, 0.702909, 1.143", \
+            "0.0940085, 0.131109, 0.165295, 0.214069, 0.298711, 0.447714, 0.705592, 1.14367", \
+            "0.124729, 0.162343, 0.194117, 0.239109, 0.318437, 0.461496, 0.713886, 1.14825" \
           );
         }
       }
@@ -183,63 +183,63 @@ library (plmuller_c2r_1_slow_1p08V_125C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         when : "A&RESET_B";
-        cell_rise (TIMING_DELAY_7x7ds1) {
+        cell_rise (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.279027, 0.470098, 0.651128, 0.902926, 1.3208, 2.0195, 3.18373, 5.12454", \
-            "0.306282, 0.49763, 0.679575, 0.931721, 1.34825, 2.04644, 3.21061, 5.15136", \
-            "0.335436, 0.526618, 0.709077, 0.961692, 1.37896, 2.07745, 3.24162, 5.18233", \
-            "0.395148, 0.586653, 0.769798, 1.023, 1.44054, 2.13913, 3.30343, 5.24413", \
-            "0.501567, 0.694422, 0.877888, 1.1317, 1.55015, 2.24947, 3.41407, 5.35489", \
-            "0.65576, 0.85063, 1.03429, 1.28841, 1.70693, 2.40665, 3.57173, 5.51289", \
-            "0.859884, 1.06368, 1.24648, 1.49999, 1.91879, 2.6187, 3.78387, 5.72545" \
+            "0.276617, 0.348638, 0.405016, 0.477402, 0.592716, 0.783194, 1.10062, 1.62783", \
+            "0.30338, 0.375276, 0.431587, 0.504035, 0.619656, 0.810561, 1.12709, 1.65361", \
+            "0.33252, 0.404336, 0.460555, 0.532963, 0.648637, 0.83968, 1.1565, 1.68349", \
+            "0.393638, 0.465181, 0.521282, 0.593633, 0.709343, 0.900573, 1.21771, 1.7452", \
+            "0.512852, 0.586228, 0.642495, 0.714874, 0.830545, 1.02183, 1.3391, 1.86671", \
+            "0.692126, 0.775495, 0.83435, 0.907779, 1.02391, 1.2151, 1.5319, 2.05943", \
+            "0.937035, 1.03987, 1.1061, 1.1826, 1.29909, 1.48961, 1.80639, 2.3339" \
           );
         }
-        rise_transition (TIMING_DELAY_7x7ds1) {
+        rise_transition (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.111996, 0.358816, 0.611679, 0.965274, 1.55033, 2.53039, 4.164, 6.88667", \
-            "0.111971, 0.358729, 0.611581, 0.965086, 1.55019, 2.53024, 4.1639, 6.88664", \
-            "0.112086, 0.358719, 0.611534, 0.965086, 1.55014, 2.53025, 4.16389, 6.88661", \
-            "0.112783, 0.358763, 0.61155, 0.964983, 1.5501, 2.53024, 4.16383, 6.88651", \
-            "0.118546, 0.360111, 0.611688, 0.965044, 1.55013, 2.53017, 4.16377, 6.88648", \
-            "0.133928, 0.36401, 0.614429, 0.966667, 1.55074, 2.53016, 4.16374, 6.88644", \
-            "0.167805, 0.375191, 0.61906, 0.969276, 1.55337, 2.53205, 4.16428, 6.88644" \
+            "0.0774955, 0.140395, 0.204505, 0.297267, 0.455144, 0.724137, 1.17575, 1.9295", \
+            "0.0774522, 0.140328, 0.204446, 0.297168, 0.455029, 0.724037, 1.17552, 1.9294", \
+            "0.0774409, 0.140348, 0.204459, 0.297168, 0.454999, 0.723997, 1.17551, 1.92935", \
+            "0.0775602, 0.14052, 0.204589, 0.297236, 0.455, 0.72395, 1.17537, 1.92932", \
+            "0.0856589, 0.14446, 0.206708, 0.298251, 0.455361, 0.72398, 1.17535, 1.92918", \
+            "0.110876, 0.164008, 0.220879, 0.308062, 0.461174, 0.726802, 1.17631, 1.92917", \
+            "0.149143, 0.203501, 0.252708, 0.330163, 0.474227, 0.734085, 1.18129, 1.93263" \
           );
         }
       }
       timing () {
         related_pin : "B";
-        sdf_cond : "A == 1'b0";
+        sdf_cond : "A == 1'b0 && RESET_B == 1'b1";
         timing_sense : positive_unate;
         timing_type : combinational;
-        when : "!A";
-        cell_fall (TIMING_DELAY_7x7ds1) {
+        when : "!A&RESET_B";
+        cell_fall (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.365642, 0.495855, 0.604268, 0.751155, 0.995082, 1.40057, 2.07574, 3.20101", \
-            "0.388397, 0.518808, 0.628102, 0.775773, 1.01769, 1.42248, 2.0976, 3.22281", \
-            "0.415886, 0.546113, 0.655547, 0.803359, 1.04571, 1.45073, 2.12577, 3.25092", \
-            "0.475925, 0.60616, 0.715915, 0.864018, 1.10668, 1.51192, 2.18691, 3.31195", \
-            "0.598559, 0.730476, 0.840961, 0.989564, 1.23268, 1.63811, 2.3132, 3.43822", \
-            "0.795939, 0.935641, 1.04771, 1.19721, 1.44069, 1.84676, 2.52233, 3.64769", \
-            "1.06729, 1.22483, 1.33985, 1.49003, 1.73404, 2.14066, 2.81574, 3.94091" \
+            "0.281329, 0.340382, 0.382412, 0.432862, 0.508984, 0.630497, 0.830761, 1.16179", \
+            "0.307447, 0.366337, 0.408387, 0.458965, 0.535418, 0.657384, 0.856747, 1.18713", \
+            "0.335764, 0.394488, 0.436506, 0.487117, 0.563626, 0.685683, 0.88529, 1.21601", \
+            "0.395726, 0.45424, 0.496265, 0.546941, 0.623569, 0.745763, 0.945568, 1.27669", \
+            "0.511926, 0.572533, 0.615122, 0.666204, 0.743202, 0.865722, 1.06579, 1.39706", \
+            "0.680978, 0.751925, 0.798522, 0.852121, 0.930801, 1.05432, 1.25449, 1.58563", \
+            "0.898379, 0.986947, 1.04231, 1.10203, 1.18477, 1.30971, 1.5101, 1.84138" \
           );
         }
-        fall_transition (TIMING_DELAY_7x7ds1) {
+        fall_transition (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0968891, 0.229169, 0.365883, 0.561181, 0.888664, 1.43995, 2.36001, 3.89435", \
-            "0.0968141, 0.229043, 0.365769, 0.560921, 0.888389, 1.43971, 2.3599, 3.8943", \
-            "0.0968464, 0.22902, 0.365716, 0.560793, 0.888324, 1.43957, 2.35983, 3.89423", \
-            "0.0971765, 0.229107, 0.365618, 0.560815, 0.888252, 1.43936, 2.35975, 3.89411", \
-            "0.100185, 0.229911, 0.365986, 0.560834, 0.888238, 1.43939, 2.35963, 3.894", \
-            "0.11969, 0.239931, 0.372092, 0.564268, 0.889592, 1.43947, 2.35966, 3.89396", \
-            "0.156417, 0.263795, 0.387451, 0.573758, 0.895526, 1.44352, 2.3617, 3.89412" \
+            "0.0694746, 0.109585, 0.14699, 0.199411, 0.288343, 0.441637, 0.703012, 1.14317", \
+            "0.0694197, 0.109526, 0.146922, 0.199306, 0.288215, 0.441531, 0.702894, 1.1431", \
+            "0.0694142, 0.109573, 0.146942, 0.199306, 0.28814, 0.44152, 0.702813, 1.14302", \
+            "0.0695678, 0.109804, 0.147098, 0.199393, 0.288167, 0.441512, 0.702774, 1.14284", \
+            "0.0771994, 0.114109, 0.149874, 0.201087, 0.289099, 0.441831, 0.7029, 1.14298", \
+            "0.102651, 0.136809, 0.168763, 0.215911, 0.299654, 0.448222, 0.705967, 1.14374", \
+            "0.140808, 0.177627, 0.206392, 0.247553, 0.322842, 0.463249, 0.714951, 1.14954" \
           );
         }
       }
@@ -249,30 +249,30 @@ library (plmuller_c2r_1_slow_1p08V_125C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         when : "A&B";
-        cell_rise (TIMING_DELAY_7x7ds1) {
+        cell_rise (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.289562, 0.48017, 0.660078, 0.910368, 1.3279, 2.0257, 3.18906, 5.12915", \
-            "0.321205, 0.51266, 0.693905, 0.945086, 1.36046, 2.05821, 3.22145, 5.16141", \
-            "0.346866, 0.538054, 0.719956, 0.971868, 1.38848, 2.08611, 3.24933, 5.18919", \
-            "0.389533, 0.581324, 0.764146, 1.01681, 1.4337, 2.13145, 3.29473, 5.23454", \
-            "0.460246, 0.653423, 0.836885, 1.09037, 1.50821, 2.20668, 3.37027, 5.31008", \
-            "0.565912, 0.761646, 0.944866, 1.19864, 1.61707, 2.31624, 3.48047, 5.4206", \
-            "0.701618, 0.906662, 1.09083, 1.34443, 1.7623, 2.4614, 3.62626, 5.56704" \
+            "0.284614, 0.356647, 0.413001, 0.485304, 0.600399, 0.790606, 1.10761, 1.63466", \
+            "0.315776, 0.387701, 0.444043, 0.516502, 0.632079, 0.822857, 1.13902, 1.66437", \
+            "0.341518, 0.413372, 0.46962, 0.542046, 0.657697, 0.848686, 1.16553, 1.69256", \
+            "0.386466, 0.458037, 0.514197, 0.586611, 0.702356, 0.893549, 1.21068, 1.73813", \
+            "0.461421, 0.535039, 0.59193, 0.664538, 0.780338, 0.97163, 1.28885, 1.8164", \
+            "0.575939, 0.654374, 0.71307, 0.786966, 0.903599, 1.09551, 1.41272, 1.94024", \
+            "0.736064, 0.825507, 0.88872, 0.96533, 1.0833, 1.27528, 1.59274, 2.1207" \
           );
         }
-        rise_transition (TIMING_DELAY_7x7ds1) {
+        rise_transition (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.111914, 0.35873, 0.611588, 0.965196, 1.55041, 2.53038, 4.16392, 6.88662", \
-            "0.111952, 0.358703, 0.611543, 0.965075, 1.55021, 2.5303, 4.1639, 6.88661", \
-            "0.112041, 0.358715, 0.611557, 0.965048, 1.55018, 2.53031, 4.1639, 6.88659", \
-            "0.112793, 0.358783, 0.611542, 0.965073, 1.5502, 2.53028, 4.16387, 6.8866", \
-            "0.114883, 0.359638, 0.611872, 0.965095, 1.55016, 2.53026, 4.16387, 6.88659", \
-            "0.12448, 0.361047, 0.611938, 0.965018, 1.55011, 2.53025, 4.16385, 6.88655", \
-            "0.148148, 0.372468, 0.617296, 0.966192, 1.55006, 2.5298, 4.1636, 6.88654" \
+            "0.0774305, 0.140314, 0.204412, 0.297142, 0.455037, 0.724024, 1.17553, 1.92947", \
+            "0.0774459, 0.140319, 0.204421, 0.297155, 0.45499, 0.724001, 1.17551, 1.9294", \
+            "0.0774243, 0.140346, 0.204438, 0.297172, 0.454999, 0.723943, 1.17547, 1.9294", \
+            "0.0776321, 0.140563, 0.204599, 0.297252, 0.455046, 0.72397, 1.17548, 1.92938", \
+            "0.0823075, 0.144037, 0.206997, 0.298667, 0.455525, 0.724069, 1.17548, 1.92931", \
+            "0.0928651, 0.15369, 0.215175, 0.304969, 0.460086, 0.726731, 1.1767, 1.92939", \
+            "0.117194, 0.17675, 0.234676, 0.320078, 0.470044, 0.732504, 1.18031, 1.9322" \
           );
         }
       }
@@ -280,117 +280,117 @@ library (plmuller_c2r_1_slow_1p08V_125C) {
         related_pin : "RESET_B";
         timing_sense : positive_unate;
         timing_type : clear;
-        cell_fall (TIMING_DELAY_7x7ds1) {
+        cell_fall (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.23806, 0.350116, 0.455793, 0.602258, 0.847534, 1.25502, 1.93318, 3.06218", \
-            "0.27165, 0.384878, 0.491154, 0.638414, 0.881171, 1.28811, 1.96618, 3.0951", \
-            "0.307079, 0.421036, 0.527496, 0.674949, 0.918191, 1.32522, 2.00325, 3.13214", \
-            "0.379763, 0.495017, 0.601965, 0.749638, 0.993197, 1.40035, 2.07826, 3.20705", \
-            "0.518525, 0.635519, 0.742871, 0.890824, 1.13463, 1.54184, 2.21964, 3.34834", \
-            "0.730337, 0.853766, 0.961467, 1.10937, 1.35302, 1.76008, 2.43777, 3.56637", \
-            "1.03211, 1.16972, 1.2793, 1.42767, 1.67139, 2.07782, 2.75493, 3.88318" \
+            "0.173231, 0.218309, 0.253399, 0.298707, 0.371198, 0.491215, 0.691439, 1.02384", \
+            "0.207458, 0.252669, 0.287925, 0.33342, 0.406249, 0.526609, 0.725943, 1.05736", \
+            "0.242838, 0.287972, 0.323341, 0.368953, 0.441891, 0.562396, 0.762139, 1.09422", \
+            "0.314833, 0.360033, 0.395516, 0.441262, 0.514316, 0.634952, 0.834761, 1.16678", \
+            "0.439256, 0.488636, 0.525089, 0.57116, 0.64418, 0.764739, 0.964709, 1.29716", \
+            "0.615636, 0.675141, 0.715284, 0.763363, 0.837302, 0.957916, 1.15747, 1.48932", \
+            "0.855529, 0.931075, 0.978634, 1.03155, 1.10817, 1.22942, 1.42897, 1.76069" \
           );
         }
-        fall_transition (TIMING_DELAY_7x7ds1) {
+        fall_transition (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0744955, 0.219065, 0.364615, 0.565313, 0.895854, 1.44847, 2.36944, 3.9041", \
-            "0.0744056, 0.218914, 0.364514, 0.565283, 0.895731, 1.4486, 2.36927, 3.90404", \
-            "0.0745728, 0.21885, 0.364516, 0.5652, 0.895759, 1.44848, 2.36933, 3.90408", \
-            "0.0750646, 0.21876, 0.364361, 0.56516, 0.895833, 1.44859, 2.36924, 3.90403", \
-            "0.0807948, 0.219437, 0.364263, 0.564903, 0.895418, 1.44843, 2.36913, 3.90397", \
-            "0.0993183, 0.226953, 0.367642, 0.566083, 0.895868, 1.44839, 2.36932, 3.9041", \
-            "0.130755, 0.247202, 0.382208, 0.575881, 0.900996, 1.45045, 2.37022, 3.90459" \
+            "0.0475793, 0.086067, 0.126279, 0.183784, 0.279801, 0.439928, 0.705878, 1.14825", \
+            "0.0476004, 0.086032, 0.126205, 0.183743, 0.27977, 0.439967, 0.705749, 1.14836", \
+            "0.0477017, 0.0861111, 0.126228, 0.183708, 0.279756, 0.439968, 0.705719, 1.14828", \
+            "0.0488745, 0.0863306, 0.126241, 0.183633, 0.279628, 0.439774, 0.705651, 1.14832", \
+            "0.0617974, 0.0944148, 0.131015, 0.186221, 0.280609, 0.439897, 0.705617, 1.14812", \
+            "0.0852703, 0.11598, 0.148208, 0.19936, 0.289329, 0.444313, 0.707385, 1.14863", \
+            "0.12008, 0.152226, 0.181626, 0.227021, 0.310457, 0.459653, 0.717165, 1.15409" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
-        rise_power (POWER_7x7ds1) {
+        rise_power (POWER_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00417921, 0.00433824, 0.00432148, 0.00432958, 0.00433991, 0.00429047, 0.00429388, 0.0042955", \
-            "0.00410174, 0.00426745, 0.00427721, 0.00427048, 0.0042381, 0.00423743, 0.00424115, 0.00424579", \
-            "0.00405302, 0.00421191, 0.00423675, 0.00424022, 0.00425422, 0.00428052, 0.00428756, 0.00429004", \
-            "0.00395818, 0.00412046, 0.00416829, 0.00419549, 0.00420799, 0.00422845, 0.00424452, 0.00424894", \
-            "0.00386319, 0.00402376, 0.00408858, 0.00413276, 0.00416609, 0.00419666, 0.00423101, 0.00424666", \
-            "0.00385652, 0.00399696, 0.00406505, 0.0041208, 0.0041758, 0.00423911, 0.00430227, 0.00434363", \
-            "0.0040537, 0.0041654, 0.00422895, 0.00428646, 0.00435122, 0.00443019, 0.00452385, 0.00460128" \
+            "0.00577066, 0.00593789, 0.00605904, 0.00615905, 0.00623073, 0.00627328, 0.00631411, 0.00634052", \
+            "0.00566884, 0.00583392, 0.00595248, 0.00605455, 0.00613675, 0.0061878, 0.00620302, 0.00619356", \
+            "0.00562194, 0.00578061, 0.0058902, 0.00598806, 0.00607345, 0.00613356, 0.00616234, 0.00620213", \
+            "0.00556849, 0.0056945, 0.00578724, 0.00587745, 0.00596806, 0.00605224, 0.00613131, 0.00624519", \
+            "0.00551728, 0.00559658, 0.00567279, 0.00575479, 0.0058472, 0.00593614, 0.00599148, 0.00600622", \
+            "0.00563971, 0.00563045, 0.00567405, 0.0057337, 0.00581233, 0.00590398, 0.00600084, 0.00610392", \
+            "0.00614788, 0.00599434, 0.00598729, 0.0060087, 0.00605688, 0.00612846, 0.00621871, 0.00633065" \
           );
         }
-        fall_power (POWER_7x7ds1) {
+        fall_power (POWER_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00691596, 0.00705921, 0.00709055, 0.00707392, 0.00710745, 0.00714894, 0.0071648, 0.00718379", \
-            "0.00684018, 0.00700044, 0.00701953, 0.00702785, 0.00703346, 0.00702933, 0.00704303, 0.0070572", \
-            "0.00679711, 0.00695971, 0.00698389, 0.00699797, 0.00700939, 0.00703482, 0.0070467, 0.00705781", \
-            "0.006732, 0.00690127, 0.00694041, 0.0069671, 0.00699439, 0.00701768, 0.00702951, 0.00703668", \
-            "0.00664636, 0.0068325, 0.00689597, 0.00694525, 0.00699803, 0.00703478, 0.00705217, 0.0070561", \
-            "0.00663948, 0.00681502, 0.00689322, 0.00696317, 0.00704029, 0.00710631, 0.00714082, 0.00714809", \
-            "0.00683592, 0.00698327, 0.00706568, 0.00714761, 0.00724593, 0.00734275, 0.0074066, 0.00742708" \
+            "0.00948487, 0.00968784, 0.00978796, 0.00984612, 0.00989766, 0.00993533, 0.00996137, 0.00998973", \
+            "0.00942192, 0.009622, 0.00972872, 0.00979662, 0.00984221, 0.00987453, 0.00988715, 0.00990671", \
+            "0.00938386, 0.00956956, 0.00967543, 0.0097489, 0.00980192, 0.00984143, 0.00987813, 0.00989478", \
+            "0.00932742, 0.00947912, 0.00958236, 0.00966569, 0.00973517, 0.00979219, 0.00984213, 0.00987542", \
+            "0.00929599, 0.00939108, 0.00948309, 0.00957105, 0.00965849, 0.00974174, 0.00982282, 0.00989041", \
+            "0.00944627, 0.00943488, 0.00949327, 0.00956544, 0.00965279, 0.00975013, 0.0098564, 0.00995176", \
+            "0.0099841, 0.009805, 0.00980363, 0.00983745, 0.00990061, 0.00999293, 0.0101106, 0.0102333" \
           );
         }
       }
       internal_power () {
         related_pin : "B";
-        rise_power (POWER_7x7ds1) {
+        rise_power (POWER_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00456894, 0.0046944, 0.00466158, 0.00464567, 0.0046302, 0.00458219, 0.00457495, 0.00457366", \
-            "0.00449013, 0.00462728, 0.00461832, 0.00459349, 0.00455824, 0.00453672, 0.00452762, 0.00452611", \
-            "0.00442373, 0.00455424, 0.00456555, 0.004556, 0.00455427, 0.00455496, 0.00454811, 0.0045412", \
-            "0.00430547, 0.00444573, 0.00448402, 0.00450164, 0.00450098, 0.00449641, 0.0044934, 0.00448822", \
-            "0.00422356, 0.00436523, 0.00442169, 0.00445749, 0.00447721, 0.00448515, 0.00449803, 0.00449782", \
-            "0.00426677, 0.00439264, 0.00445432, 0.00450406, 0.00454762, 0.00459131, 0.00462545, 0.00464338", \
-            "0.00454765, 0.00464575, 0.00470484, 0.00475796, 0.00481484, 0.00487634, 0.00493991, 0.00498635" \
+            "0.00626128, 0.00642842, 0.00654696, 0.00663606, 0.00669592, 0.00671575, 0.00673176, 0.00673354", \
+            "0.00616783, 0.00633168, 0.00644634, 0.00654084, 0.00661048, 0.00664099, 0.0066401, 0.00662655", \
+            "0.0061092, 0.00626411, 0.00636721, 0.00645675, 0.00653108, 0.00657603, 0.00659186, 0.00659948", \
+            "0.00604363, 0.0061577, 0.00624136, 0.00632248, 0.00640377, 0.00647959, 0.00654463, 0.00663605", \
+            "0.00602314, 0.00607468, 0.00613847, 0.00621052, 0.00629284, 0.00637437, 0.00641776, 0.0064176", \
+            "0.00623852, 0.00618513, 0.00621241, 0.00626005, 0.00632806, 0.00641133, 0.00649711, 0.00658118", \
+            "0.00689446, 0.00667461, 0.00664542, 0.00665104, 0.00668493, 0.00674481, 0.00682319, 0.00691915" \
           );
         }
-        fall_power (POWER_7x7ds1) {
+        fall_power (POWER_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00704832, 0.00719614, 0.00718616, 0.00714619, 0.0071575, 0.00717448, 0.0071802, 0.007191", \
-            "0.00687521, 0.00703268, 0.00702597, 0.00700792, 0.00699023, 0.00698656, 0.00698939, 0.00699772", \
-            "0.00678859, 0.00694143, 0.00694267, 0.00693187, 0.00692157, 0.00691777, 0.00691848, 0.00692392", \
-            "0.00668885, 0.00683582, 0.00685651, 0.0068608, 0.0068625, 0.00686507, 0.00686496, 0.00686673", \
-            "0.00655588, 0.00672929, 0.00678376, 0.00681719, 0.00684448, 0.00685759, 0.00686265, 0.00686216", \
-            "0.00651314, 0.00667727, 0.00675169, 0.00681281, 0.00687383, 0.00692403, 0.00695174, 0.00696121", \
-            "0.00672532, 0.00685617, 0.00693347, 0.00700592, 0.0070858, 0.00715903, 0.00720754, 0.00723176" \
+            "0.00942091, 0.00963322, 0.00973414, 0.00978382, 0.00980551, 0.00980996, 0.0098183, 0.00982667", \
+            "0.00928081, 0.00948607, 0.00959339, 0.00965297, 0.00968036, 0.00968858, 0.00968594, 0.00968581", \
+            "0.00920252, 0.00938928, 0.00949236, 0.00955817, 0.00959567, 0.00961238, 0.00962075, 0.00961678", \
+            "0.00911351, 0.00925342, 0.00934768, 0.00942262, 0.00948103, 0.00951996, 0.00954615, 0.00955807", \
+            "0.00904192, 0.00911432, 0.0091977, 0.00928079, 0.0093642, 0.00943899, 0.00950055, 0.00954317", \
+            "0.00923187, 0.00916657, 0.00920641, 0.00926683, 0.00934507, 0.0094344, 0.00952568, 0.00960518", \
+            "0.00988514, 0.00962268, 0.00958977, 0.00960204, 0.00964806, 0.00972359, 0.00982051, 0.0099185" \
           );
         }
       }
       internal_power () {
         related_pin : "RESET_B";
-        rise_power (POWER_7x7ds1) {
+        rise_power (POWER_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00458348, 0.00469924, 0.00462974, 0.00457396, 0.00453633, 0.00445713, 0.00443296, 0.00441688", \
-            "0.00452515, 0.00466635, 0.00462978, 0.00456486, 0.0044897, 0.00444406, 0.00441457, 0.00439417", \
-            "0.00448434, 0.00461448, 0.00460247, 0.00456301, 0.00450798, 0.00448606, 0.00445579, 0.00442978", \
-            "0.00437471, 0.0045253, 0.00455053, 0.00454538, 0.00451295, 0.00447935, 0.00445185, 0.00442541", \
-            "0.00429829, 0.00446241, 0.00451456, 0.00453721, 0.00454141, 0.00452425, 0.00450854, 0.00448469", \
-            "0.00431941, 0.00447654, 0.00454233, 0.00458799, 0.00462316, 0.00464977, 0.00466404, 0.0046551", \
-            "0.00457023, 0.0047045, 0.00477288, 0.00482947, 0.00488563, 0.00494561, 0.00499816, 0.00502507" \
+            "0.00631733, 0.00648699, 0.00660589, 0.00669318, 0.00673455, 0.00672564, 0.00670778, 0.00668523", \
+            "0.00624987, 0.00641585, 0.006534, 0.00662876, 0.00668788, 0.00669416, 0.00666797, 0.00662144", \
+            "0.00621806, 0.00637669, 0.0064836, 0.0065736, 0.00664072, 0.00666484, 0.00665537, 0.00660841", \
+            "0.0061765, 0.0062936, 0.00638431, 0.00647109, 0.00655159, 0.00661476, 0.0066589, 0.00671626", \
+            "0.00610974, 0.00620907, 0.00629525, 0.00638289, 0.00647522, 0.00655481, 0.00658949, 0.00658422", \
+            "0.00621386, 0.00626315, 0.00633053, 0.00640672, 0.00649695, 0.0065907, 0.00667554, 0.00674781", \
+            "0.00672217, 0.00666096, 0.00668913, 0.00673811, 0.00680901, 0.00689727, 0.00699472, 0.0070955" \
           );
         }
-        fall_power (POWER_7x7ds1) {
+        fall_power (POWER_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00793045, 0.00786438, 0.00785434, 0.00782921, 0.00788161, 0.00794011, 0.00798144, 0.00805961", \
-            "0.00779357, 0.00779977, 0.00777072, 0.00775313, 0.00773299, 0.00776698, 0.00781185, 0.0078735", \
-            "0.00771612, 0.0077708, 0.00775198, 0.00773919, 0.00773623, 0.00774573, 0.00778628, 0.00784057", \
-            "0.00761588, 0.00774348, 0.00775421, 0.00775268, 0.00775011, 0.00776872, 0.00780237, 0.00784746", \
-            "0.0075749, 0.00775351, 0.0078039, 0.00783481, 0.00787102, 0.00790725, 0.00793471, 0.00796839", \
-            "0.0076867, 0.00787438, 0.00795169, 0.00800937, 0.00806294, 0.00810365, 0.00813291, 0.00815857", \
-            "0.00810553, 0.00827103, 0.00835975, 0.00843886, 0.00852028, 0.00859184, 0.0086385, 0.00866425" \
+            "0.0101239, 0.0103538, 0.0103859, 0.0103801, 0.0103965, 0.010399, 0.010434, 0.0104805", \
+            "0.00998558, 0.0102407, 0.010303, 0.0103202, 0.0103228, 0.0103219, 0.0103242, 0.0102995", \
+            "0.00991198, 0.0101461, 0.0102299, 0.0102711, 0.0102907, 0.0103009, 0.0103114, 0.0102882", \
+            "0.00981952, 0.0100286, 0.0101338, 0.0102082, 0.0102619, 0.010295, 0.0103248, 0.0103607", \
+            "0.00985674, 0.0100042, 0.0101073, 0.0101984, 0.0102838, 0.0103571, 0.0104275, 0.0105072", \
+            "0.010177, 0.0102126, 0.0102864, 0.0103689, 0.010463, 0.0105602, 0.0106549, 0.0107397", \
+            "0.0110344, 0.0108941, 0.0109107, 0.010958, 0.0110334, 0.0111328, 0.0112481, 0.0113632" \
           );
         }
       }
@@ -398,23 +398,23 @@ library (plmuller_c2r_1_slow_1p08V_125C) {
     pin (A) {
       direction : input;
       max_transition : 2.5074;
-      capacitance : 0.00294309;
-      rise_capacitance : 0.00293462;
-      rise_capacitance_range (0.0027685, 0.00308616);
-      fall_capacitance : 0.00295157;
-      fall_capacitance_range (0.00282957, 0.00310197);
+      capacitance : 0.00324887;
+      rise_capacitance : 0.00323498;
+      rise_capacitance_range (0.00305919, 0.00343653);
+      fall_capacitance : 0.00326276;
+      fall_capacitance_range (0.00311994, 0.0034127);
       internal_power () {
         when : "!B&!RESET_B&!Q";
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00135884, -0.00136124, -0.00136149, -0.00136174, -0.00136186, -0.00136197, -0.0013621" \
+            "-0.00173639, -0.00174016, -0.00174052, -0.00174091, -0.00174104, -0.00174114, -0.00174142" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00134909, 0.00134896, 0.00134882, 0.00134856, 0.00134855, 0.00134861, 0.00134877" \
+            "0.00172762, 0.00172757, 0.00172733, 0.00172697, 0.00172691, 0.00172694, 0.00172706" \
           );
         }
       }
@@ -423,13 +423,13 @@ library (plmuller_c2r_1_slow_1p08V_125C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00130237, -0.00130364, -0.00130372, -0.00130365, -0.00130327, -0.00130225, -0.00130062" \
+            "-0.00167821, -0.00168062, -0.0016808, -0.00168081, -0.00168046, -0.00167934, -0.00167769" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00132799, 0.00130852, 0.00130557, 0.00130334, 0.00130194, 0.00130105, 0.00130036" \
+            "0.00170438, 0.00168523, 0.00168237, 0.00168018, 0.00167874, 0.00167798, 0.00167722" \
           );
         }
       }
@@ -438,13 +438,13 @@ library (plmuller_c2r_1_slow_1p08V_125C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00104003, -0.00104618, -0.00104714, -0.00104633, -0.00104246, -0.00103219, -0.00101122" \
+            "-0.00142048, -0.00143065, -0.00143279, -0.00143302, -0.00142962, -0.00141908, -0.00139671" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00150649, 0.00150797, 0.00150945, 0.00151247, 0.00151917, 0.00153227, 0.00155586" \
+            "0.00186784, 0.00186916, 0.00187104, 0.0018745, 0.00188246, 0.00189796, 0.00192518" \
           );
         }
       }
@@ -453,13 +453,13 @@ library (plmuller_c2r_1_slow_1p08V_125C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.0012509, -0.00129843, -0.00131048, -0.00132137, -0.0013308, -0.00133921, -0.00134675" \
+            "-0.00150723, -0.00157819, -0.00159571, -0.00161149, -0.00162504, -0.00163706, -0.00164794" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00157175, 0.00157866, 0.0015769, 0.00157697, 0.00157727, 0.00157796, 0.00157905" \
+            "0.00191512, 0.00192205, 0.00192069, 0.00192097, 0.00192147, 0.00192259, 0.00192425" \
           );
         }
       }
@@ -467,23 +467,23 @@ library (plmuller_c2r_1_slow_1p08V_125C) {
     pin (B) {
       direction : input;
       max_transition : 2.5074;
-      capacitance : 0.00289656;
-      rise_capacitance : 0.00288071;
-      rise_capacitance_range (0.00268821, 0.0030918);
-      fall_capacitance : 0.00291242;
-      fall_capacitance_range (0.00272765, 0.00323209);
+      capacitance : 0.00310668;
+      rise_capacitance : 0.00309376;
+      rise_capacitance_range (0.00289655, 0.00335961);
+      fall_capacitance : 0.0031196;
+      fall_capacitance_range (0.00294166, 0.00347547);
       internal_power () {
         when : "!A&!RESET_B&!Q";
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.0010484, -0.00105028, -0.00105, -0.00104962, -0.00104895, -0.00104784, -0.00104588" \
+            "-0.00132926, -0.00133228, -0.00133203, -0.00133168, -0.00133089, -0.00132964, -0.00132751" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0011246, 0.00112733, 0.00112807, 0.00112869, 0.00112965, 0.00113112, 0.00113333" \
+            "0.00140348, 0.00140637, 0.00140717, 0.00140782, 0.00140888, 0.00141042, 0.00141286" \
           );
         }
       }
@@ -492,13 +492,13 @@ library (plmuller_c2r_1_slow_1p08V_125C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.000881577, -0.000882087, -0.000881954, -0.000881606, -0.00088103, -0.000880041, -0.000878379" \
+            "-0.00115868, -0.00116024, -0.00116011, -0.00115978, -0.00115914, -0.001158, -0.0011561" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00113339, 0.00109713, 0.00109219, 0.00108903, 0.00108718, 0.00108649, 0.00108701" \
+            "0.00141047, 0.00137452, 0.00136981, 0.00136688, 0.00136511, 0.00136464, 0.00136552" \
           );
         }
       }
@@ -507,13 +507,13 @@ library (plmuller_c2r_1_slow_1p08V_125C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.000731994, -0.000739501, -0.000740583, -0.000738675, -0.000732438, -0.000718996, -0.000693442" \
+            "-0.00101344, -0.00102507, -0.00102743, -0.00102656, -0.00102076, -0.00100668, -0.000979758" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00109763, 0.00110052, 0.00110295, 0.00110728, 0.00111676, 0.00113505, 0.00116683" \
+            "0.00135857, 0.0013618, 0.00136473, 0.00137001, 0.00138122, 0.00140267, 0.00143887" \
           );
         }
       }
@@ -522,13 +522,13 @@ library (plmuller_c2r_1_slow_1p08V_125C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.000894065, -0.000910428, -0.000914228, -0.000917511, -0.000920343, -0.000922712, -0.00092457" \
+            "-0.00101258, -0.00103792, -0.00104385, -0.00104892, -0.00105313, -0.00105654, -0.00105918" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0011908, 0.00119658, 0.0011956, 0.00119569, 0.00119565, 0.00119555, 0.00119541" \
+            "0.00138682, 0.00139205, 0.00139149, 0.00139138, 0.00139132, 0.00139119, 0.00139101" \
           );
         }
       }
@@ -536,23 +536,23 @@ library (plmuller_c2r_1_slow_1p08V_125C) {
     pin (RESET_B) {
       direction : input;
       max_transition : 2.5074;
-      capacitance : 0.00256953;
-      rise_capacitance : 0.00260977;
-      rise_capacitance_range (0.00252331, 0.0026833);
-      fall_capacitance : 0.00252928;
-      fall_capacitance_range (0.00247325, 0.00257352);
+      capacitance : 0.00267667;
+      rise_capacitance : 0.00270653;
+      rise_capacitance_range (0.00263084, 0.00275612);
+      fall_capacitance : 0.00264681;
+      fall_capacitance_range (0.00262785, 0.00269417);
       internal_power () {
         when : "!A&!B&!Q";
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.000852156, -0.000853482, -0.000853561, -0.000853605, -0.000853616, -0.000853721, -0.000853685" \
+            "-0.0010066, -0.0010088, -0.00100888, -0.00100896, -0.00100898, -0.00100909, -0.00100909" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.000861854, 0.000855455, 0.000854106, 0.000853662, 0.000854529, 0.000857256, 0.000862338" \
+            "0.00101693, 0.00101046, 0.00100904, 0.00100866, 0.00100968, 0.00101263, 0.00101793" \
           );
         }
       }
@@ -561,13 +561,13 @@ library (plmuller_c2r_1_slow_1p08V_125C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.000738607, -0.000737811, -0.000737093, -0.000735618, -0.00073286, -0.00072864, -0.000722923" \
+            "-0.00088982, -0.000889995, -0.000889129, -0.000887522, -0.000884463, -0.000879918, -0.000873966" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.000860106, 0.000854404, 0.000853369, 0.000853335, 0.000854553, 0.000857478, 0.000862158" \
+            "0.00101547, 0.00100974, 0.00100859, 0.00100869, 0.00101009, 0.00101332, 0.0010182" \
           );
         }
       }
@@ -576,13 +576,13 @@ library (plmuller_c2r_1_slow_1p08V_125C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.000756336, -0.000756379, -0.000756517, -0.000756626, -0.000756612, -0.0007566, -0.000756664" \
+            "-0.0009079, -0.000908976, -0.000909097, -0.000909268, -0.000909243, -0.000909228, -0.000909371" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.000847305, 0.000841127, 0.000839395, 0.000837803, 0.000836454, 0.00083531, 0.000834377" \
+            "0.00100229, 0.000995983, 0.000994097, 0.0009924, 0.000990951, 0.000989814, 0.000988767" \
           );
         }
       }

@@ -41,42 +41,54 @@ library (plmuller_c2_1_typ_1p20V_25C) {
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
+  lu_table_template (TIMING_DELAY_7x8ds1) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+  }
   power_lut_template (POWER_7x7ds1) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
+  power_lut_template (POWER_7x8ds1) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+  }
   power_lut_template (passive_POWER_7x1ds1) {
     variable_1 : input_transition_time;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
   }
   cell (c2_1) {
-    area : 18.144;
+    area : 19.9584;
     cell_footprint : "c2";
-    cell_leakage_power : 54.8335;
+    cell_leakage_power : 109.478;
     leakage_power () {
-      value : 43.654;
+      value : 111.128;
       when : "!A&!B&!Q";
     }
     leakage_power () {
-      value : 49.9129;
+      value : 112.284;
       when : "!A&B&!Q";
     }
     leakage_power () {
-      value : 66.5248;
+      value : 118.761;
       when : "!A&B&Q";
     }
     leakage_power () {
-      value : 56.668;
+      value : 119.048;
       when : "A&!B&!Q";
     }
     leakage_power () {
-      value : 60.6515;
+      value : 108.861;
       when : "A&!B&Q";
     }
     leakage_power () {
-      value : 51.5899;
+      value : 86.7853;
       when : "A&B&Q";
     }
     statetable ("A B", "IQ") {
@@ -102,28 +114,28 @@ library (plmuller_c2_1_typ_1p20V_25C) {
         when : "B";
         cell_rise (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.126557, 0.242654, 0.354545, 0.509603, 0.766395, 1.19958, 1.91888, 3.1169", \
-            "0.153926, 0.270305, 0.38281, 0.538843, 0.796614, 1.22777, 1.94612, 3.14414", \
-            "0.179292, 0.296006, 0.408894, 0.565173, 0.823105, 1.25429, 1.97264, 3.17067", \
-            "0.221157, 0.338072, 0.451203, 0.607855, 0.866207, 1.2982, 2.01743, 3.21559", \
-            "0.281611, 0.399285, 0.512169, 0.668862, 0.927344, 1.35964, 2.07918, 3.27765", \
-            "0.360596, 0.481349, 0.594182, 0.750658, 1.00888, 1.44115, 2.16097, 3.35991", \
-            "0.453779, 0.583986, 0.69693, 0.853508, 1.11209, 1.54449, 2.2644, 3.46381" \
+            "0.127059, 0.210465, 0.261976, 0.34597, 0.485513, 0.717876, 1.1074", \
+            "0.15492, 0.238056, 0.289608, 0.373819, 0.514078, 0.747385, 1.13585", \
+            "0.182408, 0.26544, 0.317024, 0.401332, 0.54169, 0.774979, 1.1632", \
+            "0.230786, 0.31531, 0.366886, 0.451247, 0.591778, 0.825342, 1.21413", \
+            "0.303742, 0.392663, 0.444379, 0.528676, 0.669057, 0.902548, 1.29139", \
+            "0.405342, 0.503565, 0.555745, 0.6399, 0.780076, 1.01342, 1.40192", \
+            "0.540905, 0.656083, 0.710319, 0.794869, 0.934832, 1.16795, 1.55647" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0554803, 0.212023, 0.37069, 0.591926, 0.957856, 1.57069, 2.59212, 4.29467", \
-            "0.0556223, 0.212014, 0.370658, 0.591876, 0.95775, 1.57073, 2.59223, 4.2947", \
-            "0.0561263, 0.21202, 0.370671, 0.591864, 0.95776, 1.57052, 2.59208, 4.29464", \
-            "0.0582308, 0.212339, 0.370751, 0.591889, 0.957799, 1.5706, 2.59209, 4.29464", \
-            "0.0642683, 0.213086, 0.371104, 0.592047, 0.957906, 1.57062, 2.5921, 4.29464", \
-            "0.0765419, 0.216763, 0.372546, 0.59253, 0.958241, 1.57069, 2.59214, 4.29464", \
-            "0.0966877, 0.224759, 0.376345, 0.595037, 0.959575, 1.57142, 2.5925, 4.29474" \
+            "0.0374198, 0.134732, 0.206511, 0.326776, 0.529129, 0.866741, 1.4296", \
+            "0.0374486, 0.13475, 0.206478, 0.326721, 0.529077, 0.866686, 1.42953", \
+            "0.0377884, 0.134822, 0.206493, 0.326739, 0.529045, 0.866671, 1.42954", \
+            "0.0417576, 0.135872, 0.206946, 0.326835, 0.529072, 0.866706, 1.42946", \
+            "0.0504491, 0.139809, 0.209356, 0.328132, 0.529664, 0.866829, 1.42951", \
+            "0.0650601, 0.148553, 0.21484, 0.33111, 0.531306, 0.867985, 1.43009", \
+            "0.0846515, 0.166045, 0.226908, 0.337942, 0.534747, 0.86999, 1.43184" \
           );
         }
       }
@@ -133,30 +145,30 @@ library (plmuller_c2_1_typ_1p20V_25C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         when : "!B";
-        cell_fall (TIMING_DELAY_7x7ds1) {
+        cell_fall (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.173262, 0.247826, 0.311189, 0.396911, 0.53768, 0.776395, 1.17175, 1.83064", \
-            "0.19745, 0.272043, 0.335618, 0.42205, 0.563921, 0.801058, 1.19658, 1.85533", \
-            "0.2224, 0.297223, 0.360945, 0.447507, 0.589603, 0.82703, 1.22221, 1.88092", \
-            "0.269937, 0.346101, 0.410095, 0.496835, 0.639061, 0.876547, 1.27179, 1.93048", \
-            "0.345352, 0.425316, 0.490218, 0.57744, 0.719721, 0.957276, 1.35262, 2.01137", \
-            "0.455993, 0.542604, 0.608812, 0.69636, 0.839112, 1.07709, 1.47223, 2.13072", \
-            "0.612966, 0.711526, 0.780462, 0.869056, 1.01217, 1.25025, 1.64614, 2.30517" \
+            "0.147525, 0.184624, 0.211208, 0.243885, 0.294219, 0.375403, 0.509259, 0.734052", \
+            "0.172234, 0.209167, 0.235786, 0.268498, 0.318989, 0.400777, 0.535478, 0.759141", \
+            "0.196801, 0.233679, 0.260345, 0.293113, 0.343665, 0.425527, 0.560331, 0.784126", \
+            "0.241747, 0.280102, 0.307195, 0.340182, 0.39087, 0.472823, 0.607708, 0.831582", \
+            "0.309498, 0.351619, 0.380383, 0.414603, 0.466194, 0.548699, 0.68356, 0.907357", \
+            "0.403538, 0.452252, 0.483919, 0.520157, 0.573149, 0.656234, 0.79147, 1.0156", \
+            "0.526373, 0.585127, 0.622126, 0.66239, 0.71842, 0.80315, 0.938858, 1.16296" \
           );
         }
-        fall_transition (TIMING_DELAY_7x7ds1) {
+        fall_transition (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0485986, 0.12694, 0.208244, 0.323964, 0.51736, 0.842389, 1.38449, 2.28844", \
-            "0.048671, 0.126893, 0.208159, 0.32389, 0.51731, 0.842461, 1.38464, 2.28852", \
-            "0.0488671, 0.12694, 0.208194, 0.323882, 0.517307, 0.84238, 1.38462, 2.28836", \
-            "0.0514948, 0.127684, 0.208437, 0.323927, 0.517314, 0.842394, 1.3845, 2.28834", \
-            "0.058452, 0.132216, 0.211484, 0.325719, 0.518092, 0.842539, 1.38433, 2.2883", \
-            "0.0708482, 0.140418, 0.216912, 0.32934, 0.520454, 0.844309, 1.38526, 2.28833", \
-            "0.0891948, 0.15465, 0.226739, 0.335565, 0.524141, 0.846519, 1.38756, 2.29024" \
+            "0.0376917, 0.0648323, 0.0905869, 0.126963, 0.188762, 0.294883, 0.474616, 0.77614", \
+            "0.0376955, 0.0648543, 0.0905847, 0.126938, 0.18873, 0.294869, 0.474596, 0.775942", \
+            "0.0378341, 0.0649796, 0.0906548, 0.126969, 0.188727, 0.294867, 0.474611, 0.776048", \
+            "0.0414805, 0.0674214, 0.0922893, 0.127942, 0.189226, 0.295046, 0.474609, 0.775907", \
+            "0.049683, 0.07501, 0.0989787, 0.133528, 0.193438, 0.297527, 0.475812, 0.776183", \
+            "0.0635132, 0.0885679, 0.110972, 0.143409, 0.200693, 0.302556, 0.479061, 0.778501", \
+            "0.0824921, 0.109799, 0.131131, 0.160914, 0.214084, 0.311372, 0.484048, 0.781601" \
           );
         }
       }
@@ -166,30 +178,30 @@ library (plmuller_c2_1_typ_1p20V_25C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         when : "A";
-        cell_rise (TIMING_DELAY_7x7ds1) {
+        cell_rise (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.122562, 0.237835, 0.349296, 0.504555, 0.761534, 1.1942, 1.91377, 3.11211", \
-            "0.151252, 0.267122, 0.379397, 0.535204, 0.792718, 1.22355, 1.94194, 3.14025", \
-            "0.179093, 0.295322, 0.408036, 0.564161, 0.821935, 1.25283, 1.97145, 3.16972", \
-            "0.22322, 0.339571, 0.452486, 0.608957, 0.867121, 1.29902, 2.01807, 3.21638", \
-            "0.284775, 0.401319, 0.513948, 0.670503, 0.928805, 1.3609, 2.08025, 3.27872", \
-            "0.362746, 0.48213, 0.594493, 0.750712, 1.00875, 1.44089, 2.16049, 3.35922", \
-            "0.451164, 0.580905, 0.693007, 0.849191, 1.10746, 1.53967, 2.25942, 3.45861" \
+            "0.123399, 0.168485, 0.20675, 0.258176, 0.342063, 0.481799, 0.714333, 1.10333", \
+            "0.152645, 0.197463, 0.235656, 0.28715, 0.371287, 0.511451, 0.744644, 1.13297", \
+            "0.18284, 0.227482, 0.265644, 0.31717, 0.401417, 0.541705, 0.774902, 1.163", \
+            "0.236478, 0.282483, 0.320662, 0.372096, 0.456328, 0.596743, 0.830217, 1.2189", \
+            "0.312937, 0.363522, 0.402223, 0.453644, 0.537796, 0.677984, 0.911298, 1.29999", \
+            "0.414873, 0.474803, 0.515571, 0.567146, 0.650764, 0.790629, 1.02382, 1.41219", \
+            "0.547671, 0.620997, 0.667961, 0.721922, 0.805566, 0.944792, 1.17749, 1.5658" \
           );
         }
-        rise_transition (TIMING_DELAY_7x7ds1) {
+        rise_transition (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0555027, 0.212058, 0.370728, 0.591942, 0.95798, 1.57084, 2.59213, 4.29466", \
-            "0.0556402, 0.212013, 0.370675, 0.591885, 0.957789, 1.5706, 2.59219, 4.29468", \
-            "0.0563017, 0.212023, 0.370668, 0.59187, 0.957739, 1.57049, 2.59208, 4.29463", \
-            "0.0586831, 0.212429, 0.370746, 0.591873, 0.957779, 1.57059, 2.59207, 4.29463", \
-            "0.0660695, 0.21298, 0.37114, 0.592096, 0.957916, 1.57059, 2.59207, 4.29461", \
-            "0.080662, 0.216831, 0.372438, 0.592435, 0.958292, 1.57074, 2.59212, 4.29461", \
-            "0.10245, 0.225568, 0.376319, 0.594982, 0.959477, 1.57138, 2.59253, 4.29474" \
+            "0.0374477, 0.0846737, 0.134772, 0.206543, 0.326794, 0.529146, 0.866805, 1.42958", \
+            "0.0374339, 0.0846862, 0.134748, 0.206494, 0.326745, 0.529052, 0.866717, 1.42963", \
+            "0.03781, 0.0848646, 0.134831, 0.206497, 0.326737, 0.529043, 0.866669, 1.42953", \
+            "0.0433308, 0.0872025, 0.135987, 0.206948, 0.326811, 0.529073, 0.866656, 1.42949", \
+            "0.0551452, 0.0947189, 0.140549, 0.209678, 0.328288, 0.529762, 0.866817, 1.42952", \
+            "0.0722226, 0.110426, 0.151191, 0.215866, 0.331378, 0.53151, 0.86828, 1.43035", \
+            "0.0931706, 0.135578, 0.172358, 0.230396, 0.339076, 0.534939, 0.870221, 1.43201" \
           );
         }
       }
@@ -199,30 +211,30 @@ library (plmuller_c2_1_typ_1p20V_25C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         when : "!A";
-        cell_fall (TIMING_DELAY_7x7ds1) {
+        cell_fall (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.184704, 0.259488, 0.322656, 0.4084, 0.549154, 0.787973, 1.18343, 1.84241", \
-            "0.208058, 0.282487, 0.345873, 0.432164, 0.573952, 0.81075, 1.2061, 1.86499", \
-            "0.236638, 0.311155, 0.374716, 0.461139, 0.603163, 0.840565, 1.23586, 1.89472", \
-            "0.293502, 0.369332, 0.43334, 0.520056, 0.662266, 0.899698, 1.29489, 1.9538", \
-            "0.381032, 0.460636, 0.52548, 0.612697, 0.755135, 0.993043, 1.38883, 2.04796", \
-            "0.502034, 0.589247, 0.654855, 0.742147, 0.884911, 1.12322, 1.51867, 2.17778", \
-            "0.668449, 0.770191, 0.838382, 0.926127, 1.0687, 1.30668, 1.70278, 2.36227" \
+            "0.154383, 0.191616, 0.218212, 0.250857, 0.301154, 0.38248, 0.516416, 0.741036", \
+            "0.179622, 0.21654, 0.243138, 0.275818, 0.326256, 0.407981, 0.542594, 0.765989", \
+            "0.208045, 0.244833, 0.271467, 0.304208, 0.354718, 0.436534, 0.571303, 0.795087", \
+            "0.262341, 0.300407, 0.327385, 0.360391, 0.411128, 0.493129, 0.628066, 0.85192", \
+            "0.34102, 0.383881, 0.412498, 0.446501, 0.497954, 0.580452, 0.715339, 0.939389", \
+            "0.443599, 0.494997, 0.527173, 0.563217, 0.615645, 0.698215, 0.833301, 1.0577", \
+            "0.574159, 0.637003, 0.675841, 0.716876, 0.772569, 0.856262, 0.991088, 1.21473" \
           );
         }
-        fall_transition (TIMING_DELAY_7x7ds1) {
+        fall_transition (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0486474, 0.127015, 0.208314, 0.324046, 0.517499, 0.842673, 1.38479, 2.28859", \
-            "0.0486525, 0.126942, 0.208227, 0.323932, 0.517317, 0.842483, 1.38468, 2.28855", \
-            "0.0488467, 0.126981, 0.208216, 0.323877, 0.517221, 0.842463, 1.38452, 2.28836", \
-            "0.0512444, 0.127524, 0.20844, 0.323933, 0.517336, 0.84247, 1.38433, 2.28828", \
-            "0.0605608, 0.132222, 0.211442, 0.325701, 0.517982, 0.842545, 1.38442, 2.2883", \
-            "0.07705, 0.141794, 0.217083, 0.329223, 0.52065, 0.844623, 1.38552, 2.28831", \
-            "0.0987113, 0.159305, 0.228378, 0.335804, 0.524006, 0.846704, 1.38788, 2.29076" \
+            "0.0377191, 0.0648377, 0.0906352, 0.127004, 0.188823, 0.294994, 0.474705, 0.776148", \
+            "0.0376966, 0.0648465, 0.0906102, 0.126952, 0.188741, 0.294841, 0.474569, 0.776026", \
+            "0.0378002, 0.0649761, 0.090693, 0.126989, 0.188783, 0.294878, 0.474565, 0.775926", \
+            "0.0418261, 0.0671532, 0.0919774, 0.127752, 0.189163, 0.295031, 0.474633, 0.776026", \
+            "0.0538477, 0.0771407, 0.0999695, 0.133891, 0.193463, 0.297582, 0.475695, 0.776157", \
+            "0.0714642, 0.0951461, 0.11546, 0.145868, 0.201605, 0.302735, 0.479326, 0.778939", \
+            "0.0929233, 0.12054, 0.140443, 0.167727, 0.217761, 0.312565, 0.484188, 0.781775" \
           );
         }
       }
@@ -230,57 +242,57 @@ library (plmuller_c2_1_typ_1p20V_25C) {
         related_pin : "A";
         rise_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00374051, 0.00391536, 0.00391193, 0.00389987, 0.00392198, 0.00415082, 0.00408521, 0.00408665", \
-            "0.00352382, 0.00372096, 0.00374972, 0.00376393, 0.00378734, 0.00373912, 0.00370865, 0.00371105", \
-            "0.00338105, 0.00360143, 0.00365391, 0.00366195, 0.00365186, 0.00369812, 0.00364672, 0.00365104", \
-            "0.0032744, 0.00348968, 0.00356754, 0.0036153, 0.00365331, 0.00370733, 0.00385863, 0.00387423", \
-            "0.00330035, 0.00348942, 0.0035742, 0.00363765, 0.00369746, 0.00379673, 0.00379741, 0.00383581", \
-            "0.00361456, 0.00376562, 0.00384785, 0.00391856, 0.0039936, 0.00408623, 0.00418714, 0.00426658", \
-            "0.00446434, 0.00457711, 0.00465621, 0.00473246, 0.00482387, 0.00494349, 0.0050777, 0.0052097" \
+            "0.00547899, 0.00594426, 0.00603724, 0.00609904, 0.00613667, 0.00616415, 0.00625382", \
+            "0.00528286, 0.00569213, 0.00579795, 0.00588003, 0.00592887, 0.00602085, 0.00627061", \
+            "0.00517696, 0.00552856, 0.0056429, 0.00574826, 0.00582427, 0.00586412, 0.0060018", \
+            "0.00510002, 0.00537158, 0.00548497, 0.00560088, 0.00570036, 0.00576786, 0.00562498", \
+            "0.00524194, 0.00537765, 0.00547004, 0.00558038, 0.00569513, 0.00580646, 0.00594773", \
+            "0.0058517, 0.00578101, 0.005838, 0.00592284, 0.00602845, 0.00614525, 0.00628605", \
+            "0.00730889, 0.00695227, 0.00695838, 0.00700278, 0.00708178, 0.0071946, 0.00734547" \
           );
         }
-        fall_power (POWER_7x7ds1) {
+        fall_power (POWER_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00770358, 0.00788168, 0.00787093, 0.00786467, 0.0078333, 0.00782759, 0.0078412, 0.00785631", \
-            "0.00756598, 0.00775303, 0.00776733, 0.00777518, 0.00778453, 0.00776126, 0.00774057, 0.00774948", \
-            "0.00748768, 0.0076926, 0.00772679, 0.00775038, 0.00777002, 0.0077544, 0.00775259, 0.00775662", \
-            "0.0073978, 0.00763263, 0.00769789, 0.00774875, 0.00780068, 0.00785572, 0.00788033, 0.00788145", \
-            "0.00743527, 0.00766293, 0.00775115, 0.00782648, 0.00790571, 0.00796419, 0.008003, 0.00800347", \
-            "0.00776816, 0.0079631, 0.00806354, 0.00815853, 0.0082679, 0.00836756, 0.00841447, 0.00841929", \
-            "0.0086262, 0.00877156, 0.00887447, 0.00898435, 0.00912011, 0.00926051, 0.00936448, 0.00940628" \
+            "0.0105427, 0.0108389, 0.0109439, 0.0109963, 0.0110144, 0.0110257, 0.0110125, 0.0109928", \
+            "0.0104211, 0.0106871, 0.0108026, 0.0108684, 0.0109115, 0.0109447, 0.0109615, 0.0109439", \
+            "0.0103553, 0.0105817, 0.0107052, 0.0107885, 0.0108514, 0.010904, 0.0109434, 0.0109243", \
+            "0.0103177, 0.0104829, 0.010607, 0.0107084, 0.0107991, 0.0108843, 0.0109633, 0.0110203", \
+            "0.010503, 0.0105469, 0.0106459, 0.0107454, 0.0108513, 0.0109629, 0.0110727, 0.011154", \
+            "0.0111644, 0.0110197, 0.0110664, 0.0111403, 0.0112407, 0.0113667, 0.0115064, 0.0116268", \
+            "0.012628, 0.0122435, 0.0122091, 0.0122348, 0.0123067, 0.0124277, 0.0125874, 0.012751" \
           );
         }
       }
       internal_power () {
         related_pin : "B";
-        rise_power (POWER_7x7ds1) {
+        rise_power (POWER_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00424344, 0.0043507, 0.00430567, 0.00427878, 0.00429036, 0.00446999, 0.00436439, 0.00436068", \
-            "0.00400664, 0.00416482, 0.0041747, 0.0041678, 0.00416424, 0.00412539, 0.00411047, 0.00410868", \
-            "0.00386209, 0.00404961, 0.00408958, 0.0040849, 0.0040548, 0.00407129, 0.00399791, 0.00399468", \
-            "0.00378806, 0.00397626, 0.0040428, 0.00407857, 0.00410304, 0.0041405, 0.00425518, 0.00425387", \
-            "0.00387921, 0.00404668, 0.00412314, 0.00417808, 0.00422171, 0.0042875, 0.0042818, 0.00429585", \
-            "0.00428729, 0.0044184, 0.00449411, 0.00455882, 0.00462321, 0.0046898, 0.00476512, 0.00480821", \
-            "0.00527039, 0.00536153, 0.00543411, 0.00550544, 0.00558776, 0.00568986, 0.00578889, 0.00588094" \
+            "0.00612655, 0.00642906, 0.00656992, 0.00664044, 0.0066699, 0.00667829, 0.00666312, 0.00674832", \
+            "0.00593495, 0.00618545, 0.00631347, 0.00640595, 0.00646997, 0.00650409, 0.00657599, 0.0068083", \
+            "0.00582606, 0.00601708, 0.00613574, 0.00623866, 0.00633304, 0.00639589, 0.00641926, 0.00653109", \
+            "0.00579849, 0.00591109, 0.00601164, 0.00611157, 0.0062147, 0.00630198, 0.00635036, 0.00616147", \
+            "0.00603988, 0.00603753, 0.00610063, 0.00617957, 0.00627748, 0.00637955, 0.0064744, 0.00655383", \
+            "0.00680122, 0.0066228, 0.0066289, 0.0066686, 0.00673861, 0.00683167, 0.00693439, 0.00704334", \
+            "0.00848413, 0.00806587, 0.00799241, 0.00797474, 0.0079976, 0.008059, 0.00815413, 0.00827557" \
           );
         }
-        fall_power (POWER_7x7ds1) {
+        fall_power (POWER_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00770359, 0.00788147, 0.00784595, 0.0078061, 0.00774378, 0.00774098, 0.00776425, 0.00777233", \
-            "0.00742938, 0.00759472, 0.00757908, 0.0075592, 0.0075398, 0.0075147, 0.00749642, 0.00750021", \
-            "0.00732993, 0.00749915, 0.00750789, 0.00750451, 0.00749961, 0.00746277, 0.00743387, 0.00743279", \
-            "0.00719145, 0.00741126, 0.00746557, 0.00749646, 0.00752345, 0.00754534, 0.00754897, 0.00754643", \
-            "0.00719351, 0.00740451, 0.00748829, 0.00755168, 0.00761323, 0.00766821, 0.00767893, 0.00768562", \
-            "0.00754315, 0.00771342, 0.00780702, 0.00788972, 0.00797578, 0.00804875, 0.00809403, 0.00811334", \
-            "0.00849204, 0.00860035, 0.00869253, 0.00878779, 0.00889922, 0.00900709, 0.00908298, 0.00911495" \
+            "0.0103129, 0.0106236, 0.0107213, 0.0107526, 0.0107494, 0.010734, 0.0106913, 0.0106748", \
+            "0.0100698, 0.010333, 0.010439, 0.0104887, 0.0105077, 0.0105124, 0.0105067, 0.0104873", \
+            "0.00998018, 0.0101857, 0.0102961, 0.0103665, 0.0104109, 0.0104377, 0.0104521, 0.0104217", \
+            "0.00990668, 0.0100409, 0.010156, 0.0102529, 0.0103371, 0.0104066, 0.0104601, 0.0104833", \
+            "0.0101353, 0.0101109, 0.0101909, 0.0102796, 0.0103771, 0.0104765, 0.0105684, 0.0106347", \
+            "0.0109198, 0.0106666, 0.0106808, 0.0107346, 0.0108185, 0.0109251, 0.0110385, 0.0111319", \
+            "0.0125897, 0.0120749, 0.0119894, 0.0119815, 0.0120249, 0.0121169, 0.0122426, 0.0123692" \
           );
         }
       }
@@ -288,23 +300,23 @@ library (plmuller_c2_1_typ_1p20V_25C) {
     pin (A) {
       direction : input;
       max_transition : 2.5074;
-      capacitance : 0.00310112;
-      rise_capacitance : 0.0031052;
-      rise_capacitance_range (0.00303506, 0.00322149);
-      fall_capacitance : 0.00309703;
-      fall_capacitance_range (0.00305677, 0.00314317);
+      capacitance : 0.00339775;
+      rise_capacitance : 0.003393;
+      rise_capacitance_range (0.00322123, 0.00358698);
+      fall_capacitance : 0.00340249;
+      fall_capacitance_range (0.00327505, 0.00352348);
       internal_power () {
         when : "!B&!Q";
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00177976, -0.00178329, -0.00178357, -0.00178365, -0.00178355, -0.00178292, -0.00178203" \
+            "-0.0022635, -0.00226871, -0.00226902, -0.0022691, -0.00226911, -0.0022684, -0.00226745" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00179384, 0.00178508, 0.00178316, 0.00178175, 0.00178085, 0.0017802, 0.00177947" \
+            "0.00223243, 0.00226165, 0.00226355, 0.00226442, 0.00226478, 0.00226486, 0.00226451" \
           );
         }
       }
@@ -313,13 +325,13 @@ library (plmuller_c2_1_typ_1p20V_25C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00160591, -0.00166208, -0.0016754, -0.00168725, -0.00169753, -0.00170647, -0.00171469" \
+            "-0.00188633, -0.00201133, -0.00203533, -0.00205524, -0.00207151, -0.00208512, -0.00209723" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00194986, 0.00198457, 0.00198652, 0.00198725, 0.00198935, 0.00199073, 0.00199211" \
+            "0.00237906, 0.00241908, 0.00241874, 0.0024216, 0.00242365, 0.00242562, 0.00242783" \
           );
         }
       }
@@ -327,23 +339,23 @@ library (plmuller_c2_1_typ_1p20V_25C) {
     pin (B) {
       direction : input;
       max_transition : 2.5074;
-      capacitance : 0.00301062;
-      rise_capacitance : 0.00298686;
-      rise_capacitance_range (0.00280911, 0.00311458);
-      fall_capacitance : 0.00303438;
-      fall_capacitance_range (0.00288572, 0.00325614);
+      capacitance : 0.00321558;
+      rise_capacitance : 0.00317966;
+      rise_capacitance_range (0.00302487, 0.0033956);
+      fall_capacitance : 0.00325151;
+      fall_capacitance_range (0.00302542, 0.00351896);
       internal_power () {
         when : "!A&!Q";
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00110949, -0.00113449, -0.00113674, -0.0011375, -0.00113771, -0.00113705, -0.0011355" \
+            "-0.00146443, -0.00149728, -0.00150018, -0.00150134, -0.00150165, -0.00150091, -0.0014992" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00141707, 0.00139146, 0.00138834, 0.00138612, 0.00138504, 0.00138481, 0.00138577" \
+            "0.00174795, 0.00174859, 0.0017483, 0.00174772, 0.0017477, 0.00174812, 0.00174957" \
           );
         }
       }
@@ -352,13 +364,13 @@ library (plmuller_c2_1_typ_1p20V_25C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00113705, -0.00115691, -0.00116147, -0.00116552, -0.00116878, -0.00117152, -0.00117359" \
+            "-0.00125541, -0.00131188, -0.0013219, -0.00132974, -0.00133546, -0.00133991, -0.00134322" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00146847, 0.00149353, 0.00149338, 0.00149483, 0.00149568, 0.00149597, 0.00149604" \
+            "0.00174099, 0.0017399, 0.00173773, 0.00173821, 0.00173803, 0.00173793, 0.00173782" \
           );
         }
       }

@@ -35,17 +35,17 @@ library (plmuller_c2r_1_typ_1p20V_25C) {
     voltage : 1.2;
   }
   default_operating_conditions : typ_1p20V_25C;
-  lu_table_template (TIMING_DELAY_7x7ds1) {
+  lu_table_template (TIMING_DELAY_7x8ds1) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+    index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
-  power_lut_template (POWER_7x7ds1) {
+  power_lut_template (POWER_7x8ds1) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+    index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
   power_lut_template (passive_POWER_7x1ds1) {
     variable_1 : input_transition_time;
@@ -54,45 +54,45 @@ library (plmuller_c2r_1_typ_1p20V_25C) {
   cell (c2r_1) {
     area : 25.4016;
     cell_footprint : "c2r";
-    cell_leakage_power : 61.5705;
+    cell_leakage_power : 132.009;
     leakage_power () {
-      value : 45.3204;
+      value : 125.467;
       when : "!A&!B&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 55.7917;
+      value : 133.389;
       when : "!A&!B&RESET_B&!Q";
     }
     leakage_power () {
-      value : 40.1633;
+      value : 115.212;
       when : "!A&B&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 62.0862;
+      value : 134.577;
       when : "!A&B&RESET_B&!Q";
     }
     leakage_power () {
-      value : 94.5751;
+      value : 162.137;
       when : "!A&B&RESET_B&Q";
     }
     leakage_power () {
-      value : 40.8182;
+      value : 115.867;
       when : "A&!B&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 68.8097;
+      value : 141.307;
       when : "A&!B&RESET_B&!Q";
     }
     leakage_power () {
-      value : 88.7046;
+      value : 152.232;
       when : "A&!B&RESET_B&Q";
     }
     leakage_power () {
-      value : 39.7921;
+      value : 109.743;
       when : "A&B&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 79.6441;
+      value : 130.155;
       when : "A&B&RESET_B&Q";
     }
     statetable ("A B RESET_B", "IQ") {
@@ -117,63 +117,63 @@ library (plmuller_c2r_1_typ_1p20V_25C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         when : "B&RESET_B";
-        cell_rise (TIMING_DELAY_7x7ds1) {
+        cell_rise (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.168615, 0.287376, 0.399867, 0.555388, 0.812463, 1.2449, 1.9637, 3.16185", \
-            "0.19583, 0.314485, 0.427428, 0.583692, 0.841581, 1.27314, 1.99197, 3.19013", \
-            "0.222055, 0.340799, 0.454063, 0.610579, 0.868584, 1.29993, 2.01877, 3.21696", \
-            "0.268875, 0.388274, 0.501836, 0.658739, 0.91725, 1.34936, 2.06873, 3.26707", \
-            "0.339893, 0.460297, 0.573959, 0.73093, 0.98967, 1.42215, 2.14189, 3.34056", \
-            "0.435897, 0.559847, 0.673233, 0.830082, 1.08883, 1.52126, 2.24125, 3.44039", \
-            "0.55493, 0.689016, 0.802657, 0.95933, 1.21798, 1.65051, 2.3707, 3.57018" \
+            "0.166467, 0.211586, 0.247331, 0.293475, 0.367162, 0.488794, 0.690564, 1.02743", \
+            "0.193467, 0.238509, 0.274187, 0.320319, 0.39411, 0.516049, 0.718306, 1.05465", \
+            "0.220742, 0.26566, 0.301276, 0.347375, 0.421201, 0.543242, 0.745657, 1.08239", \
+            "0.272513, 0.318116, 0.353826, 0.399969, 0.473854, 0.59599, 0.798485, 1.13521", \
+            "0.354684, 0.403851, 0.440665, 0.4873, 0.561411, 0.683439, 0.885953, 1.22289", \
+            "0.471645, 0.527963, 0.567324, 0.615153, 0.689513, 0.811516, 1.01395, 1.3506", \
+            "0.63075, 0.698305, 0.74344, 0.794681, 0.870518, 0.992513, 1.19443, 1.5309" \
           );
         }
-        rise_transition (TIMING_DELAY_7x7ds1) {
+        rise_transition (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0692769, 0.223519, 0.381641, 0.602734, 0.968565, 1.58127, 2.60284, 4.3054", \
-            "0.0693584, 0.223502, 0.381601, 0.602647, 0.968549, 1.5813, 2.60278, 4.30531", \
-            "0.0696285, 0.223532, 0.38162, 0.602634, 0.968544, 1.58129, 2.60269, 4.30526", \
-            "0.0719398, 0.223924, 0.381675, 0.602654, 0.968543, 1.58118, 2.60269, 4.30525", \
-            "0.0778856, 0.225627, 0.382496, 0.603091, 0.968544, 1.58129, 2.60276, 4.30531", \
-            "0.0911535, 0.229916, 0.384274, 0.60404, 0.969357, 1.5817, 2.60274, 4.30528", \
-            "0.113959, 0.24028, 0.389264, 0.606495, 0.970648, 1.58269, 2.60357, 4.30564" \
+            "0.0473169, 0.0882591, 0.129985, 0.190187, 0.292544, 0.466752, 0.759011, 1.24669", \
+            "0.0473734, 0.0882967, 0.129992, 0.190158, 0.292514, 0.46669, 0.758884, 1.24669", \
+            "0.0473949, 0.0883428, 0.130047, 0.190196, 0.292515, 0.466655, 0.758912, 1.24659", \
+            "0.0500302, 0.0896937, 0.130779, 0.190571, 0.292668, 0.466722, 0.758847, 1.24665", \
+            "0.0588448, 0.0968333, 0.136103, 0.194256, 0.294711, 0.467574, 0.759064, 1.2466", \
+            "0.0745776, 0.111598, 0.147704, 0.202392, 0.299744, 0.470469, 0.760807, 1.24757", \
+            "0.0965674, 0.136732, 0.170089, 0.219658, 0.310679, 0.476119, 0.763591, 1.24962" \
           );
         }
       }
       timing () {
         related_pin : "A";
-        sdf_cond : "B == 1'b0";
+        sdf_cond : "B == 1'b0 && RESET_B == 1'b1";
         timing_sense : positive_unate;
         timing_type : combinational;
-        when : "!B";
-        cell_fall (TIMING_DELAY_7x7ds1) {
+        when : "!B&RESET_B";
+        cell_fall (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.206649, 0.285064, 0.349847, 0.436265, 0.577626, 0.816329, 1.21173, 1.87066", \
-            "0.2312, 0.309689, 0.374631, 0.461707, 0.603896, 0.841108, 1.23662, 1.89542", \
-            "0.256148, 0.33472, 0.399774, 0.48694, 0.629328, 0.866927, 1.26224, 1.92099", \
-            "0.305726, 0.384966, 0.450287, 0.537631, 0.680129, 0.917621, 1.31287, 1.97161", \
-            "0.388672, 0.471643, 0.537811, 0.625507, 0.768161, 1.00595, 1.40145, 2.06024", \
-            "0.511143, 0.601329, 0.669387, 0.757858, 0.900866, 1.13873, 1.534, 2.19255", \
-            "0.68469, 0.787514, 0.859191, 0.949306, 1.09296, 1.33106, 1.72669, 2.38529" \
+            "0.168586, 0.205404, 0.231477, 0.26262, 0.309195, 0.382833, 0.502546, 0.701714", \
+            "0.193641, 0.230348, 0.256435, 0.287603, 0.334302, 0.408169, 0.528352, 0.727017", \
+            "0.218254, 0.254867, 0.280964, 0.312167, 0.358914, 0.432832, 0.55307, 0.752007", \
+            "0.265578, 0.302903, 0.329207, 0.360559, 0.407435, 0.481453, 0.601754, 0.800647", \
+            "0.33955, 0.380507, 0.408548, 0.441187, 0.489048, 0.563621, 0.683966, 0.88282", \
+            "0.443147, 0.490356, 0.52155, 0.556638, 0.606513, 0.682361, 0.803323, 1.00238", \
+            "0.579012, 0.635708, 0.672483, 0.71217, 0.766019, 0.844557, 0.966705, 1.1659" \
           );
         }
-        fall_transition (TIMING_DELAY_7x7ds1) {
+        fall_transition (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0588411, 0.136673, 0.216737, 0.331217, 0.523686, 0.848323, 1.39027, 2.29411", \
-            "0.0588559, 0.136608, 0.216666, 0.331168, 0.523613, 0.848337, 1.39035, 2.29415", \
-            "0.0590097, 0.136648, 0.216637, 0.331127, 0.523606, 0.848279, 1.39029, 2.29404", \
-            "0.0604727, 0.137016, 0.216802, 0.331199, 0.523629, 0.848091, 1.39024, 2.29403", \
-            "0.0675283, 0.141414, 0.219498, 0.332621, 0.524109, 0.848277, 1.39018, 2.29396", \
-            "0.080766, 0.151128, 0.226425, 0.33716, 0.526692, 0.849526, 1.39068, 2.29403", \
-            "0.101291, 0.167999, 0.238889, 0.345746, 0.531858, 0.852326, 1.39257, 2.29523" \
+            "0.0431391, 0.0681347, 0.0910643, 0.122807, 0.176431, 0.268848, 0.426559, 0.692708", \
+            "0.043122, 0.0681395, 0.0910512, 0.122777, 0.176385, 0.268796, 0.426483, 0.692742", \
+            "0.0431711, 0.0682363, 0.0911164, 0.122809, 0.176396, 0.268792, 0.426429, 0.692582", \
+            "0.0457879, 0.0697985, 0.0920832, 0.123416, 0.176702, 0.268956, 0.426441, 0.692618", \
+            "0.0540476, 0.0778016, 0.0992401, 0.129378, 0.181139, 0.271558, 0.42768, 0.692961", \
+            "0.0684067, 0.0923478, 0.112713, 0.141158, 0.190541, 0.27828, 0.431911, 0.695338", \
+            "0.0890994, 0.115469, 0.135388, 0.161829, 0.207534, 0.290607, 0.439635, 0.699786" \
           );
         }
       }
@@ -183,63 +183,63 @@ library (plmuller_c2r_1_typ_1p20V_25C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         when : "A&RESET_B";
-        cell_rise (TIMING_DELAY_7x7ds1) {
+        cell_rise (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.166524, 0.284852, 0.39693, 0.552444, 0.809471, 1.24145, 1.96041, 3.15884", \
-            "0.1937, 0.311926, 0.424608, 0.580602, 0.838252, 1.26946, 1.98838, 3.18678", \
-            "0.221749, 0.340104, 0.453185, 0.609511, 0.867289, 1.29837, 2.01725, 3.21563", \
-            "0.271991, 0.391126, 0.504483, 0.661202, 0.919529, 1.3515, 2.07081, 3.26926", \
-            "0.345068, 0.464872, 0.578585, 0.735392, 0.993911, 1.42617, 2.14572, 3.34436", \
-            "0.440758, 0.563905, 0.676959, 0.833743, 1.09262, 1.52488, 2.24461, 3.44351", \
-            "0.555229, 0.689866, 0.802684, 0.959025, 1.2175, 1.65009, 2.3704, 3.56963" \
+            "0.164671, 0.209809, 0.245553, 0.29168, 0.365306, 0.486858, 0.688564, 1.02564", \
+            "0.191623, 0.236653, 0.272309, 0.3184, 0.392147, 0.51401, 0.716169, 1.05245", \
+            "0.220475, 0.265346, 0.300924, 0.346979, 0.420754, 0.542735, 0.745071, 1.08169", \
+            "0.277551, 0.32294, 0.358537, 0.404581, 0.478366, 0.600408, 0.802827, 1.13943", \
+            "0.364613, 0.414488, 0.451168, 0.497674, 0.571719, 0.693569, 0.895895, 1.23266", \
+            "0.482537, 0.541444, 0.581134, 0.628657, 0.702571, 0.824314, 1.02683, 1.36335", \
+            "0.638716, 0.710003, 0.756916, 0.80867, 0.88394, 1.00515, 1.20665, 1.54302" \
           );
         }
-        rise_transition (TIMING_DELAY_7x7ds1) {
+        rise_transition (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0693225, 0.223551, 0.381677, 0.602712, 0.968651, 1.58129, 2.60285, 4.30541", \
-            "0.0693679, 0.223522, 0.381628, 0.602661, 0.968542, 1.5814, 2.60277, 4.30532", \
-            "0.069713, 0.223551, 0.38162, 0.602645, 0.968541, 1.58128, 2.60268, 4.30526", \
-            "0.07267, 0.224006, 0.381677, 0.602661, 0.968533, 1.5812, 2.60269, 4.30525", \
-            "0.0796756, 0.22612, 0.382947, 0.603346, 0.968582, 1.58128, 2.60275, 4.30529", \
-            "0.0956035, 0.23044, 0.384569, 0.604573, 0.969899, 1.58203, 2.60267, 4.30523", \
-            "0.12089, 0.241987, 0.389649, 0.606762, 0.971061, 1.58333, 2.60417, 4.3059" \
+            "0.0473993, 0.0883245, 0.130028, 0.19021, 0.292589, 0.46678, 0.758981, 1.24682", \
+            "0.0473158, 0.0882571, 0.12999, 0.190176, 0.292512, 0.46671, 0.758921, 1.24668", \
+            "0.0473758, 0.0883486, 0.130059, 0.190209, 0.292514, 0.466667, 0.758908, 1.24661", \
+            "0.0507669, 0.0898947, 0.130857, 0.190598, 0.292651, 0.466709, 0.758882, 1.24666", \
+            "0.0630219, 0.0990249, 0.137368, 0.195003, 0.295158, 0.467799, 0.75904, 1.24666", \
+            "0.0818813, 0.117674, 0.151613, 0.204488, 0.300705, 0.471204, 0.761405, 1.24807", \
+            "0.105652, 0.146595, 0.178434, 0.225296, 0.313451, 0.477083, 0.764183, 1.25057" \
           );
         }
       }
       timing () {
         related_pin : "B";
-        sdf_cond : "A == 1'b0";
+        sdf_cond : "A == 1'b0 && RESET_B == 1'b1";
         timing_sense : positive_unate;
         timing_type : combinational;
-        when : "!A";
-        cell_fall (TIMING_DELAY_7x7ds1) {
+        when : "!A&RESET_B";
+        cell_fall (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.221793, 0.300376, 0.364912, 0.451344, 0.592516, 0.831345, 1.22689, 1.8859", \
-            "0.245033, 0.323434, 0.388188, 0.475091, 0.617173, 0.854042, 1.24935, 1.9083", \
-            "0.273046, 0.35138, 0.416272, 0.503285, 0.645525, 0.882918, 1.2783, 1.93722", \
-            "0.331482, 0.410573, 0.475828, 0.563089, 0.705534, 0.942987, 1.33822, 1.99714", \
-            "0.429164, 0.512102, 0.578413, 0.666092, 0.80891, 1.04692, 1.44276, 2.10185", \
-            "0.564968, 0.656432, 0.724178, 0.812512, 0.955738, 1.19403, 1.58962, 2.2488", \
-            "0.749461, 0.856922, 0.928485, 1.01797, 1.16118, 1.39925, 1.79536, 2.45466" \
+            "0.177816, 0.214731, 0.240833, 0.271957, 0.318513, 0.392011, 0.511745, 0.711003", \
+            "0.203239, 0.239947, 0.266033, 0.297182, 0.343841, 0.417643, 0.5377, 0.736201", \
+            "0.231344, 0.267904, 0.293974, 0.325154, 0.371866, 0.445731, 0.56591, 0.764697", \
+            "0.288032, 0.325024, 0.351312, 0.382683, 0.429585, 0.503616, 0.623925, 0.82276", \
+            "0.375064, 0.416786, 0.444841, 0.477387, 0.525202, 0.599759, 0.720168, 0.91925", \
+            "0.489164, 0.539227, 0.571345, 0.606647, 0.656287, 0.731703, 0.85253, 1.05191", \
+            "0.63358, 0.694653, 0.73384, 0.775091, 0.829472, 0.907461, 1.02869, 1.22741" \
           );
         }
-        fall_transition (TIMING_DELAY_7x7ds1) {
+        fall_transition (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.058842, 0.136716, 0.216824, 0.331269, 0.523731, 0.848555, 1.39053, 2.29421", \
-            "0.0588115, 0.136633, 0.216724, 0.331198, 0.523547, 0.848187, 1.3903, 2.29408", \
-            "0.0589614, 0.136686, 0.216704, 0.331187, 0.523576, 0.848163, 1.39021, 2.29401", \
-            "0.0600309, 0.137014, 0.216839, 0.331199, 0.523608, 0.848206, 1.39013, 2.29392", \
-            "0.0693681, 0.141787, 0.219658, 0.332698, 0.524055, 0.848207, 1.39015, 2.29395", \
-            "0.0874492, 0.153241, 0.227145, 0.337529, 0.527241, 0.850155, 1.3909, 2.29398", \
-            "0.112538, 0.174633, 0.242023, 0.346811, 0.532063, 0.852876, 1.39348, 2.29615" \
+            "0.0431657, 0.0681881, 0.0910553, 0.12283, 0.176476, 0.268915, 0.426578, 0.69289", \
+            "0.0431597, 0.0681901, 0.0910321, 0.122783, 0.176411, 0.268824, 0.426465, 0.692718", \
+            "0.0431737, 0.068279, 0.0911089, 0.12282, 0.17642, 0.268747, 0.426477, 0.692726", \
+            "0.045478, 0.069462, 0.091912, 0.123325, 0.176704, 0.268922, 0.426534, 0.69267", \
+            "0.057887, 0.0800377, 0.100528, 0.130061, 0.181395, 0.271679, 0.427696, 0.692831", \
+            "0.076899, 0.099878, 0.118471, 0.144893, 0.192395, 0.279036, 0.432527, 0.695859", \
+            "0.100803, 0.12805, 0.147059, 0.171368, 0.213741, 0.293476, 0.440431, 0.700088" \
           );
         }
       }
@@ -249,30 +249,30 @@ library (plmuller_c2r_1_typ_1p20V_25C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         when : "A&B";
-        cell_rise (TIMING_DELAY_7x7ds1) {
+        cell_rise (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.173733, 0.291925, 0.40341, 0.558055, 0.814125, 1.24616, 1.96466, 3.16262", \
-            "0.199697, 0.317898, 0.43022, 0.585778, 0.842966, 1.27427, 1.99168, 3.18961", \
-            "0.218385, 0.336905, 0.449757, 0.605719, 0.863113, 1.29389, 2.01245, 3.21034", \
-            "0.248612, 0.368048, 0.481348, 0.637816, 0.895729, 1.32732, 2.04609, 3.24397", \
-            "0.293559, 0.413766, 0.526782, 0.683787, 0.942126, 1.374, 2.09307, 3.29106", \
-            "0.348629, 0.472958, 0.586534, 0.743089, 1.00099, 1.43313, 2.15256, 3.35091", \
-            "0.397695, 0.53439, 0.64952, 0.806833, 1.06536, 1.49707, 2.21594, 3.41475" \
+            "0.170324, 0.21548, 0.251225, 0.297314, 0.370836, 0.492178, 0.693606, 1.03044", \
+            "0.196129, 0.241182, 0.276855, 0.322948, 0.396671, 0.518496, 0.720652, 1.05711", \
+            "0.216107, 0.260982, 0.296589, 0.342666, 0.416446, 0.538388, 0.740709, 1.0774", \
+            "0.248669, 0.294593, 0.330429, 0.376574, 0.450403, 0.572445, 0.774841, 1.11148", \
+            "0.297672, 0.345694, 0.382452, 0.429211, 0.503457, 0.625819, 0.828229, 1.16496", \
+            "0.364853, 0.417809, 0.456535, 0.50441, 0.579139, 0.701505, 0.904157, 1.24109", \
+            "0.444137, 0.507434, 0.551308, 0.602564, 0.67936, 0.802595, 1.00534, 1.34207" \
           );
         }
-        rise_transition (TIMING_DELAY_7x7ds1) {
+        rise_transition (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0692818, 0.223515, 0.381637, 0.602692, 0.968611, 1.58158, 2.60296, 4.30543", \
-            "0.069362, 0.223519, 0.381635, 0.602678, 0.968562, 1.58133, 2.6028, 4.30537", \
-            "0.0697635, 0.223555, 0.381623, 0.60269, 0.968544, 1.58129, 2.60275, 4.30534", \
-            "0.0707918, 0.224119, 0.381722, 0.602688, 0.968552, 1.58131, 2.6028, 4.30536", \
-            "0.0749836, 0.223736, 0.381574, 0.602573, 0.96871, 1.58126, 2.60276, 4.30531", \
-            "0.085959, 0.229039, 0.383169, 0.602022, 0.96807, 1.58084, 2.60282, 4.30534", \
-            "0.111245, 0.24303, 0.39191, 0.607873, 0.970215, 1.58091, 2.6022, 4.30492" \
+            "0.0473091, 0.0882483, 0.12997, 0.19017, 0.292538, 0.466708, 0.758932, 1.24679", \
+            "0.0473531, 0.0882703, 0.129997, 0.19018, 0.292519, 0.466683, 0.758878, 1.24673", \
+            "0.0473775, 0.088372, 0.13007, 0.190218, 0.292546, 0.466719, 0.758929, 1.24669", \
+            "0.0495769, 0.0900014, 0.131129, 0.190738, 0.292724, 0.466721, 0.758942, 1.24671", \
+            "0.0543994, 0.0944145, 0.134796, 0.193563, 0.29474, 0.467897, 0.759373, 1.24665", \
+            "0.0654814, 0.104866, 0.143531, 0.200216, 0.298864, 0.470136, 0.760946, 1.24781", \
+            "0.0880647, 0.128891, 0.164941, 0.217411, 0.311029, 0.47769, 0.764905, 1.24994" \
           );
         }
       }
@@ -280,117 +280,117 @@ library (plmuller_c2r_1_typ_1p20V_25C) {
         related_pin : "RESET_B";
         timing_sense : positive_unate;
         timing_type : clear;
-        cell_fall (TIMING_DELAY_7x7ds1) {
+        cell_fall (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.147914, 0.215027, 0.277391, 0.363496, 0.505418, 0.745471, 1.14298, 1.80428", \
-            "0.180694, 0.24854, 0.31114, 0.39766, 0.54034, 0.778666, 1.17573, 1.83703", \
-            "0.214997, 0.283501, 0.346315, 0.432974, 0.575842, 0.814564, 1.21168, 1.87294", \
-            "0.282135, 0.351612, 0.414682, 0.501456, 0.644353, 0.883148, 1.28034, 1.94153", \
-            "0.387292, 0.460076, 0.523361, 0.610225, 0.753175, 0.99211, 1.38944, 2.05062", \
-            "0.53755, 0.617396, 0.681698, 0.768729, 0.911633, 1.15028, 1.54738, 2.20841", \
-            "0.754303, 0.846654, 0.913232, 1.00092, 1.14427, 1.38341, 1.78048, 2.44085" \
+            "0.11204, 0.140303, 0.161904, 0.189547, 0.233432, 0.305629, 0.425279, 0.625234", \
+            "0.145171, 0.173407, 0.19514, 0.222865, 0.266899, 0.339418, 0.459471, 0.658845", \
+            "0.179292, 0.207531, 0.229339, 0.257143, 0.301241, 0.373834, 0.493993, 0.693478", \
+            "0.241329, 0.271209, 0.293405, 0.321318, 0.365445, 0.438031, 0.558254, 0.757958", \
+            "0.33115, 0.366037, 0.390042, 0.419001, 0.463606, 0.536242, 0.656249, 0.855835", \
+            "0.454727, 0.497444, 0.52497, 0.556184, 0.602047, 0.675022, 0.795096, 0.994603", \
+            "0.625637, 0.678559, 0.711961, 0.747762, 0.796879, 0.871206, 0.991484, 1.19112" \
           );
         }
-        fall_transition (TIMING_DELAY_7x7ds1) {
+        fall_transition (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0452313, 0.130034, 0.215427, 0.333447, 0.528053, 0.853756, 1.39629, 2.30004", \
-            "0.0452891, 0.129937, 0.215392, 0.333435, 0.528127, 0.853747, 1.39611, 2.30002", \
-            "0.0455621, 0.129895, 0.215332, 0.333386, 0.528017, 0.853656, 1.39622, 2.30003", \
-            "0.048079, 0.130077, 0.215243, 0.333238, 0.527954, 0.853684, 1.39616, 2.30003", \
-            "0.0572248, 0.133468, 0.216766, 0.333841, 0.528221, 0.853848, 1.39614, 2.30001", \
-            "0.0726139, 0.143366, 0.223427, 0.337856, 0.530033, 0.854664, 1.39658, 2.30027", \
-            "0.0961785, 0.161385, 0.236734, 0.348039, 0.537744, 0.859862, 1.39958, 2.30158" \
+            "0.0298139, 0.0535216, 0.0778442, 0.112497, 0.170373, 0.267098, 0.427956, 0.695912", \
+            "0.0298572, 0.0535567, 0.077822, 0.112472, 0.170346, 0.267074, 0.427967, 0.695812", \
+            "0.0301998, 0.053633, 0.0778304, 0.11244, 0.170297, 0.267027, 0.427942, 0.695764", \
+            "0.0358765, 0.0566822, 0.0795672, 0.113329, 0.170568, 0.267034, 0.42787, 0.695838", \
+            "0.0473802, 0.06719, 0.087928, 0.119556, 0.174525, 0.268926, 0.428507, 0.695972", \
+            "0.0646675, 0.0849819, 0.103849, 0.132636, 0.184507, 0.27591, 0.432775, 0.698113", \
+            "0.0904311, 0.112538, 0.130436, 0.156246, 0.203483, 0.289858, 0.442788, 0.705571" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
-        rise_power (POWER_7x7ds1) {
+        rise_power (POWER_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00507788, 0.00529633, 0.00530761, 0.00529166, 0.00525882, 0.00529337, 0.00546342, 0.00546294", \
-            "0.00495275, 0.00516382, 0.00520168, 0.00520816, 0.00523194, 0.00526077, 0.0052551, 0.00526013", \
-            "0.00484574, 0.00505966, 0.00512243, 0.0051549, 0.00517842, 0.00520307, 0.00520613, 0.00521333", \
-            "0.00473226, 0.00494562, 0.00502994, 0.00508196, 0.00511938, 0.00517507, 0.00515164, 0.00516772", \
-            "0.0047354, 0.0049198, 0.00500984, 0.00507983, 0.00514277, 0.00519847, 0.00530402, 0.0053489", \
-            "0.00501682, 0.00515855, 0.00524267, 0.00531681, 0.00539366, 0.00548317, 0.00557973, 0.00566445", \
-            "0.00584416, 0.0059381, 0.00601262, 0.00608641, 0.00617268, 0.0062816, 0.00641364, 0.00654156" \
+            "0.007094, 0.00728693, 0.00744135, 0.00756937, 0.00767819, 0.00775425, 0.00781928, 0.00792528", \
+            "0.00693451, 0.00711699, 0.0072575, 0.00738215, 0.00749403, 0.00757045, 0.00761359, 0.00767087", \
+            "0.00687375, 0.00701942, 0.00713941, 0.00725543, 0.00737492, 0.00747544, 0.00757325, 0.00776446", \
+            "0.00682173, 0.00690515, 0.00700366, 0.0071102, 0.00723144, 0.00734442, 0.00741435, 0.00739723", \
+            "0.00698287, 0.00695154, 0.00700613, 0.00708351, 0.00718861, 0.00730928, 0.00743109, 0.00754717", \
+            "0.00764446, 0.00742555, 0.00741258, 0.00743956, 0.00750446, 0.00760058, 0.00771562, 0.00785067", \
+            "0.00922372, 0.00873177, 0.00862244, 0.00857706, 0.00857704, 0.00862396, 0.00870829, 0.00884045" \
           );
         }
-        fall_power (POWER_7x7ds1) {
+        fall_power (POWER_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00862957, 0.00883061, 0.00884837, 0.00886927, 0.00888141, 0.00891177, 0.00893894, 0.00895656", \
-            "0.00849638, 0.00870838, 0.00873853, 0.00875692, 0.00877653, 0.00877963, 0.00879062, 0.00880284", \
-            "0.00842673, 0.00864404, 0.00868806, 0.00871847, 0.00874805, 0.00875436, 0.00875484, 0.00876341", \
-            "0.00833342, 0.00857345, 0.00864652, 0.0086987, 0.00875219, 0.00879829, 0.00882012, 0.00882592", \
-            "0.00834358, 0.00857374, 0.00866894, 0.00874621, 0.0088288, 0.00890197, 0.00893574, 0.00894322", \
-            "0.00863799, 0.00883185, 0.00893529, 0.00903082, 0.00914052, 0.00924412, 0.00930904, 0.00932508", \
-            "0.00946754, 0.00960484, 0.00970602, 0.00981198, 0.00994385, 0.0100855, 0.0101969, 0.0102479" \
+            "0.0119185, 0.0121517, 0.0122807, 0.012361, 0.0123992, 0.0124377, 0.0124521, 0.0124307", \
+            "0.0118158, 0.0120295, 0.0121625, 0.0122535, 0.0123173, 0.0123637, 0.0124014, 0.0123878", \
+            "0.0117582, 0.0119348, 0.0120651, 0.0121669, 0.0122474, 0.0123099, 0.0123622, 0.0123861", \
+            "0.0117244, 0.0118348, 0.0119557, 0.0120672, 0.0121713, 0.0122633, 0.012345, 0.0124164", \
+            "0.0119162, 0.0118938, 0.0119768, 0.0120742, 0.0121849, 0.0122998, 0.0124156, 0.0125156", \
+            "0.0126055, 0.0123714, 0.0123837, 0.0124396, 0.0125289, 0.0126455, 0.0127829, 0.0129191", \
+            "0.0141586, 0.0136499, 0.013552, 0.013535, 0.0135718, 0.0136616, 0.0138006, 0.0139644" \
           );
         }
       }
       internal_power () {
         related_pin : "B";
-        rise_power (POWER_7x7ds1) {
+        rise_power (POWER_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00559119, 0.00577269, 0.00574592, 0.00571726, 0.00566621, 0.00568029, 0.00582556, 0.00581918", \
-            "0.00543476, 0.00561176, 0.00562884, 0.00561648, 0.00561461, 0.00564889, 0.00565539, 0.00565117", \
-            "0.00530098, 0.00548552, 0.00553483, 0.00555314, 0.00555689, 0.00555639, 0.00553563, 0.00552877", \
-            "0.00519622, 0.0053824, 0.00545542, 0.00549687, 0.0055156, 0.00554159, 0.00549314, 0.00549516", \
-            "0.00525069, 0.00541298, 0.00549447, 0.00555583, 0.00560673, 0.00563819, 0.00570191, 0.00571953", \
-            "0.00562187, 0.00574317, 0.00582019, 0.00588833, 0.00595573, 0.00602728, 0.00608323, 0.00612869", \
-            "0.00658315, 0.00665532, 0.00672226, 0.00679053, 0.0068689, 0.00696132, 0.00706114, 0.0071498" \
+            "0.0077401, 0.00793204, 0.00808286, 0.0082003, 0.00828041, 0.00832762, 0.00834791, 0.00840573", \
+            "0.00756533, 0.00774434, 0.00787765, 0.00799269, 0.0080893, 0.00814742, 0.00817198, 0.00822212", \
+            "0.00748941, 0.00762385, 0.00773339, 0.00783861, 0.00794583, 0.00803201, 0.00811365, 0.0082845", \
+            "0.00746787, 0.00751714, 0.00759908, 0.00769218, 0.00780066, 0.00790219, 0.00796314, 0.00792087", \
+            "0.00773299, 0.00764369, 0.00767595, 0.0077364, 0.00782659, 0.00793425, 0.00804108, 0.00813802", \
+            "0.00856107, 0.00825246, 0.00820996, 0.00821557, 0.00826052, 0.00833955, 0.00844082, 0.00855431", \
+            "0.0103796, 0.00977072, 0.0096201, 0.00954484, 0.00951718, 0.00954053, 0.00960508, 0.00971449" \
           );
         }
-        fall_power (POWER_7x7ds1) {
+        fall_power (POWER_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00875498, 0.00895622, 0.00894604, 0.00892739, 0.00889091, 0.00892168, 0.00893236, 0.00894197", \
-            "0.00847631, 0.00867472, 0.00867556, 0.00866445, 0.00865248, 0.00863586, 0.00864616, 0.00865161", \
-            "0.00836984, 0.00855973, 0.00857869, 0.00858042, 0.00857926, 0.00856853, 0.00854846, 0.0085501", \
-            "0.00823726, 0.00845273, 0.00851039, 0.00854029, 0.00856182, 0.00857067, 0.00856836, 0.00856742", \
-            "0.0081912, 0.00840415, 0.00849478, 0.00856251, 0.00862797, 0.00868034, 0.00871946, 0.00872728", \
-            "0.00849299, 0.00866086, 0.00875754, 0.00884266, 0.0089314, 0.00900905, 0.00905629, 0.00908132", \
-            "0.00940607, 0.00950436, 0.00959433, 0.00968723, 0.00979616, 0.00990596, 0.00998745, 0.0100256" \
+            "0.011807, 0.0120526, 0.0121817, 0.0122481, 0.0122718, 0.0122731, 0.0122556, 0.0122357", \
+            "0.0115789, 0.0117954, 0.0119248, 0.012005, 0.0120484, 0.0120657, 0.012072, 0.0120564", \
+            "0.0114855, 0.0116528, 0.0117727, 0.011863, 0.0119272, 0.0119654, 0.0119875, 0.011993", \
+            "0.0114158, 0.0115032, 0.0116124, 0.0117158, 0.0118119, 0.011889, 0.0119445, 0.0119831", \
+            "0.0116491, 0.0115555, 0.0116144, 0.011697, 0.0117982, 0.011904, 0.0120053, 0.012094", \
+            "0.0124842, 0.0121283, 0.0120972, 0.0121245, 0.0121924, 0.0122894, 0.0124031, 0.0125122", \
+            "0.0142691, 0.0136154, 0.0134492, 0.0133849, 0.0133831, 0.0134394, 0.0135428, 0.0136682" \
           );
         }
       }
       internal_power () {
         related_pin : "RESET_B";
-        rise_power (POWER_7x7ds1) {
+        rise_power (POWER_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00560956, 0.00578398, 0.00571898, 0.00564207, 0.00555454, 0.00550725, 0.00566415, 0.00564136", \
-            "0.00549951, 0.00567427, 0.00566069, 0.00560825, 0.00555105, 0.00554905, 0.00552183, 0.00549735", \
-            "0.00536811, 0.00556458, 0.00559453, 0.00558211, 0.00554985, 0.00549726, 0.00548486, 0.00545655", \
-            "0.0052585, 0.00547694, 0.00554212, 0.00556413, 0.00555621, 0.00557136, 0.00557077, 0.00554174", \
-            "0.00527447, 0.00548496, 0.00557025, 0.005625, 0.00565851, 0.00569546, 0.00564539, 0.00562932", \
-            "0.00560738, 0.00578552, 0.00587593, 0.00594779, 0.0060132, 0.00607016, 0.00611911, 0.00613567", \
-            "0.00676269, 0.00688427, 0.00696532, 0.00703935, 0.0071206, 0.0072083, 0.00730582, 0.00737519" \
+            "0.00780952, 0.00800429, 0.00815715, 0.00826944, 0.00833116, 0.00833923, 0.00831842, 0.00834528", \
+            "0.00768935, 0.00787204, 0.00800918, 0.00812338, 0.00820725, 0.00823702, 0.00822672, 0.00821326", \
+            "0.00763948, 0.00777374, 0.00789025, 0.00799978, 0.00810254, 0.00816842, 0.00822239, 0.00835845", \
+            "0.00754133, 0.00765144, 0.00776314, 0.00787664, 0.00799505, 0.0080889, 0.00811892, 0.00810762", \
+            "0.00764817, 0.00769842, 0.00778745, 0.00788834, 0.0080073, 0.00812576, 0.00822711, 0.00830917", \
+            "0.00827968, 0.0081956, 0.00823422, 0.00830128, 0.00839828, 0.00851436, 0.00863596, 0.00875907", \
+            "0.0102295, 0.00987119, 0.00982245, 0.00982351, 0.00986627, 0.00994695, 0.0100534, 0.0101857" \
           );
         }
-        fall_power (POWER_7x7ds1) {
+        fall_power (POWER_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00990958, 0.00986983, 0.00983209, 0.00985184, 0.00983188, 0.00992182, 0.00988586, 0.00995091", \
-            "0.00968924, 0.0097547, 0.00972948, 0.00971774, 0.00970993, 0.0096206, 0.00961793, 0.00967523", \
-            "0.00958401, 0.00972878, 0.0097306, 0.00972707, 0.00971822, 0.00969473, 0.00972139, 0.00977158", \
-            "0.00953753, 0.00975754, 0.00980636, 0.00983401, 0.00987047, 0.00994684, 0.0100013, 0.0100412", \
-            "0.00970114, 0.00994132, 0.0100287, 0.0100862, 0.0101372, 0.0101931, 0.0101967, 0.0102264", \
-            "0.010293, 0.0105095, 0.0106177, 0.010706, 0.0107906, 0.010865, 0.0109115, 0.0109355", \
-            "0.011721, 0.0118863, 0.0119964, 0.012102, 0.0122187, 0.0123327, 0.0124186, 0.0124646" \
+            "0.0126918, 0.0130042, 0.0130486, 0.0130592, 0.0130568, 0.0130766, 0.0130878, 0.0131481", \
+            "0.0124902, 0.0127899, 0.012889, 0.0129347, 0.0129547, 0.0129646, 0.0129769, 0.0129139", \
+            "0.0123919, 0.0126606, 0.0127883, 0.0128717, 0.0129254, 0.0129593, 0.0129788, 0.0129816", \
+            "0.0124356, 0.0126308, 0.0127644, 0.0128755, 0.0129709, 0.0130466, 0.0131234, 0.0132241", \
+            "0.0128446, 0.0129014, 0.013004, 0.0131122, 0.0132269, 0.0133352, 0.0134331, 0.013514", \
+            "0.0139642, 0.0137955, 0.0138324, 0.0139044, 0.0140065, 0.0141278, 0.0142574, 0.0143786", \
+            "0.0163681, 0.0158852, 0.0158196, 0.0158247, 0.0158799, 0.0159823, 0.0161227, 0.016282" \
           );
         }
       }
@@ -398,23 +398,23 @@ library (plmuller_c2r_1_typ_1p20V_25C) {
     pin (A) {
       direction : input;
       max_transition : 2.5074;
-      capacitance : 0.0030047;
-      rise_capacitance : 0.00299524;
-      rise_capacitance_range (0.00279703, 0.00316696);
-      fall_capacitance : 0.00301417;
-      fall_capacitance_range (0.00286566, 0.00317666);
+      capacitance : 0.00328901;
+      rise_capacitance : 0.00326365;
+      rise_capacitance_range (0.00300735, 0.00349349);
+      fall_capacitance : 0.00331437;
+      fall_capacitance_range (0.00316918, 0.00342934);
       internal_power () {
         when : "!B&!RESET_B&!Q";
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00172278, -0.00172695, -0.00172734, -0.00172768, -0.00172771, -0.00172785, -0.00172808" \
+            "-0.00215532, -0.00220428, -0.00220927, -0.00221256, -0.00221404, -0.00221493, -0.00221549" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00171202, 0.00171229, 0.00171212, 0.00171181, 0.00171193, 0.00171216, 0.00171209" \
+            "0.00219872, 0.00219962, 0.00219922, 0.00219866, 0.00219882, 0.00219908, 0.00219908" \
           );
         }
       }
@@ -423,13 +423,13 @@ library (plmuller_c2r_1_typ_1p20V_25C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00164813, -0.00165079, -0.00165107, -0.00165101, -0.0016508, -0.00165006, -0.00164898" \
+            "-0.0021313, -0.00213562, -0.00213604, -0.00213631, -0.00213608, -0.00213526, -0.00213409" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00166767, 0.00165156, 0.00164933, 0.00164762, 0.0016467, 0.001646, 0.00164535" \
+            "0.00215222, 0.00213681, 0.00213446, 0.00213265, 0.00213176, 0.0021311, 0.00213045" \
           );
         }
       }
@@ -438,13 +438,13 @@ library (plmuller_c2r_1_typ_1p20V_25C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00125975, -0.00126997, -0.00127072, -0.00126833, -0.00126093, -0.00124269, -0.00121338" \
+            "-0.00168996, -0.00174948, -0.00175628, -0.00175769, -0.00175195, -0.00173348, -0.00170256" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0018948, 0.00189773, 0.00189929, 0.00190318, 0.0019114, 0.00192718, 0.00195454" \
+            "0.0023571, 0.0023605, 0.00236231, 0.00236676, 0.00237648, 0.00239486, 0.0024261" \
           );
         }
       }
@@ -453,13 +453,13 @@ library (plmuller_c2r_1_typ_1p20V_25C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00159371, -0.00165012, -0.00166326, -0.00167505, -0.00168532, -0.00169423, -0.00170245" \
+            "-0.00193315, -0.00201532, -0.00203447, -0.00205154, -0.00206633, -0.00207912, -0.0020908" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0019851, 0.00198928, 0.00198596, 0.00198778, 0.00198811, 0.00198887, 0.00198994" \
+            "0.00238152, 0.00242107, 0.00242098, 0.00242404, 0.00242577, 0.00242768, 0.00242969" \
           );
         }
       }
@@ -467,23 +467,23 @@ library (plmuller_c2r_1_typ_1p20V_25C) {
     pin (B) {
       direction : input;
       max_transition : 2.5074;
-      capacitance : 0.00294888;
-      rise_capacitance : 0.00293101;
-      rise_capacitance_range (0.00271213, 0.00316818);
-      fall_capacitance : 0.00296676;
-      fall_capacitance_range (0.00276925, 0.00331214);
+      capacitance : 0.00312113;
+      rise_capacitance : 0.00309584;
+      rise_capacitance_range (0.00284418, 0.003415);
+      fall_capacitance : 0.00314643;
+      fall_capacitance_range (0.00293123, 0.00353959);
       internal_power () {
         when : "!A&!RESET_B&!Q";
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00134291, -0.00134583, -0.00134561, -0.00134525, -0.0013446, -0.00134344, -0.00134152" \
+            "-0.00167149, -0.00170585, -0.00170887, -0.00171031, -0.00171057, -0.00170972, -0.00170791" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00143786, 0.00144153, 0.00144211, 0.00144287, 0.00144397, 0.00144551, 0.00144773" \
+            "0.0018009, 0.00180586, 0.00180657, 0.0018072, 0.00180829, 0.00181006, 0.00181253" \
           );
         }
       }
@@ -492,13 +492,13 @@ library (plmuller_c2r_1_typ_1p20V_25C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00113387, -0.00113548, -0.00113543, -0.00113491, -0.00113426, -0.00113326, -0.00113163" \
+            "-0.00145921, -0.00149177, -0.00149479, -0.0014962, -0.00149645, -0.00149581, -0.00149423" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00142087, 0.0013894, 0.00138627, 0.00138421, 0.0013831, 0.00138286, 0.00138374" \
+            "0.00178295, 0.0017521, 0.00174902, 0.00174699, 0.00174598, 0.00174595, 0.00174704" \
           );
         }
       }
@@ -507,13 +507,13 @@ library (plmuller_c2r_1_typ_1p20V_25C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00088334, -0.000894291, -0.00089489, -0.000891126, -0.000880661, -0.000859849, -0.000826095" \
+            "-0.00120814, -0.00125486, -0.00126013, -0.0012593, -0.00124989, -0.00122846, -0.00119303" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00139532, 0.00140021, 0.00140324, 0.00140892, 0.00142063, 0.001443, 0.00148024" \
+            "0.00170075, 0.00173328, 0.00173963, 0.00174795, 0.00176269, 0.00178899, 0.00183108" \
           );
         }
       }
@@ -522,13 +522,13 @@ library (plmuller_c2r_1_typ_1p20V_25C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00112373, -0.00114359, -0.00114791, -0.00115165, -0.00115486, -0.0011575, -0.00115959" \
+            "-0.00128114, -0.00130991, -0.0013166, -0.00132226, -0.001327, -0.00133083, -0.00133389" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00148886, 0.00149309, 0.00148937, 0.00149116, 0.0014911, 0.00149108, 0.00149107" \
+            "0.00170261, 0.00173046, 0.00173129, 0.00173389, 0.00173447, 0.00173494, 0.0017352" \
           );
         }
       }
@@ -536,23 +536,23 @@ library (plmuller_c2r_1_typ_1p20V_25C) {
     pin (RESET_B) {
       direction : input;
       max_transition : 2.5074;
-      capacitance : 0.00263528;
-      rise_capacitance : 0.00267683;
-      rise_capacitance_range (0.00260162, 0.00274674);
-      fall_capacitance : 0.00259373;
-      fall_capacitance_range (0.00254011, 0.00263226);
+      capacitance : 0.00270141;
+      rise_capacitance : 0.00273612;
+      rise_capacitance_range (0.00269982, 0.00275148);
+      fall_capacitance : 0.00266671;
+      fall_capacitance_range (0.00262013, 0.00274733);
       internal_power () {
         when : "!A&!B&!Q";
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00106925, -0.00107146, -0.00107165, -0.00107176, -0.00107189, -0.00107189, -0.00107191" \
+            "-0.00126898, -0.00127294, -0.00127313, -0.00127327, -0.00127343, -0.00127339, -0.00127341" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00107876, 0.0010715, 0.0010699, 0.00106926, 0.00106996, 0.00107231, 0.0010765" \
+            "0.00124968, 0.00126685, 0.00126768, 0.00126855, 0.00127018, 0.00127309, 0.00127762" \
           );
         }
       }
@@ -561,13 +561,13 @@ library (plmuller_c2r_1_typ_1p20V_25C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00093209, -0.000932058, -0.000931231, -0.000929267, -0.000926031, -0.000921362, -0.000915341" \
+            "-0.00109569, -0.00112337, -0.00112516, -0.00112467, -0.00112204, -0.00111756, -0.00111154" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00107715, 0.00107139, 0.0010704, 0.00107054, 0.00107214, 0.0010754, 0.00108029" \
+            "0.00124863, 0.0012672, 0.00126863, 0.00127037, 0.00127295, 0.00127683, 0.00128214" \
           );
         }
       }
@@ -576,13 +576,13 @@ library (plmuller_c2r_1_typ_1p20V_25C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.000950248, -0.000951327, -0.000951595, -0.000951644, -0.000951668, -0.000951718, -0.000951749" \
+            "-0.00111432, -0.00114314, -0.00114616, -0.00114787, -0.0011488, -0.0011493, -0.00114956" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00106418, 0.00105762, 0.00105565, 0.00105395, 0.00105243, 0.00105115, 0.0010501" \
+            "0.00123545, 0.00125294, 0.00125325, 0.00125297, 0.00125218, 0.00125126, 0.0012504" \
           );
         }
       }
