@@ -8,7 +8,7 @@ C1 to C6 from probe runs while the characteriser was built, C7 to C9 from the fi
 characterisation of the static c2_1, T1 from the brief of the topology study of c2_1, R19 to
 R26 from the review of the change of c2_1 to the conventional static form, B1 to B7 from
 building c2r_1 and the first routed block, D1 to D5 from the review of the drive floor, load
-limits, antenna data, the model's simultaneous steps and block timing, and U1 to U9 from
+limits, antenna data, the model's simultaneous steps and block timing, and U1 to U10 from
 giving c2_1 and c2r_1 a unit output drive. A finding whose test belongs to a part that is not
 built yet says so and names that part; each such part is a row of signoff/pending.
 
@@ -516,3 +516,12 @@ built yet says so and names that part; each such part is a row of signoff/pendin
      - The drive bench never extracts under signoff; `make` extracts the kit cells
        beforehand into a report folder of their own.
      - tests/test_drive.py (missing kit netlists fail under the bench).
+   * - U10
+     - medium
+     - With outputs of unit drive the characteriser's pinned step met its 4 ps floor at every
+       load below 0.04 pF, an arc point cost 0.248 s of CPU against 0.183 s, and the whole
+       library's projection read 63.1 minutes on two cores against 60.
+     - The floor of the pinned step is 6 ps; the steps study of c2_1 at the fast corner kept
+       slews within 0.46 ps of a 0.5 ps run and the largest delay miss at 1.23 ps.
+     - The characterisation budget, section "Projection", in every `make`; signoff's arcs
+       check in CI.

@@ -21,9 +21,12 @@ SETTLE_MARGIN = 1.5
 SETTLE_FLOOR = 0.2
 
 # largest step: a share of the output's slew at the load, within these bounds; the input ramp
-# needs none, because its corners are time points
+# needs none, because its corners are time points. An output of unit drive reaches the floor
+# below 0.04 pF; at 6 ps the steps study of c2_1 at the fast corner kept slews within 0.46 ps
+# of a 0.5 ps run (0.25 ps at 4 ps) and the largest delay miss at 1.23 ps, for about a sixth
+# less CPU
 STEP_SHARE = 25
-STEP_MIN = 0.004
+STEP_MIN = 0.006
 STEP_MAX = 0.040
 # an input edge that leaves the output alone gives energy and capacitance only; at this step
 # both stay within 0.02 fJ and 1% of a 0.5 ps run, at half the cost of the timing step
