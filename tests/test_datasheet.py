@@ -89,3 +89,13 @@ def test_a_statetable_without_the_hazard_says_so():
 def test_an_output_function_other_than_the_node_fails():
     with pytest.raises(DatasheetError, match="function 'A&IQ' of Q"):
         model_text(replace(cell("c2_1"), functions={"Q": "A&IQ"}))
+
+
+def test_the_load_limit_of_each_corner_and_the_least():
+    from plmuller.views.liberty import max_capacitance
+    found = results()
+    limits = [max_capacitance(result) for result in found]
+    text = " ".join(render_datasheet(cell("c2_1"), found, checks(), 18.144, 4.8, "0123456789ab").split())
+    for limit, corner in zip(limits, CORNERS):
+        assert f"{limit:.4f} pF at {corner}" in text
+    assert f"gives the least of these, {min(limits):.4f} pF" in text

@@ -122,7 +122,7 @@ def render_datasheet(cell, results, checks, area, width, revision):
         limits = [max_capacitance(result) for result in results]
     except LibertyError as error:
         raise DatasheetError(str(error)) from None
-    loads = ", ".join(f"{limit:.4f} pF at {name}" for limit, name in zip(limits, names))
+    capacitances = ", ".join(f"{limit:.4f} pF at {name}" for limit, name in zip(limits, names))
 
     leakage = []
     for k, state in enumerate(typical["leakage"]):
@@ -160,7 +160,7 @@ def render_datasheet(cell, results, checks, area, width, revision):
         slew=POINT_SLEW, load=POINT_LOAD, pins=pins, arcs=arcs, arc_headers=arc_headers, lones=lones,
         leakage=leakage, cycles=cycles, events=events, added=added, runs=runs,
         first=checks[0]["corner"], sizing=sizing_title(cell.name), example=order_example(cell),
-        loads=loads, least=f"{min(limits):.4f}", max_transition=MAX_TRANSITION,
+        capacitances=capacitances, least=f"{min(limits):.4f}", max_transition=MAX_TRANSITION,
     )
 
 
