@@ -9,8 +9,8 @@ and loaded by lumped 4 and 10 fF, grows its delay per fF by at most 1.5 times wh
 sg13g2_inv_1 does on the same bench, on each edge, judged at the worst of every arc and side
 state that moves that edge. sg13g2_mux2_1, whose output inverter is sg13g2_inv_1's behind
 two-high stacks, is the control. Every figure on this page was made by
-``python -m plmuller.study.drive`` at commit 37f21f3b7d13, in 5 single-threaded ngspice runs
-(17 s), with each transient's largest step pinned at 1 ps; the kit's cells ran on the
+``python -m plmuller.study.drive`` at commit cf7b75923f60, in 5 single-threaded ngspice runs
+(12 s), with each transient's largest step pinned at 1 ps; the kit's cells ran on the
 netlists that ``signoff extract`` wrote from the kit's layouts.
 
 =============  ===========  ============  =============  =============  ==============  =====  =====================

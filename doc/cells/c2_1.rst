@@ -1,10 +1,10 @@
-.. written by python -m plmuller.views c2_1 at commit fd5799b3e2d1 with uncommitted changes
+.. written by python -m plmuller.views c2_1 at commit cf7b75923f60
 
 c2_1
 ====
 
 c2_1 is a two-input Muller C-element, static majority gate. Every figure on this page was made by ``python -m plmuller.views c2_1``
-at commit fd5799b3e2d1 with uncommitted changes, from the netlist that ``signoff extract`` wrote for the cell's layout,
+at commit cf7b75923f60, from the netlist that ``signoff extract`` wrote for the cell's layout,
 with the kit's transistor models at each corner.
 
 Function
@@ -48,14 +48,14 @@ over both edges and every state of the other inputs.
 ===  =========  =============  ===============  ===============
 pin  direction  typ_1p20V_25C  slow_1p08V_125C  fast_1p32V_m40C
 ===  =========  =============  ===============  ===============
-A    input      3.398          3.378            3.527
-B    input      3.216          3.209            3.327
+A    input      3.390          3.381            3.529
+B    input      3.211          3.212            3.328
 Q    output
 ===  =========  =============  ===============  ===============
 
 The output's max_capacitance is the load at which its transition at the largest input slew of
 the tables reaches 2.5074 ns, the largest load of the tables where it never does:
-[0.0122]. Every corner's Liberty gives the least of these, 0.3000 pF, because the flow
+0.3000 pF at typ_1p20V_25C, 0.3000 pF at slow_1p08V_125C, 0.3000 pF at fast_1p32V_m40C. Every corner's Liberty gives the least of these, 0.3000 pF, because the flow
 repairs loads against the typical file only.
 
 Circuit and layout
@@ -94,10 +94,10 @@ arc, from the supply less leakage and less the load's C VDD^2 when the output ri
 ========================  ======  ===========  ======  =======  ============  =======  =======  ============  =======
 arc                       typ ps  typ slew ps  typ fJ  slow ps  slow slew ps  slow fJ  fast ps  fast slew ps  fast fJ
 ========================  ======  ===========  ======  =======  ============  =======  =======  ============  =======
-A rise to Q rise when B   238.1   134.8        5.69    371.7    210.3         4.70     163.4    87.4          6.79
-A fall to Q fall when !B  235.8   90.6         10.80   362.3    146.7         8.65     157.6    60.8          13.32
-B rise to Q rise when A   235.7   134.7        6.31    364.6    210.3         5.19     164.7    87.4          7.59
-B fall to Q fall when !A  243.1   90.6         10.44   371.3    146.7         8.41     165.3    60.8          12.84
+A rise to Q rise when B   238.1   134.8        5.70    371.7    210.3         4.70     163.4    87.5          6.80
+A fall to Q fall when !B  235.8   90.6         10.80   362.3    146.7         8.65     157.6    60.9          13.32
+B rise to Q rise when A   235.7   134.8        6.32    364.6    210.3         5.19     164.7    87.4          7.60
+B fall to Q fall when !A  243.1   90.6         10.44   371.2    146.8         8.41     165.4    60.9          12.84
 ========================  ======  ===========  ======  =======  ============  =======  =======  ============  =======
 
 An input edge that leaves the output alone still moves charge. Its energy in fJ, at the same
@@ -131,9 +131,9 @@ the extracted netlist, and each edge must agree within 10% or 0.3 fJ and the cyc
 ===============  ==========  ==================  ============  ============
 corner           Liberty fJ  per output edge fJ  simulated fJ  difference %
 ===============  ==========  ==================  ============  ============
-typ_1p20V_25C    101.03      25.26               101.21        +0.2
+typ_1p20V_25C    101.04      25.26               101.21        +0.2
 slow_1p08V_125C  81.88       20.47               82.03         +0.2
-fast_1p32V_m40C  122.53      30.63               122.76        +0.2
+fast_1p32V_m40C  122.56      30.64               122.76        +0.2
 ===============  ==========  ==================  ============  ============
 
 The edges of the cycle at typ_1p20V_25C, in fJ:
@@ -142,13 +142,13 @@ The edges of the cycle at typ_1p20V_25C, in fJ:
 edge  input  moves  output  Liberty  simulated
 ====  =====  =====  ======  =======  =========
 1     A      rise   hold    -2.269   -2.258
-2     B      rise   rise    40.009   40.008
+2     B      rise   rise    40.013   40.008
 3     A      fall   hold    2.419    2.481
-4     B      fall   fall    10.439   10.447
+4     B      fall   fall    10.438   10.447
 5     B      rise   hold    -1.497   -1.459
-6     A      rise   rise    39.388   39.385
+6     A      rise   rise    39.393   39.385
 7     B      fall   hold    1.740    1.763
-8     A      fall   fall    10.803   10.837
+8     A      fall   fall    10.801   10.837
 ====  =====  =====  ======  =======  =========
 
 Leakage
@@ -195,7 +195,7 @@ Runs, simulated points, CPU time and the pinned largest time step, for each corn
 ===============  ====  ======  =====  ============
 corner           runs  points  CPU s  step ps
 ===============  ====  ======  =====  ============
-typ_1p20V_25C    17    307     56.6   4 to 31.0343
-slow_1p08V_125C  17    315     59.1   4 to 40
-fast_1p32V_m40C  18    312     56.0   4 to 21.279
+typ_1p20V_25C    17    309     49.0   6 to 31.0343
+slow_1p08V_125C  17    315     52.1   6 to 40
+fast_1p32V_m40C  18    312     50.4   6 to 21.279
 ===============  ====  ======  =====  ============

@@ -1,10 +1,10 @@
-.. written by python -m plmuller.views c2r_1 at commit fd5799b3e2d1 with uncommitted changes
+.. written by python -m plmuller.views c2r_1 at commit cf7b75923f60
 
 c2r_1
 =====
 
 c2r_1 is a two-input Muller C-element, static majority gate, cleared while RESET_B is low. Every figure on this page was made by ``python -m plmuller.views c2r_1``
-at commit fd5799b3e2d1 with uncommitted changes, from the netlist that ``signoff extract`` wrote for the cell's layout,
+at commit cf7b75923f60, from the netlist that ``signoff extract`` wrote for the cell's layout,
 with the kit's transistor models at each corner.
 
 Function
@@ -49,15 +49,15 @@ over both edges and every state of the other inputs.
 =======  =========  =============  ===============  ===============
 pin      direction  typ_1p20V_25C  slow_1p08V_125C  fast_1p32V_m40C
 =======  =========  =============  ===============  ===============
-A        input      3.289          3.249            3.411
-B        input      3.121          3.107            3.245
-RESET_B  input      2.701          2.677            2.831
+A        input      3.285          3.249            3.413
+B        input      3.119          3.107            3.247
+RESET_B  input      2.696          2.677            2.833
 Q        output
 =======  =========  =============  ===============  ===============
 
 The output's max_capacitance is the load at which its transition at the largest input slew of
 the tables reaches 2.5074 ns, the largest load of the tables where it never does:
-[0.0122]. Every corner's Liberty gives the least of these, 0.3000 pF, because the flow
+0.3000 pF at typ_1p20V_25C, 0.3000 pF at slow_1p08V_125C, 0.3000 pF at fast_1p32V_m40C. Every corner's Liberty gives the least of these, 0.3000 pF, because the flow
 repairs loads against the typical file only.
 
 Circuit and layout
@@ -99,12 +99,12 @@ arc, from the supply less leakage and less the load's C VDD^2 when the output ri
 ================================  ======  ===========  ======  =======  ============  =======  =======  ============  =======
 arc                               typ ps  typ slew ps  typ fJ  slow ps  slow slew ps  slow fJ  fast ps  fast slew ps  fast fJ
 ================================  ======  ===========  ======  =======  ============  =======  =======  ============  =======
-A rise to Q rise when B&RESET_B   274.2   130.0        7.26    436.8    204.4         5.95     187.8    85.4          8.75
-A fall to Q fall when !B&RESET_B  256.4   91.1         12.16   395.6    146.9         9.73     170.0    60.8          15.02
-B rise to Q rise when A&RESET_B   272.3   130.0        7.88    431.6    204.4         6.45     188.8    85.4          9.53
-B fall to Q fall when !A&RESET_B  266.0   91.0         11.92   408.4    146.9         9.59     178.9    60.8          14.68
-RESET_B rise to Q rise when A&B   276.9   130.0        8.01    444.0    204.4         6.53     186.8    85.4          9.69
-RESET_B fall to Q fall            195.1   77.8         12.89   287.9    126.2         10.30    138.6    53.0          15.96
+A rise to Q rise when B&RESET_B   274.2   130.1        7.26    436.7    204.5         5.95     187.9    85.4          8.76
+A fall to Q fall when !B&RESET_B  256.4   91.1         12.16   395.6    146.9         9.73     170.0    60.9          15.02
+B rise to Q rise when A&RESET_B   272.3   130.1        7.88    431.6    204.5         6.45     188.8    85.5          9.54
+B fall to Q fall when !A&RESET_B  266.0   91.1         11.92   408.4    147.0         9.59     178.9    60.9          14.68
+RESET_B rise to Q rise when A&B   276.9   130.0        8.01    444.0    204.5         6.53     186.8    85.5          9.69
+RESET_B fall to Q fall            195.1   77.9         12.89   287.9    126.2         10.30    138.6    53.0          15.96
 ================================  ======  ===========  ======  =======  ============  =======  =======  ============  =======
 
 An input edge that leaves the output alone still moves charge. Its energy in fJ, at the same
@@ -152,9 +152,9 @@ the extracted netlist, and each edge must agree within 10% or 0.3 fJ and the cyc
 ===============  ==========  ==================  ============  ============
 corner           Liberty fJ  per output edge fJ  simulated fJ  difference %
 ===============  ==========  ==================  ============  ============
-typ_1p20V_25C    107.14      26.78               107.31        +0.2
+typ_1p20V_25C    107.14      26.79               107.31        +0.2
 slow_1p08V_125C  86.78       21.70               86.92         +0.2
-fast_1p32V_m40C  130.12      32.53               130.35        +0.2
+fast_1p32V_m40C  130.13      32.53               130.35        +0.2
 ===============  ==========  ==================  ============  ============
 
 The edges of the cycle at typ_1p20V_25C, in fJ:
@@ -163,13 +163,13 @@ The edges of the cycle at typ_1p20V_25C, in fJ:
 edge  input  moves  output  Liberty  simulated
 ====  =====  =====  ======  =======  =========
 1     A      rise   hold    -2.136   -2.123
-2     B      rise   rise    41.574   41.572
+2     B      rise   rise    41.576   41.572
 3     A      fall   hold    2.421    2.482
-4     B      fall   fall    11.925   11.933
+4     B      fall   fall    11.924   11.933
 5     B      rise   hold    -1.492   -1.455
-6     A      rise   rise    40.953   40.950
+6     A      rise   rise    40.957   40.950
 7     B      fall   hold    1.730    1.761
-8     A      fall   fall    12.162   12.195
+8     A      fall   fall    12.161   12.195
 ====  =====  =====  ======  =======  =========
 
 Leakage
@@ -228,7 +228,7 @@ Runs, simulated points, CPU time and the pinned largest time step, for each corn
 ===============  ====  ======  =====  ============
 corner           runs  points  CPU s  step ps
 ===============  ====  ======  =====  ============
-typ_1p20V_25C    26    666     169.2  4 to 27.7044
-slow_1p08V_125C  26    658     168.4  4 to 40
-fast_1p32V_m40C  26    660     156.1  4 to 19.0167
+typ_1p20V_25C    26    666     141.1  6 to 27.7044
+slow_1p08V_125C  26    658     145.9  6 to 40
+fast_1p32V_m40C  26    656     128.2  6 to 19.0167
 ===============  ====  ======  =====  ============
