@@ -23,6 +23,12 @@ build/views/%.stamp: $(VENV)/.installed $(SOURCES)
 
 cells: $(VENV)/.installed
 	$(call STEP,cells,$(MAKE) --no-print-directory $(CELLS:%=build/views/%.stamp) && $(PYTHON) -m plmuller.char.budget)
+	@$(MAKE) --no-print-directory $(DRIVE)
+
+# the drive floor of every listed cell against sg13g2_inv_1, with sg13g2_mux2_1 as the control
+DRIVE := build/drive/drive.rst
+
+$(DRIVE): $(CELLS:%=build/views/%.stamp)
 	$(call STEP,drive,$(PYTHON) -m plmuller.study.drive)
 
 corners: $(VENV)/.installed

@@ -38,7 +38,7 @@ KIT = {
     "sg13g2_mux2_1": (("A0", "A1", "S"), "X", (Row("L - L", "-", "L"), Row("H - L", "-", "H"),
                                                Row("- L H", "-", "L"), Row("- H H", "-", "H"))),
 }
-# the control's ratios on this bench, as the plan gives them, and how far it may come out
+# the control's expected ratios to the reference on this bench, and how far it may come out
 CONTROL_RATIOS = {"rise": 1.14, "fall": 1.43}
 CONTROL_TOLERANCE = 0.10
 

@@ -52,10 +52,11 @@ datasheet's energy figures are checked against a second simulation of a handshak
 The drive bench (plmuller/study/drive.py) drives each arc and side state that moves an output
 with an 18.6 ps straight ramp and loads the output with lumped 4 and 10 fF, on the extracted
 netlists of the cell, sg13g2_inv_1 and sg13g2_mux2_1 at typ_1p20V_25C. The worst growth of
-delay per fF of each output edge over sg13g2_inv_1's is the drive ratio. `make` writes
-doc/drive.rst from it, which also holds a second simulation of sg13g2_inv_1 and the control's
-ratios, and signoff runs it on each cell as the spec rows c2_1_drive_rise, c2_1_drive_fall,
-c2r_1_drive_rise and c2r_1_drive_fall, each at most 1.5.
+delay per fF of each output edge over sg13g2_inv_1's is the drive ratio. `make` writes the
+drive report from it (doc/drive.rst is its committed copy), with a second simulation of
+sg13g2_inv_1 and the control's ratios, and signoff runs it on each cell with sg13g2_inv_1 as
+the spec rows c2_1_drive_rise, c2_1_drive_fall, c2r_1_drive_rise and c2r_1_drive_fall, each
+at most 1.5.
 
 doc/characterisation.rst gives the run counts and CPU time of the last characterisation and
 projects the whole library's budget from them.
