@@ -41,7 +41,7 @@ def test_choose_with_nothing_within_the_floor_fails():
 
 
 def test_the_drive_netlist_keeps_reset_b():
-    text = reset.full_subckt(reset.Variant(2, 1).cell(), "c2r_1")
+    text = sizing.schematic(reset.Variant(2, 1).cell(), "c2r_1")
     assert text.splitlines()[0] == ".subckt c2r_1 A B RESET_B Q VDD VSS"
     assert "RESET_B" in "\n".join(text.splitlines()[1:])
 

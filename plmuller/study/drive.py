@@ -12,6 +12,7 @@ from ..char.corners import MODELS, CharError, corner as find_corner, kit_root, s
 from ..char.deck import ports_of, render
 from ..char.ngspice import launch, simulate
 from ..char.plan import Run, edge_point, function_of
+from ..char.results import RAIL_SHARE, SLEW_MATCH
 from ..circuits import CircuitError, Row, cell as describe
 from ..circuits.function import Function
 from ..report import ReportError, commit, table
@@ -105,10 +106,6 @@ def plan(subject, corner):
     if not run.points:
         raise DriveError(f"{subject.name}: no input edge moves {subject.output}")
     return run
-
-
-RAIL_SHARE = 0.02
-SLEW_MATCH = 0.02
 
 
 def delays(run, values, vdd):

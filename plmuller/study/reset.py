@@ -45,27 +45,12 @@ def variants():
     return found
 
 
-def full_subckt(cell, name):
-    # the cell's devices with its own ports, for the drive bench
-    lines = [f".subckt {name} {' '.join(cell.pins)}"]
-    for device in cell.devices:
-        lines.append(f"X{device.name} {' '.join(device.nets)} {device.kind} w={device.w:.3f}u l={device.l:.3f}u")
-    lines.append(".ends")
-    return "\n".join(lines)
-
-
 def variant_drive(variant, corner, folder, inverter, program="ngspice"):
     # every arc of the variant, RESET_B's included, on the drive bench: slope over sg13g2_inv_1's
     cell = variant.cell()
-    folder.parent.mkdir(parents=True, exist_ok=True)
-    netlist = folder.parent / f"{folder.name}.spice"
-    netlist.write_text(full_subckt(cell, "c2r_1") + "\n")
-    subject = drive.Subject("c2r_1", netlist, cell.inputs, "Q", function_of(cell))
-    try:
-        measured = drive.measure(subject, corner, folder, program=program)
-    except drive.DriveError as error:
-        raise SizingError(str(error)) from None
-    return {edge: measured.worst[edge].value / inverter[corner.name][edge] for edge in drive.EDGES}
+    slopes = sizing.drive_of(sizing.schematic(cell, "c2r_1"), "c2r_1", cell.inputs, function_of(cell), corner,
+                             folder, program)
+    return {edge: slopes[edge] / inverter[corner.name][edge] for edge in drive.EDGES}
 
 
 def choose(sweep, drives):

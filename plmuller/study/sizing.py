@@ -381,7 +381,7 @@ def kit_root():
 
 
 def schematic(cell, name):
-    lines = [f".subckt {name} A B Q VDD VSS"]
+    lines = [f".subckt {name} {' '.join(cell.pins)}"]
     for device in cell.devices:
         lines.append(f"X{device.name} {' '.join(device.nets)} {device.kind} "
                      f"w={device.w:.3f}u l={device.l:.3f}u")
@@ -521,18 +521,24 @@ def leakage(job, program="ngspice"):
     return Leakage(job.design, job.corner.name, job.corner.vdd, values)
 
 
-def drive_slopes(job, program="ngspice"):
-    # the drive bench on the job's own netlist, in a folder beside the job's; s/F per Q edge
-    netlist = job.folder.parent / f"{job.folder.name}_drive.spice"
+def drive_of(text, name, inputs, function, corner, folder, program="ngspice"):
+    # the drive bench on a netlist's subcircuit name, run in folder with the netlist beside it;
+    # the worst slope of each Q edge, s/F
+    netlist = folder.parent / f"{folder.name}.spice"
     netlist.parent.mkdir(parents=True, exist_ok=True)
-    netlist.write_text(job.subckts + "\n")
-    subject = drive.Subject(job.dut, netlist, ("A", "B"), "Q", Function(("A", "B"), C2_TABLE, job.dut))
+    netlist.write_text(text + "\n")
+    subject = drive.Subject(name, netlist, tuple(inputs), "Q", function)
     try:
-        measured = drive.measure(subject, job.corner, job.folder.parent / f"{job.folder.name}_drive",
-                                 program=program)
+        measured = drive.measure(subject, corner, folder, program=program)
     except drive.DriveError as error:
         raise SizingError(str(error)) from None
     return {edge: measured.worst[edge].value for edge in drive.EDGES}
+
+
+def drive_slopes(job, program="ngspice"):
+    # the drive bench on the job's own netlist, beside the job's folder
+    return drive_of(job.subckts, job.dut, ("A", "B"), Function(("A", "B"), C2_TABLE, job.dut), job.corner,
+                    job.folder.parent / f"{job.folder.name}_drive", program)
 
 
 def run(job, program="ngspice", reference=None):
