@@ -1,10 +1,16 @@
 import json
+import math
 import os
+import re
 import tomllib
+from decimal import Decimal
 from pathlib import Path
 
 TABLE = Path(__file__).with_name("rules.toml")
 TECH = "ihp-sg13g2/libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"
+
+# scale of the kit's unit suffixes to um
+UNITS = {"m": Decimal("1000"), "u": Decimal("1"), "n": Decimal("0.001")}
 
 
 class RuleError(Exception):
@@ -17,6 +23,14 @@ def numeric(value):
 
 def snap(value, grid=0.005):
     return round(round(value / grid) * grid, 6)
+
+
+def snap_down(value, grid=0.005):
+    return round(math.floor(round(value / grid, 6)) * grid, 6)
+
+
+def snap_up(value, grid=0.005):
+    return round(math.ceil(round(value / grid, 6)) * grid, 6)
 
 
 def kit_path():
@@ -78,6 +92,22 @@ class Rules:
             raise RuleError(f"the rule table's {'.'.join(keys)} is not a number: {value!r}")
         return value
 
+    def kit_length(self, name):
+        # the kit writes device limits as text with a unit ("10u")
+        try:
+            value = self.params[name]
+        except KeyError:
+            raise RuleError(f"the kit has no rule {name}") from None
+        found = re.fullmatch(r"([0-9]+(?:\.[0-9]+)?)([mun])", value) if isinstance(value, str) else None
+        if not found:
+            raise RuleError(f"the kit's rule {name} is not a length such as '10u': {value!r}")
+        return float(Decimal(found[1]) * UNITS[found[2]])
+
+    def kit_devices(self):
+        # every model name the kit's PCells can place
+        return sorted({value for name, value in self.params.items()
+                       if name.endswith("_model") and isinstance(value, str)})
+
     def text(self, *keys):
         value = self.entry(*keys)
         if not isinstance(value, str):
@@ -100,6 +130,26 @@ class Rules:
     @property
     def site(self):
         return self.number("row", "site")
+
+    @property
+    def most_sites(self):
+        value = self.number("row", "most_sites")
+        if not isinstance(value, int) or value < 2:
+            raise RuleError(f"the rule table's row.most_sites is not a whole number above 1: {value!r}")
+        return value
+
+    @property
+    def widest(self):
+        return round(self.site * self.most_sites, 6)
+
+    def least_tie_sites(self, kind):
+        # a substrate tie's pSD strip must hold pSD_k by itself
+        if kind != "substrate":
+            return 1
+        height = 2 * self.number("tie", "substrate_psd_top")
+        beyond = self.number("psd", "beyond")
+        needed = self["pSD_k"] / height - 2 * beyond
+        return max(1, math.ceil(needed / self.site - 1e-9))
 
     def _bands(self):
         tie_low = self.number("tie", "substrate_activ")[1]
@@ -146,6 +196,12 @@ class Rules:
         pitch = self.number("pin", "pitch")
         return [snap(pitch * k, self.grid) for k in range(1, sites)]
 
+    def pin_span(self):
+        # a pin bar keeps M1_b from both rails, rounded inwards to the grid
+        low = self.number("rail", "vss")[1] + self["M1_b"]
+        high = self.number("rail", "vdd")[0] - self["M1_b"]
+        return snap_up(low, self.grid), snap_down(high, self.grid)
+
     def via_rows(self, low, high):
         # Via1 centres on y = 0.42 j whose landing fits inside low..high
         pitch = self.number("pin", "via_pitch")
@@ -166,6 +222,16 @@ class Rules:
 
     def least_length(self, kind):
         return self["Gat_a1"] if "nmos" in kind else self["Gat_a2"]
+
+    def greatest_width(self, kind):
+        # the kit's maxW, or the row's band for the device where that is narrower
+        low, high = self.band(kind)
+        device = "pmos" if "pmos" in kind else "nmos"
+        return snap_down(min(self.kit_length(f"{device}_maxW"), high - low), self.grid)
+
+    def greatest_length(self, kind):
+        device = "pmos" if "pmos" in kind else "nmos"
+        return self.kit_length(f"{device}_maxL")
 
 
 _rules = None

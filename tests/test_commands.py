@@ -52,7 +52,7 @@ def test_pcell_command(home, tmp_path):
     ("--w", "0.25", "w"),
     ("--l", "0.12", "l"),
     ("--gates", "A,B,C,D", "gates"),
-    ("--type", None, "type"),
+    ("--type", "", "type"),
 ])
 def test_pcell_command_refuses(home, tmp_path, option, value, name):
     arguments = list(STACK)

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 from plmuller.circuits import cell as circuit
 from plmuller.pcell.cells import PCELLS
-from plmuller.pcell.geometry import Canvas, contact_rows, pad_size
+from plmuller.pcell.geometry import Canvas, column_pad, landing_size, pad_size, widest_pad
 from plmuller.pcell.library import place
 from plmuller.pcell.params import ParameterError
 from plmuller.rules import rules, snap
@@ -188,12 +188,12 @@ def metal_rows(wn, wp):
     r = rules()
     half = r["Cnt_a"] / 2
     wire = r["M1_a"] / 2
-    landing = half + r["M1_c1"]
+    landing = landing_size()[1] / 2
     clear = max(r["Cnt_e"] + half, r["Gat_d"] + pad_size() / 2)
     n_low, _ = r.band("nmos")
     _, p_high = r.band("pmos")
-    n_metal = contact_rows(n_low, n_low + wn)[-1] + landing
-    p_metal = contact_rows(p_high - wp, p_high)[0] - landing
+    n_metal = column_pad(0.0, n_low, n_low + wn, "sg13_lv_nmos")[3]
+    p_metal = column_pad(0.0, p_high - wp, p_high, "sg13_lv_pmos")[1]
     step = landing + r["M1_b"] + wire
     low_row = snap(max(n_metal + r["M1_b"] + landing, n_low + wn + clear), r.grid)
     high_row = snap(min(p_metal - r["M1_b"] - landing, p_high - wp - clear), r.grid)
@@ -267,11 +267,15 @@ def column_x(anchors, net, nth=0):
 
 
 def middle(anchors, x):
-    return (anchors["metal"][x][0] + anchors["metal"][x][1]) / 2
+    return snap((anchors["metal"][x][0] + anchors["metal"][x][1]) / 2)
 
 
 def s_pad(contacts, y):
     return [x for x, yy in contacts["s"] if abs(yy - y) < 1e-6][0]
+
+
+# the side where each gate's wire leaves its contact: the input pins lie left, Q's pin right
+WIRED = {"A": "left", "B": "left", "Q": "right", "RESET_B": "right"}
 
 
 def gate_pads(layout, top, fingers, centres, rows_of, row, poly):
@@ -285,7 +289,7 @@ def gate_pads(layout, top, fingers, centres, rows_of, row, poly):
         if x - pad / 2 > right - 1e-9 or x + pad / 2 < left + 1e-9:
             raise GeneratorError(f"the pad of {gate} leaves its finger")
         for key in rows_of[gate]:
-            put(layout, top, "gate_contact", {"net": gate}, x, row[key])
+            put(layout, top, "gate_contact", {"net": gate, "towards": WIRED[gate]}, x, row[key])
             contacts.setdefault(gate, []).append((x, row[key]))
             poly.append((x - pad / 2, row[key] - pad / 2, x + pad / 2, row[key] + pad / 2))
     return contacts
@@ -385,7 +389,7 @@ def output_stage(layout, top, canvas, found, n_strip, p_strip, poly, row, pins_a
     contacts = []
     for key in ("n", "p"):
         centre = snap(lefts[key] + pad / 2)
-        put(layout, top, "gate_contact", {"net": "s"}, centre, row[key])
+        put(layout, top, "gate_contact", {"net": "s", "towards": "left"}, centre, row[key])
         contacts.append((centre, row[key]))
     return n_out, p_out, contacts, track
 
@@ -412,7 +416,7 @@ def strip_start():
     r = rules()
     half = r["Cnt_a"] / 2
     x_pin = max(r.number("pin", "pitch") * track for track in PIN_TRACKS.values())
-    return snap(x_pin + r.pin_width / 2 + r["M1_b"] + half - (r["Cnt_c"] + half))
+    return snap(x_pin + r.pin_width / 2 + r["M1_b"] + widest_pad() / 2 - (r["Cnt_c"] + half))
 
 
 def pins_and_straps(layout, top, nmos, pmos, contacts, row, x_out):
@@ -512,12 +516,15 @@ RESET_PMOS = (
 RESET_ALONE = 6
 
 
-def via_stack(canvas, x, y, along):
-    # Via1 with its Metal1 enclosure, the wide ends along x or y and long enough for M1.d
+def via_stack(canvas, x, y, along, alone=True):
+    # Via1 with its Metal1 enclosure, the wide ends along x or y, and long enough for M1.d
+    # unless it sits alone
     r = rules()
     half = r["V1_a"] / 2
     side = half + r["V1_c"]
-    end = snap(max(half + r["V1_c1"], r["M1_d"] / (4 * side) + r.grid / 2), r.grid)
+    end = snap(half + r["V1_c1"], r.grid)
+    if alone:
+        end = snap(max(end, r["M1_d"] / (4 * side) + r.grid / 2), r.grid)
     if along == "x":
         canvas.box("Metal1", x - end, y - side, x + end, y + side)
     else:
@@ -582,7 +589,7 @@ def draw_reset(layout, name, found):
     f_columns = columns_of(n_strip, "f")
     y_f = middle(n_strip, f_columns[0])
     for x in f_columns:
-        end = via_stack(canvas, x, y_f, "x") + r["V1_c1"]
+        end = via_stack(canvas, x, y_f, "x", alone=False) + r["V1_c1"]
     side = max(r["Mn_a"] / 2, r["V1_a"] / 2 + r["Mn_c"])
     canvas.box("Metal2", f_columns[0] - end, y_f - side, f_columns[-1] + end, y_f + side)
 

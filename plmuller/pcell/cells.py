@@ -1,25 +1,24 @@
 from plmuller.rules import RuleError, rules, snap
 
 from . import params as p
-from .geometry import Drawn, between_length, contact_rows, gate_contact as draw_contact, pad_size, stack
+from .geometry import (Drawn, between_length, column_pad, gate_contact as draw_contact, landing_size, pad_size,
+                       stack)
 
 
 # mos_stack
 
 def parse_mos_stack(values):
-    p.unknown(values, ("type", "w", "l", "n", "gates", "mode", "contacts"))
+    p.unknown(values, tuple(DEFAULTS["mos_stack"]))
     kind = p.device(values)
-    mode = p.choice(values, "mode", ("series", "parallel"), "series")
-    n = p.count(values, "n", 1, 32)
+    mode = p.choice(values, "mode", MODES, "series")
+    n = p.count(values, "n", *FINGERS)
     gates = p.names(values, "gates", n)
-    contacts = p.text(values, "contacts", "")
-    r = rules()
+    contacts = p.text(values, "contacts", "").strip()
     if contacts == "none":
         if mode == "parallel" and n > 1:
             raise p.ParameterError("contacts", "a parallel stack is contacted between fingers")
         nets = [f"x{k}" for k in range(n + 1)]
         contacted = [False] * (n + 1)
-        least = r["Act_a"]
     else:
         ends = 2 if mode == "series" else n + 1
         if contacts:
@@ -31,9 +30,8 @@ def parse_mos_stack(values):
             contacted = [True] + [False] * (n - 1) + [True]
         else:
             contacted = [True] * (n + 1)
-        least = r.least_contacted_width()
-    w = p.length(values, "w", least)
-    l = p.gate_length(values, "l", kind)
+    w = p.width(values, "w", kind, contacts != "none")
+    l = p.gate_length(values, "l", (kind,))
     return {"kind": kind, "w": w, "l": l, "n": n, "gates": gates, "mode": mode,
             "nets": nets, "contacted": contacted}
 
@@ -46,20 +44,23 @@ def draw_mos_stack(canvas, spec, low=0.0):
 # keeper
 
 def parse_keeper(values):
-    p.unknown(values, ("w_nmos", "w_pmos", "l_forward", "l_feedback", "nets"))
+    p.unknown(values, tuple(DEFAULTS["keeper"]))
     r = rules()
-    least = r.least_contacted_width()
+    default = DEFAULTS["keeper"]
     spec = {
-        "w_nmos": p.length(values, "w_nmos", least, "0.3"),
-        "w_pmos": p.length(values, "w_pmos", least, "0.3"),
-        "l_forward": p.gate_length(values, "l_forward", "sg13_lv_nmos", "0.13"),
-        "l_feedback": p.gate_length(values, "l_feedback", "sg13_lv_nmos", "0.26"),
-        "nets": p.names(values, "nets", 2, "s,k"),
+        "w_nmos": p.width(values, "w_nmos", "sg13_lv_nmos", True, default["w_nmos"]),
+        "w_pmos": p.width(values, "w_pmos", "sg13_lv_pmos", True, default["w_pmos"]),
+        "l_forward": p.gate_length(values, "l_forward", p.DEVICES, default["l_forward"]),
+        "l_feedback": p.gate_length(values, "l_feedback", p.DEVICES, default["l_feedback"]),
+        "nets": p.names(values, "nets", 2, default["nets"]),
     }
-    for kind, key in (("nmos", "w_nmos"), ("pmos", "w_pmos")):
-        low, high = r.band(kind)
-        if spec[key] > high - low + 1e-9:
-            raise p.ParameterError(key, f"{spec[key]:g} is wider than the {kind} band ({high - low:g})")
+    # SPICE and LVS read net names without case
+    node, inverse = (net.upper() for net in spec["nets"])
+    if node == inverse:
+        typed = p.text(values, "nets", default["nets"])
+        raise p.ParameterError("nets", f"{typed!r} names one net twice; the keeper's two nodes must differ")
+    if {node, inverse} & {"VDD", "VSS"}:
+        raise p.ParameterError("nets", "names a supply; the keeper's sources are on VDD and VSS")
     # each gate pad reaches across the shared diffusion towards the other finger
     for key in ("l_feedback", "l_forward"):
         if between_length(True) + spec[key] - pad_size() < r["Gat_b"] - 1e-9:
@@ -74,12 +75,12 @@ def parse_keeper(values):
 def keeper_rows(spec):
     # heights of the two gate contacts between the strips
     r = rules()
-    landing = r["Cnt_a"] / 2 + r["M1_c1"]
+    landing = landing_size(joined=True)[1] / 2
     pad = pad_size()
     n_high = r.band("nmos")[0] + spec["w_nmos"]
     p_low = r.band("pmos")[1] - spec["w_pmos"]
-    n_metal = contact_rows(r.band("nmos")[0], n_high)[-1] + r["Cnt_a"] / 2 + r["M1_c1"]
-    p_metal = contact_rows(p_low, r.band("pmos")[1])[0] - r["Cnt_a"] / 2 - r["M1_c1"]
+    n_metal = column_pad(0.0, r.band("nmos")[0], n_high, "sg13_lv_nmos")[3]
+    p_metal = column_pad(0.0, p_low, r.band("pmos")[1], "sg13_lv_pmos")[1]
     low = max(n_metal + r["M1_b"] + landing, n_high + r["Cnt_e"] + r["Cnt_a"] / 2,
               n_high + r["Gat_d"] + pad / 2)
     high = min(p_metal - r["M1_b"] - landing, p_low - r["Cnt_e"] - r["Cnt_a"] / 2,
@@ -123,8 +124,8 @@ def draw_keeper(canvas, spec):
     low, high = keeper_rows(spec)
     back_x = snap(straps[node] + half + r["M1_b"] + half, r.grid)
     forward_x = snap(straps[inverse] - half - r["M1_b"] - half, r.grid)
-    back = draw_contact(canvas, back_x, low)
-    forward = draw_contact(canvas, forward_x, high)
+    back = draw_contact(canvas, back_x, low, joined=True)
+    forward = draw_contact(canvas, forward_x, high, joined=True)
     wire = r["M1_a"] / 2
     canvas.box("Metal1", back_x - half, low - wire, straps[inverse] + half, low + wire)
     canvas.box("Metal1", straps[node] - half, high - wire, forward_x + half, high + wire)
@@ -142,26 +143,26 @@ def draw_keeper(canvas, spec):
 # gate_contact
 
 def parse_gate_contact(values):
-    p.unknown(values, ("net",))
-    return {"net": p.names(values, "net", 1)[0]}
+    p.unknown(values, tuple(DEFAULTS["gate_contact"]))
+    return {"net": p.names(values, "net", 1)[0],
+            "towards": p.choice(values, "towards", SIDES, DEFAULTS["gate_contact"]["towards"])}
 
 
 def draw_gate_contact(canvas, spec):
-    shapes = draw_contact(canvas, 0.0, 0.0)
+    shapes = draw_contact(canvas, 0.0, 0.0, towards=spec["towards"])
     return Drawn([], dict(shapes, net=spec["net"]))
 
 
 # tie
 
 def parse_tie(values):
-    p.unknown(values, ("kind", "width"))
-    r = rules()
-    kind = p.choice(values, "kind", ("substrate", "well"))
-    width = p.length(values, "width", r.site)
-    sites = width / r.site
-    if abs(sites - round(sites)) > 1e-6:
-        raise p.ParameterError("width", f"{width:g} is not a whole number of {r.site:g} um sites")
-    return {"kind": kind, "width": width}
+    p.unknown(values, tuple(DEFAULTS["tie"]))
+    kind = p.choice(values, "kind", TIES)
+    try:
+        least = rules().least_tie_sites(kind)
+    except RuleError as error:
+        raise p.ParameterError("width", str(error)) from None
+    return {"kind": kind, "width": p.sites(values, "width", least=least)}
 
 
 def draw_tie(canvas, spec):
@@ -177,6 +178,8 @@ def draw_tie(canvas, spec):
     else:
         low, high = r.number("tie", "well_activ")
         centre = r.height
+        beyond = r.number("nwell", "beyond")
+        canvas.box("NWell", -beyond, low - beyond, width + beyond, r.number("nwell", "y")[1])
     canvas.box("Activ", 0, low, width, high)
     x = r.number("tie", "first_contact")
     pitch = r.number("tie", "contact_pitch")
@@ -185,29 +188,30 @@ def draw_tie(canvas, spec):
         canvas.box("Cont", x - half, centre - half, x + half, centre + half)
         columns.append(snap(x, r.grid))
         x += pitch
+    canvas.box("Metal1", 0, centre - half - r["M1_c1"], width, centre + half + r["M1_c1"])
     return Drawn([], {"columns": columns, "activ": (0.0, low, width, high)})
 
 
 # rail
 
 def parse_rail(values):
-    p.unknown(values, ("name", "width", "track", "span"))
+    p.unknown(values, tuple(DEFAULTS["rail"]))
     r = rules()
     name = p.names(values, "name", 1)[0]
-    if values.get("width", "").strip():
-        if values.get("track", "").strip():
-            raise p.ParameterError("track", "is given with width; a rail takes width, a pin bar a track")
-        if name not in ("VDD", "VSS"):
-            raise p.ParameterError("name", f"'{name}' is no rail; rails are VDD and VSS")
-        width = p.length(values, "width", r.site)
-        return {"name": name, "width": width}
-    track = p.count(values, "track", 1, 200)
-    span = p.text(values, "span")
-    try:
-        low, high = (float(v) for v in span.split(","))
-    except ValueError:
-        raise p.ParameterError("span", f"'{span}' is not two heights 'low,high' in um") from None
-    low, high = snap(low, r.grid), snap(high, r.grid)
+    given = {key for key, value in values.items()
+             if key in ("width", "track", "span") and (not isinstance(value, str) or value.strip())}
+    if "width" in given and given - {"width"}:
+        extra = "track" if "track" in given else "span"
+        raise p.ParameterError(extra, "is given with width; a rail takes width, a pin bar a track and span")
+    if not given - {"width"}:
+        if name not in RAILS:
+            raise p.ParameterError("name", f"{name!r} is no rail; rails are {' and '.join(RAILS)}, "
+                                   "and a pin bar takes a track and span")
+        return {"name": name, "width": p.sites(values, "width", RAIL_WIDTH)}
+
+    # a pin bar; span before track, so that a bad span is named where the track is left out
+    low, high = p.span(values, "span")
+    track = p.count(values, "track", 1, r.most_sites - 1)
     if high - low < r.pin_least_length - 1e-9:
         raise p.ParameterError("span", f"{high - low:g} is shorter than a pin's {r.pin_least_length:g}")
     if len(r.via_rows(low, high)) < 2:
@@ -230,6 +234,15 @@ def draw_rail(canvas, spec):
     return Drawn([], {"box": box, "name": spec["name"]})
 
 
+MODES = ("series", "parallel")
+FINGERS = (1, 32)
+TIES = ("substrate", "well")
+SIDES = ("both", "left", "right")
+RAILS = ("VDD", "VSS")
+# a rail's width where neither track nor span is given; blank in DEFAULTS, so that setting
+# a pin bar's track and span needs no width cleared
+RAIL_WIDTH = "0.96"
+
 PCELLS = {
     "mos_stack": (parse_mos_stack, draw_mos_stack),
     "keeper": (parse_keeper, draw_keeper),
@@ -243,7 +256,7 @@ DEFAULTS = {
                   "mode": "series", "contacts": ""},
     "keeper": {"w_nmos": "0.3", "w_pmos": "0.3", "l_forward": "0.13", "l_feedback": "0.26",
                "nets": "s,k"},
-    "gate_contact": {"net": "G"},
+    "gate_contact": {"net": "G", "towards": "both"},
     "tie": {"kind": "substrate", "width": "0.96"},
-    "rail": {"name": "VSS", "width": "0.96", "track": "", "span": ""},
+    "rail": {"name": "VSS", "width": "", "track": "", "span": ""},
 }

@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass, field
 
 import pya
@@ -62,17 +63,50 @@ def contact_rows(low, high):
     return [snap(first + k * pitch, r.grid) for k in range(number)]
 
 
-def contact_column(canvas, x, low, high):
+def widest_pad():
+    # a pad between two contacted fingers of the least length keeps M1_b to its neighbours
+    r = rules()
+    pitch = between_length(True) + min(r.least_length("nmos"), r.least_length("pmos"))
+    return snap(pitch - r["M1_b"], r.grid)
+
+
+def pad(box, most=None, towards=0):
+    # a Metal1 box grown to M1_d: across, up to a width of most, then in y towards -1 (down),
+    # +1 (up) or 0 (both ways)
+    r = rules()
+    left, low, right, high = box
+    area = r["M1_d"] - 1e-9
+    while (right - left) * (high - low) < area:
+        if most is None or right - left + 2 * r.grid <= most + 1e-9:
+            left, right = snap(left - r.grid, r.grid), snap(right + r.grid, r.grid)
+        elif towards < 0:
+            low = snap(low - r.grid, r.grid)
+        elif towards > 0:
+            high = snap(high + r.grid, r.grid)
+        else:
+            low, high = snap(low - r.grid, r.grid), snap(high + r.grid, r.grid)
+    return left, low, right, high
+
+
+def column_pad(x, low, high, kind):
+    # the Metal1 over a contact column of a diffusion from low to high; what it lacks of M1_d
+    # it gains towards the device's rail, away from the wiring between the strips
+    r = rules()
+    rows = contact_rows(low, high)
+    half = r["Cnt_a"] / 2
+    box = (x - half, rows[0] - half - r["M1_c1"], x + half, rows[-1] + half + r["M1_c1"])
+    return pad(box, widest_pad(), 1 if kind.endswith("pmos") else -1)
+
+
+def contact_column(canvas, x, low, high, kind):
     # a column of Cont over a diffusion, with its Metal1; returns the Metal1 extent in y
     r = rules()
     half = r["Cnt_a"] / 2
-    rows = contact_rows(low, high)
-    for y in rows:
+    for y in contact_rows(low, high):
         canvas.box("Cont", x - half, y - half, x + half, y + half)
-    bottom = rows[0] - half - r["M1_c1"]
-    top = rows[-1] + half + r["M1_c1"]
-    canvas.box("Metal1", x - half, bottom, x + half, top)
-    return snap(bottom, r.grid), snap(top, r.grid)
+    box = column_pad(x, low, high, kind)
+    canvas.box("Metal1", *box)
+    return box[1], box[3]
 
 
 def pad_size():
@@ -80,16 +114,42 @@ def pad_size():
     return r["Cnt_a"] + 2 * r["Cnt_d"]
 
 
-def gate_contact(canvas, x, y):
-    # a GatPoly pad with one Cont at (x, y) and its Metal1 landing, ends capped in y
+def landing(x, y, joined=False, towards="both"):
+    # the Metal1 over a gate contact, ends capped in y, and grown across to M1_d; a landing
+    # whose wire leaves to one side gains the area in a stub of wire width on that side instead,
+    # so that it adds no metal beside its wire; one that a wire joins in the same PCell needs
+    # no area of its own
+    r = rules()
+    half, length = r["Cnt_a"] / 2, r["Cnt_a"] / 2 + r["M1_c1"]
+    box = (x - half, y - length, x + half, y + length)
+    if joined:
+        return [box]
+    if towards == "both":
+        return [pad(box)]
+    wire = r["M1_a"] / 2
+    lacking = max(0.0, r["M1_d"] - 4 * half * length)
+    stub = snap(math.ceil(lacking / (2 * wire) / r.grid - 1e-6) * r.grid, r.grid)
+    if towards == "left":
+        return [box, (snap(x - half - stub, r.grid), y - wire, x, y + wire)]
+    return [box, (x, y - wire, snap(x + half + stub, r.grid), y + wire)]
+
+
+def landing_size(joined=False):
+    left, low, right, high = landing(0.0, 0.0, joined)[0]
+    return right - left, high - low
+
+
+def gate_contact(canvas, x, y, joined=False, towards="both"):
+    # a GatPoly pad with one Cont at (x, y) and its Metal1 landing
     r = rules()
     half = r["Cnt_a"] / 2
-    pad = pad_size() / 2
-    canvas.box("GatPoly", x - pad, y - pad, x + pad, y + pad)
+    poly = pad_size() / 2
+    metal = landing(x, y, joined, towards)
+    canvas.box("GatPoly", x - poly, y - poly, x + poly, y + poly)
     canvas.box("Cont", x - half, y - half, x + half, y + half)
-    canvas.box("Metal1", x - half, y - half - r["M1_c1"], x + half, y + half + r["M1_c1"])
-    return {"pad": (x - pad, y - pad, x + pad, y + pad),
-            "landing": (x - half, y - half - r["M1_c1"], x + half, y + half + r["M1_c1"])}
+    for box in metal:
+        canvas.box("Metal1", *box)
+    return {"pad": (x - poly, y - poly, x + poly, y + poly), "landing": metal[0]}
 
 
 def end_length(contacted):
@@ -97,6 +157,15 @@ def end_length(contacted):
     if contacted:
         return snap(max(r["Cnt_c"] + r["Cnt_a"] + r["Cnt_f"], r["Act_c"]), r.grid)
     return snap(r["Act_c"], r.grid)
+
+
+def end_caps(kind, w, l):
+    # a finger's poly beyond its diffusion, below and above; one short of Gat_e by itself gains
+    # the area on the cap towards the other strip, where the cells' gate columns run
+    r = rules()
+    lacking = r["Gat_e"] / l - w - 2 * r["Gat_c"]
+    inner = r["Gat_c"] + max(0.0, snap(math.ceil(lacking / r.grid - 1e-6) * r.grid, r.grid))
+    return (inner, r["Gat_c"]) if kind.endswith("pmos") else (r["Gat_c"], inner)
 
 
 def between_length(contacted):
@@ -131,10 +200,11 @@ def stack(canvas, kind, w, lengths, gates, nets, contacted, low=0.0):
     high = low + w
     canvas.box("Activ", 0, low, total, high)
     for _, left, right in fingers:
-        canvas.box("GatPoly", left, low - r["Gat_c"], right, high + r["Gat_c"])
+        below, above = end_caps(kind, w, right - left)
+        canvas.box("GatPoly", left, low - below, right, high + above)
     metal = {}
     for net, cx in columns:
-        metal[cx] = contact_column(canvas, cx, low, high)
+        metal[cx] = contact_column(canvas, cx, low, high, kind)
     if kind.endswith("pmos"):
         canvas.box("pSD", -r["pSD_c"], low - r["pSD_i"], total + r["pSD_c"], high + r["pSD_i"])
 
