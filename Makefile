@@ -8,7 +8,7 @@ CHAR_STEPS := cdl,gds,extract,char
 # wall time of each step, for the budget
 STEP = @printf '%s %s\n' "step" "$(1)"; start=$$(date +%s); $(2); status=$$?; printf 'step %s: %s s\n' "$(1)" "$$(( $$(date +%s) - start ))"; exit $$status
 
-.PHONY: all cells corners sizing views check test test-built signoff pending clean
+.PHONY: all cells corners sizing alone views check test test-built signoff pending clean gallery signoff-gallery
 
 all: cells
 
@@ -34,41 +34,62 @@ $(DRIVE): $(CELLS:%=build/views/%.stamp)
 corners: $(VENV)/.installed
 	$(call STEP,corners,for cell in $(CELLS); do $(PYTHON) -m plmuller.views $$cell --only $(CHAR_STEPS) || exit 1; done)
 
-# the topology study of c2_1 against the kit's C-element and the reset study of c2r_1; designer's
-# runs, which CI leaves out
-sizing: $(VENV)/.installed
+# the topology study of c2_1 against the kit's C-element and the reset study of c2r_1, which read
+# the gallery's on-currents; designer's runs, which CI leaves out
+sizing: $(VENV)/.installed signoff-gallery
 	$(PYTHON) -m plmuller.study.sizing c2_1
 	$(PYTHON) -m plmuller.study.sizing c2r_1
 
+# each PCell alone through the kit's DRC; a designer's run
+alone: $(VENV)/.installed
+	$(PYTHON) -m plmuller.study.alone
+
 # the committed views are copies of the built ones; CI never runs this
-views: cells sizing
+views: cells sizing alone
 	for view in cdl lef verilog; do mkdir -p $$view && cp build/views/$$view/* $$view/; done
 	for corner in build/views/lib/*; do mkdir -p lib/$${corner##*/} && cp $$corner/* lib/$${corner##*/}/; done
 	mkdir -p doc/cells && cp build/views/doc/cells/* doc/cells/
 	cp build/views/doc/characterisation.rst doc/
 	cp build/drive/drive.rst doc/
 	mkdir -p doc/sizing && cp build/sizing/c2_1/c2_1.rst build/sizing/c2r_1/c2r_1.rst doc/sizing/
+	cp build/alone/alone.rst doc/pcells_alone.rst
 
 test: $(VENV)/.installed
 	$(call STEP,pytest,$(PYTHON) -m pytest -q -m "not built")
 
-# the tests that read what `make` and `make block` built
-test-built: cells $(BLOCK)
+# the PCell gallery: one template cell and its CDL for each entry
+GALLERY := build/gallery/gallery.stamp
+
+gallery: $(GALLERY)
+
+$(GALLERY): $(VENV)/.installed $(SOURCES)
+	$(call STEP,gallery,rm -rf build/gallery && $(PYTHON) -m plmuller.layouts.gallery --out build/gallery)
+	touch $@
+
+# the tests that read what `make`, `make gallery` and `make block` built
+test-built: cells $(GALLERY) $(BLOCK)
 	$(call STEP,pytest-built,$(PYTHON) -m pytest -q -m built)
 
 signoff: cells $(BLOCK)
 	$(call STEP,signoff,signoff run signoff/plmuller.toml)
+
+signoff-gallery: $(GALLERY)
+	$(call STEP,signoff-gallery,signoff run signoff/pcells.toml)
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
 check: $(VENV)/.installed
 	$(MAKE) --no-print-directory test
-	rm -rf build/gds build/views build/extracted build/char build/modelcheck build/handcheck build/block build/drive
+	rm -rf build/gds build/views build/extracted build/char build/modelcheck build/handcheck build/block build/drive build/gallery
 	$(MAKE) --no-print-directory cells
+	$(MAKE) --no-print-directory gallery
 	$(MAKE) --no-print-directory block-test
 	$(MAKE) --no-print-directory test-built
-	$(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+	$(MAKE) --no-print-directory signoff; status=$$?; \
+	$(MAKE) --no-print-directory signoff-gallery; gallery=$$?; \
+	$(MAKE) --no-print-directory pending; \
+	if [ $$status -ne 0 ]; then exit $$status; fi; exit $$gallery
 
 clean:
 	rm -rf build

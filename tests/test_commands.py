@@ -85,3 +85,17 @@ def test_cell_command_unknown_cell(home, tmp_path):
     assert result.returncode == 2
     assert "nokit_1" in result.stderr
     assert not out.exists()
+
+
+def test_library_in_klayout(home):
+    # the library as KLayout's library browser gets it: registered by a macro run at start-up
+    result = run(["klayout", "-zz", "-rm", "plmuller/register.py", "-r", "tests/cases/list_pcells.py"], home)
+    assert result.returncode == 0, result.stderr
+    found = dict(re.findall(r"^pcell (\S+) (.+)$", result.stdout, re.M))
+    assert sorted(found) == ["gate_contact", "keeper", "mos_stack", "rail", "tie"], result.stdout
+    assert all(size != "0.000 x 0.000" for size in found.values()), result.stdout
+
+
+def test_library_needs_registering(home):
+    result = run(["klayout", "-zz", "-r", "tests/cases/list_pcells.py"], home)
+    assert "no library plmuller" in result.stdout

@@ -168,6 +168,17 @@ def end_caps(kind, w, l):
     return (inner, r["Gat_c"]) if kind.endswith("pmos") else (r["Gat_c"], inner)
 
 
+def end_extra(w, lengths, contacted):
+    # what each end of a narrow strip gains so that its Activ holds Act_d by itself
+    r = rules()
+    total = end_length(contacted[0]) + sum(lengths) + end_length(contacted[-1])
+    total += sum(between_length(c) for c in contacted[1:-1])
+    lacking = r["Act_d"] / w - total
+    if lacking <= 0:
+        return 0.0
+    return snap(math.ceil(lacking / 2 / r.grid - 1e-6) * r.grid, r.grid)
+
+
 def between_length(contacted):
     r = rules()
     if contacted:
@@ -180,7 +191,7 @@ def stack(canvas, kind, w, lengths, gates, nets, contacted, low=0.0):
     # nets names the n + 1 diffusion regions and contacted says which carry Cont
     r = rules()
     n = len(lengths)
-    x = end_length(contacted[0])
+    x = end_length(contacted[0]) + end_extra(w, lengths, contacted)
     fingers = []
     columns = []
     if contacted[0]:
@@ -195,7 +206,7 @@ def stack(canvas, kind, w, lengths, gates, nets, contacted, low=0.0):
             x += gap
     if contacted[-1]:
         columns.append((nets[-1], snap(x + r["Cnt_f"] + r["Cnt_a"] / 2, r.grid)))
-    total = snap(x + end_length(contacted[-1]), r.grid)
+    total = snap(x + end_length(contacted[-1]) + end_extra(w, lengths, contacted), r.grid)
 
     high = low + w
     canvas.box("Activ", 0, low, total, high)

@@ -1,4 +1,5 @@
 import argparse
+import csv
 import itertools
 import math
 import os
@@ -19,7 +20,7 @@ from ..char.deck import ports_of
 from ..circuits import CircuitError, cell as describe
 from ..circuits.celement import C2_TABLE, TOPOLOGIES
 from ..circuits.function import Function
-from ..layouts import celement as generator
+from ..layouts import celement as generator, gallery
 from ..report import ReportError, commit, table
 from ..rules import rules
 from ..views import environment
@@ -128,6 +129,52 @@ HELD = {1: "a1b0q0", 2: "a1b1q1", 3: "a1b0q1", 4: "a0b0q0", 5: "a0b1q0", 6: "a1b
 LEAKAGE_TEMPLATE = "c2_leakage.sp.j2"
 HOLD = 1e-3
 LEAK_TOLERANCE = 0.05
+
+
+# per-um on-current of the two-high stacks, from the PCell gallery's run
+GALLERY_VALUES = ROOT / "build" / "signoff" / "pcells" / "spec" / "values.csv"
+GALLERY_RUN = "signoff run signoff/pcells.toml"
+STACK_ROWS = {"nmos": "nmos_series_2_ion", "pmos": "pmos_series_2_ion"}
+STACK_UNIT = "uA/um"
+
+
+def stack_currents(names, path=GALLERY_VALUES):
+    # uA/um of the two-high NMOS and PMOS stacks at each named corner, on their extracted netlists
+    try:
+        text = Path(path).read_text()
+    except OSError:
+        raise SizingError(f"no on-currents of the PCell gallery in {path}; run `{GALLERY_RUN}` first") from None
+    reader = csv.DictReader(text.splitlines())
+    if not {"row", "where", "value", "unit", "netlist"} <= set(reader.fieldnames or ()):
+        raise SizingError(f"{path} lacks the columns row, where, value, unit and netlist")
+    rows = {row: kind for kind, row in STACK_ROWS.items()}
+    found = {}
+    for line in reader:
+        kind = rows.get(line["row"])
+        if kind is None or line["where"] not in names:
+            continue
+        where = f"{path}: {line['row']} at {line['where']}"
+        if line["unit"] != STACK_UNIT or line["netlist"] != "layout":
+            raise SizingError(f"{where} is in {line['unit']} on the {line['netlist']}, not in {STACK_UNIT} "
+                              "on the layout")
+        try:
+            value = float(line["value"])
+        except (TypeError, ValueError):
+            raise SizingError(f"{where} reads {line['value']!r}, not a number") from None
+        if not math.isfinite(value) or not value > 0:
+            raise SizingError(f"{where} reads {line['value']!r}, not a positive current")
+        if (line["where"], kind) in found:
+            raise SizingError(f"{where} is given twice")
+        found[(line["where"], kind)] = value
+    missing = [f"{STACK_ROWS[kind]} at {name}" for name in names for kind in STACK_ROWS if (name, kind) not in found]
+    if missing:
+        raise SizingError(f"{path} lacks {', '.join(missing)}; run `{GALLERY_RUN}` first")
+    return {name: {kind: found[(name, kind)] for kind in STACK_ROWS} for name in names}
+
+
+def balance(currents):
+    # the PMOS width over the NMOS width at which the two-high stacks carry equal currents
+    return currents["nmos"] / currents["pmos"]
 
 
 # designs: a topology and its sizes, widths in um
@@ -780,6 +827,8 @@ class Study:
     reference: dict = field(default_factory=dict)
     seconds: float = 0.0
     count: int = 0
+    # the two-high stacks' per-um on-currents by corner, uA/um
+    currents: dict = field(default_factory=dict)
 
 
 def same_devices(first, second):
@@ -803,6 +852,7 @@ def specified():
 def study(program="ngspice"):
     started = time.monotonic()
     every, typical = specified()
+    currents = stack_currents([corner.name for corner in every])
     reference = references(every, program)
 
     # schematic sweep of every topology at the typical corner, each point that switches on the
@@ -892,7 +942,7 @@ def study(program="ngspice"):
     switched = sum(isinstance(outcome, Result) for outcome in outcomes)
     count = len(every) + len(outcomes) + switched + 3 * len(jobs) + len(check_jobs) + 4
     return Study(typical, every, sweep, best, chosen, matches, runs, checks, hand, area, leaks, undrawn,
-                 unmet, reference, time.monotonic() - started, count)
+                 unmet, reference, time.monotonic() - started, count, currents)
 
 
 # report
@@ -980,9 +1030,15 @@ def hand_rows(check):
     ]
 
 
+def strip_ratio(design):
+    nmos, pmos = dict(design.sizes)["stack"]
+    return pmos / nmos
+
+
 def report(data, commit):
     typ = data.typical.name
     chosen = data.best[data.chosen]
+    gallery_stack = gallery.find(STACK_ROWS["nmos"].removesuffix("_ion")).parameters
     topologies = {t.name: t for t in STUDIED}
     headers = ("cell", "netlist", "E cell", "E pins", "E cycle", "rise, B last", "rise, A last",
                "fall, A last", "fall, B last", "slew rise", "slew fall", "slope rise", "slope fall", "leakage pW")
@@ -1096,6 +1152,18 @@ def report(data, commit):
         prose("c2_1's circuit description holds this point." if data.matches else
               "c2_1's circuit description does not hold this point; the figures below are of the "
               "description as it stands."),
+        prose(f"""
+            The stack of B and A is two high on each side. The PCell gallery's bench gives the
+            on-current per um of width of two-high stacks of the same PCell at w {gallery_stack['w']}
+            and L {gallery_stack['l']} on their extracted netlists, with the whole supply from gate
+            to source and across the stack. The values below were read from the last
+            ``{GALLERY_RUN}`` ({GALLERY_VALUES.relative_to(ROOT)}). The balancing ratio is the PMOS
+            width over the NMOS width at which the two stacks carry the same current, and the last
+            column gives the ratio of the strips chosen ({chosen.design.label('stack')} um).
+        """),
+        table(("corner", "NMOS uA/um", "PMOS uA/um", "balancing PMOS/NMOS width", "chosen PMOS/NMOS width"),
+              [(name, f"{values['nmos']:.1f}", f"{values['pmos']:.1f}", f"{balance(values):.2f}",
+                f"{strip_ratio(chosen.design):.2f}") for name, values in data.currents.items()]),
         "Corners\n-------",
         prose(f"""
             Each best point at the three corners of the specification. c2_1 ({data.chosen}) and

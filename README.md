@@ -61,6 +61,36 @@ at most 1.5.
 doc/characterisation.rst gives the run counts and CPU time of the last characterisation and
 projects the whole library's budget from them.
 
+## PCell gallery
+
+signoff/pcells.toml judges the PCells on their own, each in a template cell of its own
+(rails, both ties, NWell, pSD and prBoundary) that holds one instance at one extreme of its
+parameters. The mos_stack entries take each device at its least and greatest width, length
+and finger count, in series and in parallel, and with no contacts. The keeper entries take
+its defaults, its least sizes, the whole width of each band and its greatest lengths. Two
+pin bars, one of the least length on the first track and one over the whole span on the
+last, join a stack's end. The template cells hold the ties and rails from two sites, the
+least substrate tie, up to the widest cell of the template. The well tie of one site and the
+PCells with no device are run alone through the kit's DRC instead (`make alone`, reported in
+doc/pcells_alone.rst), because an LVS of a cell with no device has nothing to compare. The
+fingers of each stack are joined by a poly bar to one gate_contact at its defaults, and each
+cell's CDL is written from the devices that its PCells report. The configuration is of kind
+analog at the three corners of the specification, because the entries have no logic to judge.
+
+The gallery's bench (plmuller/study/oncurrent.py) drives every gate of each series stack of
+one to four fingers at w 0.42 um, NMOS and PMOS, fully on, puts the supply across the stack
+and prints the drain current per um of width at each corner into the stretch rows
+nmos_series_N_ion and pmos_series_N_ion. The c2_1 topology study reads the two-high stacks'
+currents from the gallery's last run and gives the PMOS-to-NMOS width ratio that balances
+them. A test compares the one-finger figures on the extracted netlists with a plain deck of
+the schematic's device, within 10%.
+
+    make gallery                      # the template cells and their CDL into build/gallery
+    signoff run signoff/pcells.toml   # drc, lvs, extraction and the on-current rows
+
+`make check` runs the gallery after signoff/plmuller.toml and fails when either run ends in
+FAIL or ERROR.
+
 ## Set-up and test
 
 The project needs IHP SG13G2 under $PDK_ROOT, KLayout, ngspice, Magic, Netgen, Icarus
@@ -71,15 +101,17 @@ the items of signoff/pending to do.
 
     make          # creates .venv, builds every listed cell and all its views under build/
     make check    # the test command: pytest, every cell rebuilt and characterised, the drive
-                  # floor study, the block routed and its testbench, the tests of what was
-                  # built, signoff run, signoff/pending
+                  # floor study, the PCell gallery, the block routed and its testbench, the
+                  # tests of what was built, signoff run of the library and of the gallery,
+                  # signoff/pending
 
 Both create .venv and install what the project imports (klayout, jinja2, liberty-parser,
 numpy, matplotlib, pytest); every one of these is served by PyPI. `make corners`
-characterises every listed cell at every corner, `make sizing` runs the topology study of
-c2_1 and the reset study of c2r_1 into build/sizing, and `make views` runs them and copies the
-views just built under build/views and the studies' reports into the committed folders (CI
-never runs either).
+characterises every listed cell at every corner, `make sizing` runs the gallery's sign-off
+for its on-currents and then the topology study of c2_1 and the reset study of c2r_1 into
+build/sizing, `make alone` runs each PCell alone through the kit's DRC into build/alone, and
+`make views` runs them and copies the views just built under build/views and the studies'
+reports into the committed folders (CI never runs these).
 
 One cell, one PCell or one step can be built on its own:
 
@@ -96,9 +128,22 @@ One cell, one PCell or one step can be built on its own:
     python -m plmuller.study.drive                # the drive floor of the listed cells against
                                                   # sg13g2_inv_1, with sg13g2_mux2_1 as the control
 
-PCell parameters are strings with lengths in um. A parameter that does not parse, names an
-unknown device, lies below the kit's minimum or disagrees with another makes the command
-exit with status 2 and one line naming the parameter, and no file is written.
+PCell parameters are strings with lengths in um, written as plain ASCII decimals on the
+0.005 um grid. `python -m plmuller.pcell NAME --help` lists each parameter with its default
+and its limits, which come from the kit's tech JSON and the template, so that every shape
+lies inside the row. A parameter that does not parse, names a device that the PCell does not
+draw, lies outside its limits, is off the grid or disagrees with another makes the command
+exit with status 2 and one line naming the parameter and quoting it as typed, and no file
+is written. doc/pcells.rst gives each PCell's parameters and the kit rules that a PCell
+placed alone leaves to its neighbours.
+
+The PCells appear in KLayout's library browser, under the library "plmuller", once
+plmuller/register.py has run in KLayout. Start the editor with it:
+
+    klayout -e -rm plmuller/register.py
+
+The script puts the project on KLayout's Python path and registers the library. A test runs
+it in `klayout -zz` and places each of the five PCells from the library at its defaults.
 
 ## Block
 
