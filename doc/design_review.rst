@@ -8,8 +8,10 @@ C1 to C6 from probe runs while the characteriser was built, C7 to C9 from the fi
 characterisation of the static c2_1, T1 from the brief of the topology study of c2_1, R19 to
 R26 from the review of the change of c2_1 to the conventional static form, B1 to B7 from
 building c2r_1 and the first routed block, D1 to D5 from the review of the drive floor, load
-limits, antenna data, the model's simultaneous steps and block timing, and U1 to U10 from
-giving c2_1 and c2r_1 a unit output drive. A finding whose test belongs to a part that is not
+limits, antenna data, the model's simultaneous steps and block timing, U1 to U10 from
+giving c2_1 and c2r_1 a unit output drive, P1 to P7 from running each PCell alone
+through the kit's DRC, building the PCell gallery and probing the PCell command line, and
+P8 to P15 from the review of the PCells' area rules and limits. A finding whose test belongs to a part that is not
 built yet says so and names that part; each such part is a row of signoff/pending.
 
 .. list-table::
@@ -525,3 +527,122 @@ built yet says so and names that part; each such part is a row of signoff/pendin
        slews within 0.46 ps of a 0.5 ps run and the largest delay miss at 1.23 ps.
      - The characterisation budget, section "Projection", in every `make`; signoff's arcs
        check in CI.
+   * - P1
+     - medium
+     - mos_stack, keeper and gate_contact at their defaults, each alone in the kit's DRC,
+       left single-contact Metal1 pads of 0.16 by 0.26 um, below M1.d.
+     - A contact column's pad grows across up to 0.33 um, the widest that keeps M1_b to the
+       next column between fingers of the least length, then in y towards its rail; a gate
+       contact's landing grows across, or gains the area in a stub of wire width on the side
+       where its wire leaves, so that the wiring rows of c2_1 keep their pitch.
+     - The report "PCells alone in the kit's DRC"; signoff's drc on c2_1, c2r_1 and the
+       gallery in CI.
+   * - P2
+     - medium
+     - The tie drew its contacts with no Metal1 over them (Cnt.h, M1.c, M1.c1), the well tie
+       alone was an n+ diffusion in the substrate (LU.b), and a substrate tie of one site had
+       0.22 um2 of pSD, below pSD.k.
+     - The tie draws a Metal1 strip over its contacts inside the rail, the well tie draws its
+       own NWell inside the template's, and a substrate tie takes at least two sites.
+     - The report "PCells alone in the kit's DRC"; tests/test_pcell.py
+       (test_substrate_tie_least_sites).
+   * - P3
+     - medium
+     - A finger of 0.13 by 0.30 um with 0.18 um end caps holds 0.086 um2 of GatPoly, below
+       Gat.e, and a series stack of 0.15 um with no contacts holds 0.089 um2 of Activ, below
+       Act.d; the gallery's nmos_uncontacted and pmos_uncontacted failed Act.d.
+     - A short finger grows its end cap towards the other strip, under the cells' gate
+       columns, and a narrow strip lengthens both of its ends.
+     - The report "PCells alone in the kit's DRC"; signoff's drc on the gallery in CI.
+   * - P4
+     - medium
+     - A lone NMOS stack trips LU.b, which asks for a substrate tie that a stack cannot own.
+     - The rule is named in the PCell documentation with the template's substrate tie as the
+       neighbour; the gallery places every stack in a template cell.
+     - The report "PCells alone in the kit's DRC"; signoff's drc on the gallery in CI.
+   * - P5
+     - high
+     - The command line drew full-width and Arabic-Indic digits, underscores, widths of 11
+       and 1e3 um, a keeper with both nodes on one net and a rail of half a site; a span of
+       nan or inf raised a traceback, one of 0 to 1e12 did not end, one of -50 to 50 left the
+       row, and an off-grid span was snapped and quoted snapped.
+     - argparse with one-line refusals; plain ASCII decimals checked as typed; limits from
+       the kit's tech JSON, the row's bands and a template number of 100 sites; a span
+       clear of both rails; a kit device that the PCell does not draw named as such.
+     - tests/test_pcell_command.py, one test for each input; tests/test_pcell.py for each
+       limit and the case just past it.
+   * - P6
+     - low
+     - signoff's spec check fails the gallery with "no binding row is measured by a bench",
+       because every row of the on-current bench is a stretch row.
+     - None in the design: the specification asks for stretch rows. The item is a 'tool:'
+       row of signoff/pending, and the figures are printed at the three corners.
+     - Pending row pcells:spec:run; tests/test_oncurrent.py compares the one-finger figure
+       with a plain deck of the schematic's device within 10%.
+   * - P7
+     - low
+     - signoff's lvs refuses a cell with no devices, so a tie, a rail or a gate contact
+       cannot be a gallery entry of its own.
+     - These PCells are judged inside the stack entries' template cells, from two sites up
+       to the widest cell, and alone in the kit's DRC.
+     - The gallery's template_widest entry; the report "PCells alone in the kit's DRC".
+   * - P8
+     - high
+     - c2_1 and c2r_1 at strips 0.30/0.36 with an output of 0.60/0.90, a point that the
+       topology study draws: the output's supply pad, grown to 0.33 um, came within 0.155 um
+       of the Q pin and 0.125 um of the s jumper's landing (M1.b), because the output stage
+       cleared the pin track and the landings with a 0.16 um column.
+     - The output stage clears the pin tracks with the drawn pad's half width and places the
+       output diffusion so that its supply pads keep M1_b from the jumper's landings.
+     - The report "PCells alone in the kit's DRC", which runs c2_1 and c2r_1 at every size
+       that the topology study draws; tests/test_alone.py (test_sizes_are_drawable).
+   * - P9
+     - medium
+     - A gallery template of an uncontacted stack of two fingers at 0.15 um: the second
+       finger's end cap, grown for Gat.e, reached 0.035 um past the poly bar beside the gate
+       pad (Gat.b).
+     - The gallery's poly bar starts where the drawn caps end, and the gallery holds the
+       two-finger uncontacted stack.
+     - signoff's drc on the gallery's nmos_uncontacted_2 and pmos_uncontacted_2 in CI.
+   * - P10
+     - medium
+     - `mos_stack --n 32 --l 10` drew a stack 326 um long, which no template cell can hold;
+       the 32-finger limit came from neither the kit nor the template.
+     - n runs up to the kit's greatest finger count, and a stack longer than the widest cell
+       is refused, naming l where l is above its least and n otherwise.
+     - tests/test_pcell.py (test_fingers_kit_limit, test_parallel_stack_fits_widest_cell,
+       test_long_stack_names_length); the gallery's series_100 and parallel entries at the
+       most fingers that fit (tests/test_gallery.py, test_most_fingers_are_the_most).
+   * - P11
+     - low
+     - The keeper at its defaults under the template's NWell trips LU.b and LU.a; alone it
+       was clean only because its PMOS without NWell counts as a substrate tie.
+     - The PCell documentation names LU.b and LU.a with the template's ties as the
+       neighbours, and the alone run draws the PMOS-bearing PCells under NWell too.
+     - The report "PCells alone in the kit's DRC" (the in_nwell variants).
+   * - P12
+     - low
+     - c2r_1's second RESET_B contact grew a stub to the right, where its wire leaves on
+       Metal2, so the stub lay bare at M1_b from the s landing.
+     - The two RESET_B contacts take their sides in finger order, and the second points its
+       stub under the Metal1 wire from the first.
+     - signoff's drc on c2r_1 in CI.
+   * - P13
+     - low
+     - Two gate contacts in one row 0.48 um apart break M1.b with either kind of landing; the
+       least pitch was not written down.
+     - The PCell documentation gives the least pitches, 0.53 and 0.645 um.
+     - The PCell documentation, section "Parameters"; no generator places two contacts in
+       one row closer.
+   * - P14
+     - low
+     - `keeper --w_nmos 0.96 --w_pmos 0.95` is refused, while the help gave each width up to
+       its band with no joint limit.
+     - The help and the PCell documentation state the joint limit with its figures.
+     - tests/test_pcell.py (test_keeper_widths_together).
+   * - P15
+     - low
+     - The README said that every refusal quotes the input as typed; a short span is
+       refused with its computed length.
+     - The README says that an off-grid value is quoted as typed.
+     - tests/test_pcell_command.py (the off-grid span's message).

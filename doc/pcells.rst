@@ -38,13 +38,16 @@ limits, read from the same rules as the parser. The limits have the following so
    * - mos_stack
      - n, gates, mode, contacts
      - 1, G, series, S and D by turns
-     - 1 to 32 fingers, one gate net for each; series or parallel; the end nets of a series
-       stack or every net of a parallel one, or none for a series stack
+     - from one finger up to the kit's greatest count, with the whole stack no longer than
+       the template's widest cell, one gate net for each finger; series or parallel; the end
+       nets of a series stack or every net of a parallel one, or none for a series stack
    * - keeper
      - w_nmos, w_pmos
      - 0.3, 0.3
-     - as mos_stack's contacted widths for each device; both bands at their whole width
-       together leave no room for the two gate contacts and are refused
+     - as mos_stack's contacted widths for each device, and together narrow enough to leave
+       room for the two gate contacts between the strips: the parser accepts any w_pmos up
+       to w_nmos 0.63, a w_pmos of at most 1.16 at w_nmos 0.70 and at most 0.94 at w_nmos
+       0.96
    * - keeper
      - l_forward, l_feedback
      - 0.13, 0.26
@@ -75,7 +78,9 @@ limits, read from the same rules as the parser. The limits have the following so
        landings
 
 Numbers are plain ASCII decimals. A value off the 0.005 um grid is refused and quoted as it
-was typed, never snapped. The command exits with status 2 and one line naming the parameter
+was typed, never snapped. Two gate contacts in one row need a centre pitch of at least
+0.53 um where both landings grow across, and 0.645 um where a stub points at a landing
+whose own stub points away. The command exits with status 2 and one line naming the parameter
 on any bad input, and writes no file.
 
 Area rules
@@ -131,10 +136,18 @@ the extremes of its parameters.
      - LU.b
      - a substrate tie within the rule's distance, which the template's tie along the VSS
        rail provides
+   * - mos_stack of sg13_lv_pmos, under NWell
+     - LU.a
+     - a well tie within the rule's distance, which the template's tie along the VDD rail
+       provides
+   * - keeper, under NWell
+     - LU.a, LU.b
+     - both of the template's ties
 
-A PMOS stack alone is clean in DRC, but without NWell it is no device, so LVS needs the
-template's NWell. The gallery therefore places every PCell in a template cell of rails,
-NWell, pSD and both ties.
+A PMOS stack or a keeper alone, with no NWell, is clean in DRC only because its PMOS
+diffusion then counts as a substrate tie. Without NWell a PMOS is no device, so LVS needs
+the template's NWell too. The gallery therefore places every PCell in a template cell of
+rails, NWell, pSD and both ties.
 
 KLayout
 -------

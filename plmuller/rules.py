@@ -233,6 +233,13 @@ class Rules:
         device = "pmos" if "pmos" in kind else "nmos"
         return self.kit_length(f"{device}_maxL")
 
+    def greatest_fingers(self, kind):
+        device = "pmos" if "pmos" in kind else "nmos"
+        value = self.params.get(f"{device}_maxNG")
+        if not (isinstance(value, str) and value.isascii() and value.isdigit() and int(value) > 0):
+            raise RuleError(f"the kit's {device}_maxNG is not a whole number of fingers: {value!r}")
+        return int(value)
+
 
 _rules = None
 

@@ -83,19 +83,19 @@ def test_every_series_stack_has_a_bench_and_a_stretch_row():
 
 def test_parallel_stacks_are_joined():
     joined = {cell["name"]: cell["joined"] for cell in CONFIG["cell"]}
-    assert joined == {"nmos_parallel_32": ["S", "D"], "pmos_parallel_32": ["S", "D"]}
+    assert joined == {"nmos_parallel_93": ["S", "D"], "pmos_parallel_92": ["S", "D"]}
 
 
 # the entries cover each parameter's extremes
 
-@pytest.mark.parametrize("kind, widest", [(gallery.NMOS, "0.96"), (gallery.PMOS, "1.24")])
-def test_stack_extremes(kind, widest):
+@pytest.mark.parametrize("kind, widest, parallel", [(gallery.NMOS, "0.96", "93"), (gallery.PMOS, "1.24", "92")])
+def test_stack_extremes(kind, widest, parallel):
     found = values(kind)
     assert {v["w"] for v in found if v.get("contacts") != "none"} >= {"0.3", widest}
     assert {v["w"] for v in found if v.get("contacts") == "none"} == {"0.15"}
     assert {v["l"] for v in found} >= {"0.13", "10"}
-    assert {v["n"] for v in found} >= {"1", "32"}
-    assert {"32"} == {v["n"] for v in found if v["mode"] == "parallel"}
+    assert {v["n"] for v in found} >= {"1", "100"}
+    assert {parallel} == {v["n"] for v in found if v["mode"] == "parallel"}
 
 
 def test_keeper_extremes():
@@ -287,3 +287,17 @@ def test_command_refuses_an_unknown_entry(home, tmp_path):
     assert result.returncode == 2
     assert result.stderr.strip().splitlines() == ["error: no gallery entry nokit"]
     assert not out.exists()
+
+
+@pytest.mark.parametrize("name", ["nmos_series_100", "nmos_parallel_93", "pmos_series_100", "pmos_parallel_92"])
+def test_most_fingers_are_the_most(name):
+    # the entry's finger count is the kit's greatest, or one more does not fit the widest cell
+    parse, _ = PCELLS["mos_stack"]
+    values = gallery.find(name).parameters
+    n = int(values["n"])
+    parse(values)
+    if n < rules().greatest_fingers(values["type"]):
+        with pytest.raises(ParameterError):
+            parse(dict(values, n=str(n + 1), gates=",".join(["G"] * (n + 1))))
+    else:
+        assert n == rules().greatest_fingers(values["type"])

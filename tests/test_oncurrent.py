@@ -54,7 +54,7 @@ def test_levels_drive_each_gate_fully():
     assert oncurrent.levels(oncurrent.stack("pmos_series_4"), 1.08) == {"gate": 0.0, "source": 1.08, "drain": 0.0}
 
 
-@pytest.mark.parametrize("name", ["keeper_default", "nmos_parallel_32", "rail_pin_least", "nokit"])
+@pytest.mark.parametrize("name", ["keeper_default", "nmos_parallel_93", "rail_pin_least", "nokit"])
 def test_only_series_stacks_are_measured(name):
     with pytest.raises(OncurrentError):
         oncurrent.stack(name)

@@ -156,7 +156,7 @@ def test_off_grid_quoted_as_typed(typed):
     assert text == f"w: '{typed}' is not on the 0.005 um grid"
 
 
-@pytest.mark.parametrize("typed", ["33", "0", "٣", "+3", " ", "3e0", "1" * 5000])
+@pytest.mark.parametrize("typed", ["101", "0", "٣", "+3", " ", "3e0", "1" * 5000])
 def test_stack_count_refused(typed):
     assert refused("mos_stack", dict(STACK, n=typed, gates="A")) == "n"
 
@@ -445,3 +445,43 @@ def test_pin_span_rounds_inwards(kit_rules, tmp_path):
                        "vss = [-0.22, 0.223]\nvdd = [3.557, 4.00]")
     assert kit_rules(table).pin_span() == (0.405, 3.375)
     assert refused("rail", {"name": "A", "track": "1", "span": "0.4,1.405"}) == "span"
+
+
+# fingers and the stack's whole length
+
+def fingers(n):
+    return {"n": str(n), "gates": ",".join(["G"] * n)}
+
+
+def test_fingers_kit_limit():
+    most = rules().greatest_fingers("sg13_lv_nmos")
+    assert most == 100
+    assert parse("mos_stack", changed(STACK, **fingers(most)))["n"] == most
+    assert refused("mos_stack", changed(STACK, **fingers(most + 1))) == "n"
+
+
+@pytest.mark.parametrize("kind, inside", [("sg13_lv_nmos", 93), ("sg13_lv_pmos", 92)])
+def test_parallel_stack_fits_widest_cell(kind, inside):
+    # pSD reaches 0.18 um beyond a PMOS strip, so one finger fewer fits
+    values = changed(STACK, type=kind, mode="parallel")
+    assert parse("mos_stack", dict(values, **fingers(inside)))["n"] == inside
+    assert refused("mos_stack", dict(values, **fingers(inside + 1))) == "n"
+
+
+def test_long_stack_names_length():
+    assert refused("mos_stack", changed(STACK, l="10", **fingers(5))) == "l"
+    assert parse("mos_stack", changed(STACK, l="10", **fingers(4)))["n"] == 4
+
+
+@pytest.mark.parametrize("value", ["100.0", "-1", "", None, 100])
+def test_kit_fingers_garbled(kit_rules, value):
+    r = kit_rules(nmos_maxNG=value)
+    with pytest.raises(RuleError):
+        r.greatest_fingers("sg13_lv_nmos")
+    assert refused("mos_stack", STACK) == "n"
+
+
+@pytest.mark.parametrize("w_nmos, inside, past", [("0.96", "0.94", "0.945"), ("0.7", "1.16", "1.165")])
+def test_keeper_widths_together(w_nmos, inside, past):
+    assert parse("keeper", {"w_nmos": w_nmos, "w_pmos": inside})["w_pmos"] == float(inside)
+    assert refused("keeper", {"w_nmos": w_nmos, "w_pmos": past}) == "w_nmos"

@@ -79,7 +79,7 @@ def test_pcell_help_limits(home, folder):
     assert "--w VALUE default 0.42; least 0.3 (0.15 with contacts none), greatest 0.96 for sg13_lv_nmos, " \
            "1.24 for sg13_lv_pmos;" in text
     assert "--l VALUE default 0.13; least 0.13, greatest 10;" in text
-    assert "--n VALUE default 1; least 1, greatest 32" in text
+    assert "--n VALUE default 1; least 1, greatest 100; the whole stack at most 48 um long" in text
     assert "--type VALUE default sg13_lv_nmos; one of sg13_lv_nmos, sg13_lv_pmos" in text
     text = normal(command(["rail", "--help"], home, folder).stdout)
     assert f"--width VALUE default {RAIL_WIDTH} where neither track nor span is given" in text

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 from plmuller.circuits import cell as circuit
 from plmuller.pcell.cells import PCELLS
-from plmuller.pcell.geometry import Canvas, column_pad, landing_size, pad_size, widest_pad
+from plmuller.pcell.geometry import Canvas, column_pad, landing, landing_size, pad_size, widest_pad
 from plmuller.pcell.library import place
 from plmuller.pcell.params import ParameterError
 from plmuller.rules import rules, snap
@@ -188,15 +188,15 @@ def metal_rows(wn, wp):
     r = rules()
     half = r["Cnt_a"] / 2
     wire = r["M1_a"] / 2
-    landing = landing_size()[1] / 2
+    reach = landing_size()[1] / 2
     clear = max(r["Cnt_e"] + half, r["Gat_d"] + pad_size() / 2)
     n_low, _ = r.band("nmos")
     _, p_high = r.band("pmos")
     n_metal = column_pad(0.0, n_low, n_low + wn, "sg13_lv_nmos")[3]
     p_metal = column_pad(0.0, p_high - wp, p_high, "sg13_lv_pmos")[1]
-    step = landing + r["M1_b"] + wire
-    low_row = snap(max(n_metal + r["M1_b"] + landing, n_low + wn + clear), r.grid)
-    high_row = snap(min(p_metal - r["M1_b"] - landing, p_high - wp - clear), r.grid)
+    step = reach + r["M1_b"] + wire
+    low_row = snap(max(n_metal + r["M1_b"] + reach, n_low + wn + clear), r.grid)
+    high_row = snap(min(p_metal - r["M1_b"] - reach, p_high - wp - clear), r.grid)
     rows = [snap(low_row + k * step, r.grid) for k in range(4)] + [high_row]
     if rows[3] + step > high_row + 1e-9:
         raise GeneratorError(f"five metal rows do not fit between y {low_row:g} and {high_row:g}")
@@ -274,8 +274,9 @@ def s_pad(contacts, y):
     return [x for x, yy in contacts["s"] if abs(yy - y) < 1e-6][0]
 
 
-# the side where each gate's wire leaves its contact: the input pins lie left, Q's pin right
-WIRED = {"A": "left", "B": "left", "Q": "right", "RESET_B": "right"}
+# the side where each gate's wire leaves its contacts, in finger order: the input pins lie
+# left, Q's pin right, and the RESET_B pads are joined to each other
+WIRED = {"A": ("left",), "B": ("left",), "Q": ("right",), "RESET_B": ("right", "left")}
 
 
 def gate_pads(layout, top, fingers, centres, rows_of, row, poly):
@@ -288,8 +289,10 @@ def gate_pads(layout, top, fingers, centres, rows_of, row, poly):
         x = snap(centre, r.grid)
         if x - pad / 2 > right - 1e-9 or x + pad / 2 < left + 1e-9:
             raise GeneratorError(f"the pad of {gate} leaves its finger")
+        sides = WIRED[gate]
+        towards = sides[min(len(contacts.get(gate, [])), len(sides) - 1)]
         for key in rows_of[gate]:
-            put(layout, top, "gate_contact", {"net": gate, "towards": WIRED[gate]}, x, row[key])
+            put(layout, top, "gate_contact", {"net": gate, "towards": towards}, x, row[key])
             contacts.setdefault(gate, []).append((x, row[key]))
             poly.append((x - pad / 2, row[key] - pad / 2, x + pad / 2, row[key] + pad / 2))
     return contacts
@@ -344,9 +347,17 @@ def output_stage(layout, top, canvas, found, n_strip, p_strip, poly, row, pins_a
     jumper = [(column, row["n"], column + g, row["p"])]
     jumper += [(lefts[key], low, lefts[key] + pad, high) for key, (low, high) in ends.items()]
 
-    # the output diffusion keeps Act_b from the strips and Gat_d from every poly
+    # the output diffusion keeps Act_b from the strips and Gat_d from every poly, and its supply
+    # pads keep M1_b from the jumper's landings
     apart = [(box, r["Act_b"]) for box in strips] + [(box, r["Gat_d"]) for box in poly + jumper]
     x = max(least_x(n_low, n_high, apart), least_x(p_low, p_high, apart))
+    landings = [(box, r["M1_b"]) for key in ends
+                for box in landing(snap(lefts[key] + pad / 2), row[key], towards="left")]
+    pads = {NMOS: column_pad(0.0, n_low, n_high, NMOS), PMOS: column_pad(0.0, p_low, p_high, PMOS)}
+    first = column_x(strip(None, None, NMOS, wn, found.length, (OUTPUT_NMOS,), 0.0, n_low), "VSS")
+    for _, low, right, high in pads.values():
+        x = max(x, least_x(low, high, landings) - (first - right))
+    pad_half = max(right - left for left, _, right, _ in pads.values()) / 2
 
     # the bar between the output diffusions
     bar = snap((n_high + p_low) / 2) - g / 2, snap((n_high + p_low) / 2) + g / 2
@@ -368,9 +379,9 @@ def output_stage(layout, top, canvas, found, n_strip, p_strip, poly, row, pins_a
     x_supply, x_q = column_x(n_out, "VSS"), column_x(n_out, "Q")
     for step in range(round(pitch / r.grid) + 1):
         shift = snap(step * r.grid)
-        least = x_supply + shift + half + r["M1_b"] + pin_half
+        least = x_supply + shift + pad_half + r["M1_b"] + pin_half
         if pins_after:
-            least = max(least, x_q + shift + half + r["M1_b"] + pin_half - pitch * pins_after)
+            least = max(least, x_q + shift + pad_half + r["M1_b"] + pin_half - pitch * pins_after)
         track = math.ceil(least / pitch - 1e-9)
         if pitch * track - pin_half <= x_q + shift + half + 1e-9:
             break

@@ -6,7 +6,7 @@ from pathlib import Path
 import pya
 
 from plmuller.pcell.cells import DEFAULTS, PCELLS
-from plmuller.pcell.geometry import Canvas
+from plmuller.pcell.geometry import Canvas, end_caps
 from plmuller.pcell.library import place
 from plmuller.pcell.params import ParameterError
 from plmuller.rules import RuleError, rules, snap
@@ -65,16 +65,19 @@ def stack(name, kind, about, pin=(), widest=False, **values):
     return Entry(name, "mos_stack", tuple(sorted(found.items())), about, pin, widest)
 
 
-def stacks(short, kind, widest):
+def stacks(short, kind, widest, most_series, most_parallel):
     found = [stack(f"{short}_series_{n}", kind, f"{n} in series, the on-current bench's", n=str(n))
              for n in STACK_COUNTS]
     return found + [
         stack(f"{short}_least", kind, "least contacted width", w="0.3"),
         stack(f"{short}_widest", kind, "the band's whole width", w=widest),
         stack(f"{short}_longest", kind, "greatest length", l="10"),
-        stack(f"{short}_series_32", kind, "most fingers in series", n="32"),
-        stack(f"{short}_parallel_32", kind, "most fingers in parallel", n="32", mode="parallel"),
+        stack(f"{short}_series_{most_series}", kind, "most fingers in series", n=str(most_series)),
+        stack(f"{short}_parallel_{most_parallel}", kind, "most fingers in parallel that the widest cell holds",
+              n=str(most_parallel), mode="parallel"),
         stack(f"{short}_uncontacted", kind, "least width, with no contacts", w="0.15", contacts="none"),
+        stack(f"{short}_uncontacted_2", kind, "least width, with no contacts, two fingers", w="0.15",
+              contacts="none", n="2"),
     ]
 
 
@@ -85,7 +88,7 @@ def keeper(name, about, **values):
 
 
 ENTRIES = tuple(
-    stacks("nmos", NMOS, "0.96") + stacks("pmos", PMOS, "1.24") + [
+    stacks("nmos", NMOS, "0.96", 100, 93) + stacks("pmos", PMOS, "1.24", 100, 92) + [
         keeper("keeper_default", "the PCell's defaults"),
         keeper("keeper_least", "least widths and lengths", l_feedback="0.13"),
         keeper("keeper_widest_nmos", "the NMOS band's whole width", w_nmos="0.96"),
@@ -187,15 +190,17 @@ def gate_place(kind, fingers, activ, metal):
     half_landing = (contact["landing"][3] - contact["landing"][1]) / 2
     x = snap((fingers[0][1] + fingers[0][2]) / 2, r.grid)
     _, low, _, high = activ
+    # the bar starts where the fingers' caps end, which a short finger grows towards it
+    below, above = end_caps(kind, high - low, fingers[0][2] - fingers[0][1])
     if kind == PMOS:
-        end = low - r["Gat_c"]
+        end = low - below
         y = end - half_pad
         if metal:
             y = min(y, metal[1] - r["M1_b"] - half_landing)
         y = snap(y, r.grid)
         bar = (fingers[0][1], y, fingers[-1][2], end)
     else:
-        end = high + r["Gat_c"]
+        end = high + above
         y = end + half_pad
         if metal:
             y = max(y, metal[3] + r["M1_b"] + half_landing)

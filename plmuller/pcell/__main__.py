@@ -5,7 +5,7 @@ from pathlib import Path
 from plmuller.rules import RuleError, rules
 
 from . import params as p
-from .cells import DEFAULTS, FINGERS, MODES, PCELLS, RAIL_WIDTH, RAILS, SIDES, TIES
+from .cells import DEFAULTS, MODES, PCELLS, RAIL_WIDTH, RAILS, SIDES, TIES
 from .params import ParameterError
 
 PROGRAM = "python -m plmuller.pcell"
@@ -63,7 +63,8 @@ def limits(name):
             "type": f"one of {', '.join(p.DEVICES)}",
             "w": f"least {contacted:g} ({bare:g} with contacts none), greatest {greatest}; {grid}",
             "l": f"{per_device(lengths)}; {grid}",
-            "n": bounds(*FINGERS),
+            "n": f"{per_device({kind: (1, r.greatest_fingers(kind)) for kind in p.DEVICES})}; the whole stack "
+                 f"at most {r.widest:g} um long, the widest cell",
             "gates": "n net names, separated by commas",
             "mode": f"one of {', '.join(MODES)}",
             "contacts": "none, or the end nets of a series stack (2) or every net of a parallel one (n + 1)",
@@ -71,8 +72,10 @@ def limits(name):
     if name == "keeper":
         shared = f"{bounds(*p.length_limits(p.DEVICES))}; {grid}"
         return {
-            "w_nmos": f"{bounds(*p.width_limits('sg13_lv_nmos'))}; {grid}",
-            "w_pmos": f"{bounds(*p.width_limits('sg13_lv_pmos'))}; {grid}",
+            "w_nmos": f"{bounds(*p.width_limits('sg13_lv_nmos'))}; {grid}; with w_pmos, room between the "
+                      "strips for the two gate contacts",
+            "w_pmos": f"{bounds(*p.width_limits('sg13_lv_pmos'))}; {grid}; with w_nmos, room between the "
+                      "strips for the two gate contacts",
             "l_forward": shared,
             "l_feedback": shared,
             "nets": "two different net names, neither VDD nor VSS: the node and its inverse",

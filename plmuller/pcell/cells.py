@@ -1,7 +1,7 @@
 from plmuller.rules import RuleError, rules, snap
 
 from . import params as p
-from .geometry import (Drawn, between_length, column_pad, gate_contact as draw_contact, landing_size, pad_size,
+from .geometry import (Canvas, Drawn, between_length, column_pad, gate_contact as draw_contact, landing_size, pad_size,
                        stack)
 
 
@@ -11,7 +11,11 @@ def parse_mos_stack(values):
     p.unknown(values, tuple(DEFAULTS["mos_stack"]))
     kind = p.device(values)
     mode = p.choice(values, "mode", MODES, "series")
-    n = p.count(values, "n", *FINGERS)
+    try:
+        most = rules().greatest_fingers(kind)
+    except RuleError as error:
+        raise p.ParameterError("n", str(error)) from None
+    n = p.count(values, "n", 1, most)
     gates = p.names(values, "gates", n)
     contacts = p.text(values, "contacts", "").strip()
     if contacts == "none":
@@ -32,8 +36,19 @@ def parse_mos_stack(values):
             contacted = [True] * (n + 1)
     w = p.width(values, "w", kind, contacts != "none")
     l = p.gate_length(values, "l", (kind,))
-    return {"kind": kind, "w": w, "l": l, "n": n, "gates": gates, "mode": mode,
+    spec = {"kind": kind, "w": w, "l": l, "n": n, "gates": gates, "mode": mode,
             "nets": nets, "contacted": contacted}
+
+    # the whole stack fits the widest cell of the template
+    r = rules()
+    canvas = Canvas(None, None)
+    draw_mos_stack(canvas, spec)
+    left, _, right, _ = canvas.extent
+    if right - left > r.widest + 1e-9:
+        name = "l" if l > r.least_length(kind) + 1e-9 else "n"
+        raise p.ParameterError(name, f"gives a stack {right - left:g} um long, longer than the widest cell's "
+                                     f"{r.widest:g} um")
+    return spec
 
 
 def draw_mos_stack(canvas, spec, low=0.0):
@@ -235,7 +250,6 @@ def draw_rail(canvas, spec):
 
 
 MODES = ("series", "parallel")
-FINGERS = (1, 32)
 TIES = ("substrate", "well")
 SIDES = ("both", "left", "right")
 RAILS = ("VDD", "VSS")

@@ -19,6 +19,8 @@ class Canvas:
         self.x = x
         self.y = y
         self.layers = {}
+        # what a dry canvas would have drawn: left, low, right, high in um
+        self.extent = None
 
     @property
     def dry(self):
@@ -31,11 +33,13 @@ class Canvas:
         return self.layers[name]
 
     def box(self, name, x1, y1, x2, y2):
-        if self.dry:
-            return
         left, right = sorted((x1 + self.x, x2 + self.x))
         low, high = sorted((y1 + self.y, y2 + self.y))
         if right - left < 1e-6 or high - low < 1e-6:
+            return
+        if self.dry:
+            found = self.extent or (left, low, right, high)
+            self.extent = (min(found[0], left), min(found[1], low), max(found[2], right), max(found[3], high))
             return
         self.cell.shapes(self.index(name)).insert(pya.Box(um(left), um(low), um(right), um(high)))
 

@@ -7,7 +7,10 @@ from pathlib import Path
 
 import pya
 
-from plmuller.pcell.cells import DEFAULTS
+from plmuller.layouts import celement
+from plmuller.layouts.celement import Sizes
+from plmuller.pcell.cells import DEFAULTS, PCELLS
+from plmuller.pcell.params import ParameterError
 from plmuller.pcell.library import place
 from plmuller.rules import rules, snap
 
@@ -20,6 +23,10 @@ NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
 
 
+# PCells with PMOS, also drawn in the PMOS band under the template's NWell, as a cell holds them
+WELLED = (("stack_pmos", "mos_stack", {"type": PMOS}), ("keeper", "keeper", {}))
+
+
 class AloneError(Exception):
     pass
 
@@ -28,10 +35,22 @@ def fingers(n):
     return {"n": str(n), "gates": ",".join(f"G{k}" for k in range(n))}
 
 
+def most(kind, mode):
+    # the most fingers that the PCell draws at its least length
+    for n in range(rules().greatest_fingers(kind), 0, -1):
+        try:
+            PCELLS["mos_stack"][0]({**DEFAULTS["mos_stack"], "type": kind, "mode": mode, **fingers(n)})
+            return n
+        except ParameterError:
+            continue
+    raise AloneError(f"the PCell draws no {mode} stack of {kind}")
+
+
 def variants():
     # each PCell at its defaults and at the extremes of its parameters, as (name, pcell, values)
     r = rules()
     found = [(f"{name}_defaults", name, {}) for name in DEFAULTS]
+    found += [(f"{name}_in_nwell", pcell, values) for name, pcell, values in WELLED]
     for kind, short in ((NMOS, "nmos"), (PMOS, "pmos")):
         widest = f"{r.greatest_width(kind):g}"
         longest = f"{r.greatest_length(kind):g}"
@@ -39,8 +58,9 @@ def variants():
             (f"stack_{short}_least", "mos_stack", {"type": kind, "w": "0.3"}),
             (f"stack_{short}_widest", "mos_stack", {"type": kind, "w": widest}),
             (f"stack_{short}_longest", "mos_stack", {"type": kind, "l": longest}),
-            (f"stack_{short}_series_32", "mos_stack", {"type": kind, **fingers(32)}),
-            (f"stack_{short}_parallel_32", "mos_stack", {"type": kind, "mode": "parallel", **fingers(32)}),
+            (f"stack_{short}_series_most", "mos_stack", {"type": kind, **fingers(most(kind, "series"))}),
+            (f"stack_{short}_parallel_most", "mos_stack", {"type": kind, "mode": "parallel",
+                                                            **fingers(most(kind, "parallel"))}),
             (f"stack_{short}_uncontacted", "mos_stack",
              {"type": kind, "w": f"{r['Act_a']:g}", "contacts": "none", **fingers(2)}),
         ]
@@ -81,19 +101,60 @@ def shortest_pin():
 
 
 def draw(name, pcell, values, folder):
-    # the PCell alone, flat, in a GDS of its own
+    # the PCell alone, flat, in a GDS of its own; one "in NWell" sits in the PMOS band under the
+    # template's NWell
+    r = rules()
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = r.text("row", "technology")
+    top = layout.create_cell(name)
+    given = {key: value for key, value in {**DEFAULTS[pcell], **values}.items() if value != ""}
+    welled = name.endswith("_in_nwell")
+    y = 0.0
+    if welled and pcell == "mos_stack":
+        y = r.band(PMOS)[1] - float(given["w"])
+    place(layout, top, pcell, given, 0.0, y)
+    top.flatten(-1, True)
+    if welled:
+        box = top.dbbox()
+        low, high = r.number("nwell", "y")
+        beyond = r.number("nwell", "beyond")
+        well = pya.DBox(box.left - beyond, low, box.right + beyond, high)
+        layer = layout.layer(*r.layer("NWell"))
+        top.shapes(layer).insert(well.to_itype(layout.dbu))
+    return write(layout, top, folder / f"{name}.gds")
+
+
+def write(layout, top, path):
+    options = pya.SaveLayoutOptions()
+    options.select_cell(top.cell_index())
+    layout.write(str(path), options)
+    return path
+
+
+def sizes():
+    # every size of the one-strip c2_1 that the topology study draws, with the reset cell at the
+    # same sizes
+    from . import sizing
+
+    r = rules()
+    length = r.least_length(NMOS)
+    points = [(stack, output) for stack in sizing.STRIPS for output in sizing.DRAWN_OUTPUTS]
+    return [Sizes(nmos, pmos, length, output) for (nmos, pmos), output in points]
+
+
+def draw_cell(cell, found, folder):
     layout = pya.Layout()
     layout.dbu = 0.001
     layout.technology_name = rules().text("row", "technology")
-    top = layout.create_cell(name)
-    given = {key: value for key, value in {**DEFAULTS[pcell], **values}.items() if value != ""}
-    place(layout, top, pcell, given)
+    drawer = celement.draw_reset if cell == "c2r_1" else celement.draw_static
+    try:
+        top = drawer(layout, cell, found)
+    except celement.GeneratorError as error:
+        raise AloneError(f"{cell} at {found}: {error}") from None
     top.flatten(-1, True)
-    options = pya.SaveLayoutOptions()
-    options.select_cell(top.cell_index())
-    path = folder / f"{name}.gds"
-    layout.write(str(path), options)
-    return path
+    name = f"{cell}_{found.nmos:g}_{found.pmos:g}_{found.output[0]:g}_{found.output[1]:g}"
+    return name, write(layout, top, folder / f"{name}.gds")
 
 
 def deck():
@@ -145,7 +206,11 @@ def describe(values):
     return ", ".join(f"{key} {value}" for key, value in values.items()) or "defaults"
 
 
-def render(rows, commit):
+def markers(found):
+    return ", ".join(f"{rule} ({count})" for rule, count in sorted(found.items())) or "clean"
+
+
+def render(rows, commit, cell_rows=()):
     lines = [
         f".. generated by {COMMAND} at commit {commit}",
         "",
@@ -153,8 +218,9 @@ def render(rows, commit):
         "=============================",
         "",
         f"Each PCell was placed alone, flat, and run through the kit's {DECK.split('/')[-1]} without density",
-        f"by ``{COMMAND}`` at commit {commit}. A rule that a PCell leaves to its neighbours is",
-        "named with the neighbour in the PCell documentation.",
+        f"by ``{COMMAND}`` at commit {commit}. A variant whose name ends in in_nwell lies in the",
+        "PMOS band under the template's NWell, with no ties. A rule that a PCell leaves to its",
+        "neighbours is named with the neighbour in the PCell documentation.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -165,8 +231,24 @@ def render(rows, commit):
         "     - rules with markers",
     ]
     for name, pcell, values, found in rows:
-        result = ", ".join(f"{rule} ({count})" for rule, count in sorted(found.items())) or "clean"
-        lines += [f"   * - {name}", f"     - {pcell}", f"     - {describe(values)}", f"     - {result}"]
+        lines += [f"   * - {name}", f"     - {pcell}", f"     - {describe(values)}", f"     - {markers(found)}"]
+    if cell_rows:
+        lines += [
+            "",
+            "The same run drew c2_1 and c2r_1 at every size that the c2_1 topology study draws (strip",
+            "widths and output widths in um, L 0.13) and ran each through the same deck.",
+            "",
+            ".. list-table::",
+            "   :header-rows: 1",
+            "",
+            "   * - cell",
+            "     - NMOS / PMOS strip",
+            "     - NMOS / PMOS output",
+            "     - rules with markers",
+        ]
+        for cell, found, result in cell_rows:
+            lines += [f"   * - {cell}", f"     - {found.nmos:g} / {found.pmos:g}",
+                      f"     - {found.output[0]:g} / {found.output[1]:g}", f"     - {markers(result)}"]
     return "\n".join(lines) + "\n"
 
 
@@ -189,16 +271,20 @@ def main(argv=None):
         deck()
         out.mkdir(parents=True, exist_ok=True)
         drawn = [(name, pcell, values, draw(name, pcell, values, out)) for name, pcell, values in variants()]
+        cells = [(cell, found, *draw_cell(cell, found, out)) for found in sizes() for cell in celement.CELLS]
+        jobs = [(name, path) for name, _, _, path in drawn] + [(name, path) for _, _, name, path in cells]
         with ThreadPoolExecutor(WORKERS) as pool:
-            results = list(pool.map(lambda row: check(row[3], out / row[0]), drawn))
-        rows = [(name, pcell, values, found) for (name, pcell, values, _), found in zip(drawn, results)]
+            results = dict(zip([name for name, _ in jobs],
+                               pool.map(lambda job: check(job[1], out / job[0]), jobs)))
+        rows = [(name, pcell, values, results[name]) for name, pcell, values, _ in drawn]
+        cell_rows = [(cell, found, results[name]) for cell, found, name, _ in cells]
         report = out / "alone.rst"
-        report.write_text(render(rows, commit_of()))
+        report.write_text(render(rows, commit_of(), cell_rows))
     except AloneError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, pcell, _, found in rows:
-        print(f"{name}: {', '.join(f'{k} {v}' for k, v in sorted(found.items())) or 'clean'}")
+    for name, _ in jobs:
+        print(f"{name}: {', '.join(f'{k} {v}' for k, v in sorted(results[name].items())) or 'clean'}")
     print(f"wrote {report}")
     return 0
 

@@ -133,8 +133,8 @@ PCell parameters are strings with lengths in um, written as plain ASCII decimals
 and its limits, which come from the kit's tech JSON and the template, so that every shape
 lies inside the row. A parameter that does not parse, names a device that the PCell does not
 draw, lies outside its limits, is off the grid or disagrees with another makes the command
-exit with status 2 and one line naming the parameter and quoting it as typed, and no file
-is written. doc/pcells.rst gives each PCell's parameters and the kit rules that a PCell
+exit with status 2 and one line naming the parameter, and no file is written. A value off
+the grid is quoted as it was typed. doc/pcells.rst gives each PCell's parameters and the kit rules that a PCell
 placed alone leaves to its neighbours.
 
 The PCells appear in KLayout's library browser, under the library "plmuller", once
