@@ -534,7 +534,9 @@ built yet says so and names that part; each such part is a row of signoff/pendin
      - A contact column's pad grows across up to 0.33 um, the widest that keeps M1_b to the
        next column between fingers of the least length, then in y towards its rail; a gate
        contact's landing grows across, or gains the area in a stub of wire width on the side
-       where its wire leaves, so that the wiring rows of c2_1 keep their pitch.
+       where its wire leaves, so that the wiring rows of c2_1 keep their pitch. The larger
+       pads raised c2_1's cycle energy from 38.80 to 39.30 fJ and its slower rise from 153.2
+       to 157.1 ps in the c2_1 topology study at typ_1p20V_25C.
      - The report "PCells alone in the kit's DRC"; signoff's drc on c2_1, c2r_1 and the
        gallery in CI.
    * - P2

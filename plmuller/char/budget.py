@@ -43,10 +43,12 @@ FLOP_COST = 2.0
 # cores, most of it the flow's own start-up at each step, so it is budgeted at one minute
 # The drive floor row counts make's study, whose control takes 17 CPU-s, and signoff's bench of
 # each cell at the typical corner, each with the reference: about 10 CPU-s a cell in each (c2_1
-# 6 s, c2r_1 16 s) for the nine cells
+# 6 s, c2r_1 16 s) for the nine cells. The PCell gallery's signoff run took 41 to 47 s of wall
+# time on two cores, with its on-current benches at three corners
 OTHER = (
     ("set-up, pytest, GDS, CDL, LEF, extraction", 4, 2),
     ("drive floor, make's study and signoff's benches", 0, 4),
+    ("PCell gallery and its signoff run", 1, 1),
     ("make block", 1, 0),
     ("mutex balance bisection", 0, 6),
     ("signoff run, whole, with faults and benches", 1, 30),
