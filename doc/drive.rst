@@ -9,8 +9,8 @@ and loaded by lumped 4 and 10 fF, grows its delay per fF by at most 1.5 times wh
 sg13g2_inv_1 does on the same bench, on each edge, judged at the worst of every arc and side
 state that moves that edge. sg13g2_mux2_1, whose output inverter is sg13g2_inv_1's behind
 two-high stacks, is the control. Every figure on this page was made by
-``python -m plmuller.study.drive`` at commit cf7b75923f60, in 5 single-threaded ngspice runs
-(12 s), with each transient's largest step pinned at 1 ps; the kit's cells ran on the
+``python -m plmuller.study.drive`` at commit 95819271ee17, in 5 single-threaded ngspice runs
+(15 s), with each transient's largest step pinned at 1 ps; the kit's cells ran on the
 netlists that ``signoff extract`` wrote from the kit's layouts.
 
 =============  ===========  ============  =============  =============  ==============  =====  =====================
@@ -20,10 +20,10 @@ sg13g2_inv_1   rise         A fall        -              27.88          44.81   
 sg13g2_inv_1   fall         A rise        -              24.73          38.18           2.242  1.000
 sg13g2_mux2_1  rise         A1 rise       A0=1 S=1       86.62          106.36          3.290  1.166
 sg13g2_mux2_1  fall         A1 fall       A0=0 S=1       112.68         133.06          3.398  1.516
-c2_1           rise         A rise        B=1            141.06         164.33          3.879  1.375
-c2_1           fall         B fall        A=0            166.90         185.75          3.142  1.401
-c2r_1          rise         RESET_B rise  A=1 B=1        185.05         208.27          3.871  1.372
-c2r_1          fall         B fall        A=0 RESET_B=1  190.08         208.89          3.135  1.398
+c2_1           rise         A rise        B=1            144.83         168.23          3.900  1.382
+c2_1           fall         B fall        A=0            170.96         190.01          3.175  1.416
+c2r_1          rise         RESET_B rise  A=1 B=1        190.02         213.35          3.887  1.378
+c2r_1          fall         B fall        A=0 RESET_B=1  194.29         213.19          3.150  1.405
 =============  ===========  ============  =============  =============  ==============  =====  =====================
 
 The second simulation runs sg13g2_inv_1 again in a plain deck, two copies loaded by the two

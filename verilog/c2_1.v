@@ -42,8 +42,8 @@ module c2_1 (Q, A, B);
 	// cell_rise and cell_fall of typ_1p20V_25C at 0.0966 ns input slew and 0.0234 pF load,
 	// the largest over the timing groups of each input
 	specify
-		(A +=> Q) = (0.238, 0.236);
-		(B +=> Q) = (0.236, 0.243);
+		(A +=> Q) = (0.242, 0.241);
+		(B +=> Q) = (0.240, 0.248);
 	endspecify
 endmodule
 `endcelldefine

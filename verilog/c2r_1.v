@@ -68,9 +68,9 @@ module c2r_1 (Q, A, B, RESET_B);
 	// cell_rise and cell_fall of typ_1p20V_25C at 0.0966 ns input slew and 0.0234 pF load,
 	// the largest over the timing groups of each input
 	specify
-		(A +=> Q) = (0.274, 0.256);
-		(B +=> Q) = (0.272, 0.266);
-		(RESET_B +=> Q) = (0.277, 0.195);
+		(A +=> Q) = (0.280, 0.261);
+		(B +=> Q) = (0.278, 0.271);
+		(RESET_B +=> Q) = (0.282, 0.198);
 	endspecify
 endmodule
 `endcelldefine

@@ -1,10 +1,10 @@
-.. written by python -m plmuller.views c2_1 at commit cf7b75923f60
+.. written by python -m plmuller.views c2_1 at commit 95819271ee17
 
 c2_1
 ====
 
 c2_1 is a two-input Muller C-element, static majority gate. Every figure on this page was made by ``python -m plmuller.views c2_1``
-at commit cf7b75923f60, from the netlist that ``signoff extract`` wrote for the cell's layout,
+at commit 95819271ee17, from the netlist that ``signoff extract`` wrote for the cell's layout,
 with the kit's transistor models at each corner.
 
 Function
@@ -48,8 +48,8 @@ over both edges and every state of the other inputs.
 ===  =========  =============  ===============  ===============
 pin  direction  typ_1p20V_25C  slow_1p08V_125C  fast_1p32V_m40C
 ===  =========  =============  ===============  ===============
-A    input      3.390          3.381            3.529
-B    input      3.211          3.212            3.328
+A    input      3.459          3.385            3.514
+B    input      3.245          3.181            3.286
 Q    output
 ===  =========  =============  ===============  ===============
 
@@ -94,10 +94,10 @@ arc, from the supply less leakage and less the load's C VDD^2 when the output ri
 ========================  ======  ===========  ======  =======  ============  =======  =======  ============  =======
 arc                       typ ps  typ slew ps  typ fJ  slow ps  slow slew ps  slow fJ  fast ps  fast slew ps  fast fJ
 ========================  ======  ===========  ======  =======  ============  =======  =======  ============  =======
-A rise to Q rise when B   238.1   134.8        5.70    371.7    210.3         4.70     163.4    87.5          6.80
-A fall to Q fall when !B  235.8   90.6         10.80   362.3    146.7         8.65     157.6    60.9          13.32
-B rise to Q rise when A   235.7   134.8        6.32    364.6    210.3         5.19     164.7    87.4          7.60
-B fall to Q fall when !A  243.1   90.6         10.44   371.2    146.8         8.41     165.4    60.9          12.84
+A rise to Q rise when B   242.1   135.5        5.88    378.5    211.4         4.85     166.1    87.9          7.05
+A fall to Q fall when !B  240.7   91.5         11.06   370.2    148.1         8.85     160.7    61.4          13.63
+B rise to Q rise when A   239.6   135.5        6.51    371.4    211.4         5.34     167.3    87.9          7.85
+B fall to Q fall when !A  247.7   91.5         10.67   378.6    148.2         8.58     168.2    61.5          13.12
 ========================  ======  ===========  ======  =======  ============  =======  =======  ============  =======
 
 An input edge that leaves the output alone still moves charge. Its energy in fJ, at the same
@@ -110,14 +110,14 @@ drift to their leakage levels, can move these small figures.
 =================  =============  ===============  ===============
 input edge         typ_1p20V_25C  slow_1p08V_125C  fast_1p32V_m40C
 =================  =============  ===============  ===============
-A rise when !B&!Q  -2.269         -1.791           -2.810
-A rise when B&Q    -2.011         -1.587           -2.545
-A fall when !B&!Q  2.262          1.795            2.826
-A fall when B&Q    2.419          1.917            3.014
-B rise when !A&!Q  -1.497         -1.166           -1.892
-B rise when A&Q    -1.312         -1.048           -1.638
-B fall when !A&!Q  1.749          1.378            2.202
-B fall when A&Q    1.740          1.396            2.127
+A rise when !B&!Q  -2.287         -1.803           -2.832
+A rise when B&Q    -2.032         -1.591           -2.544
+A fall when !B&!Q  2.288          1.806            2.835
+A fall when B&Q    2.463          1.953            3.083
+B rise when !A&!Q  -1.509         -1.174           -1.914
+B rise when A&Q    -1.322         -1.048           -1.633
+B fall when !A&!Q  1.767          1.384            2.210
+B fall when A&Q    1.777          1.423            2.172
 =================  =============  ===============  ===============
 
 Energy per handshake cycle
@@ -131,9 +131,9 @@ the extracted netlist, and each edge must agree within 10% or 0.3 fJ and the cyc
 ===============  ==========  ==================  ============  ============
 corner           Liberty fJ  per output edge fJ  simulated fJ  difference %
 ===============  ==========  ==================  ============  ============
-typ_1p20V_25C    101.04      25.26               101.21        +0.2
-slow_1p08V_125C  81.88       20.47               82.03         +0.2
-fast_1p32V_m40C  122.56      30.64               122.76        +0.2
+typ_1p20V_25C    101.95      25.49               102.15        +0.2
+slow_1p08V_125C  82.61       20.65               82.78         +0.2
+fast_1p32V_m40C  123.70      30.92               123.94        +0.2
 ===============  ==========  ==================  ============  ============
 
 The edges of the cycle at typ_1p20V_25C, in fJ:
@@ -141,14 +141,14 @@ The edges of the cycle at typ_1p20V_25C, in fJ:
 ====  =====  =====  ======  =======  =========
 edge  input  moves  output  Liberty  simulated
 ====  =====  =====  ======  =======  =========
-1     A      rise   hold    -2.269   -2.258
-2     B      rise   rise    40.013   40.008
-3     A      fall   hold    2.419    2.481
-4     B      fall   fall    10.438   10.447
-5     B      rise   hold    -1.497   -1.459
-6     A      rise   rise    39.393   39.385
-7     B      fall   hold    1.740    1.763
-8     A      fall   fall    10.801   10.837
+1     A      rise   hold    -2.287   -2.271
+2     B      rise   rise    40.205   40.205
+3     A      fall   hold    2.463    2.527
+4     B      fall   fall    10.667   10.672
+5     B      rise   hold    -1.509   -1.446
+6     A      rise   rise    39.579   39.579
+7     B      fall   hold    1.777    1.801
+8     A      fall   fall    11.057   11.087
 ====  =====  =====  ======  =======  =========
 
 Leakage
@@ -161,8 +161,8 @@ state     typ_1p20V_25C  slow_1p08V_125C  fast_1p32V_m40C
 ========  =============  ===============  ===============
 !A&!B&!Q  111.1          440.8            272.2
 !A&B&!Q   112.3          482.6            263.8
-!A&B&Q    118.8          518.0            215.6
-A&!B&!Q   119.0          486.8            292.1
+!A&B&Q    118.8          518.1            215.6
+A&!B&!Q   119.0          486.8            292.0
 A&!B&Q    108.9          574.2            193.0
 A&B&Q     86.8           368.8            208.0
 ========  =============  ===============  ===============
@@ -195,7 +195,7 @@ Runs, simulated points, CPU time and the pinned largest time step, for each corn
 ===============  ====  ======  =====  ============
 corner           runs  points  CPU s  step ps
 ===============  ====  ======  =====  ============
-typ_1p20V_25C    17    309     49.0   6 to 31.0343
-slow_1p08V_125C  17    315     52.1   6 to 40
-fast_1p32V_m40C  18    312     50.4   6 to 21.279
+typ_1p20V_25C    17    307     54.1   6 to 31.0454
+slow_1p08V_125C  17    311     52.7   6 to 40
+fast_1p32V_m40C  18    312     51.5   6 to 21.2844
 ===============  ====  ======  =====  ============

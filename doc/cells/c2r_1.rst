@@ -1,10 +1,10 @@
-.. written by python -m plmuller.views c2r_1 at commit cf7b75923f60
+.. written by python -m plmuller.views c2r_1 at commit 95819271ee17
 
 c2r_1
 =====
 
 c2r_1 is a two-input Muller C-element, static majority gate, cleared while RESET_B is low. Every figure on this page was made by ``python -m plmuller.views c2r_1``
-at commit cf7b75923f60, from the netlist that ``signoff extract`` wrote for the cell's layout,
+at commit 95819271ee17, from the netlist that ``signoff extract`` wrote for the cell's layout,
 with the kit's transistor models at each corner.
 
 Function
@@ -49,9 +49,9 @@ over both edges and every state of the other inputs.
 =======  =========  =============  ===============  ===============
 pin      direction  typ_1p20V_25C  slow_1p08V_125C  fast_1p32V_m40C
 =======  =========  =============  ===============  ===============
-A        input      3.285          3.249            3.413
-B        input      3.119          3.107            3.247
-RESET_B  input      2.696          2.677            2.833
+A        input      3.343          3.201            3.419
+B        input      3.165          3.037            3.228
+RESET_B  input      2.817          2.687            2.896
 Q        output
 =======  =========  =============  ===============  ===============
 
@@ -99,12 +99,12 @@ arc, from the supply less leakage and less the load's C VDD^2 when the output ri
 ================================  ======  ===========  ======  =======  ============  =======  =======  ============  =======
 arc                               typ ps  typ slew ps  typ fJ  slow ps  slow slew ps  slow fJ  fast ps  fast slew ps  fast fJ
 ================================  ======  ===========  ======  =======  ============  =======  =======  ============  =======
-A rise to Q rise when B&RESET_B   274.2   130.1        7.26    436.7    204.5         5.95     187.9    85.4          8.76
-A fall to Q fall when !B&RESET_B  256.4   91.1         12.16   395.6    146.9         9.73     170.0    60.9          15.02
-B rise to Q rise when A&RESET_B   272.3   130.1        7.88    431.6    204.5         6.45     188.8    85.5          9.54
-B fall to Q fall when !A&RESET_B  266.0   91.1         11.92   408.4    147.0         9.59     178.9    60.9          14.68
-RESET_B rise to Q rise when A&B   276.9   130.0        8.01    444.0    204.5         6.53     186.8    85.5          9.69
-RESET_B fall to Q fall            195.1   77.9         12.89   287.9    126.2         10.30    138.6    53.0          15.96
+A rise to Q rise when B&RESET_B   279.8   131.4        7.67    446.4    206.7         6.29     191.5    86.4          9.27
+A fall to Q fall when !B&RESET_B  261.4   92.3         12.38   403.6    148.9         9.89     173.1    61.7          15.28
+B rise to Q rise when A&RESET_B   277.8   131.4        8.30    440.9    206.7         6.79     192.4    86.4          10.06
+B fall to Q fall when !A&RESET_B  270.7   92.4         12.11   415.8    148.9         9.73     181.7    61.7          14.91
+RESET_B rise to Q rise when A&B   282.2   131.4        8.42    453.2    206.7         6.87     190.3    86.5          10.20
+RESET_B fall to Q fall            197.8   78.6         13.21   292.2    127.5         10.56    140.3    53.6          16.35
 ================================  ======  ===========  ======  =======  ============  =======  =======  ============  =======
 
 An input edge that leaves the output alone still moves charge. Its energy in fJ, at the same
@@ -117,28 +117,28 @@ drift to their leakage levels, can move these small figures.
 ==========================  =============  ===============  ===============
 input edge                  typ_1p20V_25C  slow_1p08V_125C  fast_1p32V_m40C
 ==========================  =============  ===============  ===============
-A rise when !B&!RESET_B&!Q  -2.204         -1.740           -2.763
-A rise when !B&RESET_B&!Q   -2.136         -1.681           -2.662
-A rise when B&!RESET_B&!Q   -1.749         -1.431           -2.054
-A rise when B&RESET_B&Q     -2.015         -1.578           -2.538
-A fall when !B&!RESET_B&!Q  2.200          1.728            2.749
-A fall when !B&RESET_B&!Q   2.137          1.685            2.664
-A fall when B&!RESET_B&!Q   2.360          1.869            2.927
-A fall when B&RESET_B&Q     2.421          1.922            3.026
-B rise when !A&!RESET_B&!Q  -1.706         -1.332           -2.144
-B rise when !A&RESET_B&!Q   -1.492         -1.160           -1.895
-B rise when A&!RESET_B&!Q   -1.255         -1.025           -1.442
-B rise when A&RESET_B&Q     -1.310         -1.038           -1.627
-B fall when !A&!RESET_B&!Q  1.806          1.406            2.275
-B fall when !A&RESET_B&!Q   1.752          1.375            2.199
-B fall when A&!RESET_B&!Q   1.733          1.362            2.189
-B fall when A&RESET_B&Q     1.730          1.392            2.130
-RESET_B rise when !A&!B&!Q  -1.273         -1.009           -1.576
-RESET_B rise when !A&B&!Q   -1.123         -0.890           -1.407
-RESET_B rise when A&!B&!Q   -1.143         -0.909           -1.426
-RESET_B fall when !A&!B&!Q  1.267          1.010            1.576
-RESET_B fall when !A&B&!Q   1.267          1.010            1.575
-RESET_B fall when A&!B&!Q   1.253          0.996            1.561
+A rise when !B&!RESET_B&!Q  -2.228         -1.743           -2.781
+A rise when !B&RESET_B&!Q   -2.156         -1.697           -2.674
+A rise when B&!RESET_B&!Q   -1.721         -1.394           -2.003
+A rise when B&RESET_B&Q     -2.025         -1.576           -2.549
+A fall when !B&!RESET_B&!Q  2.217          1.734            2.770
+A fall when !B&RESET_B&!Q   2.155          1.693            2.686
+A fall when B&!RESET_B&!Q   2.378          1.876            2.949
+A fall when B&RESET_B&Q     2.476          1.959            3.086
+B rise when !A&!RESET_B&!Q  -1.717         -1.329           -2.149
+B rise when !A&RESET_B&!Q   -1.512         -1.171           -1.910
+B rise when A&!RESET_B&!Q   -1.213         -0.984           -1.379
+B rise when A&RESET_B&Q     -1.313         -1.034           -1.631
+B fall when !A&!RESET_B&!Q  1.822          1.414            2.293
+B fall when !A&RESET_B&!Q   1.766          1.379            2.215
+B fall when A&!RESET_B&!Q   1.749          1.364            2.200
+B fall when A&RESET_B&Q     1.776          1.422            2.169
+RESET_B rise when !A&!B&!Q  -1.267         -0.999           -1.569
+RESET_B rise when !A&B&!Q   -1.126         -0.882           -1.402
+RESET_B rise when A&!B&!Q   -1.143         -0.898           -1.418
+RESET_B fall when !A&!B&!Q  1.268          1.006            1.570
+RESET_B fall when !A&B&!Q   1.271          1.003            1.573
+RESET_B fall when A&!B&!Q   1.257          0.990            1.558
 ==========================  =============  ===============  ===============
 
 Energy per handshake cycle
@@ -152,9 +152,9 @@ the extracted netlist, and each edge must agree within 10% or 0.3 fJ and the cyc
 ===============  ==========  ==================  ============  ============
 corner           Liberty fJ  per output edge fJ  simulated fJ  difference %
 ===============  ==========  ==================  ============  ============
-typ_1p20V_25C    107.14      26.79               107.31        +0.2
-slow_1p08V_125C  86.78       21.70               86.92         +0.2
-fast_1p32V_m40C  130.13      32.53               130.35        +0.2
+typ_1p20V_25C    108.43      27.11               108.63        +0.2
+slow_1p08V_125C  87.81       21.95               87.97         +0.2
+fast_1p32V_m40C  131.73      32.93               131.97        +0.2
 ===============  ==========  ==================  ============  ============
 
 The edges of the cycle at typ_1p20V_25C, in fJ:
@@ -162,14 +162,14 @@ The edges of the cycle at typ_1p20V_25C, in fJ:
 ====  =====  =====  ======  =======  =========
 edge  input  moves  output  Liberty  simulated
 ====  =====  =====  ======  =======  =========
-1     A      rise   hold    -2.136   -2.123
-2     B      rise   rise    41.576   41.572
-3     A      fall   hold    2.421    2.482
-4     B      fall   fall    11.924   11.933
-5     B      rise   hold    -1.492   -1.455
-6     A      rise   rise    40.957   40.950
-7     B      fall   hold    1.730    1.761
-8     A      fall   fall    12.161   12.195
+1     A      rise   hold    -2.156   -2.138
+2     B      rise   rise    41.992   41.992
+3     A      fall   hold    2.476    2.528
+4     B      fall   fall    12.111   12.116
+5     B      rise   hold    -1.512   -1.442
+6     A      rise   rise    41.367   41.367
+7     B      fall   hold    1.776    1.800
+8     A      fall   fall    12.377   12.406
 ====  =====  =====  ======  =======  =========
 
 Leakage
@@ -228,7 +228,7 @@ Runs, simulated points, CPU time and the pinned largest time step, for each corn
 ===============  ====  ======  =====  ============
 corner           runs  points  CPU s  step ps
 ===============  ====  ======  =====  ============
-typ_1p20V_25C    26    666     141.1  6 to 27.7044
-slow_1p08V_125C  26    658     145.9  6 to 40
-fast_1p32V_m40C  26    656     128.2  6 to 19.0167
+typ_1p20V_25C    26    666     141.9  6 to 27.7256
+slow_1p08V_125C  26    658     151.7  6 to 40
+fast_1p32V_m40C  26    666     133.2  6 to 19.0361
 ===============  ====  ======  =====  ============

@@ -9,8 +9,8 @@ topologies, every device at L 0.13, against a C-element of kit cells (Q = NAND(N
 O21AI(A, B, Q)), two sg13g2_nand2_1 and one sg13g2_o21ai_1). Each topology's output inverter
 is sized together with its stack and the devices on s, and every point must meet the drive
 floor of a _1 output. Every figure on this page was made by
-``python -m plmuller.study.sizing c2_1`` at commit c51d3e93f66a, in 361 single-threaded
-ngspice runs, each in its own folder under build/sizing/c2_1, which took 216 s on 8 workers.
+``python -m plmuller.study.sizing c2_1`` at commit 95819271ee17, in 361 single-threaded
+ngspice runs, each in its own folder under build/sizing/c2_1, which took 245 s on 8 workers.
 
 Bench
 -----
@@ -298,6 +298,22 @@ symmetric      stack 0.30/0.60, output 0.96/1.24                     39.82    20
 
 c2_1's circuit description holds this point.
 
+The stack of B and A is two high on each side. The PCell gallery's bench gives the
+on-current per um of width of two-high stacks of the same PCell at w 0.42 and L 0.13 on
+their extracted netlists, with the whole supply from gate to source and across the stack.
+The values below were read from the last ``signoff run signoff/pcells.toml``
+(build/signoff/pcells/spec/values.csv). The balancing ratio is the PMOS width over the NMOS
+width at which the two stacks carry the same current, and the last column gives the ratio of
+the strips chosen (0.30/0.44 um).
+
+===============  ==========  ==========  =========================  ======================
+corner           NMOS uA/um  PMOS uA/um  balancing PMOS/NMOS width  chosen PMOS/NMOS width
+===============  ==========  ==========  =========================  ======================
+typ_1p20V_25C    199.6       99.8        2.00                       1.47
+slow_1p08V_125C  106.2       56.0        1.90                       1.47
+fast_1p32V_m40C  327.4       177.4       1.85                       1.47
+===============  ==========  ==========  =========================  ======================
+
 Corners
 -------
 
@@ -316,7 +332,7 @@ cell           netlist    E cell  E pins  E cycle  rise, B last  rise, A last  f
 =============  =========  ======  ======  =======  ============  ============  ============  ============  =========  =========  ==========  ==========  ==========
 weak_feedback  schematic  39.41   10.38   49.80    120.7         116.8         124.1         122.0         62.4       53.2       3.58        3.33        146.7
 output_keeper  schematic  34.41   10.38   44.79    116.2         112.7         121.4         119.1         71.0       55.9       3.50        3.15        122.1
-conventional   extracted  27.53   11.28   38.80    149.6         153.2         167.5         174.8         76.1       60.9       3.88        3.14        95.3
+conventional   extracted  28.00   11.29   39.30    153.3         157.1         172.0         178.9         77.0       62.0       3.90        3.17        95.3
 symmetric      schematic  30.12   9.70    39.82    206.0         200.2         181.2         190.6         78.1       66.7       3.77        3.20        123.8
 kit C-element  extracted  42.07   17.89   59.96    98.4          95.0          165.0         158.3         69.7       85.8       2.95        4.59        234.6
 =============  =========  ======  ======  =======  ============  ============  ============  ============  =========  =========  ==========  ==========  ==========
@@ -329,7 +345,7 @@ cell           netlist    E cell  E pins  E cycle  rise, B last  rise, A last  f
 =============  =========  ======  ======  =======  ============  ============  ============  ============  =========  =========  ==========  ==========  ==========
 weak_feedback  schematic  30.95   8.01    38.96    194.7         190.2         191.4         187.1         95.1       78.8       5.64        5.24        704.0
 output_keeper  schematic  26.79   8.01    34.80    185.8         182.0         187.6         182.7         106.4      83.5       5.45        5.00        591.2
-conventional   extracted  21.72   8.94    30.66    247.0         254.2         266.7         277.6         117.4      94.1       6.11        5.02        458.1
+conventional   extracted  22.10   8.96    31.05    253.3         260.9         273.9         284.1         118.8      95.8       6.14        5.07        458.1
 symmetric      schematic  23.60   7.46    31.06    341.9         332.0         282.0         297.0         122.7      102.1      6.01        5.09        583.5
 kit C-element  extracted  33.43   13.96   47.38    157.2         151.0         259.6         248.9         104.1      135.2      4.60        7.50        1324.3
 =============  =========  ======  ======  =======  ============  ============  ============  ============  =========  =========  ==========  ==========  ==========
@@ -342,7 +358,7 @@ cell           netlist    E cell  E pins  E cycle  rise, B last  rise, A last  f
 =============  =========  ======  ======  =======  ============  ============  ============  ============  =========  =========  ==========  ==========  ==========
 weak_feedback  schematic  49.47   13.13   62.60    83.6          79.9          79.4          78.4          43.6       37.4       2.43        2.21        313.0
 output_keeper  schematic  43.50   13.13   56.63    80.5          76.9          78.8          77.7          49.4       40.2       2.36        2.11        264.7
-conventional   extracted  34.46   13.83   48.29    99.5          101.3         106.5         111.4         51.7       41.9       2.56        2.08        188.3
+conventional   extracted  35.05   13.85   48.90    101.9         103.8         109.3         113.9         52.3       42.5       2.57        2.10        188.3
 symmetric      schematic  38.28   12.29   50.56    139.3         135.5         117.4         123.6         53.8       45.5       2.51        2.12        253.5
 kit C-element  extracted  52.27   22.42   74.69    65.4          63.5          110.1         105.8         47.1       61.9       1.91        3.17        467.1
 =============  =========  ======  ======  =======  ============  ============  ============  ============  =========  =========  ==========  ==========  ==========
@@ -373,13 +389,13 @@ output_keeper  sf_1p08V_125C    buffered         switches and holds  159.3   141
 output_keeper  sf_1p08V_125C    2.5074 ns ramps  switches and holds  1026.8  452.5   1.080 / 0.000
 output_keeper  fs_1p08V_125C    buffered         switches and holds  149.7   157.5   1.068 / 0.008
 output_keeper  fs_1p08V_125C    2.5074 ns ramps  switches and holds  679.3   834.6   1.080 / 0.000
-conventional   typ_1p20V_25C    2.5074 ns ramps  switches and holds  585.2   605.6   1.200 / 0.000
-conventional   slow_1p08V_125C  2.5074 ns ramps  switches and holds  863.8   855.4   1.080 / 0.000
-conventional   fast_1p32V_m40C  2.5074 ns ramps  switches and holds  404.9   426.4   1.320 / 0.000
-conventional   sf_1p08V_125C    buffered         switches and holds  206.9   200.6   1.062 / 0.014
-conventional   sf_1p08V_125C    2.5074 ns ramps  switches and holds  802.0   491.4   1.080 / 0.000
-conventional   fs_1p08V_125C    buffered         switches and holds  197.1   230.6   1.058 / 0.012
-conventional   fs_1p08V_125C    2.5074 ns ramps  switches and holds  538.5   789.0   1.080 / 0.000
+conventional   typ_1p20V_25C    2.5074 ns ramps  switches and holds  596.4   617.3   1.200 / 0.000
+conventional   slow_1p08V_125C  2.5074 ns ramps  switches and holds  879.5   871.6   1.080 / 0.000
+conventional   fast_1p32V_m40C  2.5074 ns ramps  switches and holds  412.7   434.2   1.320 / 0.000
+conventional   sf_1p08V_125C    buffered         switches and holds  212.4   205.1   1.062 / 0.014
+conventional   sf_1p08V_125C    2.5074 ns ramps  switches and holds  814.3   504.0   1.080 / 0.000
+conventional   fs_1p08V_125C    buffered         switches and holds  202.0   236.1   1.058 / 0.012
+conventional   fs_1p08V_125C    2.5074 ns ramps  switches and holds  551.5   801.5   1.080 / 0.000
 =============  ===============  ===============  ==================  ======  ======  ===============
 
 c2_1 against the kit's C-element
@@ -393,9 +409,9 @@ kit C-element's.
 ===============  ======  ======  =======  =====  ================  ================  ======  =====  ======  =====
 corner           E cell  E pins  E cycle  ratio  slope rise ratio  slope fall ratio  d rise  ratio  d fall  ratio
 ===============  ======  ======  =======  =====  ================  ================  ======  =====  ======  =====
-typ_1p20V_25C    27.53   11.28   38.80    0.647  1.317             0.684             153.2   1.557  174.8   1.059
-slow_1p08V_125C  21.72   8.94    30.66    0.647  1.327             0.670             254.2   1.617  277.6   1.069
-fast_1p32V_m40C  34.46   13.83   48.29    0.647  1.343             0.658             101.3   1.549  111.4   1.012
+typ_1p20V_25C    28.00   11.29   39.30    0.655  1.324             0.691             157.1   1.596  178.9   1.084
+slow_1p08V_125C  22.10   8.96    31.05    0.655  1.335             0.676             260.9   1.660  284.1   1.095
+fast_1p32V_m40C  35.05   13.85   48.90    0.655  1.351             0.665             103.8   1.587  113.9   1.035
 ===============  ======  ======  =======  =====  ================  ================  ======  =====  ======  =====
 
 The layout's wiring weighs on every figure. The table compares c2_1's best point at
@@ -405,10 +421,10 @@ extracted over schematic.
 =========================  =========  =========  =====
 figure                     schematic  extracted  ratio
 =========================  =========  =========  =====
-cell energy per cycle, fJ  26.20      27.53      1.051
-pin energy per cycle, fJ   8.04       11.28      1.403
-Q rise delay, ps           149.6      153.2      1.024
-Q fall delay, ps           166.0      174.8      1.053
+cell energy per cycle, fJ  26.20      28.00      1.069
+pin energy per cycle, fJ   8.04       11.29      1.405
+Q rise delay, ps           149.6      157.1      1.050
+Q fall delay, ps           166.0      178.9      1.077
 =========================  =========  =========  =====
 
 The aims are judged at typ_1p20V_25C on the extracted netlists.
@@ -416,10 +432,10 @@ The aims are judged at typ_1p20V_25C on the extracted netlists.
 ==============================================  ======================================================================  ========================  =======
 aim                                             measured                                                                limit                     outcome
 ==============================================  ======================================================================  ========================  =======
-Q slope on the drive bench over sg13g2_inv_1's  rise 1.375, fall 1.401                                                  at most 1.5               met
-cell-plus-pin energy per output cycle           38.80 fJ, 0.647 of the kit's, slopes rise 1.32, fall 0.68 of the kit's  at most 0.6 of the kit's  missed
-Q rise delay, slower input order                153.2 ps against 98.4 ps                                                no worse than the kit's   missed
-Q fall delay, slower input order                174.8 ps against 165.0 ps                                               no worse than the kit's   missed
+Q slope on the drive bench over sg13g2_inv_1's  rise 1.382, fall 1.416                                                  at most 1.5               met
+cell-plus-pin energy per output cycle           39.30 fJ, 0.655 of the kit's, slopes rise 1.32, fall 0.69 of the kit's  at most 0.6 of the kit's  missed
+Q rise delay, slower input order                157.1 ps against 98.4 ps                                                no worse than the kit's   missed
+Q fall delay, slower input order                178.9 ps against 165.0 ps                                               no worse than the kit's   missed
 width                                           11 sites                                                                at most 8 sites           missed
 ==============================================  ======================================================================  ========================  =======
 
@@ -463,16 +479,16 @@ c2_1
 =============================  =====  =========  ==========  =====
 quantity                       bench  reference  difference  limit
 =============================  =====  =========  ==========  =====
-load share of a rising Q       10.97  10.81      +1.5%       10%
-load share of a falling Q      0.17   0.00       +1.5%       10%
-pin energy over the handshake  22.55  20.40      +10.5%      20%
+load share of a rising Q       10.96  10.81      +1.4%       10%
+load share of a falling Q      0.16   0.00       +1.5%       10%
+pin energy over the handshake  22.59  20.43      +10.5%      20%
 =============================  =====  =========  ==========  =====
 
 =====  =====  ====  =====  ==============  ====  =============
 event  input  Q     delay  waveform delay  slew  waveform slew
 =====  =====  ====  =====  ==============  ====  =============
-2      B      rise  149.6  149.6           76.1  76.1
-4      A      fall  167.5  167.5           60.9  60.9
-6      A      rise  153.2  153.2           76.1  76.1
-8      B      fall  174.8  174.8           60.9  60.9
+2      B      rise  153.3  153.3           77.0  77.0
+4      A      fall  172.0  172.0           61.9  61.9
+6      A      rise  157.1  157.1           77.0  77.0
+8      B      fall  178.9  178.9           62.0  62.0
 =====  =====  ====  =====  ==============  ====  =============

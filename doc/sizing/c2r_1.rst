@@ -9,8 +9,8 @@ devices beside the network, so that Q is cleared while RESET_B is low whatever A
 were. The footer is in series with every path that pulls s low, so it slows Q's rise; its
 fingers take no switching energy of their own, because RESET_B stays high while the cell
 works. Every figure on this page was made by ``python -m plmuller.study.sizing c2r_1`` at
-commit c51d3e93f66a, in 65 single-threaded ngspice runs, each in its own folder under
-build/sizing/c2r_1, which took 75 s on 8 workers.
+commit 95819271ee17, in 65 single-threaded ngspice runs, each in its own folder under
+build/sizing/c2r_1, which took 105 s on 8 workers.
 
 The bench is c2_1's (the c2_1 topology study, section "Bench") with RESET_B tied to VDD: A
 and B through sg13g2_buf_1, Q into two sg13g2_inv_1, eight handshake events. Energies are in
@@ -67,8 +67,8 @@ typ_1p20V_25C
 =====  ======  ======  =======  ============  ============  ============  ============  =========  =========  ==========
 cell   E cell  E pins  E cycle  rise, B last  rise, A last  fall, A last  fall, B last  slew rise  slew fall  leakage pW
 =====  ======  ======  =======  ============  ============  ============  ============  =========  =========  ==========
-c2r_1  30.55   11.17   41.71    190.8         192.7         188.5         198.1         83.2       65.6       128.2
-c2_1   27.53   11.28   38.80    149.6         153.2         167.5         174.8         76.1       60.9       95.3
+c2r_1  31.21   11.19   42.40    195.9         198.1         193.2         202.3         84.6       66.9       128.2
+c2_1   28.00   11.29   39.30    153.3         157.1         172.0         178.9         77.0       62.0       95.3
 =====  ======  ======  =======  ============  ============  ============  ============  =========  =========  ==========
 
 slow_1p08V_125C
@@ -77,8 +77,8 @@ slow_1p08V_125C
 =====  ======  ======  =======  ============  ============  ============  ============  =========  =========  ==========
 cell   E cell  E pins  E cycle  rise, B last  rise, A last  fall, A last  fall, B last  slew rise  slew fall  leakage pW
 =====  ======  ======  =======  ============  ============  ============  ============  =========  =========  ==========
-c2r_1  24.15   8.86    33.00    319.1         323.3         300.7         315.4         130.5      102.1      592.5
-c2_1   21.72   8.94    30.66    247.0         254.2         266.7         277.6         117.4      94.1       458.1
+c2r_1  24.68   8.87    33.55    328.0         332.7         308.3         322.1         132.9      104.3      592.5
+c2_1   22.10   8.96    31.05    253.3         260.9         273.9         284.1         118.8      95.8       458.1
 =====  ======  ======  =======  ============  ============  ============  ============  =========  =========  ==========
 
 fast_1p32V_m40C
@@ -87,16 +87,16 @@ fast_1p32V_m40C
 =====  ======  ======  =======  ============  ============  ============  ============  =========  =========  ==========
 cell   E cell  E pins  E cycle  rise, B last  rise, A last  fall, A last  fall, B last  slew rise  slew fall  leakage pW
 =====  ======  ======  =======  ============  ============  ============  ============  =========  =========  ==========
-c2r_1  38.29   13.70   51.98    126.8         127.5         119.4         125.6         56.7       44.4       270.1
-c2_1   34.46   13.83   48.29    99.5          101.3         106.5         111.4         51.7       41.9       188.3
+c2r_1  39.11   13.72   52.83    130.2         131.1         122.3         128.2         57.7       45.3       270.1
+c2_1   35.05   13.85   48.90    101.9         103.8         109.3         113.9         52.3       42.5       188.3
 =====  ======  ======  =======  ============  ============  ============  ============  =========  =========  ==========
 
 ===============  =============  ==========  ==========
 corner           E cycle ratio  rise ratio  fall ratio
 ===============  =============  ==========  ==========
-typ_1p20V_25C    1.075          1.258       1.133
-slow_1p08V_125C  1.076          1.272       1.136
-fast_1p32V_m40C  1.077          1.259       1.128
+typ_1p20V_25C    1.079          1.262       1.131
+slow_1p08V_125C  1.081          1.275       1.134
+fast_1p32V_m40C  1.080          1.263       1.125
 ===============  =============  ==========  ==========
 
 Drive
@@ -111,18 +111,18 @@ typ_1p20V_25C.
 ===============  =====  ======  ============  =============  =====  =====================
 corner           cell   Q edge  worst arc     side state     ps/fF  ratio to sg13g2_inv_1
 ===============  =====  ======  ============  =============  =====  =====================
-typ_1p20V_25C    c2r_1  rise    RESET_B rise  A=1 B=1        3.87   1.372
-typ_1p20V_25C    c2r_1  fall    B fall        A=0 RESET_B=1  3.13   1.398
-typ_1p20V_25C    c2_1   rise    A rise        B=1            3.88   1.375
-typ_1p20V_25C    c2_1   fall    B fall        A=0            3.14   1.401
-slow_1p08V_125C  c2r_1  rise    RESET_B rise  A=1 B=1        6.16   1.400
-slow_1p08V_125C  c2r_1  fall    B fall        A=0 RESET_B=1  5.01   1.344
-slow_1p08V_125C  c2_1   rise    B rise        A=1            6.11   1.389
-slow_1p08V_125C  c2_1   fall    B fall        A=0            5.02   1.347
-fast_1p32V_m40C  c2r_1  rise    RESET_B rise  A=1 B=1        2.57   1.437
-fast_1p32V_m40C  c2r_1  fall    B fall        A=0 RESET_B=1  2.06   1.375
-fast_1p32V_m40C  c2_1   rise    A rise        B=1            2.56   1.429
-fast_1p32V_m40C  c2_1   fall    B fall        A=0            2.08   1.389
+typ_1p20V_25C    c2r_1  rise    RESET_B rise  A=1 B=1        3.89   1.378
+typ_1p20V_25C    c2r_1  fall    B fall        A=0 RESET_B=1  3.15   1.405
+typ_1p20V_25C    c2_1   rise    A rise        B=1            3.90   1.382
+typ_1p20V_25C    c2_1   fall    B fall        A=0            3.17   1.416
+slow_1p08V_125C  c2r_1  rise    RESET_B rise  A=1 B=1        6.19   1.407
+slow_1p08V_125C  c2r_1  fall    B fall        A=0 RESET_B=1  5.04   1.350
+slow_1p08V_125C  c2_1   rise    B rise        A=1            6.14   1.397
+slow_1p08V_125C  c2_1   fall    B fall        A=0            5.07   1.360
+fast_1p32V_m40C  c2r_1  rise    RESET_B rise  A=1 B=1        2.58   1.443
+fast_1p32V_m40C  c2r_1  fall    B fall        A=0 RESET_B=1  2.07   1.381
+fast_1p32V_m40C  c2_1   rise    A rise        B=1            2.57   1.438
+fast_1p32V_m40C  c2_1   fall    B fall        A=0            2.10   1.402
 ===============  =====  ======  ============  =============  =====  =====================
 
 Hand check
@@ -135,16 +135,16 @@ times in ps.
 =============================  =====  =========  ==========  =====
 quantity                       bench  reference  difference  limit
 =============================  =====  =========  ==========  =====
-load share of a rising Q       10.88  10.81      +0.7%       10%
-load share of a falling Q      0.10   0.00       +0.9%       10%
-pin energy over the handshake  22.33  20.19      +10.6%      20%
+load share of a rising Q       10.88  10.81      +0.6%       10%
+load share of a falling Q      0.09   0.00       +0.9%       10%
+pin energy over the handshake  22.37  20.23      +10.6%      20%
 =============================  =====  =========  ==========  =====
 
 =====  =====  ====  =====  ==============  ====  =============
 event  input  Q     delay  waveform delay  slew  waveform slew
 =====  =====  ====  =====  ==============  ====  =============
-2      B      rise  190.8  190.8           83.2  83.2
-4      A      fall  188.5  188.5           65.6  65.6
-6      A      rise  192.7  192.7           83.2  83.2
-8      B      fall  198.1  198.1           65.6  65.6
+2      B      rise  195.9  195.9           84.6  84.6
+4      A      fall  193.2  193.2           66.9  66.9
+6      A      rise  198.1  198.1           84.6  84.6
+8      B      fall  202.3  202.3           66.9  66.9
 =====  =====  ====  =====  ==============  ====  =============

@@ -60,15 +60,15 @@ library (plmuller_c2_1_fast_1p32V_m40C) {
       when : "!A&!B&!Q";
     }
     leakage_power () {
-      value : 263.791;
+      value : 263.785;
       when : "!A&B&!Q";
     }
     leakage_power () {
-      value : 215.634;
+      value : 215.636;
       when : "!A&B&Q";
     }
     leakage_power () {
-      value : 292.05;
+      value : 292.049;
       when : "A&!B&!Q";
     }
     leakage_power () {
@@ -104,26 +104,26 @@ library (plmuller_c2_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0853039, 0.115095, 0.139813, 0.172685, 0.226142, 0.314987, 0.463094, 0.708844", \
-            "0.109157, 0.138737, 0.1634, 0.196304, 0.249852, 0.338925, 0.48696, 0.733274", \
-            "0.130098, 0.160335, 0.185073, 0.218025, 0.271642, 0.360813, 0.508958, 0.755559", \
-            "0.162431, 0.194376, 0.219523, 0.2526, 0.306258, 0.39539, 0.543603, 0.790306", \
-            "0.208268, 0.243505, 0.269581, 0.302927, 0.356555, 0.445702, 0.593907, 0.840482", \
-            "0.26955, 0.31017, 0.338525, 0.372964, 0.426995, 0.516258, 0.664573, 0.911479", \
-            "0.348425, 0.396497, 0.429485, 0.46715, 0.523194, 0.613823, 0.763537, 1.01175" \
+            "0.0876839, 0.117682, 0.142472, 0.17538, 0.228857, 0.317716, 0.465837, 0.7116", \
+            "0.111551, 0.141333, 0.166068, 0.199017, 0.25258, 0.341675, 0.489731, 0.736102", \
+            "0.132793, 0.16318, 0.187984, 0.220964, 0.274596, 0.363775, 0.511946, 0.758537", \
+            "0.165733, 0.197818, 0.223064, 0.256181, 0.309877, 0.399017, 0.547228, 0.793926", \
+            "0.212508, 0.247878, 0.274085, 0.307525, 0.361198, 0.450353, 0.598581, 0.845155", \
+            "0.27508, 0.315868, 0.344373, 0.378929, 0.433023, 0.522289, 0.670617, 0.917484", \
+            "0.355653, 0.403836, 0.436933, 0.474722, 0.53084, 0.621432, 0.77111, 1.01932" \
           );
         }
         rise_transition (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0255752, 0.0556371, 0.0874051, 0.133003, 0.209706, 0.339191, 0.555553, 0.916024", \
-            "0.0258085, 0.0557702, 0.0874594, 0.133022, 0.209673, 0.339187, 0.55544, 0.916045", \
-            "0.0274643, 0.0567137, 0.0879622, 0.133223, 0.209736, 0.339168, 0.555404, 0.915965", \
-            "0.0316762, 0.0598464, 0.089964, 0.134602, 0.210433, 0.33948, 0.555479, 0.916021", \
-            "0.0382513, 0.0658332, 0.0942917, 0.137312, 0.211931, 0.340345, 0.556071, 0.916304", \
-            "0.0473198, 0.0757098, 0.102319, 0.142867, 0.215208, 0.341966, 0.556982, 0.917128", \
-            "0.0579212, 0.0898182, 0.115925, 0.154015, 0.222745, 0.346594, 0.560206, 0.919341" \
+            "0.0262914, 0.0562787, 0.0878657, 0.133423, 0.210005, 0.339516, 0.555834, 0.91632", \
+            "0.0263392, 0.0563808, 0.0879017, 0.133421, 0.209997, 0.33947, 0.555751, 0.916242", \
+            "0.0279663, 0.0573531, 0.0883957, 0.133635, 0.210045, 0.339502, 0.555721, 0.916242", \
+            "0.032044, 0.0604042, 0.0905512, 0.134959, 0.210784, 0.339759, 0.555748, 0.916307", \
+            "0.0386782, 0.0663005, 0.0948812, 0.137789, 0.21233, 0.340651, 0.556394, 0.916562", \
+            "0.0477308, 0.0763019, 0.102931, 0.14343, 0.215659, 0.342311, 0.557314, 0.917366", \
+            "0.0583927, 0.0903759, 0.116519, 0.154505, 0.223169, 0.346791, 0.560326, 0.919524" \
           );
         }
       }
@@ -137,26 +137,26 @@ library (plmuller_c2_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0940161, 0.118571, 0.136329, 0.158163, 0.191885, 0.246432, 0.336732, 0.485627", \
-            "0.115457, 0.139839, 0.157629, 0.179504, 0.213273, 0.267984, 0.358153, 0.507897", \
-            "0.135416, 0.160426, 0.178367, 0.200351, 0.234195, 0.288961, 0.379143, 0.52885", \
-            "0.166349, 0.193077, 0.211913, 0.234536, 0.268854, 0.323836, 0.41402, 0.563755", \
-            "0.210674, 0.240407, 0.260662, 0.284266, 0.319274, 0.374667, 0.465156, 0.615083", \
-            "0.270467, 0.304729, 0.327483, 0.353034, 0.389555, 0.445849, 0.536745, 0.686938", \
-            "0.346934, 0.387728, 0.414712, 0.444007, 0.48398, 0.54296, 0.635809, 0.787738" \
+            "0.0967142, 0.121467, 0.139374, 0.16133, 0.195158, 0.249757, 0.340083, 0.489002", \
+            "0.118101, 0.142725, 0.160661, 0.182667, 0.21653, 0.271311, 0.36151, 0.511255", \
+            "0.13829, 0.163457, 0.181547, 0.203654, 0.23759, 0.292415, 0.382614, 0.532319", \
+            "0.169704, 0.196707, 0.215666, 0.238409, 0.272841, 0.327881, 0.418078, 0.567844", \
+            "0.214938, 0.244868, 0.265267, 0.289033, 0.324187, 0.379678, 0.470213, 0.620146", \
+            "0.275948, 0.310432, 0.333364, 0.359093, 0.39579, 0.452208, 0.543163, 0.69335", \
+            "0.354075, 0.395036, 0.422183, 0.451662, 0.491804, 0.550904, 0.643775, 0.795606" \
           );
         }
         fall_transition (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0247737, 0.0431517, 0.0608727, 0.0858485, 0.128313, 0.201251, 0.324842, 0.532039", \
-            "0.0247275, 0.0432796, 0.0609402, 0.0858603, 0.128294, 0.201273, 0.324826, 0.532049", \
-            "0.026288, 0.0444721, 0.0615409, 0.0862231, 0.128485, 0.201346, 0.324816, 0.532015", \
-            "0.0303337, 0.0481341, 0.0648435, 0.0889462, 0.1304, 0.202439, 0.325253, 0.531995", \
-            "0.0366287, 0.0544855, 0.0705022, 0.0935117, 0.133815, 0.204807, 0.326802, 0.533015", \
-            "0.0452969, 0.0640458, 0.0794821, 0.101205, 0.139654, 0.208586, 0.328989, 0.53449", \
-            "0.0555468, 0.0768123, 0.092654, 0.113636, 0.14998, 0.21607, 0.333855, 0.537708" \
+            "0.0250624, 0.0438423, 0.0614209, 0.0863599, 0.128728, 0.201623, 0.325025, 0.53218", \
+            "0.0252821, 0.0439008, 0.0614067, 0.0863349, 0.128749, 0.201595, 0.325083, 0.532262", \
+            "0.0268264, 0.0448012, 0.0620629, 0.086719, 0.128911, 0.201641, 0.32506, 0.532237", \
+            "0.0306826, 0.0486323, 0.0654543, 0.0894441, 0.130832, 0.202716, 0.325443, 0.532214", \
+            "0.036907, 0.0549616, 0.0710398, 0.0940864, 0.134298, 0.205178, 0.327124, 0.533306", \
+            "0.0456542, 0.0645744, 0.0800736, 0.101839, 0.140233, 0.209035, 0.329371, 0.534814", \
+            "0.0559885, 0.077307, 0.0932819, 0.11432, 0.150565, 0.216538, 0.334192, 0.537691" \
           );
         }
       }
@@ -170,26 +170,26 @@ library (plmuller_c2_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0832994, 0.113108, 0.137785, 0.170618, 0.224015, 0.312857, 0.460652, 0.70673", \
-            "0.110617, 0.140126, 0.164739, 0.197595, 0.251106, 0.340138, 0.488106, 0.734329", \
-            "0.135938, 0.165954, 0.190563, 0.223428, 0.276961, 0.366054, 0.514146, 0.760659", \
-            "0.173003, 0.205026, 0.229963, 0.262875, 0.316427, 0.405431, 0.553523, 0.800116", \
-            "0.223245, 0.259361, 0.285223, 0.318227, 0.371557, 0.460537, 0.608661, 0.855129", \
-            "0.28993, 0.332147, 0.360766, 0.394829, 0.44829, 0.537085, 0.685141, 0.931885", \
-            "0.377991, 0.428113, 0.462145, 0.500044, 0.555501, 0.64527, 0.794264, 1.04196" \
+            "0.0856511, 0.115626, 0.140392, 0.173255, 0.226682, 0.315537, 0.463337, 0.709433", \
+            "0.112948, 0.142635, 0.167322, 0.200248, 0.253774, 0.342811, 0.490799, 0.737073", \
+            "0.138622, 0.168792, 0.193477, 0.226362, 0.279916, 0.36903, 0.517122, 0.763633", \
+            "0.176439, 0.208661, 0.233705, 0.26669, 0.320249, 0.409266, 0.557374, 0.803989", \
+            "0.227761, 0.264088, 0.290112, 0.323217, 0.376597, 0.465602, 0.613736, 0.8602", \
+            "0.295822, 0.338272, 0.367093, 0.401315, 0.454862, 0.543686, 0.691726, 0.938462", \
+            "0.385538, 0.4358, 0.470045, 0.508121, 0.563715, 0.653501, 0.802448, 1.05013" \
           );
         }
         rise_transition (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0256105, 0.0557316, 0.0873767, 0.13302, 0.209698, 0.339232, 0.555492, 0.916095", \
-            "0.0258284, 0.0558101, 0.0874451, 0.133033, 0.209659, 0.339178, 0.555444, 0.915961", \
-            "0.0278862, 0.0567885, 0.0879386, 0.133185, 0.209718, 0.339182, 0.555438, 0.91597", \
-            "0.0336631, 0.0607036, 0.0903503, 0.134703, 0.2105, 0.339464, 0.555445, 0.915953", \
-            "0.0417609, 0.0680236, 0.0954358, 0.13766, 0.212029, 0.340466, 0.556209, 0.91633", \
-            "0.0516127, 0.0796787, 0.104994, 0.144172, 0.21548, 0.341929, 0.557082, 0.917275", \
-            "0.0629204, 0.0950959, 0.120528, 0.157034, 0.223938, 0.346337, 0.559672, 0.919058" \
+            "0.0262012, 0.0562626, 0.0879214, 0.133445, 0.21005, 0.339509, 0.555799, 0.916402", \
+            "0.0262361, 0.0563432, 0.0879058, 0.133391, 0.210012, 0.339471, 0.555744, 0.916255", \
+            "0.028507, 0.0573849, 0.088373, 0.133614, 0.210032, 0.339472, 0.555738, 0.916287", \
+            "0.0341689, 0.06109, 0.0908536, 0.135132, 0.210814, 0.339775, 0.555748, 0.916252", \
+            "0.0422771, 0.0685685, 0.0959572, 0.138114, 0.212413, 0.340765, 0.556499, 0.916626", \
+            "0.0520904, 0.0803701, 0.105687, 0.14481, 0.215964, 0.342272, 0.55733, 0.917517", \
+            "0.0635117, 0.0957508, 0.121197, 0.157722, 0.224439, 0.346616, 0.559757, 0.919178" \
           );
         }
       }
@@ -203,26 +203,26 @@ library (plmuller_c2_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.098222, 0.122831, 0.140593, 0.162403, 0.196108, 0.25068, 0.340543, 0.489442", \
-            "0.123246, 0.147591, 0.165355, 0.187214, 0.220947, 0.275627, 0.365745, 0.515393", \
-            "0.149015, 0.173666, 0.191596, 0.213584, 0.24744, 0.302198, 0.392368, 0.542007", \
-            "0.187542, 0.214473, 0.233177, 0.255698, 0.289998, 0.344914, 0.435175, 0.58506", \
-            "0.239856, 0.270521, 0.290843, 0.314237, 0.348941, 0.404114, 0.494628, 0.644626", \
-            "0.309773, 0.345777, 0.369161, 0.39477, 0.430862, 0.486546, 0.577, 0.726991", \
-            "0.403641, 0.44658, 0.47478, 0.504827, 0.544779, 0.60292, 0.694704, 0.845735" \
+            "0.100676, 0.125525, 0.143434, 0.165376, 0.199173, 0.253817, 0.343719, 0.492641", \
+            "0.125714, 0.150266, 0.168176, 0.190156, 0.223997, 0.278739, 0.368873, 0.51853", \
+            "0.15166, 0.176512, 0.194575, 0.21668, 0.25062, 0.305446, 0.395622, 0.545266", \
+            "0.191096, 0.218135, 0.237015, 0.259673, 0.294069, 0.349022, 0.439295, 0.589169", \
+            "0.244457, 0.275335, 0.295833, 0.319415, 0.354282, 0.409564, 0.500132, 0.650074", \
+            "0.315717, 0.351996, 0.375602, 0.401442, 0.437752, 0.493582, 0.584098, 0.734115", \
+            "0.411174, 0.454426, 0.48286, 0.51315, 0.553383, 0.611708, 0.703539, 0.854512" \
           );
         }
         fall_transition (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0246454, 0.0432007, 0.0609188, 0.0858797, 0.128334, 0.201332, 0.324817, 0.532047", \
-            "0.0248109, 0.0432504, 0.0609272, 0.0858713, 0.128316, 0.201278, 0.324789, 0.532029", \
-            "0.0263403, 0.044123, 0.0614411, 0.0861614, 0.128451, 0.201341, 0.324802, 0.531925", \
-            "0.0320819, 0.0489588, 0.0652685, 0.0890403, 0.130393, 0.20234, 0.325125, 0.531994", \
-            "0.0405507, 0.0572716, 0.0722828, 0.0943805, 0.134045, 0.204845, 0.326957, 0.533234", \
-            "0.0505298, 0.0690402, 0.0835032, 0.103829, 0.140738, 0.208701, 0.328927, 0.534533", \
-            "0.0616845, 0.0833249, 0.0986911, 0.118463, 0.152768, 0.216812, 0.333455, 0.536998" \
+            "0.0252657, 0.0438223, 0.0614008, 0.0863623, 0.128793, 0.20162, 0.325118, 0.532193", \
+            "0.0250992, 0.0439338, 0.0614599, 0.086384, 0.128738, 0.201603, 0.325039, 0.532153", \
+            "0.0268313, 0.0446186, 0.0619124, 0.0866315, 0.128895, 0.201652, 0.325062, 0.532182", \
+            "0.0323543, 0.0494094, 0.065651, 0.0895413, 0.130761, 0.202661, 0.325368, 0.532211", \
+            "0.0408073, 0.0577467, 0.0728419, 0.0949894, 0.134568, 0.205214, 0.327159, 0.533395", \
+            "0.0509782, 0.069662, 0.084201, 0.104537, 0.141408, 0.209236, 0.329249, 0.534899", \
+            "0.0622595, 0.0839215, 0.0994416, 0.119219, 0.153539, 0.217415, 0.333789, 0.537154" \
           );
         }
       }
@@ -232,26 +232,26 @@ library (plmuller_c2_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00664435, 0.00696806, 0.00714717, 0.00726133, 0.00732725, 0.00734385, 0.00737179, 0.00747996", \
-            "0.00645306, 0.00664556, 0.00680223, 0.00693567, 0.00704601, 0.0071443, 0.00719568, 0.00723046", \
-            "0.00641256, 0.00653427, 0.0066685, 0.00680325, 0.0069357, 0.00704111, 0.00710537, 0.00700603", \
-            "0.00678027, 0.00673922, 0.00681906, 0.00692214, 0.00704806, 0.00717803, 0.00729673, 0.00746271", \
-            "0.00791312, 0.00763317, 0.00762999, 0.00767815, 0.00776671, 0.00788393, 0.00801367, 0.00817806", \
-            "0.0103779, 0.00981641, 0.00970512, 0.00967474, 0.00970311, 0.00978841, 0.00992169, 0.0100985", \
-            "0.0148099, 0.0140442, 0.0138529, 0.0137799, 0.0138008, 0.0139091, 0.0140928, 0.0143446" \
+            "0.0069343, 0.00724024, 0.00742054, 0.00753734, 0.00760643, 0.00763686, 0.00770554, 0.00782648", \
+            "0.00670911, 0.00689306, 0.00704841, 0.00718224, 0.00729403, 0.00739638, 0.00746739, 0.00755586", \
+            "0.00664319, 0.00677385, 0.00690702, 0.00704151, 0.00717475, 0.00728395, 0.00734672, 0.00723376", \
+            "0.00701682, 0.00696995, 0.00704795, 0.00715063, 0.00727655, 0.00740899, 0.00752752, 0.00769835", \
+            "0.00812748, 0.00785242, 0.00784779, 0.0078945, 0.00798187, 0.00809905, 0.00822993, 0.00840051", \
+            "0.0105848, 0.0100251, 0.00991104, 0.00987749, 0.0099023, 0.00998374, 0.0101168, 0.0102906", \
+            "0.0150694, 0.0143079, 0.014106, 0.0140148, 0.0139999, 0.0140741, 0.0142484, 0.0145023" \
           );
         }
         fall_power (POWER_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0131795, 0.0134395, 0.0135623, 0.0136296, 0.0136736, 0.0137167, 0.0137533, 0.0137579", \
-            "0.0129904, 0.0131846, 0.0133242, 0.0134204, 0.0134914, 0.0135493, 0.0136007, 0.013621", \
-            "0.0130043, 0.0131372, 0.0132739, 0.0133887, 0.0134864, 0.0135729, 0.0136585, 0.0137472", \
-            "0.0134439, 0.0133674, 0.0134684, 0.0135767, 0.0136891, 0.0138009, 0.0139137, 0.0140092", \
-            "0.0146021, 0.0142736, 0.0142993, 0.0143723, 0.0144755, 0.0146018, 0.0147442, 0.014875", \
-            "0.016986, 0.0163749, 0.0162877, 0.0162962, 0.0163656, 0.0164924, 0.0166703, 0.016862", \
-            "0.0213264, 0.0204945, 0.0202714, 0.0201951, 0.0202196, 0.0203535, 0.0205996, 0.0209238" \
+            "0.0134532, 0.0137123, 0.0138368, 0.0139061, 0.0139527, 0.0139886, 0.0139973, 0.0139574", \
+            "0.013296, 0.0134889, 0.0136266, 0.0137229, 0.0137944, 0.0138512, 0.0138992, 0.0139102", \
+            "0.0133213, 0.0134424, 0.0135776, 0.0136919, 0.0137895, 0.013875, 0.0139566, 0.0140375", \
+            "0.0137411, 0.0136714, 0.0137701, 0.0138774, 0.0139894, 0.0141008, 0.0142123, 0.0143059", \
+            "0.0148901, 0.0145745, 0.0145975, 0.0146684, 0.0147701, 0.0148952, 0.0150367, 0.0151655", \
+            "0.0172912, 0.0166807, 0.0165899, 0.0165943, 0.0166592, 0.0167816, 0.0169542, 0.0171415", \
+            "0.0216505, 0.0208203, 0.0205901, 0.0205052, 0.0205191, 0.0206399, 0.0208706, 0.0211804" \
           );
         }
       }
@@ -261,26 +261,26 @@ library (plmuller_c2_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00750194, 0.00781351, 0.0079744, 0.00806281, 0.00809872, 0.00809555, 0.00809892, 0.00822573", \
-            "0.00730178, 0.00746514, 0.00760412, 0.0077221, 0.00781641, 0.00789599, 0.00793865, 0.00795907", \
-            "0.00731245, 0.00739292, 0.00750153, 0.00761634, 0.00773119, 0.00782052, 0.00784174, 0.00765545", \
-            "0.00783028, 0.00770096, 0.00774648, 0.00782618, 0.00793172, 0.00804324, 0.00813712, 0.0082362", \
-            "0.00914095, 0.00873523, 0.00868835, 0.00870442, 0.00876442, 0.00885738, 0.00896625, 0.00908356", \
-            "0.0118668, 0.0111434, 0.010971, 0.0108932, 0.0108777, 0.0109242, 0.0110211, 0.0111518", \
-            "0.016804, 0.0158821, 0.0156003, 0.0154441, 0.0153622, 0.0153696, 0.015476, 0.0156606" \
+            "0.00777157, 0.00807184, 0.00823431, 0.00832575, 0.00836469, 0.0083714, 0.00839842, 0.00851182", \
+            "0.00755079, 0.00771291, 0.00785109, 0.00796933, 0.00806484, 0.00814677, 0.00820647, 0.00827155", \
+            "0.0075577, 0.00763633, 0.00774402, 0.0078583, 0.00797367, 0.00806469, 0.00808184, 0.00789929", \
+            "0.00806146, 0.00793803, 0.00798144, 0.00806035, 0.00816536, 0.00827685, 0.00837721, 0.00845893", \
+            "0.00936617, 0.00896438, 0.00891565, 0.00892974, 0.00898816, 0.00908044, 0.00919051, 0.00930232", \
+            "0.0120765, 0.0113642, 0.0111894, 0.0111082, 0.011089, 0.0111314, 0.0112255, 0.01136", \
+            "0.0170775, 0.0161485, 0.015848, 0.0156662, 0.0155598, 0.0155505, 0.0156474, 0.0158279" \
           );
         }
         fall_power (POWER_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0128321, 0.0131211, 0.0132342, 0.0132772, 0.013288, 0.0132951, 0.0133054, 0.0132552", \
-            "0.0125536, 0.0127209, 0.0128434, 0.0129221, 0.0129692, 0.0129968, 0.0130134, 0.0129832", \
-            "0.0125886, 0.0126421, 0.0127662, 0.0128708, 0.0129555, 0.0130197, 0.0130722, 0.013115", \
-            "0.0130298, 0.0128683, 0.0129405, 0.0130339, 0.0131358, 0.0132362, 0.0133337, 0.0134158", \
-            "0.014339, 0.01386, 0.0138339, 0.013875, 0.0139535, 0.014055, 0.014167, 0.0142651", \
-            "0.0169885, 0.016192, 0.016021, 0.0159735, 0.0159961, 0.0160786, 0.0162073, 0.0163475", \
-            "0.0218148, 0.0208102, 0.02047, 0.0203016, 0.0202414, 0.0202906, 0.020444, 0.0206705" \
+            "0.0130887, 0.0133731, 0.0134871, 0.0135323, 0.0135464, 0.0135493, 0.0135403, 0.0134582", \
+            "0.0128432, 0.0129978, 0.0131193, 0.013198, 0.0132458, 0.013273, 0.0132871, 0.0132538", \
+            "0.0128686, 0.0129242, 0.0130451, 0.0131478, 0.0132315, 0.0132945, 0.0133429, 0.0133778", \
+            "0.0133087, 0.0131564, 0.0132252, 0.0133166, 0.0134173, 0.013515, 0.0136083, 0.0136841", \
+            "0.0146277, 0.0141506, 0.0141212, 0.0141596, 0.0142357, 0.0143351, 0.014445, 0.0145396", \
+            "0.0172727, 0.0164902, 0.0163153, 0.0162631, 0.0162807, 0.0163585, 0.0164822, 0.0166179", \
+            "0.0221227, 0.0211266, 0.0207808, 0.0206048, 0.0205349, 0.0205725, 0.0207123, 0.0209249" \
           );
         }
       }
@@ -288,23 +288,23 @@ library (plmuller_c2_1_fast_1p32V_m40C) {
     pin (A) {
       direction : input;
       max_transition : 2.5074;
-      capacitance : 0.00352862;
-      rise_capacitance : 0.00350863;
-      rise_capacitance_range (0.00337079, 0.00373521);
-      fall_capacitance : 0.0035486;
-      fall_capacitance_range (0.00346683, 0.00366669);
+      capacitance : 0.00351394;
+      rise_capacitance : 0.00347727;
+      rise_capacitance_range (0.00333972, 0.00370623);
+      fall_capacitance : 0.00355061;
+      fall_capacitance_range (0.00338697, 0.00363517);
       internal_power () {
         when : "!B&!Q";
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00274884, -0.00281019, -0.00281723, -0.00282099, -0.0028228, -0.0028233, -0.00282273" \
+            "-0.00276941, -0.00283157, -0.00283871, -0.00284251, -0.00284434, -0.00284487, -0.0028443" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00283667, 0.00282583, 0.00282365, 0.00282172, 0.00282082, 0.00281995, 0.00281942" \
+            "0.00280086, 0.00283515, 0.00283764, 0.00283835, 0.00283884, 0.00283857, 0.00283831" \
           );
         }
       }
@@ -313,13 +313,13 @@ library (plmuller_c2_1_fast_1p32V_m40C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00245295, -0.00254503, -0.00256641, -0.00258541, -0.00260155, -0.00261576, -0.0026282" \
+            "-0.00239522, -0.00254433, -0.00257179, -0.00259444, -0.00261256, -0.00262778, -0.00264071" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00298816, 0.00301382, 0.00302766, 0.00303048, 0.00303246, 0.00303454, 0.00303701" \
+            "0.00310194, 0.0030835, 0.0030919, 0.00309031, 0.00309056, 0.00309179, 0.00309386" \
           );
         }
       }
@@ -327,23 +327,23 @@ library (plmuller_c2_1_fast_1p32V_m40C) {
     pin (B) {
       direction : input;
       max_transition : 2.5074;
-      capacitance : 0.0033285;
-      rise_capacitance : 0.00330641;
-      rise_capacitance_range (0.00309794, 0.00353878);
-      fall_capacitance : 0.00335058;
-      fall_capacitance_range (0.00319458, 0.00365812);
+      capacitance : 0.00328625;
+      rise_capacitance : 0.00327768;
+      rise_capacitance_range (0.00317575, 0.00347798);
+      fall_capacitance : 0.00329481;
+      fall_capacitance_range (0.00310128, 0.00359802);
       internal_power () {
         when : "!A&!Q";
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.0018509, -0.00189164, -0.00189613, -0.00189786, -0.00189838, -0.00189797, -0.00189634" \
+            "-0.00190954, -0.00191416, -0.00191496, -0.00191436, -0.00191357, -0.00191253, -0.00191059" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00223145, 0.00220239, 0.00219925, 0.00219694, 0.00219572, 0.00219566, 0.00219682" \
+            "0.00219523, 0.00220975, 0.00221045, 0.00221012, 0.00220979, 0.00220997, 0.00221113" \
           );
         }
       }
@@ -352,13 +352,13 @@ library (plmuller_c2_1_fast_1p32V_m40C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00160854, -0.00163779, -0.00164565, -0.00165232, -0.00165775, -0.00166221, -0.00166561" \
+            "-0.00156651, -0.00163299, -0.00164468, -0.00165358, -0.00166026, -0.00166524, -0.0016689" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00210654, 0.00212666, 0.00213363, 0.00213723, 0.0021386, 0.00213898, 0.00213926" \
+            "0.00215223, 0.00217198, 0.00218147, 0.00218428, 0.00218523, 0.00218567, 0.00218597" \
           );
         }
       }

@@ -54,7 +54,7 @@ library (plmuller_c2r_1_fast_1p32V_m40C) {
   cell (c2r_1) {
     area : 25.4016;
     cell_footprint : "c2r";
-    cell_leakage_power : 304.819;
+    cell_leakage_power : 304.82;
     leakage_power () {
       value : 314.861;
       when : "!A&!B&!RESET_B&!Q";
@@ -68,11 +68,11 @@ library (plmuller_c2r_1_fast_1p32V_m40C) {
       when : "!A&B&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 343.365;
+      value : 343.368;
       when : "!A&B&RESET_B&!Q";
     }
     leakage_power () {
-      value : 299.566;
+      value : 299.57;
       when : "!A&B&RESET_B&Q";
     }
     leakage_power () {
@@ -80,7 +80,7 @@ library (plmuller_c2r_1_fast_1p32V_m40C) {
       when : "A&!B&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 371.641;
+      value : 371.643;
       when : "A&!B&RESET_B&!Q";
     }
     leakage_power () {
@@ -121,26 +121,26 @@ library (plmuller_c2r_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.111238, 0.141198, 0.164638, 0.194459, 0.241613, 0.319252, 0.4471, 0.660156", \
-            "0.134641, 0.16449, 0.187854, 0.217647, 0.264824, 0.342404, 0.470909, 0.684609", \
-            "0.157408, 0.187375, 0.210768, 0.240581, 0.287793, 0.365429, 0.493958, 0.707543", \
-            "0.194515, 0.226037, 0.249966, 0.280105, 0.327454, 0.405106, 0.533735, 0.747571", \
-            "0.248972, 0.283409, 0.308529, 0.339239, 0.386834, 0.464601, 0.593311, 0.806982", \
-            "0.324411, 0.363655, 0.391362, 0.423678, 0.472101, 0.549993, 0.678586, 0.892514", \
-            "0.426233, 0.472007, 0.504398, 0.540597, 0.591862, 0.671307, 0.800856, 1.01563" \
+            "0.114752, 0.144779, 0.168323, 0.198238, 0.24547, 0.323145, 0.451011, 0.664134", \
+            "0.138116, 0.168044, 0.191513, 0.221399, 0.268651, 0.346268, 0.474773, 0.688477", \
+            "0.161043, 0.191047, 0.214536, 0.244435, 0.291711, 0.369383, 0.497938, 0.711548", \
+            "0.198738, 0.230276, 0.254315, 0.284548, 0.331939, 0.409625, 0.538272, 0.752119", \
+            "0.254175, 0.288625, 0.31386, 0.344691, 0.392392, 0.470206, 0.59893, 0.812621", \
+            "0.331065, 0.3703, 0.398114, 0.430576, 0.479131, 0.557105, 0.685724, 0.899646", \
+            "0.43476, 0.48049, 0.512939, 0.549263, 0.600678, 0.680204, 0.809745, 1.02449" \
           );
         }
         rise_transition (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0320513, 0.0589507, 0.0853949, 0.123649, 0.188715, 0.299882, 0.48693, 0.799431", \
-            "0.0320864, 0.0589798, 0.0854287, 0.12366, 0.188697, 0.299809, 0.486817, 0.799447", \
-            "0.0330852, 0.0595223, 0.0857851, 0.123843, 0.188783, 0.29984, 0.486841, 0.799354", \
-            "0.037224, 0.0629801, 0.0885162, 0.125728, 0.189839, 0.300257, 0.486904, 0.799379", \
-            "0.0443361, 0.0699695, 0.0940962, 0.129832, 0.192506, 0.301943, 0.487849, 0.79975", \
-            "0.0545321, 0.081424, 0.104407, 0.137843, 0.197739, 0.304641, 0.489312, 0.800931", \
-            "0.0669853, 0.0971963, 0.120606, 0.15229, 0.208493, 0.31119, 0.492867, 0.802948" \
+            "0.0330915, 0.0598762, 0.0864121, 0.124544, 0.189501, 0.300546, 0.487505, 0.800008", \
+            "0.0330859, 0.0599266, 0.0864415, 0.124555, 0.189482, 0.300479, 0.487442, 0.800039", \
+            "0.0339381, 0.0604265, 0.0867308, 0.124726, 0.189559, 0.300497, 0.487416, 0.799954", \
+            "0.0378844, 0.0638061, 0.0893972, 0.126549, 0.19058, 0.300879, 0.487458, 0.799954", \
+            "0.0451408, 0.0708064, 0.0949713, 0.130741, 0.193322, 0.302625, 0.488478, 0.800368", \
+            "0.0553637, 0.0822638, 0.10535, 0.138822, 0.198621, 0.305409, 0.489947, 0.801543", \
+            "0.0678578, 0.0980533, 0.121578, 0.153266, 0.209374, 0.311925, 0.493401, 0.803459" \
           );
         }
       }
@@ -154,26 +154,26 @@ library (plmuller_c2r_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.107141, 0.131282, 0.148649, 0.169442, 0.200651, 0.250159, 0.330193, 0.462818", \
-            "0.128623, 0.15264, 0.170015, 0.190837, 0.222074, 0.27153, 0.352079, 0.485369", \
-            "0.149624, 0.17376, 0.191214, 0.212105, 0.243408, 0.29291, 0.373484, 0.506683", \
-            "0.183164, 0.209053, 0.227326, 0.248824, 0.280597, 0.330299, 0.410901, 0.544193", \
-            "0.231342, 0.259968, 0.279774, 0.302488, 0.335266, 0.385682, 0.466627, 0.599984", \
-            "0.29557, 0.328513, 0.350936, 0.375865, 0.410591, 0.462376, 0.544006, 0.677655", \
-            "0.37564, 0.414649, 0.441222, 0.470163, 0.50885, 0.563944, 0.647856, 0.783124" \
+            "0.11001, 0.134223, 0.151717, 0.172632, 0.203962, 0.253558, 0.333658, 0.466268", \
+            "0.13154, 0.155606, 0.173086, 0.194028, 0.225389, 0.274931, 0.355519, 0.48883", \
+            "0.152593, 0.176787, 0.194348, 0.215363, 0.246787, 0.296379, 0.37698, 0.510194", \
+            "0.186606, 0.212506, 0.230891, 0.252509, 0.284401, 0.334187, 0.414831, 0.548118", \
+            "0.235527, 0.264169, 0.284094, 0.306936, 0.339868, 0.39041, 0.471426, 0.604813", \
+            "0.300973, 0.333871, 0.356407, 0.381478, 0.416382, 0.468328, 0.550039, 0.683689", \
+            "0.38263, 0.421617, 0.448257, 0.477334, 0.516223, 0.571504, 0.655509, 0.790752" \
           );
         }
         fall_transition (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0279029, 0.045189, 0.0609093, 0.0827373, 0.119673, 0.18339, 0.292081, 0.475492", \
-            "0.0278966, 0.0452233, 0.0609426, 0.0826995, 0.119703, 0.183404, 0.292092, 0.475514", \
-            "0.0290973, 0.0457464, 0.0612548, 0.0829862, 0.119841, 0.183457, 0.292107, 0.4755", \
-            "0.0331184, 0.049716, 0.0647611, 0.0857939, 0.121708, 0.18451, 0.292503, 0.475584", \
-            "0.0396902, 0.0565452, 0.0711491, 0.0913348, 0.126178, 0.187722, 0.294518, 0.476556", \
-            "0.0492931, 0.0671747, 0.0814629, 0.100725, 0.133798, 0.193141, 0.297885, 0.478531", \
-            "0.0609475, 0.081354, 0.096314, 0.115309, 0.146668, 0.203009, 0.304505, 0.482529" \
+            "0.0288241, 0.0459088, 0.0616431, 0.083508, 0.120429, 0.184001, 0.292599, 0.475828", \
+            "0.028807, 0.0459659, 0.0616602, 0.0835561, 0.120386, 0.184005, 0.292561, 0.475892", \
+            "0.029695, 0.0465926, 0.0620809, 0.0837665, 0.120472, 0.184031, 0.292549, 0.475905", \
+            "0.033634, 0.0504219, 0.0653563, 0.0864078, 0.122398, 0.185094, 0.292935, 0.475959", \
+            "0.0403107, 0.0572704, 0.0719166, 0.092107, 0.12695, 0.188359, 0.294976, 0.4769", \
+            "0.0499685, 0.0678941, 0.0823125, 0.101603, 0.134687, 0.193888, 0.298432, 0.479001", \
+            "0.0618373, 0.0822327, 0.0972814, 0.116309, 0.147697, 0.203926, 0.305168, 0.483009" \
           );
         }
       }
@@ -187,26 +187,26 @@ library (plmuller_c2r_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.110287, 0.140253, 0.16369, 0.193495, 0.240614, 0.318088, 0.44616, 0.65928", \
-            "0.135651, 0.165482, 0.188826, 0.218596, 0.265741, 0.343282, 0.471714, 0.685328", \
-            "0.162266, 0.192035, 0.215344, 0.245094, 0.29225, 0.369841, 0.498325, 0.711851", \
-            "0.204997, 0.236575, 0.260418, 0.290504, 0.337695, 0.41522, 0.543726, 0.757446", \
-            "0.264221, 0.299511, 0.324623, 0.355125, 0.402499, 0.480183, 0.608875, 0.822438", \
-            "0.344717, 0.385461, 0.413719, 0.445992, 0.493984, 0.571437, 0.699795, 0.913721", \
-            "0.454616, 0.502172, 0.535758, 0.572656, 0.623808, 0.70254, 0.831388, 1.04568" \
+            "0.113663, 0.143712, 0.167263, 0.197163, 0.244355, 0.321856, 0.449956, 0.66312", \
+            "0.13901, 0.168932, 0.192385, 0.222246, 0.269457, 0.347038, 0.475482, 0.689088", \
+            "0.16574, 0.195563, 0.218983, 0.248827, 0.296052, 0.373664, 0.502166, 0.715726", \
+            "0.209311, 0.240886, 0.264838, 0.295001, 0.342253, 0.419817, 0.548344, 0.762065", \
+            "0.269697, 0.304995, 0.330239, 0.360881, 0.408368, 0.48611, 0.614821, 0.828361", \
+            "0.351708, 0.392468, 0.420884, 0.453336, 0.501498, 0.579038, 0.707433, 0.921367", \
+            "0.463494, 0.511025, 0.544688, 0.581778, 0.633146, 0.712008, 0.840861, 1.05514" \
           );
         }
         rise_transition (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.032111, 0.0589656, 0.0854626, 0.12368, 0.18876, 0.299874, 0.486901, 0.799629", \
-            "0.0320827, 0.0589268, 0.0854557, 0.123654, 0.188711, 0.299818, 0.486819, 0.79938", \
-            "0.0329135, 0.0594947, 0.0857827, 0.12384, 0.188786, 0.299833, 0.486802, 0.79937", \
-            "0.0388024, 0.0638087, 0.0890585, 0.126023, 0.189992, 0.300209, 0.486885, 0.799303", \
-            "0.0478389, 0.0725161, 0.0958096, 0.130751, 0.193058, 0.302333, 0.488194, 0.799935", \
-            "0.0592899, 0.0860833, 0.10808, 0.140084, 0.198702, 0.305002, 0.489697, 0.801453", \
-            "0.0723423, 0.103085, 0.126266, 0.156813, 0.21102, 0.311934, 0.492714, 0.802997" \
+            "0.0330727, 0.059789, 0.0864221, 0.124556, 0.189527, 0.300528, 0.487457, 0.800206", \
+            "0.0330446, 0.0599747, 0.086431, 0.124555, 0.189481, 0.300484, 0.48744, 0.799936", \
+            "0.0338436, 0.0602514, 0.0867057, 0.124703, 0.189553, 0.300478, 0.487417, 0.799949", \
+            "0.0395484, 0.0646363, 0.0899133, 0.126828, 0.190707, 0.300858, 0.487447, 0.79993", \
+            "0.0485121, 0.073385, 0.0967248, 0.131651, 0.193867, 0.303005, 0.48875, 0.800452", \
+            "0.0600865, 0.0869967, 0.109111, 0.141155, 0.199682, 0.305782, 0.490295, 0.802", \
+            "0.0732568, 0.104049, 0.127301, 0.157874, 0.212064, 0.312777, 0.493369, 0.803432" \
           );
         }
       }
@@ -220,26 +220,26 @@ library (plmuller_c2r_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.112742, 0.13694, 0.154321, 0.175105, 0.206289, 0.25568, 0.335789, 0.468511", \
-            "0.137596, 0.161565, 0.178903, 0.199704, 0.230919, 0.280341, 0.360819, 0.494021", \
-            "0.163997, 0.188072, 0.205502, 0.226387, 0.257683, 0.307177, 0.38773, 0.520911", \
-            "0.206517, 0.232556, 0.250777, 0.272229, 0.303964, 0.353648, 0.434335, 0.5677", \
-            "0.263735, 0.293429, 0.313508, 0.336202, 0.368807, 0.419052, 0.500042, 0.63355", \
-            "0.338829, 0.37366, 0.397029, 0.422402, 0.457068, 0.508384, 0.589525, 0.722963", \
-            "0.436367, 0.477711, 0.505858, 0.536036, 0.575435, 0.63025, 0.713224, 0.847559" \
+            "0.115386, 0.139637, 0.157139, 0.178041, 0.209347, 0.258816, 0.338973, 0.471814", \
+            "0.140182, 0.164259, 0.181738, 0.202666, 0.234002, 0.283511, 0.364042, 0.497207", \
+            "0.166761, 0.190869, 0.208405, 0.229396, 0.260807, 0.310387, 0.390959, 0.524183", \
+            "0.209983, 0.235979, 0.25432, 0.275908, 0.307731, 0.357495, 0.438193, 0.571564", \
+            "0.268227, 0.297922, 0.318093, 0.340942, 0.373707, 0.424088, 0.505141, 0.63862", \
+            "0.344602, 0.379452, 0.40295, 0.428501, 0.463383, 0.51489, 0.596122, 0.7296", \
+            "0.443826, 0.485158, 0.513411, 0.543788, 0.583474, 0.638529, 0.721645, 0.855992" \
           );
         }
         fall_transition (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.027912, 0.0452029, 0.0609269, 0.0827416, 0.119714, 0.183431, 0.292151, 0.475544", \
-            "0.0280399, 0.0452115, 0.0608887, 0.0827854, 0.119668, 0.18341, 0.292061, 0.475426", \
-            "0.0285931, 0.0457338, 0.0612821, 0.0829351, 0.119806, 0.183453, 0.292088, 0.475435", \
-            "0.0346586, 0.0505331, 0.0651494, 0.0859371, 0.121717, 0.184495, 0.29247, 0.475561", \
-            "0.0438065, 0.0599173, 0.0734814, 0.0927874, 0.126906, 0.188028, 0.294776, 0.47688", \
-            "0.0551623, 0.0730917, 0.0866849, 0.10464, 0.136071, 0.193971, 0.298087, 0.478763", \
-            "0.0679866, 0.0891045, 0.103971, 0.122093, 0.151581, 0.205478, 0.304971, 0.482164" \
+            "0.0288472, 0.0459255, 0.0616544, 0.0835523, 0.120449, 0.184052, 0.292587, 0.475963", \
+            "0.0287126, 0.0460036, 0.0617292, 0.0834681, 0.120426, 0.184002, 0.292575, 0.475871", \
+            "0.029397, 0.0463625, 0.0619807, 0.0837457, 0.120525, 0.184037, 0.292545, 0.475876", \
+            "0.0350627, 0.0511722, 0.0658514, 0.0865644, 0.12242, 0.18502, 0.292891, 0.475895", \
+            "0.0444196, 0.06066, 0.0742646, 0.0936019, 0.127686, 0.188696, 0.29524, 0.477233", \
+            "0.0559786, 0.073953, 0.0876269, 0.105641, 0.137055, 0.194815, 0.298657, 0.479153", \
+            "0.0690172, 0.0901578, 0.105114, 0.12324, 0.152797, 0.206554, 0.305715, 0.482669" \
           );
         }
       }
@@ -253,26 +253,26 @@ library (plmuller_c2r_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.114648, 0.144612, 0.168053, 0.197846, 0.244921, 0.322334, 0.450068, 0.662786", \
-            "0.133656, 0.163484, 0.186835, 0.216608, 0.263736, 0.341235, 0.46968, 0.68338", \
-            "0.146437, 0.176639, 0.200051, 0.229858, 0.277036, 0.354599, 0.483057, 0.696661", \
-            "0.164746, 0.195865, 0.219784, 0.249961, 0.297517, 0.375213, 0.503736, 0.717442", \
-            "0.189635, 0.222802, 0.247677, 0.278442, 0.326229, 0.40416, 0.532968, 0.746782", \
-            "0.217869, 0.255516, 0.282932, 0.315651, 0.365015, 0.443922, 0.573006, 0.786905", \
-            "0.240103, 0.28437, 0.316652, 0.353685, 0.407087, 0.489909, 0.623041, 0.840077" \
+            "0.117876, 0.14796, 0.171511, 0.201372, 0.248462, 0.325845, 0.453533, 0.666273", \
+            "0.136991, 0.166889, 0.19034, 0.220185, 0.267349, 0.34483, 0.473229, 0.686884", \
+            "0.14988, 0.180098, 0.203603, 0.233485, 0.280703, 0.358277, 0.486711, 0.700269", \
+            "0.168475, 0.199617, 0.223622, 0.253862, 0.301439, 0.379155, 0.507664, 0.721339", \
+            "0.193947, 0.227103, 0.252056, 0.282901, 0.33074, 0.408664, 0.537446, 0.751225", \
+            "0.223211, 0.260767, 0.288228, 0.321017, 0.370435, 0.449344, 0.578409, 0.792263", \
+            "0.246844, 0.291028, 0.323329, 0.360419, 0.413888, 0.496719, 0.629776, 0.846695" \
           );
         }
         rise_transition (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.032166, 0.0588448, 0.0854624, 0.123657, 0.188728, 0.299815, 0.486807, 0.799498", \
-            "0.0320646, 0.0590017, 0.0854842, 0.123678, 0.18873, 0.29981, 0.486807, 0.799393", \
-            "0.0333632, 0.0596244, 0.0858688, 0.123852, 0.18881, 0.299836, 0.486854, 0.799391", \
-            "0.0352675, 0.0617256, 0.0877539, 0.125487, 0.189914, 0.300456, 0.486938, 0.799348", \
-            "0.0401994, 0.0667112, 0.0921366, 0.128748, 0.192064, 0.301812, 0.487978, 0.800005", \
-            "0.0510307, 0.0785016, 0.10313, 0.138272, 0.199455, 0.306719, 0.490642, 0.801375", \
-            "0.0699379, 0.0997721, 0.124909, 0.158789, 0.217706, 0.32259, 0.504183, 0.811215" \
+            "0.0331269, 0.0599097, 0.0863844, 0.124498, 0.189489, 0.300488, 0.487448, 0.800032", \
+            "0.033078, 0.0598354, 0.0864587, 0.124568, 0.189511, 0.300481, 0.487447, 0.799915", \
+            "0.0342168, 0.0606632, 0.0867979, 0.12475, 0.189563, 0.300516, 0.487428, 0.799956", \
+            "0.0360383, 0.0626616, 0.0886331, 0.126287, 0.190642, 0.301087, 0.487574, 0.799933", \
+            "0.0408101, 0.0675664, 0.0929295, 0.129531, 0.192736, 0.302354, 0.488488, 0.800484", \
+            "0.0515991, 0.079168, 0.103818, 0.138962, 0.20008, 0.307221, 0.491041, 0.801726", \
+            "0.070337, 0.100259, 0.125461, 0.159366, 0.218264, 0.323025, 0.50451, 0.811388" \
           );
         }
       }
@@ -284,26 +284,26 @@ library (plmuller_c2r_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0733621, 0.0923412, 0.106867, 0.125432, 0.15498, 0.203629, 0.283922, 0.417417", \
-            "0.105042, 0.123984, 0.138621, 0.157277, 0.186868, 0.235611, 0.31632, 0.450257", \
-            "0.134786, 0.15434, 0.169113, 0.187819, 0.21744, 0.266183, 0.34692, 0.480913", \
-            "0.179042, 0.201034, 0.216715, 0.235906, 0.265731, 0.314488, 0.395141, 0.529249", \
-            "0.241535, 0.267265, 0.284612, 0.304852, 0.335247, 0.384189, 0.464906, 0.598906", \
-            "0.33137, 0.361937, 0.382108, 0.404453, 0.436266, 0.485845, 0.56688, 0.701195", \
-            "0.465479, 0.502118, 0.526489, 0.552696, 0.58791, 0.639764, 0.722362, 0.858349" \
+            "0.0749807, 0.0939622, 0.108498, 0.127081, 0.156611, 0.205241, 0.285518, 0.418969", \
+            "0.106681, 0.12561, 0.140289, 0.15896, 0.188548, 0.237255, 0.31794, 0.451845", \
+            "0.136573, 0.156134, 0.170935, 0.189663, 0.219292, 0.268025, 0.34872, 0.48267", \
+            "0.181417, 0.203417, 0.219127, 0.238347, 0.268177, 0.316929, 0.397566, 0.531609", \
+            "0.244716, 0.270382, 0.287825, 0.308146, 0.338592, 0.38753, 0.468229, 0.602162", \
+            "0.335486, 0.366046, 0.386313, 0.408786, 0.440716, 0.490344, 0.571339, 0.705583", \
+            "0.470776, 0.50741, 0.531903, 0.558275, 0.593686, 0.64566, 0.728238, 0.864113" \
           );
         }
         fall_transition (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0200688, 0.0365043, 0.0531513, 0.0768057, 0.116397, 0.182684, 0.29333, 0.477795", \
-            "0.0202961, 0.0364599, 0.0530212, 0.0768396, 0.116336, 0.182667, 0.293326, 0.477732", \
-            "0.0228856, 0.0377294, 0.0537645, 0.0771131, 0.116431, 0.182626, 0.293298, 0.477719", \
-            "0.0285387, 0.0427918, 0.057809, 0.0799295, 0.118057, 0.183361, 0.29353, 0.477774", \
-            "0.0372239, 0.0515824, 0.0654588, 0.0861937, 0.122699, 0.186365, 0.295121, 0.478585", \
-            "0.0497691, 0.0648819, 0.0780099, 0.0971373, 0.131415, 0.192784, 0.299683, 0.48191", \
-            "0.0677478, 0.0841945, 0.097673, 0.115947, 0.148001, 0.206268, 0.310355, 0.49041" \
+            "0.0206783, 0.0370356, 0.0536178, 0.0773389, 0.1169, 0.183229, 0.293907, 0.478367", \
+            "0.0207756, 0.0369783, 0.0536292, 0.077324, 0.116885, 0.18322, 0.293891, 0.478281", \
+            "0.0231337, 0.0383101, 0.0542292, 0.0775286, 0.116947, 0.183204, 0.293857, 0.478325", \
+            "0.0287019, 0.0433948, 0.0581909, 0.0804013, 0.118552, 0.18389, 0.294079, 0.478299", \
+            "0.0375996, 0.0521594, 0.0659398, 0.0867043, 0.123245, 0.186866, 0.295566, 0.479057", \
+            "0.0503066, 0.0654475, 0.0787112, 0.0977655, 0.132029, 0.193412, 0.300291, 0.482343", \
+            "0.0682105, 0.0849236, 0.0984673, 0.116737, 0.148812, 0.207053, 0.311016, 0.490881" \
           );
         }
       }
@@ -313,26 +313,26 @@ library (plmuller_c2r_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00873976, 0.00884165, 0.00899871, 0.009139, 0.00925077, 0.00933311, 0.00936139, 0.00936748", \
-            "0.00859577, 0.00863636, 0.00875554, 0.00888356, 0.00901163, 0.00911507, 0.00921828, 0.00945325", \
-            "0.00862388, 0.00857905, 0.00866404, 0.00877622, 0.00890838, 0.00903168, 0.00911608, 0.00924467", \
-            "0.00900757, 0.00879073, 0.00880338, 0.00887306, 0.00898311, 0.00911204, 0.00923061, 0.00933702", \
-            "0.0102115, 0.00971133, 0.00962221, 0.00960991, 0.00965252, 0.00974269, 0.00986517, 0.0100048", \
-            "0.0128744, 0.012011, 0.0117722, 0.0116422, 0.0115822, 0.0115944, 0.0116715, 0.0118038", \
-            "0.0177753, 0.0166353, 0.0162368, 0.0159784, 0.0157976, 0.0157177, 0.0157526, 0.0158888" \
+            "0.00928741, 0.00936133, 0.00951311, 0.00965261, 0.00976649, 0.00984922, 0.00987998, 0.00990271", \
+            "0.00911753, 0.00915393, 0.00927021, 0.00939691, 0.00952524, 0.00962722, 0.00972895, 0.00997924", \
+            "0.00913944, 0.00909569, 0.00917857, 0.00928904, 0.00942054, 0.00954525, 0.00963599, 0.00978518", \
+            "0.00950396, 0.00929549, 0.00930683, 0.00937518, 0.00948339, 0.00961363, 0.00973204, 0.00983133", \
+            "0.0106893, 0.0102049, 0.0101156, 0.010102, 0.0101429, 0.0102311, 0.0103534, 0.0104939", \
+            "0.0133289, 0.0124924, 0.0122541, 0.0121221, 0.012058, 0.012067, 0.0121413, 0.0122717", \
+            "0.0182765, 0.0171397, 0.016726, 0.0164532, 0.01626, 0.0161678, 0.016192, 0.0163237" \
           );
         }
         fall_power (POWER_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0149295, 0.0151078, 0.0152452, 0.015339, 0.0154064, 0.0154691, 0.0155076, 0.0155552", \
-            "0.0147864, 0.0148814, 0.0150194, 0.0151328, 0.0152238, 0.0152921, 0.0153541, 0.0153939", \
-            "0.0148383, 0.0148268, 0.01495, 0.0150715, 0.0151843, 0.0152772, 0.015363, 0.0154216", \
-            "0.0152326, 0.0150397, 0.0151071, 0.0152069, 0.0153243, 0.015441, 0.0155583, 0.0156694", \
-            "0.0164071, 0.0159394, 0.0159035, 0.0159434, 0.0160289, 0.0161433, 0.0162788, 0.0164192", \
-            "0.0189, 0.0181025, 0.0179106, 0.0178478, 0.017862, 0.0179431, 0.0180847, 0.0182635", \
-            "0.0234152, 0.0223675, 0.0219861, 0.0217816, 0.0216914, 0.0217195, 0.0218694, 0.0221225" \
+            "0.0152299, 0.0153681, 0.0155034, 0.0155961, 0.015663, 0.0157235, 0.0157651, 0.015817", \
+            "0.0150621, 0.0151466, 0.0152801, 0.0153912, 0.0154808, 0.0155505, 0.0156096, 0.015633", \
+            "0.015093, 0.0150904, 0.0152089, 0.0153277, 0.0154387, 0.015531, 0.0156146, 0.0156716", \
+            "0.0154765, 0.0153005, 0.0153641, 0.0154612, 0.0155767, 0.0156914, 0.0158073, 0.0159167", \
+            "0.016657, 0.0161954, 0.0161569, 0.0161937, 0.0162763, 0.0163877, 0.0165199, 0.0166594", \
+            "0.0191434, 0.0183618, 0.0181676, 0.0181006, 0.0181097, 0.0181852, 0.0183214, 0.0184951", \
+            "0.0236847, 0.022648, 0.0222632, 0.0220522, 0.0219525, 0.0219693, 0.0221064, 0.0223461" \
           );
         }
       }
@@ -342,26 +342,26 @@ library (plmuller_c2r_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00957829, 0.00968169, 0.00983386, 0.00996134, 0.0100497, 0.0101025, 0.0100988, 0.010074", \
-            "0.00939557, 0.00942941, 0.00953829, 0.00965376, 0.00976531, 0.00984879, 0.00992107, 0.0101149", \
-            "0.0094677, 0.00938424, 0.0094489, 0.00954338, 0.00965876, 0.00976946, 0.00984395, 0.00996706", \
-            "0.0100029, 0.00969782, 0.00967589, 0.00971836, 0.00980239, 0.00990912, 0.0100057, 0.010066", \
-            "0.0114156, 0.010776, 0.0106364, 0.0105852, 0.010594, 0.0106533, 0.0107488, 0.0108526", \
-            "0.0143429, 0.0133137, 0.0130029, 0.0128181, 0.012706, 0.0126727, 0.0127109, 0.0128021", \
-            "0.0197361, 0.0184226, 0.0179103, 0.0175614, 0.0172944, 0.0171326, 0.0170903, 0.0171564" \
+            "0.0101278, 0.0102014, 0.0103483, 0.0104752, 0.0105656, 0.0106199, 0.0106187, 0.0106042", \
+            "0.0099192, 0.00995081, 0.0100573, 0.0101717, 0.0102839, 0.0103675, 0.0104357, 0.0106451", \
+            "0.00998195, 0.00990406, 0.00996753, 0.0100608, 0.0101758, 0.0102856, 0.0103666, 0.0105065", \
+            "0.0105045, 0.0102071, 0.0101861, 0.010227, 0.0103095, 0.010416, 0.0105112, 0.0105737", \
+            "0.0118984, 0.0112795, 0.0111398, 0.0110872, 0.0110929, 0.0111509, 0.011245, 0.0113472", \
+            "0.0148067, 0.013808, 0.0134983, 0.0133111, 0.0131953, 0.0131584, 0.0131926, 0.0132821", \
+            "0.0202205, 0.0189165, 0.0184011, 0.0180463, 0.0177712, 0.0175985, 0.0175456, 0.017606" \
           );
         }
         fall_power (POWER_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0147555, 0.0149267, 0.0150639, 0.0151408, 0.015178, 0.0151871, 0.0152035, 0.0151943", \
-            "0.0144773, 0.0145514, 0.014677, 0.0147753, 0.0148443, 0.0148827, 0.0149091, 0.014914", \
-            "0.0144856, 0.0144584, 0.0145642, 0.0146724, 0.0147712, 0.0148445, 0.0148972, 0.0149219", \
-            "0.0149387, 0.0146661, 0.0146961, 0.0147764, 0.014881, 0.0149882, 0.0150922, 0.0151828", \
-            "0.0163122, 0.0156743, 0.0155706, 0.0155662, 0.0156177, 0.015705, 0.0158124, 0.015921", \
-            "0.0191006, 0.0181098, 0.0178094, 0.0176701, 0.017621, 0.0176487, 0.0177381, 0.0178628", \
-            "0.0241392, 0.0229177, 0.0223994, 0.0220768, 0.0218785, 0.0218078, 0.0218608, 0.0220126" \
+            "0.0150136, 0.0151507, 0.0152842, 0.0153598, 0.015397, 0.0154044, 0.0154246, 0.0154248", \
+            "0.014712, 0.0147846, 0.0149063, 0.0150025, 0.0150703, 0.015109, 0.0151337, 0.015127", \
+            "0.014719, 0.0146918, 0.0147937, 0.0148988, 0.0149956, 0.0150676, 0.0151192, 0.0151433", \
+            "0.0151828, 0.0149061, 0.0149327, 0.0150099, 0.0151112, 0.0152141, 0.0153139, 0.0154018", \
+            "0.0165402, 0.015917, 0.0158109, 0.0158028, 0.0158506, 0.0159339, 0.016037, 0.0161421", \
+            "0.0193326, 0.0183594, 0.0180573, 0.0179133, 0.0178583, 0.0178798, 0.0179637, 0.018083", \
+            "0.0243962, 0.0231894, 0.0226686, 0.0223395, 0.0221317, 0.0220496, 0.0220903, 0.0222293" \
           );
         }
       }
@@ -371,26 +371,26 @@ library (plmuller_c2r_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00969016, 0.00978467, 0.00994016, 0.0100627, 0.0101278, 0.0101371, 0.0100906, 0.010021", \
-            "0.00954487, 0.00957899, 0.00969211, 0.00980792, 0.00990743, 0.00996266, 0.00999268, 0.0101503", \
-            "0.00948839, 0.00945251, 0.00955348, 0.00967352, 0.00979778, 0.00988719, 0.0099087, 0.00988366", \
-            "0.00969611, 0.00959186, 0.00966392, 0.00976811, 0.00989938, 0.0100242, 0.0101146, 0.010174", \
-            "0.0108383, 0.0105342, 0.0105315, 0.0105854, 0.0106835, 0.0108081, 0.0109353, 0.0110412", \
-            "0.0142921, 0.0135679, 0.0134193, 0.0133628, 0.0133692, 0.0134334, 0.0135413, 0.0136678", \
-            "0.0224807, 0.021015, 0.0206145, 0.0203678, 0.0201999, 0.0201175, 0.0201251, 0.020204" \
+            "0.0102269, 0.0103067, 0.0104527, 0.0105606, 0.0106019, 0.0105767, 0.0104998, 0.0104112", \
+            "0.0100768, 0.0100975, 0.0101978, 0.0102994, 0.01038, 0.0104088, 0.0104071, 0.0105471", \
+            "0.00998623, 0.00994197, 0.010032, 0.0101415, 0.0102533, 0.0103281, 0.0103323, 0.0103122", \
+            "0.010154, 0.0100532, 0.0101177, 0.0102153, 0.010339, 0.0104546, 0.0105303, 0.0105748", \
+            "0.0112574, 0.0109676, 0.0109613, 0.0110111, 0.0111049, 0.0112226, 0.0113404, 0.0114393", \
+            "0.0146567, 0.0139654, 0.013817, 0.0137585, 0.0137614, 0.0138215, 0.0139227, 0.0140421", \
+            "0.0227751, 0.0213726, 0.0209779, 0.0207314, 0.0205616, 0.0204752, 0.0204774, 0.020552" \
           );
         }
         fall_power (POWER_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0157345, 0.0160922, 0.016157, 0.0161883, 0.0162017, 0.0162207, 0.016297, 0.0163133", \
-            "0.015525, 0.0158078, 0.0159561, 0.0160537, 0.0161178, 0.0161633, 0.0161908, 0.0161874", \
-            "0.0156723, 0.0158734, 0.0160249, 0.016153, 0.0162571, 0.0163374, 0.0164223, 0.0164795", \
-            "0.016436, 0.016408, 0.0165144, 0.0166321, 0.016757, 0.0168684, 0.0169696, 0.0170839", \
-            "0.0183152, 0.0179569, 0.0179682, 0.0180361, 0.018141, 0.018265, 0.0183948, 0.0185262", \
-            "0.0222057, 0.0214255, 0.0212929, 0.0212689, 0.0213124, 0.0214136, 0.0215611, 0.0217365", \
-            "0.0296814, 0.0284518, 0.0281155, 0.0279595, 0.0279042, 0.0279511, 0.0281007, 0.0283428" \
+            "0.0161994, 0.0165046, 0.0165419, 0.0165297, 0.0165194, 0.016507, 0.0165739, 0.0165905", \
+            "0.0159729, 0.0162209, 0.0163489, 0.0164214, 0.0164601, 0.0164792, 0.0164851, 0.0164724", \
+            "0.0160811, 0.0162714, 0.0164101, 0.0165214, 0.016606, 0.0166616, 0.0167218, 0.0167567", \
+            "0.0168282, 0.0167924, 0.01689, 0.0169974, 0.0171091, 0.0172014, 0.0172811, 0.0173731", \
+            "0.0186776, 0.0183261, 0.0183321, 0.0183931, 0.0184893, 0.0186005, 0.0187134, 0.0188263", \
+            "0.0225472, 0.0217873, 0.0216511, 0.0216214, 0.0216577, 0.0217495, 0.0218853, 0.0220448", \
+            "0.030018, 0.0288165, 0.0284792, 0.0283178, 0.0282551, 0.0282928, 0.0284316, 0.0286598" \
           );
         }
       }
@@ -398,23 +398,23 @@ library (plmuller_c2r_1_fast_1p32V_m40C) {
     pin (A) {
       direction : input;
       max_transition : 2.5074;
-      capacitance : 0.00341263;
-      rise_capacitance : 0.0033951;
-      rise_capacitance_range (0.00314298, 0.00364435);
-      fall_capacitance : 0.00343017;
-      fall_capacitance_range (0.00322284, 0.00360572);
+      capacitance : 0.00341941;
+      rise_capacitance : 0.00339162;
+      rise_capacitance_range (0.00315181, 0.00367095);
+      fall_capacitance : 0.0034472;
+      fall_capacitance_range (0.00323743, 0.00362779);
       internal_power () {
         when : "!B&!RESET_B&!Q";
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.0027553, -0.00276326, -0.00276498, -0.00276587, -0.00276608, -0.00276625, -0.00276631" \
+            "-0.00277253, -0.00278083, -0.00278257, -0.00278348, -0.00278367, -0.00278386, -0.00278393" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00275116, 0.00274895, 0.00274835, 0.00274765, 0.00274772, 0.00274772, 0.00274777" \
+            "0.00277133, 0.00277038, 0.00276994, 0.00276939, 0.00276955, 0.00276964, 0.00276974" \
           );
         }
       }
@@ -423,13 +423,13 @@ library (plmuller_c2r_1_fast_1p32V_m40C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00265562, -0.00266195, -0.00266345, -0.00266405, -0.00266358, -0.00266306, -0.00266186" \
+            "-0.00261343, -0.00267357, -0.00268081, -0.0026847, -0.00268606, -0.00268651, -0.00268582" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0026833, 0.00266357, 0.00266112, 0.00265915, 0.00265813, 0.00265729, 0.00265676" \
+            "0.00270679, 0.00268552, 0.00268274, 0.00268048, 0.00267921, 0.00267817, 0.00267747" \
           );
         }
       }
@@ -438,13 +438,13 @@ library (plmuller_c2r_1_fast_1p32V_m40C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00203571, -0.00205375, -0.00205657, -0.00205133, -0.00203454, -0.00200522, -0.00196485" \
+            "-0.00198348, -0.00200251, -0.00200547, -0.00199771, -0.00197961, -0.00194905, -0.00190755" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0029254, 0.00292697, 0.0029283, 0.00293139, 0.00293807, 0.00295149, 0.00297536" \
+            "0.00294674, 0.00294902, 0.00295045, 0.00295369, 0.00296057, 0.00297436, 0.0029988" \
           );
         }
       }
@@ -453,13 +453,13 @@ library (plmuller_c2r_1_fast_1p32V_m40C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00244552, -0.00253751, -0.00255859, -0.00257738, -0.00259342, -0.00260751, -0.00262" \
+            "-0.00245563, -0.00254919, -0.00257045, -0.00258934, -0.00260544, -0.00261956, -0.00263202" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00304792, 0.00302578, 0.00303539, 0.00303504, 0.00303568, 0.00303675, 0.00303855" \
+            "0.00310401, 0.00308567, 0.00309448, 0.00309269, 0.00309346, 0.00309442, 0.00309625" \
           );
         }
       }
@@ -467,23 +467,23 @@ library (plmuller_c2r_1_fast_1p32V_m40C) {
     pin (B) {
       direction : input;
       max_transition : 2.5074;
-      capacitance : 0.00324683;
-      rise_capacitance : 0.00322672;
-      rise_capacitance_range (0.00296642, 0.00356295);
-      fall_capacitance : 0.00326693;
-      fall_capacitance_range (0.00306392, 0.0036854);
+      capacitance : 0.00322815;
+      rise_capacitance : 0.00321517;
+      rise_capacitance_range (0.00295627, 0.00355164);
+      fall_capacitance : 0.00324113;
+      fall_capacitance_range (0.00306523, 0.00366734);
       internal_power () {
         when : "!A&!RESET_B&!Q";
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00213877, -0.00214357, -0.00214421, -0.00214401, -0.00214314, -0.002142, -0.00213993" \
+            "-0.00214368, -0.00214889, -0.00214958, -0.00214941, -0.00214854, -0.00214741, -0.00214537" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00227131, 0.00227473, 0.00227518, 0.00227563, 0.00227686, 0.00227849, 0.00228082" \
+            "0.00229106, 0.00229313, 0.00229309, 0.00229303, 0.00229388, 0.0022951, 0.00229709" \
           );
         }
       }
@@ -492,13 +492,13 @@ library (plmuller_c2r_1_fast_1p32V_m40C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00189092, -0.00189493, -0.00189553, -0.00189521, -0.00189438, -0.00189321, -0.00189152" \
+            "-0.00190609, -0.00191048, -0.00191112, -0.00191084, -0.00190999, -0.00190889, -0.00190719" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00223522, 0.00219897, 0.00219577, 0.00219362, 0.00219257, 0.00219252, 0.00219355" \
+            "0.00224139, 0.00221523, 0.00221216, 0.00220977, 0.00220836, 0.00220797, 0.00220865" \
           );
         }
       }
@@ -507,13 +507,13 @@ library (plmuller_c2r_1_fast_1p32V_m40C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00142381, -0.0014422, -0.00144224, -0.00143467, -0.00141734, -0.00138581, -0.00134012" \
+            "-0.00136097, -0.00137878, -0.00137834, -0.00137011, -0.00135166, -0.00131888, -0.00127204" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00218332, 0.00218912, 0.00219134, 0.00219574, 0.00220534, 0.00222408, 0.00225647" \
+            "0.00219404, 0.00220037, 0.00220271, 0.00220725, 0.0022171, 0.00223614, 0.00226901" \
           );
         }
       }
@@ -522,13 +522,13 @@ library (plmuller_c2r_1_fast_1p32V_m40C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00159856, -0.00162729, -0.00163463, -0.00164099, -0.00164631, -0.00165065, -0.00165416" \
+            "-0.00160131, -0.00163081, -0.001638, -0.00164425, -0.00164948, -0.00165372, -0.00165715" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00214513, 0.0021299, 0.00213432, 0.00213583, 0.00213604, 0.00213601, 0.00213601" \
+            "0.00214947, 0.00216877, 0.0021795, 0.0021822, 0.00218316, 0.00218381, 0.00218413" \
           );
         }
       }
@@ -536,23 +536,23 @@ library (plmuller_c2r_1_fast_1p32V_m40C) {
     pin (RESET_B) {
       direction : input;
       max_transition : 2.5074;
-      capacitance : 0.00283264;
-      rise_capacitance : 0.00286397;
-      rise_capacitance_range (0.00277595, 0.0029044);
-      fall_capacitance : 0.00280131;
-      fall_capacitance_range (0.00277241, 0.00287227);
+      capacitance : 0.00289646;
+      rise_capacitance : 0.00294191;
+      rise_capacitance_range (0.00286858, 0.00300904);
+      fall_capacitance : 0.00285101;
+      fall_capacitance_range (0.00278276, 0.00289598);
       internal_power () {
         when : "!A&!B&!Q";
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00157098, -0.00157583, -0.00157656, -0.0015769, -0.00157697, -0.00157705, -0.00157706" \
+            "-0.00156447, -0.00156938, -0.00157015, -0.00157046, -0.00157056, -0.00157064, -0.00157066" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00158484, 0.00157584, 0.00157382, 0.00157313, 0.00157386, 0.00157631, 0.00158046" \
+            "0.00157784, 0.00156983, 0.00156805, 0.00156755, 0.00156839, 0.00157089, 0.00157506" \
           );
         }
       }
@@ -561,13 +561,13 @@ library (plmuller_c2r_1_fast_1p32V_m40C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00140403, -0.00140663, -0.00140562, -0.00140318, -0.00139957, -0.00139444, -0.00138818" \
+            "-0.00139919, -0.00140182, -0.00140089, -0.0013985, -0.00139487, -0.00138976, -0.00138354" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00158176, 0.00157509, 0.00157382, 0.00157392, 0.00157566, 0.00157901, 0.00158392" \
+            "0.00157944, 0.00157268, 0.00157134, 0.00157135, 0.00157296, 0.00157628, 0.00158113" \
           );
         }
       }
@@ -576,13 +576,13 @@ library (plmuller_c2r_1_fast_1p32V_m40C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00142223, -0.0014263, -0.0014267, -0.00142684, -0.00142697, -0.00142695, -0.00142695" \
+            "-0.00141393, -0.00141807, -0.0014185, -0.00141867, -0.00141878, -0.00141877, -0.00141877" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00156817, 0.00156059, 0.00155811, 0.001556, 0.00155417, 0.00155259, 0.00155136" \
+            "0.00156584, 0.00155812, 0.00155559, 0.00155341, 0.00155151, 0.00154987, 0.00154862" \
           );
         }
       }

@@ -78,25 +78,25 @@ library (plmuller_c2_1_slow_1p08V_125C) {
   cell (c2_1) {
     area : 19.9584;
     cell_footprint : "c2";
-    cell_leakage_power : 478.543;
+    cell_leakage_power : 478.545;
     leakage_power () {
       value : 440.837;
       when : "!A&!B&!Q";
     }
     leakage_power () {
-      value : 482.567;
+      value : 482.568;
       when : "!A&B&!Q";
     }
     leakage_power () {
-      value : 518.05;
+      value : 518.056;
       when : "!A&B&Q";
     }
     leakage_power () {
-      value : 486.837;
+      value : 486.836;
       when : "A&!B&!Q";
     }
     leakage_power () {
-      value : 574.214;
+      value : 574.216;
       when : "A&!B&Q";
     }
     leakage_power () {
@@ -128,26 +128,26 @@ library (plmuller_c2_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.210177, 0.341344, 0.42192, 0.55317, 0.772286, 1.13754, 1.74537", \
-            "0.240655, 0.371657, 0.45236, 0.584072, 0.803389, 1.16804, 1.77515", \
-            "0.270798, 0.401519, 0.482234, 0.614068, 0.833599, 1.19872, 1.80647", \
-            "0.330875, 0.461513, 0.542285, 0.674274, 0.893984, 1.25913, 1.86683", \
-            "0.436142, 0.570192, 0.650893, 0.782861, 1.00281, 1.36843, 1.97676", \
-            "0.594481, 0.738129, 0.819286, 0.951164, 1.17079, 1.536, 2.14428", \
-            "0.817695, 0.981793, 1.0644, 1.19622, 1.41538, 1.78027, 2.38797" \
+            "0.216552, 0.348269, 0.428872, 0.560176, 0.778665, 1.14459, 1.75244", \
+            "0.246963, 0.378537, 0.4593, 0.591051, 0.810397, 1.17505, 1.78217", \
+            "0.277092, 0.408398, 0.489172, 0.621038, 0.840583, 1.20567, 1.81347", \
+            "0.337333, 0.468508, 0.549334, 0.681353, 0.901113, 1.2663, 1.87409", \
+            "0.443982, 0.578452, 0.659226, 0.791238, 1.01119, 1.37679, 1.98514", \
+            "0.605111, 0.749277, 0.830567, 0.962508, 1.18218, 1.5474, 2.15567", \
+            "0.832813, 0.997526, 1.08039, 1.21236, 1.43157, 1.79655, 2.40429" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0603681, 0.210334, 0.321029, 0.506707, 0.819254, 1.3407, 2.21025", \
-            "0.0603777, 0.21029, 0.320938, 0.506616, 0.819138, 1.34065, 2.21014", \
-            "0.0604576, 0.210315, 0.320935, 0.506604, 0.819099, 1.34062, 2.21014", \
-            "0.0610815, 0.210412, 0.320996, 0.506602, 0.819041, 1.34051, 2.21008", \
-            "0.0694711, 0.212824, 0.322082, 0.506875, 0.819096, 1.34056, 2.21001", \
-            "0.087335, 0.221595, 0.327554, 0.509948, 0.820564, 1.34109, 2.21", \
-            "0.11754, 0.241239, 0.340491, 0.517268, 0.824706, 1.34383, 2.21179" \
+            "0.0618319, 0.211418, 0.321925, 0.507478, 0.819926, 1.34136, 2.21091", \
+            "0.0618161, 0.211368, 0.321842, 0.507387, 0.819791, 1.34136, 2.21086", \
+            "0.0618671, 0.211381, 0.321828, 0.507358, 0.819809, 1.34135, 2.21094", \
+            "0.0623954, 0.21149, 0.321888, 0.507356, 0.819832, 1.3413, 2.21075", \
+            "0.0704332, 0.21381, 0.322926, 0.507623, 0.819853, 1.34132, 2.21067", \
+            "0.0881478, 0.222668, 0.328498, 0.510738, 0.821311, 1.34177, 2.2108", \
+            "0.118233, 0.242395, 0.341552, 0.518154, 0.825392, 1.34461, 2.21252" \
           );
         }
       }
@@ -161,26 +161,26 @@ library (plmuller_c2_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.232, 0.291259, 0.334269, 0.387645, 0.470556, 0.606161, 0.831008, 1.20433", \
-            "0.260026, 0.319216, 0.362275, 0.415743, 0.499085, 0.63496, 0.859346, 1.23202", \
-            "0.286871, 0.34589, 0.388978, 0.442497, 0.525891, 0.661867, 0.886444, 1.25956", \
-            "0.340738, 0.399762, 0.442955, 0.496594, 0.580111, 0.716219, 0.940912, 1.31419", \
-            "0.435709, 0.498215, 0.542596, 0.596822, 0.680567, 0.816768, 1.04161, 1.41507", \
-            "0.574722, 0.645273, 0.692823, 0.749309, 0.834691, 0.971691, 1.1967, 1.56972", \
-            "0.761843, 0.846819, 0.900624, 0.961365, 1.04953, 1.18761, 1.41271, 1.78613" \
+            "0.238922, 0.298784, 0.342149, 0.395798, 0.478896, 0.614028, 0.839487, 1.21282", \
+            "0.266949, 0.326741, 0.370161, 0.423906, 0.507441, 0.643412, 0.867822, 1.24054", \
+            "0.293773, 0.353414, 0.396857, 0.450653, 0.53424, 0.670298, 0.894906, 1.26805", \
+            "0.347734, 0.407347, 0.450885, 0.504788, 0.588494, 0.724697, 0.949472, 1.32276", \
+            "0.443985, 0.50692, 0.551587, 0.606018, 0.689951, 0.826259, 1.05115, 1.42459", \
+            "0.585598, 0.656564, 0.704466, 0.761256, 0.846895, 0.984065, 1.2091, 1.58213", \
+            "0.776957, 0.862353, 0.91656, 0.977699, 1.06626, 1.20461, 1.42983, 1.8033" \
           );
         }
         fall_transition (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0603924, 0.104317, 0.14681, 0.207187, 0.310003, 0.486359, 0.78416, 1.28308", \
-            "0.0603145, 0.104289, 0.146746, 0.207108, 0.309875, 0.486255, 0.784245, 1.2831", \
-            "0.0603447, 0.104325, 0.146765, 0.207081, 0.309905, 0.486237, 0.784172, 1.28306", \
-            "0.0608315, 0.104638, 0.146931, 0.207179, 0.309868, 0.486242, 0.784059, 1.28299", \
-            "0.0692878, 0.110777, 0.151352, 0.210021, 0.311356, 0.486632, 0.78425, 1.28297", \
-            "0.086761, 0.126459, 0.164903, 0.221122, 0.31962, 0.491852, 0.78673, 1.28387", \
-            "0.116326, 0.1557, 0.190752, 0.242332, 0.335009, 0.501895, 0.79292, 1.28816" \
+            "0.0617352, 0.105776, 0.148201, 0.208431, 0.31093, 0.486982, 0.784841, 1.28365", \
+            "0.0616816, 0.105709, 0.148112, 0.208316, 0.310865, 0.486901, 0.784726, 1.28354", \
+            "0.0616859, 0.105769, 0.148134, 0.208326, 0.310898, 0.486868, 0.784761, 1.28346", \
+            "0.0620968, 0.106053, 0.148301, 0.208379, 0.310892, 0.486879, 0.784617, 1.28334", \
+            "0.0701602, 0.111845, 0.152424, 0.211055, 0.31217, 0.487374, 0.784607, 1.28338", \
+            "0.0874768, 0.127454, 0.166052, 0.222261, 0.320573, 0.49251, 0.787313, 1.28416", \
+            "0.116889, 0.156645, 0.191888, 0.243575, 0.336133, 0.502755, 0.793715, 1.28864" \
           );
         }
       }
@@ -194,26 +194,26 @@ library (plmuller_c2_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.203635, 0.274759, 0.334717, 0.415165, 0.546285, 0.765164, 1.13037, 1.73825", \
-            "0.233781, 0.304697, 0.364636, 0.445232, 0.576813, 0.795964, 1.16043, 1.76769", \
-            "0.264869, 0.335514, 0.395366, 0.475996, 0.607729, 0.827148, 1.19212, 1.79986", \
-            "0.328793, 0.399271, 0.45908, 0.539759, 0.671651, 0.891253, 1.25623, 1.8638", \
-            "0.440559, 0.514319, 0.574415, 0.654873, 0.786623, 1.0063, 1.37174, 1.97989", \
-            "0.599442, 0.683562, 0.744995, 0.825567, 0.957066, 1.17643, 1.5413, 2.14924", \
-            "0.813757, 0.917929, 0.984979, 1.06671, 1.19744, 1.41589, 1.78038, 2.38785" \
+            "0.209763, 0.281296, 0.341399, 0.421922, 0.553072, 0.771628, 1.13724, 1.74512", \
+            "0.239949, 0.311291, 0.371377, 0.45204, 0.583656, 0.802844, 1.16729, 1.77455", \
+            "0.271013, 0.342105, 0.402104, 0.482791, 0.614548, 0.833981, 1.19894, 1.80668", \
+            "0.335022, 0.405923, 0.465871, 0.546599, 0.678516, 0.898162, 1.2632, 1.87085", \
+            "0.448547, 0.52262, 0.582853, 0.663382, 0.795168, 1.0149, 1.3803, 1.98848", \
+            "0.610597, 0.695067, 0.756783, 0.837523, 0.969104, 1.18849, 1.55339, 2.16138", \
+            "0.829488, 0.934095, 1.00159, 1.08366, 1.2146, 1.43311, 1.79768, 2.4052" \
           );
         }
         rise_transition (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0604363, 0.133222, 0.210371, 0.321072, 0.506728, 0.819279, 1.34093, 2.21026", \
-            "0.0603116, 0.133169, 0.210319, 0.320968, 0.50662, 0.819158, 1.34063, 2.21008", \
-            "0.0604693, 0.13319, 0.210346, 0.32095, 0.506588, 0.819137, 1.34056, 2.21007", \
-            "0.061343, 0.133505, 0.210466, 0.320982, 0.506579, 0.819055, 1.34049, 2.21007", \
-            "0.0731718, 0.139041, 0.213308, 0.322264, 0.506827, 0.819043, 1.34055, 2.20995", \
-            "0.0972648, 0.155476, 0.223673, 0.328399, 0.510408, 0.820865, 1.34113, 2.20997", \
-            "0.132079, 0.189545, 0.248411, 0.343809, 0.518337, 0.82517, 1.34433, 2.21216" \
+            "0.0618424, 0.134489, 0.211449, 0.321974, 0.507521, 0.820062, 1.34155, 2.211", \
+            "0.0618132, 0.134426, 0.211398, 0.321872, 0.507392, 0.819901, 1.34139, 2.2108", \
+            "0.0618755, 0.134489, 0.211415, 0.321853, 0.507392, 0.819835, 1.34134, 2.21084", \
+            "0.0625795, 0.134771, 0.211524, 0.321884, 0.507351, 0.819809, 1.34126, 2.21076", \
+            "0.0739751, 0.140064, 0.214227, 0.32308, 0.507601, 0.81982, 1.34129, 2.21067", \
+            "0.0979103, 0.156603, 0.224753, 0.329351, 0.511165, 0.821525, 1.34189, 2.21073", \
+            "0.132861, 0.190714, 0.249708, 0.344997, 0.519298, 0.825852, 1.34507, 2.21287" \
           );
         }
       }
@@ -227,28 +227,28 @@ library (plmuller_c2_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.243627, 0.30312, 0.34614, 0.399458, 0.482284, 0.617762, 0.842703, 1.21609", \
-            "0.26897, 0.32819, 0.371247, 0.424672, 0.507901, 0.643645, 0.867732, 1.24051", \
-            "0.297484, 0.356461, 0.399519, 0.452997, 0.536299, 0.672159, 0.896574, 1.26966", \
-            "0.357715, 0.416644, 0.459806, 0.513419, 0.596902, 0.732957, 0.957645, 1.33091", \
-            "0.416213, 0.476045, 0.519515, 0.573367, 0.657052, 0.793276, 1.01804, 1.39134", \
-            "0.467245, 0.529612, 0.573792, 0.627882, 0.711699, 0.848071, 1.07306, 1.44669", \
-            "0.619451, 0.692249, 0.739693, 0.795739, 0.880684, 1.0177, 1.24272, 1.61602", \
-            "0.813114, 0.903916, 0.959185, 1.01986, 1.10705, 1.24405, 1.46868, 1.84223" \
+            "0.249883, 0.309953, 0.35332, 0.406924, 0.489952, 0.625052, 0.850474, 1.22392", \
+            "0.275365, 0.335204, 0.37861, 0.432301, 0.515726, 0.651585, 0.875706, 1.24849", \
+            "0.303871, 0.363472, 0.40688, 0.460621, 0.544123, 0.680094, 0.90453, 1.27761", \
+            "0.364109, 0.423624, 0.467127, 0.521006, 0.604678, 0.74082, 0.965527, 1.33885", \
+            "0.423237, 0.483495, 0.527272, 0.581358, 0.665207, 0.801498, 1.02629, 1.39961", \
+            "0.475254, 0.538053, 0.582448, 0.636763, 0.720748, 0.85717, 1.0822, 1.45579", \
+            "0.630788, 0.704009, 0.751842, 0.808223, 0.893459, 1.0306, 1.25557, 1.62884", \
+            "0.829103, 0.920466, 0.976231, 1.03742, 1.12507, 1.26237, 1.48715, 1.86073" \
           );
         }
         fall_transition (TIMING_DELAY_8x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0604146, 0.104342, 0.146858, 0.207236, 0.310108, 0.486429, 0.784444, 1.28338", \
-            "0.0603867, 0.104287, 0.146772, 0.207131, 0.309942, 0.486242, 0.784248, 1.2831", \
-            "0.0603903, 0.10435, 0.146793, 0.20715, 0.309955, 0.486211, 0.784219, 1.283", \
-            "0.0606997, 0.104689, 0.146987, 0.207231, 0.309967, 0.486252, 0.784179, 1.283", \
-            "0.0645885, 0.106231, 0.14789, 0.207749, 0.310152, 0.486328, 0.784096, 1.28304", \
-            "0.0712399, 0.111, 0.151146, 0.209761, 0.31111, 0.486653, 0.784252, 1.28303", \
-            "0.0957107, 0.131627, 0.167592, 0.222239, 0.319915, 0.492077, 0.787035, 1.28382", \
-            "0.131153, 0.168886, 0.200373, 0.248051, 0.337278, 0.502385, 0.793255, 1.28881" \
+            "0.061744, 0.105783, 0.148236, 0.20848, 0.311027, 0.487168, 0.785003, 1.28388", \
+            "0.061713, 0.105746, 0.148163, 0.208375, 0.310938, 0.487056, 0.784643, 1.28346", \
+            "0.0617157, 0.10581, 0.148188, 0.208367, 0.310911, 0.486994, 0.784656, 1.28348", \
+            "0.0620192, 0.106084, 0.148336, 0.208449, 0.31092, 0.486934, 0.784709, 1.28352", \
+            "0.0654369, 0.107463, 0.149167, 0.208894, 0.311146, 0.486977, 0.784727, 1.28348", \
+            "0.071904, 0.111962, 0.152175, 0.210715, 0.311944, 0.487271, 0.78461, 1.28342", \
+            "0.0962847, 0.132593, 0.168771, 0.223402, 0.320875, 0.492824, 0.787479, 1.28422", \
+            "0.13187, 0.169991, 0.20171, 0.249458, 0.338585, 0.503307, 0.794054, 1.28915" \
           );
         }
       }
@@ -258,26 +258,26 @@ library (plmuller_c2_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00446123, 0.00482679, 0.00490367, 0.0049336, 0.00494393, 0.00499127, 0.00494127", \
-            "0.00434041, 0.00469569, 0.00477651, 0.00482636, 0.00483462, 0.00481755, 0.0048451", \
-            "0.00428081, 0.00460103, 0.0046839, 0.00474558, 0.00478156, 0.00483845, 0.00498004", \
-            "0.00418506, 0.00446052, 0.00454805, 0.00462808, 0.00470127, 0.00477721, 0.00475853", \
-            "0.00411912, 0.00433254, 0.00441759, 0.00450712, 0.00458847, 0.00465711, 0.00472483", \
-            "0.0042259, 0.00433598, 0.00440495, 0.0044866, 0.00457572, 0.00467007, 0.00477516", \
-            "0.00469004, 0.00464323, 0.00468509, 0.0047474, 0.00482739, 0.00492515, 0.0050432" \
+            "0.00462784, 0.00498727, 0.0050593, 0.00509192, 0.00509829, 0.00515185, 0.00510252", \
+            "0.0045003, 0.00485067, 0.00493235, 0.00498457, 0.00499655, 0.00498029, 0.00498907", \
+            "0.00444004, 0.00475773, 0.00484093, 0.00490368, 0.00494025, 0.00498715, 0.00512077", \
+            "0.00434553, 0.00461755, 0.00470497, 0.00478661, 0.00485996, 0.00494751, 0.00495002", \
+            "0.00427594, 0.00448794, 0.00457257, 0.00466209, 0.004745, 0.0048123, 0.00486988", \
+            "0.00437859, 0.00448869, 0.00455722, 0.00463887, 0.00472793, 0.00482309, 0.00492884", \
+            "0.00483654, 0.00479184, 0.00483315, 0.00489492, 0.0049742, 0.00507277, 0.00519041" \
           );
         }
         fall_power (POWER_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00840934, 0.00865049, 0.0087301, 0.00876508, 0.00879863, 0.0088266, 0.00884276, 0.00885785", \
-            "0.00832474, 0.00856139, 0.00864962, 0.00869377, 0.00871982, 0.00874386, 0.00874764, 0.00875909", \
-            "0.00828279, 0.00849859, 0.00859053, 0.0086437, 0.00868168, 0.00871556, 0.00873093, 0.00875085", \
-            "0.00821408, 0.00839795, 0.00849671, 0.00856669, 0.00862376, 0.00867587, 0.00871269, 0.00873447", \
-            "0.0081792, 0.00830874, 0.00840449, 0.00848636, 0.00856652, 0.00864774, 0.00872305, 0.00877793", \
-            "0.00831708, 0.0083506, 0.00842194, 0.00849809, 0.00858656, 0.00868675, 0.00879136, 0.00886851", \
-            "0.00882143, 0.00870538, 0.00873117, 0.00878186, 0.00885927, 0.00896636, 0.00909065, 0.00920276" \
+            "0.00860909, 0.00884456, 0.00892531, 0.0089651, 0.00899908, 0.0090173, 0.0090439, 0.00905959", \
+            "0.00852819, 0.00875938, 0.00884814, 0.00889421, 0.0089205, 0.00894567, 0.00895038, 0.00896055", \
+            "0.00848665, 0.00869819, 0.00879016, 0.00884451, 0.00888288, 0.00891673, 0.00893289, 0.00895359", \
+            "0.0084204, 0.00859965, 0.00869743, 0.00876766, 0.00882394, 0.00887678, 0.00891469, 0.00893606", \
+            "0.0083847, 0.00851181, 0.00860632, 0.00868796, 0.00876758, 0.00884842, 0.00892337, 0.00897901", \
+            "0.00852009, 0.00855335, 0.0086236, 0.00869909, 0.00878689, 0.00888681, 0.00899094, 0.00906808", \
+            "0.00902002, 0.00890668, 0.00893135, 0.00898103, 0.00905738, 0.00916349, 0.00928705, 0.00939901" \
           );
         }
       }
@@ -287,27 +287,27 @@ library (plmuller_c2_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00495147, 0.00519308, 0.00529883, 0.00535225, 0.00536661, 0.00535738, 0.00537544, 0.00533751", \
-            "0.00485041, 0.00507897, 0.00518577, 0.00525166, 0.00528394, 0.00528263, 0.00525918, 0.00531262", \
-            "0.00478649, 0.00498237, 0.00507858, 0.0051503, 0.00520008, 0.00522525, 0.0052831, 0.00538168", \
-            "0.00468752, 0.00483916, 0.00492889, 0.00500742, 0.00507869, 0.00514064, 0.00520026, 0.00515261", \
-            "0.00466812, 0.00476237, 0.00483838, 0.00491379, 0.00499391, 0.00506564, 0.00511796, 0.00514915", \
-            "0.00486515, 0.00487263, 0.00492099, 0.00498031, 0.0050533, 0.00513389, 0.00521407, 0.00529559", \
-            "0.00546577, 0.00533841, 0.00534433, 0.00537406, 0.005426, 0.0054968, 0.00558147, 0.00567811" \
+            "0.00511228, 0.00534816, 0.00545413, 0.00550679, 0.00552417, 0.00551501, 0.00553614, 0.0054926", \
+            "0.00501017, 0.00523449, 0.00534172, 0.00540912, 0.00544415, 0.00544458, 0.00541987, 0.00545366", \
+            "0.00494651, 0.00514102, 0.00523755, 0.00530959, 0.00536023, 0.00538612, 0.00543192, 0.00552921", \
+            "0.00484949, 0.00499943, 0.00508851, 0.00516683, 0.00523949, 0.00530259, 0.00537284, 0.00534442", \
+            "0.00482709, 0.00492123, 0.00499659, 0.00507147, 0.00515169, 0.00522327, 0.0052765, 0.00529344", \
+            "0.00502055, 0.0050289, 0.00507694, 0.00513561, 0.0052086, 0.00528828, 0.00536829, 0.00545068", \
+            "0.00561587, 0.00549209, 0.00549726, 0.00552612, 0.0055774, 0.00564794, 0.00573245, 0.00582887" \
           );
         }
         fall_power (POWER_8x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00825202, 0.00850395, 0.00857826, 0.00859716, 0.00859936, 0.00859706, 0.00859559, 0.00859642", \
-            "0.00808376, 0.00832447, 0.00840793, 0.00843915, 0.00844449, 0.00844417, 0.00843261, 0.00843174", \
-            "0.00800734, 0.00821933, 0.00830401, 0.0083458, 0.00836476, 0.008373, 0.00837282, 0.00837102", \
-            "0.00791141, 0.00807633, 0.0081655, 0.00822719, 0.00827144, 0.0083031, 0.0083181, 0.00831992", \
-            "0.00784864, 0.00798841, 0.00808142, 0.00815619, 0.00822072, 0.00827381, 0.00831055, 0.00832941", \
-            "0.00784092, 0.00794443, 0.00803196, 0.00811042, 0.00818651, 0.00825738, 0.00831652, 0.00835864", \
-            "0.00801973, 0.00800345, 0.00806029, 0.00812752, 0.00820754, 0.00829623, 0.00838194, 0.00844826", \
-            "0.00862384, 0.00843464, 0.0084368, 0.00847208, 0.00853531, 0.00862487, 0.00872593, 0.00881429" \
+            "0.00842876, 0.0086727, 0.00874737, 0.00876995, 0.00877351, 0.00876165, 0.00877113, 0.00877342", \
+            "0.00826666, 0.00850082, 0.0085845, 0.00861742, 0.0086239, 0.00862398, 0.00861419, 0.00861256", \
+            "0.00819108, 0.00839845, 0.00848315, 0.00852603, 0.00854534, 0.00855415, 0.00855448, 0.00855306", \
+            "0.00809799, 0.00825895, 0.00834694, 0.00840842, 0.00845196, 0.00848423, 0.00850044, 0.00850284", \
+            "0.00803837, 0.00817444, 0.00826541, 0.00833914, 0.00840253, 0.00845463, 0.00849009, 0.00850801", \
+            "0.00803162, 0.00813271, 0.00821847, 0.00829573, 0.00837041, 0.00843953, 0.00849796, 0.0085367", \
+            "0.00821156, 0.00819532, 0.00825063, 0.00831668, 0.00839544, 0.00848302, 0.00856729, 0.00863081", \
+            "0.00881475, 0.00862862, 0.00862927, 0.0086631, 0.00872474, 0.0088129, 0.00891294, 0.00899987" \
           );
         }
       }
@@ -315,23 +315,23 @@ library (plmuller_c2_1_slow_1p08V_125C) {
     pin (A) {
       direction : input;
       max_transition : 2.5074;
-      capacitance : 0.00338122;
-      rise_capacitance : 0.0033684;
-      rise_capacitance_range (0.00325855, 0.00353681);
-      fall_capacitance : 0.00339405;
-      fall_capacitance_range (0.00330861, 0.00347169);
+      capacitance : 0.00338548;
+      rise_capacitance : 0.00336594;
+      rise_capacitance_range (0.00324639, 0.00355298);
+      fall_capacitance : 0.00340501;
+      fall_capacitance_range (0.00329756, 0.00348089);
       internal_power () {
         when : "!B&!Q";
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00179828, -0.00179134, -0.00179019, -0.00178946, -0.00178872, -0.00178753, -0.00178591" \
+            "-0.00180062, -0.00180339, -0.00180357, -0.00180362, -0.00180324, -0.00180229, -0.0018008" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00181536, 0.00179469, 0.00179162, 0.00178899, 0.00178765, 0.00178682, 0.00178604" \
+            "0.00181905, 0.00180638, 0.00180406, 0.00180195, 0.00180066, 0.00179984, 0.00179901" \
           );
         }
       }
@@ -340,13 +340,13 @@ library (plmuller_c2_1_slow_1p08V_125C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00152771, -0.00158694, -0.00160286, -0.0016177, -0.00163106, -0.00164276, -0.00165364" \
+            "-0.00152172, -0.001591, -0.00160873, -0.00162468, -0.00163843, -0.0016504, -0.00166139" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00190895, 0.0019171, 0.00191767, 0.00191783, 0.00191838, 0.00191985, 0.00192177" \
+            "0.00194822, 0.00195327, 0.00195371, 0.00195362, 0.00195407, 0.00195544, 0.00195731" \
           );
         }
       }
@@ -354,23 +354,23 @@ library (plmuller_c2_1_slow_1p08V_125C) {
     pin (B) {
       direction : input;
       max_transition : 2.5074;
-      capacitance : 0.00321242;
-      rise_capacitance : 0.00319305;
-      rise_capacitance_range (0.00306894, 0.0033495);
-      fall_capacitance : 0.00323179;
-      fall_capacitance_range (0.00306588, 0.00346489);
+      capacitance : 0.00318138;
+      rise_capacitance : 0.00316173;
+      rise_capacitance_range (0.00303329, 0.00333195);
+      fall_capacitance : 0.00320103;
+      fall_capacitance_range (0.00303436, 0.00344344);
       internal_power () {
         when : "!A&!Q";
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00117067, -0.00116614, -0.00116495, -0.00116399, -0.00116307, -0.00116166, -0.00115961" \
+            "-0.0011724, -0.00117407, -0.00117389, -0.00117348, -0.0011728, -0.00117157, -0.00116959" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00141381, 0.0013775, 0.00137254, 0.00136875, 0.00136731, 0.00136691, 0.00136795" \
+            "0.00140661, 0.00138426, 0.00138096, 0.0013783, 0.0013771, 0.00137673, 0.00137764" \
           );
         }
       }
@@ -379,13 +379,13 @@ library (plmuller_c2_1_slow_1p08V_125C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00103106, -0.00104788, -0.0010526, -0.00105721, -0.0010612, -0.0010645, -0.00106702" \
+            "-0.00102495, -0.0010478, -0.00105373, -0.00105893, -0.00106303, -0.00106641, -0.00106895" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00139816, 0.00139608, 0.00139418, 0.00139379, 0.00139343, 0.00139312, 0.00139277" \
+            "0.00141858, 0.00142309, 0.00142232, 0.00142234, 0.00142221, 0.00142205, 0.00142177" \
           );
         }
       }

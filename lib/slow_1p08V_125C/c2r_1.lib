@@ -68,11 +68,11 @@ library (plmuller_c2r_1_slow_1p08V_125C) {
       when : "!A&B&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 547.793;
+      value : 547.79;
       when : "!A&B&RESET_B&!Q";
     }
     leakage_power () {
-      value : 721.716;
+      value : 721.719;
       when : "!A&B&RESET_B&Q";
     }
     leakage_power () {
@@ -80,15 +80,15 @@ library (plmuller_c2r_1_slow_1p08V_125C) {
       when : "A&!B&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 552.054;
+      value : 552.053;
       when : "A&!B&RESET_B&!Q";
     }
     leakage_power () {
-      value : 777.89;
+      value : 777.891;
       when : "A&!B&RESET_B&Q";
     }
     leakage_power () {
-      value : 538.559;
+      value : 538.558;
       when : "A&B&!RESET_B&!Q";
     }
     leakage_power () {
@@ -121,26 +121,26 @@ library (plmuller_c2r_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.279468, 0.351451, 0.407825, 0.480338, 0.595696, 0.786277, 1.10375, 1.63111", \
-            "0.308512, 0.380411, 0.436741, 0.509249, 0.624963, 0.815998, 1.13278, 1.65908", \
-            "0.33774, 0.409578, 0.465837, 0.538303, 0.654049, 0.845197, 1.16219, 1.68928", \
-            "0.397066, 0.468694, 0.524863, 0.597288, 0.713079, 0.904394, 1.22163, 1.74928", \
-            "0.509068, 0.582439, 0.63886, 0.711379, 0.827245, 1.01867, 1.33611, 1.86385", \
-            "0.68542, 0.766452, 0.825372, 0.899038, 1.01534, 1.20666, 1.52384, 2.05168", \
-            "0.938339, 1.03474, 1.09946, 1.17612, 1.2934, 1.48457, 1.8015, 2.32894" \
+            "0.288693, 0.360901, 0.41752, 0.490208, 0.605667, 0.796292, 1.1138, 1.6412", \
+            "0.317673, 0.389797, 0.446376, 0.519067, 0.634878, 0.82597, 1.14279, 1.66915", \
+            "0.346873, 0.418943, 0.475456, 0.548111, 0.663946, 0.855163, 1.17215, 1.69927", \
+            "0.406193, 0.478073, 0.534486, 0.607082, 0.722975, 0.914338, 1.23161, 1.75924", \
+            "0.519167, 0.592531, 0.649164, 0.721848, 0.8378, 1.02929, 1.34671, 1.87443", \
+            "0.698358, 0.779276, 0.838413, 0.912288, 1.02874, 1.22011, 1.53731, 2.06515", \
+            "0.956107, 1.05219, 1.11714, 1.1941, 1.31166, 1.50299, 1.81997, 2.34742" \
           );
         }
         rise_transition (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0775573, 0.140421, 0.204519, 0.297217, 0.455065, 0.724153, 1.17563, 1.92946", \
-            "0.0775095, 0.140365, 0.204451, 0.297131, 0.454995, 0.723942, 1.17543, 1.92952", \
-            "0.0774617, 0.140383, 0.204484, 0.29714, 0.454979, 0.72395, 1.17546, 1.92936", \
-            "0.0776014, 0.140528, 0.204631, 0.297203, 0.455002, 0.723953, 1.17543, 1.92931", \
-            "0.0833653, 0.143619, 0.206362, 0.298083, 0.455317, 0.724032, 1.17539, 1.92917", \
-            "0.101699, 0.158672, 0.217861, 0.306169, 0.460066, 0.726184, 1.17609, 1.92931", \
-            "0.134244, 0.189787, 0.24307, 0.324465, 0.471554, 0.732683, 1.17997, 1.93166" \
+            "0.079946, 0.142786, 0.206745, 0.299188, 0.456792, 0.7257, 1.17695, 1.93075", \
+            "0.0799007, 0.142728, 0.206682, 0.299106, 0.456723, 0.725517, 1.17694, 1.93095", \
+            "0.0799104, 0.142746, 0.20669, 0.299106, 0.456709, 0.725484, 1.17684, 1.93075", \
+            "0.0799724, 0.142879, 0.206809, 0.299189, 0.456728, 0.725438, 1.17689, 1.93063", \
+            "0.0853341, 0.145646, 0.208345, 0.299963, 0.457007, 0.725544, 1.17687, 1.9307", \
+            "0.103316, 0.160541, 0.219816, 0.308071, 0.46172, 0.727665, 1.17751, 1.93066", \
+            "0.135748, 0.191507, 0.244986, 0.326448, 0.47344, 0.734317, 1.18136, 1.93301" \
           );
         }
       }
@@ -154,26 +154,26 @@ library (plmuller_c2r_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.26579, 0.324689, 0.36669, 0.417274, 0.493512, 0.615271, 0.815284, 1.14647", \
-            "0.294683, 0.353527, 0.395561, 0.446167, 0.522705, 0.64481, 0.844459, 1.17489", \
-            "0.321604, 0.380319, 0.422356, 0.472996, 0.549574, 0.671735, 0.871463, 1.20234", \
-            "0.375758, 0.434369, 0.476436, 0.527146, 0.603818, 0.726077, 0.925997, 1.25712", \
-            "0.476644, 0.537503, 0.580253, 0.631315, 0.708231, 0.830659, 1.03069, 1.36191", \
-            "0.628828, 0.697456, 0.743797, 0.79757, 0.876474, 0.999898, 1.20002, 1.53096", \
-            "0.837037, 0.919361, 0.972419, 1.03133, 1.11436, 1.24017, 1.44105, 1.77207" \
+            "0.27334, 0.332449, 0.374757, 0.425633, 0.502141, 0.624071, 0.82416, 1.15533", \
+            "0.30224, 0.361301, 0.403641, 0.454538, 0.531341, 0.653618, 0.853323, 1.18375", \
+            "0.329157, 0.388109, 0.430443, 0.481368, 0.558211, 0.680525, 0.880341, 1.2112", \
+            "0.383343, 0.442168, 0.484534, 0.535529, 0.612465, 0.734897, 0.934868, 1.26601", \
+            "0.485067, 0.545966, 0.588928, 0.640253, 0.71742, 0.840004, 1.04006, 1.37132", \
+            "0.639505, 0.708072, 0.754646, 0.808697, 0.887886, 1.01152, 1.21172, 1.54265", \
+            "0.851473, 0.933604, 0.986917, 1.04617, 1.12959, 1.25573, 1.45681, 1.7879" \
           );
         }
         fall_transition (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0694803, 0.109654, 0.147032, 0.199379, 0.288232, 0.441608, 0.702965, 1.14314", \
-            "0.0694363, 0.109593, 0.146944, 0.199269, 0.288168, 0.44142, 0.702741, 1.14299", \
-            "0.0694849, 0.109616, 0.14698, 0.199285, 0.288164, 0.441456, 0.702784, 1.14299", \
-            "0.0696337, 0.109842, 0.147117, 0.199353, 0.288134, 0.441451, 0.702647, 1.143", \
-            "0.07631, 0.114296, 0.150212, 0.201315, 0.289151, 0.441867, 0.702909, 1.143", \
-            "0.0940153, 0.131136, 0.165352, 0.214077, 0.298711, 0.447714, 0.705592, 1.14367", \
-            "0.124741, 0.162388, 0.194152, 0.23911, 0.318437, 0.461496, 0.713886, 1.14825" \
+            "0.07137, 0.111616, 0.149025, 0.201256, 0.289927, 0.443, 0.703914, 1.14392", \
+            "0.0713211, 0.111549, 0.148935, 0.201154, 0.289817, 0.442898, 0.703933, 1.14397", \
+            "0.0713787, 0.111586, 0.148939, 0.201159, 0.289822, 0.442856, 0.703749, 1.14394", \
+            "0.0715327, 0.111808, 0.149091, 0.201224, 0.289819, 0.442837, 0.703873, 1.14388", \
+            "0.0778502, 0.115957, 0.151932, 0.202981, 0.290751, 0.443247, 0.703966, 1.14382", \
+            "0.0954659, 0.132765, 0.167065, 0.215773, 0.300334, 0.449058, 0.706523, 1.14454", \
+            "0.126148, 0.163947, 0.195901, 0.241005, 0.32024, 0.463042, 0.715392, 1.14943" \
           );
         }
       }
@@ -187,26 +187,26 @@ library (plmuller_c2r_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.276537, 0.348551, 0.40493, 0.4774, 0.592716, 0.783194, 1.10062, 1.62783", \
-            "0.303359, 0.375257, 0.431565, 0.504027, 0.619656, 0.810561, 1.12709, 1.65361", \
-            "0.332517, 0.404328, 0.460551, 0.532963, 0.648637, 0.83968, 1.1565, 1.68349", \
-            "0.393626, 0.465164, 0.521271, 0.593631, 0.709343, 0.900573, 1.21771, 1.7452", \
-            "0.512864, 0.586251, 0.642527, 0.714878, 0.830545, 1.02183, 1.3391, 1.86671", \
-            "0.692116, 0.775507, 0.834368, 0.907777, 1.02391, 1.2151, 1.5319, 2.05943", \
-            "0.937042, 1.03981, 1.10607, 1.1826, 1.29909, 1.48961, 1.80639, 2.3339" \
+            "0.285324, 0.357572, 0.41419, 0.486829, 0.602262, 0.792792, 1.11025, 1.63745", \
+            "0.312257, 0.384385, 0.440943, 0.51359, 0.629309, 0.82028, 1.1368, 1.66337", \
+            "0.341398, 0.413448, 0.469923, 0.542518, 0.658292, 0.849384, 1.16623, 1.69324", \
+            "0.402446, 0.474232, 0.530584, 0.603118, 0.718936, 0.910197, 1.22737, 1.75487", \
+            "0.52273, 0.596103, 0.652587, 0.725108, 0.840894, 1.03223, 1.34951, 1.8771", \
+            "0.705434, 0.788634, 0.847755, 0.921408, 1.0377, 1.22889, 1.54578, 2.07327", \
+            "0.955408, 1.05787, 1.12441, 1.20132, 1.31815, 1.50885, 1.82569, 2.35318" \
           );
         }
         rise_transition (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0775932, 0.140424, 0.204597, 0.297261, 0.455144, 0.724137, 1.17575, 1.9295", \
-            "0.0774708, 0.140392, 0.20451, 0.297175, 0.455029, 0.724037, 1.17552, 1.9294", \
-            "0.0774395, 0.140401, 0.204533, 0.297172, 0.454999, 0.723997, 1.17551, 1.92935", \
-            "0.0776613, 0.140577, 0.204657, 0.297222, 0.455, 0.72395, 1.17537, 1.92932", \
-            "0.0857547, 0.144517, 0.206797, 0.298239, 0.455361, 0.72398, 1.17535, 1.92918", \
-            "0.110916, 0.164065, 0.220953, 0.308067, 0.461174, 0.726802, 1.17631, 1.92917", \
-            "0.149149, 0.203565, 0.252733, 0.330142, 0.474227, 0.734085, 1.18129, 1.93263" \
+            "0.0799577, 0.142795, 0.206792, 0.299254, 0.45687, 0.7257, 1.17713, 1.93082", \
+            "0.0799258, 0.142756, 0.206704, 0.299139, 0.45676, 0.725532, 1.17694, 1.93089", \
+            "0.0799178, 0.142766, 0.206711, 0.299142, 0.456726, 0.72546, 1.17688, 1.93079", \
+            "0.0799698, 0.14288, 0.206857, 0.299219, 0.456732, 0.725449, 1.17689, 1.93067", \
+            "0.0873397, 0.146408, 0.208728, 0.300131, 0.457062, 0.72554, 1.17686, 1.93068", \
+            "0.112314, 0.165843, 0.222849, 0.309944, 0.462785, 0.728218, 1.17767, 1.93066", \
+            "0.150724, 0.205292, 0.254741, 0.332214, 0.476118, 0.73569, 1.1826, 1.934" \
           );
         }
       }
@@ -220,26 +220,26 @@ library (plmuller_c2r_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.281212, 0.340276, 0.382311, 0.432859, 0.508984, 0.630497, 0.830761, 1.16179", \
-            "0.307424, 0.366324, 0.408379, 0.458965, 0.535418, 0.657384, 0.856747, 1.18713", \
-            "0.33575, 0.394484, 0.436507, 0.487116, 0.563626, 0.685683, 0.88529, 1.21601", \
-            "0.395716, 0.454232, 0.49626, 0.546941, 0.623569, 0.745763, 0.945568, 1.27669", \
-            "0.5119, 0.572521, 0.61512, 0.666204, 0.743202, 0.865722, 1.06579, 1.39706", \
-            "0.680954, 0.751913, 0.79851, 0.852122, 0.930801, 1.05432, 1.25449, 1.58563", \
-            "0.898368, 0.986936, 1.04229, 1.10203, 1.18477, 1.30971, 1.5101, 1.84138" \
+            "0.288, 0.34725, 0.389579, 0.440413, 0.516806, 0.638494, 0.838806, 1.16981", \
+            "0.314346, 0.373458, 0.415813, 0.466687, 0.543406, 0.665525, 0.864947, 1.19535", \
+            "0.342701, 0.401655, 0.443981, 0.494879, 0.571656, 0.693873, 0.893531, 1.22427", \
+            "0.402669, 0.461401, 0.503725, 0.554688, 0.63158, 0.753942, 0.953813, 1.28489", \
+            "0.519855, 0.58043, 0.623263, 0.674601, 0.75183, 0.874483, 1.07459, 1.40586", \
+            "0.691902, 0.76274, 0.809574, 0.863481, 0.942461, 1.06619, 1.26637, 1.59746", \
+            "0.913618, 1.00202, 1.05768, 1.1178, 1.201, 1.32632, 1.5269, 1.85819" \
           );
         }
         fall_transition (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0695412, 0.109613, 0.147043, 0.199423, 0.288343, 0.441637, 0.703012, 1.14317", \
-            "0.0694541, 0.10959, 0.146961, 0.19931, 0.288215, 0.441531, 0.702894, 1.1431", \
-            "0.0694427, 0.109635, 0.146978, 0.199298, 0.28814, 0.44152, 0.702813, 1.14302", \
-            "0.069614, 0.109847, 0.147165, 0.199409, 0.288167, 0.441512, 0.702774, 1.14284", \
-            "0.0772576, 0.114173, 0.149902, 0.201085, 0.289099, 0.441831, 0.7029, 1.14298", \
-            "0.102679, 0.13686, 0.168802, 0.215923, 0.299654, 0.448222, 0.705967, 1.14374", \
-            "0.140803, 0.17764, 0.206429, 0.247534, 0.322842, 0.463249, 0.714951, 1.14954" \
+            "0.0714664, 0.111597, 0.148988, 0.201295, 0.289992, 0.443076, 0.704123, 1.14421", \
+            "0.0713344, 0.111559, 0.14895, 0.20119, 0.289889, 0.442935, 0.703909, 1.14395", \
+            "0.0713246, 0.11159, 0.148974, 0.201182, 0.289841, 0.442831, 0.703942, 1.14385", \
+            "0.0715376, 0.111833, 0.149109, 0.201253, 0.289863, 0.442824, 0.703746, 1.14379", \
+            "0.078557, 0.115734, 0.15163, 0.202788, 0.290694, 0.443256, 0.703878, 1.14388", \
+            "0.103993, 0.138376, 0.170513, 0.217647, 0.301266, 0.449577, 0.706844, 1.14465", \
+            "0.142354, 0.179372, 0.208337, 0.249576, 0.32488, 0.464929, 0.716114, 1.15047" \
           );
         }
       }
@@ -253,26 +253,26 @@ library (plmuller_c2r_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.284506, 0.356537, 0.412894, 0.48529, 0.600399, 0.790606, 1.10761, 1.63466", \
-            "0.31577, 0.387692, 0.444032, 0.516505, 0.632079, 0.822857, 1.13902, 1.66437", \
-            "0.341527, 0.413372, 0.469625, 0.542045, 0.657697, 0.848686, 1.16553, 1.69256", \
-            "0.386478, 0.458051, 0.514214, 0.586616, 0.702356, 0.893549, 1.21068, 1.73813", \
-            "0.461431, 0.535056, 0.591947, 0.664537, 0.780338, 0.97163, 1.28885, 1.8164", \
-            "0.575957, 0.654394, 0.713091, 0.786969, 0.903599, 1.09551, 1.41272, 1.94024", \
-            "0.736081, 0.825528, 0.888748, 0.965328, 1.0833, 1.27528, 1.59274, 2.1207" \
+            "0.293084, 0.365357, 0.421943, 0.494471, 0.609564, 0.799647, 1.11652, 1.64348", \
+            "0.324442, 0.396595, 0.45317, 0.525783, 0.641367, 0.832054, 1.14812, 1.67335", \
+            "0.35029, 0.422365, 0.478841, 0.551405, 0.667079, 0.857995, 1.1747, 1.70161", \
+            "0.395338, 0.467112, 0.52348, 0.596019, 0.711805, 0.902969, 1.21998, 1.74736", \
+            "0.470819, 0.544584, 0.6016, 0.674325, 0.7902, 0.981504, 1.29869, 1.82612", \
+            "0.586965, 0.665385, 0.72426, 0.798272, 0.914951, 1.10683, 1.42399, 1.95148", \
+            "0.750307, 0.839439, 0.902804, 0.979572, 1.09768, 1.28973, 1.6071, 2.13498" \
           );
         }
         rise_transition (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0775489, 0.140357, 0.204467, 0.297151, 0.455037, 0.724024, 1.17553, 1.92947", \
-            "0.077445, 0.140375, 0.204495, 0.297154, 0.45499, 0.724001, 1.17551, 1.9294", \
-            "0.0775522, 0.140383, 0.204523, 0.297164, 0.454999, 0.723943, 1.17547, 1.9294", \
-            "0.0777449, 0.140598, 0.204683, 0.297243, 0.455046, 0.72397, 1.17548, 1.92938", \
-            "0.0823472, 0.14409, 0.207067, 0.298681, 0.455525, 0.724069, 1.17548, 1.92931", \
-            "0.0929234, 0.153733, 0.215238, 0.304971, 0.460086, 0.726731, 1.1767, 1.92939", \
-            "0.117246, 0.176778, 0.234765, 0.320098, 0.470044, 0.732504, 1.18031, 1.9322" \
+            "0.079882, 0.142689, 0.206708, 0.299163, 0.456777, 0.725521, 1.1769, 1.93085", \
+            "0.0799197, 0.142742, 0.206683, 0.29913, 0.456727, 0.725499, 1.17696, 1.9308", \
+            "0.0798762, 0.142719, 0.206737, 0.299175, 0.456738, 0.725534, 1.17691, 1.93077", \
+            "0.080054, 0.142962, 0.206898, 0.299261, 0.456783, 0.725525, 1.17688, 1.93078", \
+            "0.0845658, 0.146307, 0.209147, 0.300571, 0.45723, 0.725613, 1.17694, 1.93068", \
+            "0.094896, 0.155763, 0.217164, 0.306705, 0.461618, 0.728117, 1.17803, 1.93086", \
+            "0.118719, 0.17843, 0.236503, 0.321838, 0.471673, 0.733813, 1.18137, 1.93327" \
           );
         }
       }
@@ -284,26 +284,26 @@ library (plmuller_c2r_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.173094, 0.218177, 0.25327, 0.298706, 0.371198, 0.491215, 0.691439, 1.02384", \
-            "0.207435, 0.252658, 0.287914, 0.333424, 0.406249, 0.526609, 0.725943, 1.05736", \
-            "0.242827, 0.287971, 0.323343, 0.368953, 0.441891, 0.562396, 0.762139, 1.09422", \
-            "0.314832, 0.36004, 0.395529, 0.441262, 0.514316, 0.634952, 0.834761, 1.16678", \
-            "0.439248, 0.48864, 0.525092, 0.571159, 0.64418, 0.764739, 0.964709, 1.29716", \
-            "0.615631, 0.675151, 0.715296, 0.763364, 0.837302, 0.957916, 1.15747, 1.48932", \
-            "0.855531, 0.931067, 0.978634, 1.03155, 1.10817, 1.22942, 1.42897, 1.76069" \
+            "0.177337, 0.222372, 0.257485, 0.302919, 0.375356, 0.495314, 0.695475, 1.02783", \
+            "0.21169, 0.256905, 0.292213, 0.337727, 0.410495, 0.530773, 0.730059, 1.06136", \
+            "0.24706, 0.292217, 0.327654, 0.373288, 0.446168, 0.566599, 0.766271, 1.09824", \
+            "0.319072, 0.364319, 0.399897, 0.445667, 0.518705, 0.639265, 0.839003, 1.17094", \
+            "0.444791, 0.494056, 0.530574, 0.576701, 0.649724, 0.770227, 0.970144, 1.30247", \
+            "0.623591, 0.682924, 0.723213, 0.771416, 0.845422, 0.965972, 1.16545, 1.49722", \
+            "0.866839, 0.942196, 0.989986, 1.04317, 1.12004, 1.24137, 1.44083, 1.7724" \
           );
         }
         fall_transition (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0476951, 0.0861599, 0.126324, 0.183804, 0.279801, 0.439928, 0.705878, 1.14825", \
-            "0.047739, 0.0861175, 0.126246, 0.18375, 0.27977, 0.439967, 0.705749, 1.14836", \
-            "0.0477737, 0.0862011, 0.12628, 0.183727, 0.279756, 0.439968, 0.705719, 1.14828", \
-            "0.0489837, 0.0863847, 0.12629, 0.183623, 0.279628, 0.439774, 0.705651, 1.14832", \
-            "0.061866, 0.0944859, 0.131083, 0.186227, 0.280609, 0.439897, 0.705617, 1.14812", \
-            "0.0853223, 0.116033, 0.148298, 0.199361, 0.289329, 0.444313, 0.707385, 1.14863", \
-            "0.120137, 0.152328, 0.181699, 0.227025, 0.310457, 0.459653, 0.717165, 1.15409" \
+            "0.0490624, 0.0875167, 0.127531, 0.184863, 0.280914, 0.441239, 0.707228, 1.14955", \
+            "0.0490813, 0.0874631, 0.127453, 0.184793, 0.280879, 0.441234, 0.707179, 1.14975", \
+            "0.049196, 0.0875394, 0.127458, 0.184781, 0.280856, 0.441183, 0.707156, 1.14959", \
+            "0.0502802, 0.0877382, 0.127508, 0.184689, 0.280707, 0.441087, 0.70705, 1.14972", \
+            "0.0628559, 0.0955175, 0.132084, 0.187157, 0.281652, 0.441162, 0.707006, 1.14958", \
+            "0.086338, 0.117199, 0.149427, 0.20036, 0.290253, 0.445339, 0.708606, 1.15009", \
+            "0.121291, 0.153709, 0.183125, 0.22834, 0.311696, 0.460892, 0.718479, 1.15525" \
           );
         }
       }
@@ -313,26 +313,26 @@ library (plmuller_c2r_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00577068, 0.00593811, 0.00605969, 0.00615894, 0.00623073, 0.00627328, 0.00631411, 0.00634052", \
-            "0.00566886, 0.0058336, 0.00595302, 0.00605445, 0.00613675, 0.0061878, 0.00620302, 0.00619356", \
-            "0.00562238, 0.00578082, 0.00589117, 0.00598817, 0.00607345, 0.00613356, 0.00616234, 0.00620213", \
-            "0.00556863, 0.0056946, 0.0057881, 0.00587723, 0.00596806, 0.00605224, 0.00613131, 0.00624519", \
-            "0.00551679, 0.00559647, 0.00567355, 0.0057549, 0.0058472, 0.00593614, 0.00599148, 0.00600622", \
-            "0.00563995, 0.00563067, 0.0056747, 0.0057337, 0.00581233, 0.00590398, 0.00600084, 0.00610392", \
-            "0.00614805, 0.00599456, 0.00598762, 0.0060087, 0.00605688, 0.00612846, 0.00621871, 0.00633065" \
+            "0.00614202, 0.00630173, 0.00642104, 0.00651977, 0.0066098, 0.00668145, 0.00677365, 0.00682262", \
+            "0.00601756, 0.00617649, 0.00629364, 0.00639528, 0.00648223, 0.00653865, 0.00656643, 0.00656874", \
+            "0.00596808, 0.00612155, 0.00623039, 0.0063276, 0.00641591, 0.00648125, 0.00651495, 0.00656003", \
+            "0.00591241, 0.00603609, 0.0061284, 0.0062172, 0.00630987, 0.00639345, 0.0064742, 0.00658689", \
+            "0.00585761, 0.00593622, 0.00601212, 0.00609304, 0.00618522, 0.00627518, 0.00633545, 0.00635872", \
+            "0.00597308, 0.00596654, 0.00601003, 0.00606848, 0.0061469, 0.00623871, 0.00633617, 0.00644022", \
+            "0.00647093, 0.00632567, 0.00631862, 0.00633917, 0.00638681, 0.00645779, 0.00654757, 0.00665939" \
           );
         }
         fall_power (POWER_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00948239, 0.00968472, 0.00978519, 0.00984645, 0.00989766, 0.00993533, 0.00996137, 0.00998973", \
-            "0.0094224, 0.0096222, 0.00972913, 0.00979668, 0.00984221, 0.00987453, 0.00988715, 0.00990671", \
-            "0.0093842, 0.00956964, 0.00967568, 0.00974886, 0.00980192, 0.00984143, 0.00987813, 0.00989478", \
-            "0.00932803, 0.00947929, 0.00958272, 0.00966569, 0.00973517, 0.00979219, 0.00984213, 0.00987542", \
-            "0.00929641, 0.00939115, 0.00948329, 0.00957105, 0.00965849, 0.00974174, 0.00982282, 0.00989041", \
-            "0.00944627, 0.00943481, 0.00949336, 0.0095655, 0.00965279, 0.00975013, 0.0098564, 0.00995176", \
-            "0.00998419, 0.00980507, 0.00980366, 0.00983745, 0.00990061, 0.00999293, 0.0101106, 0.0102333" \
+            "0.00963642, 0.00983318, 0.00993197, 0.00999366, 0.0100315, 0.0100461, 0.0100325, 0.0100473", \
+            "0.00959563, 0.00978856, 0.00989381, 0.00996129, 0.010004, 0.0100317, 0.0100366, 0.0100479", \
+            "0.00955926, 0.00973871, 0.00984305, 0.00991575, 0.00996702, 0.0100036, 0.0100354, 0.0100452", \
+            "0.00950438, 0.0096511, 0.00975231, 0.00983421, 0.00990183, 0.00995656, 0.0100035, 0.0100338", \
+            "0.00947063, 0.00956399, 0.00965405, 0.00974029, 0.00982593, 0.0099069, 0.00998471, 0.0100485", \
+            "0.00961729, 0.00960727, 0.00966409, 0.0097346, 0.00982014, 0.0099155, 0.0100191, 0.0101121", \
+            "0.0101485, 0.00997576, 0.00997322, 0.0100055, 0.0100667, 0.0101567, 0.0102717, 0.0103919" \
           );
         }
       }
@@ -342,26 +342,26 @@ library (plmuller_c2r_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00625942, 0.00642669, 0.00654567, 0.00663585, 0.00669592, 0.00671575, 0.00673176, 0.00673354", \
-            "0.00616793, 0.00633158, 0.00644699, 0.00654084, 0.00661048, 0.00664099, 0.0066401, 0.00662655", \
-            "0.00610963, 0.00626444, 0.00636819, 0.00645664, 0.00653108, 0.00657603, 0.00659186, 0.00659948", \
-            "0.00604367, 0.00615737, 0.00624168, 0.00632226, 0.00640377, 0.00647959, 0.00654463, 0.00663605", \
-            "0.00602306, 0.006075, 0.00613955, 0.00621062, 0.00629284, 0.00637437, 0.00641776, 0.0064176", \
-            "0.00623854, 0.00618534, 0.00621349, 0.00626016, 0.00632806, 0.00641133, 0.00649711, 0.00658118", \
-            "0.00689459, 0.00667429, 0.00664531, 0.00665104, 0.00668493, 0.00674481, 0.00682319, 0.00691915" \
+            "0.00662101, 0.00677995, 0.00689655, 0.00698673, 0.00705901, 0.00709912, 0.00714614, 0.00715792", \
+            "0.00651611, 0.00667392, 0.00678718, 0.00688157, 0.00695477, 0.00699087, 0.0069953, 0.00699369", \
+            "0.00645614, 0.00660635, 0.00670902, 0.00679802, 0.00687473, 0.00692267, 0.00694253, 0.00695042", \
+            "0.00638905, 0.00650145, 0.00658511, 0.00666493, 0.00674806, 0.006823, 0.00688881, 0.00697835", \
+            "0.00636508, 0.00641724, 0.00648093, 0.00655135, 0.00663346, 0.00671445, 0.00676411, 0.00677286", \
+            "0.00657343, 0.00652456, 0.00655228, 0.0065983, 0.00666609, 0.00674934, 0.00683481, 0.00692025", \
+            "0.00721989, 0.00701016, 0.00698118, 0.00698616, 0.00701929, 0.00707849, 0.00715658, 0.00725173" \
           );
         }
         fall_power (POWER_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00942209, 0.009633, 0.0097341, 0.00978413, 0.00980551, 0.00980996, 0.0098183, 0.00982667", \
-            "0.00928097, 0.00948591, 0.00959337, 0.00965299, 0.00968036, 0.00968858, 0.00968594, 0.00968581", \
-            "0.00920273, 0.00938929, 0.00949245, 0.00955815, 0.00959567, 0.00961238, 0.00962075, 0.00961678", \
-            "0.00911369, 0.00925339, 0.00934777, 0.00942271, 0.00948103, 0.00951996, 0.00954615, 0.00955807", \
-            "0.00904176, 0.00911426, 0.00919784, 0.00928079, 0.0093642, 0.00943899, 0.00950055, 0.00954317", \
-            "0.00923192, 0.00916661, 0.00920645, 0.00926691, 0.00934507, 0.0094344, 0.00952568, 0.00960518", \
-            "0.00988506, 0.00962266, 0.00958975, 0.00960205, 0.00964806, 0.00972359, 0.00982051, 0.0099185" \
+            "0.00955486, 0.0097596, 0.00985819, 0.00990863, 0.00992114, 0.00990984, 0.00988994, 0.0098896", \
+            "0.00943172, 0.00962922, 0.00973437, 0.00979366, 0.00981944, 0.00982468, 0.00981657, 0.00980998", \
+            "0.00935605, 0.00953623, 0.00963745, 0.00970253, 0.00973875, 0.00975379, 0.00975853, 0.00975025", \
+            "0.00926883, 0.00940429, 0.00949658, 0.0095703, 0.0096269, 0.00966414, 0.00968769, 0.0096973", \
+            "0.00920032, 0.00927031, 0.00935125, 0.00943192, 0.00951273, 0.00958483, 0.00964281, 0.00968215", \
+            "0.00938939, 0.00932657, 0.0093645, 0.00942289, 0.00949886, 0.00958563, 0.00967358, 0.00974969", \
+            "0.0100396, 0.0097849, 0.00975073, 0.00976088, 0.00980471, 0.00987762, 0.00997159, 0.0100667" \
           );
         }
       }
@@ -371,26 +371,26 @@ library (plmuller_c2r_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00631836, 0.00648785, 0.0066074, 0.00669318, 0.00673455, 0.00672564, 0.00670778, 0.00668523", \
-            "0.00624985, 0.00641564, 0.00653432, 0.00662865, 0.00668788, 0.00669416, 0.00666797, 0.00662144", \
-            "0.00621843, 0.00637679, 0.00648457, 0.00657371, 0.00664072, 0.00666484, 0.00665537, 0.00660841", \
-            "0.00617706, 0.00629382, 0.00638528, 0.00647087, 0.00655159, 0.00661476, 0.0066589, 0.00671626", \
-            "0.00611048, 0.00620907, 0.00629589, 0.006383, 0.00647522, 0.00655481, 0.00658949, 0.00658422", \
-            "0.00621432, 0.00626347, 0.00633129, 0.00640672, 0.00649695, 0.0065907, 0.00667554, 0.00674781", \
-            "0.00672203, 0.00666139, 0.00668989, 0.00673811, 0.00680901, 0.00689727, 0.00699472, 0.0070955" \
+            "0.00668027, 0.00684089, 0.00695578, 0.00703302, 0.00706767, 0.00705162, 0.0070365, 0.00700425", \
+            "0.00659965, 0.00675895, 0.00687374, 0.00696168, 0.00701106, 0.00700287, 0.00695889, 0.00689834", \
+            "0.00656712, 0.00671914, 0.00682204, 0.00690491, 0.00696191, 0.0069713, 0.00694521, 0.00687667", \
+            "0.00652314, 0.00663011, 0.00671422, 0.00679311, 0.00686646, 0.00691699, 0.00694247, 0.00698561", \
+            "0.00643316, 0.00652463, 0.00660691, 0.00668968, 0.0067767, 0.00685056, 0.00687609, 0.00685248", \
+            "0.00651879, 0.00656531, 0.00663031, 0.00670304, 0.00679022, 0.00687997, 0.00695997, 0.00702363", \
+            "0.00700809, 0.00695103, 0.00697801, 0.0070246, 0.00709385, 0.00717898, 0.0072716, 0.00736916" \
           );
         }
         fall_power (POWER_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0101198, 0.0103488, 0.0103792, 0.0103799, 0.0103965, 0.010399, 0.010434, 0.0104805", \
-            "0.0099851, 0.0102401, 0.0103021, 0.0103201, 0.0103228, 0.0103219, 0.0103242, 0.0102995", \
-            "0.009912, 0.0101458, 0.0102296, 0.0102709, 0.0102907, 0.0103009, 0.0103114, 0.0102882", \
-            "0.00981916, 0.0100286, 0.0101339, 0.0102083, 0.0102619, 0.010295, 0.0103248, 0.0103607", \
-            "0.00985716, 0.0100044, 0.0101074, 0.0101985, 0.0102838, 0.0103571, 0.0104275, 0.0105072", \
-            "0.0101773, 0.0102129, 0.0102867, 0.0103689, 0.010463, 0.0105602, 0.0106549, 0.0107397", \
-            "0.0110344, 0.0108942, 0.0109107, 0.010958, 0.0110334, 0.0111328, 0.0112481, 0.0113632" \
+            "0.010413, 0.0106134, 0.0106134, 0.0105968, 0.0105892, 0.0105783, 0.0105807, 0.0106358", \
+            "0.0102868, 0.0105182, 0.01056, 0.0105592, 0.0105405, 0.010522, 0.0105052, 0.0104775", \
+            "0.0102124, 0.0104251, 0.0104931, 0.0105183, 0.0105186, 0.01051, 0.0105035, 0.0104722", \
+            "0.0101087, 0.0103025, 0.0103972, 0.0104602, 0.0104984, 0.0105142, 0.0105246, 0.0105441", \
+            "0.0101315, 0.0102699, 0.0103664, 0.0104502, 0.0105254, 0.010585, 0.0106389, 0.0107037", \
+            "0.0104361, 0.0104692, 0.0105387, 0.0106161, 0.0107039, 0.0107924, 0.0108742, 0.0109445", \
+            "0.011278, 0.0111419, 0.0111557, 0.0111997, 0.0112707, 0.0113642, 0.0114714, 0.0115759" \
           );
         }
       }
@@ -398,23 +398,23 @@ library (plmuller_c2r_1_slow_1p08V_125C) {
     pin (A) {
       direction : input;
       max_transition : 2.5074;
-      capacitance : 0.00324917;
-      rise_capacitance : 0.00323529;
-      rise_capacitance_range (0.00305919, 0.0034381);
-      fall_capacitance : 0.00326305;
-      fall_capacitance_range (0.00311994, 0.0034127);
+      capacitance : 0.00320061;
+      rise_capacitance : 0.00318518;
+      rise_capacitance_range (0.00297753, 0.0034102);
+      fall_capacitance : 0.00321605;
+      fall_capacitance_range (0.00304561, 0.00343671);
       internal_power () {
         when : "!B&!RESET_B&!Q";
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00173639, -0.00174016, -0.00174052, -0.00174091, -0.00174104, -0.00174114, -0.00174142" \
+            "-0.00170433, -0.00174254, -0.00174654, -0.00174909, -0.0017504, -0.00175111, -0.00175168" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00172762, 0.00172757, 0.00172733, 0.00172697, 0.00172691, 0.00172694, 0.00172706" \
+            "0.00170361, 0.00173416, 0.00173725, 0.00173886, 0.00173994, 0.00174054, 0.00174097" \
           );
         }
       }
@@ -423,13 +423,13 @@ library (plmuller_c2r_1_slow_1p08V_125C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00167821, -0.00168062, -0.0016808, -0.00168081, -0.00168046, -0.00167934, -0.00167769" \
+            "-0.00169508, -0.00169725, -0.00169741, -0.00169743, -0.00169708, -0.00169597, -0.00169438" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00170438, 0.00168523, 0.00168237, 0.00168018, 0.00167874, 0.00167798, 0.00167722" \
+            "0.00168327, 0.00169322, 0.0016932, 0.00169262, 0.001692, 0.00169158, 0.00169094" \
           );
         }
       }
@@ -438,13 +438,13 @@ library (plmuller_c2r_1_slow_1p08V_125C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00142048, -0.00143065, -0.00143279, -0.00143302, -0.00142962, -0.00141908, -0.00139671" \
+            "-0.00134958, -0.00139411, -0.00139974, -0.00140181, -0.0013991, -0.00138757, -0.0013641" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00186784, 0.00186916, 0.00187104, 0.0018745, 0.00188246, 0.00189796, 0.00192518" \
+            "0.00184396, 0.00187605, 0.0018812, 0.00188652, 0.00189543, 0.00191124, 0.00193846" \
           );
         }
       }
@@ -453,13 +453,13 @@ library (plmuller_c2r_1_slow_1p08V_125C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00150723, -0.00157819, -0.00159571, -0.00161149, -0.00162504, -0.00163706, -0.00164794" \
+            "-0.00147007, -0.00157635, -0.00159789, -0.00161604, -0.00163092, -0.00164357, -0.00165478" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00191512, 0.00192205, 0.00192069, 0.00192097, 0.00192147, 0.00192259, 0.00192425" \
+            "0.00195215, 0.00195917, 0.00195739, 0.00195763, 0.00195804, 0.00195917, 0.00196076" \
           );
         }
       }
@@ -467,23 +467,23 @@ library (plmuller_c2r_1_slow_1p08V_125C) {
     pin (B) {
       direction : input;
       max_transition : 2.5074;
-      capacitance : 0.00310741;
-      rise_capacitance : 0.00309438;
-      rise_capacitance_range (0.00289655, 0.00336271);
-      fall_capacitance : 0.00312044;
-      fall_capacitance_range (0.00294166, 0.00347969);
+      capacitance : 0.00303692;
+      rise_capacitance : 0.00302065;
+      rise_capacitance_range (0.00279889, 0.00330101);
+      fall_capacitance : 0.00305318;
+      fall_capacitance_range (0.00286475, 0.00341611);
       internal_power () {
         when : "!A&!RESET_B&!Q";
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00132926, -0.00133228, -0.00133203, -0.00133168, -0.00133089, -0.00132964, -0.00132751" \
+            "-0.0013018, -0.00132882, -0.00133115, -0.00133234, -0.00133238, -0.00133157, -0.00132972" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00140348, 0.00140637, 0.00140717, 0.00140782, 0.00140888, 0.00141042, 0.00141286" \
+            "0.00139103, 0.00141441, 0.00141709, 0.00141866, 0.00142008, 0.00142159, 0.00142386" \
           );
         }
       }
@@ -492,13 +492,13 @@ library (plmuller_c2r_1_slow_1p08V_125C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00115868, -0.00116024, -0.00116011, -0.00115978, -0.00115914, -0.001158, -0.0011561" \
+            "-0.00116974, -0.00117104, -0.0011709, -0.00117057, -0.00116992, -0.00116882, -0.00116698" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00141047, 0.00137452, 0.00136981, 0.00136688, 0.00136511, 0.00136464, 0.00136552" \
+            "0.00138673, 0.00137912, 0.00137737, 0.00137597, 0.00137494, 0.00137466, 0.00137546" \
           );
         }
       }
@@ -507,13 +507,13 @@ library (plmuller_c2r_1_slow_1p08V_125C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00101344, -0.00102507, -0.00102743, -0.00102656, -0.00102076, -0.00100668, -0.000979758" \
+            "-0.000949328, -0.000983728, -0.000988249, -0.000988718, -0.000982834, -0.000968423, -0.000940691" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00135857, 0.0013618, 0.00136473, 0.00137001, 0.00138122, 0.00140267, 0.00143887" \
+            "0.001339, 0.00136394, 0.00136915, 0.00137563, 0.00138737, 0.00140872, 0.00144444" \
           );
         }
       }
@@ -522,13 +522,13 @@ library (plmuller_c2r_1_slow_1p08V_125C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00101258, -0.00103792, -0.00104385, -0.00104892, -0.00105313, -0.00105654, -0.00105918" \
+            "-0.000984833, -0.00103405, -0.00104254, -0.00104906, -0.00105398, -0.00105775, -0.00106055" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00138682, 0.00139205, 0.00139149, 0.00139138, 0.00139132, 0.00139119, 0.00139101" \
+            "0.00141674, 0.00142234, 0.0014215, 0.00142148, 0.00142139, 0.00142127, 0.0014211" \
           );
         }
       }
@@ -536,23 +536,23 @@ library (plmuller_c2r_1_slow_1p08V_125C) {
     pin (RESET_B) {
       direction : input;
       max_transition : 2.5074;
-      capacitance : 0.00267685;
-      rise_capacitance : 0.00270677;
-      rise_capacitance_range (0.00263084, 0.00275612);
-      fall_capacitance : 0.00264694;
-      fall_capacitance_range (0.00262785, 0.00269415);
+      capacitance : 0.00268702;
+      rise_capacitance : 0.00271675;
+      rise_capacitance_range (0.00263981, 0.00278521);
+      fall_capacitance : 0.00265729;
+      fall_capacitance_range (0.00257912, 0.00273884);
       internal_power () {
         when : "!A&!B&!Q";
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.0010066, -0.0010088, -0.00100888, -0.00100896, -0.00100898, -0.00100909, -0.00100909" \
+            "-0.000974627, -0.000998748, -0.00100117, -0.00100262, -0.0010034, -0.00100388, -0.00100409" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00101693, 0.00101046, 0.00100904, 0.00100866, 0.00100968, 0.00101263, 0.00101793" \
+            "0.00101254, 0.00100623, 0.00100491, 0.00100459, 0.0010056, 0.00100848, 0.00101358" \
           );
         }
       }
@@ -561,13 +561,13 @@ library (plmuller_c2r_1_slow_1p08V_125C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00088982, -0.000889995, -0.000889129, -0.000887522, -0.000884463, -0.000879918, -0.000873966" \
+            "-0.000859368, -0.00088162, -0.000883137, -0.000882935, -0.000880706, -0.000876606, -0.000870907" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00101547, 0.00100974, 0.00100859, 0.00100869, 0.00101009, 0.00101332, 0.0010182" \
+            "0.000989282, 0.0010033, 0.00100421, 0.00100547, 0.00100747, 0.00101095, 0.0010159" \
           );
         }
       }
@@ -576,13 +576,13 @@ library (plmuller_c2r_1_slow_1p08V_125C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.0009079, -0.000908976, -0.000909097, -0.000909268, -0.000909243, -0.000909228, -0.000909371" \
+            "-0.00087537, -0.000898448, -0.00090092, -0.000902468, -0.00090321, -0.000903576, -0.000903917" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00100229, 0.000995983, 0.000994097, 0.0009924, 0.000990951, 0.000989814, 0.000988767" \
+            "0.00097614, 0.000989574, 0.000989775, 0.000989255, 0.00098846, 0.000987626, 0.000986717" \
           );
         }
       }

@@ -66,29 +66,29 @@ library (plmuller_c2_1_typ_1p20V_25C) {
   cell (c2_1) {
     area : 19.9584;
     cell_footprint : "c2";
-    cell_leakage_power : 109.478;
+    cell_leakage_power : 109.479;
     leakage_power () {
       value : 111.128;
       when : "!A&!B&!Q";
     }
     leakage_power () {
-      value : 112.284;
+      value : 112.29;
       when : "!A&B&!Q";
     }
     leakage_power () {
-      value : 118.761;
+      value : 118.762;
       when : "!A&B&Q";
     }
     leakage_power () {
-      value : 119.048;
+      value : 119.049;
       when : "A&!B&!Q";
     }
     leakage_power () {
-      value : 108.861;
+      value : 108.86;
       when : "A&!B&Q";
     }
     leakage_power () {
-      value : 86.7853;
+      value : 86.7854;
       when : "A&B&Q";
     }
     statetable ("A B", "IQ") {
@@ -116,26 +116,26 @@ library (plmuller_c2_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.126947, 0.21034, 0.261853, 0.34597, 0.485513, 0.717876, 1.1074", \
-            "0.154934, 0.238072, 0.28962, 0.373819, 0.514078, 0.747385, 1.13585", \
-            "0.182423, 0.265459, 0.317036, 0.401332, 0.54169, 0.774979, 1.1632", \
-            "0.230787, 0.315325, 0.366891, 0.451247, 0.591778, 0.825342, 1.21413", \
-            "0.303736, 0.392666, 0.444391, 0.528676, 0.669057, 0.902548, 1.29139", \
-            "0.4053, 0.503575, 0.555758, 0.6399, 0.780076, 1.01342, 1.40192", \
-            "0.540892, 0.656088, 0.710328, 0.794869, 0.934832, 1.16795, 1.55647" \
+            "0.130626, 0.214362, 0.265903, 0.350049, 0.489599, 0.721991, 1.11154", \
+            "0.158598, 0.242083, 0.293658, 0.377881, 0.518152, 0.751462, 1.13994", \
+            "0.186176, 0.269527, 0.321139, 0.405453, 0.545843, 0.779158, 1.16746", \
+            "0.235185, 0.319975, 0.371591, 0.455962, 0.596501, 0.830079, 1.21883", \
+            "0.309472, 0.398725, 0.450519, 0.534844, 0.675223, 0.908733, 1.29757", \
+            "0.413171, 0.511829, 0.564136, 0.648356, 0.788562, 1.02192, 1.41042", \
+            "0.551732, 0.667436, 0.721891, 0.806568, 0.946569, 1.17967, 1.56824" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0375527, 0.134813, 0.206459, 0.326776, 0.529129, 0.866741, 1.4296", \
-            "0.0375141, 0.134811, 0.20645, 0.326721, 0.529077, 0.866686, 1.42953", \
-            "0.0379361, 0.13486, 0.20648, 0.326739, 0.529045, 0.866671, 1.42954", \
-            "0.0418262, 0.135922, 0.206919, 0.326835, 0.529072, 0.866706, 1.42946", \
-            "0.0505418, 0.13989, 0.209315, 0.328132, 0.529664, 0.866829, 1.42951", \
-            "0.0651959, 0.148592, 0.214871, 0.33111, 0.531306, 0.867985, 1.43009", \
-            "0.0846685, 0.166103, 0.226925, 0.337942, 0.534747, 0.86999, 1.43184" \
+            "0.0384674, 0.135483, 0.207046, 0.32725, 0.529568, 0.867152, 1.43007", \
+            "0.0385077, 0.135455, 0.207026, 0.327232, 0.529549, 0.867112, 1.43004", \
+            "0.0387718, 0.13554, 0.207045, 0.32721, 0.529542, 0.867109, 1.42999", \
+            "0.0425422, 0.136559, 0.207434, 0.327316, 0.529548, 0.867129, 1.42996", \
+            "0.0511043, 0.140555, 0.209917, 0.328631, 0.530091, 0.867262, 1.43", \
+            "0.0656777, 0.14936, 0.215561, 0.331661, 0.531801, 0.868492, 1.43064", \
+            "0.0853294, 0.167025, 0.227772, 0.338647, 0.535274, 0.870513, 1.43217" \
           );
         }
       }
@@ -149,26 +149,26 @@ library (plmuller_c2_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.147386, 0.184497, 0.211088, 0.243763, 0.294219, 0.375403, 0.509259, 0.734052", \
-            "0.172229, 0.209173, 0.235789, 0.268504, 0.318989, 0.400777, 0.535478, 0.759141", \
-            "0.196811, 0.233686, 0.260355, 0.293126, 0.343665, 0.425527, 0.560331, 0.784126", \
-            "0.241728, 0.280101, 0.307205, 0.340193, 0.39087, 0.472823, 0.607708, 0.831582", \
-            "0.30949, 0.351616, 0.380385, 0.414607, 0.466194, 0.548699, 0.68356, 0.907357", \
-            "0.403522, 0.452241, 0.483915, 0.520163, 0.573149, 0.656234, 0.79147, 1.0156", \
-            "0.52634, 0.585105, 0.622114, 0.66239, 0.71842, 0.80315, 0.938858, 1.16296" \
+            "0.151706, 0.189186, 0.216011, 0.248877, 0.299485, 0.380755, 0.514673, 0.739454", \
+            "0.176518, 0.213855, 0.240712, 0.273616, 0.32425, 0.406129, 0.54087, 0.764519", \
+            "0.201124, 0.238388, 0.26528, 0.298238, 0.348925, 0.430868, 0.565711, 0.789562", \
+            "0.246597, 0.285242, 0.312519, 0.345681, 0.396504, 0.478536, 0.613453, 0.837338", \
+            "0.315571, 0.35798, 0.386972, 0.421386, 0.473144, 0.555754, 0.690622, 0.914451", \
+            "0.411536, 0.460557, 0.492498, 0.528989, 0.58221, 0.66546, 0.800766, 1.02499", \
+            "0.537193, 0.5963, 0.63359, 0.67417, 0.730527, 0.815509, 0.951337, 1.17546" \
           );
         }
         fall_transition (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0377991, 0.0648504, 0.0906806, 0.127028, 0.188762, 0.294883, 0.474616, 0.77614", \
-            "0.0378145, 0.0649323, 0.0906259, 0.127005, 0.18873, 0.294869, 0.474596, 0.775942", \
-            "0.0379123, 0.0650914, 0.0907145, 0.126993, 0.188727, 0.294867, 0.474611, 0.776048", \
-            "0.0415872, 0.0674775, 0.0924094, 0.128009, 0.189226, 0.295046, 0.474609, 0.775907", \
-            "0.0497603, 0.0750851, 0.0990635, 0.133607, 0.193438, 0.297527, 0.475812, 0.776183", \
-            "0.0634866, 0.0885915, 0.111019, 0.14345, 0.200693, 0.302556, 0.479061, 0.778501", \
-            "0.0825046, 0.109844, 0.131145, 0.160987, 0.214084, 0.311372, 0.484048, 0.781601" \
+            "0.0386281, 0.0658138, 0.0915566, 0.127811, 0.189451, 0.295412, 0.474934, 0.776373", \
+            "0.0385857, 0.0657426, 0.0915421, 0.127811, 0.189417, 0.295368, 0.474857, 0.776283", \
+            "0.0387148, 0.0659782, 0.091574, 0.127807, 0.189419, 0.295366, 0.474903, 0.776282", \
+            "0.0422186, 0.0682301, 0.0931304, 0.128698, 0.189842, 0.295479, 0.475007, 0.776323", \
+            "0.0502405, 0.075753, 0.0997826, 0.134312, 0.194056, 0.298076, 0.476137, 0.776561", \
+            "0.0639548, 0.0892975, 0.111794, 0.144284, 0.201453, 0.303159, 0.479456, 0.77888", \
+            "0.082978, 0.110596, 0.13205, 0.161957, 0.215083, 0.312154, 0.484727, 0.782067" \
           );
         }
       }
@@ -182,26 +182,26 @@ library (plmuller_c2_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.12332, 0.168401, 0.206671, 0.258086, 0.342063, 0.481799, 0.714333, 1.10333", \
-            "0.152655, 0.197466, 0.235667, 0.28715, 0.371287, 0.511451, 0.744644, 1.13297", \
-            "0.182852, 0.227501, 0.265658, 0.317178, 0.401417, 0.541705, 0.774902, 1.163", \
-            "0.236467, 0.282495, 0.320682, 0.372107, 0.456328, 0.596743, 0.830217, 1.2189", \
-            "0.312907, 0.363533, 0.402239, 0.453656, 0.537796, 0.677984, 0.911298, 1.29999", \
-            "0.414871, 0.474808, 0.515582, 0.567164, 0.650764, 0.790629, 1.02382, 1.41219", \
-            "0.547667, 0.620985, 0.667964, 0.72193, 0.805566, 0.944792, 1.17749, 1.5658" \
+            "0.1269, 0.172233, 0.210566, 0.26204, 0.346035, 0.485796, 0.718352, 1.10733", \
+            "0.156233, 0.201316, 0.23958, 0.291118, 0.375272, 0.515452, 0.748636, 1.13697", \
+            "0.186474, 0.231365, 0.26961, 0.321163, 0.405421, 0.54574, 0.77896, 1.16714", \
+            "0.240923, 0.287159, 0.325402, 0.376882, 0.461122, 0.601544, 0.835028, 1.22371", \
+            "0.318959, 0.369809, 0.408673, 0.460175, 0.544369, 0.684541, 0.917875, 1.3066", \
+            "0.423138, 0.483376, 0.524416, 0.576159, 0.659845, 0.799752, 1.033, 1.42138", \
+            "0.558895, 0.632622, 0.679945, 0.734208, 0.818012, 0.957296, 1.19, 1.57833" \
           );
         }
         rise_transition (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0376825, 0.0847795, 0.134832, 0.206512, 0.326794, 0.529146, 0.866805, 1.42958", \
-            "0.0376619, 0.0847937, 0.134814, 0.206466, 0.326745, 0.529052, 0.866717, 1.42963", \
-            "0.0379118, 0.0848977, 0.134874, 0.206481, 0.326737, 0.529043, 0.866669, 1.42953", \
-            "0.0433884, 0.087338, 0.136066, 0.206909, 0.326811, 0.529073, 0.866656, 1.42949", \
-            "0.0552313, 0.0947911, 0.140602, 0.209677, 0.328288, 0.529762, 0.866817, 1.42952", \
-            "0.072303, 0.110515, 0.151274, 0.215875, 0.331378, 0.53151, 0.86828, 1.43035", \
-            "0.0931609, 0.135666, 0.172394, 0.230436, 0.339076, 0.534939, 0.870221, 1.43201" \
+            "0.0385045, 0.0855419, 0.135517, 0.207055, 0.327298, 0.529626, 0.867235, 1.43006", \
+            "0.0384773, 0.0855567, 0.135499, 0.207011, 0.327227, 0.529558, 0.867135, 1.43", \
+            "0.0387855, 0.0857235, 0.135548, 0.207048, 0.327208, 0.529539, 0.867104, 1.42998", \
+            "0.0439957, 0.0879781, 0.136676, 0.207424, 0.327281, 0.529534, 0.867108, 1.42997", \
+            "0.0557134, 0.0955246, 0.141294, 0.210263, 0.32878, 0.530183, 0.86725, 1.42997", \
+            "0.0728285, 0.111305, 0.152073, 0.216638, 0.33195, 0.531994, 0.868646, 1.43078", \
+            "0.0939167, 0.136685, 0.173499, 0.231459, 0.339848, 0.535487, 0.87061, 1.43253" \
           );
         }
       }
@@ -215,26 +215,26 @@ library (plmuller_c2_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.154272, 0.191526, 0.218122, 0.25077, 0.301154, 0.38248, 0.516416, 0.741036", \
-            "0.179624, 0.216534, 0.243132, 0.275814, 0.326256, 0.407981, 0.542594, 0.765989", \
-            "0.208055, 0.244836, 0.271468, 0.304212, 0.354718, 0.436534, 0.571303, 0.795087", \
-            "0.262351, 0.300398, 0.327386, 0.360394, 0.411128, 0.493129, 0.628066, 0.85192", \
-            "0.340978, 0.383851, 0.41249, 0.446502, 0.497954, 0.580452, 0.715339, 0.939389", \
-            "0.443584, 0.494975, 0.527169, 0.563217, 0.615645, 0.698215, 0.833301, 1.0577", \
-            "0.574122, 0.636993, 0.675821, 0.716868, 0.772569, 0.856262, 0.991088, 1.21473" \
+            "0.158228, 0.195838, 0.222671, 0.255506, 0.306038, 0.387458, 0.521442, 0.746071", \
+            "0.183582, 0.220907, 0.247737, 0.280609, 0.331198, 0.413012, 0.547661, 0.771043", \
+            "0.211977, 0.249167, 0.276031, 0.308962, 0.359619, 0.441506, 0.576315, 0.800116", \
+            "0.26693, 0.305231, 0.33242, 0.365592, 0.416456, 0.498526, 0.633467, 0.857325", \
+            "0.347272, 0.390434, 0.419306, 0.453527, 0.50516, 0.587717, 0.722617, 0.946616", \
+            "0.452178, 0.503962, 0.536439, 0.572786, 0.625495, 0.708244, 0.84342, 1.06785", \
+            "0.585679, 0.649027, 0.688236, 0.729677, 0.785798, 0.869798, 1.00477, 1.22846" \
           );
         }
         fall_transition (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.037844, 0.0648849, 0.090693, 0.127086, 0.188823, 0.294994, 0.474705, 0.776148", \
-            "0.037761, 0.0649751, 0.0906264, 0.126997, 0.188741, 0.294841, 0.474569, 0.776026", \
-            "0.037873, 0.0651135, 0.0907004, 0.127034, 0.188783, 0.294878, 0.474565, 0.775926", \
-            "0.0418892, 0.0672485, 0.0920576, 0.127829, 0.189163, 0.295031, 0.474633, 0.776026", \
-            "0.053906, 0.0772462, 0.100079, 0.133949, 0.193463, 0.297582, 0.475695, 0.776157", \
-            "0.0714475, 0.0952035, 0.115519, 0.145921, 0.201605, 0.302735, 0.479326, 0.778939", \
-            "0.0928658, 0.120536, 0.140482, 0.167794, 0.217761, 0.312565, 0.484188, 0.781775" \
+            "0.0386411, 0.0657967, 0.0915959, 0.127877, 0.18951, 0.295427, 0.4751, 0.776385", \
+            "0.0386073, 0.0658283, 0.091524, 0.127827, 0.189437, 0.295393, 0.474988, 0.776377", \
+            "0.038694, 0.0659413, 0.0916096, 0.12786, 0.189442, 0.295371, 0.474975, 0.77631", \
+            "0.0424441, 0.0678647, 0.0927978, 0.128536, 0.189787, 0.295512, 0.475004, 0.776257", \
+            "0.0543166, 0.0779154, 0.100844, 0.134707, 0.194084, 0.298068, 0.4761, 0.77651", \
+            "0.0719481, 0.0959159, 0.116344, 0.146809, 0.202376, 0.303346, 0.479699, 0.779271", \
+            "0.0935052, 0.121493, 0.141593, 0.168961, 0.218889, 0.31345, 0.484844, 0.781958" \
           );
         }
       }
@@ -244,26 +244,26 @@ library (plmuller_c2_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00549293, 0.00595794, 0.00604996, 0.00609904, 0.00613667, 0.00616415, 0.00625382", \
-            "0.00528785, 0.00569657, 0.00580155, 0.00588003, 0.00592887, 0.00602085, 0.00627061", \
-            "0.00518104, 0.00553444, 0.00564686, 0.00574826, 0.00582427, 0.00586412, 0.0060018", \
-            "0.00510286, 0.00537338, 0.00548533, 0.00560088, 0.00570036, 0.00576786, 0.00562498", \
-            "0.00524333, 0.00537933, 0.00547016, 0.00558038, 0.00569513, 0.00580646, 0.00594773", \
-            "0.00585217, 0.00578173, 0.0058386, 0.00592284, 0.00602845, 0.00614525, 0.00628605", \
-            "0.0073093, 0.00695299, 0.00695838, 0.00700278, 0.00708178, 0.0071946, 0.00734547" \
+            "0.00566053, 0.0061185, 0.00621256, 0.00626259, 0.00628289, 0.00627347, 0.00626483", \
+            "0.00547719, 0.00588329, 0.00598958, 0.00606854, 0.00611588, 0.00618874, 0.00643282", \
+            "0.00537681, 0.0057262, 0.00583909, 0.00593779, 0.00601968, 0.00606801, 0.00620241", \
+            "0.0052952, 0.00556357, 0.00567528, 0.00579179, 0.00588977, 0.00595375, 0.00579439", \
+            "0.00543017, 0.00556581, 0.00565664, 0.00576637, 0.00588094, 0.00599234, 0.00612075", \
+            "0.00603049, 0.00596268, 0.00601871, 0.00610223, 0.00620706, 0.00632394, 0.00646026", \
+            "0.00747829, 0.00712687, 0.00713106, 0.00717317, 0.00725079, 0.00736128, 0.00750648" \
           );
         }
         fall_power (POWER_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0105235, 0.010819, 0.0109244, 0.0109768, 0.0110144, 0.0110257, 0.0110125, 0.0109928", \
-            "0.0104197, 0.010686, 0.0108011, 0.0108673, 0.0109115, 0.0109447, 0.0109615, 0.0109439", \
-            "0.0103578, 0.0105818, 0.010705, 0.0107885, 0.0108514, 0.010904, 0.0109434, 0.0109243", \
-            "0.0103223, 0.0104832, 0.0106071, 0.0107087, 0.0107991, 0.0108843, 0.0109633, 0.0110203", \
-            "0.0105023, 0.0105472, 0.0106462, 0.0107457, 0.0108513, 0.0109629, 0.0110727, 0.011154", \
-            "0.011164, 0.0110202, 0.0110667, 0.0111407, 0.0112407, 0.0113667, 0.0115064, 0.0116268", \
-            "0.0126276, 0.0122437, 0.0122094, 0.012235, 0.0123067, 0.0124277, 0.0125874, 0.012751" \
+            "0.010806, 0.0110933, 0.0111988, 0.0112534, 0.0112944, 0.0113261, 0.0113457, 0.0113776", \
+            "0.0106815, 0.0109417, 0.0110573, 0.0111241, 0.0111686, 0.011206, 0.0112288, 0.0112268", \
+            "0.0106164, 0.010837, 0.0109591, 0.0110426, 0.0111059, 0.0111596, 0.0112034, 0.0111909", \
+            "0.0105776, 0.010738, 0.0108604, 0.0109613, 0.0110513, 0.0111359, 0.0112155, 0.0112729", \
+            "0.0107566, 0.0107998, 0.0108972, 0.0109959, 0.0111005, 0.0112111, 0.0113206, 0.0114032", \
+            "0.0114103, 0.0112694, 0.0113143, 0.011387, 0.0114855, 0.0116092, 0.0117476, 0.0118692", \
+            "0.012873, 0.0124946, 0.012458, 0.0124812, 0.01255, 0.0126671, 0.0128233, 0.0129853" \
           );
         }
       }
@@ -273,26 +273,26 @@ library (plmuller_c2_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00613044, 0.00643338, 0.00657424, 0.00664356, 0.0066699, 0.00667829, 0.00666312, 0.00674832", \
-            "0.00593878, 0.00618821, 0.00631671, 0.00640799, 0.00646997, 0.00650409, 0.00657599, 0.0068083", \
-            "0.00582987, 0.00602188, 0.0061415, 0.0062425, 0.00633304, 0.00639589, 0.00641926, 0.00653109", \
-            "0.00580081, 0.00591193, 0.00601272, 0.00611133, 0.0062147, 0.00630198, 0.00635036, 0.00616147", \
-            "0.00604036, 0.00603873, 0.00610243, 0.00617933, 0.00627748, 0.00637955, 0.0064744, 0.00655383", \
-            "0.0068018, 0.00662316, 0.00662938, 0.00666884, 0.00673861, 0.00683167, 0.00693439, 0.00704334", \
-            "0.00848416, 0.00806623, 0.00799277, 0.00797462, 0.0079976, 0.008059, 0.00815413, 0.00827557" \
+            "0.00630733, 0.00660342, 0.00674536, 0.00681744, 0.00684516, 0.00684502, 0.00681476, 0.0068218", \
+            "0.00613259, 0.00638033, 0.00650919, 0.00660167, 0.00666509, 0.00669721, 0.00675403, 0.00699219", \
+            "0.0060285, 0.00621891, 0.00633782, 0.00643918, 0.00652702, 0.00659501, 0.0066297, 0.00674138", \
+            "0.00599761, 0.00610753, 0.0062076, 0.00630585, 0.00641006, 0.0064951, 0.00653583, 0.00634896", \
+            "0.00623234, 0.00623097, 0.00629395, 0.00637085, 0.0064684, 0.00657027, 0.00666443, 0.00673291", \
+            "0.00698569, 0.00681168, 0.00681694, 0.00685556, 0.00692414, 0.00701639, 0.00711842, 0.00722363", \
+            "0.00866045, 0.00824971, 0.00817469, 0.00815522, 0.00817544, 0.00823532, 0.00832737, 0.00844625" \
           );
         }
         fall_power (POWER_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0103061, 0.0106165, 0.0107142, 0.0107459, 0.0107494, 0.010734, 0.0106913, 0.0106748", \
-            "0.0100686, 0.0103322, 0.0104377, 0.0104878, 0.0105077, 0.0105124, 0.0105067, 0.0104873", \
-            "0.00998065, 0.0101859, 0.0102959, 0.0103666, 0.0104109, 0.0104377, 0.0104521, 0.0104217", \
-            "0.00990265, 0.0100412, 0.0101561, 0.0102533, 0.0103371, 0.0104066, 0.0104601, 0.0104833", \
-            "0.0101359, 0.0101114, 0.0101913, 0.0102801, 0.0103771, 0.0104765, 0.0105684, 0.0106347", \
-            "0.0109204, 0.0106669, 0.010681, 0.010735, 0.0108185, 0.0109251, 0.0110385, 0.0111319", \
-            "0.0125894, 0.0120752, 0.0119896, 0.0119817, 0.0120249, 0.0121169, 0.0122426, 0.0123692" \
+            "0.0105571, 0.0108518, 0.010949, 0.0109829, 0.0109894, 0.0109894, 0.010971, 0.0109933", \
+            "0.0103068, 0.010561, 0.0106669, 0.0107179, 0.0107387, 0.0107464, 0.0107458, 0.0107365", \
+            "0.0102176, 0.0104162, 0.0105252, 0.0105956, 0.0106402, 0.0106679, 0.0106857, 0.0106627", \
+            "0.0101471, 0.010276, 0.0103885, 0.0104839, 0.0105662, 0.0106341, 0.0106862, 0.0107104", \
+            "0.0103731, 0.0103497, 0.0104276, 0.0105147, 0.0106103, 0.0107076, 0.010798, 0.0108633", \
+            "0.0111565, 0.010907, 0.0109189, 0.010971, 0.0110526, 0.0111569, 0.0112684, 0.0113615", \
+            "0.0128275, 0.0123195, 0.0122314, 0.0122206, 0.0122606, 0.0123484, 0.0124709, 0.0125954" \
           );
         }
       }
@@ -300,23 +300,23 @@ library (plmuller_c2_1_typ_1p20V_25C) {
     pin (A) {
       direction : input;
       max_transition : 2.5074;
-      capacitance : 0.0033905;
-      rise_capacitance : 0.00338563;
-      rise_capacitance_range (0.00322123, 0.00356487);
-      fall_capacitance : 0.00339536;
-      fall_capacitance_range (0.00327505, 0.00350209);
+      capacitance : 0.00345911;
+      rise_capacitance : 0.00345436;
+      rise_capacitance_range (0.00333223, 0.00364615);
+      fall_capacitance : 0.00346386;
+      fall_capacitance_range (0.00338613, 0.00357722);
       internal_power () {
         when : "!B&!Q";
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.0022635, -0.00226871, -0.00226902, -0.0022691, -0.00226911, -0.0022684, -0.00226745" \
+            "-0.00228131, -0.0022867, -0.00228708, -0.00228714, -0.00228717, -0.00228647, -0.00228558" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00223243, 0.00226165, 0.00226355, 0.00226442, 0.00226478, 0.00226486, 0.00226451" \
+            "0.00229738, 0.00228763, 0.00228528, 0.00228354, 0.00228247, 0.00228168, 0.00228084" \
           );
         }
       }
@@ -325,13 +325,13 @@ library (plmuller_c2_1_typ_1p20V_25C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00188633, -0.00201133, -0.00203533, -0.00205524, -0.00207151, -0.00208512, -0.00209723" \
+            "-0.00195075, -0.00203167, -0.00205119, -0.00206842, -0.00208329, -0.00209615, -0.00210785" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00237906, 0.00241908, 0.00241874, 0.0024216, 0.00242365, 0.00242562, 0.00242783" \
+            "0.00242071, 0.00246333, 0.00246449, 0.00246674, 0.00246884, 0.00247084, 0.00247301" \
           );
         }
       }
@@ -339,23 +339,23 @@ library (plmuller_c2_1_typ_1p20V_25C) {
     pin (B) {
       direction : input;
       max_transition : 2.5074;
-      capacitance : 0.00321074;
-      rise_capacitance : 0.00317531;
-      rise_capacitance_range (0.00302487, 0.00338254);
-      fall_capacitance : 0.00324616;
-      fall_capacitance_range (0.00302542, 0.00350293);
+      capacitance : 0.0032446;
+      rise_capacitance : 0.00320891;
+      rise_capacitance_range (0.00301114, 0.00342499);
+      fall_capacitance : 0.0032803;
+      fall_capacitance_range (0.00310637, 0.00354025);
       internal_power () {
         when : "!A&!Q";
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00146443, -0.00149728, -0.00150018, -0.00150134, -0.00150165, -0.00150091, -0.0014992" \
+            "-0.00147472, -0.00150859, -0.0015116, -0.00151282, -0.00151316, -0.00151253, -0.00151083" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00174795, 0.00174859, 0.0017483, 0.00174772, 0.0017477, 0.00174812, 0.00174957" \
+            "0.00178438, 0.00176721, 0.00176452, 0.00176238, 0.00176134, 0.001761, 0.00176189" \
           );
         }
       }
@@ -364,13 +364,13 @@ library (plmuller_c2_1_typ_1p20V_25C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00125541, -0.00131188, -0.0013219, -0.00132974, -0.00133546, -0.00133991, -0.00134322" \
+            "-0.00129561, -0.00132205, -0.00132881, -0.00133469, -0.00133935, -0.0013432, -0.0013462" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00174099, 0.0017399, 0.00173773, 0.00173821, 0.00173803, 0.00173793, 0.00173782" \
+            "0.00177573, 0.00177721, 0.00177451, 0.00177505, 0.00177496, 0.00177486, 0.00177474" \
           );
         }
       }

@@ -68,11 +68,11 @@ library (plmuller_c2r_1_typ_1p20V_25C) {
       when : "!A&B&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 134.577;
+      value : 134.578;
       when : "!A&B&RESET_B&!Q";
     }
     leakage_power () {
-      value : 162.137;
+      value : 162.139;
       when : "!A&B&RESET_B&Q";
     }
     leakage_power () {
@@ -84,7 +84,7 @@ library (plmuller_c2r_1_typ_1p20V_25C) {
       when : "A&!B&RESET_B&!Q";
     }
     leakage_power () {
-      value : 152.232;
+      value : 152.235;
       when : "A&!B&RESET_B&Q";
     }
     leakage_power () {
@@ -121,26 +121,26 @@ library (plmuller_c2r_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.166378, 0.211508, 0.247249, 0.293397, 0.367155, 0.488794, 0.690564, 1.02743", \
-            "0.19347, 0.238523, 0.274202, 0.320329, 0.394112, 0.516049, 0.718306, 1.05465", \
-            "0.220758, 0.265678, 0.301295, 0.347391, 0.421202, 0.543242, 0.745657, 1.08239", \
-            "0.272509, 0.318123, 0.353839, 0.399987, 0.473856, 0.59599, 0.798485, 1.13521", \
-            "0.354663, 0.403858, 0.440679, 0.487324, 0.561412, 0.683439, 0.885953, 1.22289", \
-            "0.471632, 0.527971, 0.567336, 0.615167, 0.68951, 0.811516, 1.01395, 1.3506", \
-            "0.630751, 0.698307, 0.743443, 0.794692, 0.870519, 0.992513, 1.19443, 1.5309" \
+            "0.171744, 0.216997, 0.25288, 0.299136, 0.37296, 0.494642, 0.696433, 1.03332", \
+            "0.198795, 0.243977, 0.279803, 0.326034, 0.399883, 0.521854, 0.724143, 1.06047", \
+            "0.226079, 0.271136, 0.306898, 0.353097, 0.42697, 0.549027, 0.751453, 1.08823", \
+            "0.278312, 0.323903, 0.35975, 0.405995, 0.47992, 0.602078, 0.804596, 1.14128", \
+            "0.361795, 0.410953, 0.447906, 0.494667, 0.568837, 0.69088, 0.893404, 1.23034", \
+            "0.481075, 0.537271, 0.576801, 0.624803, 0.699293, 0.821376, 1.02387, 1.36051", \
+            "0.643448, 0.710857, 0.756152, 0.807629, 0.883689, 1.00582, 1.2078, 1.5443" \
           );
         }
         rise_transition (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0475614, 0.0883376, 0.130037, 0.190252, 0.292554, 0.466752, 0.759011, 1.24669", \
-            "0.0474804, 0.0883823, 0.130056, 0.190202, 0.292509, 0.46669, 0.758884, 1.24669", \
-            "0.0473993, 0.0884586, 0.130116, 0.190244, 0.292498, 0.466655, 0.758912, 1.24659", \
-            "0.0501905, 0.0897903, 0.130869, 0.190612, 0.292662, 0.466722, 0.758847, 1.24665", \
-            "0.0589452, 0.0969373, 0.13618, 0.194311, 0.294717, 0.467574, 0.759064, 1.2466", \
-            "0.0746502, 0.111668, 0.147775, 0.202486, 0.29975, 0.470469, 0.760807, 1.24757", \
-            "0.0966038, 0.136798, 0.17012, 0.219693, 0.310683, 0.476119, 0.763591, 1.24962" \
+            "0.0490219, 0.0898043, 0.131399, 0.191501, 0.293648, 0.467701, 0.75996, 1.24764", \
+            "0.0488898, 0.0898574, 0.131441, 0.191456, 0.293603, 0.467666, 0.759807, 1.2476", \
+            "0.0489006, 0.0899078, 0.13149, 0.191485, 0.293596, 0.467666, 0.75977, 1.24755", \
+            "0.051379, 0.0910921, 0.132161, 0.191822, 0.293747, 0.467671, 0.759818, 1.24758", \
+            "0.0600769, 0.0981569, 0.13745, 0.195499, 0.295773, 0.468538, 0.75993, 1.24759", \
+            "0.075654, 0.112875, 0.149085, 0.203727, 0.300909, 0.471508, 0.761722, 1.24851", \
+            "0.0977773, 0.138035, 0.171518, 0.221109, 0.312018, 0.477286, 0.764596, 1.25065" \
           );
         }
       }
@@ -154,26 +154,26 @@ library (plmuller_c2r_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.168481, 0.205286, 0.231363, 0.262509, 0.30919, 0.382833, 0.502546, 0.701714", \
-            "0.193623, 0.230336, 0.256436, 0.287608, 0.334303, 0.408169, 0.528352, 0.727017", \
-            "0.218242, 0.254865, 0.280971, 0.312176, 0.358913, 0.432832, 0.55307, 0.752007", \
-            "0.26556, 0.302903, 0.329208, 0.360567, 0.407436, 0.481453, 0.601754, 0.800647", \
-            "0.33954, 0.380507, 0.408545, 0.441196, 0.489048, 0.563621, 0.683966, 0.88282", \
-            "0.443121, 0.490329, 0.521537, 0.556627, 0.606515, 0.682361, 0.803323, 1.00238", \
-            "0.578989, 0.635687, 0.672468, 0.712161, 0.766019, 0.844557, 0.966705, 1.1659" \
+            "0.173125, 0.210078, 0.236348, 0.267687, 0.314556, 0.388329, 0.508095, 0.707272", \
+            "0.198301, 0.235137, 0.261426, 0.292793, 0.339678, 0.41367, 0.533909, 0.732572", \
+            "0.222903, 0.259659, 0.285965, 0.317359, 0.364281, 0.438327, 0.558643, 0.757567", \
+            "0.27055, 0.307928, 0.334395, 0.365936, 0.412987, 0.487127, 0.607495, 0.806368", \
+            "0.345574, 0.386538, 0.414731, 0.447557, 0.495597, 0.570305, 0.6907, 0.889618", \
+            "0.450905, 0.498065, 0.529421, 0.564727, 0.614849, 0.690908, 0.812005, 1.01107", \
+            "0.589354, 0.645958, 0.682903, 0.722855, 0.777022, 0.855865, 0.978194, 1.17748" \
           );
         }
         fall_transition (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0432425, 0.0682592, 0.0911194, 0.122856, 0.17644, 0.268848, 0.426559, 0.692708", \
-            "0.0432679, 0.0682615, 0.0910813, 0.122838, 0.176369, 0.268796, 0.426483, 0.692742", \
-            "0.0432402, 0.06835, 0.0912003, 0.122871, 0.1764, 0.268792, 0.426429, 0.692582", \
-            "0.0458948, 0.0699064, 0.0921107, 0.123461, 0.176713, 0.268956, 0.426441, 0.692618", \
-            "0.0540412, 0.0778759, 0.0993348, 0.129444, 0.181135, 0.271558, 0.42768, 0.692961", \
-            "0.0684189, 0.092405, 0.112795, 0.141217, 0.190517, 0.27828, 0.431911, 0.695338", \
-            "0.0891103, 0.115526, 0.135428, 0.161904, 0.207539, 0.290607, 0.439635, 0.699786" \
+            "0.0444242, 0.0694893, 0.092361, 0.124043, 0.177516, 0.269736, 0.427204, 0.693359", \
+            "0.0443949, 0.0694667, 0.0923261, 0.124033, 0.177453, 0.269685, 0.427204, 0.693326", \
+            "0.044447, 0.069555, 0.0923961, 0.12406, 0.177489, 0.269684, 0.42717, 0.693226", \
+            "0.0468012, 0.0709595, 0.0932521, 0.124583, 0.177763, 0.269796, 0.427241, 0.693266", \
+            "0.0549712, 0.0788964, 0.100424, 0.130532, 0.182149, 0.272445, 0.428361, 0.693449", \
+            "0.0693287, 0.0934178, 0.113906, 0.142398, 0.191674, 0.279362, 0.432857, 0.696004", \
+            "0.090136, 0.116633, 0.1367, 0.163239, 0.208927, 0.291844, 0.440627, 0.700415" \
           );
         }
       }
@@ -187,26 +187,26 @@ library (plmuller_c2r_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.164595, 0.20974, 0.245485, 0.29161, 0.365308, 0.486858, 0.688564, 1.02564", \
-            "0.191628, 0.236663, 0.272318, 0.318404, 0.392147, 0.51401, 0.716169, 1.05245", \
-            "0.220489, 0.265355, 0.300932, 0.346986, 0.420755, 0.542735, 0.745071, 1.08169", \
-            "0.277553, 0.322953, 0.358552, 0.404593, 0.478367, 0.600408, 0.802827, 1.13943", \
-            "0.364602, 0.414494, 0.45118, 0.497686, 0.571721, 0.693569, 0.895895, 1.23266", \
-            "0.482521, 0.541443, 0.581145, 0.628671, 0.702567, 0.824314, 1.02683, 1.36335", \
-            "0.638707, 0.710006, 0.75692, 0.80866, 0.883936, 1.00515, 1.20665, 1.54302" \
+            "0.169754, 0.215022, 0.250908, 0.297134, 0.370903, 0.492486, 0.694224, 1.0313", \
+            "0.196802, 0.241975, 0.277777, 0.323968, 0.397778, 0.519683, 0.721833, 1.05812", \
+            "0.225634, 0.270646, 0.30637, 0.352527, 0.426359, 0.548358, 0.750704, 1.08736", \
+            "0.283192, 0.328566, 0.364303, 0.410448, 0.484285, 0.606352, 0.808785, 1.14535", \
+            "0.371925, 0.421762, 0.458599, 0.505237, 0.579326, 0.701208, 0.903564, 1.24035", \
+            "0.492363, 0.551157, 0.591053, 0.638798, 0.712859, 0.834686, 1.03723, 1.37374", \
+            "0.651772, 0.723027, 0.770161, 0.822201, 0.897776, 1.01914, 1.2207, 1.55706" \
           );
         }
         rise_transition (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0475211, 0.0884048, 0.130085, 0.190269, 0.292585, 0.46678, 0.758981, 1.24682", \
-            "0.0473889, 0.0883705, 0.130058, 0.190228, 0.292509, 0.46671, 0.758921, 1.24668", \
-            "0.0473984, 0.0884649, 0.130127, 0.19026, 0.292509, 0.466667, 0.758908, 1.24661", \
-            "0.0507745, 0.0899689, 0.130933, 0.190647, 0.292646, 0.466709, 0.758882, 1.24666", \
-            "0.0630815, 0.0991303, 0.137448, 0.195071, 0.295151, 0.467799, 0.75904, 1.24666", \
-            "0.0819536, 0.117755, 0.151648, 0.204562, 0.300704, 0.471204, 0.761405, 1.24807", \
-            "0.10565, 0.146643, 0.178499, 0.225341, 0.313442, 0.477083, 0.764183, 1.25057" \
+            "0.0489147, 0.0898847, 0.131473, 0.191498, 0.29368, 0.467733, 0.759948, 1.24771", \
+            "0.0489418, 0.0898158, 0.131429, 0.191479, 0.293601, 0.46766, 0.759795, 1.24762", \
+            "0.0489393, 0.0899015, 0.131494, 0.19151, 0.293602, 0.467668, 0.759776, 1.24755", \
+            "0.0518695, 0.0912247, 0.132211, 0.191857, 0.293728, 0.467683, 0.759813, 1.24757", \
+            "0.0640942, 0.100267, 0.138633, 0.196239, 0.296193, 0.468725, 0.75994, 1.24752", \
+            "0.0829548, 0.118881, 0.152958, 0.205874, 0.301892, 0.472217, 0.762289, 1.24891", \
+            "0.106931, 0.147991, 0.179989, 0.226942, 0.314915, 0.478272, 0.765176, 1.25132" \
           );
         }
       }
@@ -220,26 +220,26 @@ library (plmuller_c2r_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.1777, 0.214636, 0.240748, 0.271871, 0.31851, 0.392011, 0.511745, 0.711003", \
-            "0.203233, 0.239942, 0.266024, 0.297177, 0.343841, 0.417643, 0.5377, 0.736201", \
-            "0.231336, 0.267908, 0.293974, 0.325157, 0.371866, 0.445731, 0.56591, 0.764697", \
-            "0.288009, 0.325025, 0.351314, 0.38269, 0.429585, 0.503616, 0.623925, 0.82276", \
-            "0.375067, 0.416787, 0.444833, 0.477395, 0.525201, 0.599759, 0.720168, 0.91925", \
-            "0.48911, 0.539219, 0.571349, 0.606661, 0.656285, 0.731703, 0.85253, 1.05191", \
-            "0.633551, 0.694635, 0.733843, 0.775095, 0.829478, 0.907461, 1.02869, 1.22741" \
+            "0.181934, 0.218974, 0.245273, 0.276593, 0.323421, 0.397054, 0.516837, 0.716121", \
+            "0.207515, 0.244372, 0.270654, 0.301998, 0.348848, 0.422783, 0.542917, 0.741436", \
+            "0.235606, 0.27232, 0.298593, 0.329964, 0.376858, 0.450857, 0.571085, 0.76988", \
+            "0.292598, 0.329662, 0.356128, 0.387672, 0.434736, 0.508881, 0.629234, 0.828091", \
+            "0.381183, 0.422871, 0.451075, 0.483817, 0.531815, 0.606475, 0.726905, 0.92595", \
+            "0.497384, 0.547437, 0.57974, 0.615295, 0.665207, 0.740852, 0.861799, 1.06122", \
+            "0.644579, 0.70566, 0.745092, 0.78665, 0.841429, 0.919783, 1.04124, 1.24001" \
           );
         }
         fall_transition (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0432609, 0.0682377, 0.0911544, 0.122891, 0.176471, 0.268915, 0.426578, 0.69289", \
-            "0.0432149, 0.0682528, 0.0911215, 0.122844, 0.176416, 0.268824, 0.426465, 0.692718", \
-            "0.0432158, 0.0683421, 0.0912102, 0.122889, 0.176421, 0.268747, 0.426477, 0.692726", \
-            "0.0455474, 0.0695825, 0.0920036, 0.123397, 0.176706, 0.268922, 0.426534, 0.69267", \
-            "0.057969, 0.0801355, 0.100633, 0.130115, 0.181381, 0.271679, 0.427696, 0.692831", \
-            "0.0768575, 0.0999385, 0.118498, 0.14493, 0.192359, 0.279036, 0.432527, 0.695859", \
-            "0.100804, 0.128063, 0.1471, 0.171425, 0.21376, 0.293476, 0.440431, 0.700088" \
+            "0.0444337, 0.0694639, 0.092362, 0.124103, 0.177552, 0.26975, 0.427327, 0.693456", \
+            "0.0443983, 0.0694977, 0.092357, 0.124029, 0.177492, 0.269694, 0.427174, 0.693223", \
+            "0.044411, 0.0695869, 0.0924254, 0.124065, 0.177503, 0.269733, 0.427127, 0.693318", \
+            "0.0464562, 0.0706527, 0.0931252, 0.124528, 0.17776, 0.269836, 0.427224, 0.693153", \
+            "0.0587957, 0.0810912, 0.101696, 0.131217, 0.182385, 0.27249, 0.428287, 0.69353", \
+            "0.0778479, 0.101024, 0.119713, 0.146222, 0.193629, 0.28015, 0.433361, 0.696615", \
+            "0.101995, 0.129393, 0.148557, 0.173, 0.215358, 0.294882, 0.441567, 0.700835" \
           );
         }
       }
@@ -253,26 +253,26 @@ library (plmuller_c2r_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.170225, 0.215388, 0.251133, 0.297227, 0.370837, 0.492178, 0.693606, 1.03044", \
-            "0.196143, 0.241207, 0.276876, 0.322965, 0.39667, 0.518496, 0.720652, 1.05711", \
-            "0.216127, 0.261008, 0.296614, 0.342696, 0.416448, 0.538388, 0.740709, 1.0774", \
-            "0.248677, 0.29461, 0.330446, 0.376598, 0.450405, 0.572445, 0.774841, 1.11148", \
-            "0.297684, 0.345709, 0.382469, 0.429221, 0.50346, 0.625819, 0.828229, 1.16496", \
-            "0.364875, 0.417838, 0.456568, 0.504441, 0.579142, 0.701505, 0.904157, 1.24109", \
-            "0.44416, 0.507455, 0.551334, 0.602596, 0.679357, 0.802595, 1.00534, 1.34207" \
+            "0.175225, 0.22052, 0.256399, 0.30256, 0.376165, 0.497434, 0.698784, 1.03555", \
+            "0.201238, 0.246427, 0.282228, 0.328395, 0.402106, 0.523876, 0.725977, 1.06233", \
+            "0.221285, 0.266272, 0.302, 0.348153, 0.421925, 0.54384, 0.746091, 1.08273", \
+            "0.254029, 0.30004, 0.335983, 0.382217, 0.456063, 0.578085, 0.780438, 1.11701", \
+            "0.303815, 0.351842, 0.388706, 0.43553, 0.509779, 0.63213, 0.83454, 1.17123", \
+            "0.372462, 0.42529, 0.464123, 0.512103, 0.586867, 0.709229, 0.911839, 1.24871", \
+            "0.454172, 0.517187, 0.561087, 0.612447, 0.689324, 0.812599, 1.01532, 1.35201" \
           );
         }
         rise_transition (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0474612, 0.0883752, 0.130047, 0.190215, 0.292531, 0.466708, 0.758932, 1.24679", \
-            "0.0475231, 0.0883267, 0.130033, 0.190246, 0.292531, 0.466683, 0.758878, 1.24673", \
-            "0.0475565, 0.0884974, 0.130146, 0.190262, 0.29254, 0.466719, 0.758929, 1.24669", \
-            "0.0497614, 0.0900916, 0.131204, 0.190792, 0.29272, 0.466721, 0.758942, 1.24671", \
-            "0.0545778, 0.0944691, 0.134845, 0.193612, 0.294744, 0.467897, 0.759373, 1.24665", \
-            "0.0655215, 0.10495, 0.143602, 0.200229, 0.298872, 0.470136, 0.760946, 1.24781", \
-            "0.0881374, 0.128948, 0.164991, 0.217483, 0.311011, 0.47769, 0.764905, 1.24994" \
+            "0.0488671, 0.089849, 0.131437, 0.19146, 0.293628, 0.467699, 0.759863, 1.24773", \
+            "0.0490114, 0.089778, 0.131398, 0.191504, 0.293634, 0.467695, 0.759846, 1.24763", \
+            "0.0489458, 0.0899812, 0.131545, 0.191516, 0.29364, 0.467663, 0.759853, 1.24754", \
+            "0.0510543, 0.0915207, 0.132541, 0.192004, 0.293812, 0.467726, 0.759809, 1.24761", \
+            "0.0558333, 0.0957712, 0.136076, 0.194744, 0.295731, 0.468767, 0.76028, 1.24762", \
+            "0.066585, 0.106111, 0.144771, 0.20137, 0.299878, 0.470966, 0.761692, 1.24865", \
+            "0.0889253, 0.129755, 0.165908, 0.21849, 0.311974, 0.478509, 0.765593, 1.2506" \
           );
         }
       }
@@ -284,26 +284,26 @@ library (plmuller_c2r_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.111922, 0.140199, 0.161795, 0.189446, 0.233438, 0.305629, 0.425279, 0.625234", \
-            "0.145169, 0.173408, 0.195144, 0.222868, 0.266903, 0.339418, 0.459471, 0.658845", \
-            "0.179295, 0.207539, 0.229352, 0.25715, 0.301241, 0.373834, 0.493993, 0.693478", \
-            "0.241311, 0.271221, 0.293421, 0.321337, 0.365446, 0.438031, 0.558254, 0.757958", \
-            "0.331133, 0.366032, 0.390048, 0.419014, 0.463602, 0.536242, 0.656249, 0.855835", \
-            "0.454719, 0.497436, 0.524969, 0.556195, 0.602049, 0.675022, 0.795096, 0.994603", \
-            "0.625648, 0.678562, 0.711966, 0.747772, 0.796881, 0.871206, 0.991484, 1.19112" \
+            "0.11458, 0.142801, 0.164432, 0.192083, 0.236073, 0.308218, 0.427848, 0.62773", \
+            "0.147788, 0.176037, 0.197812, 0.225566, 0.269576, 0.342055, 0.462062, 0.661373", \
+            "0.181886, 0.210166, 0.232029, 0.259871, 0.303946, 0.376505, 0.496617, 0.696085", \
+            "0.244491, 0.274287, 0.296543, 0.3245, 0.368625, 0.441187, 0.561341, 0.760971", \
+            "0.335481, 0.370304, 0.394398, 0.423434, 0.468062, 0.540672, 0.660625, 0.860189", \
+            "0.46071, 0.503341, 0.531009, 0.562387, 0.608371, 0.681378, 0.801381, 1.00082", \
+            "0.63367, 0.686556, 0.720158, 0.756206, 0.805577, 0.880051, 1.00035, 1.19991" \
           );
         }
         fall_transition (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.030071, 0.0536036, 0.0779236, 0.112538, 0.170372, 0.267098, 0.427956, 0.695912", \
-            "0.0299155, 0.0537277, 0.0779257, 0.112524, 0.170343, 0.267074, 0.427967, 0.695812", \
-            "0.0302002, 0.0538233, 0.077928, 0.112483, 0.170285, 0.267027, 0.427942, 0.695764", \
-            "0.0360937, 0.0567611, 0.0796726, 0.113358, 0.170559, 0.267034, 0.42787, 0.695838", \
-            "0.0473744, 0.0673522, 0.0879827, 0.119591, 0.174543, 0.268926, 0.428507, 0.695972", \
-            "0.0647527, 0.0850546, 0.103959, 0.132702, 0.1845, 0.27591, 0.432775, 0.698113", \
-            "0.0904874, 0.112664, 0.13056, 0.156295, 0.203446, 0.289858, 0.442788, 0.705571" \
+            "0.0307953, 0.0545079, 0.0786745, 0.113231, 0.171067, 0.267893, 0.428821, 0.69677", \
+            "0.0309507, 0.0544038, 0.0786235, 0.113172, 0.17106, 0.267885, 0.428812, 0.696723", \
+            "0.0312962, 0.0545387, 0.0786484, 0.113136, 0.171007, 0.267841, 0.42876, 0.696696", \
+            "0.0365258, 0.0575507, 0.0802902, 0.113987, 0.171246, 0.267771, 0.428658, 0.696667", \
+            "0.0481384, 0.0680695, 0.0887168, 0.120242, 0.175156, 0.269594, 0.429372, 0.696847", \
+            "0.0654895, 0.0858766, 0.104806, 0.133502, 0.18528, 0.276737, 0.433521, 0.698904", \
+            "0.0912588, 0.113668, 0.131615, 0.157363, 0.204525, 0.290975, 0.443686, 0.706283" \
           );
         }
       }
@@ -313,26 +313,26 @@ library (plmuller_c2r_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00710678, 0.00729869, 0.00745299, 0.00758101, 0.00767819, 0.00775425, 0.00781928, 0.00792528", \
-            "0.00693782, 0.00712011, 0.00726062, 0.00738551, 0.00749403, 0.00757045, 0.00761359, 0.00767087", \
-            "0.00687719, 0.0070229, 0.00714313, 0.00725939, 0.0073748, 0.00747544, 0.00757325, 0.00776446", \
-            "0.00682308, 0.00690563, 0.00700426, 0.00711116, 0.00723168, 0.00734442, 0.00741435, 0.00739723", \
-            "0.00698515, 0.0069525, 0.00700733, 0.00708387, 0.00718825, 0.00730928, 0.00743109, 0.00754717", \
-            "0.00764503, 0.00742615, 0.00741318, 0.00744064, 0.00750446, 0.00760058, 0.00771562, 0.00785067", \
-            "0.00922385, 0.00873237, 0.00862292, 0.00857766, 0.00857704, 0.00862396, 0.00870829, 0.00884045" \
+            "0.0075058, 0.00769168, 0.00784359, 0.0079722, 0.00807094, 0.00812743, 0.00815998, 0.00821431", \
+            "0.00735633, 0.00753267, 0.00767126, 0.00779651, 0.00790623, 0.00798203, 0.00801885, 0.0080487", \
+            "0.00729722, 0.00744014, 0.00755881, 0.00767459, 0.00779036, 0.00789062, 0.00798091, 0.00815908", \
+            "0.00724156, 0.00732395, 0.00742114, 0.0075272, 0.00764712, 0.0077596, 0.00783521, 0.00781705", \
+            "0.00739377, 0.00736686, 0.00742036, 0.00749607, 0.00760008, 0.00771846, 0.00784115, 0.0079574", \
+            "0.00804133, 0.00783355, 0.00782034, 0.00784732, 0.00790993, 0.00800376, 0.00811848, 0.00825249", \
+            "0.00960517, 0.00913245, 0.00902324, 0.0089769, 0.00897436, 0.00901994, 0.00910515, 0.00922307" \
           );
         }
         fall_power (POWER_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0119005, 0.012133, 0.0122623, 0.0123429, 0.0123992, 0.0124377, 0.0124521, 0.0124307", \
-            "0.0118147, 0.0120287, 0.0121614, 0.0122524, 0.0123173, 0.0123637, 0.0124014, 0.0123878", \
-            "0.0117576, 0.0119349, 0.012065, 0.0121665, 0.0122474, 0.0123099, 0.0123622, 0.0123861", \
-            "0.011726, 0.0118352, 0.0119559, 0.0120673, 0.0121713, 0.0122633, 0.012345, 0.0124164", \
-            "0.0119174, 0.0118935, 0.0119773, 0.0120748, 0.0121851, 0.0122998, 0.0124156, 0.0125156", \
-            "0.0126063, 0.0123719, 0.0123841, 0.0124399, 0.0125289, 0.0126455, 0.0127829, 0.0129191", \
-            "0.0141581, 0.01365, 0.0135523, 0.0135352, 0.0135716, 0.0136616, 0.0138006, 0.0139644" \
+            "0.0121533, 0.0123759, 0.0125024, 0.0125827, 0.0126399, 0.0126892, 0.012733, 0.0127593", \
+            "0.0120429, 0.0122471, 0.0123775, 0.012468, 0.0125326, 0.0125815, 0.0126245, 0.0126202", \
+            "0.0119825, 0.0121525, 0.0122798, 0.0123801, 0.0124603, 0.0125236, 0.0125782, 0.012609", \
+            "0.0119457, 0.0120522, 0.01217, 0.0122796, 0.0123821, 0.0124732, 0.0125546, 0.0126261", \
+            "0.0121296, 0.0121092, 0.0121898, 0.0122852, 0.0123937, 0.0125073, 0.012622, 0.0127208", \
+            "0.0128086, 0.0125833, 0.0125939, 0.0126476, 0.0127344, 0.0128489, 0.0129845, 0.0131194", \
+            "0.0143572, 0.0138618, 0.0137628, 0.0137433, 0.0137765, 0.0138627, 0.0139983, 0.0141594" \
           );
         }
       }
@@ -342,26 +342,26 @@ library (plmuller_c2r_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00774384, 0.00793492, 0.00808574, 0.0082033, 0.00828053, 0.00832762, 0.00834791, 0.00840573", \
-            "0.00756737, 0.00774626, 0.00787957, 0.00799461, 0.0080893, 0.00814742, 0.00817198, 0.00822212", \
-            "0.0074924, 0.00762685, 0.00773651, 0.00784209, 0.00794583, 0.00803201, 0.00811365, 0.0082845", \
-            "0.00746893, 0.0075175, 0.00759956, 0.0076929, 0.00780078, 0.00790219, 0.00796314, 0.00792087", \
-            "0.00773504, 0.00764489, 0.00767691, 0.00773688, 0.00782623, 0.00793425, 0.00804108, 0.00813802", \
-            "0.00856151, 0.00825294, 0.00821044, 0.00821629, 0.00826052, 0.00833955, 0.00844082, 0.00855431", \
-            "0.0103795, 0.00977108, 0.00962046, 0.00954472, 0.00951718, 0.00954053, 0.00960508, 0.00971449" \
+            "0.00815164, 0.0083374, 0.00848594, 0.0086035, 0.00868349, 0.00871881, 0.0087221, 0.00874802", \
+            "0.00799075, 0.0081641, 0.00829596, 0.00841137, 0.00850762, 0.00856501, 0.00858697, 0.00861361", \
+            "0.00791598, 0.00804877, 0.00815735, 0.00826244, 0.00836655, 0.008452, 0.00852743, 0.0086856", \
+            "0.00788978, 0.0079399, 0.00802088, 0.00811338, 0.0082209, 0.00832218, 0.00839013, 0.00835317", \
+            "0.00814636, 0.00806417, 0.00809511, 0.00815448, 0.00824299, 0.00834824, 0.00845607, 0.00855232", \
+            "0.00896127, 0.00866694, 0.00862444, 0.00862921, 0.00867224, 0.00874994, 0.0088498, 0.00896141", \
+            "0.0107655, 0.0101794, 0.0100291, 0.00995224, 0.0099223, 0.00994372, 0.0100093, 0.010112" \
           );
         }
         fall_power (POWER_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0118004, 0.0120462, 0.0121752, 0.0122415, 0.0122718, 0.0122731, 0.0122556, 0.0122357", \
-            "0.0115786, 0.0117947, 0.011924, 0.0120041, 0.0120484, 0.0120657, 0.012072, 0.0120564", \
-            "0.0114864, 0.0116529, 0.0117724, 0.0118628, 0.0119272, 0.0119654, 0.0119875, 0.011993", \
-            "0.0114172, 0.0115034, 0.0116125, 0.011716, 0.011812, 0.011889, 0.0119445, 0.0119831", \
-            "0.0116489, 0.0115563, 0.0116149, 0.0116974, 0.0117981, 0.011904, 0.0120053, 0.012094", \
-            "0.0124839, 0.0121288, 0.0120976, 0.0121251, 0.0121924, 0.0122894, 0.0124031, 0.0125122", \
-            "0.0142691, 0.0136156, 0.0134494, 0.0133852, 0.0133831, 0.0134394, 0.0135428, 0.0136682" \
+            "0.0120111, 0.012244, 0.0123692, 0.0124352, 0.0124667, 0.0124774, 0.0124821, 0.0124989", \
+            "0.0117748, 0.0119839, 0.0121105, 0.0121899, 0.0122343, 0.0122538, 0.0122638, 0.0122562", \
+            "0.0116809, 0.0118437, 0.0119606, 0.0120495, 0.0121133, 0.0121518, 0.0121756, 0.0121856", \
+            "0.0116119, 0.0116976, 0.0118032, 0.011904, 0.0119978, 0.0120734, 0.0121285, 0.0121665", \
+            "0.0118438, 0.0117547, 0.0118108, 0.0118908, 0.011989, 0.0120922, 0.0121911, 0.0122758", \
+            "0.0126743, 0.0123293, 0.0122964, 0.0123213, 0.0123857, 0.0124798, 0.0125908, 0.012698", \
+            "0.0144585, 0.0138202, 0.0136528, 0.0135855, 0.0135795, 0.0136315, 0.0137315, 0.0138526" \
           );
         }
       }
@@ -371,26 +371,26 @@ library (plmuller_c2r_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00781538, 0.00800873, 0.00816135, 0.00827436, 0.00833116, 0.00833923, 0.00831842, 0.00834528", \
-            "0.00769127, 0.0078736, 0.00801074, 0.00812506, 0.00820725, 0.00823702, 0.00822672, 0.00821326", \
-            "0.0076428, 0.00777698, 0.00789361, 0.0080035, 0.00810242, 0.00816842, 0.00822239, 0.00835845", \
-            "0.00754231, 0.00765216, 0.00776374, 0.00787796, 0.00799517, 0.0080889, 0.00811892, 0.00810762", \
-            "0.00764881, 0.00769926, 0.00778793, 0.00788894, 0.00800718, 0.00812576, 0.00822711, 0.00830917", \
-            "0.00828095, 0.0081968, 0.00823566, 0.00830236, 0.00839828, 0.00851436, 0.00863596, 0.00875907", \
-            "0.0102297, 0.00987191, 0.00982305, 0.00982483, 0.00986615, 0.00994695, 0.0100534, 0.0101857" \
+            "0.00822551, 0.00841528, 0.00856262, 0.00866518, 0.00870409, 0.00867394, 0.00860957, 0.00858632", \
+            "0.00811793, 0.00829299, 0.00842377, 0.00852921, 0.0085971, 0.00860413, 0.00856468, 0.00850351", \
+            "0.00806904, 0.00819218, 0.00829932, 0.00839973, 0.00848639, 0.00853553, 0.00856155, 0.0086679", \
+            "0.00794076, 0.00804359, 0.00814833, 0.00825594, 0.0083663, 0.00845001, 0.00846528, 0.00842667", \
+            "0.00802555, 0.0080721, 0.00815728, 0.00825409, 0.00836787, 0.00848087, 0.00857227, 0.00864262", \
+            "0.00863306, 0.00855331, 0.00859001, 0.00865418, 0.00874721, 0.00885987, 0.00897632, 0.00909011", \
+            "0.0105434, 0.0102056, 0.0101568, 0.0101565, 0.0101961, 0.0102745, 0.0103782, 0.0105023" \
           );
         }
         fall_power (POWER_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0126797, 0.0129898, 0.0130322, 0.0130429, 0.0130561, 0.0130766, 0.0130878, 0.0131481", \
-            "0.0124886, 0.0127883, 0.0128867, 0.0129324, 0.0129546, 0.0129646, 0.0129769, 0.0129139", \
-            "0.0123901, 0.0126595, 0.0127867, 0.0128701, 0.012925, 0.0129593, 0.0129788, 0.0129816", \
-            "0.0124363, 0.0126309, 0.0127648, 0.012876, 0.0129708, 0.0130466, 0.0131234, 0.0132241", \
-            "0.0128464, 0.012902, 0.0130042, 0.0131124, 0.0132269, 0.0133352, 0.0134331, 0.013514", \
-            "0.0139643, 0.0137959, 0.0138327, 0.0139047, 0.0140065, 0.0141278, 0.0142574, 0.0143786", \
-            "0.0163681, 0.0158856, 0.0158199, 0.015825, 0.0158799, 0.0159823, 0.0161227, 0.016282" \
+            "0.0130742, 0.0133351, 0.0133566, 0.0133361, 0.0133256, 0.0133287, 0.0133485, 0.0134219", \
+            "0.0128651, 0.0131351, 0.0132142, 0.0132371, 0.0132352, 0.0132233, 0.013222, 0.013156", \
+            "0.0127564, 0.0130008, 0.0131138, 0.0131798, 0.0132141, 0.0132261, 0.0132288, 0.0132163", \
+            "0.0127817, 0.0129612, 0.0130857, 0.0131858, 0.0132659, 0.0133231, 0.0133793, 0.013463", \
+            "0.0131682, 0.0132197, 0.0133162, 0.0134173, 0.0135225, 0.0136179, 0.0136993, 0.0137623", \
+            "0.0142659, 0.0141022, 0.0141352, 0.0142024, 0.014298, 0.0144109, 0.0145289, 0.0146358", \
+            "0.016652, 0.0161841, 0.0161164, 0.0161175, 0.0161675, 0.0162635, 0.0163962, 0.0165441" \
           );
         }
       }
@@ -398,23 +398,23 @@ library (plmuller_c2r_1_typ_1p20V_25C) {
     pin (A) {
       direction : input;
       max_transition : 2.5074;
-      capacitance : 0.00328519;
-      rise_capacitance : 0.0032596;
-      rise_capacitance_range (0.00300735, 0.00347328);
-      fall_capacitance : 0.00331077;
-      fall_capacitance_range (0.00316918, 0.00341137);
+      capacitance : 0.00334314;
+      rise_capacitance : 0.00332719;
+      rise_capacitance_range (0.00311256, 0.0035628);
+      fall_capacitance : 0.00335908;
+      fall_capacitance_range (0.00318603, 0.00352017);
       internal_power () {
         when : "!B&!RESET_B&!Q";
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00215532, -0.00220428, -0.00220927, -0.00221256, -0.00221404, -0.00221493, -0.00221549" \
+            "-0.00222197, -0.00222819, -0.00222867, -0.0022293, -0.00222934, -0.00222949, -0.00222965" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00219872, 0.00219962, 0.00219922, 0.00219866, 0.00219882, 0.00219908, 0.00219908" \
+            "0.00221626, 0.00221715, 0.00221682, 0.00221633, 0.00221654, 0.00221686, 0.0022169" \
           );
         }
       }
@@ -423,13 +423,13 @@ library (plmuller_c2r_1_typ_1p20V_25C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.0021313, -0.00213562, -0.00213604, -0.00213631, -0.00213608, -0.00213526, -0.00213409" \
+            "-0.00215155, -0.00215604, -0.00215644, -0.00215654, -0.00215636, -0.00215557, -0.00215442" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00215222, 0.00213681, 0.00213446, 0.00213265, 0.00213176, 0.0021311, 0.00213045" \
+            "0.00217313, 0.00215542, 0.00215265, 0.00215053, 0.00214938, 0.00214851, 0.00214771" \
           );
         }
       }
@@ -438,13 +438,13 @@ library (plmuller_c2r_1_typ_1p20V_25C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00168996, -0.00174948, -0.00175628, -0.00175769, -0.00175195, -0.00173348, -0.00170256" \
+            "-0.00170482, -0.00172082, -0.00172254, -0.00172126, -0.00171238, -0.00169169, -0.00165901" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0023571, 0.0023605, 0.00236231, 0.00236676, 0.00237648, 0.00239486, 0.0024261" \
+            "0.00237544, 0.00237833, 0.00238009, 0.00238449, 0.00239413, 0.0024124, 0.00244356" \
           );
         }
       }
@@ -453,13 +453,13 @@ library (plmuller_c2r_1_typ_1p20V_25C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00193315, -0.00201532, -0.00203447, -0.00205154, -0.00206633, -0.00207912, -0.0020908" \
+            "-0.0019419, -0.00202455, -0.00204388, -0.00206107, -0.00207591, -0.00208872, -0.00210039" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00238152, 0.00242107, 0.00242098, 0.00242404, 0.00242577, 0.00242768, 0.00242969" \
+            "0.00247174, 0.00247563, 0.00247288, 0.00247282, 0.00247333, 0.00247452, 0.00247619" \
           );
         }
       }
@@ -467,23 +467,23 @@ library (plmuller_c2r_1_typ_1p20V_25C) {
     pin (B) {
       direction : input;
       max_transition : 2.5074;
-      capacitance : 0.00311859;
-      rise_capacitance : 0.00309347;
-      rise_capacitance_range (0.00284418, 0.00340316);
-      fall_capacitance : 0.00314371;
-      fall_capacitance_range (0.00293123, 0.00352599);
+      capacitance : 0.00316546;
+      rise_capacitance : 0.00314799;
+      rise_capacitance_range (0.00292433, 0.0034519);
+      fall_capacitance : 0.00318293;
+      fall_capacitance_range (0.00300685, 0.00356533);
       internal_power () {
         when : "!A&!RESET_B&!Q";
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00167149, -0.00170585, -0.00170887, -0.00171031, -0.00171057, -0.00170972, -0.00170791" \
+            "-0.00171198, -0.00171654, -0.00171642, -0.00171603, -0.00171525, -0.00171393, -0.00171189" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0018009, 0.00180586, 0.00180657, 0.0018072, 0.00180829, 0.00181006, 0.00181253" \
+            "0.00181893, 0.0018219, 0.00182207, 0.0018222, 0.00182284, 0.00182426, 0.00182636" \
           );
         }
       }
@@ -492,13 +492,13 @@ library (plmuller_c2r_1_typ_1p20V_25C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00145921, -0.00149177, -0.00149479, -0.0014962, -0.00149645, -0.00149581, -0.00149423" \
+            "-0.00150803, -0.00151184, -0.0015117, -0.00151128, -0.00151054, -0.00150938, -0.00150759" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00178295, 0.0017521, 0.00174902, 0.00174699, 0.00174598, 0.00174595, 0.00174704" \
+            "0.00178979, 0.00176588, 0.00176294, 0.00176077, 0.00175945, 0.00175906, 0.00175982" \
           );
         }
       }
@@ -507,13 +507,13 @@ library (plmuller_c2r_1_typ_1p20V_25C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00120814, -0.00125486, -0.00126013, -0.0012593, -0.00124989, -0.00122846, -0.00119303" \
+            "-0.00119746, -0.00121347, -0.0012152, -0.00121196, -0.00120077, -0.00117777, -0.00114093" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00170075, 0.00173328, 0.00173963, 0.00174795, 0.00176269, 0.00178899, 0.00183108" \
+            "0.00174311, 0.00174876, 0.00175225, 0.00175882, 0.00177243, 0.00179788, 0.00183932" \
           );
         }
       }
@@ -522,13 +522,13 @@ library (plmuller_c2r_1_typ_1p20V_25C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00128114, -0.00130991, -0.0013166, -0.00132226, -0.001327, -0.00133083, -0.00133389" \
+            "-0.00128408, -0.00131276, -0.00131933, -0.00132485, -0.00132948, -0.00133323, -0.00133623" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00170261, 0.00173046, 0.00173129, 0.00173389, 0.00173447, 0.00173494, 0.0017352" \
+            "0.00177366, 0.00177585, 0.00177329, 0.00177367, 0.00177378, 0.00177377, 0.00177378" \
           );
         }
       }
@@ -536,23 +536,23 @@ library (plmuller_c2r_1_typ_1p20V_25C) {
     pin (RESET_B) {
       direction : input;
       max_transition : 2.5074;
-      capacitance : 0.00269574;
-      rise_capacitance : 0.00273158;
-      rise_capacitance_range (0.00269982, 0.00275148);
-      fall_capacitance : 0.0026599;
-      fall_capacitance_range (0.00262013, 0.00273498);
+      capacitance : 0.00281738;
+      rise_capacitance : 0.00286168;
+      rise_capacitance_range (0.00277555, 0.00293301);
+      fall_capacitance : 0.00277307;
+      fall_capacitance_range (0.00270609, 0.00282411);
       internal_power () {
         when : "!A&!B&!Q";
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00126898, -0.00127294, -0.00127313, -0.00127327, -0.00127343, -0.00127339, -0.00127341" \
+            "-0.00126364, -0.00126736, -0.00126755, -0.00126768, -0.00126785, -0.00126778, -0.00126782" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00124968, 0.00126685, 0.00126768, 0.00126855, 0.00127018, 0.00127309, 0.00127762" \
+            "0.00127294, 0.0012676, 0.00126606, 0.00126558, 0.00126648, 0.00126897, 0.00127326" \
           );
         }
       }
@@ -561,13 +561,13 @@ library (plmuller_c2r_1_typ_1p20V_25C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00109569, -0.00112337, -0.00112516, -0.00112467, -0.00112204, -0.00111756, -0.00111154" \
+            "-0.00112459, -0.0011259, -0.00112489, -0.0011228, -0.00111933, -0.00111443, -0.00110819" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00124863, 0.0012672, 0.00126863, 0.00127037, 0.00127295, 0.00127683, 0.00128214" \
+            "0.00127667, 0.00127086, 0.00126966, 0.00126983, 0.00127148, 0.00127483, 0.00127986" \
           );
         }
       }
@@ -576,13 +576,13 @@ library (plmuller_c2r_1_typ_1p20V_25C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00111432, -0.00114314, -0.00114616, -0.00114787, -0.0011488, -0.0011493, -0.00114956" \
+            "-0.00114035, -0.00114283, -0.00114308, -0.00114315, -0.00114319, -0.00114324, -0.00114325" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00123545, 0.00125294, 0.00125325, 0.00125297, 0.00125218, 0.00125126, 0.0012504" \
+            "0.00126334, 0.00125658, 0.0012543, 0.00125247, 0.0012508, 0.0012494, 0.00124828" \
           );
         }
       }
