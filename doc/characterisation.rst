@@ -1,11 +1,11 @@
-.. written by python -m plmuller.char.budget at commit fbdf86889871 with uncommitted changes
+.. written by python -m plmuller.char.budget at commit ca69679a929f
 
 Characterisation budget
 =======================
 
 The characteriser prints the count of its runs and points and their CPU time for each cell and
 corner. The figures below were read from the results of the last characterisation of the
-listed cells, read at commit fbdf86889871 with uncommitted changes, and the whole library of the plan is projected
+listed cells, read at commit ca69679a929f, and the whole library of the plan is projected
 from them, cell by cell, from the arc lists that each cell's function gives.
 
 Measured
