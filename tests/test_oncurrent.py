@@ -23,12 +23,12 @@ def test_read_ion():
 
 
 @pytest.mark.parametrize("log, message", [
-    ("Circuit: on-current\nngspice-45 done\n", "0 results"),
-    (LOG.format(value="-8.5E-05") + "@ion -8.5E-05\n", "2 results"),
+    ("Circuit: on-current\nngspice-45 done\n", "0 times"),
+    (LOG.format(value="-8.5E-05") + "@ion -8.5E-05\n", "2 times"),
     (LOG.format(value="-8.5E-0x5"), "not a number"),
     (LOG.format(value="nan"), "nan"),
     (LOG.format(value="-8.5E-05") + "Error: no such vector i(vd)\n", "ngspice reports"),
-    ("@ion\n", "0 results"),
+    ("@ion\n", "0 times"),
 ])
 def test_a_missing_or_garbled_result_fails(log, message):
     with pytest.raises(OncurrentError, match=message):
@@ -76,8 +76,8 @@ def test_read_second():
 
 
 @pytest.mark.parametrize("log, message", [
-    ("Measurements for DC Analysis\n", "0 values"),
-    ("idrain = 1e-4\nidrain = 1e-4\n", "2 values"),
+    ("Measurements for DC Analysis\n", "0 times"),
+    ("idrain = 1e-4\nidrain = 1e-4\n", "2 times"),
     ("idrain = failed\n", "failed"),
     ("idrain = inf\n", "inf"),
 ])

@@ -6,7 +6,9 @@ import plmuller.rules
 from plmuller.pcell.cells import PCELLS
 from plmuller.pcell.geometry import Canvas
 from plmuller.pcell.params import ParameterError
-from plmuller.rules import TABLE, RuleError, Rules, kit_path, rules
+from plmuller.rules import RuleError, Rules, kit_path, rules
+
+from test_rules import kit_copy, table_copy
 
 STACK = {"type": "sg13_lv_nmos", "w": "0.42", "l": "0.13", "n": "3", "gates": "A,B,C"}
 
@@ -37,32 +39,11 @@ def message(name, values):
     return str(caught.value)
 
 
-def kit_copy(folder, **changes):
-    kit = json.loads(kit_path().read_text())
-    params = dict(kit["techParams"])
-    for name, value in changes.items():
-        if value is None:
-            del params[name]
-        else:
-            params[name] = value
-    path = folder / "sg13g2_tech.json"
-    path.write_text(json.dumps(dict(kit, techParams=params)))
-    return path
-
-
-def table_copy(folder, old, new):
-    text = TABLE.read_text()
-    assert old in text
-    path = folder / "rules.toml"
-    path.write_text(text.replace(old, new))
-    return path
-
-
 @pytest.fixture
 def kit_rules(tmp_path, monkeypatch):
     # the parsers' rules taken from a changed copy of the kit's or the table's values
     def use(table=None, **changes):
-        kit = kit_copy(tmp_path, **changes) if changes else None
+        kit = kit_copy(tmp_path, json.loads(kit_path().read_text()), **changes) if changes else None
         monkeypatch.setattr(plmuller.rules, "_rules", Rules(table, kit))
         return plmuller.rules.rules()
     return use

@@ -79,16 +79,21 @@ def read_ion(log):
     bad = [line for line in log.splitlines() if FAILURES.search(line)]
     if bad:
         raise OncurrentError(f"ngspice reports: {bad[0].strip()}")
-    found = [ION.match(line) for line in log.splitlines()]
+    return one_value(log, ION, "the log's result")
+
+
+def one_value(log, pattern, what):
+    # the one finite number that pattern's lines of the log give
+    found = [pattern.match(line) for line in log.splitlines()]
     found = [match.group(1) for match in found if match]
     if len(found) != 1:
-        raise OncurrentError(f"the log holds {len(found)} results, not one")
+        raise OncurrentError(f"{what} comes {len(found)} times, not once")
     try:
         value = float(found[0])
     except ValueError:
-        raise OncurrentError(f"the result reads {found[0]!r}, not a number") from None
+        raise OncurrentError(f"{what} reads {found[0]!r}, not a number") from None
     if not math.isfinite(value):
-        raise OncurrentError(f"the result reads {found[0]!r}")
+        raise OncurrentError(f"{what} reads {found[0]!r}")
     return value
 
 
@@ -151,17 +156,7 @@ def length(text):
 
 
 def read_second(log):
-    found = [MEASURED.match(line) for line in log.splitlines()]
-    found = [match.group(1) for match in found if match]
-    if len(found) != 1:
-        raise OncurrentError(f"the second simulation gives {len(found)} values of idrain, not one")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise OncurrentError(f"the second simulation gives idrain = {found[0]!r}") from None
-    if not math.isfinite(value):
-        raise OncurrentError(f"the second simulation gives idrain = {found[0]!r}")
-    return value
+    return one_value(log, MEASURED, "the second simulation's idrain")
 
 
 def second(name, schematic, corner, folder, program="ngspice"):
