@@ -17,6 +17,11 @@ class RuleError(Exception):
     pass
 
 
+def polarity(kind):
+    # the kit's rule prefix of a device: nmos or pmos
+    return "pmos" if "pmos" in kind else "nmos"
+
+
 def numeric(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool)
 
@@ -178,7 +183,7 @@ class Rules:
         return bands
 
     def band(self, kind):
-        return self.bands["pmos" if "pmos" in kind else "nmos"]
+        return self.bands[polarity(kind)]
 
     # pins
 
@@ -226,15 +231,13 @@ class Rules:
     def greatest_width(self, kind):
         # the kit's maxW, or the row's band for the device where that is narrower
         low, high = self.band(kind)
-        device = "pmos" if "pmos" in kind else "nmos"
-        return snap_down(min(self.kit_length(f"{device}_maxW"), high - low), self.grid)
+        return snap_down(min(self.kit_length(f"{polarity(kind)}_maxW"), high - low), self.grid)
 
     def greatest_length(self, kind):
-        device = "pmos" if "pmos" in kind else "nmos"
-        return self.kit_length(f"{device}_maxL")
+        return self.kit_length(f"{polarity(kind)}_maxL")
 
     def greatest_fingers(self, kind):
-        device = "pmos" if "pmos" in kind else "nmos"
+        device = polarity(kind)
         value = self.params.get(f"{device}_maxNG")
         if not (isinstance(value, str) and value.isascii() and value.isdigit() and int(value) > 0):
             raise RuleError(f"the kit's {device}_maxNG is not a whole number of fingers: {value!r}")

@@ -5,7 +5,8 @@ import sys
 from pathlib import Path
 
 from plmuller.circuits import CELLS, cell
-from plmuller.views.cdl import render_cdl, size
+from plmuller.circuits.model import cdl_size
+from plmuller.views.cdl import render_cdl
 
 ROOT = Path(__file__).resolve().parents[1]
 EXPECTED = ROOT / "tests" / "cases" / "c2_1.cdl"
@@ -38,8 +39,8 @@ def test_every_device_at_the_least_length():
 
 
 def test_sizes_in_the_kit_style():
-    assert [size(v) for v in (0.13, 0.42, 0.995, 1.0, 1.045, 2.24)] == [
-        "130.00n", "420.00n", "995.00n", "1.00u", "1.045u", "2.24u"]
+    assert [cdl_size(v) for v in (0.13, 0.42, 0.995, 0.999, 1.0, 1.045, 2.24, 10.0)] == [
+        "130.00n", "420.00n", "995.00n", "999.00n", "1.00u", "1.045u", "2.24u", "10.00u"]
 
 
 def test_command_writes_the_cdl(tmp_path):

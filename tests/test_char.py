@@ -6,7 +6,7 @@ import pytest
 
 from plmuller.char import CharError, grid, results
 from plmuller.char.characterise import Cell, Refinement, characterise
-from plmuller.char.corners import corner, corners, kit_root, spiceinit
+from plmuller.char.corners import corner, corners, from_signoff, kit_root, spiceinit
 from plmuller.char.deck import ports_of
 from plmuller.char.ngspice import parse, simulate
 from plmuller.char.plan import MEASURES, Point, Run, arc_run, function_of
@@ -433,3 +433,35 @@ def test_an_arc_point_waits_the_short_gap_before_its_edge():
     short = (grid.ramp(grid.SETUP_SLEW) + timing.settle(grid.LOADS[0])) * 1e-9
     assert point.tedge == pytest.approx(grid.FIRST_EDGE * 1e-9 + short)
     assert point.tstop - point.tedge == pytest.approx((grid.ramp(0.0186) + timing.settle(0.3)) * 1e-9)
+
+
+@pytest.fixture
+def signoff_files(tmp_path, monkeypatch):
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* x\n")
+    values = {"SIGNOFF_HEADER": tmp_path / "header.spice", "SIGNOFF_NETLIST": tmp_path / "cells.spice",
+              "SIGNOFF_DIR": tmp_path, "SIGNOFF_CORNER": "slow_1p08V_125C"}
+    for key, value in values.items():
+        monkeypatch.setenv(key, str(value))
+    return tmp_path
+
+
+def test_from_signoff(signoff_files):
+    header, netlist, folder, found = from_signoff()
+    assert (header.name, netlist.name, folder) == ("header.spice", "cells.spice", signoff_files)
+    assert (found.process, found.vdd, found.temp) == ("ss", 1.08, 125)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"SIGNOFF_DIR": None}, "SIGNOFF_DIR is not set"),
+    ({"SIGNOFF_CORNER": "nokit"}, "no corner nokit"),
+    ({"SIGNOFF_NETLIST": "missing.spice"}, "no header"),
+])
+def test_from_signoff_fails(signoff_files, monkeypatch, change, message):
+    for key, value in change.items():
+        if value is None:
+            monkeypatch.delenv(key)
+        else:
+            monkeypatch.setenv(key, str(signoff_files / value) if value.endswith(".spice") else value)
+    with pytest.raises(CharError, match=message):
+        from_signoff()

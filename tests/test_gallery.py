@@ -9,6 +9,7 @@ import pytest
 
 from plmuller.layouts import gallery
 from plmuller.layouts.gallery import GalleryError
+from plmuller.pcell.geometry import um
 from plmuller.pcell.cells import DEFAULTS, PCELLS
 from plmuller.pcell.params import ParameterError
 from plmuller.rules import rules
@@ -17,10 +18,6 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = tomllib.loads((ROOT / "signoff" / "pcells.toml").read_text())
 LIMITS = tomllib.loads((ROOT / "signoff" / "plmuller.limits.toml").read_text())
 SERIES = [f"{kind}_series_{n}" for kind in ("nmos", "pmos") for n in gallery.STACK_COUNTS]
-
-
-def um(value):
-    return int(round(value * 1000))
 
 
 BUILT = {}
@@ -227,11 +224,6 @@ def test_cdl_refuses_an_unknown_device():
     found = gallery.Gallery(None, ["VDD", "VSS"], [{"kind": "nokit", "s": "a", "g": "b", "d": "c", "w": 1, "l": 1}])
     with pytest.raises(GalleryError, match="nokit"):
         gallery.render_cdl("x", found)
-
-
-@pytest.mark.parametrize("value, text", [(0.42, "420.00n"), (0.999, "999.00n"), (1.0, "1.00u"), (10.0, "10.00u")])
-def test_size(value, text):
-    assert gallery.size(value) == text
 
 
 # refusals

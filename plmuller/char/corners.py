@@ -56,6 +56,21 @@ def corner(name, path=LIMITS):
     raise CharError(f"no corner {name} in {path}")
 
 
+def from_signoff():
+    # the header, netlist, run folder and corner that signoff sets for a command bench
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        name = os.environ["SIGNOFF_CORNER"]
+    except KeyError as error:
+        raise CharError(f"{error.args[0]} is not set; the bench runs under signoff") from None
+    found = corner(name)
+    if not header.is_file() or not netlist.is_file():
+        raise CharError(f"signoff gave no header {header} or netlist {netlist}")
+    return header, netlist, folder, found
+
+
 def kit_root():
     root = os.environ.get("PDK_ROOT")
     if not root:

@@ -91,3 +91,11 @@ class Cell:
             if output not in self.functions:
                 raise CircuitError(f"{self.name}: output {output} has no function")
         return self
+
+
+def cdl_size(value):
+    # a size in um as the kit writes it: below 1 um in nm with two decimals, larger ones in um
+    if value < 1:
+        return f"{value * 1000:.2f}n"
+    text = f"{value:.3f}"
+    return (text[:-1] if text.endswith("0") else text) + "u"

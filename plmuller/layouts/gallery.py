@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pya
 
+from plmuller.circuits.model import cdl_size
 from plmuller.pcell.cells import DEFAULTS, PCELLS
 from plmuller.pcell.geometry import Canvas, end_caps
 from plmuller.pcell.library import place
@@ -329,14 +330,6 @@ def generate(layout, name):
 
 # CDL in the kit's style
 
-def size(value):
-    # the kit writes sizes below 1 um in nm with two decimals and larger ones in um
-    if value < 1:
-        return f"{value * 1000:.2f}n"
-    text = f"{value:.3f}"
-    return (text[:-1] if text.endswith("0") else text) + "u"
-
-
 def render_cdl(name, gallery):
     directions = [f"{port}:I" if port == GATE else f"{port}:B" for port in gallery.ports]
     lines = [
@@ -351,7 +344,7 @@ def render_cdl(name, gallery):
             raise GalleryError(f"{name}: a device of unknown kind {kind}")
         prefix, bulk = ("MP", "VDD") if kind == PMOS else ("MN", "VSS")
         lines.append(f"{prefix}{counts[kind]} {device['d']} {device['g']} {device['s']} {bulk} {kind} "
-                     f"m=1 w={size(device['w'])} l={size(device['l'])} ng=1")
+                     f"m=1 w={cdl_size(device['w'])} l={cdl_size(device['l'])} ng=1")
         counts[kind] += 1
     lines.append(".ENDS")
     return "\n".join(lines) + "\n"

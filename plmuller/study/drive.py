@@ -8,7 +8,7 @@ from pathlib import Path
 
 from .. import views
 from ..char import grid
-from ..char.corners import MODELS, CharError, corner as find_corner, kit_root, spiceinit
+from ..char.corners import MODELS, CharError, corner as find_corner, from_signoff, kit_root, spiceinit
 from ..char.deck import ports_of, render
 from ..char.ngspice import launch, simulate
 from ..char.plan import Run, edge_point, function_of
@@ -314,16 +314,9 @@ def kit_netlists(folder=EXTRACTED, extract=True):
 
 def bench(name):
     try:
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        corner = find_corner(os.environ["SIGNOFF_CORNER"])
-    except KeyError as error:
-        raise DriveError(f"{error.args[0]} is not set; the bench runs under signoff") from None
+        header, netlist, folder, corner = from_signoff()
     except CharError as error:
         raise DriveError(str(error)) from None
-    if not header.is_file() or not netlist.is_file():
-        raise DriveError(f"signoff gave no header {header} or netlist {netlist}")
     netlists = kit_netlists(extract=False)
     reference, cell = measure_all([kit(REFERENCE, netlists[REFERENCE]), own(name, netlist)], corner, folder,
                                   header)

@@ -1,12 +1,11 @@
 import argparse
 import math
-import os
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..char.corners import MODELS, CharError, Corner, kit_root, spiceinit
+from ..char.corners import MODELS, CharError, from_signoff, kit_root, spiceinit
 from ..char.deck import ports_of
 from ..char.ngspice import FAILURES, launch, tail
 from ..layouts import gallery
@@ -200,17 +199,9 @@ def compare(bench, plain, tolerance=SECOND_TOLERANCE):
 
 def bench(name, program="ngspice"):
     try:
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        corner = Corner(os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_PROCESS"],
-                        float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
-    except KeyError as error:
-        raise OncurrentError(f"{error.args[0]} is not set; the bench runs under signoff") from None
-    except ValueError as error:
-        raise OncurrentError(f"signoff sets a corner that does not read: {error}") from None
-    if not header.is_file() or not netlist.is_file():
-        raise OncurrentError(f"signoff gave no header {header} or netlist {netlist}")
+        header, netlist, folder, corner = from_signoff()
+    except CharError as error:
+        raise OncurrentError(str(error)) from None
     value = measure(name, netlist, corner, folder / "oncurrent", header, program)
     return f"{FIGURE.format(name=name)} = {value:.2f}"
 

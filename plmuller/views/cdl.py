@@ -1,14 +1,7 @@
 from pathlib import Path
 
+from ..circuits.model import cdl_size
 from . import COMMAND
-
-
-def size(value):
-    # the kit writes sizes below 1 um in nm with two decimals and larger ones in um
-    if value < 1:
-        return f"{value * 1000:.2f}n"
-    text = f"{value:.3f}"
-    return (text[:-1] if text.endswith("0") else text) + "u"
 
 
 def render_cdl(cell):
@@ -21,7 +14,7 @@ def render_cdl(cell):
     for device in cell.devices:
         lines.append(
             f"{device.name} {' '.join(device.nets)} {device.kind} "
-            f"m=1 w={size(device.w)} l={size(device.l)} ng=1"
+            f"m=1 w={cdl_size(device.w)} l={cdl_size(device.l)} ng=1"
         )
     lines.append(".ENDS")
     return "\n".join(lines) + "\n"
