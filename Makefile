@@ -34,11 +34,15 @@ $(DRIVE): $(CELLS:%=build/views/%.stamp)
 corners: $(VENV)/.installed
 	$(call STEP,corners,for cell in $(CELLS); do $(PYTHON) -m plmuller.views $$cell --only $(CHAR_STEPS) || exit 1; done)
 
-# the topology study of c2_1 against the kit's C-element and the reset study of c2r_1, which read
-# the gallery's on-currents; designer's runs, which CI leaves out
+# the topology study of c2_1 against the kit's C-element, the reset study of c2r_1, which read
+# the gallery's on-currents, the sizing study of c2asym_1, and mutex_1's latch sizing and its
+# comparison with the kit's NAND mutex; designer's runs, which CI leaves out
 sizing: $(VENV)/.installed signoff-gallery
 	$(PYTHON) -m plmuller.study.sizing c2_1
 	$(PYTHON) -m plmuller.study.sizing c2r_1
+	$(PYTHON) -m plmuller.study.asym
+	$(PYTHON) -m plmuller.study.mutex --study
+	$(PYTHON) -m plmuller.study.mutex --kit
 
 # each PCell alone through the kit's DRC; a designer's run
 alone: $(VENV)/.installed
@@ -51,7 +55,9 @@ views: cells sizing alone
 	mkdir -p doc/cells && cp build/views/doc/cells/* doc/cells/
 	cp build/views/doc/characterisation.rst doc/
 	cp build/drive/drive.rst doc/
-	mkdir -p doc/sizing && cp build/sizing/c2_1/c2_1.rst build/sizing/c2r_1/c2r_1.rst doc/sizing/
+	mkdir -p doc/sizing && cp build/sizing/c2_1/c2_1.rst build/sizing/c2r_1/c2r_1.rst build/sizing/c2asym_1/c2asym_1.rst doc/sizing/
+	cp build/mutex/mutex_1.rst doc/sizing/mutex_1.rst
+	cp build/mutex/kit.rst doc/mutex_kit.rst
 	cp build/alone/alone.rst doc/pcells_alone.rst
 
 test: $(VENV)/.installed

@@ -15,7 +15,7 @@ export WORK_HOME = $(PROJECT_DIR)/build/block/flow
 export FLOW_VARIANT = base
 
 # project cells, from the views just built
-export BLOCK_CELLS = c2_1 c2r_1
+export BLOCK_CELLS = c2_1 c2r_1 c2asym_1 mutex_1
 export ADDITIONAL_LEFS = $(foreach cell,$(BLOCK_CELLS),$(PROJECT_DIR)/build/views/lef/$(cell).lef)
 export ADDITIONAL_LIBS = $(foreach cell,$(BLOCK_CELLS),$(PROJECT_DIR)/build/views/lib/typ_1p20V_25C/$(cell).lib)
 export ADDITIONAL_TYP_LIBS = $(ADDITIONAL_LIBS)

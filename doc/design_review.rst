@@ -11,7 +11,8 @@ building c2r_1 and the first routed block, D1 to D5 from the review of the drive
 limits, antenna data, the model's simultaneous steps and block timing, U1 to U10 from
 giving c2_1 and c2r_1 a unit output drive, P1 to P7 from running each PCell alone
 through the kit's DRC, building the PCell gallery and probing the PCell command line, and
-P8 to P15 from the review of the PCells' area rules and limits. A finding whose test belongs to a part that is not
+P8 to P15 from the review of the PCells' area rules and limits, and M1 to M10 from building
+c2asym_1 and mutex_1 and the review of that change. A finding whose test belongs to a part that is not
 built yet says so and names that part; each such part is a row of signoff/pending.
 
 .. list-table::
@@ -142,8 +143,12 @@ built yet says so and names that part; each such part is a row of signoff/pendin
        fit sees a slope near zero.
      - For each netlist, corner and mismatch sample, bisect the skew at which the winner
        changes, and centre the exclusion sweep and the tau sweep on that skew.
-     - Not covered yet (mutex benches); the rule is the pending row
-       plan:bench:mutex_balance.
+     - The mutex bench (plmuller/study/mutex.py) bisects the balance skew to 1 fs in every
+       run, nominal and mismatch sample, and centres its 13 exclusion skews and its tau
+       sweep on it; signoff's spec run of mutex_1_exclusive in CI, at three corners with
+       30 samples at each. tests/test_mutex.py: a bisection that stops under 1 fs, a
+       bracket that never straddles and fails after its widenings, and the replay of the
+       deck's bisection from its log.
    * - S2
      - high
      - Recounted: each flip-flop needs 98 + 8 x 16 x 5 = 738 runs per corner, 4,428 for two
@@ -198,7 +203,13 @@ built yet says so and names that part; each such part is a row of signoff/pendin
        tau fit gives slopes 2.3 times apart.
      - Bisection and both sweeps in one deck with a fixed step; keep only skews that move
        under 2% at a tenth of the step; a written window rule; a second tau method.
-     - Not covered yet (mutex benches, pending row plan:bench:mutex).
+     - The bench runs the bisection, the exclusion skews and the tau sweep of one netlist,
+       corner and sample in one ngspice process with its largest step fixed and printed
+       (mutex_1_step_ps); signoff's spec run of the mutex bench in CI prints tau by both
+       methods with the window, intercept and residual at each corner. tests/test_mutex.py:
+       the keep rule at 1.9% and 2.1%, the window at 5 and 6 points, the agreement just
+       inside and past 20% both ways, a synthetic curve of known slope, and a missing or
+       garbled log.
    * - C1
      - high
      - On c2_1 linear interpolation between 1 fF and 23.4 fF missed the simulated midpoint
@@ -648,3 +659,84 @@ built yet says so and names that part; each such part is a row of signoff/pendin
        refused with its computed length.
      - The README says that an off-grid value is quoted as typed.
      - tests/test_pcell_command.py (the off-grid span's message).
+   * - M1
+     - high
+     - The block merged the grants through one c2asym_1 on their OR. At a hand-over to a
+       waiting client the OR dipped for 51, 98 and 33 ps (typ, slow, fast), shorter than
+       c2asym_1 needs to clear, so the request never fell and the pipeline stalled; on the
+       extracted cells it passed by 0 to 10 ps. The Verilog testbench cannot show it,
+       because the Liberty hand-over is longer than the OR's delay.
+     - One c2asym_1 a grant, its plus input the inverse of stage 0's output, and the OR
+       after them, so that the next grant waits on stage 0 taking the release.
+     - The routed block's testbench runs the new merge; the analog failing case was run by
+       hand in ngspice and is not a committed test, a miss listed in signoff/pending.
+   * - M2
+     - high
+     - A grant that falls into a larger load while the other rises leaves both above 10% of
+       VDD at the hand-over: 11.8% with 18 fF at typ and 15 to 18% with 20 fF; the bench
+       loaded neither grant, and Liberty's max_capacitance would have allowed 0.3 pF.
+     - Each grant's max_capacitance is held to 10 fF by the circuit description (8.5% with
+       15 fF at fast on the schematic), and the exclusion bench loads one grant with it, G1
+       in the nominal run and odd samples, G2 in even ones.
+     - tests/test_liberty.py (a load limit just under, equal to and over the transition's);
+       tests/test_mutex.py (the loaded grant by seed); signoff's spec run of
+       mutex_1_exclusive in CI.
+   * - M3
+     - medium
+     - The budget's mutex row read 1,900 transients and 6 CPU-minutes; counted, a sample is
+       32 transients and a nominal run 133, about 3,300 in all and 10 to 18 CPU-minutes.
+     - Samples run at a 10 ps step and bisect from a 20 ps bracket, nominal runs at 2 ps;
+       the row, recounted from the bench's run under signoff, reads 12.5 CPU-minutes, and
+       the projection past 60 minutes is the pending row plan:budget.
+     - The characterisation budget, section "Projection".
+   * - M4
+     - medium
+     - In a zero-delay Icarus run, two requests that rise in one step showed both grants
+       high for no time before IW settled.
+     - None in the model. A UDP a grant, each taking the other grant as an input, was
+       worked through by hand and either holds both grants low or glitches on the same step;
+       it was not simulated. The README and the datasheet state the hazard; the block's
+       testbench runs with SDF delays and checks the grants at every change.
+     - Not covered by a test of the zero-delay model.
+   * - M5
+     - low
+     - "One per decade from 1 ns to 1 fs, both signs, and zero" is 15 skews, not 13.
+     - The 13 skews are zero and one per decade from 100 ps to 1 fs, both signs, as the
+       bench runs them.
+     - tests/test_mutex.py (the deck's point count).
+   * - M6
+     - low
+     - The bench's own samples replaced the whole .option line that held the seed and took
+       the mismatch twin of the MOS sections only, where signoff's samples also take the
+       resistor, capacitor and HBT twins.
+     - Only the seed's token is replaced, and every section that signoff takes the twin of
+       is switched.
+     - tests/test_mutex.py (the header with another option and a diode section).
+   * - M7
+     - low
+     - c2asym_1's sizing order never lets B fall with A high, its slower fall by 3.9 ps at
+       typ on the schematic.
+     - None in the study, whose order must suit c2_1 as well; the characterisation
+       measures B's fall in both states of A and the Liberty takes the slower.
+     - signoff's arcs check of c2asym_1 in CI.
+   * - M8
+     - medium
+     - The leakage runs' 10 us hold steps rang under the trapezoidal rule, 48 mV on a mutex
+       grant, so the characteriser stopped at its rail check.
+     - The leakage decks integrate by gear.
+     - tests/test_char.py (only the leakage deck sets method=gear); mutex_1's
+       characterisation at three corners in CI.
+   * - M9
+     - medium
+     - The energy hand check started from the operating point, where c2asym_1's floating n1
+       sat at another level than the characteriser's entered edges leave it: its first
+       lone A rise drew 0.73 fJ more than its Liberty figure.
+     - The hand check runs the handshake once unmeasured before the measured pass.
+     - tests/test_handcheck.py (the lead pass); the datasheets of the four cells at three
+       corners in CI.
+   * - M10
+     - medium
+     - The tau sweep at a 5 ps step kept 7 points on mutex_1's extracted netlist
+       and its tau came out 10% over a 1 ps run.
+     - The nominal run, which fits tau, takes a 2 ps step: 9 points, within 1% of 1 ps.
+     - The tau figures of signoff's spec run in CI, printed with their point count.

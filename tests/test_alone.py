@@ -126,6 +126,18 @@ def test_render_lists_cells():
     text = render([], "abc", [("c2_1", found, {}), ("c2r_1", found, {"M1.b": 1})])
     assert "     - 0.3 / 0.44\n     - 0.86 / 0.95\n     - clean" in text
     assert "     - M1.b (1)" in text
+    assert "The same run drew c2_1 and c2r_1 at every size" in text
+
+
+def test_render_names_every_cell_once():
+    found = Sizes(0.3, 0.44, 0.13, (0.86, 0.95))
+    rows = [(cell, found, {}) for cell in ("c2_1", "c2r_1", "c2asym_1")] * 2
+    assert "The same run drew c2_1, c2r_1 and c2asym_1 at every size" in render([], "abc", rows)
+    assert "The same run drew c2asym_1 at every size" in render([], "abc", rows[2:3])
+
+
+def test_every_cell_has_a_drawer():
+    assert set(alone.DRAWERS) == set(celement.CELLS)
 
 
 def test_sizes_are_drawable():
@@ -134,3 +146,4 @@ def test_sizes_are_drawable():
     for found in points:
         celement.draw_static(None, "c2_1", found)
         celement.draw_reset(None, "c2r_1", found)
+        celement.draw_asymmetric(None, "c2asym_1", found)

@@ -31,7 +31,14 @@ def test_shapes_come_from_the_functions():
     assert shape("c2_1") == (4, 8)
     assert shape("c2asym_1") == (4, 6)
     assert shape("c2r_1")[0] == 8
-    assert shape("mutex_1") == (budget.MUTEX_ARCS, budget.MUTEX_LONES)
+    # six arcs, two of them in two side states, and four lone edges of one state each
+    assert shape("mutex_1") == (8, 4)
+
+
+def test_a_described_cell_is_counted_from_its_description(monkeypatch):
+    # c2asym_1's description is read, not the plan's copy of its statetable
+    monkeypatch.setitem(budget.PLANNED, "c2asym_1", budget.PLANNED["c2_1"])
+    assert shape("c2asym_1") == (4, 6)
 
 
 def test_rates_by_hand(tmp_path):

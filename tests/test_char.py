@@ -9,7 +9,7 @@ from plmuller.char.characterise import Cell, Refinement, characterise
 from plmuller.char.corners import corner, corners, from_signoff, kit_root, spiceinit
 from plmuller.char.deck import ports_of
 from plmuller.char.ngspice import parse, simulate
-from plmuller.char.plan import MEASURES, Point, Run, arc_run, function_of
+from plmuller.char.plan import MEASURES, Point, Run, arc_run, calibration_run, function_of, leak_run, lone_run, runs
 from plmuller.circuits import cell
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -99,7 +99,7 @@ def test_an_empty_log_fails():
 def arc_point(**changes):
     values = dict(kind="arc", tag=0, key=(0.0186, 0.001, 0), waves={"A": [], "B": []}, load=1e-15, output="Q",
                   slew=18.6e-12, pin="A", edge="rise", out_edge="rise", tedge=1e-9, tstop=2e-9, tmax=4e-12,
-                  before=0, after=1, vector=(0, 1))
+                  before=0, after=1, vector=(0, 1), levels={"Q": (0, 1)})
     values.update(changes)
     return Point(**values)
 
@@ -123,7 +123,7 @@ def test_edge_energy_and_capacitance():
 
 
 def test_a_falling_output_pays_no_load():
-    point = arc_point(out_edge="fall", before=1, after=0, vector=(0, 1))
+    point = arc_point(out_edge="fall", before=1, after=0, vector=(0, 1), levels={"Q": (1, 0)})
     leaks = {((0, 1), 1): {"vdd": 0.0}, ((1, 1), 0): {"vdd": 0.0}}
     found = results.edge(point, arc_values(vbefore=1.2, vafter=0.0), 1.2, "here", leaks)
     assert found["energy"] == pytest.approx(1.2 * 20e-15)
@@ -154,7 +154,7 @@ def test_an_edge_without_its_leakage_fails():
 
 def leak_point():
     return Point(kind="leakage", tag=0, key=((1, 0), 0), waves={"A": [], "B": []}, load=1e-15, output="Q",
-                 tstop=1e-3, tmax=1e-5, before=0, after=0, vector=(1, 0))
+                 tstop=1e-3, tmax=1e-5, before=0, after=0, vector=(1, 0), levels={"Q": (0, 0)})
 
 
 @pytest.mark.parametrize("first, fails", [(-1e-10 * 1.0099, False), (-1e-10 * 1.0101, True),
@@ -176,11 +176,12 @@ def test_leakage_must_be_positive():
         results.leakage(leak_point(), values, 1.2, "here")
 
 
-def calibration(rise_low=0.1e-9, fall_low=0.2e-9, rise_high=5e-9, fall_high=4e-9, slew_rise=2e-9, slew_fall=1.5e-9):
-    return {("rise", 0.001): {"settle": rise_low, "slew": 1e-11},
-            ("fall", 0.001): {"settle": fall_low, "slew": 1e-11},
-            ("rise", 0.3): {"settle": rise_high, "slew": slew_rise},
-            ("fall", 0.3): {"settle": fall_high, "slew": slew_fall}}
+def calibration(rise_low=0.1e-9, fall_low=0.2e-9, rise_high=5e-9, fall_high=4e-9, slew_rise=2e-9, slew_fall=1.5e-9,
+                output="Q"):
+    return {(output, "rise", 0.001): {"settle": rise_low, "slew": 1e-11},
+            (output, "fall", 0.001): {"settle": fall_low, "slew": 1e-11},
+            (output, "rise", 0.3): {"settle": rise_high, "slew": slew_rise},
+            (output, "fall", 0.3): {"settle": fall_high, "slew": slew_fall}}
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -194,9 +195,138 @@ def test_timing_takes_the_slower_settle_and_the_faster_slew(order):
 
 def test_timing_needs_four_points():
     values = calibration()
-    del values[("fall", 0.3)]
-    with pytest.raises(CharError, match="both output edges"):
+    del values[("Q", "fall", 0.3)]
+    with pytest.raises(CharError, match="both edges of every output"):
         results.timing(values)
+    with pytest.raises(CharError, match="both edges of every output"):
+        results.timing({})
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_timing_takes_the_slowest_and_fastest_of_every_output(order):
+    first = calibration(output="G1")
+    second = calibration(0.1e-9, 0.1e-9, 6e-9, 4e-9, 1.2e-9, 1.9e-9, output="G2")
+    found = results.timing({**first, **second} if order else {**second, **first})
+    assert (found.settle_low, found.settle_high, found.slew_high) == pytest.approx((0.2, 6.0, 1.2))
+    del second[("G2", "rise", 0.001)]
+    with pytest.raises(CharError, match="both edges of every output"):
+        results.timing({**first, **second})
+
+
+# an edge that moves two outputs
+
+
+def grant_point(**changes):
+    # R1 falls with R2 high: G1 falls and G2 rises, each output loaded
+    values = dict(kind="arc", tag=0, key=(0.0186, 0.001, 0), waves={"R1": [], "R2": []}, load=1e-15, output="G1",
+                  slew=18.6e-12, pin="R1", edge="fall", out_edge="fall", tedge=1e-9, tstop=2e-9, tmax=4e-12,
+                  before=1, after=0, vector=(1, 1), levels={"G1": (1, 0), "G2": (0, 1)})
+    values.update(changes)
+    return Point(**values)
+
+
+GRANT_LEAKS = {((1, 1), 1): {"vdd": 2e-10}, ((0, 1), 0): {"vdd": 4e-10}}
+
+
+def grant_values(**changes):
+    values = {"delay": 80e-12, "slew": 25e-12, "qvdd": -30e-15, "qin": 2.4e-15, "vbefore": 1.2, "vafter": 0.0,
+              "inslew": 18.6e-12, "vbefore_g2_": 0.0, "vafter_g2_": 1.19}
+    values.update(changes)
+    return values
+
+
+def test_an_edge_that_moves_two_outputs_shares_its_energy():
+    assert grant_point().measures == MEASURES["arc"] + ("vbefore_g2_", "vafter_g2_")
+    found = results.edge(grant_point(), grant_values(), 1.2, "here", GRANT_LEAKS)
+    span = 1e-9 - 1e-12
+    # G2's load charge comes off, and what is left is split between G1's and G2's arcs
+    whole = 1.2 * 30e-15 - 3e-10 * span - 1e-15 * 1.2 * 1.19
+    assert found["energy"] == pytest.approx(whole / 2)
+    assert found["capacitance"] == pytest.approx(2e-15)
+    # the G2 arc of the same edge gives the same share
+    other = results.edge(grant_point(output="G2", out_edge="rise"), grant_values(
+        vbefore=0.0, vafter=1.19, vbefore_g1_=1.2, vafter_g1_=0.0), 1.2, "here", GRANT_LEAKS)
+    assert other["energy"] == pytest.approx(whole / 2)
+
+
+@pytest.mark.parametrize("name, value, fails", [
+    ("vafter_g2_", 1.2 - 0.0239, False), ("vafter_g2_", 1.2 - 0.0241, True),
+    ("vbefore_g2_", 0.0239, False), ("vbefore_g2_", 0.0241, True),
+])
+def test_the_other_output_must_be_at_its_rails(name, value, fails):
+    values = grant_values(**{name: value})
+    if fails:
+        with pytest.raises(CharError, match="the output G2 is at"):
+            results.edge(grant_point(), values, 1.2, "here", GRANT_LEAKS)
+    else:
+        results.edge(grant_point(), values, 1.2, "here", GRANT_LEAKS)
+
+
+def test_a_point_without_its_levels_or_its_output_moving_fails():
+    with pytest.raises(CharError, match="no output levels"):
+        results.edge(grant_point(levels={}), grant_values(), 1.2, "here", GRANT_LEAKS)
+    with pytest.raises(CharError, match="arc's output G1 does not move"):
+        results.edge(grant_point(levels={"G1": (0, 0), "G2": (0, 1)}), grant_values(vbefore=0.0), 1.2, "here",
+                     GRANT_LEAKS)
+
+
+MUTEX = cell("mutex_1")
+
+
+def test_the_mutex_plan_loads_and_checks_both_grants():
+    found = function_of(MUTEX)
+    planned = runs(found, MUTEX.outputs, corner("typ_1p20V_25C"), TIMING)
+    names = [run.name for run in planned]
+    assert names == ["arc_R1_rise_G1", "arc_R1_fall_G1", "arc_R1_fall_G2", "arc_R2_rise_G2", "arc_R2_fall_G1",
+                     "arc_R2_fall_G2", "lone_R1_rise", "lone_R1_fall", "lone_R2_rise", "lone_R2_fall", "leakage"]
+    assert sum(len(run.points) for run in planned if run.kind == "arc") == 8 * 49
+    (grant,) = [run for run in planned if run.name == "arc_R1_fall_G2"]
+    point = grant.points[0]
+    assert (point.output, point.vector, point.before, point.levels) == ("G2", (1, 1), 1, {"G1": (1, 0), "G2": (0, 1)})
+    leak = planned[-1]
+    assert [point.levels for point in leak.points][:2] == [{"G1": (0, 0), "G2": (0, 0)}] * 2
+    assert leak.points[0].measures[-1] == "vafter_g2_"
+    calibration = calibration_run(found, MUTEX.outputs, corner("typ_1p20V_25C"))
+    assert [point.key[:2] for point in calibration.points[::2]] == [("G1", "rise"), ("G1", "fall"), ("G2", "rise"),
+                                                                    ("G2", "fall")]
+
+
+def test_a_run_must_load_every_output():
+    found = function_of(MUTEX)
+    with pytest.raises(CharError, match="loads G1, the function gives outputs G1 G2"):
+        leak_run(found, "G1", corner("typ_1p20V_25C"), TIMING)
+    with pytest.raises(CharError, match="loads Q"):
+        lone_run(found, found.lones()[0], ("Q",), corner("typ_1p20V_25C"), TIMING)
+
+
+def test_the_mutex_deck_loads_and_reads_both_grants(tmp_path):
+    netlist = tmp_path / "mutex_1.spice"
+    netlist.write_text(".subckt mutex_1 R1 R2 G1 G2 VDD VSS\n.ends mutex_1\n")
+    mutex = Cell("mutex_1", build=tmp_path, netlist=netlist)
+    assert mutex.outputs == ("G1", "G2")
+    with pytest.raises(CharError, match="outputs G1 G2, not one"):
+        mutex.output
+    arc = [arc for arc in mutex.function.arcs() if arc.output_pin == "G2"][0]
+    run = arc_run(mutex.function, arc, mutex.outputs, corner("typ_1p20V_25C"), TIMING, [(0.0186, 0.001)])
+    text = mutex.job(corner("typ_1p20V_25C"), run, Path("models.lib")).text
+    for line in ("cload_g1 G1 0 1f", "cload_g2 G2 0 1f", "alter @cload_g1[capacitance] = 1e-15",
+                 "alter @cload_g2[capacitance] = 1e-15", "meas tran delay0 trig v(r1) val=0.6",
+                 "targ v(g2) val=0.6", "meas tran vbefore_g1_0 find v(g1)", "meas tran vafter_g1_0 find v(g1)"):
+        assert line in text
+    for name in run.points[0].measures:
+        assert f"$&{name}0" in text
+
+
+def test_only_the_leakage_deck_integrates_by_gear(tmp_path):
+    netlist = tmp_path / "mutex_1.spice"
+    netlist.write_text(".subckt mutex_1 R1 R2 G1 G2 VDD VSS\n.ends mutex_1\n")
+    mutex = Cell("mutex_1", build=tmp_path, netlist=netlist)
+    typical = corner("typ_1p20V_25C")
+    leak = mutex.job(typical, leak_run(mutex.function, mutex.outputs, typical, TIMING), Path("models.lib")).text
+    arc = arc_run(mutex.function, mutex.function.arcs()[0], mutex.outputs, typical, TIMING, [(0.0186, 0.001)])
+    edge = mutex.job(typical, arc, Path("models.lib")).text
+    assert ".option method=gear" in leak
+    assert "method=gear" not in edge
 
 
 def test_step_and_settle_bounds():
@@ -424,6 +554,18 @@ def test_a_set_up_edge_that_moves_the_output_waits_for_it():
     assert walk_gaps(found, first, state, walk, 9.0, 1.0) == [1.0]
 
 
+def test_a_set_up_edge_that_moves_a_grant_and_keeps_the_node_waits_for_it():
+    from plmuller.char.plan import walk_gaps
+    found = function_of(cell("mutex_1"))
+    # into both requests low with IW low: R2 falls from R2 alone high, and G2 falls with it
+    (first, state), walk = found.path((0, 0), 0, entered=True)
+    assert (first, state, walk) == ((0, 1), 0, ["R2"])
+    assert walk_gaps(found, first, state, walk, 9.0, 1.0) == [9.0]
+    # into both requests high with IW high: R2's rise after R1's moves no grant
+    (first, state), walk = found.path((1, 1), 1, entered=True)
+    assert walk_gaps(found, first, state, walk, 9.0, 1.0) == [1.0]
+
+
 def test_an_arc_point_waits_the_short_gap_before_its_edge():
     found = function_of(cell("c2_1"))
     timing = grid.Timing(settle_low=0.25, settle_high=11.0, slew_high=2.3)
@@ -465,3 +607,20 @@ def test_from_signoff_fails(signoff_files, monkeypatch, change, message):
             monkeypatch.setenv(key, str(signoff_files / value) if value.endswith(".spice") else value)
     with pytest.raises(CharError, match=message):
         from_signoff()
+
+
+@pytest.mark.parametrize("functions, message", [
+    ({"G1": "R1&(!R2|IW)"}, "output G2 has no function"),
+    ({"G1": "R1&(!R2|IW)", "G2": "R2+!IW"}, "the function of G2 'R2+!IW' holds '+'"),
+])
+def test_a_grant_without_a_readable_function_is_not_characterised(tmp_path, monkeypatch, functions, message):
+    import importlib
+    import re
+    from dataclasses import replace
+    from plmuller.circuits import CircuitError
+    module = importlib.import_module("plmuller.char.characterise")
+    netlist = tmp_path / "mutex_1.spice"
+    netlist.write_text(".subckt mutex_1 R1 R2 G1 G2 VDD VSS\n.ends mutex_1\n")
+    monkeypatch.setattr(module, "describe", lambda name: replace(cell("mutex_1"), functions=functions))
+    with pytest.raises(CircuitError, match=re.escape(message)):
+        Cell("mutex_1", build=tmp_path, netlist=netlist)

@@ -23,8 +23,10 @@ def results(name="c2_1"):
 
 
 def checks():
-    rows = [{"event": 1, "pin": "A", "edge": "rise", "output": "hold", "simulated": -1.7, "liberty": -1.8},
-            {"event": 2, "pin": "B", "edge": "rise", "output": "rise", "simulated": 46.1, "liberty": 46.0}]
+    rows = [{"event": 1, "pin": "A", "edge": "rise", "output": "hold", "transitions": 0, "simulated": -1.7,
+             "liberty": -1.8},
+            {"event": 2, "pin": "B", "edge": "rise", "output": "rise", "transitions": 1, "simulated": 46.1,
+             "liberty": 46.0}]
     return [{"corner": corner, "rows": rows, "total": {"simulated": 44.4, "liberty": 44.2}} for corner in CORNERS]
 
 
@@ -86,9 +88,16 @@ def test_a_statetable_without_the_hazard_says_so():
     assert "assigned first" not in text
 
 
-def test_an_output_function_other_than_the_node_fails():
-    with pytest.raises(DatasheetError, match="function 'A&IQ' of Q"):
-        model_text(replace(cell("c2_1"), functions={"Q": "A&IQ"}))
+def test_a_garbled_output_function_fails():
+    with pytest.raises(DatasheetError, match="the function of Q 'A\\^IQ' holds '\\^'"):
+        model_text(replace(cell("c2_1"), functions={"Q": "A^IQ"}))
+    with pytest.raises(DatasheetError, match="output Q has no function"):
+        model_text(replace(cell("c2_1"), functions={}))
+
+
+def test_the_example_follows_an_output_of_the_inputs_and_the_node():
+    text = model_text(replace(cell("c2_1"), functions={"Q": "A&IQ"}))
+    assert "give Q=1 when A is assigned first and Q=0 when B is." in text
 
 
 def test_the_load_limit_of_each_corner_and_the_least():
@@ -99,3 +108,63 @@ def test_the_load_limit_of_each_corner_and_the_least():
     for limit, corner in zip(limits, CORNERS):
         assert f"{limit:.4f} pF at {corner}" in text
     assert f"gives the least of these, {min(limits):.4f} pF" in text
+
+
+# a cell of two outputs
+
+
+def mutex_checks():
+    rows = [{"event": 1, "pin": "R1", "edge": "rise", "output": "G1 rise", "transitions": 1, "simulated": 40.0,
+             "liberty": 40.2},
+            {"event": 2, "pin": "R2", "edge": "rise", "output": "hold", "transitions": 0, "simulated": 1.0,
+             "liberty": 1.1},
+            {"event": 3, "pin": "R1", "edge": "fall", "output": "G1 fall, G2 rise", "transitions": 2,
+             "simulated": 50.0, "liberty": 49.7}]
+    return [{"corner": corner, "rows": rows, "total": {"simulated": 91.0, "liberty": 91.0}} for corner in CORNERS]
+
+
+def mutex_text(found=None):
+    found = found or results("mutex_1")
+    return " ".join(render_datasheet(cell("mutex_1"), found, mutex_checks(), 20.0, 5.28, "0123456789ab").split())
+
+
+def test_the_mutex_datasheet_gives_both_grants():
+    text = mutex_text()
+    assert "with G1 = R1&(!R2|IW) and G2 = R2&(!R1|!IW)." in text
+    assert ("From R1=0 R2=0 with IW at 0, R1 rising and R2 rising in one step give G1=1 G2=0 when R1 is "
+            "assigned first and G1=0 G2=1 when R2 is.") in text
+    assert "R1 fall to G2 rise when R2" in text and "R2 fall to G1 rise when R1" in text
+    assert "two of which move an output, with the load of 0.0234 pF on each output" in text
+    assert "gives each of their arcs half of its energy" in text
+    # three output edges in the cycle: 91 fJ over them
+    assert "91.00 30.33 91.00" in text
+    # both stored levels with both requests low are named apart
+    assert "!R1&!R2&!G1&!G2 (IW=0)" in text and "!R1&!R2&!G1&!G2 (IW=1)" in text
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_mutex_datasheet_gives_each_grant_its_least_load_limit(order):
+    from tests.test_liberty import CROSSING, LATE, NEVER, transitions
+    from plmuller.views.liberty import max_capacitance
+    found = results("mutex_1")
+    for result in found:
+        for arc in result["arcs"]:
+            transitions(arc, NEVER)
+    rows = (CROSSING, LATE)[::order]
+    for result, row in zip(found[:2], rows):
+        transitions(next(arc for arc in result["arcs"] if arc["output"] == "G2"), row)
+    limits = [max_capacitance(result, "G2") for result in found]
+    text = mutex_text(found)
+    # the corners' figures, and in the Liberty column each grant's load limit, which is less
+    assert "G1 0.3000 0.3000 0.3000 0.0100" in text
+    assert "G2 " + " ".join(f"{limit:.4f}" for limit in limits) + " 0.0100" in text
+    assert f"{min(limits):.4f}" == "0.1537"
+    assert "bounds G1's to 0.01 pF and G2's to 0.01 pF lower still" in text
+
+
+def test_only_the_mutex_datasheet_has_a_metastability_section():
+    text = mutex_text()
+    assert "Metastability -------------" in text
+    assert "two requests that rise together are its main case" in text
+    assert "Such a step is not a legal handshake" not in text
+    assert "report \"mutex_1 against the kit's NAND mutex\"" in text

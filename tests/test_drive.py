@@ -11,8 +11,8 @@ ROOT = Path(__file__).resolve().parents[1]
 TYPICAL = corner("typ_1p20V_25C")
 LOW, HIGH = drive.LOADS
 SPAN = (HIGH - LOW) * 1e-12
-RISE = Arc("A", "rise", "rise", "combinational", ((1,),))
-FALL = Arc("A", "fall", "fall", "combinational", ((0,),))
+RISE = Arc("A", "rise", "rise", "combinational", ((1,),), "Q")
+FALL = Arc("A", "fall", "fall", "combinational", ((0,),), "Q")
 
 
 def delays(arc, side, low, high):
@@ -41,7 +41,7 @@ def test_a_delay_that_does_not_grow_fails(high):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_takes_the_greatest_slope_of_each_edge(order):
-    other = Arc("B", "rise", "rise", "combinational", ((1,),))
+    other = Arc("B", "rise", "rise", "combinational", ((1,),), "Q")
     found = {**delays(RISE, (1,), 100e-12, 118e-12), **delays(other, (1,), 100e-12, 124e-12),
              **delays(FALL, (0,), 100e-12, 112e-12)}
     slopes = drive.slopes(found)[::order]
@@ -89,8 +89,11 @@ def point_values(run, **changes):
     values = {}
     for point in run.points:
         values[point.tag] = {"delay": 50e-12 * (1 + point.load * 1e12), "slew": 40e-12, "qvdd": 0.0, "qin": 0.0,
-                             "vbefore": point.before * TYPICAL.vdd, "vafter": point.after * TYPICAL.vdd,
                              "inslew": point.slew}
+        for output, (before, after) in point.levels.items():
+            suffix = "" if output == point.output else f"_{output.lower()}_"
+            values[point.tag][f"vbefore{suffix}"] = before * TYPICAL.vdd
+            values[point.tag][f"vafter{suffix}"] = after * TYPICAL.vdd
         values[point.tag].update(changes)
     return values
 
@@ -114,7 +117,7 @@ def test_an_output_off_its_rail_fails(name, share):
     run = drive.plan(inverter(), TYPICAL)
     values = point_values(run)
     point = run.points[0]
-    level = point.before if name == "vbefore" else point.after
+    level = point.levels["Y"][0 if name == "vbefore" else 1]
     values[0][name] = abs(level - share) * TYPICAL.vdd
     with pytest.raises(DriveError, match=name):
         drive.delays(run, values, TYPICAL.vdd)
@@ -150,6 +153,84 @@ def test_clear_arcs_of_c2r_1_are_on_the_bench():
     arcs = {(arc.pin, arc.edge, arc.kind) for arc, _, _ in (point.key for point in run.points)}
     assert ("RESET_B", "fall", "clear") in arcs
     assert ("RESET_B", "rise", "combinational") in arcs
+
+
+# cells of several outputs
+
+def mutex():
+    return drive.own("mutex_1", ROOT / "nowhere.spice")
+
+
+def test_every_grant_arc_is_on_the_bench_with_both_grants_loaded():
+    run = drive.plan(mutex(), TYPICAL)
+    keys = [(arc.pin, arc.edge, arc.output_pin, side) for arc, side, load in (point.key for point in run.points)
+            if load == LOW]
+    assert keys == [("R1", "rise", "G1", (0,)), ("R1", "fall", "G1", (0,)), ("R1", "fall", "G1", (1,)),
+                    ("R1", "fall", "G2", (1,)), ("R2", "rise", "G2", (0,)), ("R2", "fall", "G1", (1,)),
+                    ("R2", "fall", "G2", (0,)), ("R2", "fall", "G2", (1,))]
+    # R1 fall with R2 high passes the grant: G1 falls and G2 rises in the same point
+    point = next(point for point in run.points if point.key[0].output_pin == "G2" and point.key[0].pin == "R1")
+    assert (point.output, point.levels) == ("G2", {"G1": (1, 0), "G2": (0, 1)})
+    assert "vbefore_g1_" in point.measures and "vafter_g1_" in point.measures
+    assert len(drive.delays(run, point_values(run), TYPICAL.vdd)) == 16
+
+
+@pytest.mark.parametrize("name", ["vbefore_g1_", "vafter_g1_"])
+def test_the_other_grant_off_its_rail_fails(name):
+    run = drive.plan(mutex(), TYPICAL)
+    values = point_values(run)
+    (k,) = [point.tag for point in run.points
+            if point.output == "G2" and point.pin == "R1" and point.load == LOW * 1e-12]
+    values[k][name] = 0.6
+    with pytest.raises(DriveError, match=f"G1 is at 0.6000 V \\({name[:-4]}\\)"):
+        drive.delays(run, values, TYPICAL.vdd)
+
+
+def grants(g1, g2):
+    # G1 from R1 and G2 from R2 on each edge, ps/fF
+    arcs = {("G1", "rise"): Arc("R1", "rise", "rise", "combinational", ((0,),), "G1"),
+            ("G1", "fall"): Arc("R1", "fall", "fall", "combinational", ((0,),), "G1"),
+            ("G2", "rise"): Arc("R2", "rise", "rise", "combinational", ((0,),), "G2"),
+            ("G2", "fall"): Arc("R2", "fall", "fall", "combinational", ((0,),), "G2")}
+    found = {}
+    for (output, edge), arc in arcs.items():
+        slope = (g1 if output == "G1" else g2)[edge]
+        found.update(delays(arc, (0,), 0.0, slope * 6e-12))
+    return drive.slopes(found)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_worst_of_each_edge_over_both_grants(order):
+    g1, g2 = {"rise": 3.0, "fall": 2.0}, {"rise": 2.5, "fall": 2.6}
+    slopes = grants(g1, g2)[::order]
+    worst = drive.worst(slopes)
+    assert (worst["rise"].output_pin, worst["rise"].ps_per_ff) == ("G1", pytest.approx(3.0))
+    assert (worst["fall"].output_pin, worst["fall"].ps_per_ff) == ("G2", pytest.approx(2.6))
+    assert drive.worst(slopes, "G2")["rise"].ps_per_ff == pytest.approx(2.5)
+    assert drive.worst(slopes, "G1")["fall"].ps_per_ff == pytest.approx(2.0)
+    with pytest.raises(DriveError, match="no arc makes G3 rise or fall"):
+        drive.worst(slopes, "G3")
+
+
+def test_the_bench_gives_each_grant_and_the_worst_of_both():
+    slopes = grants({"rise": 3.0, "fall": 2.0}, {"rise": 2.5, "fall": 2.6})
+    subject = mutex()
+    cell = drive.Measured(subject, slopes, drive.worst(slopes), outputs=drive.worst_by_output(subject, slopes))
+    reference = drive.Measured(inverter(), [], worst_of(2.0, 2.0))
+    lines = dict(line.split(" = ") for line in drive.bench_lines("mutex_1", reference, cell))
+    assert lines["mutex_1_rise_ratio"] == "1.5000" and lines["mutex_1_fall_ratio"] == "1.3000"
+    assert lines["mutex_1_G1_fall_ratio"] == "1.0000" and lines["mutex_1_G2_rise_ratio"] == "1.2500"
+    assert lines["mutex_1_G2_fall_ps_per_ff"] == "2.6000"
+    assert drive.judge(drive.ratios(cell.worst, reference.worst)) == []
+    # one output past the floor puts the cell past it
+    slopes = grants({"rise": 3.0, "fall": 2.0}, {"rise": 2.5, "fall": 3.01})
+    assert drive.judge(drive.ratios(drive.worst(slopes), reference.worst)) == ["fall"]
+
+
+def test_a_bench_whose_loads_miss_an_output_fails():
+    subject = drive.Subject("mutex_1", ROOT / "nowhere.spice", ("R1", "R2"), "G1", mutex().function)
+    with pytest.raises(DriveError, match="loads G1, the function gives G1 G2"):
+        drive.plan(subject, TYPICAL)
 
 
 # netlists and commands
@@ -240,3 +321,12 @@ def test_bench_agrees_with_the_second_simulation_and_the_control(tmp_path):
     plain = drive.second(netlists[drive.REFERENCE], TYPICAL, tmp_path / "second")
     drive.compare_second(reference.worst, plain)
     drive.check_control(drive.ratios(control.worst, reference.worst))
+
+
+def test_a_grant_without_a_readable_function_is_not_benched(monkeypatch):
+    from dataclasses import replace
+    from plmuller.circuits import CircuitError, cell
+    broken = replace(cell("mutex_1"), functions={"G1": "R1&(!R2|IW)", "G2": "R2|"})
+    monkeypatch.setattr(drive, "describe", lambda name: broken)
+    with pytest.raises(CircuitError, match="the function of G2 'R2\\|' ends early"):
+        drive.own("mutex_1", ROOT / "nowhere.spice")

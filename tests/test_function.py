@@ -1,11 +1,13 @@
+import re
 import tomllib
+from dataclasses import replace
 from itertools import product
 from pathlib import Path
 
 import pytest
 
 from plmuller.circuits import CircuitError, Row, cell
-from plmuller.circuits.function import Function, expression, sdf_condition
+from plmuller.circuits.function import Expression, Function, expression, function_of, sdf_condition
 from plmuller.views.handcheck import truth
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -20,27 +22,33 @@ def rows(table):
     return found
 
 
+def outputs(case):
+    node = case.get("node", "IQ")
+    return node, case.get("outputs", {case.get("output", "Q"): node})
+
+
 def function(name):
     case = CASES[name]
-    return Function(case["inputs"], rows(case["table"]), name, case.get("resets", ()))
+    node, functions = outputs(case)
+    return Function(case["inputs"], rows(case["table"]), name, case.get("resets", ()), node, functions)
 
 
 @pytest.mark.parametrize("name", sorted(CASES))
 def test_arcs_match_the_expected_list(name):
     found = function(name)
     arcs = [
-        {"pin": arc.pin, "edge": arc.edge, "output": arc.output, "type": arc.kind, "sense": arc.sense,
-         "when": found.when(arc)}
+        {"pin": arc.pin, "edge": arc.edge, "output_pin": arc.output_pin, "output": arc.output, "type": arc.kind,
+         "sense": arc.sense, "when": found.when(arc)}
         for arc in found.arcs()
     ]
-    assert arcs == CASES[name]["arcs"]
+    only = next(iter(outputs(CASES[name])[1]))
+    assert arcs == [{"output_pin": only, **arc} for arc in CASES[name]["arcs"]]
 
 
 @pytest.mark.parametrize("name", [name for name in sorted(CASES) if "lone" in CASES[name]])
 def test_lone_edges_match_the_expected_list(name):
     found = function(name)
-    output = CASES[name].get("output", "Q")
-    lones = [{"pin": lone.pin, "edge": lone.edge, "states": [found.state_of(lone, side, output) for side in lone.sides]}
+    lones = [{"pin": lone.pin, "edge": lone.edge, "states": [found.state_of(lone, side) for side in lone.sides]}
              for lone in found.lones()]
     assert lones == CASES[name]["lone"]
 
@@ -48,6 +56,97 @@ def test_lone_edges_match_the_expected_list(name):
 def test_c2_1_description_gives_the_case_table():
     description = cell("c2_1")
     assert [f"{row.inputs} : {row.state} : {row.next}" for row in description.table] == CASES["c2_1"]["table"]
+
+
+def test_mutex_1_description_gives_the_case():
+    description = cell("mutex_1")
+    case = CASES["mutex_1"]
+    assert [f"{row.inputs} : {row.state} : {row.next}" for row in description.table] == case["table"]
+    assert (description.inputs, description.outputs, description.node) == (("R1", "R2"), ("G1", "G2"), "IW")
+    assert description.functions == case["outputs"]
+    assert function_of(description).arcs() == function("mutex_1").arcs()
+
+
+def test_mutex_1_r1_rise_leaves_a_holding_g2_alone():
+    # R2 high and G2 holding (IW low): R1's rise moves neither grant, so it is a lone edge
+    found = function("mutex_1")
+    assert not [arc for arc in found.arcs() if arc.pin == "R1" and arc.edge == "rise" and arc.output_pin == "G2"]
+    assert not found.moves(found.event((0, 1), 0, 0))
+    assert found.moves(found.event((1, 1), 0, 1)) == [("G1", "fall"), ("G2", "rise")]
+
+
+def test_mutex_1_r1_fall_with_r2_high_starts_with_g1_holding():
+    found = function("mutex_1")
+    (arc,) = [arc for arc in found.arcs() if (arc.pin, arc.edge, arc.output_pin) == ("R1", "fall", "G1")]
+    assert arc.sides == ((0,), (1,))
+    assert found.start(arc, (1,)) == ((1, 1), 1)
+    (first, state), walk = found.path((1, 1), 1, entered=True)
+    assert (first, state, walk) == ((1, 0), 1, ["R2"])
+    # both requests low keep IW at either level, which no grant shows, so the lower is taken
+    (arc,) = [arc for arc in found.arcs() if (arc.pin, arc.edge) == ("R1", "rise")]
+    assert found.start(arc, (0,)) == ((0, 0), 0)
+
+
+def test_a_start_that_the_outputs_tell_apart_at_both_levels_fails():
+    # Y follows A alone, so A's rise with B high moves it from IQ low and from IQ high, and Q
+    # tells the two apart
+    found = Function(["A", "B"], rows(CASES["c2_1"]["table"]), "split", functions={"Q": "IQ", "Y": "A"})
+    (arc,) = [arc for arc in found.arcs() if (arc.pin, arc.edge, arc.output_pin) == ("A", "rise", "Y")]
+    assert arc.sides == ((0,), (1,))
+    assert found.start(arc, (0,)) == ((0, 0), 0)
+    with pytest.raises(CircuitError, match="at both of its levels"):
+        found.start(arc, (1,))
+
+
+@pytest.mark.parametrize("text, message", [
+    ("R1&&IW", "'&' where a name is due"),
+    ("R1&(!R2|IW", "leaves a parenthesis open"),
+    ("R1^IW", "holds '^'"),
+    ("R1*IW", "holds '*'"),
+    ("R1 IW", "cannot be read past 'IW'"),
+    ("R1&nokit", "'nokit', not one of R1, R2, IW"),
+    ("R1&", "ends early"),
+    ("", "is empty"),
+    ("   ", "is empty"),
+])
+def test_a_garbled_function_fails(text, message):
+    with pytest.raises(CircuitError, match=re.escape(message)):
+        Function(["R1", "R2"], rows(CASES["mutex_1"]["table"]), "broken", node="IW",
+                 functions={"G1": text, "G2": "R2&(!R1|!IW)"})
+
+
+def test_an_output_without_a_function_fails():
+    table = rows(CASES["mutex_1"]["table"])
+    with pytest.raises(CircuitError, match="output G2 has no function"):
+        Function(["R1", "R2"], table, "broken", node="IW", functions={"G1": "R1"}, outputs=("G1", "G2"))
+    with pytest.raises(CircuitError, match="G3 has a function but is not an output"):
+        Function(["R1", "R2"], table, "broken", node="IW", functions={"G1": "R1", "G3": "R2"}, outputs=("G1",))
+    with pytest.raises(CircuitError, match="no output"):
+        Function(["R1", "R2"], table, "broken", node="IW", functions={})
+    with pytest.raises(CircuitError, match="output R1 is also an input"):
+        Function(["R1", "R2"], table, "broken", node="IW", functions={"R1": "IW"})
+    with pytest.raises(CircuitError, match="output G2 has no function"):
+        function_of(replace(cell("mutex_1"), functions={"G1": "R1&(!R2|IW)"}))
+
+
+def test_expressions_evaluate_with_unknown_levels():
+    grant = Expression("R1&(!R2|IW)", ("R1", "R2", "IW"))
+    for r1, r2, iw in product((0, 1), repeat=3):
+        assert grant.value({"R1": r1, "R2": r2, "IW": iw}) == (r1 & ((1 - r2) | iw))
+    # an unknown node decides the grant only where both requests are high
+    assert grant.value({"R1": 1, "R2": 0, "IW": None}) == 1
+    assert grant.value({"R1": 0, "R2": 1, "IW": None}) == 0
+    assert grant.value({"R1": 1, "R2": 1, "IW": None}) is None
+    assert Expression("!IW", ("IW",)).value({"IW": None}) is None
+    # & binds tighter than |, and ! tighter than both
+    assert Expression("A|B&C", ("A", "B", "C")).value({"A": 1, "B": 0, "C": 0}) == 1
+    assert Expression("!A&B", ("A", "B")).value({"A": 1, "B": 1}) == 0
+
+
+def test_expressions_in_verilog():
+    assert Expression("R1&(!R2|IW)", ("R1", "R2", "IW")).verilog({"IW": "iw"}) == "R1 & (~R2 | iw)"
+    assert Expression("!(A&B)|C&D", ("A", "B", "C", "D")).verilog({}) == "~(A & B) | (C & D)"
+    assert Expression("A&B&C", ("A", "B", "C")).verilog({}) == "A & B & C"
 
 
 def test_every_arc_starts_from_a_reachable_state():
@@ -161,6 +260,15 @@ def test_c2r_1_description_gives_the_case_table():
     (clear,) = [arc for arc in found.arcs() if arc.kind == "clear"]
     # a clear arc stays unconditional, though with A and B low the output is low already
     assert (clear.pin, clear.edge, clear.output, found.when(clear)) == ("RESET_B", "fall", "fall", "")
+
+
+def test_a_reset_presets_an_inverted_output():
+    # QN follows !IQ, so the reset that clears Q presets QN, and its sense is negative
+    found = Function(["A", "B", "RESET_B"], rows(CASES["c2r_1"]["table"]), "c2rn", ("RESET_B",),
+                     functions={"Q": "IQ", "QN": "!IQ"})
+    resets = {(arc.output_pin, arc.output, arc.kind, arc.sense) for arc in found.arcs() if arc.pin == "RESET_B"
+              and arc.edge == "fall"}
+    assert resets == {("Q", "fall", "clear", "positive_unate"), ("QN", "rise", "preset", "negative_unate")}
 
 
 def test_a_reset_idles_at_the_level_that_frees_the_state():

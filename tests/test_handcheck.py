@@ -6,8 +6,8 @@ from liberty.parser import parse_liberty
 
 from plmuller.char.corners import corner
 from plmuller.circuits import Cell, Row, cell
-from plmuller.views.handcheck import (HandCheckError, compare, cycle_check, events_of, liberty_figures, waves,
-                                      parse)
+from plmuller.views.handcheck import (QUIET, WINDOW, HandCheckError, compare, cycle_check, events_of, lead,
+                                      liberty_figures, parse, waves)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "handcheck_c2_1.lib"
@@ -21,7 +21,7 @@ built = pytest.mark.built
 
 
 def row(simulated, liberty, number=1, load=0.0):
-    return {"event": number, "pin": "A", "edge": "rise", "output": "rise",
+    return {"event": number, "pin": "A", "edge": "rise", "output": "rise", "moves": "Q rise", "transitions": 1,
             "simulated": simulated, "liberty": liberty, "load": load}
 
 
@@ -121,12 +121,15 @@ def test_a_missing_liberty_fails(tmp_path):
         liberty_figures(tmp_path / "c2_1.lib", cell("c2_1"), TYPICAL)
 
 
-def log(finals=None, static="-1.8e-10", drop=(), extra=""):
+def log(finals=None, static="-1.8e-10", drop=(), extra="", name="c2_1"):
+    # finals: event number to the outputs' voltages at its end, one value for each output
     finals = finals or {}
     lines = [extra, f"@static {static}"]
-    for event in events_of(cell("c2_1"), 1.2):
+    for event in events_of(cell(name), 1.2):
         if event.number not in drop:
-            lines.append(f"@event {event.number} -1e-15 {finals.get(event.number, event.rail)}")
+            levels = finals.get(event.number, list(event.rails.values()))
+            levels = levels if isinstance(levels, list) else [levels]
+            lines.append(f"@event {event.number} -1e-15 " + " ".join(str(level) for level in levels))
     return "\n".join(lines) + "\n"
 
 
@@ -209,8 +212,79 @@ def test_a_reset_is_held_idle_through_the_cycle():
     assert shapes["RESET_B"] == [(0.0, 1.2)]
 
 
+def test_the_mutex_cycle_moves_both_grants(mutex_liberty):
+    events = events_of(cell("mutex_1"), 1.2)
+    assert [(event.pin, event.edge, event.action) for event in events] == [
+        ("R1", "rise", "G1 rise"), ("R2", "rise", "hold"), ("R1", "fall", "G1 fall, G2 rise"),
+        ("R2", "fall", "G2 fall"), ("R2", "rise", "G2 rise"), ("R1", "rise", "hold"),
+        ("R2", "fall", "G1 rise, G2 fall"), ("R1", "fall", "G1 fall"),
+    ]
+    assert events[2].levels == {"G1": 1, "G2": 0} and events[2].rails == {"G1": 0.0, "G2": 1.2}
+
+
+@pytest.fixture(scope="module")
+def mutex_liberty(tmp_path_factory):
+    from tests.test_liberty import fabricated
+    from plmuller.views.liberty import render_corners
+    path = tmp_path_factory.mktemp("mutex") / "mutex_1.lib"
+    path.write_text(render_corners(cell("mutex_1"), [fabricated(cell("mutex_1"))], 10.0)[0])
+    return lambda: path
+
+
+def test_the_mutex_figures_add_both_grants(mutex_liberty):
+    events, figures = liberty_figures(mutex_liberty(), cell("mutex_1"), TYPICAL)
+    # fabricated tables: every arc 10 fJ, lone rises -1 fJ and falls 1.5 fJ
+    expected = [10 + LOAD_ENERGY, -1.0, 20 + LOAD_ENERGY, 10, 10 + LOAD_ENERGY, -1.0, 20 + LOAD_ENERGY, 10]
+    assert [energy * 1e15 for energy, _ in figures] == pytest.approx(expected)
+    assert figures[1][1] == "R2 rise_power R1&G1&!G2"
+    assert figures[2][1] == "G1 fall_power and G2 rise_power related to R1, plus C VDD^2"
+
+
+@pytest.mark.parametrize("finals, message", [
+    ({3: [0.013, 1.2]}, "G1 is at 0.0130 V at the end of event 3"),
+    ({3: [0.0, 1.187]}, "G2 is at 1.1870 V at the end of event 3"),
+    ({3: [0.0]}, "gives events 1 2 4 5 6 7 8, not 1 to 8"),
+    ({5: [0.0, "nan"]}, "G2 at the end of event 5 reads 'nan'"),
+])
+def test_a_mutex_log_needs_both_grants_at_their_rails(finals, message):
+    events = events_of(cell("mutex_1"), 1.2)
+    static, charges = parse(log(name="mutex_1"), events, 1.2)
+    assert len(charges) == 8
+    with pytest.raises(HandCheckError, match=re.escape(message)):
+        parse(log(finals, name="mutex_1"), events, 1.2)
+
+
+@pytest.mark.parametrize("functions, message", [
+    ({"G1": "R1&(!R2|IW)"}, "output G2 has no function"),
+    ({"G1": "R1&(!R2|IW)", "G2": "R2&&IW"}, "the function of G2 'R2&&IW' has '&' where a name is due"),
+])
+def test_a_grant_without_a_readable_function_has_no_cycle(functions, message):
+    from dataclasses import replace
+    with pytest.raises(HandCheckError, match=re.escape(message)):
+        events_of(replace(cell("mutex_1"), functions=functions), 1.2)
+
+
+def test_a_cycle_that_leaves_an_output_still_fails():
+    from dataclasses import replace
+    # a G2 held low never moves, so the cycle cannot check its energy
+    with pytest.raises(HandCheckError, match="does not move G2 both ways"):
+        events_of(replace(cell("mutex_1"), functions={"G1": "R1&(!R2|IW)", "G2": "R1&!R1"}), 1.2)
+
+
 def test_a_cell_of_three_data_inputs_has_no_cycle():
     three = Cell(name="c3", inputs=("A", "B", "C"), outputs=("Q",), devices=(), node="IQ",
                  table=(Row("L L L", "-", "L"), Row("H H H", "-", "H")), functions={"Q": "IQ"})
     with pytest.raises(HandCheckError, match="two data inputs"):
         events_of(three, 1.2)
+
+
+def test_the_measured_pass_follows_one_unmeasured_cycle():
+    events = events_of(cell("c2asym_1"), 1.2)
+    earlier = lead(events)
+    span = len(events) * WINDOW
+    assert [(e.pin, e.edge) for e in earlier] == [(e.pin, e.edge) for e in events]
+    assert [e.start for e in earlier] == pytest.approx([e.start - span for e in events])
+    assert earlier[0].start == pytest.approx(QUIET)
+    shapes = waves(("A", "B"), earlier + events, 1.2)
+    # A moves twice as often as the measured pass alone would make it, two points an edge
+    assert len(shapes["A"]) == 1 + 2 * 2 * sum(e.pin == "A" for e in events)

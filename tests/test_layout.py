@@ -5,7 +5,7 @@ import pya
 import pytest
 
 from plmuller.circuits import cell
-from plmuller.circuits.celement import conventional, output_keeper, resettable
+from plmuller.circuits.celement import asymmetric, conventional, output_keeper, resettable
 from plmuller.layouts import GENERATORS, GeneratorError, celement as generator, generate
 from plmuller.pcell.geometry import contact_rows
 from plmuller.rules import rules
@@ -18,6 +18,7 @@ def um(value):
 
 
 DRAWN = {}
+SIZES = {"c2_1": generator.sizes, "c2r_1": generator.reset_sizes, "c2asym_1": generator.asymmetric_sizes}
 
 
 def drawn(name):
@@ -32,6 +33,12 @@ def drawn(name):
 
 @pytest.fixture(scope="module", params=sorted(GENERATORS))
 def built(request):
+    return drawn(request.param)
+
+
+# the C-elements, each with a node s and an output inverter on its own
+@pytest.fixture(scope="module", params=sorted(generator.CELLS))
+def element(request):
     return drawn(request.param)
 
 
@@ -166,49 +173,49 @@ def transistor_diffusions(built, kind):
 
 
 @pytest.mark.parametrize("kind", ["nmos", "pmos"])
-def test_output_diffusion_has_its_own_widths(built, kind):
-    layout, top = built
+def test_output_diffusion_has_its_own_widths(element, kind):
+    layout, top = element
     devices = [d for d in cell(top.name).devices if d.kind.endswith(kind)]
     (output,) = {d.w for d in devices if d.g == "s"}
     (width,) = {d.w for d in devices if d.g != "s"}
-    *strips, last = transistor_diffusions(built, kind)
+    *strips, last = transistor_diffusions(element, kind)
     assert strips
     assert last.height() == um(output)
     assert {box.height() for box in strips} == {um(width)}
     assert min(last.left - box.right for box in strips) >= um(rules()["Act_b"])
 
 
-def test_the_jumper_crosses_no_activ(built):
-    layout, top = built
-    activ = region(built, "Activ").merged()
-    poly = region(built, "GatPoly").merged()
+def test_the_jumper_crosses_no_activ(element):
+    layout, top = element
+    activ = region(element, "Activ").merged()
+    poly = region(element, "GatPoly").merged()
     gates = poly & activ
     assert gates.count() == len(cell(top.name).devices)
 
     # the jumper is the poly left when each gate's whole column is taken away: its column from
     # row n to row p with its pads and its bar over to the output gate
-    (boundary,) = boxes(built, "prBoundary")
+    (boundary,) = boxes(element, "prBoundary")
     columns = pya.Region([pya.Box(gate.bbox().left, boundary.bottom, gate.bbox().right, boundary.top)
                           for gate in gates.each()])
     jumper = max((poly - columns).each(), key=lambda polygon: polygon.bbox().height())
-    found = generator.sizes(cell(top.name)) if top.name == "c2_1" else generator.reset_sizes(cell(top.name))
+    found = SIZES[top.name](cell(top.name))
     row = generator.metal_rows(found.nmos, found.pmos)
     assert jumper.bbox().height() >= um(row["p"] - row["n"])
     assert (pya.Region(jumper) & activ).is_empty()
-    (output,) = [box for box in transistor_diffusions(built, "nmos")][-1:]
+    (output,) = [box for box in transistor_diffusions(element, "nmos")][-1:]
     assert jumper.bbox().right >= output.left
 
 
-def test_the_output_pin_joins_both_drains(built):
-    layout, top = built
-    (label,) = [text for text in texts(built) if text.string == "Q"]
-    (bar,) = [box for box in boxes(built, "Metal1_pin") if box.contains(label.trans.disp)]
-    metal = region(built, "Metal1").merged()
+def test_the_output_pin_joins_both_drains(element):
+    layout, top = element
+    (label,) = [text for text in texts(element) if text.string == "Q"]
+    (bar,) = [box for box in boxes(element, "Metal1_pin") if box.contains(label.trans.disp)]
+    metal = region(element, "Metal1").merged()
     (net,) = [polygon for polygon in metal.each() if polygon.bbox().contains(label.trans.disp)
               and pya.Region(polygon).interacting(pya.Region(bar)).count()]
     for kind in ("nmos", "pmos"):
-        last = transistor_diffusions(built, kind)[-1]
-        contacts = pya.Region(boxes(built, "Cont")) & pya.Region(last)
+        last = transistor_diffusions(element, kind)[-1]
+        contacts = pya.Region(boxes(element, "Cont")) & pya.Region(last)
         drain = max(contacts.each(), key=lambda polygon: polygon.bbox().left)
         assert not (pya.Region(drain) & pya.Region(net)).is_empty(), kind
 
@@ -223,7 +230,12 @@ def reset(stack=(0.30, 0.44), output=(0.86, 0.95)):
     return resettable("c2r_1", stack=stack, footers=2, presets=1, output=output)
 
 
-@pytest.mark.parametrize("check, form", [(generator.sizes, static), (generator.reset_sizes, reset)])
+def asym(stack=(0.30, 0.30), output=(0.86, 0.95)):
+    return asymmetric("c2asym_1", stack=stack, output=output)
+
+
+@pytest.mark.parametrize("check, form", [(generator.sizes, static), (generator.reset_sizes, reset),
+                                         (generator.asymmetric_sizes, asym)])
 @pytest.mark.parametrize("output, refused", [
     ((0.96, 1.24), None),
     ((0.96, 1.245), "the output PMOS width 1.245 does not fit its band"),
@@ -247,6 +259,8 @@ def test_sizes_give_the_strips_and_the_output_apart():
     assert (found.nmos, found.pmos, found.length, found.output) == (0.36, 0.40, 0.13, (0.74, 1.12))
     found = generator.reset_sizes(reset(stack=(0.30, 0.30), output=(0.50, 0.70)))
     assert (found.nmos, found.pmos, found.output) == (0.30, 0.30, (0.50, 0.70))
+    found = generator.asymmetric_sizes(asym(stack=(0.36, 0.40), output=(0.74, 1.12)))
+    assert (found.nmos, found.pmos, found.length, found.output) == (0.36, 0.40, 0.13, (0.74, 1.12))
 
 
 def test_resettable_output_defaults_to_the_stack():
@@ -270,11 +284,107 @@ def test_reset_sizes_refuse_a_static_description():
         generator.reset_sizes(static())
 
 
+def with_devices(description, **changes):
+    # the description with some devices changed, each by name to a dict of fields
+    devices = tuple(dataclasses.replace(d, **changes.get(d.name, {})) for d in description.devices)
+    return dataclasses.replace(description, devices=devices)
+
+
+@pytest.mark.parametrize("description, refused", [
+    (static(), "not the asymmetric C-element"),
+    (reset(), "not the asymmetric C-element"),
+    (with_devices(asym(), MN1={"w": 0.36}), "the NMOS strip draws one width"),
+    (with_devices(asym(), MP2={"w": 0.36}), "the PMOS strip draws one width"),
+    (with_devices(asym(), MN0={"g": "Q"}, MN2={"g": "B"}), r"gated by \['Q'\]"),
+    (with_devices(asym(), MN1={"s": "VSS"}), r"gated by \['A', 'B'\]"),
+    (with_devices(asym(), MN0={"g": "A"}), "not the asymmetric C-element"),
+    (with_devices(asym(), MP2={"g": "B"}), "not the asymmetric C-element"),
+    (with_devices(asym(), MN0={"l": 0.26}), "the NMOS strip draws one length"),
+])
+def test_asymmetric_sizes_refuse_other_descriptions(description, refused):
+    with pytest.raises(GeneratorError, match=refused):
+        generator.asymmetric_sizes(description)
+
+
+def test_static_sizes_refuse_an_asymmetric_description():
+    with pytest.raises(GeneratorError, match="not the static C-element"):
+        generator.sizes(asym())
+
+
+def swapped(description):
+    # the plus and common inputs exchanged at every gate
+    exchange = {"A": "B", "B": "A"}
+    return with_devices(description, **{d.name: {"g": exchange[d.g]} for d in description.devices
+                                        if d.g in exchange})
+
+
+def test_asymmetric_inputs_follow_the_description():
+    assert generator.asymmetric_inputs(cell("c2asym_1")) == ("A", "B")
+    assert generator.asymmetric_inputs(swapped(cell("c2asym_1"))) == ("B", "A")
+
+
 def test_sizes_refuse_an_output_of_another_length():
     description = static()
     devices = tuple(dataclasses.replace(d, l=0.26) if d.name == "MN5" else d for d in description.devices)
     with pytest.raises(GeneratorError, match="share one gate length"):
         generator.sizes(dataclasses.replace(description, devices=devices))
+
+
+def sites(name):
+    (boundary,) = boxes(drawn(name), "prBoundary")
+    return boundary.width() // um(rules().site)
+
+
+def test_asymmetric_is_narrower_than_c2_1():
+    assert sites("c2asym_1") <= 10
+    assert sites("c2asym_1") < sites("c2_1")
+
+
+@pytest.mark.parametrize("name", ["A", "B"])
+def test_asymmetric_inputs_on_the_pin_tracks_of_c2_1(name):
+    def track(cell_name):
+        built = drawn(cell_name)
+        (label,) = [text for text in texts(built) if text.string == name]
+        (bar,) = [box for box in boxes(built, "Metal1_pin") if box.contains(label.trans.disp)]
+        return bar.center().x / um(rules().number("pin", "pitch"))
+    assert track("c2asym_1") == track("c2_1") == generator.PIN_TRACKS[name]
+
+
+def nmos_gates(built):
+    # the NMOS gate areas, left to right
+    high = um(rules().band("nmos")[1])
+    gates = region(built, "GatPoly") & region(built, "Activ")
+    return sorted((gate.bbox() for gate in gates.each() if gate.bbox().top <= high), key=lambda box: box.left)
+
+
+def gates_of_pin(built, name):
+    # the NMOS gates whose poly the Metal1 of pin name reaches through a gate contact
+    (label,) = [text for text in texts(built) if text.string == name]
+    (net,) = [polygon for polygon in region(built, "Metal1").merged().each() if polygon.inside(label.trans.disp)]
+    contacts = (region(built, "Cont") & pya.Region(net)) - region(built, "Activ")
+    poly = region(built, "GatPoly").merged().interacting(contacts)
+    return [k for k, gate in enumerate(nmos_gates(built)) if poly.interacting(pya.Region(gate)).count()]
+
+
+def draw_description(description):
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    found = generator.asymmetric_sizes(description)
+    top = generator.draw_asymmetric(layout, description.name, found, generator.asymmetric_inputs(description))
+    top.flatten(-1, True)
+    return layout, top
+
+
+@pytest.mark.parametrize("exchanged", [False, True])
+def test_asymmetric_gate_nets_follow_the_description(exchanged):
+    # the plus input gates the first finger and the common input the third, next to the jumper
+    description = swapped(cell("c2asym_1")) if exchanged else cell("c2asym_1")
+    built = draw_description(description)
+    plus, common = ("B", "A") if exchanged else ("A", "B")
+    assert len(nmos_gates(built)) == 4
+    assert gates_of_pin(built, plus) == [0]
+    assert gates_of_pin(built, common) == [2]
+    assert gates_of_pin(built, "Q") == [1]
 
 
 def supply_ends(output):

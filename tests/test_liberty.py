@@ -1,6 +1,7 @@
 import json
 import math
 import tomllib
+from dataclasses import replace
 from pathlib import Path
 
 import numpy
@@ -8,8 +9,8 @@ import pytest
 from liberty.parser import parse_liberty
 
 from plmuller.char.grid import LOADS, SLEWS
-from plmuller.circuits import Cell, Row, cell
-from plmuller.circuits.function import Function
+from plmuller.circuits import Cell, CircuitError, Row, cell
+from plmuller.circuits.function import function_of
 from plmuller.views.liberty import (MAX_TRANSITION, NS, LibertyError, area_of, below, max_capacitance, read_result,
                                     render_corners, render_liberty, write_liberties)
 
@@ -28,33 +29,32 @@ def description(name):
     for text in case["table"]:
         inputs, state, after = (part.strip() for part in text.split(":"))
         rows.append(Row(inputs, state, after))
-    output = case.get("output", "Q")
-    return Cell(name=name, inputs=tuple(case["inputs"]), outputs=(output,), devices=(), node="IQ",
-                table=tuple(rows), functions={output: "IQ"}, resets=tuple(case.get("resets", ())))
+    node = case.get("node", "IQ")
+    functions = case.get("outputs", {case.get("output", "Q"): node})
+    return Cell(name=name, inputs=tuple(case["inputs"]), outputs=tuple(functions), devices=(), node=node,
+                table=tuple(rows), functions=dict(functions), resets=tuple(case.get("resets", ())))
 
 
 def fabricated(described, delay=100e-12):
     # a result with distinct, known numbers: delay grows with slew and load, energy 10 fJ
-    function = Function(described.inputs, described.table, described.name, described.resets)
-    output = described.outputs[0]
+    function = function_of(described)
     arcs = []
     for k, arc in enumerate(function.arcs()):
         table = [[delay + k * 1e-12 + slew * 1e-10 + load * 1e-9 for load in LOADS] for slew in SLEWS]
-        arcs.append({"pin": arc.pin, "edge": arc.edge, "output": output, "output_edge": arc.output,
+        arcs.append({"pin": arc.pin, "edge": arc.edge, "output": arc.output_pin, "output_edge": arc.output,
                      "kind": arc.kind, "when": function.when(arc), "sense": arc.sense,
                      "index_1": list(SLEWS), "index_2": list(LOADS), "delay": table,
                      "slew": [[value / 2 for value in row] for row in table],
                      "energy": [[10e-15] * len(LOADS) for _ in SLEWS]})
-    lones = [{"pin": lone.pin, "edge": lone.edge, "when": function.state_of(lone, side, output),
+    lones = [{"pin": lone.pin, "edge": lone.edge, "when": function.state_of(lone, side),
               "index_1": list(SLEWS), "energy": [-1e-15 if lone.edge == "rise" else 1.5e-15] * len(SLEWS)}
              for lone in function.lones() for side in lone.sides]
-    leakage = [{"when": "&".join(("" if level else "!") + pin for pin, level in
-                                 zip(described.inputs + (output,), vector + (state,))),
+    leakage = [{"when": function.condition(vector, state), "node": state,
                 "power": 200e-12 + k * 1e-12, "supply": 200e-12}
                for k, (vector, state) in enumerate(function.settled())]
     capacitance = {pin: {"rise": [2e-15, 3e-15], "fall": [2.5e-15]} for pin in described.inputs}
     return {"cell": described.name, "corner": "typ_1p20V_25C", "process": "tt", "vdd": 1.2, "temp": 25.0,
-            "inputs": list(described.inputs), "output": output, "arcs": arcs, "lones": lones,
+            "inputs": list(described.inputs), "outputs": list(described.outputs), "arcs": arcs, "lones": lones,
             "leakage": leakage, "capacitance": capacitance}
 
 
@@ -99,10 +99,12 @@ def test_arcs_in_the_liberty_follow_the_statetable(name):
     described = description(name)
     text = render_corners(described, [fabricated(described)], 10.0)[0]
     found = read(text, name)
-    expected = sorted(({"pin": arc["pin"], "output": arc["output"], "type": arc["type"], "sense": arc["sense"],
-                        "when": arc["when"]} for arc in CASES[name]["arcs"]),
-                      key=lambda arc: (arc["pin"], arc["output"]))
-    assert groups(found, described.outputs[0]) == expected
+    for output in described.outputs:
+        expected = sorted(({"pin": arc["pin"], "output": arc["output"], "type": arc["type"], "sense": arc["sense"],
+                            "when": arc["when"]} for arc in CASES[name]["arcs"]
+                           if arc.get("output_pin", output) == output),
+                          key=lambda arc: (arc["pin"], arc["output"]))
+        assert groups(found, output) == expected
 
 
 def test_units_and_scaling():
@@ -138,7 +140,7 @@ def test_two_timings_under_one_condition_fail():
     result = fabricated(described)
     result["arcs"].append(dict(result["arcs"][0]))
     with pytest.raises(LibertyError, match="two cell_rise"):
-        render_liberty(described, result, 1.0, 0.3)
+        render_liberty(described, result, 1.0, {"Q": 0.3})
 
 
 @pytest.mark.parametrize("change, message", [
@@ -146,13 +148,15 @@ def test_two_timings_under_one_condition_fail():
     (lambda result: result.update(inputs=["B", "A"]), "pins differ"),
     (lambda result: result.update(leakage=[]), "no leakage"),
     (lambda result: result["capacitance"].pop("B"), "no capacitance of B"),
+    (lambda result: result.update(outputs=["Q", "QN"]), "pins differ"),
+    (lambda result: result.pop("outputs"), "pins differ"),
 ])
 def test_a_result_that_does_not_fit_fails(change, message):
     described = description("c2_1")
     result = fabricated(described)
     change(result)
     with pytest.raises(LibertyError, match=message):
-        render_liberty(described, result, 1.0, 0.3)
+        render_liberty(described, result, 1.0, {"Q": 0.3})
 
 
 def test_a_garbled_or_missing_result_fails(tmp_path):
@@ -480,3 +484,140 @@ def test_the_built_liberty_carries_the_least_max_capacitance_and_its_own_templat
                      for kind in ("lu_table_template", "power_lut_template") for group in library.get_groups(kind)}
         for table in tables(library.get_group("cell", "c2_1")):
             assert indexes(table) == templates[unquote(table.args[0])], (corner, table.group_name)
+
+
+# cells of several outputs
+
+
+def pin_of(text, name, output):
+    return [group for group in read(text, name).get_groups("pin") if group.args[0] == output][0]
+
+
+def test_the_mutex_liberty_reads_back_with_a_pin_a_grant():
+    described = cell("mutex_1")
+    text = render_corners(described, [fabricated(described)], 10.0)[0]
+    found = read(text, "mutex_1")
+    statetable = found.get_groups("statetable")[0]
+    assert [unquote(arg) for arg in statetable.args] == ["R1 R2", "IW"]
+    assert [row.strip() for row in unquote(statetable["table"]).replace("\\", "").split(",")] == \
+        CASES["mutex_1"]["table"]
+    pins = {unquote(group.args[0]): group for group in found.get_groups("pin")}
+    assert str(pins["IW"]["direction"]) == "internal"
+    assert {name: unquote(pins[name]["function"]) for name in ("G1", "G2")} == CASES["mutex_1"]["outputs"]
+    powers = {(output, unquote(group["related_pin"])): sorted(table.group_name for table in group.groups)
+              for output in ("G1", "G2") for group in pins[output].get_groups("internal_power")}
+    assert powers == {("G1", "R1"): ["fall_power", "rise_power"], ("G1", "R2"): ["rise_power"],
+                      ("G2", "R1"): ["rise_power"], ("G2", "R2"): ["fall_power", "rise_power"]}
+    lones = {unquote(group["when"]) for group in pins["R1"].get_groups("internal_power")}
+    assert lones == {"R2&!G1&G2"}
+
+
+def test_states_that_no_pin_tells_apart_share_one_leakage_figure():
+    # IW is kept at either level with both requests low, where both grants are low
+    described = cell("mutex_1")
+    for order in (1, -1):
+        result = fabricated(described)
+        both = [state for state in result["leakage"] if state["when"] == "!R1&!R2&!G1&!G2"]
+        assert [state["node"] for state in both] == [0, 1]
+        for state, power in zip(both, (100e-12, 300e-12)[::order]):
+            state["power"] = power
+        found = read(render_corners(described, [result], 10.0)[0], "mutex_1")
+        leak = {unquote(group["when"]): float(group["value"]) for group in found.get_groups("leakage_power")}
+        assert len(leak) == len(result["leakage"]) - 1
+        assert leak["!R1&!R2&!G1&!G2"] == pytest.approx(200.0)
+        assert float(found["cell_leakage_power"]) == pytest.approx(sum(leak.values()) / len(leak))
+
+
+def test_lone_edges_that_share_a_condition_take_the_mean():
+    described = cell("mutex_1")
+    result = fabricated(described)
+    twin = dict(next(lone for lone in result["lones"] if lone["pin"] == "R1" and lone["edge"] == "rise"))
+    twin["energy"] = [-3e-15] * len(SLEWS)
+    result["lones"].append(twin)
+    pin = pin_of(render_corners(described, [result], 10.0)[0], "mutex_1", "R1")
+    (group,) = [group for group in pin.get_groups("internal_power") if unquote(group["when"]) == "R2&!G1&G2"]
+    assert group.get_groups("rise_power")[0].get_array("values")[0][0] == pytest.approx(-0.002)
+    twin["index_1"] = list(SLEWS[:-1])
+    with pytest.raises(LibertyError, match="two indexes"):
+        render_corners(described, [result], 10.0)
+
+
+@pytest.mark.parametrize("first, second", [(CROSSING, LATE), (LATE, CROSSING)])
+def test_each_output_takes_its_own_least_max_capacitance(first, second):
+    # the grants' own load limit left out, so that the transitions decide
+    described = replace(cell("mutex_1"), loads={})
+    result = fabricated(described)
+    for arc in result["arcs"]:
+        transitions(arc, NEVER)
+    g1 = next(arc for arc in result["arcs"] if arc["output"] == "G1")
+    g2 = next(arc for arc in result["arcs"] if arc["output"] == "G2")
+    transitions(g1, first)
+    transitions(g2, second)
+    limits = {"G1": max_capacitance(result, "G1"), "G2": max_capacitance(result, "G2")}
+    assert sorted(limits.values()) == [pytest.approx(0.153666, abs=1e-9), pytest.approx(0.26296, abs=1e-9)]
+    text = render_corners(described, [result], 10.0)[0]
+    for output in ("G1", "G2"):
+        assert float(pin_of(text, "mutex_1", output)["max_capacitance"]) == pytest.approx(limits[output], rel=1e-5)
+    with pytest.raises(LibertyError, match="arcs to G1 G2; name one"):
+        max_capacitance(result)
+
+
+@pytest.mark.parametrize("rows", [(CROSSING, LATE, NEVER), (NEVER, LATE, CROSSING)])
+def test_each_output_takes_the_least_of_the_corners(rows):
+    described = replace(cell("mutex_1"), loads={})
+    results = []
+    for corner, row in zip(CORNERS, rows):
+        result = fabricated(described)
+        result["corner"] = corner
+        for arc in result["arcs"]:
+            transitions(arc, NEVER)
+        transitions(next(arc for arc in result["arcs"] if arc["output"] == "G2"), row)
+        results.append(result)
+    for text in render_corners(described, results, 10.0):
+        assert float(pin_of(text, "mutex_1", "G2")["max_capacitance"]) == pytest.approx(0.153666, rel=1e-5)
+        assert float(pin_of(text, "mutex_1", "G1")["max_capacitance"]) == 0.3
+
+
+def test_an_output_without_a_function_or_arcs_fails():
+    described = cell("mutex_1")
+    result = fabricated(described)
+    with pytest.raises(LibertyError, match="output G2 has no function"):
+        render_liberty(replace(described, functions={"G1": "R1&(!R2|IW)"}), result, 1.0, {"G1": 0.3, "G2": 0.3})
+    garbled = replace(described, functions={"G1": "R1&(!R2|IW)", "G2": "R2&(!R1|!IW"})
+    with pytest.raises(LibertyError, match="the function of G2 'R2&\\(!R1\\|!IW' leaves a parenthesis open"):
+        render_liberty(garbled, result, 1.0, {"G1": 0.3, "G2": 0.3})
+    with pytest.raises(LibertyError, match="no max_capacitance for G2"):
+        render_liberty(described, result, 1.0, {"G1": 0.3})
+    result["arcs"] = [arc for arc in result["arcs"] if arc["output"] != "G2"]
+    with pytest.raises(LibertyError, match="no transition tables of G2"):
+        render_corners(described, [result], 1.0)
+    with pytest.raises(LibertyError, match="no arcs to G2"):
+        render_liberty(described, result, 1.0, {"G1": 0.3, "G2": 0.3})
+
+
+def pin_limit(text, name, output):
+    pin = [group for group in read(text, name).get_groups("pin") if group.args[0] == output][0]
+    return float(pin["max_capacitance"])
+
+
+@pytest.mark.parametrize("limit, expected", [(0.010, 0.010), (0.2999, 0.2999), (0.3001, 0.3)])
+def test_a_load_limit_of_the_description_bounds_max_capacitance(limit, expected):
+    described = replace(cell("c2_1"), loads={"Q": limit}).check()
+    result = fabricated(described)
+    for arc in result["arcs"]:
+        transitions(arc, NEVER)
+    assert q_limit(render_corners(described, [result], 1.0)[0], "c2_1") == pytest.approx(expected)
+
+
+def test_mutex_grants_take_their_load_limit():
+    described = cell("mutex_1")
+    text = render_corners(described, [fabricated(described)], 1.0)[0]
+    for output in ("G1", "G2"):
+        assert pin_limit(text, "mutex_1", output) == pytest.approx(described.loads[output])
+
+
+@pytest.mark.parametrize("loads, message", [({"Z": 0.01}, "Z, which is no output"),
+                                            ({"Q": 0.0}, "not positive"), ({"Q": -0.01}, "not positive")])
+def test_a_garbled_load_limit_fails(loads, message):
+    with pytest.raises(CircuitError, match=message):
+        replace(cell("c2_1"), loads=loads).check()

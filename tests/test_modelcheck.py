@@ -72,7 +72,9 @@ def test_a_differing_statetable_row_fails(tmp_path, model):
     ("L H : - : N,", "L H : - : N, L - : - : L,", "disagree on inputs L H"),
     ("L H : - : N,", "", "no statetable row takes inputs L H"),
     ('statetable ("A B", "IQ")', 'statetable ("A B", "IQ IQN")', "nodes 'IQ IQN'"),
-    ('function : "IQ"', 'function : "A&IQ"', "function 'A&IQ'"),
+    ('function : "IQ"', 'function : "A^IQ"', "the function of Q 'A^IQ' holds '^'"),
+    ('function : "IQ"', 'function : "A&IQN"', "'IQN', not one of A, B, IQ"),
+    ('function : "IQ";', "", "the function of Q is empty"),
 ])
 def test_a_garbled_statetable_fails(tmp_path, model, old, new, message):
     with pytest.raises(ModelCheckError, match=re.escape(message)):
@@ -170,3 +172,78 @@ def test_a_list_with_other_than_one_input_a_step_is_refused(tmp_path, model, vec
         check(model, LIBERTY, tmp_path / "run", vectors=vectors)
     # refused before any bench is written or simulated, not judged
     assert not (tmp_path / "run").exists()
+
+
+# a cell of two outputs, each a function of the inputs and the node
+
+
+@pytest.fixture(scope="module")
+def mutex(tmp_path_factory):
+    from plmuller.views.liberty import render_corners
+    from tests.test_liberty import fabricated
+    folder = tmp_path_factory.mktemp("mutex")
+    liberty = folder / "mutex_1.lib"
+    liberty.write_text(render_corners(cell("mutex_1"), [fabricated(cell("mutex_1"))], 10.0)[0])
+    return write_verilog(cell("mutex_1"), liberty, folder / "mutex_1.v"), liberty
+
+
+@pytest.mark.parametrize("seed", [1, 2, 3, 4])
+def test_the_mutex_model_passes(tmp_path, mutex, seed):
+    model, liberty = mutex
+    summary = check_model("mutex_1", model, liberty, tmp_path / "run", seed=seed)
+    assert summary == {"cell": "mutex_1", "seed": seed, "steps": STEPS, "mismatches": 0}
+
+
+def test_the_mutex_model_follows_its_grants(tmp_path, mutex):
+    model, liberty = mutex
+    # R1 takes the grant, R2 waits, R1 leaves and G2 takes it; then R2 first and R1 waits
+    vectors = [(0, 0), (1, 0), (1, 1), (0, 1), (0, 0), (0, 1), (1, 1), (1, 0), (0, 0)]
+    check_model("mutex_1", model, liberty, tmp_path / "run", vectors=vectors)
+    log = (tmp_path / "run" / "mutex_1_bench.log").read_text().splitlines()
+    assert [line.split(" : ")[1] for line in log] == ["0 0", "1 0", "1 0", "0 1", "0 0", "0 1", "0 1", "1 0", "0 0"]
+
+
+def test_an_unknown_node_shows_only_where_both_requests_are_high(tmp_path, mutex):
+    # the node starts unknown, and both requests low give low grants whatever it is
+    model, liberty = mutex
+    check_model("mutex_1", model, liberty, tmp_path / "run", vectors=[(0, 0), (0, 1), (0, 0)])
+    log = (tmp_path / "run" / "mutex_1_bench.log").read_text().splitlines()
+    assert log[0] == "step 0 0 0 : 0 0"
+
+
+def test_a_swapped_grant_fails(tmp_path, mutex):
+    model, liberty = mutex
+    broken = edited(model, "assign G1 = R1 & (~R2 | iw);", "assign G1 = R1 & (~R2 | ~iw);", tmp_path / "broken.v")
+    with pytest.raises(ModelCheckError, match=r"the model gives G1=., the statetable G1="):
+        check_model("mutex_1", broken, liberty, tmp_path / "run")
+
+
+def test_a_mutex_liberty_without_a_grant_function_fails(tmp_path, mutex):
+    model, liberty = mutex
+    changed = edited(liberty, 'function : "R2&(!R1|!IW)";', "", tmp_path / "edited.lib")
+    with pytest.raises(ModelCheckError, match="the function of G2 is empty"):
+        check_model("mutex_1", model, changed, tmp_path / "run")
+
+
+def test_requests_rising_together_give_a_serial_order(tmp_path, mutex):
+    from plmuller.circuits.function import function_of
+    from plmuller.views.modelcheck import check_together, together
+
+    model, liberty = mutex
+    summary = check_together("mutex_1", model, liberty, tmp_path / "run")
+    assert summary["runs"] == sum(len(step.serial) for step in together(function_of(cell("mutex_1"))))
+    rows = {(row["state"], row["order"]): row for row in summary["rows"]}
+    for order in ("R1 R2", "R2 R1"):
+        row = rows[("R1=0 R2=0 IW=0", order)]
+        assert row["step"] == "R1=1 R2=1"
+        assert row["result"] in ("G1=1 G2=0", "G1=0 G2=1")
+        assert row["serial"] == "R1 then R2 G1=1 G2=0, R2 then R1 G1=0 G2=1"
+
+
+def test_a_mutex_that_grants_both_fails_the_serial_orders(tmp_path, mutex):
+    from plmuller.views.modelcheck import check_together
+
+    model, liberty = mutex
+    broken = edited(model, "assign G2 = R2 & (~R1 | ~iw);", "assign G2 = R2;", tmp_path / "broken.v")
+    with pytest.raises(ModelCheckError, match=r"the model gives G1=1 G2=1, which no serial order gives"):
+        check_together("mutex_1", broken, liberty, tmp_path / "run")

@@ -176,3 +176,76 @@ def test_a_garbled_liberty_fails(tmp_path):
 def test_a_cell_missing_from_the_liberty_fails(tmp_path):
     with pytest.raises(VerilogError, match="no cell c2_1"):
         render(tmp_path, library(table(0.3, 0.4)).replace("cell (c2_1)", "cell (c3_1)"))
+
+
+# a cell of two outputs, each a function of the inputs and the node
+
+
+@pytest.fixture(scope="module")
+def mutex_liberty(tmp_path_factory):
+    from plmuller.views.liberty import render_corners
+    from tests.test_liberty import fabricated
+    path = tmp_path_factory.mktemp("mutex") / "mutex_1.lib"
+    path.write_text(render_corners(cell("mutex_1"), [fabricated(cell("mutex_1"))], 10.0)[0])
+    return path
+
+
+def grant_paths(text):
+    return {(match.group(1), match.group(3)): (match.group(2), float(match.group(4)), float(match.group(5)))
+            for match in re.finditer(r"\((\w+) (\S*=>) (\w+)\) = \(([\d.]+), ([\d.]+)\);", text)}
+
+
+def test_the_mutex_model_assigns_each_grant(tmp_path, mutex_liberty):
+    path = write_verilog(cell("mutex_1"), mutex_liberty, tmp_path / "mutex_1.v")
+    text = path.read_text()
+    assert "module mutex_1 (G1, G2, R1, R2);" in text
+    assert "mutex_1_iw (iw, R1, R2);" in text
+    assert "assign G1 = R1 & (~R2 | iw);" in text
+    assert "assign G2 = R2 & (~R1 | ~iw);" in text
+    assert udp_table(text)[:2] == ["0 0 : ? : -", "0 1 : ? : 0"]
+    for flags in ([], ["-gspecify"]):
+        run = subprocess.run(["iverilog", "-g2012", *flags, "-o", str(tmp_path / "mutex_1.vvp"), str(path)],
+                             capture_output=True, text=True)
+        assert run.returncode == 0, run.stderr
+
+
+def test_the_mutex_specify_gives_each_arc_from_the_liberty(mutex_liberty):
+    found = grant_paths(render_verilog(cell("mutex_1"), mutex_liberty))
+    assert {key: value[0] for key, value in found.items()} == {
+        ("R1", "G1"): "+=>", ("R2", "G1"): "-=>", ("R1", "G2"): "-=>", ("R2", "G2"): "+=>"}
+    group = parse_liberty(mutex_liberty.read_text()).get_groups("cell")[0]
+    for (pin, output), (_, rise, fall) in found.items():
+        values = {}
+        grant = [group for group in group.get_groups("pin") if group.args[0] == output][0]
+        for timing in grant.get_groups("timing"):
+            if str(timing.get("related_pin")).strip('"') != pin:
+                continue
+            for edge in ("rise", "fall"):
+                for lookup in timing.get_groups(f"cell_{edge}"):
+                    slews = list(lookup.get_array("index_1")[0])
+                    loads = list(lookup.get_array("index_2")[0])
+                    values[edge] = lookup.get_array("values")[slews.index(0.0966)][loads.index(0.0234)]
+        # an input that moves a grant on one edge only gives that edge's delay to both
+        assert rise == round(values.get("rise", values.get("fall")), 3)
+        assert fall == round(values.get("fall", values.get("rise")), 3)
+
+
+def test_a_grant_delay_missing_or_from_an_input_that_never_moves_it_fails(tmp_path, mutex_liberty):
+    from dataclasses import replace
+    # the first timing group related to R2 is G1's
+    path = tmp_path / "mutex_1.lib"
+    path.write_text(mutex_liberty.read_text().replace('related_pin : "R2";', 'related_pin : "R1";', 1))
+    with pytest.raises(VerilogError, match="no delay from R2 to G1"):
+        render_verilog(cell("mutex_1"), path)
+    # a G2 that followed R2 alone would take no delay from R1
+    follower = replace(cell("mutex_1"), functions={"G1": "R1&(!R2|IW)", "G2": "R2"})
+    with pytest.raises(VerilogError, match="a delay from R1 to G2, which no edge of R1 moves"):
+        render_verilog(follower, mutex_liberty)
+
+
+def test_a_garbled_or_missing_grant_function_fails(mutex_liberty):
+    from dataclasses import replace
+    with pytest.raises(VerilogError, match="the function of G1 'R1\\|\\|IW'"):
+        render_verilog(replace(cell("mutex_1"), functions={"G1": "R1||IW", "G2": "R2"}), mutex_liberty)
+    with pytest.raises(VerilogError, match="output G2 has no function"):
+        render_verilog(replace(cell("mutex_1"), functions={"G1": "R1"}), mutex_liberty)

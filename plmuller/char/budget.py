@@ -5,8 +5,8 @@ import tomllib
 from pathlib import Path
 
 from .corners import CharError, corners
-from ..circuits import CircuitError, Row
-from ..circuits.function import Function
+from ..circuits import CELLS as DESCRIBED, CircuitError, Row, cell as describe
+from ..circuits.function import Function, function_of
 from ..report import ReportError, commit, table as rst_table
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -25,10 +25,6 @@ PLANNED = {
     "hs_1": (("RI", "AO", "RESET_B"),
              ("- - L : - : L", "H L H : - : H", "L H H : - : L", "L L H : - : N", "H H H : - : N"), ("RESET_B",)),
 }
-# mutex_1 has two outputs and no single-node statetable: R1 and R2 each move G1 and G2 on both
-# edges (eight arcs of one side state) and leave them alone on four lone edges
-MUTEX_ARCS = 8
-MUTEX_LONES = 4
 # flip-flops, from the plan's run list: clock-to-Q 2 x 49 points, constraints 8 tables x 16 points x
 # about 8 transients; a 32-transistor event costs about twice a C-element's. A clock-to-Q point
 # is costed as an arc point, and a constraint transient, whose output is lightly loaded, as a
@@ -44,14 +40,17 @@ FLOP_COST = 2.0
 # The drive floor row counts make's study, whose control takes 17 CPU-s, and signoff's bench of
 # each cell at the typical corner, each with the reference: about 10 CPU-s a cell in each (c2_1
 # 6 s, c2r_1 16 s) for the nine cells. The PCell gallery's signoff run took 41 to 47 s of wall
-# time on two cores, with its on-current benches at three corners
+# time on two cores, with its on-current benches at three corners. The mutex bench, whole under
+# signoff (a nominal run at each corner with its tau sweep, 30 samples of signoff's at the
+# typical corner and 30 of its own at each of the others), took 741 CPU-s in
+# `signoff sim signoff/plmuller.toml mutex --samples 30`
 OTHER = (
     ("set-up, pytest, GDS, CDL, LEF, extraction", 4, 2),
     ("drive floor, make's study and signoff's benches", 0, 4),
     ("PCell gallery and its signoff run", 1, 1),
     ("make block", 1, 0),
-    ("mutex balance bisection", 0, 6),
-    ("signoff run, whole, with faults and benches", 1, 30),
+    ("mutex bench: 3 nominal runs, 90 mismatch samples", 0, 12.5),
+    ("signoff run, whole, with faults and the other benches", 1, 30),
 )
 LIMIT = 60
 CORES = 2
@@ -71,10 +70,9 @@ def function(name):
 
 
 def shape(name):
-    # arc side states and lone side states, from the function
-    if name == "mutex_1":
-        return MUTEX_ARCS, MUTEX_LONES
-    found = function(name)
+    # arc side states and lone side states, from the description of a cell that has one, else
+    # from the plan's statetable
+    found = function_of(describe(name)) if name in DESCRIBED else function(name)
     arcs = sum(len(arc.sides) for arc in found.arcs())
     lones = sum(len(lone.sides) for lone in found.lones())
     return arcs, lones
@@ -122,7 +120,7 @@ def rates(found):
 def project(per_point, arc_per_side, count_corners, leakage_states=8):
     # CPU minutes of characterisation for each planned cell at every corner
     rows = []
-    for name in list(PLANNED) + ["mutex_1"]:
+    for name in list(PLANNED) + [name for name in DESCRIBED if name not in PLANNED]:
         arcs, lones = shape(name)
         cpu = (arcs * arc_per_side * per_point["arc"] + lones * 7 * per_point["lone"]
                + leakage_states * per_point["leakage"] + 4 * per_point["calibration"])

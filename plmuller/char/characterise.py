@@ -45,14 +45,18 @@ class Cell:
                             f"the description {' '.join(self.description.pins)}")
         self.corners = corners(limits) if limits else corners()
         self.digest = hashlib.sha256(self.netlist.read_bytes()).hexdigest()
-        if len(self.description.outputs) != 1:
-            raise CharError(f"{name}: the characteriser takes cells of one output")
-        self.output = self.description.outputs[0]
+        self.outputs = self.description.outputs
         self.function = function_of(self.description)
+
+    @property
+    def output(self):
+        if len(self.outputs) != 1:
+            raise CharError(f"{self.name} has outputs {' '.join(self.outputs)}, not one")
+        return self.outputs[0]
 
     def job(self, corner, run, models):
         text = render(run, self.name, corner, self.netlist.resolve(), self.ports,
-                      self.description.inputs, self.output, models)
+                      self.description.inputs, self.outputs, models)
         return Job(corner, run, self.build / "char" / self.name / corner.name / run.name, text)
 
 
@@ -183,12 +187,12 @@ def characterise(name, corner_names=None, count_workers=None, build=BUILD, netli
     started = time.monotonic()
 
     # window and step sizes from the cell's own output
-    calibrations = [cell.job(corner, calibration_run(cell.function, cell.output, corner), models)
+    calibrations = [cell.job(corner, calibration_run(cell.function, cell.outputs, corner), models)
                     for corner in chosen]
     values = pool(calibrations)
     timings = {job.corner.name: results.timing(processed(job, values[job])) for job in calibrations}
 
-    plans = {corner.name: plan_runs(cell.function, cell.output, corner, timings[corner.name])
+    plans = {corner.name: plan_runs(cell.function, cell.outputs, corner, timings[corner.name])
              for corner in chosen}
     jobs = [cell.job(corner, run, models) for corner in chosen for run in plans[corner.name]]
     say(f"{name}: {len(jobs)} runs, {sum(len(job.run.points) for job in jobs)} points "
@@ -216,7 +220,7 @@ def characterise(name, corner_names=None, count_workers=None, build=BUILD, netli
                 pairs = refinement.fill() if step else []
                 pairs += [pair for pair in refinement.probes() if pair not in pairs]
                 if pairs:
-                    more = arc_run(cell.function, run.subject, cell.output, corner, timings[corner.name],
+                    more = arc_run(cell.function, run.subject, cell.outputs, corner, timings[corner.name],
                                    pairs, name=f"{run.name}_bends{step + 1}")
                     job = cell.job(corner, more, models)
                     job.refinement = refinement
@@ -240,10 +244,11 @@ def characterise(name, corner_names=None, count_workers=None, build=BUILD, netli
 
 
 def write(cell, corner, runs, measured, refinements, jobs, timing):
-    function, output = cell.function, cell.output
+    function = cell.function
     arcs = []
     lones = []
     leakage = []
+    counted = set()
     capacitance = {pin: {"rise": [], "fall": []} for pin in cell.description.inputs}
     for run in runs:
         found = measured[(corner.name, run.name)]
@@ -253,32 +258,34 @@ def write(cell, corner, runs, measured, refinements, jobs, timing):
             tables = results.arc_tables(run, found, index_1, index_2)
             arc = run.subject
             arcs.append({
-                "pin": arc.pin, "edge": arc.edge, "output": output, "output_edge": arc.output,
+                "pin": arc.pin, "edge": arc.edge, "output": arc.output_pin, "output_edge": arc.output,
                 "kind": arc.kind, "when": function.when(arc), "sense": arc.sense,
                 "sides": [list(side) for side in arc.sides],
                 "index_1": list(index_1), "index_2": list(index_2),
                 "delay": tables["delay"], "slew": tables["slew"], "energy": tables["energy"],
                 "steps": sorted({point.tmax for job in jobs if job.run.subject is arc for point in job.run.points}),
             })
+            # an input edge that moves two outputs is counted once
             first = (grid.SLEWS[0], grid.LOADS[0])
-            for s in range(len(arc.sides)):
-                capacitance[arc.pin][arc.edge].append(found[first + (s,)]["capacitance"])
+            for s, side in enumerate(arc.sides):
+                start = (arc.pin, function.start(arc, side))
+                if start not in counted:
+                    counted.add(start)
+                    capacitance[arc.pin][arc.edge].append(found[first + (s,)]["capacitance"])
         elif run.kind == "lone":
             lone = run.subject
             table = results.lone_tables(run, found)
             for s, side in enumerate(lone.sides):
                 lones.append({
-                    "pin": lone.pin, "edge": lone.edge, "when": function.state_of(lone, side, output),
+                    "pin": lone.pin, "edge": lone.edge, "when": function.state_of(lone, side),
                     "index_1": list(run.index_1), "energy": table[s],
                 })
                 capacitance[lone.pin][lone.edge].append(found[(grid.SLEWS[0], s)]["capacitance"])
         elif run.kind == "leakage":
-            names = function.inputs + (output,)
             for point in run.points:
                 vector, state = point.key
-                when = "&".join(("" if level else "!") + pin for pin, level in zip(names, vector + (state,)))
-                leakage.append({"when": when, "power": found[point.key]["total"],
-                                "supply": found[point.key]["vdd"]})
+                leakage.append({"when": function.condition(vector, state), "node": state,
+                                "power": found[point.key]["total"], "supply": found[point.key]["vdd"]})
 
     for pin, edges in capacitance.items():
         for edge, values in edges.items():
@@ -288,7 +295,7 @@ def write(cell, corner, runs, measured, refinements, jobs, timing):
     result = {
         "cell": cell.name, "corner": corner.name, "process": corner.process, "vdd": corner.vdd,
         "temp": corner.temp, "netlist": str(cell.netlist), "netlist_sha256": cell.digest,
-        "inputs": list(cell.description.inputs), "output": output,
+        "inputs": list(cell.description.inputs), "outputs": list(cell.outputs),
         "timing_ns": {"settle_low": timing.settle_low, "settle_high": timing.settle_high,
                       "slew_high": timing.slew_high},
         "arcs": arcs, "lones": lones, "leakage": leakage, "capacitance": capacitance,

@@ -39,6 +39,17 @@ def crossing(signal, level, edge, after):
     return f"v({signal.lower()}) val={si(level)} td={si(after)} {edge}=1"
 
 
+def rails(point, end):
+    # the levels of the outputs other than the point's own, before its edge and at its end
+    k = point.tag
+    found = []
+    for name in point.others:
+        if point.kind != "leakage":
+            found.append(f"meas tran vbefore_{name.lower()}_{k} find v({name.lower()}) at={si(point.tedge)}")
+        found.append(f"meas tran vafter_{name.lower()}_{k} find v({name.lower()}) at={si(end)}")
+    return found
+
+
 def lines(point, vdd):
     k = point.tag
     out = point.output.lower()
@@ -51,7 +62,7 @@ def lines(point, vdd):
         ] + [
             f"meas tran iin_{pin.lower()}_{k} avg i(v_{pin.lower()}) from={si(0.9 * point.tstop)} to={si(end)}"
             for pin in point.waves
-        ]
+        ] + rails(point, end)
     low, middle, high = 0.2 * vdd, 0.5 * vdd, 0.8 * vdd
     pin = point.pin
     first, last = (low, high) if point.edge == "rise" else (high, low)
@@ -65,7 +76,7 @@ def lines(point, vdd):
             f" targ {crossing(point.output, olast, point.out_edge, point.tedge)}",
             f"meas tran vbefore{k} find v({out}) at={si(point.tedge)}",
             f"meas tran vafter{k} find v({out}) at={si(end)}",
-        ]
+        ] + rails(point, end)
     if point.kind == "arc":
         ofirst, olast = (low, high) if point.out_edge == "rise" else (high, low)
         found += [
@@ -82,12 +93,12 @@ def lines(point, vdd):
         f"meas tran inslew{k} trig {crossing(pin, first, point.edge, point.tedge)}"
         f" targ {crossing(pin, last, point.edge, point.tedge)}",
     ]
-    return found
+    return found + rails(point, end)
 
 
-def render(run, cell, corner, netlist, ports, inputs, output, models, header=None):
-    # header: a file of model, temperature and parameter lines to include in place of the
-    # kit's models at the corner's section
+def render(run, cell, corner, netlist, ports, inputs, outputs, models, header=None):
+    # every output carries each point's load. header: a file of model, temperature and parameter
+    # lines to include in place of the kit's models at the corner's section
     points = []
     for point in run.points:
         names = point.measures
@@ -102,6 +113,6 @@ def render(run, cell, corner, netlist, ports, inputs, output, models, header=Non
         })
     return ENVIRONMENT.get_template("run.sp.j2").render(
         title=f"{cell} {run.name} at {corner.name}",
-        models=models, corner=corner, netlist=netlist, inputs=inputs, output=output,
-        ports=ports, cell=cell, points=points, header=header,
+        models=models, corner=corner, netlist=netlist, inputs=inputs, outputs=outputs,
+        ports=ports, cell=cell, points=points, header=header, gear=run.kind == "leakage",
     )

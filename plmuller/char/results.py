@@ -10,16 +10,33 @@ SLEW_MATCH = 0.02
 LEAK_MATCH = 0.01
 
 
-def rail_check(where, name, value, level, vdd):
+def rail_check(where, name, value, level, vdd, output=""):
     if abs(value - level * vdd) > RAIL_SHARE * vdd:
-        raise CharError(f"{where}: the output is at {value:.4f} V {name}, not within "
+        shown = f"the output {output}" if output else "the output"
+        raise CharError(f"{where}: {shown} is at {value:.4f} V {name}, not within "
                         f"{RAIL_SHARE:.0%} of {level * vdd:.3f} V; the window is too short")
 
 
+def rail_checks(point, values, vdd, where, moments):
+    # every output at its level, the point's own under the plain names; moments: (index of the
+    # level, measure, words)
+    if not point.levels:
+        raise CharError(f"{where}: the point gives no output levels")
+    shown = len(point.levels) > 1
+    for name, levels in point.levels.items():
+        for k, measure, words in moments:
+            key = measure if name == point.output else f"{measure}_{name.lower()}_"
+            rail_check(where, words, values[key], levels[k], vdd, name if shown else "")
+
+
+def read_level(point, values, name, measure):
+    return values[measure if name == point.output else f"{measure}_{name.lower()}_"]
+
+
 def edge(point, values, vdd, where, leaks):
-    # leaks: the static power of each settled state, which the window's energy leaves out
-    rail_check(where, "before the edge", values["vbefore"], point.before, vdd)
-    rail_check(where, "at the end", values["vafter"], point.after, vdd)
+    # leaks: the static power of each settled state, which the window's energy leaves out. an
+    # edge that moves several outputs gives each of their arcs an equal share of its energy
+    rail_checks(point, values, vdd, where, ((0, "vbefore", "before the edge"), (1, "vafter", "at the end")))
     asked = point.slew
     if abs(values["inslew"] - asked) > SLEW_MATCH * asked:
         raise CharError(f"{where}: the input slew is {values['inslew'] * 1e12:.2f} ps, "
@@ -32,11 +49,16 @@ def edge(point, values, vdd, where, leaks):
     except (KeyError, TypeError):
         raise CharError(f"{where}: no leakage for the states around the edge") from None
     energy = -vdd * values["qvdd"] - leak
-    if point.out_edge == "rise":
-        # the charge that the load took in the window, which a window cut short leaves out
-        energy -= point.load * vdd * (values["vafter"] - values["vbefore"])
+    moving = [name for name, (before, after) in point.levels.items() if before != after]
+    for name in moving:
+        if point.levels[name][1] == 1:
+            # the charge that the load took in the window, which a window cut short leaves out
+            energy -= point.load * vdd * (read_level(point, values, name, "vafter")
+                                          - read_level(point, values, name, "vbefore"))
+    if point.out_edge and point.output not in moving:
+        raise CharError(f"{where}: the arc's output {point.output} does not move")
     found = {
-        "energy": energy,
+        "energy": energy / max(len(moving), 1),
         "capacitance": abs(values["qin"]) / vdd,
     }
     if point.out_edge:
@@ -48,8 +70,8 @@ def edge(point, values, vdd, where, leaks):
 
 
 def calibration(point, values, vdd, where):
-    rail_check(where, "before the edge", values["vbefore"], point.before, vdd)
-    rail_check(where, "at the end of the calibration window", values["vafter"], point.after, vdd)
+    rail_checks(point, values, vdd, where, ((0, "vbefore", "before the edge"),
+                                            (1, "vafter", "at the end of the calibration window")))
     settle = values["settle"] - point.tedge
     if not 0 < settle < point.tstop - point.tedge:
         raise CharError(f"{where}: the output settles {settle * 1e9:.3f} ns after the edge")
@@ -59,20 +81,23 @@ def calibration(point, values, vdd, where):
 
 
 def timing(found):
-    # the calibration's four points, keyed (output edge, load), as window and step sizes in ns
-    loads = sorted({load for _, load in found})
-    if len(found) != 4 or len(loads) != 2:
-        raise CharError("the calibration needs both output edges at two loads")
+    # the calibration's points, keyed (output, output edge, load), as window and step sizes in
+    # ns: the slowest settle and the fastest slew of every output
+    outputs = sorted({output for output, _, _ in found})
+    loads = sorted({load for _, _, load in found})
+    edges = [(output, edge) for output in outputs for edge in ("rise", "fall")]
+    if not outputs or len(loads) != 2 or sorted(found) != sorted(edge + (load,) for edge in edges for load in loads):
+        raise CharError("the calibration needs both edges of every output at two loads")
     low, high = loads
     return grid.Timing(
-        settle_low=max(found[(edge, low)]["settle"] for edge in ("rise", "fall")) * 1e9,
-        settle_high=max(found[(edge, high)]["settle"] for edge in ("rise", "fall")) * 1e9,
-        slew_high=min(found[(edge, high)]["slew"] for edge in ("rise", "fall")) * 1e9,
+        settle_low=max(found[edge + (low,)]["settle"] for edge in edges) * 1e9,
+        settle_high=max(found[edge + (high,)]["settle"] for edge in edges) * 1e9,
+        slew_high=min(found[edge + (high,)]["slew"] for edge in edges) * 1e9,
     )
 
 
 def leakage(point, values, vdd, where):
-    rail_check(where, "at the end of the hold", values["vafter"], point.after, vdd)
+    rail_checks(point, values, vdd, where, ((1, "vafter", "at the end of the hold"),))
     first, second = values["ifirst"], values["isecond"]
     if abs(first - second) > LEAK_MATCH * abs(second):
         raise CharError(f"{where}: the supply current moved from {first:.4g} A to {second:.4g} A "

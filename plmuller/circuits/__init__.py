@@ -1,7 +1,7 @@
 from .model import Cell, CircuitError, Device, Row, SUPPLIES
-from . import celement
+from . import celement, mutex
 
-CELLS = {cell.name: cell.check() for cell in celement.CELLS}
+CELLS = {cell.name: cell.check() for cell in celement.CELLS + mutex.CELLS}
 
 
 def cell(name):

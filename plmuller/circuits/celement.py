@@ -12,6 +12,13 @@ C2_TABLE = (
     Row("H L", "-", "N"),
 )
 
+# A is the plus input: Q rises when A and B are high and falls when B falls, whatever A is
+C2ASYM_TABLE = (
+    Row("H H", "-", "H"),
+    Row("- L", "-", "L"),
+    Row("L H", "-", "N"),
+)
+
 # the same, cleared while RESET_B is low
 C2R_TABLE = (
     Row("- - L", "-", "L"),
@@ -113,6 +120,22 @@ def symmetric(name, stack, output):
     return c_element(name, devices, "two-input Muller C-element, symmetric form")
 
 
+def asymmetric(name, stack, output):
+    # s = !(B & (A | Q)): B in series with A or Q from VSS onto s, and B or A and Q in series
+    # from VDD; B at the rail, so that its edge moves s in both directions
+    wn, wp = stack
+    devices = Devices()
+    devices.add(N, "n1", "B", "VSS", wn)
+    devices.add(N, "s", "A", "n1", wn)
+    devices.add(N, "s", "Q", "n1", wn)
+    devices.add(P, "s", "B", "VDD", wp)
+    devices.chain(P, "s", ("Q", "A"), "VDD", wp, "p")
+    devices.inverter("Q", "s", *output)
+    return Cell(name=name, inputs=("A", "B"), outputs=("Q",), devices=tuple(devices.devices),
+                node="IQ", table=C2ASYM_TABLE, functions={"Q": "IQ"},
+                about="two-input asymmetric Muller C-element, A the plus input")
+
+
 def resettable(name, stack, footers=2, presets=1, output=None):
     # the static majority gate over a footer f that RESET_B opens, with RESET_B pulling s high;
     # Q's low state is then set whatever A, B and Q were; the output inverter takes the stack's
@@ -141,6 +164,7 @@ TOPOLOGIES = {
     "output_keeper": output_keeper,
     "conventional": conventional,
     "symmetric": symmetric,
+    "asymmetric": asymmetric,
 }
 
 # sizes from the topology study of c2_1, typical corner, schematic netlist: one width a strip for
@@ -154,4 +178,9 @@ C2_1 = conventional("c2_1", stack=C2_STRIP, output=C2_OUTPUT)
 C2R_OUTPUT = (0.96, 1.10)
 C2R_1 = resettable("c2r_1", stack=C2_STRIP, footers=2, presets=1, output=C2R_OUTPUT)
 
-CELLS = (C2_1, C2R_1)
+# from the c2asym_1 sizing study, typical corner, schematic netlist: one width for the six
+# devices of s, and c2_1's output inverter
+C2ASYM_STRIP = (0.30, 0.30)
+C2ASYM_1 = asymmetric("c2asym_1", stack=C2ASYM_STRIP, output=C2_OUTPUT)
+
+CELLS = (C2_1, C2R_1, C2ASYM_1)

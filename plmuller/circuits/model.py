@@ -47,6 +47,8 @@ class Cell:
     about: str = ""
     # inputs that clear or preset the node at one level, whatever the others
     resets: tuple = ()
+    # outputs whose load a property of the cell bounds below their transition limit, pF
+    loads: dict = field(default_factory=dict)
 
     @property
     def ports(self):
@@ -90,6 +92,11 @@ class Cell:
         for output in self.outputs:
             if output not in self.functions:
                 raise CircuitError(f"{self.name}: output {output} has no function")
+        for output, load in self.loads.items():
+            if output not in self.outputs:
+                raise CircuitError(f"{self.name}: a load limit names {output}, which is no output")
+            if not load > 0:
+                raise CircuitError(f"{self.name}: the load limit of {output} is not positive")
         return self
 
 

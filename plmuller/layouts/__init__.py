@@ -1,7 +1,8 @@
-from . import celement
+from . import celement, mutex
 from .celement import GeneratorError
 
 GENERATORS = {name: celement.generate for name in celement.CELLS}
+GENERATORS.update({name: mutex.generate for name in mutex.CELLS})
 
 
 def generate(layout, name):

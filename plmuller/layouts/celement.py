@@ -10,7 +10,7 @@ from plmuller.rules import rules, snap
 
 from .template import template
 
-CELLS = ("c2_1", "c2r_1")
+CELLS = ("c2_1", "c2r_1", "c2asym_1")
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
 
@@ -127,6 +127,13 @@ def reset_sizes(cell):
     return found
 
 
+def asymmetric_sizes(cell):
+    inputs = asymmetric_inputs(cell)
+    found = described(cell, *asymmetric_pieces(*inputs), "asymmetric")
+    draw_asymmetric(None, cell.name, found, inputs)
+    return found
+
+
 def put(layout, top, name, values, x=0.0, y=0.0):
     # one PCell placed at (x, y), or only measured where top is None
     try:
@@ -206,6 +213,8 @@ def metal_rows(wn, wp):
 def generate(layout, name):
     if name == "c2r_1":
         return generate_reset(layout, name)
+    if name == "c2asym_1":
+        return generate_asymmetric(layout, name)
     return generate_static(layout, name)
 
 
@@ -544,6 +553,21 @@ def via_stack(canvas, x, y, along, alone=True):
     return half
 
 
+def metal2_link(canvas, anchors, net):
+    # the contact columns of net in one strip joined on Metal2 over the strip; returns the
+    # Metal2 bar's half width
+    r = rules()
+    columns = [x for n, x in anchors["columns"] if n == net]
+    if len(columns) < 2:
+        raise GeneratorError(f"the strip has {len(columns)} contact columns of {net}; a Metal2 link needs two")
+    y = middle(anchors, columns[0])
+    for x in columns:
+        end = via_stack(canvas, x, y, "x", alone=False) + r["V1_c1"]
+    side = max(r["Mn_a"] / 2, r["V1_a"] / 2 + r["Mn_c"])
+    canvas.box("Metal2", columns[0] - end, y - side, columns[-1] + end, y + side)
+    return side
+
+
 def generate_reset(layout, name):
     return draw_reset(layout, name, reset_sizes(circuit(name)))
 
@@ -597,12 +621,7 @@ def draw_reset(layout, name, found):
             hline(x_s, s_pad(contacts, y), y)
 
     # footer: the f diffusions joined on Metal2 over the NMOS strip
-    f_columns = columns_of(n_strip, "f")
-    y_f = middle(n_strip, f_columns[0])
-    for x in f_columns:
-        end = via_stack(canvas, x, y_f, "x", alone=False) + r["V1_c1"]
-    side = max(r["Mn_a"] / 2, r["V1_a"] / 2 + r["Mn_c"])
-    canvas.box("Metal2", f_columns[0] - end, y_f - side, f_columns[-1] + end, y_f + side)
+    side = metal2_link(canvas, n_strip, "f")
 
     nmos, pmos = joined(n_strip, n_out), joined(p_strip, p_out)
     low, high = pins_and_straps(layout, top, nmos, pmos, contacts, row, x_out)
@@ -617,6 +636,80 @@ def draw_reset(layout, name, found):
     canvas.box("Metal2", x_last - end, y_reset - side, x_reset + end, y_reset + side)
     put(layout, top, "rail", {"name": "RESET_B", "track": str(reset_track), "span": f"{low:g},{high:g}"})
     sites = width_in_sites(n_out, p_out, reset_track)
+    if top is not None:
+        template(layout, top, sites)
+    return top
+
+
+# c2asym_1: s = !(common & (plus | Q)) on one strip a side, every gap contacted so that the
+# fingers line up; plus and Q join n1 to s with common from n1 to VSS, and plus and Q in series
+# beside common on the PMOS side, where p1 is contacted only to keep the pitch
+def asymmetric_pieces(plus, common):
+    nmos = (((plus, "Q", common), "parallel", ("n1", "s", "n1", "VSS")),)
+    pmos = (((plus, "Q", common), "parallel", ("VDD", "p1", "s", "VDD")),)
+    return nmos, pmos
+
+
+def asymmetric_inputs(cell):
+    # (plus, common) as the description wires them: common is the input that gates the NMOS
+    # at VSS
+    at_rail = {d.g for d in cell.devices if d.kind == NMOS and "VSS" in (d.s, d.d) and d.g != "s"}
+    common = at_rail & set(PIN_TRACKS)
+    if len(at_rail) != 1 or len(common) != 1:
+        raise GeneratorError(f"{cell.name} is not the asymmetric C-element that this generator draws: "
+                             f"the NMOS at VSS is gated by {sorted(at_rail)}, not by one of {sorted(PIN_TRACKS)}")
+    (common,) = common
+    (plus,) = set(PIN_TRACKS) - {common}
+    return plus, common
+
+
+def generate_asymmetric(layout, name):
+    description = circuit(name)
+    return draw_asymmetric(layout, name, asymmetric_sizes(description), asymmetric_inputs(description))
+
+
+def draw_asymmetric(layout, name, found, inputs=("A", "B")):
+    # c2asym_1 into layout with inputs (plus, common), or with layout None only its geometry and
+    # checks
+    r = rules()
+    n_band, p_band = r.band("nmos"), r.band("pmos")
+    top = layout.create_cell(name) if layout is not None else None
+    canvas = Canvas(layout, top)
+    row = metal_rows(found.nmos, found.pmos)
+    n_pieces, p_pieces = asymmetric_pieces(*inputs)
+
+    x0 = strip_start()
+    n_strip = strip(layout, top, NMOS, found.nmos, found.length, n_pieces, x0, n_band[0])
+    p_low = snap(p_band[1] - found.pmos)
+    p_strip = strip(layout, top, PMOS, found.pmos, found.length, p_pieces, x0, p_low)
+    poly = gate_columns(canvas, n_strip, p_strip)
+
+    hline, vline = wires(canvas)
+
+    # gate contacts: the common input's pad turns away from the jumper, and Q's and the plus
+    # input's keep their corners clear of the pad in the next row
+    pad = pad_size()
+    fingers = n_strip["fingers"]
+    gates = [gate for gate, _, _ in fingers]
+    centres = [(left + right) / 2 for _, left, right in fingers]
+    centres[2] = fingers[2][2] - pad / 2
+    centres[1] = min(centres[1], centres[2] - pad - corner(row[gates[2]], row["Q"], pad))
+    centres[0] = min(centres[0], centres[1] - pad - corner(row["Q"], row[gates[0]], pad))
+    contacts = gate_pads(layout, top, fingers, centres, {gate: [gate] for gate in ("A", "B", "Q")}, row, poly)
+
+    n_out, p_out, contacts["s"], track = output_stage(layout, top, canvas, found, n_strip, p_strip, poly, row)
+    x_out = r.number("pin", "pitch") * track
+
+    # s next to each strip on to the jumper's pads; the NMOS s lies between the n1 columns,
+    # so n1 crosses it on Metal2
+    for anchors, y in ((n_strip, row["n"]), (p_strip, row["p"])):
+        x_s = column_x(anchors, "s")
+        vline(x_s, middle(anchors, x_s), y)
+        hline(x_s, s_pad(contacts, y), y)
+    metal2_link(canvas, n_strip, "n1")
+
+    pins_and_straps(layout, top, joined(n_strip, n_out), joined(p_strip, p_out), contacts, row, x_out)
+    sites = width_in_sites(n_out, p_out, track)
     if top is not None:
         template(layout, top, sites)
     return top

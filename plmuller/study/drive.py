@@ -56,20 +56,23 @@ class DriveError(Exception):
 
 @dataclass(frozen=True)
 class Subject:
-    # a cell on the bench: its netlist, ports, inputs, output and function
+    # a cell on the bench: its netlist, ports, inputs, output (a name, or a tuple of several) and
+    # function
     name: str
     netlist: Path
     inputs: tuple
-    output: str
+    output: object
     function: Function
     ports: tuple = ()
+
+    @property
+    def outputs(self):
+        return (self.output,) if isinstance(self.output, str) else tuple(self.output)
 
 
 def own(name, netlist):
     description = describe(name)
-    if len(description.outputs) != 1:
-        raise DriveError(f"{name}: the drive bench takes cells of one output")
-    return Subject(name, Path(netlist), description.inputs, description.outputs[0], function_of(description))
+    return Subject(name, Path(netlist), description.inputs, description.outputs, function_of(description))
 
 
 def kit(name, netlist):
@@ -77,7 +80,7 @@ def kit(name, netlist):
         inputs, output, rows = KIT[name]
     except KeyError:
         raise DriveError(f"{name} is not a kit cell of the drive bench") from None
-    return Subject(name, Path(netlist), inputs, output, Function(inputs, rows, name))
+    return Subject(name, Path(netlist), inputs, output, Function(inputs, rows, name, functions={output: "IQ"}))
 
 
 def with_ports(subject):
@@ -85,7 +88,7 @@ def with_ports(subject):
         ports = tuple(ports_of(subject.netlist, subject.name))
     except (OSError, CharError) as error:
         raise DriveError(f"no netlist of {subject.name}: {error}") from None
-    wanted = set(subject.inputs) | {subject.output, "VDD", "VSS"}
+    wanted = set(subject.inputs) | set(subject.outputs) | {"VDD", "VSS"}
     if set(ports) != wanted:
         raise DriveError(f"{subject.netlist} gives {subject.name} ports {' '.join(ports)}, "
                          f"not {' '.join(sorted(wanted))}")
@@ -93,18 +96,25 @@ def with_ports(subject):
 
 
 def plan(subject, corner):
-    # every arc in every side state that moves the output, at each load
+    # every arc in every side state that moves an output, at each load on every output
+    if sorted(subject.outputs) != sorted(subject.function.outputs):
+        raise DriveError(f"{subject.name}: the bench loads {' '.join(subject.outputs)}, the function gives "
+                         f"{' '.join(subject.function.outputs)}")
     run = Run(f"drive_{subject.name}", "arc")
     tag = 0
-    for arc in subject.function.arcs():
-        for side in arc.sides:
-            for load in LOADS:
-                run.points.append(edge_point(
-                    "arc", subject.function, tag, (arc, side, load), subject.function.start(arc, side),
-                    arc.pin, SLEW, load, corner.vdd, subject.output, SETTLE, STEP, arc.output))
-                tag += 1
+    try:
+        for arc in subject.function.arcs():
+            for side in arc.sides:
+                for load in LOADS:
+                    run.points.append(edge_point(
+                        "arc", subject.function, tag, (arc, side, load), subject.function.start(arc, side),
+                        arc.pin, SLEW, load, corner.vdd, subject.outputs, SETTLE, STEP, arc.output,
+                        output=arc.output_pin))
+                    tag += 1
+    except (CharError, CircuitError) as error:
+        raise DriveError(f"{subject.name}: {error}") from None
     if not run.points:
-        raise DriveError(f"{subject.name}: no input edge moves {subject.output}")
+        raise DriveError(f"{subject.name}: no input edge moves {' or '.join(subject.outputs)}")
     return run
 
 
@@ -116,11 +126,13 @@ def delays(run, values, vdd):
         if measured is None:
             raise DriveError(f"{run.name}: point {point.tag} has no result")
         arc, side, load = point.key
-        where = f"{run.name} {arc.pin} {arc.edge} side {side} at {load * 1e3:g} fF"
-        for name, level in (("vbefore", point.before), ("vafter", point.after)):
-            if abs(measured[name] - level * vdd) > RAIL_SHARE * vdd:
-                raise DriveError(f"{where}: the output is at {measured[name]:.4f} V ({name}), "
-                                 f"not at {level * vdd:.3f} V")
+        where = f"{run.name} {arc.pin} {arc.edge} to {arc.output_pin} side {side} at {load * 1e3:g} fF"
+        for output, levels in point.levels.items():
+            for k, name in enumerate(("vbefore", "vafter")):
+                key = name if output == point.output else f"{name}_{output.lower()}_"
+                if abs(measured[key] - levels[k] * vdd) > RAIL_SHARE * vdd:
+                    raise DriveError(f"{where}: {output} is at {measured[key]:.4f} V ({name}), "
+                                     f"not at {levels[k] * vdd:.3f} V")
         if abs(measured["inslew"] - point.slew) > SLEW_MATCH * point.slew:
             raise DriveError(f"{where}: the input slew is {measured['inslew'] * 1e12:.2f} ps, "
                              f"not {point.slew * 1e12:.2f} ps")
@@ -132,6 +144,7 @@ def delays(run, values, vdd):
 
 @dataclass(frozen=True)
 class Slope:
+    # output is the output's edge, output_pin the output
     pin: str
     edge: str
     output: str
@@ -139,6 +152,7 @@ class Slope:
     side: tuple
     low: float
     high: float
+    output_pin: str = ""
 
     @property
     def value(self):
@@ -159,7 +173,8 @@ def slopes(found):
     for (arc, side), by_load in pairs.items():
         if set(by_load) != set(LOADS):
             raise DriveError(f"{arc.pin} {arc.edge} side {side} lacks a load")
-        slope = Slope(arc.pin, arc.edge, arc.output, arc.kind, side, by_load[LOADS[0]], by_load[LOADS[1]])
+        slope = Slope(arc.pin, arc.edge, arc.output, arc.kind, side, by_load[LOADS[0]], by_load[LOADS[1]],
+                      arc.output_pin)
         if not slope.value > 0:
             raise DriveError(f"{arc.pin} {arc.edge} side {side}: the delay falls from "
                              f"{slope.low * 1e12:.2f} ps to {slope.high * 1e12:.2f} ps as the load grows")
@@ -167,18 +182,25 @@ def slopes(found):
     return result
 
 
-def worst(found):
-    # the greatest slope of each output edge over every arc and side state that moves it
+def worst(found, output=None):
+    # the greatest slope of each output edge over every arc and side state that moves it, of one
+    # output or of them all
     result = {}
     for slope in found:
+        if output is not None and slope.output_pin != output:
+            continue
         if slope.output not in EDGES:
             raise DriveError(f"an arc moves the output to {slope.output!r}")
         if slope.output not in result or slope.value > result[slope.output].value:
             result[slope.output] = slope
     missing = [edge for edge in EDGES if edge not in result]
     if missing:
-        raise DriveError(f"no arc makes the output {' or '.join(missing)}")
+        raise DriveError(f"no arc makes {output or 'the output'} {' or '.join(missing)}")
     return result
+
+
+def worst_by_output(subject, found):
+    return {output: worst(found, output) for output in subject.outputs}
 
 
 def ratios(cell, reference):
@@ -192,11 +214,13 @@ def judge(found, floor=FLOOR):
 
 @dataclass
 class Measured:
+    # worst: each edge's greatest slope over every output; outputs: the same for each output
     subject: Subject
     slopes: list
     worst: dict
     cpu: float = 0.0
     points: int = 0
+    outputs: dict = field(default_factory=dict)
 
 
 def measure(subject, corner, folder, header=None, program="ngspice"):
@@ -204,12 +228,12 @@ def measure(subject, corner, folder, header=None, program="ngspice"):
     run = plan(subject, corner)
     root = kit_root()
     text = render(run, subject.name, corner, subject.netlist.resolve(), subject.ports, subject.inputs,
-                  subject.output, root / MODELS, header)
+                  subject.outputs, root / MODELS, header)
     expected = [(point.tag, point.measures) for point in run.points]
     try:
         values, cpu = simulate(text, folder, expected, root, spiceinit(root), program)
         found = slopes(delays(run, values, corner.vdd))
-        return Measured(subject, found, worst(found), cpu, len(run.points))
+        return Measured(subject, found, worst(found), cpu, len(run.points), worst_by_output(subject, found))
     except (CharError, DriveError) as error:
         raise DriveError(f"{subject.name} at {corner.name}: {error}") from None
 
@@ -320,11 +344,23 @@ def bench(name):
     netlists = kit_netlists(extract=False)
     reference, cell = measure_all([kit(REFERENCE, netlists[REFERENCE]), own(name, netlist)], corner, folder,
                                   header)
+    return bench_lines(name, reference, cell)
+
+
+def bench_lines(name, reference, cell):
+    # the figures of one cell: a cell of several outputs also gives each output's slope and ratio,
+    # and its ratio of each edge is the worst of its outputs
     lines = []
     for measured in (reference, cell):
         short = measured.subject.name.removeprefix("sg13g2_")
         for edge in EDGES:
             lines.append(f"{short}_{edge}_ps_per_ff = {measured.worst[edge].ps_per_ff:.4f}")
+    if len(cell.outputs) > 1:
+        for output, found in cell.outputs.items():
+            for edge in EDGES:
+                lines.append(f"{name}_{output}_{edge}_ps_per_ff = {found[edge].ps_per_ff:.4f}")
+            for edge, ratio in ratios(found, reference.worst).items():
+                lines.append(f"{name}_{output}_{edge}_ratio = {ratio:.4f}")
     for edge, ratio in ratios(cell.worst, reference.worst).items():
         lines.append(f"{name}_{edge}_ratio = {ratio:.4f}")
     return lines
@@ -375,14 +411,20 @@ def state(subject, slope):
 
 
 def rows(report):
+    # one row a cell and edge; a cell of several outputs has a row for each output's worst
+    # before the row of its worst over them all
     found = []
     for measured in [report.reference, report.control] + report.cells:
-        for edge in EDGES:
-            slope = measured.worst[edge]
-            ratio = slope.value / report.reference.worst[edge].value
-            found.append((measured.subject.name, edge, f"{slope.pin} {slope.edge}", state(measured.subject, slope),
-                          f"{slope.low * 1e12:.2f}", f"{slope.high * 1e12:.2f}", f"{slope.ps_per_ff:.3f}",
-                          f"{ratio:.3f}"))
+        several = len(measured.subject.outputs) > 1
+        groups = [(output, measured.outputs[output]) for output in measured.subject.outputs] if several else []
+        for output, worsts in groups + [("", measured.worst)]:
+            for edge in EDGES:
+                slope = worsts[edge]
+                ratio = slope.value / report.reference.worst[edge].value
+                name = f"{measured.subject.name} {output}".strip()
+                arc = f"{slope.pin} {slope.edge}" + (f" to {slope.output_pin}" if several and not output else "")
+                found.append((name, edge, arc, state(measured.subject, slope), f"{slope.low * 1e12:.2f}",
+                              f"{slope.high * 1e12:.2f}", f"{slope.ps_per_ff:.3f}", f"{ratio:.3f}"))
     return found
 
 

@@ -18,7 +18,7 @@ from ..char import ngspice
 from ..char.corners import CharError, Corner, corners
 from ..char.deck import ports_of
 from ..circuits import CircuitError, cell as describe
-from ..circuits.celement import C2_TABLE, TOPOLOGIES
+from ..circuits.celement import C2_TABLE, C2ASYM_TABLE, TOPOLOGIES
 from ..circuits.function import Function
 from ..layouts import celement as generator, gallery
 from ..report import ReportError, commit, table
@@ -54,10 +54,70 @@ EVENTS = (
 RISES = (2, 6)
 FALLS = (4, 8)
 LONE = (1, 3, 5, 7)
-MOVES = tuple((k, pin, edge) for k, pin, edge, action in EVENTS if action in ("rise", "fall"))
-HOLDS = tuple((k, "max" if action == "held low" else "min") for k, _, _, action in EVENTS
-              if action.startswith("held"))
 CYCLES = len(RISES)
+# c2asym_1's order: A falls before B, because B alone clears Q; the event numbers and what Q
+# does at each are c2_1's, so the figures of both orders read alike
+ASYM_EVENTS = (
+    (1, "A", "rise", "held low"),
+    (2, "B", "rise", "rise"),
+    (3, "A", "fall", "held high"),
+    (4, "B", "fall", "fall"),
+    (5, "B", "rise", "held low"),
+    (6, "A", "rise", "rise"),
+    (7, "A", "fall", "held high"),
+    (8, "B", "fall", "fall"),
+)
+
+
+@dataclass(frozen=True)
+class Sequence:
+    # the bench's handshake: event number, the input that moves, its edge and what Q does
+    events: tuple
+
+    def __post_init__(self):
+        actions = tuple((k, action) for k, _, _, action in self.events)
+        if actions != tuple((k, action) for k, _, _, action in EVENTS):
+            raise ValueError("a handshake order must number its events and move Q as c2_1's does")
+
+    @property
+    def moves(self):
+        return tuple((k, pin, edge) for k, pin, edge, action in self.events if action in ("rise", "fall"))
+
+    @property
+    def holds(self):
+        return tuple((k, "max" if action == "held low" else "min") for k, _, _, action in self.events
+                     if action.startswith("held"))
+
+    def levels(self):
+        # input levels and Q after each event
+        found = {"A": 0, "B": 0}
+        q = 0
+        for k, pin, edge, action in self.events:
+            found[pin] = 1 if edge == "rise" else 0
+            q = {"rise": 1, "fall": 0}.get(action, q)
+            yield k, dict(found), q
+
+    def held(self):
+        # the state after each event, by name
+        return {k: f"a{levels['A']}b{levels['B']}q{q}" for k, levels, q in self.levels()}
+
+    def states(self):
+        # the held states of the order, as STATES names them
+        names = set(self.held().values())
+        return tuple(state for state in STATES if state[0] in names)
+
+    def toggles(self):
+        # each input's edges as (event number, level after)
+        found = {"A": [], "B": []}
+        for k, pin, edge, _ in self.events:
+            found[pin].append((k, 1 if edge == "rise" else 0))
+        return found
+
+
+C2_SEQUENCE = Sequence(EVENTS)
+ASYM_SEQUENCE = Sequence(ASYM_EVENTS)
+MOVES = C2_SEQUENCE.moves
+HOLDS = C2_SEQUENCE.holds
 
 
 def measures(buffered=True):
@@ -112,6 +172,7 @@ class Bench:
     buffered: bool = True
     load: bool = True
     raw: bool = False
+    sequence: Sequence = C2_SEQUENCE
 
     @property
     def step(self):
@@ -124,8 +185,7 @@ SLOW = Bench(10e-9, SLOW_SLEW / 0.6, buffered=False)
 # held states for leakage: name, A, B, Q; and the event after which each holds
 STATES = (("a0b0q0", 0, 0, 0), ("a1b1q1", 1, 1, 1), ("a1b0q0", 1, 0, 0), ("a1b0q1", 1, 0, 1),
           ("a0b1q0", 0, 1, 0), ("a0b1q1", 0, 1, 1))
-HELD = {1: "a1b0q0", 2: "a1b1q1", 3: "a1b0q1", 4: "a0b0q0", 5: "a0b1q0", 6: "a1b1q1", 7: "a0b1q1",
-        8: "a0b0q0"}
+HELD = C2_SEQUENCE.held()
 LEAKAGE_TEMPLATE = "c2_leakage.sp.j2"
 HOLD = 1e-3
 LEAK_TOLERANCE = 0.05
@@ -203,6 +263,10 @@ class Design:
             w, count_n, count_p = values
             return f"{w:.2f} x {count_n}/{count_p}"
         return "/".join(f"{value:.2f}" for value in values)
+
+
+# the statetable of a topology that is not a two-input C-element
+TABLES = {"asymmetric": C2ASYM_TABLE}
 
 
 def design(topology, **sizes):
@@ -468,7 +532,8 @@ def render(dut, subckts, netlist, corner, bench):
         dut=dut, subckts=subckts, corner=corner.name, netlist=netlist, section=corner.section,
         temp=f"{corner.temp:g}", supply=f"{corner.vdd:g}", tper=f"{bench.tper:.6g}",
         tin=f"{bench.tin:.6g}", step=f"{bench.step:.6g}", buffered=bench.buffered, load=bench.load,
-        raw=bench.raw, events=[k for k, *_ in EVENTS], moves=MOVES, holds=HOLDS,
+        raw=bench.raw, events=[k for k, *_ in bench.sequence.events], moves=bench.sequence.moves,
+        holds=bench.sequence.holds, toggles=bench.sequence.toggles(),
     )
 
 
@@ -515,6 +580,7 @@ class Leakage:
     corner: str
     supply: float
     values: dict = field(repr=False)
+    sequence: Sequence = C2_SEQUENCE
 
     def state(self, name):
         return self.supply * self.values[f"op{name}"]
@@ -522,7 +588,8 @@ class Leakage:
     @property
     def mean(self):
         # static power over the eight states of the handshake
-        return float(np.mean([self.state(HELD[k]) for k, *_ in EVENTS]))
+        held = self.sequence.held()
+        return float(np.mean([self.state(held[k]) for k, *_ in self.sequence.events]))
 
 
 def nodesets(design, a, b, q):
@@ -535,14 +602,14 @@ def nodesets(design, a, b, q):
     return levels
 
 
-def leakage_names():
-    return [f"{kind}{name}" for kind in ("op", "level", "hold") for name, *_ in STATES]
+def leakage_names(states=STATES):
+    return [f"{kind}{name}" for kind in ("op", "level", "hold") for name, *_ in states]
 
 
-def check_leakage(values, supply, tolerance=LEAK_TOLERANCE):
+def check_leakage(values, supply, tolerance=LEAK_TOLERANCE, states=STATES):
     # each state holds its level, and the operating point agrees with the hold that follows it
     limit = RAIL * supply
-    for name, _, _, q in STATES:
+    for name, _, _, q in states:
         level = values[f"level{name}"]
         if abs(level - q * supply) > limit:
             raise SizingError(f"state {name}: Q sits at {level:.3f} V")
@@ -555,17 +622,18 @@ def check_leakage(values, supply, tolerance=LEAK_TOLERANCE):
 
 
 def leakage(job, program="ngspice"):
+    states = job.bench.sequence.states()
     deck = environment(BENCHES).get_template(LEAKAGE_TEMPLATE).render(
         dut=job.dut, subckts=job.subckts, corner=job.corner.name, netlist=job.netlist, section=job.corner.section,
         temp=f"{job.corner.temp:g}", supply=f"{job.corner.vdd:g}", hold=HOLD,
-        states=[(name, a, b, q, nodesets(job.design, a, b, q)) for name, a, b, q in STATES])
+        states=[(name, a, b, q, nodesets(job.design, a, b, q)) for name, a, b, q in states])
     text = launch(deck, job.folder, program)
     try:
-        values = parse_log(text, leakage_names())
-        check_leakage(values, job.corner.vdd)
+        values = parse_log(text, leakage_names(states))
+        check_leakage(values, job.corner.vdd, states=states)
     except SizingError as error:
         raise SizingError(f"{job.folder}: {error}") from None
-    return Leakage(job.design, job.corner.name, job.corner.vdd, values)
+    return Leakage(job.design, job.corner.name, job.corner.vdd, values, job.bench.sequence)
 
 
 def drive_of(text, name, inputs, function, corner, folder, program="ngspice"):
@@ -584,7 +652,8 @@ def drive_of(text, name, inputs, function, corner, folder, program="ngspice"):
 
 def drive_slopes(job, program="ngspice"):
     # the drive bench on the job's own netlist, beside the job's folder
-    return drive_of(job.subckts, job.dut, ("A", "B"), Function(("A", "B"), C2_TABLE, job.dut), job.corner,
+    table = TABLES.get(job.design.topology, C2_TABLE)
+    return drive_of(job.subckts, job.dut, ("A", "B"), Function(("A", "B"), table, job.dut), job.corner,
                     job.folder.parent / f"{job.folder.name}_drive", program)
 
 

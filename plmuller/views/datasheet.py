@@ -1,13 +1,14 @@
 import json
-import re
+import textwrap
 from pathlib import Path
 
 from . import COMMAND, ViewError, environment
+from .handcheck import EVENT_FLOOR, EVENT_SHARE, TOTAL_SHARE
 from .liberty import MAX_TRANSITION, LibertyError, max_capacitance
 from .modelcheck import together
 from ..char import corners
 from ..char.grid import LOADS, SLEWS
-from ..circuits.function import Function
+from ..circuits.function import function_of
 from ..circuits.model import CircuitError
 from ..report import ReportError, commit, table
 
@@ -17,6 +18,7 @@ ROOT = Path(__file__).resolve().parents[2]
 # the point that the datasheet, the specify delays and the energy hand check quote
 POINT_SLEW = 0.0966
 POINT_LOAD = 0.0234
+COUNTS = ("no", "one", "two", "three", "four", "five", "six", "seven", "eight")
 
 
 class DatasheetError(ViewError):
@@ -56,41 +58,67 @@ def sizing_title(name):
     return lines[0] if lines else ""
 
 
-def output_levels(cell, state):
-    found = []
-    for output in cell.outputs:
-        function = re.sub(r"\s+", "", cell.functions.get(output, ""))
-        if function not in (cell.node, f"!{cell.node}"):
-            raise DatasheetError(f"{cell.name}: the function '{function}' of {output} is not {cell.node} or !{cell.node}")
-        found.append(f"{output}={state ^ function.startswith('!')}")
-    return " ".join(found)
+def output_levels(function, vector, state):
+    return " ".join(f"{output}={level}" for output, level in zip(function.outputs, function.levels(vector, state)))
 
 
 def order_example(cell):
-    # the first step of two inputs from a settled state whose two serial orders end apart, one
-    # that moves a reset input where there is one, or None
+    # the first step of two inputs from a settled state whose two serial orders leave the outputs
+    # apart, one that moves a reset input where there is one, or None
     try:
-        steps = together(Function(cell.inputs, cell.table, cell.name, cell.resets))
+        function = function_of(cell)
+        steps = together(function)
     except CircuitError as error:
         raise DatasheetError(str(error)) from None
     resets = [cell.inputs.index(pin) for pin in cell.resets]
     steps.sort(key=lambda step: not any(i in step.moved for i in resets))
     for step in steps:
-        if len(step.moved) != 2 or len(step.levels) == 1:
+        if len(step.moved) != 2:
+            continue
+        order = (step.moved[0], step.moved[1])
+        results = [output_levels(function, step.after, step.serial[each]) for each in (order, order[::-1])]
+        if results[0] == results[1]:
             continue
         first, second = (cell.inputs[i] for i in step.moved)
         edges = [f"{cell.inputs[i]} {'rising' if step.vector[i] == 0 else 'falling'}" for i in step.moved]
-        order = (step.moved[0], step.moved[1])
         return {"before": " ".join(f"{name}={level}" for name, level in zip(cell.inputs, step.vector)),
                 "state": step.state, "moves": " and ".join(edges), "first": first, "second": second,
-                "first_result": output_levels(cell, step.serial[order]),
-                "second_result": output_levels(cell, step.serial[order[::-1]])}
+                "first_result": results[0], "second_result": results[1]}
     return None
+
+
+# what a cell's own datasheet says beyond the common text
+NOTES = {
+    "mutex_1": {
+        "verilog": """
+            For mutex_1 two requests that rise together are its main case, and the circuit's
+            answer depends on the skew between them. The model keeps IW where it was, which is
+            the answer of one of the serial orders, and the project's model test requires one
+            of the serial orders of every step in which inputs change together. In a zero-delay
+            simulation the two grants can both read high for no time while IW settles; the
+            block's testbench runs with the SDF's delays and checks the grants at every change.
+        """,
+        "metastability": """
+            The metastability resolution constant tau, the balance skew and the exclusion level
+            are measured by signoff's mutex bench on the extracted netlist, with one grant
+            loaded by its load limit, into the spec rows mutex_1_tau and mutex_1_exclusive. The
+            report "mutex_1 against the kit's NAND mutex" gives tau by both methods with its
+            fit window, intercepts and residual, the balance skew, the energy per grant and the
+            area at the three corners beside two cross-coupled sg13g2_nand2_1, and the report
+            "mutex_1 latch sizing" the latch widths that were swept.
+        """,
+    },
+}
+
+
+def prose(text):
+    return textwrap.fill(" ".join(text.split()), width=92, break_on_hyphens=False)
 
 
 def render_datasheet(cell, results, checks, area, width, revision):
     names = [result["corner"] for result in results]
     typical = results[0]
+    several = len(cell.outputs) > 1
     arcs = []
     for k, arc in enumerate(typical["arcs"]):
         row = [arc_name(arc)]
@@ -119,21 +147,30 @@ def render_datasheet(cell, results, checks, area, width, revision):
     for pin in cell.outputs:
         pins.append([pin, "output"] + ["" for _ in results])
     try:
-        limits = [max_capacitance(result) for result in results]
+        limits = {output: [max_capacitance(result, output) for result in results] for output in cell.outputs}
     except LibertyError as error:
         raise DatasheetError(str(error)) from None
-    capacitances = ", ".join(f"{limit:.4f} pF at {name}" for limit, name in zip(limits, names))
+    capacitances = ", ".join(f"{limit:.4f} pF at {name}" for limit, name in zip(limits[cell.outputs[0]], names))
+    limit_rows = [[output] + [f"{limit:.4f}" for limit in found] + [f"{min(min(found), cell.loads.get(output, 1)):.4f}"]
+                  for output, found in limits.items()]
+    bounded = " and ".join(f"{output}'s to {load:g} pF" for output, load in cell.loads.items())
 
+    # states that no pin tells apart are named with the stored level too
     leakage = []
+    conditions = [state["when"] for state in typical["leakage"]]
     for k, state in enumerate(typical["leakage"]):
-        leakage.append([state["when"]] + [f"{result['leakage'][k]['power'] * 1e12:.1f}" for result in results])
+        label = state["when"]
+        if conditions.count(label) > 1:
+            label += f" ({cell.node}={state['node']})"
+        leakage.append([label] + [f"{result['leakage'][k]['power'] * 1e12:.1f}" for result in results])
 
     cycles = []
     for check in checks:
         simulated, liberty = check["total"]["simulated"], check["total"]["liberty"]
-        transitions = sum(1 for row in check["rows"] if row["output"] in ("rise", "fall"))
+        transitions = sum(row["transitions"] for row in check["rows"])
         cycles.append([check["corner"], f"{liberty:.2f}", f"{liberty / transitions:.2f}", f"{simulated:.2f}",
                        f"{(simulated - liberty) / liberty * 100:+.1f}"])
+    moving = sum(1 for row in checks[0]["rows"] if row["transitions"])
     events = [[row["event"], row["pin"], row["edge"], row["output"], f"{row['liberty']:.3f}",
                f"{row['simulated']:.3f}"] for row in checks[0]["rows"]]
 
@@ -144,7 +181,8 @@ def render_datasheet(cell, results, checks, area, width, revision):
             slews = [value for value in arc["index_1"] if value not in SLEWS]
             loads = [value for value in arc["index_2"] if value not in LOADS]
             if slews or loads:
-                added.append([result["corner"], f"{arc['pin']} {arc['edge']}",
+                label = f"{arc['pin']} {arc['edge']}" + (f" to {arc['output']}" if several else "")
+                added.append([result["corner"], label,
                               ", ".join(f"{value:g}" for value in slews) or "none",
                               ", ".join(f"{value:g}" for value in loads) or "none"])
         steps = sorted({step for arc in result["arcs"] for step in arc["steps"]})
@@ -160,7 +198,11 @@ def render_datasheet(cell, results, checks, area, width, revision):
         slew=POINT_SLEW, load=POINT_LOAD, pins=pins, arcs=arcs, arc_headers=arc_headers, lones=lones,
         leakage=leakage, cycles=cycles, events=events, added=added, runs=runs,
         first=checks[0]["corner"], sizing=sizing_title(cell.name), example=order_example(cell),
-        capacitances=capacitances, least=f"{min(limits):.4f}", max_transition=MAX_TRANSITION,
+        capacitances=capacitances, least=f"{min(limits[cell.outputs[0]]):.4f}", max_transition=MAX_TRANSITION,
+        event_share=f"{EVENT_SHARE:.0%}", event_floor=f"{EVENT_FLOOR:g}", total_share=f"{TOTAL_SHARE:.0%}",
+        several=several, limit_rows=limit_rows, shared=len(set(conditions)) < len(conditions),
+        bounded=bounded, notes={key: prose(text) for key, text in NOTES.get(cell.name, {}).items()},
+        moving=COUNTS[moving] if moving < len(COUNTS) else str(moving),
     )
 
 

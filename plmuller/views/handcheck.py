@@ -2,7 +2,7 @@ import argparse
 import math
 import re
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from . import BUILD, TYPICAL, environment
@@ -11,7 +11,7 @@ from ..char.corners import MODELS, CharError, Corner, corner as find_corner, kit
 from ..char.deck import ports_of as subcircuit_ports, pwl, si
 from ..char.ngspice import launch
 from ..circuits import CircuitError, cell as describe
-from ..circuits.function import Function
+from ..circuits.function import Expression, function_of
 
 BENCHES = Path(__file__).resolve().parents[2] / "benches"
 BENCH = "cycle.sp.j2"
@@ -31,6 +31,11 @@ WALK = (0, 1, 0, 1, 1, 0, 1, 0)
 
 # the starting state is held this long, and its static current averaged over the second half
 QUIET = 1e-9
+
+# the cycle runs once unmeasured before the measured pass, so that a floating stack node holds
+# the level the handshake leaves it at, as the characteriser's edges are entered: from the
+# operating point, c2asym_1's first lone A rise drew 0.73 fJ more than its Liberty figure at typ
+LEAD_PASSES = 1
 
 # each event has 4 ns from the start of its ramp: at the slow corner the output is within 0.1%
 # of its rail 1.2 ns after the ramp starts, and doubling the window moves no event's energy by
@@ -75,13 +80,26 @@ class Event:
     after: int
     start: float
     end: float
-    rail: float
+    # every output's level before the edge and its voltage at the end of the window
+    levels: dict
+    rails: dict
+    # (output, edge) of each output that the edge moves
+    moves: tuple
 
     @property
     def action(self):
-        if self.after == self.before:
+        # the output's edge where there is one output, else each moving output and its edge
+        if not self.moves:
             return "hold"
-        return "rise" if self.after > self.before else "fall"
+        if len(self.rails) == 1:
+            return self.moves[0][1]
+        return ", ".join(f"{output} {edge}" for output, edge in self.moves)
+
+    @property
+    def shown(self):
+        if len(self.rails) == 1:
+            return f"{next(iter(self.rails))} {self.action}"
+        return self.action
 
 
 ENVIRONMENT = environment(BENCHES, si=si, pwl=pwl)
@@ -90,32 +108,44 @@ ENVIRONMENT = environment(BENCHES, si=si, pwl=pwl)
 def events_of(description, vdd):
     name = description.name
     data = [pin for pin in description.inputs if pin not in description.resets]
-    if len(data) != 2 or len(description.outputs) != 1:
-        raise HandCheckError(f"{name}: the handshake cycle takes cells of two data inputs and one output")
+    if len(data) != 2:
+        raise HandCheckError(f"{name}: the handshake cycle takes cells of two data inputs")
     try:
-        function = Function(description.inputs, description.table, name, description.resets)
+        function = function_of(description)
         held = function.idle()
         moving = [description.inputs.index(pin) for pin in data]
         vector = tuple(held.get(pin, 0) for pin in description.inputs)
-        if function.forced(vector) != 0:
-            raise HandCheckError(f"{name}: both inputs low do not clear the output, "
+        # the cycle starts from a settled state with both data inputs and every output low; where
+        # the inputs keep the stored level (mutex_1's IW), no output tells its levels apart
+        states = [state for settled, state in function.settled() if settled == vector]
+        if not states or any(any(function.levels(vector, state)) for state in states):
+            raise HandCheckError(f"{name}: both inputs low do not clear the outputs, "
                                  f"where the handshake cycle starts")
-        state = 0
+        state = states[0]
         found = []
         for number, k in enumerate(WALK, 1):
-            i = moving[k]
-            edge = "rise" if vector[i] == 0 else "fall"
-            moved = tuple(1 - level if j == i else level for j, level in enumerate(vector))
-            after = function.next(moved, state)
-            start = QUIET + (number - 1) * WINDOW
-            found.append(Event(number, description.inputs[i], edge, vector, state, after,
-                               start, start + WINDOW, after * vdd))
-            vector, state = moved, after
+            event = function.event(vector, moving[k], state)
+            edge = "rise" if vector[event.pin] == 0 else "fall"
+            start = QUIET + (LEAD_PASSES * len(WALK) + number - 1) * WINDOW
+            levels = dict(zip(function.outputs, function.levels(vector, state)))
+            rails = {output: level * vdd
+                     for output, level in zip(function.outputs, function.levels(event.moved, event.after))}
+            found.append(Event(number, description.inputs[event.pin], edge, vector, state, event.after,
+                               start, start + WINDOW, levels, rails, tuple(function.moves(event))))
+            vector, state = event.moved, event.after
     except CircuitError as error:
         raise HandCheckError(str(error)) from None
-    if not {"rise", "fall"} <= {event.action for event in found}:
-        raise HandCheckError(f"{name}: the handshake cycle does not move the output both ways")
+    for output in function.outputs:
+        if {edge for event in found for moved, edge in event.moves if moved == output} != {"rise", "fall"}:
+            raise HandCheckError(f"{name}: the handshake cycle does not move {output} both ways")
     return found
+
+
+def lead(events):
+    # the unmeasured passes before the measured one, the same edges a whole cycle earlier each
+    span = len(events) * WINDOW
+    return [replace(event, start=event.start - k * span, end=event.end - k * span)
+            for k in range(LEAD_PASSES, 0, -1) for event in events]
 
 
 def waves(inputs, events, vdd):
@@ -136,49 +166,11 @@ def unit(text, what, base):
 
 
 def truth(expression, levels):
-    # a Liberty boolean expression of !, &, |, * and +, with parentheses, at the given levels
-    tokens = re.findall(r"[A-Za-z_][A-Za-z0-9_]*|\S", expression)
-    position = 0
-
-    def take():
-        nonlocal position
-        position += 1
-        return tokens[position - 1] if position <= len(tokens) else None
-
-    def peek():
-        return tokens[position] if position < len(tokens) else None
-
-    def either():
-        value = both()
-        while peek() in ("|", "+"):
-            take()
-            value = both() | value
-        return value
-
-    def both():
-        value = single()
-        while peek() in ("&", "*"):
-            take()
-            value = single() & value
-        return value
-
-    def single():
-        token = take()
-        if token == "!":
-            return 1 - single()
-        if token == "(":
-            value = either()
-            if take() != ")":
-                raise HandCheckError(f"the condition {expression!r} leaves a parenthesis open")
-            return value
-        if token in levels:
-            return levels[token]
-        raise HandCheckError(f"the condition {expression!r} holds {token!r}, not one of {', '.join(levels)}")
-
-    value = either()
-    if peek() is not None:
-        raise HandCheckError(f"the condition {expression!r} cannot be read past {peek()!r}")
-    return value
+    # a Liberty boolean expression of !, & and |, with parentheses, at the given levels
+    try:
+        return Expression(expression, tuple(levels), "the condition").value(levels)
+    except CircuitError as error:
+        raise HandCheckError(str(error)) from None
 
 
 class Library:
@@ -268,21 +260,27 @@ class Library:
 
 
 def figure(library, description, event, vdd):
-    # the Liberty's energy for one event, J, and where it was read
-    output = description.outputs[0]
+    # the Liberty's energy for one event, J, and where it was read: a lone edge's from the
+    # input's own power, a moving one's from each output that it moves, with C VDD^2 for each rise
     levels = {name: level for name, level in zip(description.inputs, event.vector) if name != event.pin}
-    levels[output] = event.before
-    if event.action == "hold":
+    levels.update(event.levels)
+    if not event.moves:
         group = library.power(event.pin, levels)
         kind = f"{event.edge}_power"
         when = word(group.get("when") or "")
         return library.energy(group, kind, SLEW), f"{event.pin} {kind} {when}".strip()
-    group = library.power(output, levels, related=event.pin)
-    kind = f"{event.action}_power"
-    energy = library.energy(group, kind, SLEW, LOAD)
-    if event.action == "rise":
-        return energy + LOAD * vdd ** 2, f"{output} {kind} related to {event.pin}, plus C VDD^2"
-    return energy, f"{output} {kind} related to {event.pin}"
+    energy = 0.0
+    sources = []
+    for output, edge in event.moves:
+        group = library.power(output, levels, related=event.pin)
+        kind = f"{edge}_power"
+        energy += library.energy(group, kind, SLEW, LOAD)
+        sources.append(f"{output} {kind}")
+        if edge == "rise":
+            energy += LOAD * vdd ** 2
+    rises = sum(edge == "rise" for _, edge in event.moves)
+    plus = ", plus C VDD^2" if rises == 1 else f", plus {rises} C VDD^2" if rises else ""
+    return energy, f"{' and '.join(sources)} related to {event.pin}{plus}"
 
 
 def corner_of(corner):
@@ -316,8 +314,8 @@ def ports_of(netlist, name):
 def render(description, corner, netlist, ports, events, models):
     return ENVIRONMENT.get_template(BENCH).render(
         cell=description.name, corner=corner, models=models, netlist=Path(netlist).resolve(),
-        ports=ports, output=description.outputs[0], load=LOAD, slew_ns=f"{SLEW * 1e9:g}",
-        load_pf=f"{LOAD * 1e12:g}", waves=waves(description.inputs, events, corner.vdd),
+        ports=ports, outputs=description.outputs, load=LOAD, slew_ns=f"{SLEW * 1e9:g}",
+        load_pf=f"{LOAD * 1e12:g}", waves=waves(description.inputs, lead(events) + events, corner.vdd),
         step=STEP, stop=events[-1].end + 0.1e-9, quiet=(QUIET / 2, QUIET), events=events,
         margin=SETTLE_SHARE * corner.vdd,
     )
@@ -356,7 +354,7 @@ def parse(text, events, vdd):
         words = line.split()
         if words[:1] == ["@static"] and len(words) == 2:
             static = number(words[1], "the static current")
-        elif words[:1] == ["@event"] and len(words) == 4:
+        elif words[:1] == ["@event"] and len(words) == 3 + len(events[0].rails):
             found[words[1]] = words[2:]
     if static is None:
         raise HandCheckError("the log gives no static current")
@@ -367,12 +365,14 @@ def parse(text, events, vdd):
                              f"not 1 to {len(events)}")
     charges = []
     for event in events:
-        charge, final = found[str(event.number)]
+        charge, *finals = found[str(event.number)]
         charges.append(number(charge, f"the charge of event {event.number}"))
-        final = number(final, f"the output at the end of event {event.number}")
-        if abs(final - event.rail) > SETTLE_SHARE * vdd:
-            raise HandCheckError(f"the output is at {final:.4f} V at the end of event {event.number}, "
-                                 f"not within {SETTLE_SHARE:.0%} of {event.rail:.3f} V")
+        for (output, rail), final in zip(event.rails.items(), finals):
+            shown = "the output" if len(event.rails) == 1 else output
+            final = number(final, f"{shown} at the end of event {event.number}")
+            if abs(final - rail) > SETTLE_SHARE * vdd:
+                raise HandCheckError(f"{shown} is at {final:.4f} V at the end of event {event.number}, "
+                                     f"not within {SETTLE_SHARE:.0%} of {rail:.3f} V")
     return static, charges
 
 
@@ -385,7 +385,7 @@ def compare(rows):
     misses = []
     for row in rows:
         if abs(row["simulated"] - row["liberty"]) > allowed(row["simulated"], row["liberty"], row["load"]):
-            misses.append(f"event {row['event']} ({row['pin']} {row['edge']}, Q {row['output']}) "
+            misses.append(f"event {row['event']} ({row['pin']} {row['edge']}, {row['moves']}) "
                           f"simulates {row['simulated']:.3f} fJ, the Liberty gives {row['liberty']:.3f} fJ")
     simulated = sum(row["simulated"] for row in rows)
     liberty = sum(row["liberty"] for row in rows)
@@ -427,26 +427,31 @@ def cycle_check(cell_name, liberty_path, netlist, corner=None, folder=None, prog
     rows = []
     for event, charge, (energy, source) in zip(events, charges, figures):
         simulated = -corner.vdd * charge - leakage * WINDOW
-        load = LOAD * corner.vdd ** 2 if event.action == "rise" else 0.0
+        load = LOAD * corner.vdd ** 2 * sum(edge == "rise" for _, edge in event.moves)
         rows.append({"event": event.number, "pin": event.pin, "edge": event.edge, "output": event.action,
+                     "moves": event.shown, "transitions": len(event.moves),
                      "simulated": simulated * FJ, "liberty": energy * FJ, "load": load * FJ, "source": source})
     try:
         total = compare(rows)
     except HandCheckError as error:
         raise HandCheckError(f"{where}: {error}") from None
-    return {"cell": cell_name, "corner": corner.name, "slew": SLEW, "load": LOAD, "window": WINDOW,
+    return {"cell": cell_name, "outputs": description.outputs, "corner": corner.name, "slew": SLEW, "load": LOAD,
+            "window": WINDOW,
             "leakage": leakage, "rows": rows, "total": total}
 
 
 def table(result):
+    outputs = result["outputs"]
+    heading = outputs[0] if len(outputs) == 1 else "outputs"
+    width = max([4, len(heading)] + [len(row["output"]) for row in result["rows"]])
     lines = [f"{result['cell']} at {result['corner']}, {result['slew'] * 1e9:g} ns, "
              f"{result['load'] * 1e12:g} pF, leakage {result['leakage'] * 1e12:.1f} pW",
-             f"{'event':>5}  {'pin':<3}  {'edge':<4}  {'Q':<4}  {'sim fJ':>8}  {'lib fJ':>8}  Liberty figure"]
+             f"{'event':>5}  {'pin':<3}  {'edge':<4}  {heading:<{width}}  {'sim fJ':>8}  {'lib fJ':>8}  Liberty figure"]
     for row in result["rows"]:
-        lines.append(f"{row['event']:>5}  {row['pin']:<3}  {row['edge']:<4}  {row['output']:<4}  "
+        lines.append(f"{row['event']:>5}  {row['pin']:<3}  {row['edge']:<4}  {row['output']:<{width}}  "
                      f"{row['simulated']:>8.3f}  {row['liberty']:>8.3f}  {row['source']}")
     total = result["total"]
-    lines.append(f"{'cycle':>5}  {'':<3}  {'':<4}  {'':<4}  {total['simulated']:>8.3f}  "
+    lines.append(f"{'cycle':>5}  {'':<3}  {'':<4}  {'':<{width}}  {total['simulated']:>8.3f}  "
                  f"{total['liberty']:>8.3f}")
     return "\n".join(lines)
 

@@ -5,7 +5,8 @@ from decimal import ROUND_FLOOR, Decimal
 from pathlib import Path
 
 from . import COMMAND, environment
-from ..circuits.function import sdf_condition
+from ..circuits.function import function_of, sdf_condition
+from ..circuits.model import CircuitError
 
 TEMPLATES = Path(__file__).with_name("templates")
 
@@ -104,9 +105,13 @@ def scaled(rows, factor):
     return [[value * factor for value in row] for row in rows]
 
 
-def timings(result):
+def of_output(result, output):
+    return [arc for arc in result["arcs"] if arc["output"] == output]
+
+
+def timings(result, output):
     found = []
-    for arc in result["arcs"]:
+    for arc in of_output(result, output):
         key = (arc["pin"], arc["kind"], arc["when"], arc["sense"])
         group = next((timing for timing in found if timing["key"] == key), None)
         if group is None:
@@ -116,7 +121,7 @@ def timings(result):
         edge = arc["output_edge"]
         for name, values in ((f"cell_{edge}", arc["delay"]), (f"{edge}_transition", arc["slew"])):
             if any(table["name"] == name for table in group["tables"]):
-                raise LibertyError(f"two {name} tables from {arc['pin']} under one condition")
+                raise LibertyError(f"two {name} tables from {arc['pin']} to {output} under one condition")
             group["tables"].append({"name": name, "index_1": arc["index_1"], "index_2": arc["index_2"],
                                     "values": scaled(values, NS)})
     order = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -125,15 +130,15 @@ def timings(result):
     return found
 
 
-def output_powers(result, inputs):
+def output_powers(result, inputs, output):
     # one internal_power a related pin, its rise and fall tables from the arcs that move the output
     found = []
     for pin in inputs:
         tables = []
         for edge in ("rise", "fall"):
-            arcs = [arc for arc in result["arcs"] if arc["pin"] == pin and arc["output_edge"] == edge]
+            arcs = [arc for arc in of_output(result, output) if arc["pin"] == pin and arc["output_edge"] == edge]
             if len(arcs) > 1:
-                raise LibertyError(f"{pin} moves the output to {edge} from two edges; its power needs a condition")
+                raise LibertyError(f"{pin} moves {output} to {edge} from two edges; its power needs a condition")
             if arcs:
                 arc = arcs[0]
                 tables.append({"name": f"{edge}_power", "index_1": arc["index_1"], "index_2": arc["index_2"],
@@ -191,11 +196,17 @@ def crossing(loads, transitions, limit, where):
     return loads[-1]
 
 
-def max_capacitance(result):
+def max_capacitance(result, output=None):
     # the least load, pF, at which one of the output's transition tables reaches MAX_TRANSITION
-    # at its largest input slew
-    output = result.get("output")
-    arcs = [arc for arc in result.get("arcs", []) if arc.get("output", output) == output]
+    # at its largest input slew; a result of one output needs no name
+    arcs = result.get("arcs", [])
+    if output is None:
+        named = sorted({arc.get("output") for arc in arcs})
+        if len(named) > 1:
+            raise LibertyError(f"{result.get('cell')} at {result.get('corner')} has arcs to {' '.join(named)}; "
+                               f"name one")
+        output = named[0] if named else None
+    arcs = [arc for arc in arcs if arc.get("output") == output]
     if not arcs:
         raise LibertyError(f"{result.get('cell')} at {result.get('corner')} has no transition tables of {output}")
     found = []
@@ -207,11 +218,39 @@ def max_capacitance(result):
     return min(found)
 
 
-def least_capacitance(results):
+def least_capacitance(results, output=None):
     # the least of the corners' figures, since the flow repairs against the typical file only
     if not results:
         raise LibertyError("no corners to take the max_capacitance from")
-    return min(max_capacitance(result) for result in results)
+    return min(max_capacitance(result, output) for result in results)
+
+
+def by_condition(entries, key):
+    # entries grouped by key, in the order first seen; two stored levels that no pin tells apart
+    # (mutex_1's IW with both requests low) share a condition
+    found = {}
+    for entry in entries:
+        found.setdefault(key(entry), []).append(entry)
+    return found
+
+
+def leakage_states(result):
+    # one figure a condition, the mean where states share one
+    return [{"when": when, "value": mean([state["power"] for state in states]) * PW}
+            for when, states in by_condition(result["leakage"], lambda state: state["when"]).items()]
+
+
+def lone_energies(result, pin):
+    # (edge, condition, index, energy row) of the input's lone edges, the mean where states share a condition
+    found = []
+    groups = by_condition([lone for lone in result["lones"] if lone["pin"] == pin],
+                          lambda lone: (lone["edge"], lone["when"]))
+    for (edge, when), lones in groups.items():
+        index = lones[0]["index_1"]
+        if any(lone["index_1"] != index for lone in lones):
+            raise LibertyError(f"{pin} {edge} when {when} has lone tables on two indexes")
+        found.append((edge, when, index, [mean(values) for values in zip(*(lone["energy"] for lone in lones))]))
+    return found
 
 
 def mean(values):
@@ -227,15 +266,13 @@ def input_pins(result, inputs):
         rise = [value * PF for value in edges["rise"]]
         fall = [value * PF for value in edges["fall"]]
         powers = []
-        for lone in result["lones"]:
-            if lone["pin"] != pin:
-                continue
-            group = next((power for power in powers if power["when"] == lone["when"]), None)
+        for edge, when, index, energy in lone_energies(result, pin):
+            group = next((power for power in powers if power["when"] == when), None)
             if group is None:
-                group = {"when": lone["when"], "tables": []}
+                group = {"when": when, "tables": []}
                 powers.append(group)
-            group["tables"].append({"name": f"{lone['edge']}_power", "index_1": lone["index_1"],
-                                    "values": [value * PJ for value in lone["energy"]]})
+            group["tables"].append({"name": f"{edge}_power", "index_1": index,
+                                    "values": [value * PJ for value in energy]})
         for group in powers:
             group["tables"].sort(key=lambda table: table["name"] != "rise_power")
         found.append({
@@ -246,41 +283,53 @@ def input_pins(result, inputs):
     return found
 
 
-def render_liberty(cell, result, area, limit):
-    # limit: the output's max_capacitance, pF, the least over the corners
+def render_liberty(cell, result, area, limits):
+    # limits: each output's max_capacitance, pF, the least over the corners
     if result["cell"] != cell.name:
         raise LibertyError(f"the characterisation is of {result['cell']}, not {cell.name}")
-    if list(result["inputs"]) != list(cell.inputs) or result["output"] != cell.outputs[0]:
+    if list(result["inputs"]) != list(cell.inputs) or list(result.get("outputs", ())) != list(cell.outputs):
         raise LibertyError(f"the characterisation's pins differ from the description of {cell.name}")
     if not result["leakage"]:
         raise LibertyError(f"{cell.name} at {result['corner']} has no leakage states")
+    try:
+        function_of(cell)
+    except CircuitError as error:
+        raise LibertyError(str(error)) from None
     corner = {"name": result["corner"], "vdd": result["vdd"], "temp": result["temp"]}
-    output = cell.outputs[0]
-    leakage = [{"when": state["when"], "value": state["power"] * PW} for state in result["leakage"]]
-    groups = timings(result)
-    powers = output_powers(result, cell.inputs)
+    leakage = leakage_states(result)
+    outputs = []
+    for output in cell.outputs:
+        if output not in limits:
+            raise LibertyError(f"{cell.name}: no max_capacitance for {output}")
+        groups = timings(result, output)
+        if not groups:
+            raise LibertyError(f"{cell.name} at {result['corner']} has no arcs to {output}")
+        outputs.append({"name": output, "function": cell.functions[output], "timings": groups,
+                        "powers": output_powers(result, cell.inputs, output), "max_capacitance": limits[output]})
     inputs = input_pins(result, cell.inputs)
     return ENVIRONMENT.get_template("cell.lib.j2").render(
         command=f"{COMMAND} {cell.name}",
         library=f"plmuller_{cell.name}_{result['corner']}",
         corner=corner, max_transition=MAX_TRANSITION,
-        delay_templates=templates([table for group in groups for table in group["tables"]], "TIMING_DELAY"),
-        power_templates=templates([table for power in powers for table in power["tables"]], "POWER"),
+        delay_templates=templates([table for output in outputs for group in output["timings"]
+                                   for table in group["tables"]], "TIMING_DELAY"),
+        power_templates=templates([table for output in outputs for power in output["powers"]
+                                   for table in power["tables"]], "POWER"),
         passive_templates=templates([table for pin in inputs for power in pin["powers"]
                                      for table in power["tables"]], "passive_POWER"),
         cell=cell, area=area, footprint=re.sub(r"_\d+$", "", cell.name),
         leakage=leakage, leakage_mean=mean([state["value"] for state in leakage]),
         table=[f"{row.inputs} : {row.state} : {row.next}" for row in cell.table],
-        output={"name": output, "function": cell.functions[output], "timings": groups,
-                "powers": powers, "max_capacitance": limit},
-        inputs=inputs,
+        outputs=outputs, inputs=inputs,
     )
 
 
 def render_corners(cell, results, area):
-    # every corner's text, each with the least max_capacitance of all
-    limit = least_capacitance(results)
-    return [render_liberty(cell, result, area, limit) for result in results]
+    # every corner's text, each output with the least max_capacitance of all, or the
+    # description's load limit where that is less
+    limits = {output: min(least_capacitance(results, output), cell.loads.get(output, math.inf))
+              for output in cell.outputs}
+    return [render_liberty(cell, result, area, limits) for result in results]
 
 
 def write_liberties(cell, result_paths, lef, paths):

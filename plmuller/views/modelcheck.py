@@ -6,7 +6,7 @@ from itertools import combinations, permutations, product
 from pathlib import Path
 
 from .libread import named, read, word
-from ..circuits.function import Function
+from ..circuits.function import Expression, Function
 from ..circuits.model import CircuitError, Row
 
 STEPS = 400
@@ -42,16 +42,18 @@ class Reference:
         if given != sorted(self.inputs):
             raise ModelCheckError(f"{cell_name}: the statetable inputs {' '.join(self.inputs)} "
                                   f"are not the input pins {' '.join(given)}")
+        # each output's function of the inputs and the node
         self.outputs = {}
         for pin in pins:
             if word(pin.get("direction") or "") != "output":
                 continue
             output = name_of(pin)
-            function = re.sub(r"\s+", "", word(pin.get("function") or ""))
-            if function not in (self.node, f"!{self.node}"):
-                raise ModelCheckError(f"{cell_name}: the function '{function}' of {output} "
-                                      f"is not {self.node} or !{self.node}")
-            self.outputs[output] = function.startswith("!")
+            function = word(pin.get("function") or "")
+            try:
+                self.outputs[output] = Expression(function, tuple(self.inputs) + (self.node,),
+                                                  f"{cell_name}: the function of {output}")
+            except CircuitError as error:
+                raise ModelCheckError(str(error)) from None
         if not self.outputs:
             raise ModelCheckError(f"{cell_name}: the Liberty gives no output pin")
 
@@ -68,7 +70,8 @@ class Reference:
             self.table[vector] = found.pop()
         try:
             self.function = Function(self.inputs, [Row(" ".join(words), "-", after) for words, after in rows],
-                                     cell_name)
+                                     cell_name, node=self.node,
+                                     functions={output: found.text for output, found in self.outputs.items()})
         except CircuitError as error:
             raise ModelCheckError(str(error)) from None
 
@@ -115,8 +118,15 @@ class Reference:
     def shown(self, vector):
         return " ".join(f"{name}={level}" for name, level in zip(self.inputs, vector))
 
-    def levels(self, state):
-        return {output: str(state ^ inverted) for output, inverted in self.outputs.items()}
+    def levels(self, vector, state):
+        # each output as the model prints it, where the node may be unknown (None)
+        levels = dict(zip(self.inputs, vector))
+        levels[self.node] = state
+        found = {}
+        for output, function in self.outputs.items():
+            level = function.value(levels)
+            found[output] = "x" if level is None else str(level)
+        return found
 
     def run(self, vectors):
         # the node starts unknown (None) and an N keeps it, unknown or not
@@ -126,8 +136,7 @@ class Reference:
             after = self.table[vector]
             if after != "N":
                 state = LEVELS[after]
-            found.append({output: "x" if state is None else str(state ^ inverted)
-                          for output, inverted in self.outputs.items()})
+            found.append(self.levels(vector, state))
         return found
 
 
@@ -392,18 +401,20 @@ def compare_together(reference, runs, printed):
             parsed[kind] = (printed_inputs, dict(zip(reference.outputs, printed_outputs)))
 
         inputs, outputs = parsed["held"]
-        if inputs != [str(level) for level in item.step.vector] or outputs != reference.levels(item.step.state):
+        held = reference.levels(item.step.vector, item.step.state)
+        if inputs != [str(level) for level in item.step.vector] or outputs != held:
             raise ModelCheckError(f"{describe(reference, item)}: the walk to the settled state ends at "
                                   f"{' '.join(inputs)} : {shown_outputs(outputs)}, not "
-                                  f"{reference.shown(item.step.vector)} : {shown_outputs(reference.levels(item.step.state))}")
+                                  f"{reference.shown(item.step.vector)} : {shown_outputs(held)}")
 
         inputs, outputs = parsed["moved"]
         if inputs != [str(level) for level in item.step.after]:
             raise ModelCheckError(f"{describe(reference, item)}: the step applied {' '.join(inputs)}, "
                                   f"not {reference.shown(item.step.after)}")
-        allowed = [reference.levels(level) for level in item.step.levels]
+        after = item.step.after
+        allowed = [reference.levels(after, level) for level in item.step.levels]
         if outputs not in allowed:
-            orders = " or ".join(f"{shown_outputs(reference.levels(level))} "
+            orders = " or ".join(f"{shown_outputs(reference.levels(after, level))} "
                                  f"({' then '.join(reference.inputs[i] for i in order)})"
                                  for order, level in item.step.serial.items())
             raise ModelCheckError(f"{describe(reference, item)}: the model gives {shown_outputs(outputs)}, "
@@ -413,7 +424,7 @@ def compare_together(reference, runs, printed):
                       "order": " ".join(reference.inputs[i] for i in item.order),
                       "result": shown_outputs(outputs),
                       "serial": ", ".join(f"{' then '.join(reference.inputs[i] for i in order)} "
-                                          f"{shown_outputs(reference.levels(level))}"
+                                          f"{shown_outputs(reference.levels(after, level))}"
                                           for order, level in item.step.serial.items())})
     if len(lines) != 2 * len(runs):
         raise ModelCheckError(f"{reference.name}: the simulation printed {len(lines)} lines for {len(runs)} runs "

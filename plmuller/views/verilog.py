@@ -4,7 +4,7 @@ from pathlib import Path
 
 from . import COMMAND, environment
 from .libread import named, read, word
-from ..circuits.function import Function
+from ..circuits.function import function_of
 from ..circuits.model import CircuitError
 
 TEMPLATES = Path(__file__).with_name("templates")
@@ -39,7 +39,7 @@ def entry(function, vector, state):
 
 def udp_rows(cell):
     try:
-        function = Function(cell.inputs, cell.table, cell.name, cell.resets)
+        function = function_of(cell)
         rows = []
         for vector in product(LEVELS, repeat=len(cell.inputs)):
             results = {function.next(resolved, stored)
@@ -78,7 +78,8 @@ def point(table, where):
     return float(values[row[0]][column[0]])
 
 
-def paths(cell, group, output):
+def paths(cell, group, output, moving):
+    # moving: the inputs that the function says move the output, each of which needs a delay
     pin = named(group.get_groups("pin"), output)
     if pin is None:
         raise VerilogError(f"the Liberty cell {cell.name} has no pin {output}")
@@ -102,7 +103,12 @@ def paths(cell, group, output):
     for name in cell.inputs:
         arcs = found[name]
         if not arcs["rise"] and not arcs["fall"]:
-            raise VerilogError(f"{cell.name}: the Liberty gives no delay from {name} to {output}")
+            if name in moving:
+                raise VerilogError(f"{cell.name}: the Liberty gives no delay from {name} to {output}")
+            continue
+        if name not in moving:
+            raise VerilogError(f"{cell.name}: the Liberty gives a delay from {name} to {output}, "
+                               f"which no edge of {name} moves")
         rise = max(arcs["rise"] or arcs["fall"])
         fall = max(arcs["fall"] or arcs["rise"])
         senses = arcs["senses"]
@@ -118,16 +124,19 @@ def conditions(library):
     return word(found) if found is not None else "the Liberty"
 
 
-def drivers(cell):
+def drivers(cell, function, wire):
+    # a buffer or inverter where an output follows the node, else a continuous assignment of
+    # the output's function
     found = []
     for output in cell.outputs:
-        function = re.sub(r"\s+", "", cell.functions.get(output, ""))
-        if function == cell.node:
+        text = re.sub(r"\s+", "", cell.functions.get(output, ""))
+        if text == cell.node:
             found.append({"gate": "buf", "output": output})
-        elif function == f"!{cell.node}":
+        elif text == f"!{cell.node}":
             found.append({"gate": "not", "output": output})
         else:
-            raise VerilogError(f"{cell.name}: the function '{function}' of {output} is not {cell.node} or !{cell.node}")
+            found.append({"gate": "assign", "output": output,
+                          "expression": function.functions[output].verilog({cell.node: wire})})
     return found
 
 
@@ -139,10 +148,15 @@ def render_verilog(cell, liberty_path):
     wire = cell.node.lower()
     if wire in cell.ports:
         raise VerilogError(f"{cell.name}: the node wire {wire} clashes with a port")
+    try:
+        function = function_of(cell)
+        arcs = function.arcs()
+    except CircuitError as error:
+        raise VerilogError(str(error)) from None
 
     specify = []
     for output in cell.outputs:
-        specify.extend(paths(cell, group, output))
+        specify.extend(paths(cell, group, output, {arc.pin for arc in arcs if arc.output_pin == output}))
 
     return ENVIRONMENT.get_template("cell.v.j2").render(
         command=f"{COMMAND} {cell.name}",
@@ -150,7 +164,7 @@ def render_verilog(cell, liberty_path):
         udp=f"{cell.name}_{wire}",
         wire=wire,
         rows=udp_rows(cell),
-        drivers=drivers(cell),
+        drivers=drivers(cell, function, wire),
         specify=specify,
         conditions=conditions(library),
         slew=SLEW,

@@ -1,5 +1,6 @@
-# statetables and the arcs expected from them, edge by edge; input edges that leave the
-# output alone are listed under lone with their side states (other inputs, then the output)
+# statetables and the arcs expected from them, edge by edge; input edges that leave every
+# output alone are listed under lone with their side states (other inputs, then the outputs).
+# A case without outputs has one output, Q unless output names it, that follows the node IQ
 
 [c2_1]
 inputs = ["A", "B"]
@@ -59,4 +60,27 @@ arcs = [
     { pin = "AO", edge = "fall", output = "rise", type = "combinational", sense = "negative_unate", when = "RI&RESET_B" },
     { pin = "RESET_B", edge = "rise", output = "rise", type = "combinational", sense = "positive_unate", when = "RI&!AO" },
     { pin = "RESET_B", edge = "fall", output = "fall", type = "clear", sense = "positive_unate", when = "" },
+]
+
+# G1 = R1&(!R2|IW), G2 = R2&(!R1|!IW): IW names the side that holds the grant while both
+# requests are high. R1 falling with R2 high passes the grant to G2 where G1 held it (IW high)
+# and moves no output where G2 held it
+[mutex_1]
+inputs = ["R1", "R2"]
+node = "IW"
+outputs = { G1 = "R1&(!R2|IW)", G2 = "R2&(!R1|!IW)" }
+table = ["H L : - : H", "L H : - : L", "L L : - : N", "H H : - : N"]
+arcs = [
+    { pin = "R1", edge = "rise", output_pin = "G1", output = "rise", type = "combinational", sense = "positive_unate", when = "!R2" },
+    { pin = "R1", edge = "fall", output_pin = "G1", output = "fall", type = "combinational", sense = "positive_unate", when = "" },
+    { pin = "R1", edge = "fall", output_pin = "G2", output = "rise", type = "combinational", sense = "negative_unate", when = "R2" },
+    { pin = "R2", edge = "rise", output_pin = "G2", output = "rise", type = "combinational", sense = "positive_unate", when = "!R1" },
+    { pin = "R2", edge = "fall", output_pin = "G1", output = "rise", type = "combinational", sense = "negative_unate", when = "R1" },
+    { pin = "R2", edge = "fall", output_pin = "G2", output = "fall", type = "combinational", sense = "positive_unate", when = "" },
+]
+lone = [
+    { pin = "R1", edge = "rise", states = ["R2&!G1&G2"] },
+    { pin = "R1", edge = "fall", states = ["R2&!G1&G2"] },
+    { pin = "R2", edge = "rise", states = ["R1&G1&!G2"] },
+    { pin = "R2", edge = "fall", states = ["R1&G1&!G2"] },
 ]

@@ -9,6 +9,8 @@ Metal1 rails and its well and substrate ties, and put their pins on Metal1 bars 
 |---|---|---|
 | c2_1 | A B Q | two-input C-element: Q rises when A and B are high and falls when both are low |
 | c2r_1 | A B RESET_B Q | c2_1, cleared while RESET_B is low |
+| c2asym_1 | A B Q | asymmetric C-element, A the plus input: Q rises when A and B are high and falls when B falls |
+| mutex_1 | R1 R2 G1 G2 | mutual exclusion element: a lone request is granted, and G1 and G2 are never high together |
 
 c2_1 is the conventional static C-element, a majority gate of A, B and Q onto a node that an
 output inverter drives Q from, every device at L 0.13 um. It was chosen against three other
@@ -21,6 +23,23 @@ jumper. c2r_1 stands the same majority gate on a footer of two RESET_B fingers a
 node high through one PMOS while RESET_B is low; the footer count was chosen by the reset
 study in doc/sizing. c2r_1 joins its footer and its RESET_B gates on Metal2, which its LEF
 gives as an obstruction, and has its RESET_B pin right of Q.
+
+c2asym_1 holds Q on a node s = !(B & (A | Q)) behind the same output inverter as c2_1, so only
+Q's rise waits on the plus input A. Its six devices of s take one width a strip, chosen by
+the sizing study in doc/sizing against c2_1 on the topology study's bench. The layout
+generator takes the plus and common inputs from the description.
+
+mutex_1 is a cross-coupled NAND latch whose two nodes feed a Seitz filter on each side (the
+filter's PMOS takes its source from the other node, so that a grant's path opens only once
+the nodes differ by a threshold), then two inverters a grant for drive. Each grant's
+max_capacitance is held to 10 fF, because a grant that falls into a larger load while the
+other rises leaves both above 10% of VDD at the hand-over. Its Liberty function is a
+statetable over R1 and R2 with one node IW, the side that holds the grant while both
+requests are high, and G1 = R1&(!R2|IW), G2 = R2&(!R1|!IW). signoff's logic check takes a
+list of vectors in which both requests rising in one step are not judged, each followed by
+a lone release that sets the grant again. In a zero-delay simulation, two requests that
+change in one step can show both grants high for no time before IW settles; the block's
+testbench runs with the SDF's delays and checks the grants at every change.
 
 Each cell is described once, in plmuller/circuits, by its ports, devices and statetable.
 The CDL comes from that description alone, and the layout from generators that place the
@@ -55,11 +74,37 @@ netlists of the cell, sg13g2_inv_1 and sg13g2_mux2_1 at typ_1p20V_25C. The worst
 delay per fF of each output edge over sg13g2_inv_1's is the drive ratio. `make` writes the
 drive report from it (doc/drive.rst is its committed copy), with a second simulation of
 sg13g2_inv_1 and the control's ratios, and signoff runs it on each cell with sg13g2_inv_1 as
-the spec rows c2_1_drive_rise, c2_1_drive_fall, c2r_1_drive_rise and c2r_1_drive_fall, each
-at most 1.5.
+the spec rows CELL_drive_rise and CELL_drive_fall of c2_1, c2r_1, c2asym_1 and mutex_1 (the
+worse grant of each edge), each at most 1.5.
 
 doc/characterisation.rst gives the run counts and CPU time of the last characterisation and
 projects the whole library's budget from them.
+
+## Mutex bench
+
+signoff runs plmuller/study/mutex.py as the command bench "mutex" on mutex_1's extracted
+netlist. Each run first finds the balance skew, the request skew at which the winner changes,
+by bisection to 1 fs, and centres everything else on it, in one ngspice process whose largest
+step is fixed and printed. The exclusion row mutex_1_exclusive takes 13 skews (zero and one a
+decade from 100 ps to 1 fs, both signs); each transient raises both requests, releases the
+winner's once its grant is up, so that the grant is handed over, and then the other, with one
+grant loaded by its 10 fF limit. The figure is the highest level that the lower grant reaches,
+in % of VDD, and must stay under 10. signoff draws 30 mismatch samples at the typical corner;
+at the slow and fast corners the bench draws its own 30 from the kit's mismatch sections with
+seeds 1 to 30, and stops at the first sample past the limit.
+
+The nominal run at each corner also sweeps 50 skews from 1 ns to 1 fs about the balance, four
+a decade, both signs, at a 2 ps step, and reruns each skew at a tenth of the step; a skew
+is kept where its resolution time, from the later request to the first
+grant at 50%, moves by under 2%. Tau is the slope of that time against -ln of the skew over
+the kept skews within half the request ramp of balance (10 ps), one slope for both signs with
+an intercept each, and needs 6 points. The second method starts the latch nodes 4 uV apart
+with both requests high and fits the growth of their difference from 1 to 50 mV. Tau is
+printed only where the two agree within 20%. Mismatch samples run at a 5 ps step and fit no
+tau.
+
+    python -m plmuller.study.mutex --study   # latch widths on the schematic at three corners
+    python -m plmuller.study.mutex --kit     # mutex_1 extracted against two sg13g2_nand2_1
 
 ## PCell gallery
 
@@ -108,8 +153,8 @@ the items of signoff/pending to do.
 Both create .venv and install what the project imports (klayout, jinja2, liberty-parser,
 numpy, matplotlib, pytest); every one of these is served by PyPI. `make corners`
 characterises every listed cell at every corner, `make sizing` runs the gallery's sign-off
-for its on-currents and then the topology study of c2_1 and the reset study of c2r_1 into
-build/sizing, `make alone` runs each PCell alone through the kit's DRC into build/alone, and
+for its on-currents and then the topology study of c2_1, the reset study of c2r_1, the sizing
+study of c2asym_1 and mutex_1's latch sizing and comparison with the kit's NAND mutex, `make alone` runs each PCell alone through the kit's DRC into build/alone, and
 `make views` runs them and copies the views just built under build/views and the studies'
 reports into the committed folders (CI never runs these).
 
@@ -125,6 +170,7 @@ One cell, one PCell or one step can be built on its own:
     python -m plmuller.study.steps c2_1           # the characteriser's steps against a fine one
     python -m plmuller.study.sizing c2_1          # the topology study against the kit's C-element
     python -m plmuller.study.sizing c2r_1         # the footer sweep and c2r_1 against c2_1
+    python -m plmuller.study.asym                 # c2asym_1's sweep and c2asym_1 against c2_1
     python -m plmuller.study.drive                # the drive floor of the listed cells against
                                                   # sg13g2_inv_1, with sg13g2_mux2_1 as the control
 
@@ -148,7 +194,7 @@ it in `klayout -zz` and places each of the five PCells from the library at its d
 ## Block
 
 block/ holds a four-stage Muller pipeline that places and routes the cells beside
-sg13g2_stdcell, so that signoff can judge them in a real block. Each stage is a c2r_1 whose A
+sg13g2_stdcell, so that signoff can judge them in a real block, with every listed cell in it. Each stage is a c2r_1 whose A
 is the request from the stage before and whose B is an sg13g2_inv_1 of the next stage's Q; a
 c2_1 joins the acknowledges of two consumers, and every port has an sg13g2_buf_1. The block
 input reset_b clears every stage while it is low.
@@ -162,9 +208,20 @@ in y on Metal1 to Metal5, and only fill cells fill the rows, because the kit's d
 break M1.b. The flow's own `make lvs` does not run as installed; the block's DRC and LVS are
 signoff's `routed` check, on build/block/6_final.odb and build/block/6_final.gds.
 
-The testbench (block/pipe4_tb.v, run by `python -m plmuller.block`) resets the block, sends 24
-tokens as two-phase transitions and counts them at the far end. It fails on any X on a port
-after reset, on a count that differs and on a stream that stalls past its step limit. The
+Two clients request the pipeline through mutex_1 with four-phase handshakes on req0 and
+req1, and see their grants on grant0 and grant1. Each grant passes a c2asym_1 whose plus
+input is the inverse of stage 0's output, and an sg13g2_or2_1 merges the two into stage 0's
+request. A grant therefore reaches the pipeline only once stage 0 has taken the previous
+release, so the request falls and rises once for each grant however soon the mutex hands
+over. A single c2asym_1 on the OR of the grants lost the release at a hand-over to a waiting
+client: the OR's dip was shorter than c2asym_1 needs to clear, at every corner.
+
+The testbench (block/pipe4_tb.v, run by `python -m plmuller.block`) resets the block and runs
+32 four-phase cycles of each client, raising the requests at times drawn from a fixed seed,
+with many of them a few steps apart and some at the same instant. It fails if both grants are
+ever high together, on a token lost between stage 0 and the far end, on any X on a port after
+reset, when no two requests came within 500 steps of each other, and on a stream that stalls
+past its step limit. The
 cells' UDPs have no initial value, so a stage that reset does not reach shows as X. OpenSTA
 gives an arc that it breaks to cut a loop no delay in its SDF, so block/write_sdf.tcl assigns
 each such arc the delay that report_dcalc finds, and Icarus drops conditional SDF paths, so
