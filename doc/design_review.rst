@@ -11,7 +11,7 @@ building c2r_1 and the first routed block, D1 to D5 from the review of the drive
 limits, antenna data, the model's simultaneous steps and block timing, U1 to U10 from
 giving c2_1 and c2r_1 a unit output drive, P1 to P7 from running each PCell alone
 through the kit's DRC, building the PCell gallery and probing the PCell command line, and
-P8 to P15 from the review of the PCells' area rules and limits, and M1 to M10 from building
+P8 to P15 from the review of the PCells' area rules and limits, and M1 to M11 from building
 c2asym_1 and mutex_1 and the review of that change. A finding whose test belongs to a part that is not
 built yet says so and names that part; each such part is a row of signoff/pending.
 
@@ -673,8 +673,9 @@ built yet says so and names that part; each such part is a row of signoff/pendin
    * - M2
      - high
      - A grant that falls into a larger load while the other rises leaves both above 10% of
-       VDD at the hand-over: 11.8% with 18 fF at typ and 15 to 18% with 20 fF; the bench
-       loaded neither grant, and Liberty's max_capacitance would have allowed 0.3 pF.
+       VDD at the hand-over: in the review's ngspice runs on the schematic, 11.8% with 18 fF
+       at typ and 15 to 18% with 20 fF at the three corners; the bench loaded neither grant,
+       and Liberty's max_capacitance would have allowed 0.3 pF.
      - Each grant's max_capacitance is held to 10 fF by the circuit description (8.5% with
        15 fF at fast on the schematic), and the exclusion bench loads one grant with it, G1
        in the nominal run and odd samples, G2 in even ones.
@@ -683,8 +684,9 @@ built yet says so and names that part; each such part is a row of signoff/pendin
        mutex_1_exclusive in CI.
    * - M3
      - medium
-     - The budget's mutex row read 1,900 transients and 6 CPU-minutes; counted, a sample is
-       32 transients and a nominal run 133, about 3,300 in all and 10 to 18 CPU-minutes.
+     - The budget's mutex row read 1,900 transients and 6 CPU-minutes; as the bench counts
+       them, a sample is 31 transients and a nominal run 132, about 3,200 in all, and the
+       bench took 17.5 CPU-minutes under `signoff sim` with its samples at a 5 ps step.
      - Samples run at a 10 ps step and bisect from a 20 ps bracket, nominal runs at 2 ps;
        the row, recounted from the bench's run under signoff, reads 12.5 CPU-minutes, and
        the projection past 60 minutes is the pending row plan:budget.
@@ -715,7 +717,7 @@ built yet says so and names that part; each such part is a row of signoff/pendin
    * - M7
      - low
      - c2asym_1's sizing order never lets B fall with A high, its slower fall by 3.9 ps at
-       typ on the schematic.
+       typ on the schematic in the review's ngspice run.
      - None in the study, whose order must suit c2_1 as well; the characterisation
        measures B's fall in both states of A and the Liberty takes the slower.
      - signoff's arcs check of c2asym_1 in CI.
@@ -729,14 +731,34 @@ built yet says so and names that part; each such part is a row of signoff/pendin
    * - M9
      - medium
      - The energy hand check started from the operating point, where c2asym_1's floating n1
-       sat at another level than the characteriser's entered edges leave it: its first
-       lone A rise drew 0.73 fJ more than its Liberty figure.
+       sat at another level than the characteriser's entered edges leave it: in the first
+       datasheet run of c2asym_1, its first lone A rise drew 0.73 fJ more than its Liberty
+       figure at typ.
      - The hand check runs the handshake once unmeasured before the measured pass.
      - tests/test_handcheck.py (the lead pass); the datasheets of the four cells at three
        corners in CI.
    * - M10
      - medium
-     - The tau sweep at a 5 ps step kept 7 points on mutex_1's extracted netlist
-       and its tau came out 10% over a 1 ps run.
-     - The nominal run, which fits tau, takes a 2 ps step: 9 points, within 1% of 1 ps.
-     - The tau figures of signoff's spec run in CI, printed with their point count.
+     - In the bench's first runs on mutex_1's extracted netlist at typ, the tau sweep at a
+       5 ps step kept 7 points in a window of a tenth of the ramp and gave a tau 10% over a
+       1 ps run; at the slow corner the 2 ps run kept 6, the least the fit takes. Fitting
+       both signs to one line left a residual of 27 ps, because a loaded grant delays one
+       side.
+     - The nominal run, which fits tau, takes a 2 ps step; the window is half the ramp; one
+       slope serves both signs with an intercept each. `signoff sim` then kept 16, 12 and 17
+       points at the three corners with residuals of 0.8 to 2.6 ps.
+     - The tau figures of signoff's spec run in CI, printed with their point count;
+       tests/test_mutex.py (a line each side, a window just inside and past 10 ps).
+   * - M11
+     - high
+     - The planted fault mutex_1_grants_tied_schematic was not caught. With G2 following
+       side 1, a win of side 2 grants nobody, so the bisection's first end stopped the deck
+       and every run exited with no figure, which signoff counts as an error and not as a
+       failed row. The bisection's transients stop at the first grant, so they never see
+       both grants high.
+     - Both ends of the first bracket run before an undecided one stops the bisection; then
+       the 13 exclusion skews run about zero to their ends as a probe, and an overlap there
+       past the limit is printed and fails the row, while a cell that only grants nobody
+       fails the run.
+     - tests/test_mutex.py (the probe at 9.99 and 10%, both orders of the ends, a short
+       probe); signoff's fault check of mutex_1_grants_tied_schematic in CI.

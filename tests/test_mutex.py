@@ -421,14 +421,67 @@ def test_hand_check_within_a_factor_of_two_of_the_fit(tmp_path):
     assert 0.5 < tau / result.fit.tau < 2
 
 
-def test_read_names_both_grants_with_their_level():
-    log, _ = synthetic_log(10e-15, Plan(), winner_at=lambda skew: 1 if skew > 10e-15 else 2)
-    lines = log.splitlines()
-    whole, part = mutex.skew_parts(mutex.CENTRE - mutex.BRACKET)
-    lines[2] = f"@point 0 {word(whole)} {word(part)} 3 3E-10 87.5 0"
+def ends_log(first, second, probe=None):
+    # the two ends of the bracket, each (winner, level), and the probe's exclusion levels, as
+    # the deck logs them when an end is undecided
+    lines = ["Circuit: mutex bench"]
+    for tag, ((winner, level), skew) in enumerate(zip((first, second),
+                                                      (mutex.CENTRE - mutex.BRACKET, mutex.CENTRE + mutex.BRACKET))):
+        whole, part = mutex.skew_parts(skew)
+        lines += [f"@begin {tag}", f"@point {tag} {word(whole)} {word(part)} {winner} 3E-10 {level} 0"]
+    levels = probe if probe is not None else [0.1] * len(mutex.EXCLUSION)
+    for tag, (offset, level) in enumerate(zip(mutex.EXCLUSION, levels), 2):
+        whole, part = mutex.skew_parts(mutex.CENTRE + offset)
+        lines += [f"@begin {tag}", f"@point {tag} {word(whole)} {word(part)} 1 3E-10 {level} 1"]
+    return "\n".join(lines + ["ngspice-45 done"]) + "\n"
+
+
+@pytest.mark.parametrize("first, second", [((3, 87.5), (2, 0.1)), ((2, 0.1), (3, 87.5))])
+def test_read_names_both_grants_with_their_level(first, second):
     with pytest.raises(mutex.Undecided, match="both grants") as caught:
-        mutex.read("\n".join(lines[:3]), Plan())
-    assert caught.value.level == 87.5
+        mutex.read(ends_log(first, second), Plan())
+    assert caught.value.level == 87.5 and caught.value.both
+
+
+@pytest.mark.parametrize("first, second", [((0, 0.0), (1, 0.1)), ((2, 0.1), (0, 0.0))])
+def test_a_probe_past_the_limit_outweighs_no_grant_at_an_end(first, second):
+    # a cell whose grants are joined: one side's win raises both, the other's none, and the
+    # bisection's ends stop at the first grant, so the probe shows the overlap
+    levels = [0.1] * len(mutex.EXCLUSION)
+    levels[3] = 99.0
+    with pytest.raises(mutex.Undecided) as caught:
+        mutex.read(ends_log(first, second, levels), Plan())
+    assert caught.value.both and caught.value.level == 99.0
+
+
+@pytest.mark.parametrize("level, both", [(9.99, False), (10.0, True)])
+def test_probe_level_at_the_limit(level, both):
+    levels = [0.1] * len(mutex.EXCLUSION)
+    levels[-1] = level
+    with pytest.raises(mutex.Undecided) as caught:
+        mutex.read(ends_log((0, 0.0), (1, 0.1), levels), Plan())
+    assert caught.value.both == both
+
+
+@pytest.mark.parametrize("first, second", [((0, 0.0), (1, 0.1)), ((2, 0.1), (0, 0.0))])
+def test_no_grant_at_one_end_fails_without_a_figure(first, second):
+    with pytest.raises(mutex.Undecided, match="no grant") as caught:
+        mutex.read(ends_log(first, second), Plan())
+    assert not caught.value.both
+
+
+def test_an_end_alone_in_the_log_fails():
+    text = ends_log((3, 90.0), (1, 0.1))
+    cut = text.index("@begin 1")
+    with pytest.raises(MutexError, match="after 1 points"):
+        mutex.read(text[:cut], Plan())
+
+
+def test_a_probe_short_of_a_point_fails():
+    text = ends_log((0, 0.0), (1, 0.1))
+    cut = text.index(f"@begin {1 + len(mutex.EXCLUSION)}")
+    with pytest.raises(MutexError, match="probe"):
+        mutex.read(text[:cut], Plan())
 
 
 # the bench's figures, with the simulations stood in for
@@ -504,6 +557,8 @@ def test_bench_with_no_grant_fails(monkeypatch, tmp_path):
 
     monkeypatch.setattr(mutex, "measure", none)
     lines, reasons, _, _, _ = mutex.bench("mutex_1")
+    # a run that granted nobody has no overlap to give
+    assert lines == []
     assert reasons == ["no grant within 5 ns"]
 
 

@@ -71,7 +71,7 @@ def function(name):
 
 def shape(name):
     # arc side states and lone side states, from the description of a cell that has one, else
-    # from the plan's statetable
+    # from its statetable in PLANNED
     found = function_of(describe(name)) if name in DESCRIBED else function(name)
     arcs = sum(len(arc.sides) for arc in found.arcs())
     lones = sum(len(lone.sides) for lone in found.lones())

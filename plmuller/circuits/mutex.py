@@ -1,4 +1,4 @@
-from .celement import Devices, N, P
+from .celement import C2_OUTPUT, Devices, N, P
 from .model import Cell, Row
 
 # IW names the side that holds the grant while both requests are high; a lone request sets it
@@ -10,9 +10,10 @@ MUTEX_TABLE = (
     Row("H H", "-", "N"),
 )
 MUTEX_FUNCTIONS = {"G1": "R1&(!R2|IW)", "G2": "R2&(!R1|!IW)"}
-# a grant that falls into a larger load while the other rises leaves both above 10% of VDD at the
-# hand-over: 8.5% with 15 fF at the fast corner on the schematic, so each grant's max_capacitance
-# is held to 10 fF, and the exclusion bench loads one grant with it
+# a grant that falls into a larger load while the other rises leaves both high at the hand-over:
+# on the schematic, the lower grant reached 8.5% of VDD with 15 fF at the fast corner and 11.8%
+# with 18 fF at typ. Each grant's max_capacitance is held to 10 fF (2.0% at fast), and the
+# exclusion bench loads one grant with it
 GRANT_LOAD = 0.010
 
 
@@ -40,11 +41,12 @@ def mutex(name, latch, filter, buffer, output):
                        "metastability filter"))
 
 
-# first sizes at L 0.13, pending mutex_1's own sizing run; the output inverter is c2_1's
+# sizes at L 0.13; the latch's widths are compared with the others of the mutex_1 latch sizing
+# study, and the output inverter is c2_1's
 MUTEX_LATCH = (0.42, 0.42)
 MUTEX_FILTER = (0.30, 0.30)
 MUTEX_BUFFER = (0.30, 0.44)
-MUTEX_OUTPUT = (0.86, 0.95)
+MUTEX_OUTPUT = C2_OUTPUT
 MUTEX_1 = mutex("mutex_1", MUTEX_LATCH, MUTEX_FILTER, MUTEX_BUFFER, MUTEX_OUTPUT)
 
 CELLS = (MUTEX_1,)

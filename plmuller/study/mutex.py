@@ -227,9 +227,54 @@ def undecided(point, skew):
     return MutexError(f"the winner at skew {skew * 1e15:.3f} fs reads {point['winner']!r}")
 
 
-def replay(found):
+def ends_undecided(points):
+    # the bracket's two ends, which the deck runs both before an undecided one stops it: both
+    # grants high at either end is the measured outcome, else no grant at one end fails
+    if len(points) < 2:
+        raise MutexError(f"the log ends after {len(points)} points of the bisection")
+    ends = [(point, skew) for point, skew in zip(points[:2], (CENTRE - BRACKET, CENTRE + BRACKET))]
+    for point, skew in ends:
+        if not same_skew(point, skew):
+            raise MutexError(f"an end of the bracket ran skew {applied(point) * 1e15:.4f} fs where "
+                             f"{skew * 1e15:.4f} fs was due")
+    both = [(point, skew) for point, skew in ends if point["winner"] == 3]
+    if both:
+        return undecided(*max(both, key=lambda item: item[0]["level"]))
+    for point, skew in ends:
+        if point["winner"] not in (1, 2):
+            return undecided(point, skew)
+    return None
+
+
+def probed(stopped, points, plan):
+    # the exclusion skews that the deck ran about the bracket's centre after an undecided end:
+    # both grants high at an end or past the limit in the probe is a measured overlap, else the
+    # cell granted nobody and the run fails
+    probe = points[2:]
+    if len(probe) != len(plan.exclusion):
+        raise MutexError(f"the probe after an undecided end of the bracket gives {len(probe)} points, "
+                         f"not {len(plan.exclusion)}")
+    for point, offset in zip(probe, plan.exclusion):
+        if not same_skew(point, CENTRE + offset):
+            raise MutexError(f"a probe point ran skew {applied(point) * 1e15:.4f} fs where "
+                             f"{(CENTRE + offset) * 1e15:.4f} fs was due")
+    level = max(point["level"] for point in probe)
+    if stopped.both and stopped.level >= level:
+        return stopped
+    if level >= OVERLAP_LIMIT or stopped.both:
+        return Undecided(f"{stopped}; the probe's exclusion skews about {CENTRE * 1e15:.3f} fs took the lower "
+                         f"grant to {level:.1f}% of VDD", level, both=True)
+    return stopped
+
+
+def replay(found, plan=None):
     # the bisection that the deck ran, checked against bisect(); returns it and its count
     points = [dict(zip(TRANSIENT, words)) for _, words in found]
+    if any(len(words) != len(TRANSIENT) for _, words in found):
+        raise MutexError(f"a point gives other than {len(TRANSIENT)} values")
+    stopped = ends_undecided(points)
+    if stopped is not None:
+        raise probed(stopped, points, plan or Plan())
     position = 0
 
     def decide(skew):
@@ -286,7 +331,7 @@ def read(log, plan):
     # the whole log: the bisection replayed, then every point parsed strictly
     found = scan(log)
     try:
-        balance = replay(found)
+        balance = replay(found, plan)
     except MutexError as error:
         # a point whose section shows a failure says more than the bisection's complaint
         try:
@@ -552,7 +597,8 @@ def render(subject, corner, plan, header=None):
         loads=[(net, number(value)) for net, value in subject.loads],
         half=f"{supply / 2:g}", low=f"{LOW * supply:g}", ramp=number(RAMP), start=number(START),
         hold=number(HOLD), window=number(WINDOW), step=f"{plan.step:g}", fine=f"{plan.fine:g}",
-        below=number(CENTRE - BRACKET), above=number(CENTRE + BRACKET), widenings=WIDENINGS, factor=WIDEN,
+        below=number(CENTRE - BRACKET), above=number(CENTRE + BRACKET), centre=number(CENTRE),
+        widenings=WIDENINGS, factor=WIDEN,
         resolution=number(RESOLUTION),
         exclusion=[number(offset) for offset in plan.exclusion], sweep=[number(offset) for offset in plan.sweep],
         second=plan.second, difference=number(DIFFERENCE), reach=f"{REACH:g}",
@@ -710,11 +756,10 @@ def bench(name, program="ngspice"):
         # both grants high is a measured outcome, not a failed simulation: the level that the
         # lower grant reached is printed and fails the row on its figure. No grant at all
         # leaves no figure, so the run fails instead
-        lines = [f"{name}_overlap_pct = {error.level:.4g}"]
         if error.both:
             print(f"mutex: {error}", file=sys.stderr)
-            return lines, [], None, 1, time.process_time() - started
-        return lines, [str(error)], None, 1, time.process_time() - started
+            return [f"{name}_overlap_pct = {error.level:.4g}"], [], None, 1, time.process_time() - started
+        return [], [str(error)], None, 1, time.process_time() - started
 
 
 def measure_bench(name, subject, header, folder, corner, program, started):
@@ -727,8 +772,7 @@ def measure_bench(name, subject, header, folder, corner, program, started):
         except ValueError:
             raise MutexError(f"SIGNOFF_SEED reads {seeded!r}, not a whole number") from None
         result = measure(loaded(subject, seed), corner, Plan(step=SAMPLE_STEP), folder / "run", header, program)
-        lines = [f"{name}_overlap_pct = {result.level:.4g}", f"{name}_balance_fs = {result.balance * 1e15:.4f}",
-                 f"{name}_step_ps = {result.run.step * 1e12:g}"]
+        lines = figures(name, result)
         count, cpu = result.run.transients, result.run.cpu
         return lines, reasons, count, 1, cpu + time.process_time() - started
 
@@ -747,7 +791,7 @@ def measure_bench(name, subject, header, folder, corner, program, started):
         worst = max(result.level, level)
         lines[0] = f"{name}_overlap_pct = {worst:.4g}"
         least, greatest, sigma = spread([each.balance for each in found.values()])
-        lines += [f"{name}_samples = {len(found)}",
+        lines += [f"{name}_samples = {len(found)}", f"{name}_sample_step_ps = {SAMPLE_STEP * 1e12:g}",
                   f"{name}_balance_least_fs = {least * 1e15:.4f}",
                   f"{name}_balance_greatest_fs = {greatest * 1e15:.4f}",
                   f"{name}_balance_sigma_fs = {sigma * 1e15:.4f}"]
@@ -1052,7 +1096,7 @@ def main(argv=None):
                 print(line)
             counted = "an undecided point stopped the run" if count is None else f"{count} transients"
             print(f"{COMMAND} --bench {args.bench}: {counted} in {processes} ngspice processes, "
-                  f"{cpu:.1f} s of CPU, largest step {STEP * 1e12:g} ps", file=sys.stderr)
+                  f"{cpu:.1f} s of CPU", file=sys.stderr)
             for reason in reasons:
                 print(f"mutex: {reason}", file=sys.stderr)
             return 1 if reasons else 0

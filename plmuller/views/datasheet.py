@@ -4,7 +4,7 @@ from pathlib import Path
 
 from . import COMMAND, ViewError, environment
 from .handcheck import EVENT_FLOOR, EVENT_SHARE, TOTAL_SHARE
-from .liberty import MAX_TRANSITION, LibertyError, max_capacitance
+from .liberty import MAX_TRANSITION, LibertyError, bounded, max_capacitance
 from .modelcheck import together
 from ..char import corners
 from ..char.grid import LOADS, SLEWS
@@ -103,8 +103,8 @@ NOTES = {
             are measured by signoff's mutex bench on the extracted netlist, with one grant
             loaded by its load limit, into the spec rows mutex_1_tau and mutex_1_exclusive. The
             report "mutex_1 against the kit's NAND mutex" gives tau by both methods with its
-            fit window, intercepts and residual, the balance skew, the energy per grant and the
-            area at the three corners beside two cross-coupled sg13g2_nand2_1, and the report
+            fit's intercept, residual and point count, the balance skew, the energy per grant and
+            the area at the three corners beside two cross-coupled sg13g2_nand2_1, and the report
             "mutex_1 latch sizing" the latch widths that were swept.
         """,
     },
@@ -151,9 +151,10 @@ def render_datasheet(cell, results, checks, area, width, revision):
     except LibertyError as error:
         raise DatasheetError(str(error)) from None
     capacitances = ", ".join(f"{limit:.4f} pF at {name}" for limit, name in zip(limits[cell.outputs[0]], names))
-    limit_rows = [[output] + [f"{limit:.4f}" for limit in found] + [f"{min(min(found), cell.loads.get(output, 1)):.4f}"]
+    limit_rows = [[output] + [f"{limit:.4f}" for limit in found] + [f"{bounded(cell, output, min(found)):.4f}"]
                   for output, found in limits.items()]
-    bounded = " and ".join(f"{output}'s to {load:g} pF" for output, load in cell.loads.items())
+    bound_text = " and ".join(f"{output}'s to {load:g} pF" for output, load in cell.loads.items()
+                              if load < min(limits[output]))
 
     # states that no pin tells apart are named with the stored level too
     leakage = []
@@ -198,10 +199,11 @@ def render_datasheet(cell, results, checks, area, width, revision):
         slew=POINT_SLEW, load=POINT_LOAD, pins=pins, arcs=arcs, arc_headers=arc_headers, lones=lones,
         leakage=leakage, cycles=cycles, events=events, added=added, runs=runs,
         first=checks[0]["corner"], sizing=sizing_title(cell.name), example=order_example(cell),
-        capacitances=capacitances, least=f"{min(limits[cell.outputs[0]]):.4f}", max_transition=MAX_TRANSITION,
+        capacitances=capacitances, least=f"{bounded(cell, cell.outputs[0], min(limits[cell.outputs[0]])):.4f}",
+        max_transition=MAX_TRANSITION,
         event_share=f"{EVENT_SHARE:.0%}", event_floor=f"{EVENT_FLOOR:g}", total_share=f"{TOTAL_SHARE:.0%}",
         several=several, limit_rows=limit_rows, shared=len(set(conditions)) < len(conditions),
-        bounded=bounded, notes={key: prose(text) for key, text in NOTES.get(cell.name, {}).items()},
+        bounded=bound_text, notes={key: prose(text) for key, text in NOTES.get(cell.name, {}).items()},
         moving=COUNTS[moving] if moving < len(COUNTS) else str(moving),
     )
 

@@ -324,11 +324,15 @@ def render_liberty(cell, result, area, limits):
     )
 
 
+def bounded(cell, output, least):
+    # the max_capacitance that the Liberty gives: the least of the corners, or the description's
+    # load limit where that is less
+    return min(least, cell.loads.get(output, math.inf))
+
+
 def render_corners(cell, results, area):
-    # every corner's text, each output with the least max_capacitance of all, or the
-    # description's load limit where that is less
-    limits = {output: min(least_capacitance(results, output), cell.loads.get(output, math.inf))
-              for output in cell.outputs}
+    # every corner's text, each output with the least max_capacitance of all
+    limits = {output: bounded(cell, output, least_capacitance(results, output)) for output in cell.outputs}
     return [render_liberty(cell, result, area, limits) for result in results]
 
 

@@ -32,8 +32,8 @@ generator takes the plus and common inputs from the description.
 mutex_1 is a cross-coupled NAND latch whose two nodes feed a Seitz filter on each side (the
 filter's PMOS takes its source from the other node, so that a grant's path opens only once
 the nodes differ by a threshold), then two inverters a grant for drive. Each grant's
-max_capacitance is held to 10 fF, because a grant that falls into a larger load while the
-other rises leaves both above 10% of VDD at the hand-over. Its Liberty function is a
+max_capacitance is held to 10 fF, because a grant that falls into a load of 15 to 20 fF while
+the other rises leaves both near or above 10% of VDD at the hand-over. Its Liberty function is a
 statetable over R1 and R2 with one node IW, the side that holds the grant while both
 requests are high, and G1 = R1&(!R2|IW), G2 = R2&(!R1|!IW). signoff's logic check takes a
 list of vectors in which both requests rising in one step are not judged, each followed by
@@ -89,7 +89,9 @@ step is fixed and printed. The exclusion row mutex_1_exclusive takes 13 skews (z
 decade from 100 ps to 1 fs, both signs); each transient raises both requests, releases the
 winner's once its grant is up, so that the grant is handed over, and then the other, with one
 grant loaded by its 10 fF limit. The figure is the highest level that the lower grant reaches,
-in % of VDD, and must stay under 10. signoff draws 30 mismatch samples at the typical corner;
+in % of VDD, and must stay under 10. Where an end of the bisection's first bracket grants
+nobody or both, the 13 skews run about zero as a probe: an overlap there past the limit is
+printed and fails the row, and a cell that only grants nobody fails the run. signoff draws 30 mismatch samples at the typical corner;
 at the slow and fast corners the bench draws its own 30 from the kit's mismatch sections with
 seeds 1 to 30, and stops at the first sample past the limit.
 
@@ -100,7 +102,7 @@ grant at 50%, moves by under 2%. Tau is the slope of that time against -ln of th
 the kept skews within half the request ramp of balance (10 ps), one slope for both signs with
 an intercept each, and needs 6 points. The second method starts the latch nodes 4 uV apart
 with both requests high and fits the growth of their difference from 1 to 50 mV. Tau is
-printed only where the two agree within 20%. Mismatch samples run at a 5 ps step and fit no
+printed only where the two agree within 20%. Mismatch samples run at a 10 ps step and fit no
 tau.
 
     python -m plmuller.study.mutex --study   # latch widths on the schematic at three corners
