@@ -615,3 +615,14 @@ def test_study_choice_names_the_least_product(first, second):
 def test_study_choice_without_the_description_point_fails():
     with pytest.raises(MutexError, match="not a point"):
         mutex.choice({(0.64, 0.64, TYPICAL): study_result(40e-12, 20e-15)})
+
+
+def test_read_takes_the_points_after_the_sweep_with_their_own_counts():
+    # the energy and second-method points give other counts of values than a transient's
+    plan = Plan(energy=True)
+    log, found = synthetic_log(10e-15, plan)
+    tag = found.count + len(plan.exclusion)
+    lines = log.splitlines()[:-1] + [f"@begin {tag}", f"@point {tag} 1e-14 2e-10 1e-10 2e-10", "ngspice-45 done"]
+    run = mutex.read("\n".join(lines) + "\n", plan)
+    assert run.energy is not None
+    assert run.balance.skew == found.skew

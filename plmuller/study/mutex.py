@@ -246,11 +246,13 @@ def ends_undecided(points):
     return None
 
 
-def probed(stopped, points, plan):
+def probed(stopped, found, points, plan):
     # the exclusion skews that the deck ran about the bracket's centre after an undecided end:
     # both grants high at an end or past the limit in the probe is a measured overlap, else the
     # cell granted nobody and the run fails
     probe = points[2:]
+    if any(len(words) != len(TRANSIENT) for _, words in found[2:]):
+        raise MutexError(f"a probe point gives other than {len(TRANSIENT)} values")
     if len(probe) != len(plan.exclusion):
         raise MutexError(f"the probe after an undecided end of the bracket gives {len(probe)} points, "
                          f"not {len(plan.exclusion)}")
@@ -270,11 +272,11 @@ def probed(stopped, points, plan):
 def replay(found, plan=None):
     # the bisection that the deck ran, checked against bisect(); returns it and its count
     points = [dict(zip(TRANSIENT, words)) for _, words in found]
-    if any(len(words) != len(TRANSIENT) for _, words in found):
-        raise MutexError(f"a point gives other than {len(TRANSIENT)} values")
+    if any(len(words) != len(TRANSIENT) for _, words in found[:2]):
+        raise MutexError(f"an end of the bracket gives other than {len(TRANSIENT)} values")
     stopped = ends_undecided(points)
     if stopped is not None:
-        raise probed(stopped, points, plan or Plan())
+        raise probed(stopped, found, points, plan or Plan())
     position = 0
 
     def decide(skew):
