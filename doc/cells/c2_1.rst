@@ -1,10 +1,10 @@
-.. written by python -m plmuller.views c2_1 at commit 95819271ee17
+.. written by python -m plmuller.views c2_1 at commit 3640fb57c8fc
 
 c2_1
 ====
 
 c2_1 is a two-input Muller C-element, static majority gate. Every figure on this page was made by ``python -m plmuller.views c2_1``
-at commit 95819271ee17, from the netlist that ``signoff extract`` wrote for the cell's layout,
+at commit 3640fb57c8fc, from the netlist that ``signoff extract`` wrote for the cell's layout,
 with the kit's transistor models at each corner.
 
 Function
@@ -126,14 +126,14 @@ Energy per handshake cycle
 A handshake cycle is eight input edges, four of which move the output, with the load of
 0.0234 pF on the output. The Liberty column adds the Liberty's figures of the eight edges
 and C VDD^2 for each output rise. The hand check simulates the same cycle in one transient on
-the extracted netlist, and each edge must agree within 10% or 0.3 fJ and the cycle within 5%.
+the extracted netlist, and each edge must agree within 10% or 0.1 fJ and the cycle within 5%.
 
 ===============  ==========  ==================  ============  ============
 corner           Liberty fJ  per output edge fJ  simulated fJ  difference %
 ===============  ==========  ==================  ============  ============
-typ_1p20V_25C    101.95      25.49               102.15        +0.2
-slow_1p08V_125C  82.61       20.65               82.78         +0.2
-fast_1p32V_m40C  123.70      30.92               123.94        +0.2
+typ_1p20V_25C    101.95      25.49               102.21        +0.3
+slow_1p08V_125C  82.61       20.65               82.82         +0.3
+fast_1p32V_m40C  123.70      30.92               124.02        +0.3
 ===============  ==========  ==================  ============  ============
 
 The edges of the cycle at typ_1p20V_25C, in fJ:
@@ -141,11 +141,11 @@ The edges of the cycle at typ_1p20V_25C, in fJ:
 ====  =====  =====  ======  =======  =========
 edge  input  moves  output  Liberty  simulated
 ====  =====  =====  ======  =======  =========
-1     A      rise   hold    -2.287   -2.271
-2     B      rise   rise    40.205   40.205
+1     A      rise   hold    -2.287   -2.218
+2     B      rise   rise    40.205   40.208
 3     A      fall   hold    2.463    2.527
-4     B      fall   fall    10.667   10.672
-5     B      rise   hold    -1.509   -1.446
+4     B      fall   fall    10.667   10.675
+5     B      rise   hold    -1.509   -1.443
 6     A      rise   rise    39.579   39.579
 7     B      fall   hold    1.777    1.801
 8     A      fall   fall    11.057   11.087
@@ -160,9 +160,9 @@ Leakage in pW, from every source, in each state that the cell can hold.
 state     typ_1p20V_25C  slow_1p08V_125C  fast_1p32V_m40C
 ========  =============  ===============  ===============
 !A&!B&!Q  111.1          440.8            272.2
-!A&B&!Q   112.3          482.6            263.8
-!A&B&Q    118.8          518.1            215.6
-A&!B&!Q   119.0          486.8            292.0
+!A&B&!Q   112.3          482.5            263.8
+!A&B&Q    118.8          518.1            215.7
+A&!B&!Q   119.0          486.8            292.1
 A&!B&Q    108.9          574.2            193.0
 A&B&Q     86.8           368.8            208.0
 ========  =============  ===============  ===============
@@ -195,7 +195,7 @@ Runs, simulated points, CPU time and the pinned largest time step, for each corn
 ===============  ====  ======  =====  ============
 corner           runs  points  CPU s  step ps
 ===============  ====  ======  =====  ============
-typ_1p20V_25C    17    307     54.1   6 to 31.0454
-slow_1p08V_125C  17    311     52.7   6 to 40
-fast_1p32V_m40C  18    312     51.5   6 to 21.2844
+typ_1p20V_25C    17    307     39.6   6 to 31.0454
+slow_1p08V_125C  17    311     39.7   6 to 40
+fast_1p32V_m40C  18    312     37.7   6 to 21.2844
 ===============  ====  ======  =====  ============

@@ -1,10 +1,10 @@
-.. written by python -m plmuller.views c2r_1 at commit 95819271ee17
+.. written by python -m plmuller.views c2r_1 at commit 3640fb57c8fc
 
 c2r_1
 =====
 
 c2r_1 is a two-input Muller C-element, static majority gate, cleared while RESET_B is low. Every figure on this page was made by ``python -m plmuller.views c2r_1``
-at commit 95819271ee17, from the netlist that ``signoff extract`` wrote for the cell's layout,
+at commit 3640fb57c8fc, from the netlist that ``signoff extract`` wrote for the cell's layout,
 with the kit's transistor models at each corner.
 
 Function
@@ -147,14 +147,14 @@ Energy per handshake cycle
 A handshake cycle is eight input edges, four of which move the output, with the load of
 0.0234 pF on the output. The Liberty column adds the Liberty's figures of the eight edges
 and C VDD^2 for each output rise. The hand check simulates the same cycle in one transient on
-the extracted netlist, and each edge must agree within 10% or 0.3 fJ and the cycle within 5%.
+the extracted netlist, and each edge must agree within 10% or 0.1 fJ and the cycle within 5%.
 
 ===============  ==========  ==================  ============  ============
 corner           Liberty fJ  per output edge fJ  simulated fJ  difference %
 ===============  ==========  ==================  ============  ============
-typ_1p20V_25C    108.43      27.11               108.63        +0.2
-slow_1p08V_125C  87.81       21.95               87.97         +0.2
-fast_1p32V_m40C  131.73      32.93               131.97        +0.2
+typ_1p20V_25C    108.43      27.11               108.69        +0.2
+slow_1p08V_125C  87.81       21.95               88.02         +0.2
+fast_1p32V_m40C  131.73      32.93               132.05        +0.2
 ===============  ==========  ==================  ============  ============
 
 The edges of the cycle at typ_1p20V_25C, in fJ:
@@ -162,11 +162,11 @@ The edges of the cycle at typ_1p20V_25C, in fJ:
 ====  =====  =====  ======  =======  =========
 edge  input  moves  output  Liberty  simulated
 ====  =====  =====  ======  =======  =========
-1     A      rise   hold    -2.156   -2.138
-2     B      rise   rise    41.992   41.992
+1     A      rise   hold    -2.156   -2.085
+2     B      rise   rise    41.992   41.995
 3     A      fall   hold    2.476    2.528
-4     B      fall   fall    12.111   12.116
-5     B      rise   hold    -1.512   -1.442
+4     B      fall   fall    12.111   12.119
+5     B      rise   hold    -1.512   -1.439
 6     A      rise   rise    41.367   41.367
 7     B      fall   hold    1.776    1.800
 8     A      fall   fall    12.377   12.406
@@ -228,7 +228,7 @@ Runs, simulated points, CPU time and the pinned largest time step, for each corn
 ===============  ====  ======  =====  ============
 corner           runs  points  CPU s  step ps
 ===============  ====  ======  =====  ============
-typ_1p20V_25C    26    666     141.9  6 to 27.7256
-slow_1p08V_125C  26    658     151.7  6 to 40
-fast_1p32V_m40C  26    666     133.2  6 to 19.0361
+typ_1p20V_25C    26    666     105.6  6 to 27.7256
+slow_1p08V_125C  26    658     106.9  6 to 40
+fast_1p32V_m40C  26    666     91.2   6 to 19.0361
 ===============  ====  ======  =====  ============

@@ -9,8 +9,8 @@ topologies, every device at L 0.13, against a C-element of kit cells (Q = NAND(N
 O21AI(A, B, Q)), two sg13g2_nand2_1 and one sg13g2_o21ai_1). Each topology's output inverter
 is sized together with its stack and the devices on s, and every point must meet the drive
 floor of a _1 output. Every figure on this page was made by
-``python -m plmuller.study.sizing c2_1`` at commit 95819271ee17, in 361 single-threaded
-ngspice runs, each in its own folder under build/sizing/c2_1, which took 245 s on 8 workers.
+``python -m plmuller.study.sizing c2_1`` at commit 3640fb57c8fc, in 361 single-threaded
+ngspice runs, each in its own folder under build/sizing/c2_1, which took 190 s on 8 workers.
 
 Bench
 -----

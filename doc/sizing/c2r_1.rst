@@ -9,8 +9,8 @@ devices beside the network, so that Q is cleared while RESET_B is low whatever A
 were. The footer is in series with every path that pulls s low, so it slows Q's rise; its
 fingers take no switching energy of their own, because RESET_B stays high while the cell
 works. Every figure on this page was made by ``python -m plmuller.study.sizing c2r_1`` at
-commit 95819271ee17, in 65 single-threaded ngspice runs, each in its own folder under
-build/sizing/c2r_1, which took 105 s on 8 workers.
+commit 3640fb57c8fc, in 65 single-threaded ngspice runs, each in its own folder under
+build/sizing/c2r_1, which took 100 s on 8 workers.
 
 The bench is c2_1's (the c2_1 topology study, section "Bench") with RESET_B tied to VDD: A
 and B through sg13g2_buf_1, Q into two sg13g2_inv_1, eight handshake events. Energies are in

@@ -54,25 +54,25 @@ library (plmuller_c2_1_fast_1p32V_m40C) {
   cell (c2_1) {
     area : 19.9584;
     cell_footprint : "c2";
-    cell_leakage_power : 240.782;
+    cell_leakage_power : 240.788;
     leakage_power () {
       value : 272.184;
       when : "!A&!B&!Q";
     }
     leakage_power () {
-      value : 263.785;
+      value : 263.798;
       when : "!A&B&!Q";
     }
     leakage_power () {
-      value : 215.636;
+      value : 215.658;
       when : "!A&B&Q";
     }
     leakage_power () {
-      value : 292.049;
+      value : 292.053;
       when : "A&!B&!Q";
     }
     leakage_power () {
-      value : 193.038;
+      value : 193.04;
       when : "A&!B&Q";
     }
     leakage_power () {
@@ -343,7 +343,7 @@ library (plmuller_c2_1_fast_1p32V_m40C) {
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00219523, 0.00220975, 0.00221045, 0.00221012, 0.00220979, 0.00220997, 0.00221113" \
+            "0.00219523, 0.00220975, 0.00221045, 0.00221012, 0.00220979, 0.00220996, 0.00221113" \
           );
         }
       }

@@ -54,9 +54,9 @@ library (plmuller_c2r_1_fast_1p32V_m40C) {
   cell (c2r_1) {
     area : 25.4016;
     cell_footprint : "c2r";
-    cell_leakage_power : 304.82;
+    cell_leakage_power : 304.827;
     leakage_power () {
-      value : 314.861;
+      value : 314.862;
       when : "!A&!B&!RESET_B&!Q";
     }
     leakage_power () {
@@ -68,15 +68,15 @@ library (plmuller_c2r_1_fast_1p32V_m40C) {
       when : "!A&B&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 343.368;
+      value : 343.387;
       when : "!A&B&RESET_B&!Q";
     }
     leakage_power () {
-      value : 299.57;
+      value : 299.604;
       when : "!A&B&RESET_B&Q";
     }
     leakage_power () {
-      value : 278.437;
+      value : 278.438;
       when : "A&!B&!RESET_B&!Q";
     }
     leakage_power () {
@@ -84,7 +84,7 @@ library (plmuller_c2r_1_fast_1p32V_m40C) {
       when : "A&!B&RESET_B&!Q";
     }
     leakage_power () {
-      value : 276.973;
+      value : 276.988;
       when : "A&!B&RESET_B&Q";
     }
     leakage_power () {

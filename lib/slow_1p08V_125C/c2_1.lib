@@ -78,25 +78,25 @@ library (plmuller_c2_1_slow_1p08V_125C) {
   cell (c2_1) {
     area : 19.9584;
     cell_footprint : "c2";
-    cell_leakage_power : 478.545;
+    cell_leakage_power : 478.539;
     leakage_power () {
       value : 440.837;
       when : "!A&!B&!Q";
     }
     leakage_power () {
-      value : 482.568;
+      value : 482.54;
       when : "!A&B&!Q";
     }
     leakage_power () {
-      value : 518.056;
+      value : 518.074;
       when : "!A&B&Q";
     }
     leakage_power () {
-      value : 486.836;
+      value : 486.804;
       when : "A&!B&!Q";
     }
     leakage_power () {
-      value : 574.216;
+      value : 574.223;
       when : "A&!B&Q";
     }
     leakage_power () {

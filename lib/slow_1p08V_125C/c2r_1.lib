@@ -54,7 +54,7 @@ library (plmuller_c2r_1_slow_1p08V_125C) {
   cell (c2r_1) {
     area : 25.4016;
     cell_footprint : "c2r";
-    cell_leakage_power : 570.341;
+    cell_leakage_power : 570.342;
     leakage_power () {
       value : 493.192;
       when : "!A&!B&!RESET_B&!Q";
@@ -68,11 +68,11 @@ library (plmuller_c2r_1_slow_1p08V_125C) {
       when : "!A&B&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 547.79;
+      value : 547.792;
       when : "!A&B&RESET_B&!Q";
     }
     leakage_power () {
-      value : 721.719;
+      value : 721.73;
       when : "!A&B&RESET_B&Q";
     }
     leakage_power () {
@@ -80,11 +80,11 @@ library (plmuller_c2r_1_slow_1p08V_125C) {
       when : "A&!B&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 552.053;
+      value : 552.056;
       when : "A&!B&RESET_B&!Q";
     }
     leakage_power () {
-      value : 777.891;
+      value : 777.88;
       when : "A&!B&RESET_B&Q";
     }
     leakage_power () {
@@ -92,7 +92,7 @@ library (plmuller_c2r_1_slow_1p08V_125C) {
       when : "A&B&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 572.408;
+      value : 572.407;
       when : "A&B&RESET_B&Q";
     }
     statetable ("A B RESET_B", "IQ") {

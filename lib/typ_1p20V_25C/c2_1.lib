@@ -66,29 +66,29 @@ library (plmuller_c2_1_typ_1p20V_25C) {
   cell (c2_1) {
     area : 19.9584;
     cell_footprint : "c2";
-    cell_leakage_power : 109.479;
+    cell_leakage_power : 109.481;
     leakage_power () {
       value : 111.128;
       when : "!A&!B&!Q";
     }
     leakage_power () {
-      value : 112.29;
+      value : 112.307;
       when : "!A&B&!Q";
     }
     leakage_power () {
-      value : 118.762;
+      value : 118.771;
       when : "!A&B&Q";
     }
     leakage_power () {
-      value : 119.049;
+      value : 119.03;
       when : "A&!B&!Q";
     }
     leakage_power () {
-      value : 108.86;
+      value : 108.862;
       when : "A&!B&Q";
     }
     leakage_power () {
-      value : 86.7854;
+      value : 86.7853;
       when : "A&B&Q";
     }
     statetable ("A B", "IQ") {

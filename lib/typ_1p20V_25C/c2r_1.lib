@@ -54,7 +54,7 @@ library (plmuller_c2r_1_typ_1p20V_25C) {
   cell (c2r_1) {
     area : 25.4016;
     cell_footprint : "c2r";
-    cell_leakage_power : 132.009;
+    cell_leakage_power : 132.007;
     leakage_power () {
       value : 125.467;
       when : "!A&!B&!RESET_B&!Q";
@@ -68,11 +68,11 @@ library (plmuller_c2r_1_typ_1p20V_25C) {
       when : "!A&B&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 134.578;
+      value : 134.569;
       when : "!A&B&RESET_B&!Q";
     }
     leakage_power () {
-      value : 162.139;
+      value : 162.14;
       when : "!A&B&RESET_B&Q";
     }
     leakage_power () {
@@ -80,11 +80,11 @@ library (plmuller_c2r_1_typ_1p20V_25C) {
       when : "A&!B&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 141.307;
+      value : 141.292;
       when : "A&!B&RESET_B&!Q";
     }
     leakage_power () {
-      value : 152.235;
+      value : 152.232;
       when : "A&!B&RESET_B&Q";
     }
     leakage_power () {
