@@ -30,6 +30,10 @@ PORTS = ("R1", "R2", "G1", "G2", "VDD", "VSS")
 # the kit's reference mutex: two cross-coupled sg13g2_nand2_1, each request on the input A
 # at the top of the NMOS stack as in mutex_1; its grants are the NAND outputs falling
 NAND = "sg13g2_nand2_1"
+# the kit's mutex has no filter, so a grant is taken where its NAND output has fallen to this
+# share of the supply, below the latch's metastable level of about half of it: at half, the
+# sweep's tau and the second method's were 30% apart at typ in the kit comparison's run
+KIT_GRANT = 0.2
 KIT_MUTEX = "kit_mutex"
 
 # requests: straight ramps from 0 to 100%, the earlier one's midpoint at START
@@ -580,8 +584,10 @@ def kit(netlist=EXTRACTED / f"{NAND}.spice"):
 
     lines = [f".include {Path(netlist).resolve()}", f".subckt {KIT_MUTEX} R1 R2 N1 N2 VDD VSS",
              f"Xnand1 {gate('N1', 'R1', 'N2')} {NAND}", f"Xnand2 {gate('N2', 'R2', 'N1')} {NAND}", ".ends"]
+    # a grant reads past half where its NAND output is below KIT_GRANT of the supply
+    scale = 0.5 / KIT_GRANT
     return Subject(KIT_MUTEX, "\n".join(lines), f"R1 R2 n1 n2 VDD VSS {KIT_MUTEX}", ("n1", "n2"),
-                   ("{supply}-v(n1)", "{supply}-v(n2)"))
+                   tuple(f"max({{supply}}-{scale:g}*v({node}),0)" for node in ("n1", "n2")))
 
 
 def number(value):
@@ -990,8 +996,9 @@ def method(count, processes, cpu, seconds):
 KIT_NOTE = f"""
     The kit's mutex is two cross-coupled {NAND} from the netlist that ``signoff extract``
     wrote, each request on input A above the other NAND's output on B. It has no filter, so
-    its grants are taken as the NAND outputs falling through VDD/2, and its overlap is the
-    level that both grants reach while the latch is metastable.
+    its grants are taken where the NAND outputs fall through {KIT_GRANT:.0%} of VDD, below the
+    latch's metastable level, and its overlap, on that scale, says only that both outputs
+    pass through the metastable level together.
 """
 
 
