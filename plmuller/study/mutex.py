@@ -997,8 +997,9 @@ KIT_NOTE = f"""
     The kit's mutex is two cross-coupled {NAND} from the netlist that ``signoff extract``
     wrote, each request on input A above the other NAND's output on B. It has no filter, so
     its grants are taken where the NAND outputs fall through {KIT_GRANT:.0%} of VDD, below the
-    latch's metastable level, and its overlap, on that scale, says only that both outputs
-    pass through the metastable level together.
+    latch's metastable level. Its overlap column is read on that scale, on which the level
+    of both outputs together at the metastable point is zero, so it cannot be compared with
+    mutex_1's.
 """
 
 
