@@ -11,7 +11,7 @@ building c2r_1 and the first routed block, D1 to D5 from the review of the drive
 limits, antenna data, the model's simultaneous steps and block timing, U1 to U10 from
 giving c2_1 and c2r_1 a unit output drive, P1 to P7 from running each PCell alone
 through the kit's DRC, building the PCell gallery and probing the PCell command line, and
-P8 to P15 from the review of the PCells' area rules and limits, and M1 to M11 from building
+P8 to P15 from the review of the PCells' area rules and limits, and M1 to M12 from building
 c2asym_1 and mutex_1 and the review of that change. A finding whose test belongs to a part that is not
 built yet says so and names that part; each such part is a row of signoff/pending.
 
@@ -762,3 +762,10 @@ built yet says so and names that part; each such part is a row of signoff/pendin
        fails the run.
      - tests/test_mutex.py (the probe at 9.99 and 10%, both orders of the ends, a short
        probe); signoff's fault check of mutex_1_grants_tied_schematic in CI.
+   * - M12
+     - medium
+     - signoff's arcs check left mutex_1's R1 to G1 rise (when !R2) and G1's energy
+       unsimulated, noting that no allowed input sequence showed them: the vector list's
+       only R1 rise from both requests low was its first vector.
+     - The list ends with one more R1 rise from both low and its release.
+     - signoff's arcs check in CI, 225 items with no such note.
