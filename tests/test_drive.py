@@ -119,7 +119,7 @@ def test_an_output_off_its_rail_fails(name, share):
     point = run.points[0]
     level = point.levels["Y"][0 if name == "vbefore" else 1]
     values[0][name] = abs(level - share) * TYPICAL.vdd
-    with pytest.raises(DriveError, match=name):
+    with pytest.raises(DriveError, match="before the edge" if name == "vbefore" else "at the end"):
         drive.delays(run, values, TYPICAL.vdd)
     values[0][name] = abs(level - 0.019) * TYPICAL.vdd
     drive.delays(run, values, TYPICAL.vdd)
@@ -182,7 +182,8 @@ def test_the_other_grant_off_its_rail_fails(name):
     (k,) = [point.tag for point in run.points
             if point.output == "G2" and point.pin == "R1" and point.load == LOW * 1e-12]
     values[k][name] = 0.6
-    with pytest.raises(DriveError, match=f"G1 is at 0.6000 V \\({name[:-4]}\\)"):
+    words = "before the edge" if name.startswith("vbefore") else "at the end"
+    with pytest.raises(DriveError, match=f"the output G1 is at 0.6000 V {words}"):
         drive.delays(run, values, TYPICAL.vdd)
 
 

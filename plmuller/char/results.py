@@ -17,26 +17,29 @@ def rail_check(where, name, value, level, vdd, output=""):
                         f"{RAIL_SHARE:.0%} of {level * vdd:.3f} V; the window is too short")
 
 
-def rail_checks(point, values, vdd, where, moments):
-    # every output at its level, the point's own under the plain names; moments: (index of the
-    # level, measure, words)
+# the levels that an edge point measures: (index of the level, measure, words)
+EDGE_MOMENTS = ((0, "vbefore", "before the edge"), (1, "vafter", "at the end"))
+
+
+def read_level(point, values, name, measure):
+    # an output's measure, the point's own output under the plain name
+    return values[measure if name == point.output else f"{measure}_{name.lower()}_"]
+
+
+def rail_checks(point, values, vdd, where, moments=EDGE_MOMENTS):
+    # every output at its level
     if not point.levels:
         raise CharError(f"{where}: the point gives no output levels")
     shown = len(point.levels) > 1
     for name, levels in point.levels.items():
         for k, measure, words in moments:
-            key = measure if name == point.output else f"{measure}_{name.lower()}_"
-            rail_check(where, words, values[key], levels[k], vdd, name if shown else "")
-
-
-def read_level(point, values, name, measure):
-    return values[measure if name == point.output else f"{measure}_{name.lower()}_"]
+            rail_check(where, words, read_level(point, values, name, measure), levels[k], vdd, name if shown else "")
 
 
 def edge(point, values, vdd, where, leaks):
     # leaks: the static power of each settled state, which the window's energy leaves out. an
     # edge that moves several outputs gives each of their arcs an equal share of its energy
-    rail_checks(point, values, vdd, where, ((0, "vbefore", "before the edge"), (1, "vafter", "at the end")))
+    rail_checks(point, values, vdd, where)
     asked = point.slew
     if abs(values["inslew"] - asked) > SLEW_MATCH * asked:
         raise CharError(f"{where}: the input slew is {values['inslew'] * 1e12:.2f} ps, "

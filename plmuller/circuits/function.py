@@ -129,7 +129,12 @@ class Event:
 
     @property
     def moved(self):
-        return tuple(1 - level if j == self.pin else level for j, level in enumerate(self.vector))
+        return flipped(self.vector, self.pin)
+
+
+def flipped(vector, i):
+    # the levels with input i moved to the other level
+    return tuple(1 - level if j == i else level for j, level in enumerate(vector))
 
 
 def edge_of(before, after):
@@ -226,7 +231,7 @@ class Function:
         while queue:
             vector, state = queue.popleft()
             for i in range(len(self.inputs)):
-                moved = tuple(1 - level if j == i else level for j, level in enumerate(vector))
+                moved = flipped(vector, i)
                 after = (moved, self.next(moved, state))
                 if after not in seen:
                     seen.add(after)
@@ -234,8 +239,7 @@ class Function:
         return sorted(seen)
 
     def event(self, vector, i, state):
-        moved = tuple(1 - level if j == i else level for j, level in enumerate(vector))
-        return Event(tuple(vector), i, state, self.next(moved, state))
+        return Event(tuple(vector), i, state, self.next(flipped(vector, i), state))
 
     def events(self):
         return [self.event(vector, i, state) for vector, state in self.settled() for i in range(len(self.inputs))]
@@ -280,7 +284,7 @@ class Function:
         while queue:
             here = queue.popleft()
             for i in moving:
-                moved = tuple(1 - level if j == i else level for j, level in enumerate(here[0]))
+                moved = flipped(here[0], i)
                 after = (moved, self.next(moved, here[1]))
                 if after == target:
                     walk = [self.inputs[i]]

@@ -181,6 +181,17 @@ def strip(layout, top, kind, w, l, pieces, x0, y, gaps=None):
     return {"fingers": fingers, "columns": columns, "metal": metal, "activ": (x0, y, right, snap(y + w))}
 
 
+def strips(layout, top, canvas, found, nmos_pieces, pmos_pieces):
+    # one strip a side from the cell's left edge, the NMOS at its band's foot and the PMOS at its
+    # band's head, and the poly columns that join their gates
+    r = rules()
+    x0 = strip_start()
+    n_strip = strip(layout, top, NMOS, found.nmos, found.length, nmos_pieces, x0, r.band("nmos")[0])
+    p_strip = strip(layout, top, PMOS, found.pmos, found.length, pmos_pieces, x0,
+                    snap(r.band("pmos")[1] - found.pmos))
+    return n_strip, p_strip, gate_columns(canvas, n_strip, p_strip)
+
+
 def joined(first, second):
     # the anchors of two strips on one side as one
     return {"fingers": first["fingers"] + second["fingers"], "columns": first["columns"] + second["columns"],
@@ -225,17 +236,12 @@ def generate_static(layout, name):
 def draw_static(layout, name, found):
     # c2_1 into layout, or with layout None only its geometry and checks
     r = rules()
-    n_band, p_band = r.band("nmos"), r.band("pmos")
     top = layout.create_cell(name) if layout is not None else None
     canvas = Canvas(layout, top)
     pad = pad_size()
     row = metal_rows(found.nmos, found.pmos)
 
-    x0 = strip_start()
-    n_strip = strip(layout, top, NMOS, found.nmos, found.length, STATIC_NMOS, x0, n_band[0])
-    p_low = snap(p_band[1] - found.pmos)
-    p_strip = strip(layout, top, PMOS, found.pmos, found.length, STATIC_PMOS, x0, p_low)
-    poly = gate_columns(canvas, n_strip, p_strip)
+    n_strip, p_strip, poly = strips(layout, top, canvas, found, STATIC_NMOS, STATIC_PMOS)
 
     hline, vline = wires(canvas)
 
@@ -672,17 +678,12 @@ def draw_asymmetric(layout, name, found, inputs=("A", "B")):
     # c2asym_1 into layout with inputs (plus, common), or with layout None only its geometry and
     # checks
     r = rules()
-    n_band, p_band = r.band("nmos"), r.band("pmos")
     top = layout.create_cell(name) if layout is not None else None
     canvas = Canvas(layout, top)
     row = metal_rows(found.nmos, found.pmos)
     n_pieces, p_pieces = asymmetric_pieces(*inputs)
 
-    x0 = strip_start()
-    n_strip = strip(layout, top, NMOS, found.nmos, found.length, n_pieces, x0, n_band[0])
-    p_low = snap(p_band[1] - found.pmos)
-    p_strip = strip(layout, top, PMOS, found.pmos, found.length, p_pieces, x0, p_low)
-    poly = gate_columns(canvas, n_strip, p_strip)
+    n_strip, p_strip, poly = strips(layout, top, canvas, found, n_pieces, p_pieces)
 
     hline, vline = wires(canvas)
 

@@ -12,7 +12,7 @@ from ..char.corners import MODELS, CharError, corner as find_corner, from_signof
 from ..char.deck import ports_of, render
 from ..char.ngspice import launch, simulate
 from ..char.plan import Run, edge_point, function_of
-from ..char.results import RAIL_SHARE, SLEW_MATCH
+from ..char.results import SLEW_MATCH, rail_checks
 from ..circuits import CircuitError, Row, cell as describe
 from ..circuits.function import Function
 from ..report import ReportError, commit, table
@@ -127,12 +127,10 @@ def delays(run, values, vdd):
             raise DriveError(f"{run.name}: point {point.tag} has no result")
         arc, side, load = point.key
         where = f"{run.name} {arc.pin} {arc.edge} to {arc.output_pin} side {side} at {load * 1e3:g} fF"
-        for output, levels in point.levels.items():
-            for k, name in enumerate(("vbefore", "vafter")):
-                key = name if output == point.output else f"{name}_{output.lower()}_"
-                if abs(measured[key] - levels[k] * vdd) > RAIL_SHARE * vdd:
-                    raise DriveError(f"{where}: {output} is at {measured[key]:.4f} V ({name}), "
-                                     f"not at {levels[k] * vdd:.3f} V")
+        try:
+            rail_checks(point, measured, vdd, where)
+        except CharError as error:
+            raise DriveError(str(error)) from None
         if abs(measured["inslew"] - point.slew) > SLEW_MATCH * point.slew:
             raise DriveError(f"{where}: the input slew is {measured['inslew'] * 1e12:.2f} ps, "
                              f"not {point.slew * 1e12:.2f} ps")
