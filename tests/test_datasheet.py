@@ -1,13 +1,18 @@
+import re
+import tomllib
 from dataclasses import replace
+from pathlib import Path
 
 import pytest
 
 from plmuller.char.grid import LOADS, SLEWS
 from plmuller.circuits import Row, cell
-from plmuller.views.datasheet import POINT_LOAD, POINT_SLEW, DatasheetError, render_datasheet, table
+from plmuller.views.datasheet import POINT_LOAD, POINT_SLEW, DatasheetError, read_tau, render_datasheet, table
 from tests.test_liberty import fabricated
 
+ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")
+TAU = ROOT / "tests" / "cases" / "mutex_tau.toml"
 
 
 def results(name="c2_1"):
@@ -123,9 +128,83 @@ def mutex_checks():
     return [{"corner": corner, "rows": rows, "total": {"simulated": 91.0, "liberty": 91.0}} for corner in CORNERS]
 
 
-def mutex_text(found=None):
+def mutex_text(found=None, tau=None):
     found = found or results("mutex_1")
-    return " ".join(render_datasheet(cell("mutex_1"), found, mutex_checks(), 20.0, 5.28, "0123456789ab").split())
+    tau = tau or read_tau(TAU, CORNERS)
+    return " ".join(render_datasheet(cell("mutex_1"), found, mutex_checks(), 20.0, 5.28, "0123456789ab",
+                                     tau=tau).split())
+
+
+def metastability(text):
+    return text[text.index("Metastability -------------"):text.index("Energy per handshake cycle")]
+
+
+def test_the_mutex_datasheet_gives_tau_at_each_corner_from_the_sweep():
+    section = metastability(mutex_text())
+    case = tomllib.loads(TAU.read_text())
+    for corner in case["corner"]:
+        found = re.search(rf"{corner['name']} (\S+) (\S+) (\S+) (\S+)", section)
+        assert found, corner["name"]
+        assert [float(value) for value in found.groups()] == [
+            corner["tau_sweep_ps"], corner["tau_second_ps"], corner["points"], corner["residual_ps"]]
+    assert "``python -m plmuller.study.mutex --kit`` at commit 9e75f9a96c14" in section
+    assert "with no load on the grants" in section
+
+
+def test_the_mutex_datasheet_names_the_load_on_the_grants():
+    tau = read_tau(TAU, CORNERS)
+    tau["loads"] = {"G1": 10.0}
+    assert "with G1 loaded by 10 fF" in metastability(mutex_text(tau=tau))
+
+
+def test_a_mutex_datasheet_without_tau_fails():
+    with pytest.raises(DatasheetError, match="mutex_1's datasheet needs tau at each corner"):
+        render_datasheet(cell("mutex_1"), results("mutex_1"), mutex_checks(), 20.0, 5.28, "0123456789ab")
+
+
+def test_the_committed_mutex_datasheet_gives_tau_at_each_corner():
+    text = " ".join((ROOT / "doc" / "cells" / "mutex_1.rst").read_text().split())
+    section = metastability(text)
+    for corner in CORNERS:
+        found = re.search(rf"{corner} (\d+\.\d+) (\d+\.\d+) (\d+) (\d+\.\d+)", section)
+        assert found, corner
+        assert float(found.group(1)) > 0
+
+
+def changed(tmp_path, old, new):
+    path = tmp_path / "tau.toml"
+    text = TAU.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("agree = true", "agree = false", "no tau at typ_1p20V_25C: the sweep and the second method disagree"),
+    ("tau_sweep_ps = 136.24", "tau_sweep_ps = \"136.24\"", "slow_1p08V_125C: tau_sweep_ps"),
+    ("tau_second_ps = 39.42", "tau_second_ps = nan", "fast_1p32V_m40C: tau_second_ps"),
+    ("tau_sweep_ps = 70.66", "tau_sweep_ps = 0", "typ_1p20V_25C: tau_sweep_ps"),
+    ("points = 12", "points = 1.5", "slow_1p08V_125C: points"),
+    ('name = "fast_1p32V_m40C"', 'name = "typ_1p20V_25C"', "typ_1p20V_25C twice"),
+    ('name = "fast_1p32V_m40C"', 'name = "nokit_corner"', "nokit_corner"),
+    ('commit = "9e75f9a96c14"', "", "no commit"),
+    ("grant_loads_ff = {}", 'grant_loads_ff = {G1 = "10"}', "grant_loads_ff"),
+    ("residual_ps = 1.89\n", "", "typ_1p20V_25C: residual_ps"),
+    ("[[corner]]", "[[corner]", "cannot read"),
+])
+def test_a_garbled_tau_file_fails(tmp_path, old, new, message):
+    with pytest.raises(DatasheetError, match=re.escape(message)):
+        read_tau(changed(tmp_path, old, new), CORNERS)
+
+
+def test_a_missing_corner_or_file_fails(tmp_path):
+    text = TAU.read_text()
+    path = tmp_path / "tau.toml"
+    path.write_text(text[:text.rindex("[[corner]]")])
+    with pytest.raises(DatasheetError, match="no tau at fast_1p32V_m40C"):
+        read_tau(path, CORNERS)
+    with pytest.raises(DatasheetError, match="cannot read"):
+        read_tau(tmp_path / "none.toml", CORNERS)
 
 
 def test_the_mutex_datasheet_gives_both_grants():
