@@ -48,8 +48,11 @@ sizing: $(VENV)/.installed signoff-gallery
 alone: $(VENV)/.installed
 	$(PYTHON) -m plmuller.study.alone
 
-# the committed views are copies of the built ones; CI never runs this
+# the committed views are copies of the built ones; CI never runs this. mutex_1's datasheet is
+# written again once the kit comparison's tau file is in doc/, which it quotes
 views: cells sizing alone
+	cp build/mutex/kit.toml doc/mutex_kit.toml
+	$(PYTHON) -m plmuller.views mutex_1 --only datasheet
 	for view in cdl lef verilog; do mkdir -p $$view && cp build/views/$$view/* $$view/; done
 	for corner in build/views/lib/*; do mkdir -p lib/$${corner##*/} && cp $$corner/* lib/$${corner##*/}/; done
 	mkdir -p doc/cells && cp build/views/doc/cells/* doc/cells/

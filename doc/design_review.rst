@@ -11,8 +11,8 @@ building c2r_1 and the first routed block, D1 to D5 from the review of the drive
 limits, antenna data, the model's simultaneous steps and block timing, U1 to U10 from
 giving c2_1 and c2r_1 a unit output drive, P1 to P7 from running each PCell alone
 through the kit's DRC, building the PCell gallery and probing the PCell command line, and
-P8 to P15 from the review of the PCells' area rules and limits, and M1 to M12 from building
-c2asym_1 and mutex_1 and the review of that change. A finding whose test belongs to a part that is not
+P8 to P15 from the review of the PCells' area rules and limits, M1 to M12 from building
+c2asym_1 and mutex_1 and the review of that change, and L1 from OpenSTA with side inputs tied. A finding whose test belongs to a part that is not
 built yet says so and names that part; each such part is a row of signoff/pending.
 
 .. list-table::
@@ -769,3 +769,9 @@ built yet says so and names that part; each such part is a row of signoff/pendin
        only R1 rise from both requests low was its first vector.
      - The list ends with one more R1 rise from both low and its release.
      - signoff's arcs check in CI, 225 items with no such note.
+   * - L1
+     - medium
+     - OpenSTA, c2asym_1's A tied high: B fall to Q untimed, because a group without `when`
+       beside conditional ones is their default arc.
+     - One conditional group per class of side states.
+     - tests/test_constants.py, three corners.

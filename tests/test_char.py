@@ -344,6 +344,10 @@ class Subject:
     sides = ((0,), (1,))
 
 
+class Triple:
+    sides = ((0, 1), (1, 0), (1, 1))
+
+
 def test_arc_tables_take_the_worst_side_in_either_order():
     run = Run("arc_B_fall", "arc", subject=Subject())
     for first, second in ((1e-10, 2e-10), (2e-10, 1e-10)):
@@ -353,6 +357,27 @@ def test_arc_tables_take_the_worst_side_in_either_order():
         assert tables["delay"] == [[2e-10]]
         assert tables["slew"] == [[2e-10]]
         assert tables["energy"] == [[pytest.approx(2e-15)]]
+
+
+def test_group_tables_take_the_worst_of_their_own_side_states_in_either_order():
+    run = Run("arc_B_fall", "arc", subject=Triple())
+    for low, high in ((1e-10, 3e-10), (3e-10, 1e-10)):
+        measured = {(0.0186, 0.001, 0): {"delay": low, "slew": high, "energy": 1e-15},
+                    (0.0186, 0.001, 1): {"delay": high, "slew": low, "energy": 2e-15},
+                    (0.0186, 0.001, 2): {"delay": 2e-10, "slew": 2e-10, "energy": 3e-15}}
+        tables = results.arc_tables(run, measured, [0.0186], [0.001], [[0, 2], [1]])
+        assert tables["delay"] == [[max(low, high)]]
+        assert tables["groups"] == [{"delay": [[max(low, 2e-10)]], "slew": [[max(high, 2e-10)]]},
+                                    {"delay": [[high]], "slew": [[low]]}]
+        assert tables["energy"] == [[pytest.approx(2e-15)]]
+
+
+@pytest.mark.parametrize("chosen", [[], [3], [0, -1]])
+def test_a_group_outside_the_side_states_fails(chosen):
+    run = Run("arc_B_fall", "arc", subject=Triple())
+    measured = {(0.0186, 0.001, s): {"delay": 1e-10, "slew": 1e-10, "energy": 1e-15} for s in range(3)}
+    with pytest.raises(CharError, match="a group takes side states"):
+        results.arc_tables(run, measured, [0.0186], [0.001], [chosen])
 
 
 def test_a_hole_in_a_table_fails():

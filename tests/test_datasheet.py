@@ -191,6 +191,7 @@ def changed(tmp_path, old, new):
     ("grant_loads_ff = {}", 'grant_loads_ff = {G1 = "10"}', "grant_loads_ff"),
     ("residual_ps = 1.89\n", "", "typ_1p20V_25C: residual_ps"),
     ("[[corner]]", "[[corner]", "cannot read"),
+    ('grant_loads_ff = {}', 'grant_loads_ff = {}\ncorner = "typ_1p20V_25C"', "cannot read"),
 ])
 def test_a_garbled_tau_file_fails(tmp_path, old, new, message):
     with pytest.raises(DatasheetError, match=re.escape(message)):
@@ -247,3 +248,32 @@ def test_only_the_mutex_datasheet_has_a_metastability_section():
     assert "two requests that rise together are its main case" in text
     assert "Such a step is not a legal handshake" not in text
     assert "report \"mutex_1 against the kit's NAND mutex\"" in text
+
+
+def test_a_tau_run_of_other_corners_fails():
+    tau = read_tau(TAU, CORNERS)
+    tau["rows"] = tau["rows"][::-1]
+    with pytest.raises(DatasheetError, match="the tau run gives corners fast_1p32V_m40C"):
+        mutex_text(tau=tau)
+
+
+def test_arcs_are_given_once_a_timing_group():
+    found = results("c2asym_1")
+    text = " ".join(render_datasheet(cell("c2asym_1"), found, checks(), 16.33, 4.32, "0123456789ab").split())
+    (fall,) = [arc for arc in found[0]["arcs"] if (arc["pin"], arc["edge"]) == ("B", "fall")]
+    for group in fall["groups"]:
+        delay = group["delay"][SLEWS.index(POINT_SLEW)][LOADS.index(POINT_LOAD)]
+        assert f"B fall to Q fall when {group['when']} {delay * 1e12:.1f}" in text
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda arc: arc.pop("groups"), "has no timing groups"),
+    (lambda arc: arc["groups"].pop(), "groups differ from typ_1p20V_25C's"),
+    (lambda arc: arc["groups"][0].update(when="A"), "groups differ from typ_1p20V_25C's"),
+])
+def test_groups_that_differ_between_corners_fail(change, message):
+    found = results("c2asym_1")
+    (fall,) = [arc for arc in found[2]["arcs"] if (arc["pin"], arc["edge"]) == ("B", "fall")]
+    change(fall)
+    with pytest.raises(DatasheetError, match=re.escape(message)):
+        render_datasheet(cell("c2asym_1"), found, checks(), 16.33, 4.32, "0123456789ab")

@@ -38,7 +38,7 @@ def test_arcs_match_the_expected_list(name):
     found = function(name)
     arcs = [
         {"pin": arc.pin, "edge": arc.edge, "output_pin": arc.output_pin, "output": arc.output, "type": arc.kind,
-         "sense": arc.sense, "when": found.when(arc)}
+         "sense": arc.sense, "when": [when for when, _ in found.groups(arc)]}
         for arc in found.arcs()
     ]
     only = next(iter(outputs(CASES[name])[1]))
@@ -203,25 +203,51 @@ def test_expressions():
 
 
 @pytest.mark.parametrize("name", sorted(CASES))
-def test_a_when_holds_on_the_measured_side_states_only(name):
-    # side states that no settled state reaches stay out as well; clear and preset arcs are
-    # unconditional
+def test_a_when_holds_on_its_own_side_states_only(name):
+    # the groups of an arc split its side states, and side states that no settled state reaches
+    # stay out as well
     found = function(name)
     for arc in found.arcs():
-        if arc.kind != "combinational":
-            assert found.when(arc) == ""
-            continue
         names = found.others(arc.pin)
-        when = found.when(arc)
-        for side in product((0, 1), repeat=len(names)):
-            holds = not when or truth(when, dict(zip(names, side)))
-            assert bool(holds) == (side in arc.sides), (arc, when, side)
+        groups = found.groups(arc)
+        assert sorted(side for _, sides in groups for side in sides) == sorted(arc.sides)
+        for when, sides in groups:
+            for side in product((0, 1), repeat=len(names)):
+                holds = not when or truth(when, dict(zip(names, side)))
+                assert bool(holds) == (side in sides), (arc, when, side)
+
+
+@pytest.mark.parametrize("name", sorted(CASES))
+def test_a_known_side_state_selects_groups_that_hold_each_edge_it_makes(name):
+    # OpenSTA drops a group without a condition once a conditional one on the same pins is
+    # known true, so every group of a pin and output has a condition or none has
+    found = function(name)
+    for arc in found.arcs():
+        names = found.others(arc.pin)
+        pair = [other for other in found.arcs() if (other.pin, other.output_pin) == (arc.pin, arc.output_pin)]
+        whens = {when for other in pair for when, _ in found.groups(other)}
+        assert "" not in whens or whens == {""}, (arc, whens)
+        for side in arc.sides:
+            levels = dict(zip(names, side))
+            chosen = [(other, when) for other in pair for when, _ in found.groups(other)
+                      if not when or truth(when, levels)]
+            for other in pair:
+                if side in other.sides:
+                    assert [when for each, when in chosen if each == other], (other, side)
+            assert all(side in each.sides for each, _ in chosen), (side, chosen)
+
+
+def test_a_clear_beside_a_combinational_arc_of_one_class_takes_its_condition():
+    # Q = A&RESET_B: RESET_B's rise and its clear both need A high, so both groups name it
+    found = Function(["A", "RESET_B"], rows(["- L : - : L", "H H : - : H", "L H : - : L"]), "gate", ("RESET_B",))
+    groups = {(arc.edge, arc.kind): found.groups(arc) for arc in found.arcs() if arc.pin == "RESET_B"}
+    assert groups == {("rise", "combinational"): [("A", ((1,),))], ("fall", "clear"): [("A", ((1,),))]}
 
 
 def test_c2r_1_falls_name_the_idle_reset():
     found = function("c2r_1")
-    falls = {arc.pin: found.when(arc) for arc in found.arcs() if arc.edge == "fall" and arc.kind == "combinational"}
-    assert falls == {"A": "!B&RESET_B", "B": "!A&RESET_B"}
+    falls = {arc.pin: found.groups(arc) for arc in found.arcs() if arc.edge == "fall" and arc.kind == "combinational"}
+    assert falls == {"A": [("!B&RESET_B", ((0, 1),))], "B": [("!A&RESET_B", ((0, 1),))]}
 
 
 def test_sdf_conditions():
@@ -258,8 +284,10 @@ def test_c2r_1_description_gives_the_case_table():
     assert description.resets == tuple(CASES["c2r_1"]["resets"])
     found = Function(description.inputs, description.table, "c2r_1", description.resets)
     (clear,) = [arc for arc in found.arcs() if arc.kind == "clear"]
-    # a clear arc stays unconditional, though with A and B low the output is low already
-    assert (clear.pin, clear.edge, clear.output, found.when(clear)) == ("RESET_B", "fall", "fall", "")
+    # the clear arc takes the conditions of the combinational rise beside it, A&B, and the rest of
+    # the states in which Q is high; with A and B low the output is low already
+    assert (clear.pin, clear.edge, clear.output) == ("RESET_B", "fall", "fall")
+    assert found.groups(clear) == [("(!A&B) | (A&!B)", ((0, 1), (1, 0))), ("A&B", ((1, 1),))]
 
 
 def test_a_reset_presets_an_inverted_output():

@@ -36,16 +36,22 @@ def description(name):
 
 
 def fabricated(described, delay=100e-12):
-    # a result with distinct, known numbers: delay grows with slew and load, energy 10 fJ
+    # a result with distinct, known numbers: delay grows with slew and load, by 0.5 ps more in each
+    # further group of an arc, energy 10 fJ
     function = function_of(described)
     arcs = []
     for k, arc in enumerate(function.arcs()):
-        table = [[delay + k * 1e-12 + slew * 1e-10 + load * 1e-9 for load in LOADS] for slew in SLEWS]
+        groups = []
+        for g, (when, sides) in enumerate(function.groups(arc)):
+            table = [[delay + k * 1e-12 + g * 0.5e-12 + slew * 1e-10 + load * 1e-9 for load in LOADS]
+                     for slew in SLEWS]
+            groups.append({"when": when, "sides": [list(side) for side in sides], "delay": table,
+                           "slew": [[value / 2 for value in row] for row in table]})
+        worst = groups[-1]
         arcs.append({"pin": arc.pin, "edge": arc.edge, "output": arc.output_pin, "output_edge": arc.output,
-                     "kind": arc.kind, "when": function.when(arc), "sense": arc.sense,
-                     "index_1": list(SLEWS), "index_2": list(LOADS), "delay": table,
-                     "slew": [[value / 2 for value in row] for row in table],
-                     "energy": [[10e-15] * len(LOADS) for _ in SLEWS]})
+                     "kind": arc.kind, "sense": arc.sense, "sides": [list(side) for side in arc.sides],
+                     "index_1": list(SLEWS), "index_2": list(LOADS), "delay": worst["delay"],
+                     "slew": worst["slew"], "energy": [[10e-15] * len(LOADS) for _ in SLEWS], "groups": groups})
     lones = [{"pin": lone.pin, "edge": lone.edge, "when": function.state_of(lone, side),
               "index_1": list(SLEWS), "energy": [-1e-15 if lone.edge == "rise" else 1.5e-15] * len(SLEWS)}
              for lone in function.lones() for side in lone.sides]
@@ -60,9 +66,12 @@ def fabricated(described, delay=100e-12):
 
 def reindexed(arc, slews, loads, k=0):
     # an arc's tables on other indexes, by the same formula as fabricated()
-    table = [[100e-12 + k * 1e-12 + slew * 1e-10 + load * 1e-9 for load in loads] for slew in slews]
-    arc.update(index_1=list(slews), index_2=list(loads), delay=table,
-               slew=[[value / 2 for value in row] for row in table],
+    for g, group in enumerate(arc["groups"]):
+        table = [[100e-12 + k * 1e-12 + g * 0.5e-12 + slew * 1e-10 + load * 1e-9 for load in loads]
+                 for slew in slews]
+        group.update(delay=table, slew=[[value / 2 for value in row] for row in table])
+    worst = arc["groups"][-1]
+    arc.update(index_1=list(slews), index_2=list(loads), delay=worst["delay"], slew=worst["slew"],
                energy=[[10e-15] * len(loads) for _ in slews])
 
 
@@ -91,7 +100,7 @@ def groups(found, output):
                 arcs.append({"pin": unquote(timing["related_pin"]), "output": name[5:],
                              "type": str(timing["timing_type"]), "sense": str(timing["timing_sense"]),
                              "when": unquote(timing.get("when") or "")})
-    return sorted(arcs, key=lambda arc: (arc["pin"], arc["output"]))
+    return sorted(arcs, key=lambda arc: (arc["pin"], arc["output"], arc["when"]))
 
 
 @pytest.mark.parametrize("name", sorted(CASES))
@@ -101,9 +110,9 @@ def test_arcs_in_the_liberty_follow_the_statetable(name):
     found = read(text, name)
     for output in described.outputs:
         expected = sorted(({"pin": arc["pin"], "output": arc["output"], "type": arc["type"], "sense": arc["sense"],
-                            "when": arc["when"]} for arc in CASES[name]["arcs"]
+                            "when": when} for arc in CASES[name]["arcs"] for when in arc["when"]
                            if arc.get("output_pin", output) == output),
-                          key=lambda arc: (arc["pin"], arc["output"]))
+                          key=lambda arc: (arc["pin"], arc["output"], arc["when"]))
         assert groups(found, output) == expected
 
 
@@ -140,6 +149,79 @@ def test_two_timings_under_one_condition_fail():
     result = fabricated(described)
     result["arcs"].append(dict(result["arcs"][0]))
     with pytest.raises(LibertyError, match="two cell_rise"):
+        render_liberty(described, result, 1.0, {"Q": 0.3})
+
+
+def b_groups(text):
+    pin = [group for group in read(text, "c2asym_1").get_groups("pin") if group.args[0] == "Q"][0]
+    return {unquote(timing.get("when") or ""): timing for timing in pin.get_groups("timing")
+            if unquote(timing["related_pin"]) == "B"}
+
+
+def test_each_condition_holds_every_edge_of_its_side_states():
+    # c2asym_1's B falls Q in either state of A and raises it only with A high: the A group takes
+    # both edges, !A the fall alone, each table from its own side state
+    described = description("c2asym_1")
+    result = fabricated(described)
+    found = b_groups(render_corners(described, [result], 1.0)[0])
+    assert sorted(found) == ["!A", "A"]
+    assert sorted(group.group_name for group in found["A"].groups) == \
+        ["cell_fall", "cell_rise", "fall_transition", "rise_transition"]
+    assert sorted(group.group_name for group in found["!A"].groups) == ["cell_fall", "fall_transition"]
+    assert [unquote(found[when]["sdf_cond"]) for when in ("A", "!A")] == ["A == 1'b1", "A == 1'b0"]
+    (fall,) = [arc for arc in result["arcs"] if (arc["pin"], arc["edge"]) == ("B", "fall")]
+    for when, timing in found.items():
+        (group,) = [group for group in fall["groups"] if group["when"] == when]
+        values = timing.get_groups("cell_fall")[0].get_array("values").tolist()
+        assert [value for row in values for value in row] == pytest.approx(
+            [v * 1e9 for row in group["delay"] for v in row], rel=1e-5)
+    assert fall["groups"][0]["delay"] != fall["groups"][1]["delay"]
+
+
+@pytest.mark.parametrize("first", ["", "A"])
+def test_a_group_without_a_condition_beside_a_conditional_one_fails(first):
+    # either order of the two groups on B to Q
+    described = description("c2asym_1")
+    result = fabricated(described)
+    (fall,) = [arc for arc in result["arcs"] if (arc["pin"], arc["edge"]) == ("B", "fall")]
+    whole = dict(fall["groups"][-1], when="")
+    (rise,) = [arc for arc in result["arcs"] if (arc["pin"], arc["edge"]) == ("B", "rise")]
+    fall["groups"] = [whole]
+    if first == "":
+        result["arcs"].remove(fall)
+        result["arcs"].insert(result["arcs"].index(rise), fall)
+    with pytest.raises(LibertyError, match="from B to Q has no condition beside groups that have one"):
+        render_liberty(described, result, 1.0, {"Q": 0.3})
+
+
+def test_groups_of_one_condition_each_pass_without_it():
+    # every group of a pin unconditional is no default arc: a lone unconditional B fall passes
+    described = description("c2asym_1")
+    result = fabricated(described)
+    result["arcs"] = [arc for arc in result["arcs"] if arc["pin"] != "B" or arc["edge"] == "fall"]
+    (fall,) = [arc for arc in result["arcs"] if arc["pin"] == "B"]
+    fall["groups"] = [dict(fall["groups"][-1], when="")]
+    text = render_liberty(described, result, 1.0, {"Q": 0.3})
+    assert sorted(b_groups(text)) == [""]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda arc: arc.pop("groups"), "has no timing groups"),
+    (lambda arc: arc.update(groups=[]), "has no timing groups"),
+    (lambda arc: arc["groups"][0].pop("when"), "has no condition"),
+    (lambda arc: arc["groups"][0].update(when=None), "has no condition"),
+    (lambda arc: arc["groups"][0].pop("delay"), "not 7 rows"),
+    (lambda arc: arc["groups"][0]["slew"].pop(), "not 7 rows"),
+    (lambda arc: arc["groups"][0]["delay"][2].pop(), f"has not {len(LOADS)} values"),
+    (lambda arc: arc["groups"][0]["delay"][0].__setitem__(0, math.nan), "not a finite number"),
+    (lambda arc: arc["groups"][0]["slew"][1].__setitem__(3, "0.2"), "not a finite number"),
+])
+def test_a_missing_or_garbled_group_fails(change, message):
+    described = description("c2asym_1")
+    result = fabricated(described)
+    (fall,) = [arc for arc in result["arcs"] if (arc["pin"], arc["edge"]) == ("B", "fall")]
+    change(fall)
+    with pytest.raises(LibertyError, match=message):
         render_liberty(described, result, 1.0, {"Q": 0.3})
 
 
@@ -182,25 +264,30 @@ def test_area_comes_from_the_lef(tmp_path):
 
 @pytest.mark.built
 @pytest.mark.parametrize("corner", CORNERS)
-def test_the_built_liberty_reads_back(corner):
-    path = ROOT / "build" / "views" / "lib" / corner / "c2_1.lib"
-    result = json.loads((ROOT / "build" / "char" / "c2_1" / corner / "result.json").read_text())
-    found = read(path.read_text(), "c2_1")
-    expected = sorted(({"pin": arc["pin"], "output": arc["output"], "type": arc["type"], "sense": arc["sense"],
-                        "when": arc["when"]} for arc in CASES["c2_1"]["arcs"]),
-                      key=lambda arc: (arc["pin"], arc["output"]))
-    assert groups(found, "Q") == expected
-    pin = [group for group in found.get_groups("pin") if group.args[0] == "Q"][0]
-    for timing in pin.get_groups("timing"):
-        table = timing.get_groups("cell_rise") or timing.get_groups("cell_fall")
-        arc = next(arc for arc in result["arcs"] if arc["pin"] == unquote(timing["related_pin"])
-                   and f"cell_{arc['output_edge']}" == table[0].group_name)
-        values = table[0].get_array("values").tolist()
-        assert [value for row in values for value in row] == pytest.approx(
-            [v * 1e9 for row in arc["delay"] for v in row], rel=1e-5)
+@pytest.mark.parametrize("name", ["c2_1", "c2r_1", "c2asym_1", "mutex_1"])
+def test_the_built_liberty_reads_back(name, corner):
+    path = ROOT / "build" / "views" / "lib" / corner / f"{name}.lib"
+    result = json.loads((ROOT / "build" / "char" / name / corner / "result.json").read_text())
+    found = read(path.read_text(), name)
+    described = cell(name)
+    for output in described.outputs:
+        expected = sorted(({"pin": arc["pin"], "output": arc["output"], "type": arc["type"], "sense": arc["sense"],
+                            "when": when} for arc in CASES[name]["arcs"] for when in arc["when"]
+                           if arc.get("output_pin", output) == output),
+                          key=lambda arc: (arc["pin"], arc["output"], arc["when"]))
+        assert groups(found, output) == expected
+        pin = [group for group in found.get_groups("pin") if group.args[0] == output][0]
+        for timing in pin.get_groups("timing"):
+            when = unquote(timing.get("when") or "")
+            for table in timing.get_groups("cell_rise") + timing.get_groups("cell_fall"):
+                arc = next(arc for arc in result["arcs"] if arc["pin"] == unquote(timing["related_pin"])
+                           and arc["output"] == output and f"cell_{arc['output_edge']}" == table.group_name)
+                (group,) = [group for group in arc["groups"] if group["when"] == when]
+                values = table.get_array("values").tolist()
+                assert [value for row in values for value in row] == pytest.approx(
+                    [v * 1e9 for row in group["delay"] for v in row], rel=1e-5)
     assert [unquote(group["when"]) for group in found.get_groups("leakage_power")] == \
         [state["when"] for state in result["leakage"]]
-    assert cell("c2_1").inputs == ("A", "B")
 
 
 def q_limit(text, name):

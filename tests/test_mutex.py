@@ -626,3 +626,50 @@ def test_read_takes_the_points_after_the_sweep_with_their_own_counts():
     run = mutex.read("\n".join(lines) + "\n", plan)
     assert run.energy is not None
     assert run.balance.skew == found.skew
+
+
+# the tau file that mutex_1's datasheet reads
+
+def kit_results(agreed=True, loads=()):
+    from plmuller.char.corners import corners
+    found = {}
+    for k, each in enumerate(corners()):
+        result = study_result((40 + 10 * k) * 1e-12, 20e-15)
+        result.corner = each
+        result.tau_second = (41 + 10 * k) * 1e-12
+        result.agreed = agreed
+        result.loads = loads
+        found[("mutex_1", each.name)] = result
+        found[("kit_mutex", each.name)] = study_result(20e-12, 8e-15)
+    return found
+
+
+def test_the_tau_file_reads_back_through_the_datasheet(tmp_path):
+    from plmuller.char.corners import corners
+    from plmuller.views.datasheet import read_tau
+    path = tmp_path / "kit.toml"
+    path.write_text(mutex.tau_file(kit_results(loads=(("G1", 10e-15),)), "0123456789ab"))
+    assert path.read_text().splitlines()[0] == "# written by python -m plmuller.study.mutex --kit"
+    names = [each.name for each in corners()]
+    tau = read_tau(path, names)
+    assert (tau["commit"], tau["loads"]) == ("0123456789ab", {"G1": pytest.approx(10.0)})
+    assert [row["tau_sweep_ps"] for row in tau["rows"]] == pytest.approx([40.0, 50.0, 60.0])
+    assert [row["tau_second_ps"] for row in tau["rows"]] == pytest.approx([41.0, 51.0, 61.0])
+    assert [row["points"] for row in tau["rows"]] == [10, 10, 10]
+
+
+def test_a_tau_file_without_agreement_or_a_corner_fails(tmp_path):
+    from plmuller.char.corners import corners
+    from plmuller.views.datasheet import DatasheetError, read_tau
+    path = tmp_path / "kit.toml"
+    path.write_text(mutex.tau_file(kit_results(agreed=False), "0123456789ab"))
+    with pytest.raises(DatasheetError, match="disagree"):
+        read_tau(path, [each.name for each in corners()])
+    found = kit_results()
+    found.pop(("mutex_1", "slow_1p08V_125C"))
+    with pytest.raises(MutexError, match="no tau at slow_1p08V_125C"):
+        mutex.tau_file(found, "0123456789ab")
+    found = kit_results()
+    found[("mutex_1", TYPICAL)].loads = (("G1", 10e-15),)
+    with pytest.raises(MutexError, match="different loads"):
+        mutex.tau_file(found, "0123456789ab")

@@ -154,11 +154,6 @@ library (plmuller_c2asym_1_fast_1p32V_m40C) {
             "0.0808514, 0.112543, 0.13843, 0.173564, 0.238133, 0.357747, 0.567746, 0.923897" \
           );
         }
-      }
-      timing () {
-        related_pin : "B";
-        timing_sense : positive_unate;
-        timing_type : combinational;
         cell_fall (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
@@ -183,6 +178,39 @@ library (plmuller_c2asym_1_fast_1p32V_m40C) {
             "0.0427943, 0.0583344, 0.0729816, 0.0951457, 0.13502, 0.206072, 0.328285, 0.534813", \
             "0.0599884, 0.0756403, 0.089451, 0.109321, 0.145599, 0.213019, 0.332868, 0.538124", \
             "0.0856309, 0.102131, 0.116288, 0.134934, 0.167407, 0.229189, 0.343927, 0.545618" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        sdf_cond : "A == 1'b0";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "!A";
+        cell_fall (TIMING_DELAY_7x8ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0708593, 0.0924084, 0.108495, 0.129055, 0.161784, 0.215774, 0.30518, 0.454003", \
+            "0.102768, 0.124184, 0.140369, 0.160979, 0.193781, 0.247909, 0.337696, 0.487003", \
+            "0.131446, 0.153902, 0.170259, 0.19095, 0.223782, 0.277928, 0.367773, 0.517294", \
+            "0.172986, 0.198402, 0.215894, 0.237177, 0.270274, 0.324377, 0.414111, 0.563605", \
+            "0.229839, 0.259761, 0.279312, 0.301808, 0.335467, 0.389735, 0.479499, 0.628812", \
+            "0.307502, 0.343232, 0.366228, 0.391305, 0.426618, 0.481415, 0.571113, 0.720445", \
+            "0.415445, 0.45835, 0.486346, 0.516127, 0.555614, 0.612934, 0.70375, 0.85386" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x8ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0196729, 0.0376811, 0.0554011, 0.0808905, 0.12421, 0.198105, 0.322374, 0.52993", \
+            "0.019919, 0.0377215, 0.0554563, 0.0809009, 0.124218, 0.198123, 0.322368, 0.529902", \
+            "0.0230256, 0.0394025, 0.056466, 0.0813992, 0.124374, 0.198172, 0.322317, 0.529794", \
+            "0.0295585, 0.0453948, 0.0611487, 0.0847764, 0.126426, 0.199094, 0.322637, 0.529772", \
+            "0.038751, 0.0551194, 0.0696436, 0.0914059, 0.130871, 0.201824, 0.324279, 0.530764", \
+            "0.0503509, 0.068586, 0.0827183, 0.102612, 0.139057, 0.206695, 0.326998, 0.532577", \
+            "0.0636142, 0.0851196, 0.100312, 0.119664, 0.153158, 0.216343, 0.332452, 0.535779" \
           );
         }
       }

@@ -278,8 +278,43 @@ library (plmuller_c2r_1_fast_1p32V_m40C) {
       }
       timing () {
         related_pin : "RESET_B";
+        sdf_cond : "(A == 1'b0 && B == 1'b1) || (A == 1'b1 && B == 1'b0)";
         timing_sense : positive_unate;
         timing_type : clear;
+        when : "(!A&B) | (A&!B)";
+        cell_fall (TIMING_DELAY_7x8ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0725179, 0.0919182, 0.106662, 0.125331, 0.15481, 0.203136, 0.282833, 0.415547", \
+            "0.104218, 0.123682, 0.138564, 0.157316, 0.186818, 0.235204, 0.315279, 0.448332", \
+            "0.133489, 0.153756, 0.168819, 0.187658, 0.2172, 0.265585, 0.345668, 0.478714", \
+            "0.176692, 0.199719, 0.215924, 0.235426, 0.265297, 0.313749, 0.393754, 0.526871", \
+            "0.237202, 0.264244, 0.28249, 0.30342, 0.33421, 0.383048, 0.463162, 0.596203", \
+            "0.322482, 0.354922, 0.376382, 0.399948, 0.432794, 0.482744, 0.563297, 0.69659", \
+            "0.447193, 0.486193, 0.512262, 0.540219, 0.577311, 0.630389, 0.712794, 0.847421" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x8ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0206783, 0.0365612, 0.0522416, 0.0745954, 0.112671, 0.17794, 0.288045, 0.472249", \
+            "0.0207756, 0.0366449, 0.0521619, 0.0745241, 0.112674, 0.177919, 0.288004, 0.472191", \
+            "0.0231337, 0.0378096, 0.0529262, 0.0749378, 0.112781, 0.177944, 0.288002, 0.472282", \
+            "0.0287019, 0.0431329, 0.0571472, 0.0778938, 0.11461, 0.178748, 0.28826, 0.472286", \
+            "0.0368064, 0.0515757, 0.0647438, 0.0840063, 0.118889, 0.181269, 0.289479, 0.47291", \
+            "0.0462203, 0.0627849, 0.0759305, 0.0939881, 0.12645, 0.186047, 0.292118, 0.474217", \
+            "0.0567461, 0.0760615, 0.0902424, 0.108097, 0.138487, 0.194716, 0.297247, 0.477195" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        sdf_cond : "A == 1'b1 && B == 1'b1";
+        timing_sense : positive_unate;
+        timing_type : clear;
+        when : "A&B";
         cell_fall (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
@@ -297,10 +332,10 @@ library (plmuller_c2r_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0206783, 0.0370356, 0.0536178, 0.0773389, 0.1169, 0.183229, 0.293907, 0.478367", \
-            "0.0207756, 0.0369783, 0.0536292, 0.077324, 0.116885, 0.18322, 0.293891, 0.478281", \
-            "0.0231337, 0.0383101, 0.0542292, 0.0775286, 0.116947, 0.183204, 0.293857, 0.478325", \
-            "0.0287019, 0.0433948, 0.0581909, 0.0804013, 0.118552, 0.18389, 0.294079, 0.478299", \
+            "0.0204028, 0.0370356, 0.0536178, 0.0773389, 0.1169, 0.183229, 0.293907, 0.478367", \
+            "0.0206171, 0.0369783, 0.0536292, 0.077324, 0.116885, 0.18322, 0.293891, 0.478281", \
+            "0.0226721, 0.0383101, 0.0542292, 0.0775286, 0.116947, 0.183204, 0.293857, 0.478325", \
+            "0.0286408, 0.0433948, 0.0581909, 0.0804013, 0.118552, 0.18389, 0.294079, 0.478299", \
             "0.0375996, 0.0521594, 0.0659398, 0.0867043, 0.123245, 0.186866, 0.295566, 0.479057", \
             "0.0503066, 0.0654475, 0.0787112, 0.0977655, 0.132029, 0.193412, 0.300291, 0.482343", \
             "0.0682105, 0.0849236, 0.0984673, 0.116737, 0.148812, 0.207053, 0.311016, 0.490881" \

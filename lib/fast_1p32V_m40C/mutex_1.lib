@@ -134,11 +134,39 @@ library (plmuller_mutex_1_fast_1p32V_m40C) {
             "0.0185446, 0.0473822, 0.0797553, 0.126111, 0.203452, 0.333162, 0.549524, 0.910119" \
           );
         }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.129246, 0.163625, 0.183531, 0.215888, 0.269775, 0.359475, 0.509305", \
+            "0.160896, 0.195282, 0.215166, 0.247546, 0.301531, 0.391507, 0.541705", \
+            "0.188933, 0.223333, 0.243221, 0.275596, 0.329571, 0.4195, 0.569513", \
+            "0.230192, 0.264642, 0.284535, 0.316913, 0.370899, 0.460956, 0.611332", \
+            "0.287149, 0.321628, 0.341552, 0.373919, 0.4279, 0.517862, 0.668094", \
+            "0.365144, 0.399825, 0.419738, 0.452123, 0.506095, 0.596015, 0.746047", \
+            "0.47373, 0.508747, 0.528674, 0.561059, 0.615019, 0.704886, 0.854712" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0140913, 0.0498456, 0.0759772, 0.120015, 0.194548, 0.31902, 0.526626", \
+            "0.0137759, 0.0497793, 0.0759261, 0.120057, 0.194504, 0.319042, 0.526675", \
+            "0.0138541, 0.0497568, 0.0759412, 0.120053, 0.194527, 0.319083, 0.526671", \
+            "0.0141475, 0.0498837, 0.0759349, 0.12006, 0.19452, 0.319088, 0.526733", \
+            "0.0143682, 0.0499452, 0.0760261, 0.120048, 0.194497, 0.319059, 0.526702", \
+            "0.0145705, 0.0499725, 0.0760501, 0.120101, 0.194565, 0.319038, 0.526544", \
+            "0.0153193, 0.0502132, 0.076173, 0.120151, 0.194562, 0.319039, 0.526753" \
+          );
+        }
       }
       timing () {
         related_pin : "R1";
+        sdf_cond : "R2 == 1'b1";
         timing_sense : positive_unate;
         timing_type : combinational;
+        when : "R2";
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
@@ -156,13 +184,13 @@ library (plmuller_mutex_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0140913, 0.0498456, 0.0762716, 0.12071, 0.19521, 0.319252, 0.526626", \
-            "0.0140718, 0.0497892, 0.0763587, 0.120665, 0.195224, 0.319315, 0.526675", \
-            "0.0140911, 0.0498022, 0.0763741, 0.120679, 0.195224, 0.319301, 0.526671", \
-            "0.0141475, 0.0498837, 0.0763084, 0.120694, 0.195192, 0.31931, 0.526733", \
-            "0.0145263, 0.0499452, 0.0762222, 0.120677, 0.195228, 0.319387, 0.526702", \
-            "0.0151148, 0.0499725, 0.0761797, 0.120627, 0.195269, 0.319564, 0.526544", \
-            "0.0159443, 0.0502252, 0.076173, 0.120617, 0.195228, 0.319749, 0.526827" \
+            "0.0138372, 0.0497179, 0.0762716, 0.12071, 0.19521, 0.319252, 0.52656", \
+            "0.0140718, 0.0497892, 0.0763587, 0.120665, 0.195224, 0.319315, 0.526653", \
+            "0.0140911, 0.0498022, 0.0763741, 0.120679, 0.195224, 0.319301, 0.526606", \
+            "0.0141458, 0.0498226, 0.0763084, 0.120694, 0.195192, 0.31931, 0.526627", \
+            "0.0145263, 0.0497935, 0.0762222, 0.120677, 0.195228, 0.319387, 0.52664", \
+            "0.0151148, 0.0499623, 0.0761797, 0.120627, 0.195269, 0.319564, 0.526526", \
+            "0.0159443, 0.0502252, 0.0761535, 0.120617, 0.195228, 0.319749, 0.526827" \
           );
         }
       }
@@ -315,11 +343,39 @@ library (plmuller_mutex_1_fast_1p32V_m40C) {
             "0.0180914, 0.0469751, 0.0792231, 0.125526, 0.202797, 0.33258, 0.54893, 0.909483" \
           );
         }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.119627, 0.154343, 0.17417, 0.206459, 0.260282, 0.350012, 0.499866", \
+            "0.151407, 0.186088, 0.205941, 0.238211, 0.29212, 0.381981, 0.531725", \
+            "0.178031, 0.212698, 0.232535, 0.264822, 0.318722, 0.408586, 0.558148", \
+            "0.215991, 0.250688, 0.27055, 0.30282, 0.35673, 0.446753, 0.596937", \
+            "0.268026, 0.302777, 0.322645, 0.354922, 0.408817, 0.498801, 0.64896", \
+            "0.339168, 0.37414, 0.394008, 0.426275, 0.480168, 0.570091, 0.720125", \
+            "0.438157, 0.473463, 0.493341, 0.52564, 0.57951, 0.669389, 0.81929" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0135614, 0.0493324, 0.0753171, 0.119254, 0.19364, 0.31812, 0.525757", \
+            "0.0138061, 0.0494402, 0.0753401, 0.119243, 0.193683, 0.318198, 0.525788", \
+            "0.0135687, 0.0493621, 0.0752903, 0.119261, 0.193684, 0.318198, 0.525744", \
+            "0.0138036, 0.0493409, 0.0753457, 0.119245, 0.193659, 0.318221, 0.525844", \
+            "0.0137891, 0.0494635, 0.0753414, 0.119264, 0.193654, 0.318168, 0.525796", \
+            "0.0142366, 0.0495552, 0.0754024, 0.119236, 0.19367, 0.318131, 0.525767", \
+            "0.0145131, 0.0496266, 0.0754501, 0.119303, 0.193664, 0.318184, 0.525846" \
+          );
+        }
       }
       timing () {
         related_pin : "R2";
+        sdf_cond : "R1 == 1'b1";
         timing_sense : positive_unate;
         timing_type : combinational;
+        when : "R1";
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
@@ -337,13 +393,13 @@ library (plmuller_mutex_1_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0138039, 0.0493324, 0.0753171, 0.119302, 0.193962, 0.318383, 0.525757", \
-            "0.0138061, 0.0494402, 0.0753401, 0.11932, 0.193943, 0.31839, 0.525788", \
-            "0.013755, 0.0493621, 0.0752903, 0.119308, 0.193962, 0.318377, 0.525744", \
-            "0.0139229, 0.0493409, 0.0753457, 0.119298, 0.193922, 0.318328, 0.525844", \
-            "0.0138507, 0.0494635, 0.0753414, 0.119264, 0.193905, 0.318505, 0.525796", \
-            "0.0145021, 0.0495552, 0.0754024, 0.119236, 0.193784, 0.318512, 0.525767", \
-            "0.0154111, 0.0496266, 0.0754501, 0.119303, 0.193664, 0.318514, 0.525846" \
+            "0.0138039, 0.0489176, 0.0749855, 0.119302, 0.193962, 0.318383, 0.525657", \
+            "0.0135412, 0.0488185, 0.0750027, 0.11932, 0.193943, 0.31839, 0.525525", \
+            "0.013755, 0.0488952, 0.0750245, 0.119308, 0.193962, 0.318377, 0.525605", \
+            "0.0139229, 0.0488377, 0.0749797, 0.119298, 0.193922, 0.318328, 0.525532", \
+            "0.0138507, 0.0489193, 0.0748867, 0.119248, 0.193905, 0.318505, 0.525667", \
+            "0.0145021, 0.0491496, 0.0748319, 0.119187, 0.193784, 0.318512, 0.525654", \
+            "0.0154111, 0.0496232, 0.074965, 0.119116, 0.193652, 0.318514, 0.525729" \
           );
         }
       }

@@ -154,11 +154,6 @@ library (plmuller_c2asym_1_slow_1p08V_125C) {
             "0.133167, 0.19429, 0.255032, 0.3506, 0.523844, 0.828823, 1.34651, 2.21354" \
           );
         }
-      }
-      timing () {
-        related_pin : "B";
-        timing_sense : positive_unate;
-        timing_type : combinational;
         cell_fall (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
@@ -183,6 +178,39 @@ library (plmuller_c2asym_1_slow_1p08V_125C) {
             "0.0652804, 0.103181, 0.144071, 0.204956, 0.309308, 0.487718, 0.787199, 1.28695", \
             "0.0950241, 0.129153, 0.165219, 0.220838, 0.319775, 0.493029, 0.789693, 1.28769", \
             "0.142868, 0.176789, 0.207569, 0.255403, 0.344847, 0.509791, 0.800136, 1.2939" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        sdf_cond : "A == 1'b0";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "!A";
+        cell_fall (TIMING_DELAY_7x8ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.174029, 0.226242, 0.265617, 0.316275, 0.397157, 0.531114, 0.755837, 1.12881", \
+            "0.208764, 0.260951, 0.300429, 0.351213, 0.432508, 0.567051, 0.79036, 1.16256", \
+            "0.2447, 0.296755, 0.336308, 0.38717, 0.468578, 0.603347, 0.827137, 1.1998", \
+            "0.317544, 0.369723, 0.409411, 0.460422, 0.541977, 0.676896, 0.900774, 1.27347", \
+            "0.443136, 0.500643, 0.541512, 0.592803, 0.674291, 0.809158, 1.03326, 1.40626", \
+            "0.620515, 0.69092, 0.736191, 0.78987, 0.872354, 1.00721, 1.23058, 1.60272", \
+            "0.859403, 0.950025, 1.00455, 1.06412, 1.14957, 1.28466, 1.50755, 1.87925" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x8ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0480867, 0.0910892, 0.134077, 0.1957, 0.30046, 0.478843, 0.778134, 1.27736", \
+            "0.0481144, 0.0910826, 0.134057, 0.195679, 0.300397, 0.478714, 0.778095, 1.27738", \
+            "0.048082, 0.0912109, 0.134073, 0.195689, 0.300446, 0.478813, 0.778102, 1.27733", \
+            "0.0491562, 0.0915992, 0.134294, 0.195758, 0.300462, 0.478814, 0.778097, 1.2774", \
+            "0.0633515, 0.100482, 0.139877, 0.198851, 0.301677, 0.47908, 0.778139, 1.27744", \
+            "0.0903252, 0.124978, 0.159807, 0.213669, 0.311316, 0.484006, 0.779981, 1.27794", \
+            "0.130633, 0.167708, 0.198375, 0.24487, 0.33281, 0.497189, 0.787903, 1.28278" \
           );
         }
       }

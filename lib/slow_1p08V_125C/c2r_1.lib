@@ -278,8 +278,43 @@ library (plmuller_c2r_1_slow_1p08V_125C) {
       }
       timing () {
         related_pin : "RESET_B";
+        sdf_cond : "(A == 1'b0 && B == 1'b1) || (A == 1'b1 && B == 1'b0)";
         timing_sense : positive_unate;
         timing_type : clear;
+        when : "(!A&B) | (A&!B)";
+        cell_fall (TIMING_DELAY_7x8ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.172358, 0.21874, 0.254329, 0.299978, 0.372328, 0.491801, 0.691116, 1.02207", \
+            "0.206938, 0.253613, 0.289397, 0.335095, 0.407742, 0.527522, 0.725916, 1.05598", \
+            "0.242436, 0.289094, 0.325036, 0.370849, 0.443595, 0.56351, 0.762301, 1.09293", \
+            "0.314456, 0.361326, 0.397412, 0.443365, 0.516213, 0.636223, 0.835021, 1.16559", \
+            "0.437994, 0.489819, 0.527189, 0.573691, 0.646615, 0.766568, 0.965466, 1.29631", \
+            "0.612673, 0.675981, 0.717953, 0.767216, 0.841657, 0.961884, 1.16047, 1.4907", \
+            "0.848821, 0.929901, 0.980628, 1.03612, 1.11463, 1.23641, 1.43509, 1.7652" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x8ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0490624, 0.086992, 0.124732, 0.17872, 0.270601, 0.427696, 0.692173, 1.13409", \
+            "0.0490813, 0.0869058, 0.124621, 0.178639, 0.270564, 0.42768, 0.692225, 1.13387", \
+            "0.049196, 0.0869723, 0.124604, 0.178573, 0.27053, 0.427597, 0.692221, 1.13401", \
+            "0.0502802, 0.0873409, 0.124742, 0.178566, 0.270485, 0.427617, 0.692202, 1.1338", \
+            "0.0628559, 0.0955175, 0.130165, 0.181707, 0.271847, 0.427938, 0.692208, 1.13393", \
+            "0.086338, 0.117199, 0.148211, 0.195424, 0.280681, 0.432419, 0.693854, 1.13448", \
+            "0.120533, 0.153377, 0.181523, 0.223259, 0.300778, 0.444897, 0.700489, 1.13804" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        sdf_cond : "A == 1'b1 && B == 1'b1";
+        timing_sense : positive_unate;
+        timing_type : clear;
+        when : "A&B";
         cell_fall (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
@@ -297,12 +332,12 @@ library (plmuller_c2r_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0490624, 0.0875167, 0.127531, 0.184863, 0.280914, 0.441239, 0.707228, 1.14955", \
-            "0.0490813, 0.0874631, 0.127453, 0.184793, 0.280879, 0.441234, 0.707179, 1.14975", \
-            "0.049196, 0.0875394, 0.127458, 0.184781, 0.280856, 0.441183, 0.707156, 1.14959", \
-            "0.0502802, 0.0877382, 0.127508, 0.184689, 0.280707, 0.441087, 0.70705, 1.14972", \
-            "0.0628559, 0.0955175, 0.132084, 0.187157, 0.281652, 0.441162, 0.707006, 1.14958", \
-            "0.086338, 0.117199, 0.149427, 0.20036, 0.290253, 0.445339, 0.708606, 1.15009", \
+            "0.0478879, 0.0875167, 0.127531, 0.184863, 0.280914, 0.441239, 0.707228, 1.14955", \
+            "0.0478817, 0.0874631, 0.127453, 0.184793, 0.280879, 0.441234, 0.707179, 1.14975", \
+            "0.0480274, 0.0875394, 0.127458, 0.184781, 0.280856, 0.441183, 0.707156, 1.14959", \
+            "0.0487362, 0.0877382, 0.127508, 0.184689, 0.280707, 0.441087, 0.70705, 1.14972", \
+            "0.0603833, 0.0950471, 0.132084, 0.187157, 0.281652, 0.441162, 0.707006, 1.14958", \
+            "0.0840554, 0.116145, 0.149427, 0.20036, 0.290253, 0.445339, 0.708606, 1.15009", \
             "0.121291, 0.153709, 0.183125, 0.22834, 0.311696, 0.460892, 0.718479, 1.15525" \
           );
         }

@@ -134,11 +134,39 @@ library (plmuller_mutex_1_slow_1p08V_125C) {
             "0.0408067, 0.113082, 0.192265, 0.304582, 0.491201, 0.804072, 1.32571, 2.19529" \
           );
         }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.326508, 0.410151, 0.459504, 0.539796, 0.673693, 0.898805, 1.27225", \
+            "0.36161, 0.445253, 0.494674, 0.575337, 0.709785, 0.933564, 1.30603", \
+            "0.397143, 0.480791, 0.530209, 0.610941, 0.7456, 0.969917, 1.34297", \
+            "0.468101, 0.551744, 0.601169, 0.681918, 0.8166, 1.04081, 1.41385", \
+            "0.590601, 0.674259, 0.723696, 0.804475, 0.939301, 1.16377, 1.53739", \
+            "0.766763, 0.850539, 0.899973, 0.980721, 1.11543, 1.33987, 1.71338", \
+            "1.00593, 1.08998, 1.1394, 1.22013, 1.35479, 1.5791, 1.95246" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0325672, 0.120072, 0.183453, 0.290018, 0.469631, 0.769416, 1.26889", \
+            "0.0325668, 0.120069, 0.183492, 0.289982, 0.469546, 0.769396, 1.26884", \
+            "0.0326496, 0.12006, 0.183453, 0.289986, 0.469621, 0.769416, 1.26893", \
+            "0.0326204, 0.120099, 0.183459, 0.289996, 0.469577, 0.769424, 1.26879", \
+            "0.0327334, 0.120125, 0.183494, 0.290046, 0.469619, 0.76928, 1.26885", \
+            "0.0330586, 0.120195, 0.183486, 0.290021, 0.469565, 0.76942, 1.2688", \
+            "0.0338107, 0.120351, 0.18362, 0.290085, 0.469618, 0.769246, 1.26903" \
+          );
+        }
       }
       timing () {
         related_pin : "R1";
+        sdf_cond : "R2 == 1'b1";
         timing_sense : positive_unate;
         timing_type : combinational;
+        when : "R2";
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
@@ -156,13 +184,13 @@ library (plmuller_mutex_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0325922, 0.120072, 0.184596, 0.291903, 0.471409, 0.769926, 1.26889", \
-            "0.0325931, 0.120069, 0.184564, 0.291872, 0.471491, 0.77007, 1.26889", \
-            "0.0326496, 0.12006, 0.184605, 0.29188, 0.471378, 0.769917, 1.26893", \
-            "0.0326204, 0.120099, 0.184635, 0.291896, 0.471449, 0.769961, 1.26889", \
-            "0.0327334, 0.120125, 0.184709, 0.291893, 0.471461, 0.770014, 1.26885", \
-            "0.0331926, 0.120195, 0.184547, 0.291888, 0.471531, 0.770155, 1.2688", \
-            "0.0342639, 0.120351, 0.184277, 0.291832, 0.471466, 0.770443, 1.26903" \
+            "0.0325922, 0.119944, 0.184596, 0.291903, 0.471409, 0.769926, 1.26876", \
+            "0.0325931, 0.119946, 0.184564, 0.291872, 0.471491, 0.77007, 1.26889", \
+            "0.0325746, 0.119946, 0.184605, 0.29188, 0.471378, 0.769917, 1.26878", \
+            "0.0325692, 0.11993, 0.184635, 0.291896, 0.471449, 0.769961, 1.26889", \
+            "0.0326237, 0.120019, 0.184709, 0.291893, 0.471461, 0.770014, 1.26877", \
+            "0.0331926, 0.120029, 0.184547, 0.291888, 0.471531, 0.770155, 1.26879", \
+            "0.0342639, 0.120097, 0.184277, 0.291832, 0.471466, 0.770443, 1.26891" \
           );
         }
       }
@@ -315,11 +343,39 @@ library (plmuller_mutex_1_slow_1p08V_125C) {
             "0.0399097, 0.111918, 0.190808, 0.302954, 0.489563, 0.802478, 1.32412, 2.19364" \
           );
         }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.29981, 0.384146, 0.433285, 0.513333, 0.647117, 0.872179, 1.24628", \
+            "0.33531, 0.419633, 0.468842, 0.549266, 0.6836, 0.907406, 1.28014", \
+            "0.371123, 0.45546, 0.504664, 0.585161, 0.719686, 0.944032, 1.31781", \
+            "0.44172, 0.526067, 0.575271, 0.655764, 0.790245, 1.0145, 1.38747", \
+            "0.557311, 0.641694, 0.690908, 0.771406, 0.905913, 1.13012, 1.50308", \
+            "0.719503, 0.80397, 0.853197, 0.933697, 1.06823, 1.29247, 1.6658", \
+            "0.936798, 1.02153, 1.07077, 1.15124, 1.28575, 1.50979, 1.883" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0317224, 0.118586, 0.181471, 0.287665, 0.46703, 0.766918, 1.26631", \
+            "0.0317454, 0.118588, 0.181473, 0.287686, 0.467158, 0.766936, 1.26646", \
+            "0.0317439, 0.118574, 0.18146, 0.287685, 0.467075, 0.766912, 1.26632", \
+            "0.0316846, 0.118553, 0.181455, 0.287686, 0.467153, 0.76694, 1.26641", \
+            "0.0317068, 0.118562, 0.181464, 0.287684, 0.467111, 0.766878, 1.26642", \
+            "0.0319339, 0.118631, 0.181484, 0.287647, 0.467112, 0.76681, 1.26629", \
+            "0.032368, 0.118742, 0.181539, 0.287665, 0.467145, 0.766906, 1.26656" \
+          );
+        }
       }
       timing () {
         related_pin : "R2";
+        sdf_cond : "R1 == 1'b1";
         timing_sense : positive_unate;
         timing_type : combinational;
+        when : "R1";
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
@@ -337,13 +393,13 @@ library (plmuller_mutex_1_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0317224, 0.118586, 0.181471, 0.287852, 0.467959, 0.767505, 1.26631", \
-            "0.0317454, 0.118588, 0.181473, 0.287895, 0.467877, 0.767633, 1.26646", \
-            "0.0317439, 0.118574, 0.18146, 0.28791, 0.467959, 0.767482, 1.26632", \
-            "0.0316846, 0.118553, 0.181455, 0.28795, 0.46795, 0.767525, 1.26641", \
-            "0.0317068, 0.118562, 0.181464, 0.287977, 0.46804, 0.767572, 1.26642", \
-            "0.0321123, 0.118631, 0.181484, 0.287849, 0.467914, 0.767664, 1.26629", \
-            "0.0331294, 0.118742, 0.181539, 0.287669, 0.467604, 0.767772, 1.26656" \
+            "0.0315802, 0.117038, 0.180318, 0.287852, 0.467959, 0.767505, 1.26598", \
+            "0.0315298, 0.117042, 0.180328, 0.287895, 0.467877, 0.767633, 1.26601", \
+            "0.0315425, 0.11703, 0.180329, 0.28791, 0.467959, 0.767482, 1.26597", \
+            "0.0316377, 0.117043, 0.180414, 0.28795, 0.46795, 0.767525, 1.26608", \
+            "0.0316657, 0.117039, 0.180469, 0.287977, 0.46804, 0.767572, 1.26602", \
+            "0.0321123, 0.11717, 0.180276, 0.287849, 0.467914, 0.767664, 1.2661", \
+            "0.0331294, 0.117499, 0.180019, 0.287669, 0.467604, 0.767772, 1.26608" \
           );
         }
       }

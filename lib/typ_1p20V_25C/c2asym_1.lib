@@ -166,11 +166,6 @@ library (plmuller_c2asym_1_typ_1p20V_25C) {
             "0.102697, 0.146555, 0.183409, 0.24013, 0.346603, 0.53987, 0.87316, 1.43385" \
           );
         }
-      }
-      timing () {
-        related_pin : "B";
-        timing_sense : positive_unate;
-        timing_type : combinational;
         cell_fall (TIMING_DELAY_8x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.2517, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
@@ -197,6 +192,41 @@ library (plmuller_c2asym_1_typ_1p20V_25C) {
             "0.0526536, 0.0747157, 0.0974978, 0.131923, 0.192383, 0.297682, 0.477267, 0.778586", \
             "0.0761101, 0.097677, 0.117599, 0.148188, 0.20409, 0.305479, 0.48209, 0.781477", \
             "0.110794, 0.133757, 0.152404, 0.178994, 0.22803, 0.321642, 0.492209, 0.788627" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        sdf_cond : "A == 1'b0";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "!A";
+        cell_fall (TIMING_DELAY_8x8ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.2517, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.109906, 0.142336, 0.166436, 0.197182, 0.246082, 0.326531, 0.460021, 0.684169", \
+            "0.143585, 0.175876, 0.200059, 0.230865, 0.279867, 0.360732, 0.494864, 0.718", \
+            "0.178045, 0.210357, 0.23462, 0.265501, 0.314567, 0.395517, 0.529778, 0.753064", \
+            "0.210875, 0.243767, 0.268136, 0.299084, 0.3482, 0.429189, 0.563492, 0.786906", \
+            "0.239458, 0.27405, 0.298784, 0.329794, 0.378894, 0.459881, 0.594254, 0.81784", \
+            "0.327198, 0.3681, 0.395053, 0.427304, 0.476947, 0.558015, 0.691943, 0.915291", \
+            "0.445808, 0.496481, 0.527829, 0.562791, 0.613796, 0.694976, 0.8289, 1.05208", \
+            "0.604406, 0.667578, 0.706258, 0.747015, 0.802056, 0.884597, 1.01821, 1.24079" \
+          );
+        }
+        fall_transition (TIMING_DELAY_8x8ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.2517, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0299505, 0.0561908, 0.0821042, 0.119209, 0.182202, 0.289757, 0.470571, 0.772343", \
+            "0.0300205, 0.0562266, 0.0821524, 0.11917, 0.182178, 0.289737, 0.470514, 0.772419", \
+            "0.0303466, 0.0564144, 0.0822436, 0.119212, 0.182216, 0.289736, 0.470451, 0.772402", \
+            "0.0329403, 0.0573893, 0.0827682, 0.119462, 0.182291, 0.289791, 0.470551, 0.772403", \
+            "0.0365958, 0.0601822, 0.08446, 0.120433, 0.182651, 0.289869, 0.47054, 0.772421", \
+            "0.0499884, 0.0722322, 0.0942102, 0.127683, 0.187314, 0.292153, 0.471339, 0.772525", \
+            "0.0696087, 0.0928053, 0.112574, 0.142276, 0.197391, 0.298381, 0.475147, 0.77477", \
+            "0.0946951, 0.122223, 0.141773, 0.168361, 0.217219, 0.310917, 0.481901, 0.779054" \
           );
         }
       }

@@ -278,8 +278,43 @@ library (plmuller_c2r_1_typ_1p20V_25C) {
       }
       timing () {
         related_pin : "RESET_B";
+        sdf_cond : "(A == 1'b0 && B == 1'b1) || (A == 1'b1 && B == 1'b0)";
         timing_sense : positive_unate;
         timing_type : clear;
+        when : "(!A&B) | (A&!B)";
+        cell_fall (TIMING_DELAY_7x8ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.111083, 0.140159, 0.162106, 0.189941, 0.233905, 0.305753, 0.424771, 0.623794", \
+            "0.144474, 0.17363, 0.195746, 0.223658, 0.267635, 0.339794, 0.459208, 0.657611", \
+            "0.178604, 0.207822, 0.230035, 0.258025, 0.302047, 0.374249, 0.493733, 0.69221", \
+            "0.239994, 0.271199, 0.293947, 0.322135, 0.366219, 0.438424, 0.557933, 0.756581", \
+            "0.328544, 0.365431, 0.390429, 0.420036, 0.464884, 0.53727, 0.656589, 0.855073", \
+            "0.449611, 0.495137, 0.524357, 0.556929, 0.60374, 0.6769, 0.796396, 0.994788", \
+            "0.614908, 0.671618, 0.707553, 0.745728, 0.797017, 0.872615, 0.992778, 1.19128" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x8ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0307953, 0.0541363, 0.0769856, 0.109439, 0.164751, 0.259541, 0.419451, 0.686939", \
+            "0.0309507, 0.0541565, 0.0768989, 0.109388, 0.164717, 0.259524, 0.419399, 0.686955", \
+            "0.0312962, 0.0542749, 0.0769093, 0.109362, 0.164679, 0.259495, 0.419347, 0.686968", \
+            "0.0365258, 0.0575507, 0.0789661, 0.110443, 0.165104, 0.259537, 0.419369, 0.686934", \
+            "0.0481384, 0.0680695, 0.0876974, 0.117096, 0.169358, 0.261653, 0.420128, 0.687084", \
+            "0.06474, 0.0855704, 0.10362, 0.130285, 0.178833, 0.267504, 0.423231, 0.688775", \
+            "0.0853154, 0.109678, 0.127929, 0.152434, 0.196354, 0.279124, 0.429784, 0.692285" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        sdf_cond : "A == 1'b1 && B == 1'b1";
+        timing_sense : positive_unate;
+        timing_type : clear;
+        when : "A&B";
         cell_fall (TIMING_DELAY_7x8ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
@@ -297,11 +332,11 @@ library (plmuller_c2r_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0307953, 0.0545079, 0.0786745, 0.113231, 0.171067, 0.267893, 0.428821, 0.69677", \
-            "0.0309507, 0.0544038, 0.0786235, 0.113172, 0.17106, 0.267885, 0.428812, 0.696723", \
-            "0.0312962, 0.0545387, 0.0786484, 0.113136, 0.171007, 0.267841, 0.42876, 0.696696", \
-            "0.0365258, 0.0575507, 0.0802902, 0.113987, 0.171246, 0.267771, 0.428658, 0.696667", \
-            "0.0481384, 0.0680695, 0.0887168, 0.120242, 0.175156, 0.269594, 0.429372, 0.696847", \
+            "0.0303737, 0.0545079, 0.0786745, 0.113231, 0.171067, 0.267893, 0.428821, 0.69677", \
+            "0.0302844, 0.0544038, 0.0786235, 0.113172, 0.17106, 0.267885, 0.428812, 0.696723", \
+            "0.0304411, 0.0545387, 0.0786484, 0.113136, 0.171007, 0.267841, 0.42876, 0.696696", \
+            "0.0355091, 0.057376, 0.0802902, 0.113987, 0.171246, 0.267771, 0.428658, 0.696667", \
+            "0.0471531, 0.0677751, 0.0887168, 0.120242, 0.175156, 0.269594, 0.429372, 0.696847", \
             "0.0654895, 0.0858766, 0.104806, 0.133502, 0.18528, 0.276737, 0.433521, 0.698904", \
             "0.0912588, 0.113668, 0.131615, 0.157363, 0.204525, 0.290975, 0.443686, 0.706283" \
           );

@@ -134,11 +134,39 @@ library (plmuller_mutex_1_typ_1p20V_25C) {
             "0.0264019, 0.0726647, 0.12383, 0.196439, 0.317256, 0.519798, 0.857431, 1.42037" \
           );
         }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.202196, 0.253648, 0.283419, 0.331787, 0.412143, 0.545923, 0.770909", \
+            "0.235933, 0.287367, 0.317143, 0.365576, 0.446326, 0.580777, 0.805266", \
+            "0.269655, 0.321087, 0.350861, 0.399286, 0.480054, 0.614474, 0.838985", \
+            "0.329477, 0.380938, 0.410712, 0.459131, 0.539836, 0.674035, 0.897327", \
+            "0.416556, 0.468064, 0.497846, 0.546277, 0.627054, 0.761616, 0.986194", \
+            "0.535084, 0.586716, 0.616513, 0.664945, 0.745706, 0.88017, 1.10433", \
+            "0.693685, 0.745621, 0.775438, 0.823884, 0.904613, 1.039, 1.263" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0206198, 0.0733626, 0.111441, 0.175626, 0.284087, 0.465212, 0.767286", \
+            "0.0205457, 0.0733638, 0.111421, 0.17561, 0.284079, 0.465264, 0.767255", \
+            "0.0205013, 0.0733467, 0.111438, 0.175643, 0.284043, 0.465223, 0.767267", \
+            "0.0206402, 0.0733663, 0.111451, 0.175632, 0.284086, 0.46516, 0.767353", \
+            "0.0207962, 0.0733492, 0.111477, 0.175638, 0.284054, 0.465284, 0.767257", \
+            "0.0211012, 0.0734809, 0.11153, 0.175663, 0.284088, 0.465163, 0.767329", \
+            "0.0218949, 0.0737365, 0.11161, 0.17574, 0.284104, 0.46525, 0.767275" \
+          );
+        }
       }
       timing () {
         related_pin : "R1";
+        sdf_cond : "R2 == 1'b1";
         timing_sense : positive_unate;
         timing_type : combinational;
+        when : "R2";
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
@@ -156,13 +184,13 @@ library (plmuller_mutex_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0206198, 0.0733626, 0.112095, 0.176798, 0.285221, 0.465719, 0.767286", \
-            "0.0205457, 0.0733638, 0.112064, 0.176775, 0.285252, 0.465647, 0.767255", \
-            "0.0205013, 0.0733467, 0.112095, 0.176814, 0.285272, 0.465689, 0.767267", \
-            "0.0206402, 0.0733663, 0.112159, 0.176803, 0.28525, 0.465695, 0.767353", \
-            "0.0208026, 0.0733492, 0.112059, 0.17677, 0.285271, 0.465762, 0.767267", \
-            "0.0214037, 0.0734809, 0.111909, 0.176748, 0.285283, 0.4659, 0.767329", \
-            "0.0224008, 0.0737365, 0.111758, 0.176689, 0.285317, 0.46615, 0.767275" \
+            "0.0205809, 0.0732602, 0.112095, 0.176798, 0.285221, 0.465719, 0.767253", \
+            "0.0204583, 0.0732543, 0.112064, 0.176775, 0.285252, 0.465647, 0.767147", \
+            "0.0204607, 0.07325, 0.112095, 0.176814, 0.285272, 0.465689, 0.767154", \
+            "0.0206024, 0.0732369, 0.112159, 0.176803, 0.28525, 0.465695, 0.767219", \
+            "0.0208026, 0.0732598, 0.112059, 0.17677, 0.285271, 0.465762, 0.767267", \
+            "0.0214037, 0.0732751, 0.111909, 0.176748, 0.285283, 0.4659, 0.767286", \
+            "0.0224008, 0.0735275, 0.111758, 0.176689, 0.285317, 0.46615, 0.767247" \
           );
         }
       }
@@ -315,11 +343,39 @@ library (plmuller_mutex_1_typ_1p20V_25C) {
             "0.0255844, 0.0719506, 0.122977, 0.195468, 0.316321, 0.518886, 0.856601, 1.41946" \
           );
         }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.186439, 0.238354, 0.268031, 0.316247, 0.39653, 0.530381, 0.756118", \
+            "0.220476, 0.272425, 0.3021, 0.350384, 0.431069, 0.565597, 0.788966", \
+            "0.2541, 0.30606, 0.335734, 0.384018, 0.464681, 0.598989, 0.822806", \
+            "0.310821, 0.362792, 0.392467, 0.440763, 0.521518, 0.656197, 0.881136", \
+            "0.390917, 0.442937, 0.472619, 0.520896, 0.601598, 0.736096, 0.960822", \
+            "0.498858, 0.55095, 0.580648, 0.628932, 0.709605, 0.844039, 1.06807", \
+            "0.642768, 0.695163, 0.724885, 0.773171, 0.853827, 0.988198, 1.21226" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0201006, 0.0724507, 0.110308, 0.17423, 0.282513, 0.463727, 0.765801", \
+            "0.0200634, 0.0725084, 0.110302, 0.174237, 0.282561, 0.46372, 0.765816", \
+            "0.0199948, 0.072542, 0.110294, 0.174218, 0.282567, 0.463639, 0.765816", \
+            "0.0200353, 0.072558, 0.110276, 0.174211, 0.282531, 0.463637, 0.765765", \
+            "0.0201413, 0.07257, 0.110287, 0.174226, 0.282585, 0.463749, 0.765729", \
+            "0.0203957, 0.0725475, 0.110347, 0.174226, 0.282561, 0.46362, 0.765875", \
+            "0.0207695, 0.0726696, 0.110402, 0.174263, 0.282601, 0.46373, 0.765653" \
+          );
+        }
       }
       timing () {
         related_pin : "R2";
+        sdf_cond : "R1 == 1'b1";
         timing_sense : positive_unate;
         timing_type : combinational;
+        when : "R1";
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
@@ -337,13 +393,13 @@ library (plmuller_mutex_1_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0201006, 0.0724507, 0.110308, 0.174346, 0.283061, 0.46416, 0.765801", \
-            "0.0200634, 0.0725084, 0.110302, 0.174382, 0.283079, 0.464081, 0.765816", \
-            "0.0199948, 0.072542, 0.110294, 0.174396, 0.283047, 0.464154, 0.765816", \
-            "0.0200441, 0.072558, 0.110276, 0.174398, 0.283123, 0.464145, 0.765765", \
-            "0.0202521, 0.07257, 0.110287, 0.174336, 0.283041, 0.464176, 0.765729", \
-            "0.0206889, 0.0725475, 0.110347, 0.17424, 0.282935, 0.464229, 0.765875", \
-            "0.0216009, 0.0726696, 0.110402, 0.174263, 0.282753, 0.464302, 0.765653" \
+            "0.0200187, 0.0716088, 0.109618, 0.174346, 0.283061, 0.46416, 0.765506", \
+            "0.0199376, 0.0716349, 0.109616, 0.174382, 0.283079, 0.464081, 0.765544", \
+            "0.0199202, 0.0716438, 0.109641, 0.174396, 0.283047, 0.464154, 0.765545", \
+            "0.0200441, 0.071619, 0.109696, 0.174398, 0.283123, 0.464145, 0.765478", \
+            "0.0202521, 0.071654, 0.109583, 0.174336, 0.283041, 0.464176, 0.765549", \
+            "0.0206889, 0.0718177, 0.109437, 0.17424, 0.282935, 0.464229, 0.765592", \
+            "0.0216009, 0.0721997, 0.109416, 0.174083, 0.282753, 0.464302, 0.765507" \
           );
         }
       }

@@ -255,14 +255,17 @@ def write(cell, corner, runs, measured, refinements, jobs, timing):
         if run.kind == "arc":
             refinement = refinements[(corner.name, run.name)]
             index_1, index_2 = refinement.index
-            tables = results.arc_tables(run, found, index_1, index_2)
             arc = run.subject
+            groups = function.groups(arc)
+            tables = results.arc_tables(run, found, index_1, index_2,
+                                        [[arc.sides.index(side) for side in sides] for _, sides in groups])
             arcs.append({
                 "pin": arc.pin, "edge": arc.edge, "output": arc.output_pin, "output_edge": arc.output,
-                "kind": arc.kind, "when": function.when(arc), "sense": arc.sense,
-                "sides": [list(side) for side in arc.sides],
+                "kind": arc.kind, "sense": arc.sense, "sides": [list(side) for side in arc.sides],
                 "index_1": list(index_1), "index_2": list(index_2),
                 "delay": tables["delay"], "slew": tables["slew"], "energy": tables["energy"],
+                "groups": [{"when": when, "sides": [list(side) for side in sides], **values}
+                           for (when, sides), values in zip(groups, tables["groups"])],
                 "steps": sorted({point.tmax for job in jobs if job.run.subject is arc for point in job.run.points}),
             })
             # an input edge that moves two outputs is counted once

@@ -113,25 +113,34 @@ def leakage(point, values, vdd, where):
     return {"total": supply + inputs, "vdd": supply}
 
 
-def arc_tables(run, measured, index_1, index_2):
-    # worst delay and slew over the side states, mean energy
+def arc_tables(run, measured, index_1, index_2, groups=()):
+    # worst delay and slew over the side states, mean energy; and for each group, given by the
+    # places of its side states in the arc's, the worst delay and slew over its own
     sides = len(run.subject.sides)
     found = {}
     for (slew, load, s), values in measured.items():
         found.setdefault((slew, load), {})[s] = values
-    table = {}
-    for name in ("delay", "slew", "energy"):
-        rows = []
+
+    def rows(name, chosen, pick):
+        table = []
         for slew in index_1:
             row = []
             for load in index_2:
                 point = found.get((slew, load), {})
                 if len(point) != sides:
                     raise CharError(f"{run.name}: no {name} at {slew} ns, {load} pF")
-                values = [point[s][name] for s in range(sides)]
-                row.append(sum(values) / sides if name == "energy" else max(values))
-            rows.append(row)
-        table[name] = rows
+                row.append(pick([point[s][name] for s in chosen]))
+            table.append(row)
+        return table
+
+    every = range(sides)
+    table = {name: rows(name, every, max) for name in ("delay", "slew")}
+    table["energy"] = rows("energy", every, lambda values: sum(values) / sides)
+    table["groups"] = []
+    for chosen in groups:
+        if not chosen or any(s not in every for s in chosen):
+            raise CharError(f"{run.name}: a group takes side states {list(chosen)} of {sides}")
+        table["groups"].append({name: rows(name, chosen, max) for name in ("delay", "slew")})
     return table
 
 

@@ -362,13 +362,18 @@ class Function:
     def others(self, pin):
         return tuple(name for name in self.inputs if name != pin)
 
-    def when(self, arc):
-        # name exactly the measured side states; an unreachable one would shorten the expression,
-        # but the tables hold nothing for it. a clear or preset arc stays unconditional, as the
-        # kit writes its resets, because the reset sets the level whatever the others are
-        if arc.kind != "combinational":
-            return ""
-        return expression(self.others(arc.pin), arc.sides)
+    def groups(self, arc):
+        # the Liberty timing groups that hold the arc, each (when, side states). The side states of
+        # a pin and output are classed by the edges that they let through, one condition a class,
+        # clear and preset arcs too, because OpenSTA takes an unconditional group beside conditional
+        # ones as their default and drops it once one of the conditions is known true
+        pair = [other for other in self.arcs() if (other.pin, other.output_pin) == (arc.pin, arc.output_pin)]
+        classes = {}
+        for side in sorted({side for other in pair for side in other.sides}):
+            edges = frozenset((other.edge, other.output, other.kind) for other in pair if side in other.sides)
+            classes.setdefault(edges, []).append(side)
+        return [(expression(self.others(arc.pin), sides), tuple(sides))
+                for edges, sides in classes.items() if (arc.edge, arc.output, arc.kind) in edges]
 
     def state_of(self, lone, side):
         # a Liberty condition naming one side state of a lone edge by the other inputs and the

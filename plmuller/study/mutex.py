@@ -647,6 +647,8 @@ class Result:
     energy: float = None
     agreed: bool = False
     reason: str = ""
+    # capacitors on the grants, F
+    loads: tuple = ()
 
     @property
     def balance(self):
@@ -674,7 +676,9 @@ def judge(subject, corner, run):
 
 
 def measure(subject, corner, plan, folder, header=None, program="ngspice"):
-    return judge(subject.name, corner, simulate(subject, corner, plan, folder, header, program))
+    result = judge(subject.name, corner, simulate(subject, corner, plan, folder, header, program))
+    result.loads = subject.loads
+    return result
 
 
 # mismatch samples that the bench draws itself
@@ -1063,6 +1067,28 @@ def write_study(results, seconds, made_at, path=BUILD / "mutex_1.rst"):
     return 0
 
 
+def tau_file(results, made_at):
+    # mutex_1's figures at each corner, which its datasheet reads
+    own = {corner: result for (name, corner), result in results.items() if name == CELL}
+    loads = {result.loads for result in own.values()}
+    if len(loads) != 1:
+        raise MutexError(f"the corners of {CELL} ran with different loads on the grants")
+    shown = ", ".join(f"{grant} = {load * 1e15:.6g}" for grant, load in loads.pop())
+    lines = [f"# written by {COMMAND} --kit", f'command = "{COMMAND} --kit"', f'commit = "{made_at}"',
+             f"grant_loads_ff = {{{shown}}}"]
+    for corner in corners():
+        result = own.get(corner.name)
+        if result is None or result.fit is None or result.tau_second is None:
+            raise MutexError(f"{CELL} has no tau at {corner.name}")
+        fit = result.fit
+        lines += ["", "[[corner]]", f'name = "{corner.name}"', f"step_ps = {result.run.step * 1e12:g}",
+                  f"balance_fs = {result.balance * 1e15:.4f}", f"tau_sweep_ps = {fit.tau * 1e12:.4f}",
+                  f"tau_second_ps = {result.tau_second * 1e12:.4f}", f"agree = {'true' if result.agreed else 'false'}",
+                  f"points = {fit.count}", f"residual_ps = {fit.residual * 1e12:.4f}",
+                  f"intercept_ps = {fit.intercept * 1e12:.4f}"]
+    return "\n".join(lines) + "\n"
+
+
 def write_kit(results, seconds, made_at, path=BUILD / "kit.rst"):
     from ..report import table
     from .sizing import prose
@@ -1084,9 +1110,10 @@ def write_kit(results, seconds, made_at, path=BUILD / "kit.rst"):
     ]) + "\n"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
+    path.with_suffix(".toml").write_text(tau_file(results, made_at))
     print(text)
-    print(f"wrote {path.relative_to(ROOT)}: {count} transients in {processes} ngspice processes, "
-          f"{cpu:.0f} s of CPU, {seconds:.0f} s")
+    print(f"wrote {path.relative_to(ROOT)} and {path.with_suffix('.toml').relative_to(ROOT)}: {count} transients in "
+          f"{processes} ngspice processes, {cpu:.0f} s of CPU, {seconds:.0f} s")
     return 0
 
 

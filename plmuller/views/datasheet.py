@@ -1,5 +1,7 @@
 import json
+import math
 import textwrap
+import tomllib
 from pathlib import Path
 
 from . import COMMAND, ViewError, environment
@@ -20,6 +22,10 @@ POINT_SLEW = 0.0966
 POINT_LOAD = 0.0234
 COUNTS = ("no", "one", "two", "three", "four", "five", "six", "seven", "eight")
 
+# the swept request-skew run whose tau a cell's datasheet gives, and the figures read from it
+TAU = {"mutex_1": ROOT / "doc" / "mutex_kit.toml"}
+TAU_FIGURES = ("step_ps", "balance_fs", "tau_sweep_ps", "tau_second_ps", "residual_ps", "intercept_ps")
+
 
 class DatasheetError(ViewError):
     pass
@@ -28,13 +34,14 @@ class DatasheetError(ViewError):
 ENVIRONMENT = environment(TEMPLATES, table=lambda rows, headers: table(headers, rows))
 
 
-def at(arc, name, slew=POINT_SLEW, load=POINT_LOAD):
+def at(arc, table, slew=POINT_SLEW, load=POINT_LOAD):
+    # a value of one of the arc's tables
     try:
         i = arc["index_1"].index(slew)
         j = arc["index_2"].index(load)
     except ValueError:
         raise DatasheetError(f"the {arc['pin']} {arc['edge']} tables lack {slew} ns, {load} pF") from None
-    return arc[name][i][j]
+    return table[i][j]
 
 
 def read(path):
@@ -44,9 +51,67 @@ def read(path):
         raise DatasheetError(f"cannot read {path}: {error}") from None
 
 
-def arc_name(arc):
-    when = f" when {arc['when']}" if arc["when"] else ""
-    return f"{arc['pin']} {arc['edge']} to {arc['output']} {arc['output_edge']}{when}"
+def arc_name(arc, when):
+    shown = f" when {when}" if when else ""
+    return f"{arc['pin']} {arc['edge']} to {arc['output']} {arc['output_edge']}{shown}"
+
+
+def groups_of(arc, result):
+    found = arc.get("groups")
+    if not isinstance(found, list) or not found or not all(isinstance(group, dict) for group in found):
+        raise DatasheetError(f"{result['corner']}: the {arc['pin']} {arc['edge']} arc has no timing groups")
+    return found
+
+
+def read_tau(path, names):
+    # the run's command, commit and loads on the grants, fF, and one row of figures a corner
+    try:
+        found = tomllib.loads(Path(path).read_text())
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise DatasheetError(f"cannot read the tau run {path}: {error}") from None
+    for key in ("command", "commit"):
+        if not isinstance(found.get(key), str) or not found[key]:
+            raise DatasheetError(f"{path} names no {key}")
+    loads = found.get("grant_loads_ff")
+    if not isinstance(loads, dict) or not all(positive(value) for value in loads.values()):
+        raise DatasheetError(f"{path}: grant_loads_ff is {loads!r}, not a table of loads in fF")
+    entries = found.get("corner", [])
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise DatasheetError(f"{path}: corner is {entries!r}, not a list of tables")
+    rows = {}
+    for entry in entries:
+        name = entry.get("name")
+        if name not in names:
+            raise DatasheetError(f"{path}: {name!r} is not one of the corners {', '.join(names)}")
+        if name in rows:
+            raise DatasheetError(f"{path} gives {name} twice")
+        if entry.get("agree") is not True:
+            raise DatasheetError(f"{path}: no tau at {name}: the sweep and the second method disagree")
+        for key in TAU_FIGURES:
+            if not positive(entry.get(key)) and not (key == "balance_fs" and finite(entry.get(key))):
+                raise DatasheetError(f"{path}: {name}: {key} is {entry.get(key)!r}, not a figure")
+        if isinstance(entry.get("points"), bool) or not isinstance(entry.get("points"), int) or entry["points"] < 2:
+            raise DatasheetError(f"{path}: {name}: points is {entry.get('points')!r}, not a count")
+        rows[name] = entry
+    for name in names:
+        if name not in rows:
+            raise DatasheetError(f"{path}: no tau at {name}")
+    return {"command": found["command"], "commit": found["commit"], "loads": loads,
+            "rows": [rows[name] for name in names]}
+
+
+def finite(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def positive(value):
+    return finite(value) and value > 0
+
+
+def loads_text(loads):
+    if not loads:
+        return "with no load on the grants"
+    return "with " + " and ".join(f"{grant} loaded by {load:g} fF" for grant, load in sorted(loads.items()))
 
 
 def sizing_title(name):
@@ -99,13 +164,17 @@ NOTES = {
             block's testbench runs with the SDF's delays and checks the grants at every change.
         """,
         "metastability": """
-            The metastability resolution constant tau, the balance skew and the exclusion level
-            are measured by signoff's mutex bench on the extracted netlist, with one grant
-            loaded by its load limit, into the spec rows mutex_1_tau and mutex_1_exclusive. The
-            report "mutex_1 against the kit's NAND mutex" gives tau by both methods with its
-            fit's intercept, residual and point count, the balance skew, the energy per grant and
-            the area at the three corners beside two cross-coupled sg13g2_nand2_1, and the report
-            "mutex_1 latch sizing" the latch widths that were swept.
+            The metastability resolution constant tau is the slope of the resolution time, from
+            the later request to the first grant, against -ln of the request skew, taken about
+            the balance skew at which the winner changes. The table gives it at each corner
+            beside tau by the second method, from the growth of the latch nodes' difference,
+            which must agree within 20%, and the fit's point count and residual. signoff's
+            mutex bench measures tau, the balance skew and the exclusion level again on the
+            extracted netlist, with one grant loaded by its load limit, into the spec rows
+            mutex_1_tau and mutex_1_exclusive. The report "mutex_1 against the kit's NAND mutex"
+            gives the same run's figures beside two cross-coupled sg13g2_nand2_1, with the
+            energy per grant and the area, and the report "mutex_1 latch sizing" the latch
+            widths that were swept.
         """,
     },
 }
@@ -115,18 +184,33 @@ def prose(text):
     return textwrap.fill(" ".join(text.split()), width=92, break_on_hyphens=False)
 
 
-def render_datasheet(cell, results, checks, area, width, revision):
+def render_datasheet(cell, results, checks, area, width, revision, tau=None):
+    # tau: read_tau's figures, which a cell of TAU needs
     names = [result["corner"] for result in results]
+    if cell.name in TAU and tau is None:
+        raise DatasheetError(f"{cell.name}'s datasheet needs tau at each corner from a swept request-skew run")
+    if tau is not None and [row["name"] for row in tau["rows"]] != names:
+        raise DatasheetError(f"the tau run gives corners {', '.join(row['name'] for row in tau['rows'])}, "
+                             f"not {', '.join(names)}")
+    taus = [] if tau is None else [[row["name"], f"{row['tau_sweep_ps']:.2f}", f"{row['tau_second_ps']:.2f}",
+                                    str(row["points"]), f"{row['residual_ps']:.2f}", f"{row['balance_fs']:.2f}"]
+                                   for row in tau["rows"]]
     typical = results[0]
     several = len(cell.outputs) > 1
     arcs = []
+    # a row a timing group, with the energy of its arc
     for k, arc in enumerate(typical["arcs"]):
-        row = [arc_name(arc)]
-        for result in results:
-            other = result["arcs"][k]
-            row += [f"{at(other, 'delay') * 1e12:.1f}", f"{at(other, 'slew') * 1e12:.1f}",
-                    f"{at(other, 'energy') * 1e15:.2f}"]
-        arcs.append(row)
+        for g, group in enumerate(groups_of(arc, typical)):
+            row = [arc_name(arc, group.get("when"))]
+            for result in results:
+                other = result["arcs"][k]
+                part = groups_of(other, result)
+                if len(part) != len(groups_of(arc, typical)) or part[g].get("when") != group.get("when"):
+                    raise DatasheetError(f"{result['corner']}: the {arc['pin']} {arc['edge']} arc's groups "
+                                         f"differ from {typical['corner']}'s")
+                row += [f"{at(other, part[g]['delay']) * 1e12:.1f}", f"{at(other, part[g]['slew']) * 1e12:.1f}",
+                        f"{at(other, other['energy']) * 1e15:.2f}"]
+            arcs.append(row)
     arc_headers = ["arc"] + [f"{short} {kind}" for short in ("typ", "slow", "fast")[:len(names)]
                              for kind in ("ps", "slew ps", "fJ")]
 
@@ -205,6 +289,7 @@ def render_datasheet(cell, results, checks, area, width, revision):
         several=several, limit_rows=limit_rows, shared=len(set(conditions)) < len(conditions),
         bounded=bound_text, notes={key: prose(text) for key, text in NOTES.get(cell.name, {}).items()},
         moving=COUNTS[moving] if moving < len(COUNTS) else str(moving),
+        tau=tau, taus=taus, tau_loads=loads_text(tau["loads"]) if tau else "",
     )
 
 
@@ -226,7 +311,8 @@ def write_datasheet(cell, build):
         revision = commit()
     except ReportError as error:
         raise DatasheetError(str(error)) from None
-    text = render_datasheet(cell, results, checks, round(width * height, 4), width, revision)
+    tau = read_tau(TAU[cell.name], [result["corner"] for result in results]) if cell.name in TAU else None
+    text = render_datasheet(cell, results, checks, round(width * height, 4), width, revision, tau)
     path = build / "views" / "doc" / "cells" / f"{cell.name}.rst"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)

@@ -110,24 +110,49 @@ def of_output(result, output):
 
 
 def timings(result, output):
+    # one timing group a pin, kind, condition and sense, from the arcs' groups
     found = []
     for arc in of_output(result, output):
-        key = (arc["pin"], arc["kind"], arc["when"], arc["sense"])
-        group = next((timing for timing in found if timing["key"] == key), None)
-        if group is None:
-            group = {"key": key, "pin": arc["pin"], "kind": arc["kind"], "when": arc["when"],
-                     "sdf_cond": sdf_condition(arc["when"]), "sense": arc["sense"], "tables": []}
-            found.append(group)
-        edge = arc["output_edge"]
-        for name, values in ((f"cell_{edge}", arc["delay"]), (f"{edge}_transition", arc["slew"])):
-            if any(table["name"] == name for table in group["tables"]):
-                raise LibertyError(f"two {name} tables from {arc['pin']} to {output} under one condition")
-            group["tables"].append({"name": name, "index_1": arc["index_1"], "index_2": arc["index_2"],
-                                    "values": scaled(values, NS)})
+        where = f"{result['cell']} at {result['corner']}, {arc['pin']} {arc['edge']} to {output}"
+        parts = arc.get("groups")
+        if not isinstance(parts, list) or not parts:
+            raise LibertyError(f"{where} has no timing groups")
+        for part in parts:
+            if not isinstance(part, dict) or not isinstance(part.get("when"), str):
+                raise LibertyError(f"{where}: a timing group has no condition")
+            key = (arc["pin"], arc["kind"], part["when"], arc["sense"])
+            group = next((timing for timing in found if timing["key"] == key), None)
+            if group is None:
+                group = {"key": key, "pin": arc["pin"], "kind": arc["kind"], "when": part["when"],
+                         "sdf_cond": sdf_condition(part["when"]), "sense": arc["sense"], "tables": []}
+                found.append(group)
+            edge = arc["output_edge"]
+            for name, values in ((f"cell_{edge}", part.get("delay")), (f"{edge}_transition", part.get("slew"))):
+                if any(table["name"] == name for table in group["tables"]):
+                    raise LibertyError(f"two {name} tables from {arc['pin']} to {output} under one condition")
+                group["tables"].append({"name": name, "index_1": arc["index_1"], "index_2": arc["index_2"],
+                                        "values": scaled(shaped(arc, values, f"{where} when {part['when']}"), NS)})
+    # a group without a condition beside conditional ones is OpenSTA's default arc, which it
+    # drops once one of the conditions is known true
+    for pin in sorted({group["pin"] for group in found}):
+        conditions = {group["when"] for group in found if group["pin"] == pin}
+        if "" in conditions and len(conditions) > 1:
+            raise LibertyError(f"{result['cell']}: a timing group from {pin} to {output} has no condition "
+                               f"beside groups that have one")
     order = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
     for group in found:
         group["tables"].sort(key=lambda table: order.index(table["name"]))
     return found
+
+
+def shaped(arc, values, where):
+    # a table of finite numbers, one row a point of index_1 and one column a point of index_2
+    if not isinstance(values, list) or len(values) != len(arc["index_1"]):
+        raise LibertyError(f"{where}: a table has not {len(arc['index_1'])} rows for index_1")
+    for row in values:
+        if not isinstance(row, list) or len(row) != len(arc["index_2"]):
+            raise LibertyError(f"{where}: a table row {row!r} has not {len(arc['index_2'])} values for index_2")
+    return [[finite(value, where, "a table") for value in row] for row in values]
 
 
 def output_powers(result, inputs, output):

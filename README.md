@@ -55,12 +55,17 @@ Cells still to come are listed in signoff/pending.
 | Liberty, one file per cell and corner | lib/CORNER/ | the characterisation of the extracted netlist |
 | drive floor report | doc/drive.rst | the drive bench on the extracted netlists |
 | Verilog, a sequential UDP with `specify` delays | verilog/ | the description and the typical Liberty |
-| datasheet | doc/cells/ | the characterisation, the Liberty and the energy hand check |
+| datasheet | doc/cells/ | the characterisation, the Liberty, the energy hand check and, for mutex_1, the swept request-skew run of the kit comparison |
 
 The characteriser (plmuller/char) simulates the netlist that `signoff extract` writes, with
 the kit's models, at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C. Each arc's sense and
-`when` are derived from the statetable and name exactly the side states that were measured,
-and tables use the kit's grids with lines added where a table bends sharply, each under a
+`when` are derived from the statetable and name exactly the side states that were measured.
+The side states of an input and output are split into classes by the edges that they let
+through, and each class is a timing group of its own with its own `when` and `sdf_cond`
+(c2asym_1's B to Q has one group when A, rising and falling, and one when !A, falling only).
+No group without a `when` stands beside conditional ones, because OpenSTA takes such a group
+as their default arc and drops it once a side input is known, as a tie cell makes it. Each
+group's tables are the slowest of its side states, and tables use the kit's grids with lines added where a table bends sharply, each under a
 template that lists its own indexes. Each output's max_capacitance is the load at which its
 transition at the largest input slew reaches 2.5074 ns, the least of the three corners, in
 every corner's file. The Verilog model is checked against the Liberty statetable in Icarus on
@@ -104,6 +109,11 @@ an intercept each, and needs 6 points. The second method starts the latch nodes 
 with both requests high and fits the growth of their difference from 1 to 50 mV. Tau is
 printed only where the two agree within 20%. Mismatch samples run at a 10 ps step and fit no
 tau.
+
+mutex_1's datasheet gives tau at each corner from the run of `python -m plmuller.study.mutex
+--kit` on the extracted netlist with no load on the grants, which writes doc/mutex_kit.toml
+beside its report, and names that run's commit. `make views` copies the file into doc/ and
+writes mutex_1's datasheet again from it.
 
     python -m plmuller.study.mutex --study   # latch widths on the schematic at three corners
     python -m plmuller.study.mutex --kit     # mutex_1 extracted against two sg13g2_nand2_1
