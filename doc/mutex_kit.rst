@@ -5,7 +5,7 @@ mutex_1 against the kit's NAND mutex
 
 mutex_1 on the netlist that ``signoff extract`` wrote from its layout, beside the kit's
 mutex, both with no load on the grants (signoff's exclusion bench loads one grant of mutex_1
-with its load limit). Every figure was made at commit 9e75f9a96c14.
+with its load limit). Every figure was made at commit bb3927425848.
 
 The kit's mutex is two cross-coupled sg13g2_nand2_1 from the netlist that
 ``signoff extract`` wrote, each request on input A above the other NAND's output on B. It
@@ -26,7 +26,7 @@ operating point with both requests high and fits the growth of their difference 
 mV. The two must agree within 20%. The energy per grant is the energy drawn from VDD over
 one cycle of request 1 alone (request, grant, a hold of 100 ps, release) in a window of 1.5
 ns. The overlap is the lower grant's highest level over the exclusion skews, in % of VDD.
-The run took 798 transients in 6 processes, 8.2 CPU-minutes and 3.4 minutes of wall time.
+The run took 798 transients in 6 processes, 4.9 CPU-minutes and 2.0 minutes of wall time.
 
 =========  ===============  ==========  ============  =============  =====  =================  ===========  ==========  =========  =========  ========
 netlist    corner           balance fs  tau sweep ps  tau second ps  agree  intercept at 1 ps  residual ps  fit points  overlap %  energy fJ  area um2
