@@ -1,10 +1,10 @@
-.. written by python -m plmuller.views c2_1 at commit 3640fb57c8fc
+.. written by python -m plmuller.views c2_1 at commit c5bebf053385
 
 c2_1
 ====
 
 c2_1 is a two-input Muller C-element, static majority gate. Every figure on this page was made by ``python -m plmuller.views c2_1``
-at commit 3640fb57c8fc, from the netlist that ``signoff extract`` wrote for the cell's layout,
+at commit c5bebf053385, from the netlist that ``signoff extract`` wrote for the cell's layout,
 with the kit's transistor models at each corner.
 
 Function
@@ -89,7 +89,10 @@ Timing and energy
 Figures are given at an input slew of 0.0966 ns and a load of 0.0234 pF, the point that
 the Verilog model's delays and the energy hand check also use. Delay runs from the input at 50%
 to the output at 50%, and the output slew from 20% to 80%. Energy is the internal energy of the
-arc, from the supply less leakage and less the load's C VDD^2 when the output rises.
+arc, from the supply less leakage and less the load's C VDD^2 when the output rises. An arc is
+given once for each condition of the Liberty timing groups that hold it, with the delay and
+slew of the slowest side state that the condition allows, and the energy of the arc over all
+its side states.
 
 ========================  ======  ===========  ======  =======  ============  =======  =======  ============  =======
 arc                       typ ps  typ slew ps  typ fJ  slow ps  slow slew ps  slow fJ  fast ps  fast slew ps  fast fJ
@@ -195,7 +198,7 @@ Runs, simulated points, CPU time and the pinned largest time step, for each corn
 ===============  ====  ======  =====  ============
 corner           runs  points  CPU s  step ps
 ===============  ====  ======  =====  ============
-typ_1p20V_25C    17    307     39.6   6 to 31.0454
-slow_1p08V_125C  17    311     39.7   6 to 40
-fast_1p32V_m40C  18    312     37.7   6 to 21.2844
+typ_1p20V_25C    17    307     32.6   6 to 31.0454
+slow_1p08V_125C  17    311     32.6   6 to 40
+fast_1p32V_m40C  18    312     31.6   6 to 21.2844
 ===============  ====  ======  =====  ============

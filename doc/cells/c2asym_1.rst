@@ -1,10 +1,10 @@
-.. written by python -m plmuller.views c2asym_1 at commit 3640fb57c8fc
+.. written by python -m plmuller.views c2asym_1 at commit c5bebf053385
 
 c2asym_1
 ========
 
 c2asym_1 is a two-input asymmetric Muller C-element, A the plus input. Every figure on this page was made by ``python -m plmuller.views c2asym_1``
-at commit 3640fb57c8fc, from the netlist that ``signoff extract`` wrote for the cell's layout,
+at commit c5bebf053385, from the netlist that ``signoff extract`` wrote for the cell's layout,
 with the kit's transistor models at each corner.
 
 Function
@@ -76,21 +76,27 @@ MN3     sg13_lv_nmos  Q      s     VSS     0.86  0.13
 MP3     sg13_lv_pmos  Q      s     VDD     0.95  0.13
 ======  ============  =====  ====  ======  ====  ====
 
+The sizes come from the sizing run of the report "c2asym_1 sizing study".
+
 Timing and energy
 -----------------
 
 Figures are given at an input slew of 0.0966 ns and a load of 0.0234 pF, the point that
 the Verilog model's delays and the energy hand check also use. Delay runs from the input at 50%
 to the output at 50%, and the output slew from 20% to 80%. Energy is the internal energy of the
-arc, from the supply less leakage and less the load's C VDD^2 when the output rises.
+arc, from the supply less leakage and less the load's C VDD^2 when the output rises. An arc is
+given once for each condition of the Liberty timing groups that hold it, with the delay and
+slew of the slowest side state that the condition allows, and the energy of the arc over all
+its side states.
 
-=======================  ======  ===========  ======  =======  ============  =======  =======  ============  =======
-arc                      typ ps  typ slew ps  typ fJ  slow ps  slow slew ps  slow fJ  fast ps  fast slew ps  fast fJ
-=======================  ======  ===========  ======  =======  ============  =======  =======  ============  =======
-A rise to Q rise when B  222.0   135.2        6.03    340.3    210.9         4.89     155.5    87.9          7.36
-B rise to Q rise when A  234.5   135.2        6.19    364.4    210.9         5.05     161.1    87.9          7.49
-B fall to Q fall         202.9   84.9         9.29    304.6    138.3         7.50     142.5    57.4          11.39
-=======================  ======  ===========  ======  =======  ============  =======  =======  ============  =======
+========================  ======  ===========  ======  =======  ============  =======  =======  ============  =======
+arc                       typ ps  typ slew ps  typ fJ  slow ps  slow slew ps  slow fJ  fast ps  fast slew ps  fast fJ
+========================  ======  ===========  ======  =======  ============  =======  =======  ============  =======
+A rise to Q rise when B   222.0   135.2        6.03    340.3    210.9         4.89     155.5    87.9          7.36
+B rise to Q rise when A   234.5   135.2        6.19    364.4    210.9         5.05     161.1    87.9          7.49
+B fall to Q fall when !A  200.1   82.2         9.29    300.4    134.1         7.50     140.4    55.5          11.39
+B fall to Q fall when A   202.9   84.9         9.29    304.6    138.3         7.50     142.5    57.4          11.39
+========================  ======  ===========  ======  =======  ============  =======  =======  ============  =======
 
 An input edge that leaves the output alone still moves charge. Its energy in fJ, at the same
 input slew, is given below, and it can be negative where a rising input pushes charge into VDD
@@ -183,7 +189,7 @@ Runs, simulated points, CPU time and the pinned largest time step, for each corn
 ===============  ====  ======  =====  ============
 corner           runs  points  CPU s  step ps
 ===============  ====  ======  =====  ============
-typ_1p20V_25C    15    323     31.5   6 to 30.8885
-slow_1p08V_125C  15    305     28.1   6 to 40
-fast_1p32V_m40C  15    305     27.3   6 to 21.1938
+typ_1p20V_25C    15    323     24.8   6 to 30.8885
+slow_1p08V_125C  15    305     24.1   6 to 40
+fast_1p32V_m40C  15    305     22.7   6 to 21.1938
 ===============  ====  ======  =====  ============

@@ -1,10 +1,10 @@
-.. written by python -m plmuller.views c2r_1 at commit 3640fb57c8fc
+.. written by python -m plmuller.views c2r_1 at commit c5bebf053385
 
 c2r_1
 =====
 
 c2r_1 is a two-input Muller C-element, static majority gate, cleared while RESET_B is low. Every figure on this page was made by ``python -m plmuller.views c2r_1``
-at commit 3640fb57c8fc, from the netlist that ``signoff extract`` wrote for the cell's layout,
+at commit c5bebf053385, from the netlist that ``signoff extract`` wrote for the cell's layout,
 with the kit's transistor models at each corner.
 
 Function
@@ -94,18 +94,22 @@ Timing and energy
 Figures are given at an input slew of 0.0966 ns and a load of 0.0234 pF, the point that
 the Verilog model's delays and the energy hand check also use. Delay runs from the input at 50%
 to the output at 50%, and the output slew from 20% to 80%. Energy is the internal energy of the
-arc, from the supply less leakage and less the load's C VDD^2 when the output rises.
+arc, from the supply less leakage and less the load's C VDD^2 when the output rises. An arc is
+given once for each condition of the Liberty timing groups that hold it, with the delay and
+slew of the slowest side state that the condition allows, and the energy of the arc over all
+its side states.
 
-================================  ======  ===========  ======  =======  ============  =======  =======  ============  =======
-arc                               typ ps  typ slew ps  typ fJ  slow ps  slow slew ps  slow fJ  fast ps  fast slew ps  fast fJ
-================================  ======  ===========  ======  =======  ============  =======  =======  ============  =======
-A rise to Q rise when B&RESET_B   279.8   131.4        7.67    446.4    206.7         6.29     191.5    86.4          9.27
-A fall to Q fall when !B&RESET_B  261.4   92.3         12.38   403.6    148.9         9.89     173.1    61.7          15.28
-B rise to Q rise when A&RESET_B   277.8   131.4        8.30    440.9    206.7         6.79     192.4    86.4          10.06
-B fall to Q fall when !A&RESET_B  270.7   92.4         12.11   415.8    148.9         9.73     181.7    61.7          14.91
-RESET_B rise to Q rise when A&B   282.2   131.4        8.42    453.2    206.7         6.87     190.3    86.5          10.20
-RESET_B fall to Q fall            197.8   78.6         13.21   292.2    127.5         10.56    140.3    53.6          16.35
-================================  ======  ===========  ======  =======  ============  =======  =======  ============  =======
+===========================================  ======  ===========  ======  =======  ============  =======  =======  ============  =======
+arc                                          typ ps  typ slew ps  typ fJ  slow ps  slow slew ps  slow fJ  fast ps  fast slew ps  fast fJ
+===========================================  ======  ===========  ======  =======  ============  =======  =======  ============  =======
+A rise to Q rise when B&RESET_B              279.8   131.4        7.67    446.4    206.7         6.29     191.5    86.4          9.27
+A fall to Q fall when !B&RESET_B             261.4   92.3         12.38   403.6    148.9         9.89     173.1    61.7          15.28
+B rise to Q rise when A&RESET_B              277.8   131.4        8.30    440.9    206.7         6.79     192.4    86.4          10.06
+B fall to Q fall when !A&RESET_B             270.7   92.4         12.11   415.8    148.9         9.73     181.7    61.7          14.91
+RESET_B rise to Q rise when A&B              282.2   131.4        8.42    453.2    206.7         6.87     190.3    86.5          10.20
+RESET_B fall to Q fall when (!A&B) | (A&!B)  195.7   76.9         13.21   289.4    124.6         10.56    138.6    52.2          16.35
+RESET_B fall to Q fall when A&B              197.8   78.6         13.21   292.2    127.5         10.56    140.3    53.6          16.35
+===========================================  ======  ===========  ======  =======  ============  =======  =======  ============  =======
 
 An input edge that leaves the output alone still moves charge. Its energy in fJ, at the same
 input slew, is given below, and it can be negative where a rising input pushes charge into VDD
@@ -228,7 +232,7 @@ Runs, simulated points, CPU time and the pinned largest time step, for each corn
 ===============  ====  ======  =====  ============
 corner           runs  points  CPU s  step ps
 ===============  ====  ======  =====  ============
-typ_1p20V_25C    26    666     105.6  6 to 27.7256
-slow_1p08V_125C  26    658     106.9  6 to 40
-fast_1p32V_m40C  26    666     91.2   6 to 19.0361
+typ_1p20V_25C    26    666     97.8   6 to 27.7256
+slow_1p08V_125C  26    658     93.4   6 to 40
+fast_1p32V_m40C  26    666     84.8   6 to 19.0361
 ===============  ====  ======  =====  ============

@@ -1,10 +1,10 @@
-.. written by python -m plmuller.views mutex_1 at commit 3640fb57c8fc
+.. written by python -m plmuller.views mutex_1 at commit c5bebf053385
 
 mutex_1
 =======
 
 mutex_1 is a two-way mutual exclusion element, built of a cross-coupled NAND latch and a metastability filter. Every figure on this page was made by ``python -m plmuller.views mutex_1``
-at commit 3640fb57c8fc, from the netlist that ``signoff extract`` wrote for the cell's layout,
+at commit c5bebf053385, from the netlist that ``signoff extract`` wrote for the cell's layout,
 with the kit's transistor models at each corner.
 
 Function
@@ -100,13 +100,18 @@ MN9     sg13_lv_nmos  G2     g2b   VSS     0.86  0.13
 MP9     sg13_lv_pmos  G2     g2b   VDD     0.95  0.13
 ======  ============  =====  ====  ======  ====  ====
 
+The sizes come from the sizing run of the report "mutex_1 latch sizing".
+
 Timing and energy
 -----------------
 
 Figures are given at an input slew of 0.0966 ns and a load of 0.0234 pF, the point that
 the Verilog model's delays and the energy hand check also use. Delay runs from the input at 50%
 to the output at 50%, and the output slew from 20% to 80%. Energy is the internal energy of the
-arc, from the supply less leakage and less the load's C VDD^2 when the output rises.
+arc, from the supply less leakage and less the load's C VDD^2 when the output rises. An arc is
+given once for each condition of the Liberty timing groups that hold it, with the delay and
+slew of the slowest side state that the condition allows, and the energy of the arc over all
+its side states.
 Every output carries the load. An input edge that moves two outputs gives each of their arcs
 half of its energy, once the C VDD^2 of each output that rises is taken off.
 
@@ -114,11 +119,13 @@ half of its energy, once the C VDD^2 of each output that rises is taken off.
 arc                          typ ps  typ slew ps  typ fJ  slow ps  slow slew ps  slow fJ  fast ps  fast slew ps  fast fJ
 ===========================  ======  ===========  ======  =======  ============  =======  =======  ============  =======
 R1 rise to G1 rise when !R2  375.9   123.7        13.62   601.4    192.2         11.03    245.9    79.5          16.60
-R1 fall to G1 fall           292.9   73.4         14.62   454.5    120.1         11.82    198.2    49.8          17.87
+R1 fall to G1 fall when !R2  287.4   73.4         14.62   445.3    120.1         11.82    195.3    49.8          17.87
+R1 fall to G1 fall when R2   292.9   73.3         14.62   454.5    119.9         11.82    198.2    49.8          17.87
 R1 fall to G2 rise when R2   461.7   122.9        14.72   729.1    190.8         11.90    304.6    79.0          17.95
 R2 rise to G2 rise when !R1  353.2   122.9        12.65   563.1    190.7         10.23    231.8    79.0          15.45
 R2 fall to G1 rise when R1   467.5   123.7        14.51   740.1    192.2         11.72    308.4    79.5          17.73
-R2 fall to G2 fall           277.4   72.5         14.02   427.7    118.6         11.34    189.0    49.4          17.16
+R2 fall to G2 fall when !R1  272.4   72.5         14.02   419.6    118.6         11.34    186.1    49.4          17.16
+R2 fall to G2 fall when R1   277.4   71.6         14.02   427.7    117.0         11.34    189.0    48.8          17.16
 ===========================  ======  ===========  ======  =======  ============  =======  =======  ============  =======
 
 An input edge that leaves every output alone still moves charge. Its energy in fJ, at the same
@@ -140,13 +147,28 @@ R2 fall when R1&G1&!G2  0.876          0.689            1.096
 Metastability
 -------------
 
-The metastability resolution constant tau, the balance skew and the exclusion level are
-measured by signoff's mutex bench on the extracted netlist, with one grant loaded by its
-load limit, into the spec rows mutex_1_tau and mutex_1_exclusive. The report "mutex_1
-against the kit's NAND mutex" gives tau by both methods with its fit's intercept, residual
-and point count, the balance skew, the energy per grant and the area at the three corners
-beside two cross-coupled sg13g2_nand2_1, and the report "mutex_1 latch sizing" the latch
-widths that were swept.
+The metastability resolution constant tau is the slope of the resolution time, from the
+later request to the first grant, against -ln of the request skew, taken about the balance
+skew at which the winner changes. The table gives it at each corner beside tau by the second
+method, from the growth of the latch nodes' difference, which must agree within 20%, and the
+fit's point count and residual. signoff's mutex bench measures tau, the balance skew and the
+exclusion level again on the extracted netlist, with one grant loaded by its load limit,
+into the spec rows mutex_1_tau and mutex_1_exclusive. The report "mutex_1 against the kit's
+NAND mutex" gives the same run's figures beside two cross-coupled sg13g2_nand2_1, with the
+energy per grant and the area, and the report "mutex_1 latch sizing" the latch widths that
+were swept.
+
+The figures below come from the swept request-skew run of
+``python -m plmuller.study.mutex --kit`` at commit bb3927425848, on the netlist that
+``signoff extract`` wrote, with no load on the grants.
+
+===============  ======  ================  ==========  ===========  ==========
+corner           tau ps  second method ps  fit points  residual ps  balance fs
+===============  ======  ================  ==========  ===========  ==========
+typ_1p20V_25C    70.66   72.40             15          1.89         3734.16
+slow_1p08V_125C  136.24  139.66            12          2.61         6251.86
+fast_1p32V_m40C  38.73   39.42             17          0.82         2621.49
+===============  ======  ================  ==========  ===========  ==========
 
 Energy per handshake cycle
 --------------------------
@@ -227,7 +249,7 @@ Runs, simulated points, CPU time and the pinned largest time step, for each corn
 ===============  ====  ======  =====  ============
 corner           runs  points  CPU s  step ps
 ===============  ====  ======  =====  ============
-typ_1p20V_25C    22    494     137.3  6 to 30.6226
-slow_1p08V_125C  22    494     153.8  6 to 40
-fast_1p32V_m40C  22    488     121.8  6 to 21.0301
+typ_1p20V_25C    22    494     133.5  6 to 30.6226
+slow_1p08V_125C  22    494     148.6  6 to 40
+fast_1p32V_m40C  22    488     127.8  6 to 21.0301
 ===============  ====  ======  =====  ============
