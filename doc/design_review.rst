@@ -12,7 +12,8 @@ limits, antenna data, the model's simultaneous steps and block timing, U1 to U10
 giving c2_1 and c2r_1 a unit output drive, P1 to P7 from running each PCell alone
 through the kit's DRC, building the PCell gallery and probing the PCell command line, and
 P8 to P15 from the review of the PCells' area rules and limits, M1 to M12 from building
-c2asym_1 and mutex_1 and the review of that change, and L1 from OpenSTA with side inputs tied. A finding whose test belongs to a part that is not
+c2asym_1 and mutex_1 and the review of that change, L1 from OpenSTA with side inputs tied, and
+L2 from block clients that release on the grant. A finding whose test belongs to a part that is not
 built yet says so and names that part; each such part is a row of signoff/pending.
 
 .. list-table::
@@ -775,3 +776,9 @@ built yet says so and names that part; each such part is a row of signoff/pendin
        beside conditional ones is their default arc.
      - One conditional group per class of side states.
      - tests/test_constants.py, three corners.
+   * - L2
+     - medium
+     - Block clients that release their request a set time after the grant lose the token
+       whenever stage 0 cannot take it yet.
+     - README, section Block, states the handshake: hold until in_ack rises after the grant.
+     - The block testbench's clients keep it (make block-test).

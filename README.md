@@ -221,20 +221,27 @@ break M1.b. The flow's own `make lvs` does not run as installed; the block's DRC
 signoff's `routed` check, on build/block/6_final.odb and build/block/6_final.gds.
 
 Two clients request the pipeline through mutex_1 with four-phase handshakes on req0 and
-req1, and see their grants on grant0 and grant1. Each grant passes a c2asym_1 whose plus
-input is the inverse of stage 0's output, and an sg13g2_or2_1 merges the two into stage 0's
-request. A grant therefore reaches the pipeline only once stage 0 has taken the previous
-release, so the request falls and rises once for each grant however soon the mutex hands
-over. A single c2asym_1 on the OR of the grants lost the release at a hand-over to a waiting
-client: the OR's dip was shorter than c2asym_1 needs to clear, at every corner.
+req1, and see their grants on grant0 and grant1. A client holds its request until in_ack has
+risen after its grant, which marks its token taken by stage 0, and only then releases it. A
+grant alone does not mean that the token was taken, because a grant can come while stage 0
+still holds the previous token or waits for stage 1 to release its own. A client that
+releases a set time after its grant loses its token whenever stage 0 cannot take it yet, and
+no set time is enough with slow consumers. Each grant passes a c2asym_1 whose plus input is
+the inverse of stage 0's output, and an sg13g2_or2_1 merges the two into stage 0's request.
+A grant therefore reaches the pipeline only once stage 0 has taken the previous release, so
+with clients that keep this handshake stage 0's request falls and rises once for each grant
+however soon the mutex hands over. A single c2asym_1 on the OR of the grants lost the
+release at a hand-over to a waiting client: the OR's dip was shorter than c2asym_1 needs to
+clear, at every corner.
 
-The testbench (block/pipe4_tb.v, run by `python -m plmuller.block`) resets the block and runs
-32 four-phase cycles of each client, raising the requests at times drawn from a fixed seed,
-with many of them a few steps apart and some at the same instant. It fails if both grants are
-ever high together, on a token lost between stage 0 and the far end, on any X on a port after
-reset, when no two requests came within 500 steps of each other, and on a stream that stalls
-past its step limit. The
-cells' UDPs have no initial value, so a stage that reset does not reach shows as X. OpenSTA
-gives an arc that it breaks to cut a loop no delay in its SDF, so block/write_sdf.tcl assigns
-each such arc the delay that report_dcalc finds, and Icarus drops conditional SDF paths, so
-the runner merges them into one path of the later delay of each edge before Icarus reads them.
+The testbench (block/pipe4_tb.v, run by `python -m plmuller.block`) resets the block and
+runs 32 four-phase cycles of each client, raising the requests at times drawn from a fixed
+seed, with many of them a few steps apart and some at the same instant. Its clients keep the
+handshake above: each releases its request only once in_ack has risen after its grant. It
+fails if both grants are ever high together, on a token lost between stage 0 and the far
+end, on any X on a port after reset, when no two requests came within 500 steps of each
+other, and on a stream that stalls past its step limit. The cells' UDPs have no initial
+value, so a stage that reset does not reach shows as X. OpenSTA gives an arc that it breaks
+to cut a loop no delay in its SDF, so block/write_sdf.tcl assigns each such arc the delay
+that report_dcalc finds, and Icarus drops conditional SDF paths, so the runner merges them
+into one path of the later delay of each edge before Icarus reads them.
