@@ -269,6 +269,15 @@ def test_a_clear_arc_keeps_its_fall(tmp_path):
     assert re.findall(r"\(IOPATH.*", text) == ["(IOPATH RESET_B Q (0.3:0.3:0.3) (0.1:0.1:0.2))"]
 
 
+def test_a_condition_of_several_terms_merges_too(tmp_path):
+    text = merged(tmp_path, "    (COND A == 1'b1 && B == 1'b1\n     (IOPATH RESET_B Q (0.3:0.3:0.3)))\n"
+                            "    (COND (A == 1'b0 && B == 1'b1) || (A == 1'b1 && B == 1'b0)\n"
+                            "     (IOPATH RESET_B Q () (0.1:0.1:0.2)))\n"
+                            "    (COND A == 1'b1 && B == 1'b1\n     (IOPATH RESET_B Q () (0.1:0.1:0.1)))\n")
+    assert "COND" not in text
+    assert re.findall(r"\(IOPATH.*", text) == ["(IOPATH RESET_B Q (0.3:0.3:0.3) (0.1:0.1:0.2))"]
+
+
 def test_the_latest_of_several_conditions_is_kept(tmp_path):
     text = merged(tmp_path, "    (COND B == 1'b1\n     (IOPATH A Q (0.1:0.2:0.3) (0.1:0.1:0.1)))\n"
                             "    (COND B == 1'b0\n     (IOPATH A Q (0.1:0.2:0.5) (0.1:0.1:0.05)))\n")

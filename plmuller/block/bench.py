@@ -124,9 +124,10 @@ def merge(entries, where):
 def unconditional(sdf, target):
     # Icarus skips every IOPATH under a COND without a word, and the project's Liberty gives
     # the C-element arcs an sdf_cond, so every path that has one gets its delays merged into
-    # one IOPATH, the latest of each edge, which the models' unconditional paths take
-    entry = re.compile(r"[ \t]*(\(COND\s+[^()]*)?\(IOPATH\s+(\S+)\s+(\S+)\s+((?:\([^()]*\)\s*)+)\)"
-                       r"(?(1)\s*\))[ \t]*\n?")
+    # one IOPATH, the latest of each edge, which the models' unconditional paths take. A
+    # condition of several terms holds one level of parentheses (c2r_1's clear arc)
+    entry = re.compile(r"[ \t]*(\(COND\s+(?:[^()]|\([^()]*\))*?)?\(IOPATH\s+(\S+)\s+(\S+)\s+"
+                       r"((?:\([^()]*\)\s*)+)\)(?(1)\s*\))[ \t]*\n?")
     blocks = re.split(r"(?=\(CELL\b)", sdf.read_text(errors="replace"))
     written = [blocks[0]]
     for block in blocks[1:]:
