@@ -103,17 +103,21 @@ def groups(found, output):
     return sorted(arcs, key=lambda arc: (arc["pin"], arc["output"], arc["when"]))
 
 
+def expected_groups(name, output):
+    # the case's arcs to output, one entry a condition, in the order of groups()
+    return sorted(({"pin": arc["pin"], "output": arc["output"], "type": arc["type"], "sense": arc["sense"],
+                    "when": when} for arc in CASES[name]["arcs"] for when in arc["when"]
+                   if arc.get("output_pin", output) == output),
+                  key=lambda arc: (arc["pin"], arc["output"], arc["when"]))
+
+
 @pytest.mark.parametrize("name", sorted(CASES))
 def test_arcs_in_the_liberty_follow_the_statetable(name):
     described = description(name)
     text = render_corners(described, [fabricated(described)], 10.0)[0]
     found = read(text, name)
     for output in described.outputs:
-        expected = sorted(({"pin": arc["pin"], "output": arc["output"], "type": arc["type"], "sense": arc["sense"],
-                            "when": when} for arc in CASES[name]["arcs"] for when in arc["when"]
-                           if arc.get("output_pin", output) == output),
-                          key=lambda arc: (arc["pin"], arc["output"], arc["when"]))
-        assert groups(found, output) == expected
+        assert groups(found, output) == expected_groups(name, output)
 
 
 def test_units_and_scaling():
@@ -271,11 +275,7 @@ def test_the_built_liberty_reads_back(name, corner):
     found = read(path.read_text(), name)
     described = cell(name)
     for output in described.outputs:
-        expected = sorted(({"pin": arc["pin"], "output": arc["output"], "type": arc["type"], "sense": arc["sense"],
-                            "when": when} for arc in CASES[name]["arcs"] for when in arc["when"]
-                           if arc.get("output_pin", output) == output),
-                          key=lambda arc: (arc["pin"], arc["output"], arc["when"]))
-        assert groups(found, output) == expected
+        assert groups(found, output) == expected_groups(name, output)
         pin = [group for group in found.get_groups("pin") if group.args[0] == output][0]
         for timing in pin.get_groups("timing"):
             when = unquote(timing.get("when") or "")
@@ -286,8 +286,9 @@ def test_the_built_liberty_reads_back(name, corner):
                 values = table.get_array("values").tolist()
                 assert [value for row in values for value in row] == pytest.approx(
                     [v * 1e9 for row in group["delay"] for v in row], rel=1e-5)
+    # states that no pin tells apart share one leakage group
     assert [unquote(group["when"]) for group in found.get_groups("leakage_power")] == \
-        [state["when"] for state in result["leakage"]]
+        list(dict.fromkeys(state["when"] for state in result["leakage"]))
 
 
 def q_limit(text, name):
