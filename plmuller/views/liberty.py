@@ -197,13 +197,7 @@ def transition_table(arc, where):
             raise LibertyError(f"{where}: no {key}")
     slews = axis(arc["index_1"], where, "index_1")
     loads = axis(arc["index_2"], where, "index_2")
-    rows = arc["slew"]
-    if not isinstance(rows, list) or len(rows) != len(slews):
-        raise LibertyError(f"{where}: the transition table has not {len(slews)} rows for index_1")
-    for row in rows:
-        if not isinstance(row, list) or len(row) != len(loads):
-            raise LibertyError(f"{where}: a transition row {row!r} has not {len(loads)} values for index_2")
-    return slews, loads, [[finite(value, where, "the transition table") * NS for value in row] for row in rows]
+    return slews, loads, scaled(shaped(arc, arc["slew"], where), NS)
 
 
 def crossing(loads, transitions, limit, where):
