@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from plmuller.circuits import cell
+
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")
 TIES = {"1": ("sg13g2_tiehi", "L_HI"), "0": ("sg13g2_tielo", "L_LO")}
@@ -37,7 +39,6 @@ foreach edge {{rise fall}} {{
 
 def netlist(name, pin, output, ties):
     # the cell's other inputs come from ports of their own
-    from plmuller.circuits import cell
     described = cell(name)
     free = [other for other in described.inputs if other != pin and other not in ties]
     lines = [f"module top(path, out{''.join(', ' + other.lower() for other in free)});",
